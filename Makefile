@@ -1,0 +1,22 @@
+PYTHON ?= python3
+KIT ?= sky130
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SOURCES = $(wildcard minhold/*.py)
+
+all: netlist layout
+
+netlist: build/netlist/$(KIT)/detector.spice
+
+build/netlist/$(KIT)/detector.spice build/netlist/$(KIT)/detector_sizes.tcl: designs/detector/$(KIT).toml designs/detector/detector.spice $(SOURCES)
+	$(PYTHON) -m minhold netlist detector --kit $(KIT)
+
+layout: build/gds/detector.gds
+
+build/gds/detector.gds: layout/sky130/detector.tcl build/netlist/sky130/detector_sizes.tcl
+	mkdir -p build/gds
+	SIZES=build/netlist/sky130/detector_sizes.tcl GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/detector.tcl </dev/null
+
+clean:
+	rm -rf build
+
+.PHONY: all netlist layout clean

@@ -1,0 +1,52 @@
+import re
+from pathlib import Path
+
+from . import kits, sizing
+
+
+def render(block, data):
+    """The topology with the kit's devices and the sizing's values in place of the generic names."""
+    kit = kits.get(data["kit"])
+    devices = data["devices"]
+    lines = [f"* {block} for {kit.name}, written by minhold netlist from designs/{block}/{block}.spice"]
+    for line in sizing.topology(block).read_text().split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1].startswith("{"):
+            name, generic = words[0][1:], words[-2]
+            device = kit.device(generic)
+            sizes = dict(devices[name])
+            if device.kind == "res":
+                sizes.pop("segments")
+            fields = device.fields.format(**{key: int(value) if key in sizing.WHOLE else value for key, value in sizes.items()})
+            line = " ".join(words[:-2] + [device.model, fields])
+        elif line.startswith("*") and not line.startswith(".subckt"):
+            continue
+        lines.append(line)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def layout_dict(block, data):
+    """The sizing as a Tcl dictionary for the Magic generator."""
+    kit = kits.get(data["kit"])
+    lines = [f"# {block} sizes for {kit.name}, written by minhold netlist from designs/{block}/{kit.name}.toml",
+             "set sizes [dict create]"]
+    for name, generic in sizing.instances(block).items():
+        pairs = " ".join(f"{key} {value:g}" for key, value in data["devices"][name].items())
+        lines.append(f"dict set sizes {name} [dict create device {kit.device(generic).model} {pairs}]")
+    return "\n".join(lines) + "\n"
+
+
+def write(block, kit_name, out="build/netlist"):
+    data = sizing.load(sizing.path_of(block, kit_name), block)
+    folder = Path(out) / kit_name
+    folder.mkdir(parents=True, exist_ok=True)
+    spice = folder / f"{block}.spice"
+    spice.write_text(render(block, data))
+    tcl = folder / f"{block}_sizes.tcl"
+    tcl.write_text(layout_dict(block, data))
+    return spice, tcl
+
+
+def ports(block):
+    found = re.search(r"(?m)^\.subckt\s+(\S+)\s+(.*)$", sizing.topology(block).read_text())
+    return found[2].split()

@@ -1,0 +1,112 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+
+from . import kits
+
+ROOT = Path(__file__).resolve().parent.parent
+FIELDS = {"mos": ("w", "l", "nf"), "cap": ("w", "l", "m"), "res": ("l", "segments")}
+WHOLE = ("nf", "m", "segments")
+
+
+class SizingError(ValueError):
+    pass
+
+
+def topology(block):
+    path = ROOT / "designs" / block / f"{block}.spice"
+    if not path.exists():
+        raise SizingError(f"block {block!r} has no topology at {path}")
+    return path
+
+
+def instances(block):
+    """{device name: generic device} of the topology, in the order drawn."""
+    found = {}
+    for line in topology(block).read_text().split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1].startswith("{"):
+            found[words[0][1:]] = words[-2]
+    return found
+
+
+def path_of(block, kit):
+    return ROOT / "designs" / block / f"{kit}.toml"
+
+
+def load(path, block=None):
+    """Read a sizing file and check it against the topology and the kit's device limits."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no sizing file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a sizing file ({error})") from None
+    for key in ("block", "kit", "command", "devices"):
+        if key not in data:
+            raise SizingError(f"{path}: {key} is missing")
+    if block and data["block"] != block:
+        raise SizingError(f"{path}: sizes block {data['block']!r}, not {block!r}")
+    kit = kits.get(data["kit"])
+    devices = data["devices"]
+    wanted = instances(data["block"])
+    missing = [name for name in wanted if name not in devices]
+    extra = [name for name in devices if name not in wanted]
+    if missing or extra:
+        raise SizingError(f"{path}: devices missing {missing or 'none'}, not in the topology {extra or 'none'}")
+    for name, generic in wanted.items():
+        check(name, devices[name], kit.device(generic), path)
+    return data
+
+
+def check(name, sizes, device, where="sizing"):
+    fields = FIELDS[device.kind]
+    if not isinstance(sizes, dict) or sorted(sizes) != sorted(fields):
+        raise SizingError(f"{where}: {name} needs exactly {', '.join(fields)}")
+    for key, value in sizes.items():
+        whole = key in WHOLE
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{where}: {name}.{key} = {value!r} is not a positive number")
+        if whole and value != int(value):
+            raise SizingError(f"{where}: {name}.{key} = {value!r} is not a whole number")
+    if device.kind == "mos":
+        spans = {"l": sizes["l"], "finger": sizes["w"] / sizes["nf"]}
+    elif device.kind == "cap":
+        spans = {"l": sizes["l"], "w": sizes["w"]}
+    else:
+        spans = {"segment": sizes["l"] / sizes["segments"]}
+    for key, value in spans.items():
+        low, high = device.limits[key]
+        if not low <= value <= high:
+            raise SizingError(f"{where}: {name} {key} {value:g} um lies outside {low:g} to {high:g} um of {device.model}")
+
+
+def dump(data):
+    """TOML text of a sizing, devices in topology order."""
+    lines = [f"# {line}" for line in data.get("header", [])]
+    for key in ("block", "kit", "command"):
+        lines.append(f"{key} = {_value(data[key])}")
+    for table in ("point", "reference"):
+        if data.get(table):
+            lines += ["", f"[{table}]"] + [f"{key} = {_value(value)}" for key, value in data[table].items()]
+    lines += ["", "[devices]"]
+    for name in instances(data["block"]):
+        sizes = ", ".join(f"{key} = {_value(value)}" for key, value in data["devices"][name].items())
+        lines.append(f"{name} = {{{sizes}}}")
+    return "\n".join(lines) + "\n"
+
+
+def _value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return str(value).lower()
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.6g}" if re.search(r"[.e]", f"{value:.6g}") else f"{value:.6g}.0"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + "}"
+    raise SizingError(f"can't write {value!r} to a sizing file")
