@@ -24,6 +24,7 @@ class Kit:
     spiceinit: tuple
     passives: dict
     layout: bool
+    mismatch: dict = field(default_factory=dict)
 
     @property
     def root(self):
@@ -51,6 +52,18 @@ class Kit:
             text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
             text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
         return text.split("\n")
+
+
+    def mismatch_coefficient(self, generic):
+        """Pelgrom coefficient of a device, read from the kit's models: V um for a threshold, a fraction um for R."""
+        name = self.mismatch.get(generic)
+        if not name:
+            raise KitError(f"kit {self.name} names no mismatch parameter for {generic!r}")
+        pattern = re.compile(rf"\b{re.escape(name)}\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+        for path in sorted((self.root / "libs.tech/combined/continuous").glob("*.spice")):
+            if found := pattern.search(path.read_text(errors="replace")):
+                return float(found[1])
+        raise KitError(f"kit {self.name}: no value of {name} in its models")
 
 
 def _section(path, name):
@@ -83,6 +96,8 @@ SKY130 = Kit(
     spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
     passives={"typ": "typ", "low": "low", "high": "high"},
     layout=True,
+    mismatch={"nmos": "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5", "pmos": "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
+              "hires": "sw_mm_sky130_fd_pr__res_xhigh_po"},
 )
 
 KITS = {kit.name: kit for kit in (SKY130,)}

@@ -1,0 +1,371 @@
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import kits, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# lengths of the detector's design rules, in um
+WIDTH = 4.0
+SIZES = (("nmos", 1.0), ("nmos", 2.0), ("nmos", 8.0), ("nmos", 20.0), ("pmos", 0.5), ("pmos", 4.0))
+CORNERS = (
+    ngspice.Corner("tt_27", "tt", temp=27.0),
+    ngspice.Corner("ss_m40", "ss", temp=-40.0),
+    ngspice.Corner("ff_m40", "ff", temp=-40.0),
+    ngspice.Corner("ss_125", "ss", temp=125.0),
+)
+POLARITY = {"nmos": 1, "pmos": -1}
+
+# sweep set, magnitudes in volts
+STEP = 0.01
+TOP = 3.3
+SWEEPS = {"saturated": (3.0, 0.0), "drain": (2.0, 0.0), "half": (3.0, 0.5), "body": (3.0, 1.0)}
+
+# fit windows and limits
+STRONG = (0.2, 1.0)
+WEAK = (0.25, 0.1)
+SLOPES = (1.0, 4.0)
+SPAN = 11
+LEAST = 5
+ROUNDS = 20
+SETTLED = 0.5e-3
+OVERDRIVE = 0.5
+PHI = 0.8
+
+FIELDS = ("vt", "kp", "lambda", "swing", "n", "gamma", "vcc", "gamma_cc", "phi_cc", "gamma_st", "phi_st")
+
+# drain currents a square at which the body effect is read, in weak and in strong inversion
+REFERENCE = 1e-9
+STRONG_REFERENCE = 10e-6
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Fit:
+    """Square-law and subthreshold figures of one device; magnitudes for a pmos."""
+
+    device: str
+    length: float
+    width: float
+    corner: str
+    process: str
+    temp: float
+    vt: float
+    kp: float
+    lambda_: float
+    swing: float
+    n: float
+    gamma: float
+    vcc: float = math.nan
+    gamma_cc: float = math.nan
+    phi_cc: float = math.nan
+    gamma_st: float = math.nan
+    phi_st: float = math.nan
+
+    def figure(self, name):
+        return getattr(self, "lambda_" if name == "lambda" else name)
+
+
+def deck(device, length, width=WIDTH, at=CORNERS[0], kit="sky130"):
+    if device not in POLARITY:
+        raise FitError(f"no fit for device {device!r}: only {', '.join(POLARITY)}")
+    part = kits.get(kit).device(device)
+    sign = POLARITY[device]
+
+    # a pmos has its sources turned round, so every sweep runs in magnitudes
+    def source(name, node, value):
+        return f"{name} {node} 0 {value}" if sign > 0 else f"{name} 0 {node} {value}"
+
+    lines = [source("Vg", "g", 0), source("Vd", "d", SWEEPS["saturated"][0]), source("Vb", "b", 0),
+             f"X1 d g 0 b {part.model} {part.fields.format(w=width, l=length, nf=1)}", ".control"]
+    for name, (drain, body) in SWEEPS.items():
+        lines += [f"alter vd dc = {drain:g}", f"alter vb dc = {-body:g}", f"dc vg 0 {TOP:g} {STEP:g}",
+                  f"let vgs = {sign} * v(g)", "let id = -i(vd)", "let k = 0", "while k < length(id)",
+                  "let gate = vgs[k]", "let current = id[k]", f'echo "{name}_vgs_$&k = $&gate"',
+                  f'echo "{name}_id_$&k = $&current"', "let k = k + 1", "end"]
+    lines.append(".endc")
+    return ngspice.Deck(f"{device}_l{length:g}_{at.name}", "\n".join(lines), corner=at, kit=kit)
+
+
+def sweep(figures, name):
+    """Gate voltages and drain currents of one sweep, in order, from the runner's figures."""
+    pattern = re.compile(rf"{name}_(vgs|id)_(\d+)$")
+    points = {}
+    for key, value in figures.items():
+        if match := pattern.match(key):
+            points.setdefault(int(match[2]), {})[match[1]] = value
+    if not points:
+        raise FitError(f"sweep {name}: no points")
+    if sorted(points) != list(range(len(points))) or any(len(point) != 2 for point in points.values()):
+        raise FitError(f"sweep {name} is garbled: points are missing")
+    vgs = numpy.array([points[index]["vgs"] for index in range(len(points))], dtype=float)
+    current = numpy.array([points[index]["id"] for index in range(len(points))], dtype=float)
+    if not (numpy.isfinite(vgs).all() and numpy.isfinite(current).all()):
+        raise FitError(f"sweep {name} is garbled: a point is not a number")
+    if len(vgs) < 2 or (numpy.diff(vgs) <= 0).any():
+        raise FitError(f"sweep {name} is garbled: the gate voltage does not rise")
+    return vgs, current
+
+
+def square(vgs, current, name="saturated"):
+    """VT and slope of sqrt(ID) over the strong-inversion window, found by moving the window with VT."""
+    if (current <= 0).any():
+        raise FitError(f"sweep {name}: the drain current is not positive throughout")
+    root = numpy.sqrt(current)
+    steps = numpy.diff(root) / numpy.diff(vgs)
+    steepest = int(numpy.argmax(steps))
+    if steps[steepest] <= 0:
+        raise FitError(f"sweep {name}: sqrt(ID) never rises")
+    vt = vgs[steepest] - root[steepest] / steps[steepest]
+
+    for _ in range(ROUNDS):
+        if vgs[0] > vt + STRONG[0] or vgs[-1] < vt + STRONG[1]:
+            raise FitError(f"sweep {name} is too short: it must span {vt + STRONG[0]:.2f} V to {vt + STRONG[1]:.2f} V")
+        window = (vgs >= vt + STRONG[0]) & (vgs <= vt + STRONG[1])
+        if window.sum() < LEAST:
+            raise FitError(f"sweep {name}: {window.sum()} points in the strong-inversion window, {LEAST} needed")
+        if (numpy.diff(current[window]) <= 0).any():
+            raise FitError(f"sweep {name}: the drain current does not rise in strong inversion")
+        # sqrt(ID) is read between the sweep points, so the window slides smoothly and VT cannot hop between two grids
+        gates = vt + numpy.linspace(*STRONG, round((STRONG[1] - STRONG[0]) / STEP) + 1)
+        slope, intercept = numpy.polyfit(gates, numpy.interp(gates, vgs, root), 1)
+        if slope <= 0:
+            raise FitError(f"sweep {name}: sqrt(ID) falls in strong inversion")
+        settled, vt = abs(-intercept / slope - vt) < SETTLED, -intercept / slope
+        if settled:
+            return vt, slope
+    raise FitError(f"sweep {name}: VT did not settle in {ROUNDS} rounds")
+
+
+def swing(vgs, current, vt, temp=27.0, name="saturated"):
+    """Least gate voltage a decade of drain current (mV) over SPAN-point runs well below VT, and its slope factor n."""
+    if vgs[0] > vt - WEAK[0]:
+        raise FitError(f"sweep {name} is too short: it must start at {vt - WEAK[0]:.2f} V or below")
+    usable = (vgs >= vt - WEAK[0]) & (vgs <= vt - WEAK[1])
+    steepest = None
+    for start in range(len(vgs) - SPAN + 1):
+        run = slice(start, start + SPAN)
+        if usable[run].all():
+            slope = numpy.polyfit(vgs[run], numpy.log10(current[run]), 1)[0]
+            steepest = slope if steepest is None else max(steepest, slope)
+    if steepest is None:
+        raise FitError(f"sweep {name}: fewer than {SPAN} points in the subthreshold window")
+    if steepest <= 0:
+        raise FitError(f"sweep {name}: the drain current does not rise below VT")
+
+    # a slope factor outside these bounds means a leakage floor or strong inversion, not a subthreshold slope
+    millivolts = 1000.0 / steepest
+    n = millivolts / (1000 * BOLTZMANN * (temp + 273.15) / CHARGE * math.log(10))
+    if not SLOPES[0] <= n <= SLOPES[1]:
+        raise FitError(f"sweep {name}: swing {millivolts:.1f} mV/decade gives n {n:.2f}, outside {SLOPES[0]:g} to {SLOPES[1]:g}")
+    return millivolts, n
+
+
+def constant_current(vgs, current, squares, name="saturated", reference=REFERENCE):
+    """Gate voltage at which the drain current is reference a square, read between sweep points on ln ID."""
+    per = current / squares
+    above = numpy.nonzero(per > reference)[0]
+    if not len(above) or above[0] == 0 or not (per[above[0]:] > reference).all() or per[above[0] - 1] <= 0:
+        raise FitError(f"sweep {name} does not rise once through {reference:g} A a square")
+    low, high = above[0] - 1, above[0]
+    part = (math.log(reference) - math.log(per[low])) / (math.log(per[high]) - math.log(per[low]))
+    return float(vgs[low] + part * (vgs[high] - vgs[low]))
+
+
+def body_effect(shifts, what):
+    """gamma and 2 phi_F of shift = gamma (sqrt(2 phi_F + VSB) - sqrt(2 phi_F)) through the half and full bias."""
+    (near, first), (far, second) = shifts
+    if not 0 < first < second:
+        raise FitError(f"{what}: shifts {first:.4g} V and {second:.4g} V do not grow with source-body bias")
+
+    def ratio(phi):
+        return (math.sqrt(phi + far) - math.sqrt(phi)) / (math.sqrt(phi + near) - math.sqrt(phi))
+
+    low, high = 0.05, 20.0
+    if not ratio(low) <= second / first <= ratio(high):
+        raise FitError(f"{what}: shifts {first:.4g} V and {second:.4g} V fit no 2 phi_F from {low:g} to {high:g} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ratio(middle) < second / first else (low, middle)
+    phi = (low + high) / 2
+    return second / (math.sqrt(phi + far) - math.sqrt(phi)), phi
+
+
+def fit(figures, device, length, width=WIDTH, at=CORNERS[0]):
+    """Fit of one device from the figures of its deck."""
+    curves = {name: sweep(figures, name) for name in SWEEPS}
+    vgs, current = curves["saturated"]
+    if len(vgs) != len(curves["drain"][0]) or (curves["drain"][0] != vgs).any():
+        raise FitError("sweeps saturated and drain are garbled: their gate voltages differ")
+    vt, slope = square(vgs, current)
+    kp = 2 * slope ** 2 * length / width * 1e6
+
+    # lambda between the two drain voltages, at one overdrive
+    point = int(numpy.argmin(abs(vgs - vt - OVERDRIVE)))
+    high, low = current[point], curves["drain"][1][point]
+    far, near = SWEEPS["saturated"][0], SWEEPS["drain"][0]
+    if not low < high < far / near * low:
+        raise FitError(f"ID {low:.3g} A at {near:g} V and {high:.3g} A at {far:g} V fit no positive lambda")
+    lambda_ = (high - low) / (far * low - near * high)
+
+    millivolts, n = swing(vgs, current, vt, at.temp)
+
+    shifted, _ = square(*curves["body"], name="body")
+    bias = SWEEPS["body"][1]
+    gamma = (shifted - vt) / (math.sqrt(PHI + bias) - math.sqrt(PHI))
+    if gamma <= 0:
+        raise FitError(f"gamma {gamma:.3g}: VT does not rise with source-body bias")
+
+    squares = width / length
+    vcc = constant_current(vgs, current, squares)
+    found = {}
+    for label, reference in (("weak", REFERENCE), ("strong", STRONG_REFERENCE)):
+        zero = constant_current(vgs, current, squares, reference=reference)
+        shifts = [(SWEEPS[name][1], constant_current(*curves[name], squares, name, reference) - zero) for name in ("half", "body")]
+        found[label] = body_effect(shifts, f"{label} body effect")
+    return Fit(device, float(length), float(width), at.name, at.process, at.temp, float(vt), float(kp),
+               float(lambda_), float(millivolts), float(n), float(gamma), vcc, *found["weak"], *found["strong"])
+
+
+def characterise(requests, kit="sky130", folder="build/runs/characterise", workers=None):
+    """Fits of (device, length, width, corner) requests, all decks in one batch."""
+    requests = list(requests)
+    decks = [deck(device, length, width, at, kit) for device, length, width, at in requests]
+    results = ngspice.run(decks, folder, workers)
+    fits = []
+    for (device, length, width, at), figures, run in zip(requests, results, decks):
+        try:
+            fits.append(fit(figures, device, length, width, at))
+        except FitError as error:
+            raise FitError(f"deck {run.name}: {error}") from None
+    return fits
+
+
+def load_resistors(kit, path=None):
+    """{corner: (ohms per um, fixed ohms)} of the bias resistor, from the fits file."""
+    path = Path(path or path_of(kit))
+    load_fits(kit, path)
+    tables = tomllib.loads(path.read_text()).get("hires")
+    if not isinstance(tables, dict) or not tables:
+        raise FitError(f"{path}: no resistor fits, run minhold characterise --kit {kit}")
+    found = {}
+    for name, table in tables.items():
+        values = [table.get(key) if isinstance(table, dict) else None for key in ("per_um", "fixed")]
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):
+            raise FitError(f"{path}: resistor {name}: per_um and fixed must be numbers")
+        if values[0] <= 0:
+            raise FitError(f"{path}: resistor {name}: per_um must be positive")
+        found[name] = tuple(float(value) for value in values)
+    return found
+
+
+# the passive corner that goes with each fit corner
+PASSIVES = {"tt": "typ", "ss": "high", "ff": "low"}
+RESISTOR_LENGTHS = (20.0, 100.0)
+
+
+def resistor_deck(length, at, kit="sky130"):
+    part = kits.get(kit).device("hires")
+    passive = PASSIVES[at.process]
+    corner = ngspice.Corner(at.name, "tt", at.vdd, at.temp, passive, passive)
+    body = "\n".join(["V1 a 0 1", f"X1 a 0 0 {part.model} {part.fields.format(l=length)}", ".control", "op",
+                      "let ohms = 1 / abs(i(v1))", "print ohms", ".endc"])
+    return ngspice.Deck(f"hires_l{length:g}_{at.name}", body, corner=corner, kit=kit, wants=("ohms",))
+
+
+def resistor_fits(kit="sky130", folder="build/runs/characterise", workers=None):
+    """{corner: (ohms per um, fixed ohms)} of the bias resistor, from two lengths at each fit corner."""
+    requests = [(length, at) for at in CORNERS for length in RESISTOR_LENGTHS]
+    results = ngspice.run([resistor_deck(length, at, kit) for length, at in requests], folder, workers)
+    found = {}
+    for at in CORNERS:
+        (short, long_), = [[figures["ohms"] for (length, where), figures in zip(requests, results) if where is at]]
+        per_um = (long_ - short) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
+        if not per_um > 0:
+            raise FitError(f"resistor at {at.name}: resistance does not grow with length")
+        found[at.name] = (per_um, short - per_um * RESISTOR_LENGTHS[0])
+    return found
+
+
+def path_of(kit):
+    return ROOT / "designs" / "fits" / f"{kit}.toml"
+
+
+def _number(value):
+    text = f"{value:.6g}"
+    return text if any(mark in text for mark in ".e") else text + ".0"
+
+
+def write_fits(kit, fits, command, path=None, resistors=None):
+    path = Path(path or path_of(kit))
+    lines = [f"# written by `{command}`",
+             "# generated file, not to be edited by hand: run the command again instead",
+             f"# vt and kp (uA/V^2, mu Cox) from sqrt(ID) at |VDS| {SWEEPS['saturated'][0]:g} V over overdrive "
+             f"{STRONG[0]:g} V to {STRONG[1]:g} V",
+             f"# lambda (1/V) from ID at |VDS| {SWEEPS['drain'][0]:g} V and {SWEEPS['saturated'][0]:g} V, "
+             f"overdrive {OVERDRIVE:g} V",
+             f"# swing (mV/decade) the steepest {(SPAN - 1) * STEP:g} V run from VT - {WEAK[0]:g} V to VT - {WEAK[1]:g} V",
+             f"# gamma (V^0.5) from VT at VSB 0 V and {SWEEPS['body'][1]:g} V, 2 phi_F {PHI:g} V",
+             f"# vcc (V) the gate voltage at {REFERENCE:g} A a square, at |VDS| {SWEEPS['saturated'][0]:g} V",
+             f"# gamma_cc, phi_cc and gamma_st, phi_st: shifts of the gate voltage at {REFERENCE:g} A and "
+             f"{STRONG_REFERENCE:g} A a square at VSB {SWEEPS['half'][1]:g} V and {SWEEPS['body'][1]:g} V",
+             "",
+             f'kit = "{kit}"',
+             f'command = "{command}"']
+    for one in fits:
+        lines += ["", f'[{one.device}."{one.length:g}".{one.corner}]', f'process = "{one.process}"',
+                  f"temp = {_number(one.temp)}", f"width = {_number(one.width)}", f"length = {_number(one.length)}"]
+        lines += [f"{name} = {_number(one.figure(name))}" for name in FIELDS]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    for name, (per_um, fixed) in (resistors or {}).items():
+        lines += ["", f"[hires.{name}]", f"per_um = {_number(per_um)}", f"fixed = {_number(fixed)}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def load_fits(kit, path=None):
+    """{(device, length, corner): Fit} of a kit's fits file."""
+    kits.get(kit)
+    path = Path(path or path_of(kit))
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise FitError(f"{path}: no fits file, run minhold characterise --kit {kit}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise FitError(f"{path}: not a fits file ({error})") from None
+    if data.get("kit") != kit:
+        raise FitError(f"{path}: fits kit {data.get('kit')!r}, not {kit!r}")
+    fits = {}
+    for device in POLARITY:
+        for length, corners in data.get(device, {}).items():
+            for name, table in corners.items():
+                where = f"{path}: {device} {length} {name}"
+                if not isinstance(table, dict):
+                    raise FitError(f"{where} is not a table")
+                numbers = {}
+                for key in ("temp", "width", "length", *FIELDS):
+                    value = table.get(key)
+                    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                        raise FitError(f"{where}: {key} is missing or not a number")
+                    numbers[key] = float(value)
+                if not isinstance(table.get("process"), str):
+                    raise FitError(f"{where}: process is missing")
+                if f"{numbers['length']:g}" != length:
+                    raise FitError(f"{where}: length {numbers['length']:g} does not match its table")
+                fits[device, numbers["length"], name] = Fit(
+                    device, numbers["length"], numbers["width"], name, table["process"], numbers["temp"],
+                    *(numbers[key] for key in FIELDS))
+    extra = [key for key in data if key not in ("kit", "command", "hires", *POLARITY)]
+    if extra or not fits:
+        raise FitError(f"{path}: no fits" if not fits else f"{path}: unknown tables {extra}")
+    return fits

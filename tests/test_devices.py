@@ -1,0 +1,252 @@
+import math
+
+import numpy
+import pytest
+
+from minhold import cli, devices, kits, ngspice
+
+THERMAL = devices.BOLTZMANN * 300.15 / devices.CHARGE
+
+
+def made_up(vt=0.7, kp=80.0, length=2.0, width=4.0, swing=130.0, lambda_=0.01, gamma=0.7,
+            start=0.0, top=3.3, step=0.01):
+    """Figures of a deck for a device that obeys the square law above VT and a pure exponential below it."""
+    vgs = numpy.round(numpy.arange(start, top + step / 2, step), 6)
+    figures = {}
+    for name, (drain, bias) in devices.SWEEPS.items():
+        threshold = vt + gamma * (math.sqrt(devices.PHI + bias) - math.sqrt(devices.PHI))
+        overdrive = vgs - threshold
+        current = kp * 1e-6 / 2 * width / length * numpy.maximum(overdrive, 0) ** 2
+        current += 1e-8 * 10 ** (numpy.minimum(overdrive, 0) * 1000 / swing)
+        current *= 1 + lambda_ * drain
+        for index, (gate, value) in enumerate(zip(vgs, current)):
+            figures[f"{name}_vgs_{index}"] = float(gate)
+            figures[f"{name}_id_{index}"] = float(value)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    deck = devices.deck("nmos", 2.0, devices.WIDTH)
+    figures = ngspice.run([deck], tmp_path_factory.mktemp("runs"))[0]
+    return figures, devices.fit(figures, "nmos", 2.0)
+
+
+def point(figures, gate):
+    index = round(gate / devices.STEP)
+    return figures[f"saturated_vgs_{index}"], figures[f"saturated_id_{index}"]
+
+
+# hand calculations from the same sweep
+def test_vt_and_kp_match_two_points(measured):
+    figures, fit = measured
+    (low, first), (high, second) = point(figures, 1.3), point(figures, 2.1)
+    slope = (math.sqrt(second) - math.sqrt(first)) / (high - low)
+    vt = low - math.sqrt(first) / slope
+    kp = 2 * slope ** 2 * 2.0 / devices.WIDTH * 1e6
+
+    # a chord of the bent sqrt(ID) curve differs from the fitted line by about 10 mV and 1 percent
+    assert fit.vt == pytest.approx(vt, abs=0.02)
+    assert fit.kp == pytest.approx(kp, rel=0.05)
+    assert 0.6 < fit.vt < 0.85 and 60 < fit.kp < 100
+
+
+def test_swing_matches_a_decade(measured):
+    figures, fit = measured
+    low, current = point(figures, round(fit.vt - 0.22, 2))
+    gates = numpy.array([point(figures, index * devices.STEP)[0] for index in range(100)])
+    logs = numpy.log10([point(figures, index * devices.STEP)[1] for index in range(100)])
+    high = numpy.interp(math.log10(current) + 1, logs, gates)
+    swing = (high - low) * 1000
+
+    assert fit.swing == pytest.approx(swing, rel=0.03)
+    assert fit.n == pytest.approx(swing / (1000 * THERMAL * math.log(10)), rel=0.03)
+    assert 120 < fit.swing < 145
+
+
+def test_body_and_drain_raise_the_current(measured):
+    _, fit = measured
+    assert 0 < fit.lambda_ < 0.05
+    assert 0.3 < fit.gamma < 1.2
+
+
+# made-up device
+def test_fit_recovers_a_made_up_device():
+    fit = devices.fit(made_up(), "nmos", 2.0)
+    assert fit.vt == pytest.approx(0.7, abs=0.005)
+    assert fit.kp == pytest.approx(80.0 * 1.03, rel=0.01)
+    assert fit.swing == pytest.approx(130.0, rel=0.01)
+    assert fit.lambda_ == pytest.approx(0.01, rel=0.02)
+    assert fit.gamma == pytest.approx(0.7, rel=0.02)
+
+
+def test_pmos_fits_in_magnitudes():
+    fit = devices.fit(made_up(vt=0.8, kp=26.0), "pmos", 2.0)
+    assert fit.device == "pmos" and fit.vt == pytest.approx(0.8, abs=0.005)
+
+
+@pytest.mark.parametrize("order", [(100.0, 130.0), (130.0, 100.0)])
+def test_swing_takes_the_steepest_run(order, monkeypatch):
+    monkeypatch.setattr(devices, "SPAN", 3)
+    vgs = numpy.round(numpy.arange(0.0, 1.0, 0.01), 6)
+    slopes = numpy.where(vgs < 0.625, 1000 / order[0], 1000 / order[1])
+    logs = numpy.concatenate([[0.0], numpy.cumsum(slopes[:-1] * 0.01)]) - 12
+    assert devices.swing(vgs, 10 ** logs, vt=0.8)[0] == pytest.approx(100.0, rel=1e-6)
+
+
+# limits
+def test_sweep_must_reach_the_top_of_the_window():
+    vt = devices.fit(made_up(), "nmos", 2.0).vt
+    with pytest.raises(devices.FitError, match="too short"):
+        devices.square(*devices.sweep(made_up(top=vt + devices.STRONG[1] - 0.02), "saturated"))
+    devices.square(*devices.sweep(made_up(top=vt + devices.STRONG[1] + 0.02), "saturated"))
+
+
+def test_sweep_must_start_below_the_subthreshold_window():
+    vt = devices.fit(made_up(), "nmos", 2.0).vt
+    with pytest.raises(devices.FitError, match="too short"):
+        devices.fit(made_up(start=vt - devices.WEAK[0] + 0.02), "nmos", 2.0)
+    devices.fit(made_up(start=vt - devices.WEAK[0] - 0.02), "nmos", 2.0)
+
+
+def test_strong_window_needs_enough_points():
+    vgs, current = devices.sweep(made_up(step=0.25), "saturated")
+    with pytest.raises(devices.FitError, match="points in the strong-inversion window"):
+        devices.square(vgs, current)
+    vgs, current = devices.sweep(made_up(step=0.2), "saturated")
+    assert devices.square(vgs, current)[0] == pytest.approx(0.7, abs=0.01)
+
+
+def test_subthreshold_window_needs_enough_points():
+    with pytest.raises(devices.FitError, match="fewer than"):
+        devices.fit(made_up(step=0.016), "nmos", 2.0)
+    assert devices.fit(made_up(step=0.012), "nmos", 2.0).swing == pytest.approx(130.0, rel=0.01)
+
+
+@pytest.mark.parametrize("n", [devices.SLOPES[0] * 0.99, devices.SLOPES[1] * 1.01])
+def test_slope_factor_out_of_bounds_is_refused(n):
+    with pytest.raises(devices.FitError, match="outside"):
+        devices.fit(made_up(swing=n * 1000 * THERMAL * math.log(10)), "nmos", 2.0)
+
+
+@pytest.mark.parametrize("n", [devices.SLOPES[0] * 1.01, devices.SLOPES[1] * 0.99])
+def test_slope_factor_in_bounds_is_kept(n):
+    assert devices.fit(made_up(swing=n * 1000 * THERMAL * math.log(10)), "nmos", 2.0).n == pytest.approx(n, rel=0.01)
+
+
+def test_leakage_floor_is_not_taken_for_a_swing():
+    vgs, current = devices.sweep(made_up(), "saturated")
+    with pytest.raises(devices.FitError, match="outside"):
+        devices.swing(vgs, current + 3e-9, 0.7)
+
+
+# garbled sweeps
+def test_missing_point_is_refused():
+    figures = made_up()
+    del figures["saturated_id_40"]
+    with pytest.raises(devices.FitError, match="garbled"):
+        devices.fit(figures, "nmos", 2.0)
+
+
+def test_nan_point_is_refused():
+    figures = made_up()
+    figures["body_id_200"] = math.nan
+    with pytest.raises(devices.FitError, match="not a number"):
+        devices.fit(figures, "nmos", 2.0)
+
+
+def test_falling_gate_voltage_is_refused():
+    figures = made_up()
+    figures["saturated_vgs_10"], figures["saturated_vgs_11"] = figures["saturated_vgs_11"], figures["saturated_vgs_10"]
+    with pytest.raises(devices.FitError, match="does not rise"):
+        devices.fit(figures, "nmos", 2.0)
+
+
+def test_falling_current_is_refused():
+    figures = made_up()
+    count = sum(key.startswith("saturated_id_") for key in figures)
+    currents = [figures[f"saturated_id_{index}"] for index in range(count)]
+    for index, value in enumerate(reversed(currents)):
+        figures[f"saturated_id_{index}"] = value
+    with pytest.raises(devices.FitError):
+        devices.fit(figures, "nmos", 2.0)
+
+
+def test_swapped_current_sense_is_refused():
+    figures = {key: -value if "_id_" in key else value for key, value in made_up().items()}
+    with pytest.raises(devices.FitError, match="not positive"):
+        devices.fit(figures, "nmos", 2.0)
+
+
+def test_empty_sweep_is_refused():
+    with pytest.raises(devices.FitError, match="no points"):
+        devices.fit({}, "nmos", 2.0)
+
+
+def test_current_falling_with_drain_voltage_is_refused():
+    with pytest.raises(devices.FitError, match="lambda"):
+        devices.fit(made_up(lambda_=-0.01), "nmos", 2.0)
+
+
+def test_vt_falling_with_body_bias_is_refused():
+    with pytest.raises(devices.FitError, match="gamma"):
+        devices.fit(made_up(gamma=-0.2), "nmos", 2.0)
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(devices.FitError, match="mim"):
+        devices.deck("mim", 2.0)
+
+
+# fits file
+def test_fits_file_round_trip(tmp_path):
+    fits = [devices.fit(made_up(), "nmos", 2.0), devices.fit(made_up(vt=0.8, kp=26.0), "pmos", 0.5)]
+    path = devices.write_fits("sky130", fits, "minhold characterise --kit sky130", tmp_path / "sky130.toml")
+    assert path.read_text().startswith("# written by `minhold characterise --kit sky130`")
+    loaded = devices.load_fits("sky130", path)
+    assert sorted(loaded) == [("nmos", 2.0, "tt_27"), ("pmos", 0.5, "tt_27")]
+    assert loaded["pmos", 0.5, "tt_27"].vt == pytest.approx(fits[1].vt, rel=1e-5)
+
+
+def test_missing_fits_file_is_refused(tmp_path):
+    with pytest.raises(devices.FitError, match="no fits file"):
+        devices.load_fits("sky130", tmp_path / "sky130.toml")
+
+
+def test_garbled_fits_file_is_refused(tmp_path):
+    path = tmp_path / "sky130.toml"
+    path.write_text('kit = "sky130"\n[nmos."2".tt_27\nvt = 0.7\n')
+    with pytest.raises(devices.FitError, match="not a fits file"):
+        devices.load_fits("sky130", path)
+
+
+def test_fits_file_with_a_bad_figure_is_refused(tmp_path):
+    fits = [devices.fit(made_up(), "nmos", 2.0)]
+    path = devices.write_fits("sky130", fits, "minhold characterise --kit sky130", tmp_path / "sky130.toml")
+    path.write_text(path.read_text().replace("\nkp = ", '\nkp = "fast"\nspeed = '))
+    with pytest.raises(devices.FitError, match="kp is missing or not a number"):
+        devices.load_fits("sky130", path)
+
+
+def test_fits_file_of_another_kit_is_refused(tmp_path):
+    path = tmp_path / "sky130.toml"
+    path.write_text('kit = "nokit"\n')
+    with pytest.raises(devices.FitError, match="nokit"):
+        devices.load_fits("sky130", path)
+
+
+def test_kept_fits_file_loads():
+    fits = devices.load_fits("sky130")
+    for device, length in devices.SIZES:
+        for corner in devices.CORNERS:
+            assert (device, length, corner.name) in fits
+
+
+def test_fits_of_nokit_are_refused():
+    with pytest.raises(kits.KitError, match="nokit"):
+        devices.load_fits("nokit")
+
+
+def test_characterise_refuses_nokit(capsys):
+    assert cli.main(["characterise", "--kit", "nokit"]) == 2
+    assert "nokit" in capsys.readouterr().err
