@@ -466,32 +466,41 @@ def design(fits, resistors, coefficients):
 
 
 def checks(sizes, fits, resistors):
-    """Headroom, first capture, acquisition and supply, each at its corner; a miss raises DesignError."""
+    """Headroom, first capture, acquisition and supply figures, each at its corner, judged against their budgets."""
     found = {}
     for corner in ("ff_cold", "ss_cold"):
         model = models(fits, sizes, corner)
         resistance = resistance_at(sizes, resistors, corner)
         supply = CORNERS[corner][1]
-        margin, point = headroom(sizes, model, resistance, supply)
-        if margin < 0:
-            raise DesignError(f"MN4 leaves saturation at the end of a 1.0 V capture at {corner}: "
-                              f"tail {point.tail * 1000:.0f} mV, {-margin * 1000:.1f} mV short")
+        margin, _ = headroom(sizes, model, resistance, supply)
         found[f"headroom_{corner}_mv"] = 1000 * margin
         held, _ = first_capture(sizes, model, resistance, supply)
-        shortfall = held[1] - held[0]
-        if shortfall > CAPTURE_SHORTFALL:
-            raise DesignError(f"the first 1.0 V capture at {corner} is unfinished: a second pulse adds "
-                              f"{shortfall * 1000:.1f} mV, budget {CAPTURE_SHORTFALL * 1000:.1f} mV")
-        found[f"capture_shortfall_{corner}_mv"] = 1000 * shortfall
+        found[f"capture_shortfall_{corner}_mv"] = 1000 * (held[1] - held[0])
     slow, _ = settling(sizes, models(fits, sizes, "ss_hot"), resistance_at(sizes, resistors, "ss_hot"),
                        CORNERS["ss_hot"][1])
     found["acquisition_ss_hot_us"] = slow * 1e6
     current, _ = supply_current(sizes, models(fits, sizes, "ff_cold"), resistance_at(sizes, resistors, "ff_cold"),
                                 CORNERS["ff_cold"][1])
-    if current > SUPPLY_LIMIT:
-        raise DesignError(f"supply current {current * 1e6:.1f} uA at ff_cold, limit {SUPPLY_LIMIT * 1e6:.0f} uA")
     found["supply_ff_cold_ua"] = current * 1e6
+    judge(found)
     return found
+
+
+def judge(found):
+    """Raise DesignError on the first figure past its budget."""
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise DesignError(f"{name} is {value}")
+        if name.startswith("headroom_") and value < 0:
+            raise DesignError(f"MN4 leaves saturation at the end of a 1.0 V capture at {name[9:-3]}: "
+                              f"{-value:.1f} mV short")
+        if name.startswith("capture_shortfall_") and value > CAPTURE_SHORTFALL * 1000:
+            raise DesignError(f"the first 1.0 V capture at {name[18:-3]} is unfinished: a second pulse adds "
+                              f"{value:.1f} mV, budget {CAPTURE_SHORTFALL * 1000:g} mV")
+        if name.startswith("acquisition_") and value > SETTLE_BUDGET * 1e6:
+            raise DesignError(f"acquisition estimate {value:.2f} us at ss_hot, budget {SETTLE_BUDGET * 1e6:g} us")
+        if name.startswith("supply_") and value > SUPPLY_LIMIT * 1e6:
+            raise DesignError(f"supply current {value:.1f} uA at ff_cold, limit {SUPPLY_LIMIT * 1e6:g} uA")
 
 
 def area(sizes):

@@ -12,7 +12,7 @@ from . import kits
 GMIN = 1e-15
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|\S+)\s*$")
-FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|(\w+)\s*=\s*failed\s*$)", re.I)
 # the log lines that signoff also takes as a voided run
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -62,7 +62,7 @@ def values(text):
     found, failed = {}, []
     for line in text.split("\n"):
         if match := FAILED.match(line):
-            failed.append((match[1] or match[2]).lower())
+            failed.append((match[1] or match[2] or match[3]).lower())
         elif match := VALUE.match(line):
             try:
                 found[match[1].lower()] = float(match[2])
