@@ -16,7 +16,17 @@ build/gds/detector.gds: layout/sky130/detector.tcl build/netlist/sky130/detector
 	mkdir -p build/gds
 	SIZES=build/netlist/sky130/detector_sizes.tcl GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/detector.tcl </dev/null
 
+size:
+	$(PYTHON) -m minhold characterise --kit $(KIT)
+	$(PYTHON) -m minhold size detector --kit $(KIT)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/detector_$(KIT).toml
+
 clean:
 	rm -rf build
 
-.PHONY: all netlist layout clean
+.PHONY: all netlist layout size test signoff clean
