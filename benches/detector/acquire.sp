@@ -31,8 +31,9 @@ let late = vecmax(time * outside * window)
 let time_us = (late - 10e-6) * 1e6
 let drift_mv = (settled - early) * 1000
 print settled drift_mv
-* a target still moving by more than 5 mV over the last 10 us of the step is no settled value
-if abs(drift_mv) gt 5
+* a target still moving by more than 5 mV over the last 10 us of the step is no settled value,
+* and an out that never lay outside the band after the step was never measured
+if abs(drift_mv) gt 5 or late le 10e-6
   echo "time_us = failed"
 else
   print time_us

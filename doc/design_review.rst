@@ -1,0 +1,65 @@
+Design review
+=============
+
+The plan was reviewed twice before the detector was built. The first review gave findings R1 to R9, which the plan and the locked specification took in. The second gave six cases, of which cases 1 to 4 are entered here as S1 to S4 with the shortest simulation that showed each on this design. The table names the test or run that covers each finding, or the part not built yet that will.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - Id
+     - Finding
+     - Covered by
+   * - R1
+     - The acquire bench measured creep, not acquisition.
+     - ``benches/detector/acquire.sp`` runs two passes in one deck with ``alterparam`` and ``reset``: the first reads the held voltage after a 1.6 V pulse, the second starts hold 1 V below it and steps the input. The acquisition row of ``signoff run signoff/detector_sky130.toml`` runs it at every corner. S3 changed its target.
+   * - R2
+     - Unequal capture slopes made the held-error and yield rows unreachable together.
+     - Every pulse of every bench rises and falls at 50 mV/us (``slope`` in each deck). ``minhold size`` aims the centre of the 3.3 V readings at the middle of the window that both rows leave, with the supply shift that the equations compute, and records equation (17) as printed under ``[reference]`` in the sizing file. ``test_window_centre_limit`` and ``test_centre_and_shift_against_capture`` check the window and its aim.
+   * - R3
+     - The droop bench reported an unfinished capture as droop.
+     - The droop pulse has the capture slope. The guard that stops an unfinished capture from being reported is the second-pulse check of S4. ``tests/test_benches.py`` shows it failing on a pulse ten times steeper than the capture slope.
+   * - R4
+     - With the input resting 0.4 V below a 1.0 V peak, the held value creeps whatever the sizes.
+     - The pull-up of node a (MN7, MP3, MP4) is part of the circuit, and it absorbs the subthreshold current of MN1 below its own. The droop row runs with ``vrest = 0`` and the creep row with ``vrest = 0.6``, both with gmin at 1e-15 S from ``[spice] options``. The runner uses the same gmin. ``minhold characterise`` fits the subthreshold swing.
+   * - R5
+     - A bandgap stuck in its zero-current state passed the start-up and supply rows.
+     - Not built yet. The bandgap reference is on ``signoff/pending``.
+   * - R6
+     - MN4's headroom was checked at the easiest corner.
+     - ``minhold size`` checks the headroom of MN4 and the first-capture charge budget at the 1.0 V peak at ff_cold and at ss, -40 C, and refuses a sizing that misses either (``test_checks_just_past_each_limit``, ``test_headroom_margin_sign``, ``test_headroom_against_op``).
+   * - R7
+     - A 100-sample count cannot decide a 90 % yield near its boundary.
+     - Not built yet. The optimiser, with its normal-fit yield, its Wilson interval and the 300-sample acceptance, is on ``signoff/pending`` as ``minhold:optimiser:*``.
+   * - R8
+     - The CI budget was set for 8 cores.
+     - ``.ci/run`` is timed on two cores with ``taskset -c 0,1``. The figure is in ``doc/ci_time.rst``.
+   * - R9
+     - Droop and the tail of acquisition are set by the recovery of node a, not by junction leakage.
+     - The pull-up of node a is a kit-device mirror from the NMOS bias, sized by the tool and included in the equations: the hold settles where MN1 carries the pull-up current. The mirror of MP1 and MP2 uses equal 1 um fingers, because a 0.42 um MP1 against wider MP2 fingers gave a mirror ratio near 3 instead of 8 in the final approach and an acquisition of 1.7 us at ss_hot (schematic probe). Droop and acquisition rows of the sign-off run cover the result.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - Id
+     - Case
+     - Result
+   * - S1
+     - The held output climbs when the same peak repeats, and the capture bench never repeated one.
+     - Held for a detector without a fixed pull-up. The hand start point, with a 0.42 um MP1 and a pull-up of about 50 nA, rose 5.7 mV to 8.3 mV over ten equal pulses (schematic, tt, 3.3 V). The capture bench now applies each peak ten times, and error_mv and within_60mv take the readings after the first and the tenth pulse. With the pull-up fixed in the circuit and sized by the tool, the rise over ten pulses is under 0.1 mV at tt (``repeat_mv``, schematic).
+   * - S2
+     - The bandgap can stick in a state where only the R2 resistors conduct.
+     - Not built yet. The bandgap's start-up must stay active until a PNP conducts, not merely until current flows, and its startup bench must run over mismatch samples with the vref bounds, including at ss, -40 C and 3.0 V. The case stands on ``signoff/pending`` as ``minhold:bandgap_startup:*``.
+   * - S3
+     - The acquisition bench cut off the slow settling and then measured against the low result.
+     - Held. At ss_hot the bench of R1, which let the input fall at once, froze out 23 mV below the value that it settles to with the input held, and reported 0.39 us where the held input gives 0.48 us (schematic, first sizing). The second pass now holds the input at 1.6 V for 20 us, takes the settled value at the end of that hold and measures until out stays within 20 mV of it. A target that still moves by more than 5 mV over the last 10 us of the hold fails the figure.
+   * - S4
+     - The droop bench's 60 mV guard made the stretch corner-error limit mandatory.
+     - Held. With the first sizing, out 20 us after the pulse lay 92 mV and 101 mV below vpeak at ss, 27 C, 3.0 V and 97 mV and 91 mV above it at ff, 27 C, 3.6 V, while a second equal pulse moved out by under 0.01 mV (schematic). The guard is now a completeness check: the pulse is applied twice, and droop_mv_per_ms fails when out after the second pulse differs from out after the first by 20 mV or more. The same runs showed that a 2 us time step put out 400 mV off at ff, 27 C, so every bench limits its step to 0.5 us.

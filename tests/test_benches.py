@@ -1,0 +1,230 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from minhold import netlist, ngspice
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches" / "detector"
+
+# reading time and highest peak so far, worked out by hand from the capture deck
+READINGS = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "first13": (1082e-6, 1.3), "last13": (2090e-6, 1.3),
+            "first16": (2214e-6, 1.6), "last16": (3330e-6, 1.6), "first12": (3438e-6, 1.6), "last12": (4410e-6, 1.6)}
+DROOP = {"vpeak": 1.0, "vrest": 0}
+STEP = 10e-6
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
+
+
+def standin(points, draw=None):
+    """A detector whose out follows a fixed waveform, with a bare hold node for the benches to probe."""
+    lines = [".subckt detector vdd vss in out", f"vout out vss {pwl(points)}", "chold hold vss 1p"]
+    if draw:
+        lines.append(f"idraw vdd vss {pwl(draw)}")
+    return "\n".join(lines + [".ends detector", ""])
+
+
+def bench(name, circuit, replace=(), params=None, wants=()):
+    text = (BENCHES / f"{name}.sp").read_text()
+    for old, new in replace:
+        assert old in text, f"{name}.sp no longer contains {old!r}"
+        text = text.replace(old, new)
+    body = circuit + "\n".join(text.split("\n")[1:])
+    return ngspice.Deck(name, body, params=params or {}, wants=wants)
+
+
+def run(tmp_path, *arguments, **options):
+    return ngspice.run([bench(*arguments, **options)], tmp_path)[0]
+
+
+def capture(tmp_path, errors=None, levels=None):
+    """Capture figures of a stand-in that reads each peak so far plus an error in mV, and 0 V between readings."""
+    points = [(0, 0)]
+    for name, (time, peak) in READINGS.items():
+        value = (levels or {}).get(name, peak + (errors or {}).get(name, 0) / 1000)
+        points += [(time - 3e-6, 0), (time - 2e-6, value), (time + 2e-6, value), (time + 3e-6, 0)]
+    return run(tmp_path, "capture", standin(points))
+
+
+def settling(*tail):
+    """out at 0.5 V until the step, on a ramp to 0.97 V at 0.7 us, then the given points."""
+    return standin([(0, 0.5), (STEP, 0.5), (STEP + 0.7e-6, 0.97), *tail])
+
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("real")
+    spice, _ = netlist.write("detector", "sky130", folder / "netlist")
+    circuit = spice.read_text()
+    decks = [bench("capture", circuit, wants=("error_mv", "within_60mv")),
+             bench("acquire", circuit, wants=("time_us",)),
+             bench("droop", circuit, params=DROOP, wants=("droop_mv_per_ms",)),
+             bench("supply", circuit, wants=("idd_ua",))]
+    return dict(zip(("capture", "acquire", "droop", "supply"), ngspice.run(decks, folder / "runs")))
+
+
+# capture
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"first10": 30, "last12": -20}, 30),
+    ({"first10": -30, "last12": 20}, -30),
+    ({"last10": -20, "first12": 30}, 30),
+    ({"first13": 20, "last16": -30}, -30),
+])
+def test_capture_error_is_the_largest_with_its_sign(tmp_path, errors, worst):
+    assert capture(tmp_path, errors)["error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("worst, within", [(59.5, 1), (60.5, 0), (-59.5, 1), (-60.5, 0)])
+def test_capture_window_edges(tmp_path, worst, within):
+    figures = capture(tmp_path, {"first10": 10, "last13": worst, "last12": -10})
+    assert figures["error_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["within_60mv"] == within
+
+
+@pytest.mark.parametrize("level, error, within", [(1.6, 0, 1), (1.2, -400, 0)])
+def test_capture_lower_peak_is_held_against_highest(tmp_path, level, error, within):
+    figures = capture(tmp_path, levels={"first12": level, "last12": level})
+    assert figures["error_first12"] == pytest.approx(error, abs=0.01)
+    assert figures["error_mv"] == pytest.approx(error, abs=0.01)
+    assert figures["within_60mv"] == within
+
+
+def test_capture_peak_errors_are_first_pulse(tmp_path):
+    figures = capture(tmp_path, {"first10": 5, "last10": 9, "first13": -7, "last13": -3, "first16": 11, "last16": 15})
+    assert figures["error_1v0_mv"] == pytest.approx(5, abs=0.01)
+    assert figures["error_1v3_mv"] == pytest.approx(-7, abs=0.01)
+    assert figures["error_1v6_mv"] == pytest.approx(11, abs=0.01)
+
+
+@pytest.mark.parametrize("changes, worst", [
+    ({"10": 12, "16": -8}, 12),
+    ({"10": -8, "16": 12}, 12),
+    ({"13": 8, "12": -12}, -12),
+    ({"13": -12, "12": 8}, -12),
+])
+def test_capture_repeat_is_the_largest_change_with_its_sign(tmp_path, changes, worst):
+    errors = {f"first{peak}": 5 for peak in ("10", "13", "16", "12")}
+    errors.update({f"last{peak}": 5 + change for peak, change in changes.items()})
+    assert capture(tmp_path, errors)["repeat_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_capture_short_run_fails(tmp_path):
+    with pytest.raises(ngspice.RunError, match="capture"):
+        run(tmp_path, "capture", standin([(0, 1.0)]), replace=[("{t12+10*(2.4/slope+gap)}", "{t12}")])
+
+
+# droop
+
+def droop(tmp_path, change=0.0, fall=0.0, **options):
+    """A stand-in that moves by change between the pulse readings and by fall from 1 ms to 5 ms, in mV."""
+    held = 1.0 + change / 1000
+    points = [(0, 1.0), (120e-6, 1.0), (121e-6, held), (1150e-6, held), (5150e-6, held + fall / 1000)]
+    return run(tmp_path, "droop", standin(points), params=DROOP, **options)
+
+
+@pytest.mark.parametrize("change", [19, -19])
+def test_droop_second_pulse_inside_guard(tmp_path, change):
+    assert droop(tmp_path, change, wants=("droop_mv_per_ms",))["second_pulse_mv"] == pytest.approx(change, abs=0.01)
+
+
+@pytest.mark.parametrize("change", [21, -21])
+def test_droop_second_pulse_past_guard_fails(tmp_path, change):
+    with pytest.raises(ngspice.RunError):
+        droop(tmp_path, change)
+
+
+@pytest.mark.parametrize("fall, rate", [(-4, -1.0), (4, 1.0)])
+def test_droop_keeps_its_sign(tmp_path, fall, rate):
+    assert droop(tmp_path, fall=fall)["droop_mv_per_ms"] == pytest.approx(rate, abs=0.001)
+
+
+def test_droop_without_capture_fails(tmp_path):
+    with pytest.raises(ngspice.RunError):
+        run(tmp_path, "droop", standin([(0, 0)]), params=DROOP, wants=("droop_mv_per_ms",))
+
+
+def test_droop_short_run_fails(tmp_path):
+    with pytest.raises(ngspice.RunError, match="droop"):
+        droop(tmp_path, replace=[("{done+5.05m}", "{done+4m}")])
+
+
+def test_droop_real_is_small(real):
+    assert abs(real["droop"]["droop_mv_per_ms"]) < 1.0
+
+
+@pytest.mark.xfail(strict=True, reason="at slope=500k the real detector overshoots to about 1.39 V on the first "
+                                       "1.0 V pulse and the second pulse moves out by under 0.01 mV, so the guard "
+                                       "passes and the droop figure is printed for a capture near 390 mV high")
+def test_droop_steep_pulse_fails(tmp_path):
+    spice, _ = netlist.write("detector", "sky130", tmp_path / "netlist")
+    with pytest.raises(ngspice.RunError):
+        run(tmp_path, "droop", spice.read_text(), replace=[("slope=50k", "slope=500k")], params=DROOP)
+
+
+# acquire
+
+@pytest.mark.parametrize("circuit", [
+    settling((STEP + 0.701e-6, 1.0)),
+    standin([(0, 0.5), (STEP, 0.5), (STEP + 0.3e-6, 1.05), (STEP + 0.7e-6, 1.021), (STEP + 0.701e-6, 1.0)]),
+    settling((STEP + 0.701e-6, 1.019), (STEP + 1.5e-6, 1.019), (STEP + 1.501e-6, 1.0)),
+], ids=["ramp", "overshoot", "inside"])
+def test_acquire_time_is_last_exit(tmp_path, circuit):
+    assert run(tmp_path, "acquire", circuit, wants=("time_us",))["time_us"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_acquire_just_outside_band(tmp_path):
+    circuit = settling((STEP + 0.701e-6, 1.021), (STEP + 1.5e-6, 1.021), (STEP + 1.501e-6, 1.0))
+    assert run(tmp_path, "acquire", circuit, wants=("time_us",))["time_us"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("drift", [4.9, -4.9])
+def test_acquire_drift_inside_limit(tmp_path, drift):
+    circuit = settling((STEP + 0.701e-6, 1.0), (20e-6, 1.0), (29.9e-6, 1.0 + drift / 1000))
+    figures = run(tmp_path, "acquire", circuit, wants=("time_us",))
+    assert figures["drift_mv"] == pytest.approx(drift, abs=0.01)
+    assert figures["time_us"] == pytest.approx(0.7, abs=0.02)
+
+
+@pytest.mark.parametrize("drift", [5.1, -5.1])
+def test_acquire_drift_past_limit_fails(tmp_path, drift):
+    circuit = settling((STEP + 0.701e-6, 1.0), (20e-6, 1.0), (29.9e-6, 1.0 + drift / 1000))
+    with pytest.raises(ngspice.RunError, match="time_us"):
+        run(tmp_path, "acquire", circuit)
+
+
+def test_acquire_out_that_never_moves_fails(tmp_path):
+    with pytest.raises(ngspice.RunError):
+        run(tmp_path, "acquire", standin([(0, 1.0)]), wants=("time_us",))
+
+
+def test_acquire_short_run_fails(tmp_path):
+    circuit = settling((STEP + 0.701e-6, 1.0))
+    with pytest.raises(ngspice.RunError, match="acquire"):
+        run(tmp_path, "acquire", circuit, replace=[("tran 0.1u 100u 0 5n", "tran 0.1u 25u 0 5n")], wants=("time_us",))
+
+
+# supply
+
+@pytest.mark.parametrize("spike, current", [(92.5e-6, 10), (94.5e-6, 15)], ids=["before", "inside"])
+def test_supply_averages_hold_window(tmp_path, spike, current):
+    draw = [(0, 10e-6), (spike, 10e-6), (spike + 1e-9, 1e-3), (spike + 0.5e-6, 1e-3), (spike + 0.5e-6 + 1e-9, 10e-6)]
+    figures = run(tmp_path, "supply", standin([(0, 1.0)], draw), wants=("idd_ua",))
+    assert figures["idd_ua"] == pytest.approx(current, rel=0.01)
+
+
+# every bench
+
+@pytest.mark.parametrize("name", ["capture", "acquire", "droop", "supply"])
+def test_bench_without_detector_fails(tmp_path, name):
+    with pytest.raises(ngspice.RunError, match=name):
+        run(tmp_path, name, "", params=DROOP if name == "droop" else None)
+
+
+@pytest.mark.parametrize("figure", ["capture.error_mv", "capture.within_60mv", "acquire.time_us",
+                                    "droop.droop_mv_per_ms", "supply.idd_ua"])
+def test_real_figures_are_finite(real, figure):
+    name, key = figure.split(".")
+    assert math.isfinite(real[name][key])
