@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import detector, devices, kits, netlist, sizing
+from . import datasheet, detector, devices, kits, netlist, sizing
 from .ngspice import RunError
 
 BLOCKS = ("detector",)
@@ -24,10 +24,15 @@ def main(argv=None):
     command.add_argument("block", choices=BLOCKS)
     command.add_argument("--kit", required=True)
 
+    command = commands.add_parser("datasheet", help="write a block's datasheet from its last whole sign-off run")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--kit", required=True)
+
     arguments = parser.parse_args(argv)
     try:
         return globals()["_" + arguments.command](arguments)
-    except (kits.KitError, sizing.SizingError, devices.FitError, detector.DesignError, RunError) as error:
+    except (kits.KitError, sizing.SizingError, devices.FitError, detector.DesignError, datasheet.DatasheetError,
+            RunError) as error:
         print(f"minhold: {error}", file=sys.stderr)
         return 2
 
@@ -83,4 +88,10 @@ def _size(arguments):
     for key, value in point.items():
         print(f"{key:28} {value:10.3f}")
     print(f"wrote {path}")
+    return 0
+
+
+def _datasheet(arguments):
+    kits.get(arguments.kit)
+    print(f"wrote {datasheet.write(arguments.block, arguments.kit)}")
     return 0

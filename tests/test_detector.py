@@ -233,3 +233,19 @@ def test_garbled_sizing_refused(tmp_path):
     edge.write_text(devices_edit("MP1 = {w = 1.0", "MP1 = {w = 0.42"))
     sizing.load(edge, "detector")
     assert tomllib.loads(good)["devices"]["MN2"]["l"] == 20.0
+
+
+def test_datasheet_refuses_missing_and_garbled_runs(tmp_path):
+    from minhold import datasheet
+    limits = ROOT / "signoff" / "detector_sky130.limits.toml"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.render("detector", KIT, tmp_path, limits)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "report.json").write_text('{"verdict": "PASS", "checks": {"spec": {"notes": []}}}')
+    (tmp_path / "spec" / "values.csv").write_text("row,where\nheld_error,tt\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.render("detector", KIT, tmp_path, limits)
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nheld_error,tt,5.5,mV,layout\n"
+                                                  "droop,ss_hot temp=27,-0.25,mV/ms,layout\n")
+    text = datasheet.render("detector", KIT, tmp_path, limits)
+    assert "5.5 mV" in text and "-0.25 mV/ms" in text and "-20 to 20 mV" in text

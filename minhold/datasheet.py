@@ -1,0 +1,82 @@
+import csv
+import json
+import subprocess
+import tomllib
+from pathlib import Path
+
+from . import sizing
+
+PORTS = (("vdd", "supply", "3.0 V to 3.6 V"), ("vss", "ground", "substrate"),
+         ("in", "input", "signal whose peak is held, peaks of 1.0 V to 1.6 V"), ("out", "output", "held peak"))
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def _read(folder):
+    folder = Path(folder)
+    try:
+        report = json.loads((folder / "report.json").read_text())
+        with open(folder / "spec" / "values.csv", newline="") as handle:
+            values = list(csv.DictReader(handle))
+    except (FileNotFoundError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{folder}: no whole sign-off run to read ({error})") from None
+    if not values or any(set(row) != {"row", "where", "value", "unit", "netlist"} for row in values):
+        raise DatasheetError(f"{folder}/spec/values.csv is empty or garbled")
+    if "verdict" not in report or "spec" not in report.get("checks", {}):
+        raise DatasheetError(f"{folder}/report.json holds no verdict or no spec check")
+    return report, values
+
+
+def _commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sizing.ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=sizing.ROOT,
+                             capture_output=True, text=True)
+    if head.returncode or changed.stdout.strip():
+        return "a tree with uncommitted changes"
+    return f"commit {head.stdout.strip()}"
+
+
+def render(block, kit, folder, limits):
+    report, values = _read(folder)
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+    where = Path(folder).resolve()
+    where = where.relative_to(sizing.ROOT).as_posix() if where.is_relative_to(sizing.ROOT) else where.name
+    lines = [f".. written by `minhold datasheet {block} --kit {kit}` from {where}; "
+             "run it again rather than edit this file", "",
+             f"Detector on {kit}", "=" * len(f"Detector on {kit}"), "",
+             "The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body "
+             "is tied to its source. Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the "
+             "fitted device figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.", "",
+             f"The figures below were measured by ``signoff run signoff/detector_{kit}.toml`` (signoff "
+             f"{report.get('version', 'of unknown version')}, verdict {report['verdict']}) on the sources of "
+             f"{_commit()}, on the netlist extracted from the layout unless a row says schematic.", "",
+             "Ports", "-----", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Port", "     - Direction", "     - Function"]
+    for port, direction, function in PORTS:
+        lines += [f"   * - {port}", f"     - {direction}", f"     - {function}"]
+    lines += ["", "Specification", "-------------", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Row", "     - Limit", "     - Condition", "     - Value", "     - Netlist"]
+    for value in values:
+        row = rows.get(value["row"])
+        if row is None:
+            raise DatasheetError(f"row {value['row']} is not in {limits}")
+        limit = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
+        limit = (f"at least {row['min']:g}" if "max" not in row else f"at most {row['max']:g}" if "min" not in row
+                 else limit) + (" (stretch)" if row.get("stretch") else "")
+        lines += [f"   * - {row.get('about', row['name'])}", f"     - {limit} {value['unit']}".rstrip(),
+                  f"     - {value['where']}", f"     - {float(value['value']):.4g} {value['unit']}".rstrip(),
+                  f"     - {value['netlist']}"]
+    notes = [note for note in report["checks"]["spec"].get("notes", []) if note.startswith("stretch row")]
+    if notes:
+        lines += ["", "Stretch rows gate nothing. The run printed:", ""] + [f"- {note}" for note in notes]
+    return "\n".join(lines) + "\n"
+
+
+def write(block, kit, folder=None, out=None):
+    folder = Path(folder or sizing.ROOT / "build" / "signoff" / f"{block}_{kit}")
+    out = Path(out or sizing.ROOT / "doc" / f"{block}_{kit}.rst")
+    limits = sizing.ROOT / "signoff" / f"{block}_{kit}.limits.toml"
+    out.write_text(render(block, kit, folder, limits))
+    return out
