@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the detector was built. The first review gave findings R1 to R9, which the plan and the locked specification took in. The second gave six cases, of which cases 1 to 4 are entered here as S1 to S4 with the shortest simulation that showed each on this design. The table names the test or run that covers each finding, or the part not built yet that will.
+Two reviews of the plan came before the detector was built. The first gave findings R1 to R9, which the plan and the locked specification took in. The second gave cases 1 to 4, entered here as S1 to S4 with the shortest simulation that showed each on this design. The table names the test or run that covers each finding, or the part not built yet that will.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - Every pulse of every bench rises and falls at 50 mV/us (``slope`` in each deck). ``minhold size`` aims the centre of the 3.3 V readings at the middle of the window that both rows leave, with the supply shift that the equations compute, and records equation (17) as printed under ``[reference]`` in the sizing file. ``test_window_centre_limit`` and ``test_centre_and_shift_against_capture`` check the window and its aim.
    * - R3
      - The droop bench reported an unfinished capture as droop.
-     - The droop pulse has the capture slope. The guard that stops an unfinished capture from being reported is the second-pulse check of S4. ``tests/test_benches.py`` shows it failing on a pulse ten times steeper than the capture slope.
+     - The droop pulse has the capture slope. The guard that stops an unfinished capture from being reported is the second-pulse check of S4, and a first pulse that leaves out less than half way up the pulse fails the figure too. ``tests/test_benches.py`` trips the guard with stand-ins whose second reading moves by 21 mV or whose out never rises. On the real detector a pulse ten times steeper than the capture slope does not trip it: the capture is complete but overshoots to about 1.39 V on a 1.0 V peak (schematic, tt), and the second pulse adds under 0.01 mV. That test stays in as a listed miss (``test_droop_steep_pulse_fails``).
    * - R4
      - With the input resting 0.4 V below a 1.0 V peak, the held value creeps whatever the sizes.
      - The pull-up of node a (MN7, MP3, MP4) is part of the circuit, and it absorbs the subthreshold current of MN1 below its own. The droop row runs with ``vrest = 0`` and the creep row with ``vrest = 0.6``, both with gmin at 1e-15 S from ``[spice] options``. The runner uses the same gmin. ``minhold characterise`` fits the subthreshold swing.
@@ -53,7 +53,7 @@ Cases of the second review
      - Result
    * - S1
      - The held output climbs when the same peak repeats, and the capture bench never repeated one.
-     - Held for a detector without a fixed pull-up. The hand start point, with a 0.42 um MP1 and a pull-up of about 50 nA, rose 5.7 mV to 8.3 mV over ten equal pulses (schematic, tt, 3.3 V). The capture bench now applies each peak ten times, and error_mv and within_60mv take the readings after the first and the tenth pulse. With the pull-up fixed in the circuit and sized by the tool, the rise over ten pulses is under 0.1 mV at tt (``repeat_mv``, schematic).
+     - Held in part. The climb that the case works out for the report's form, with no pull-up, was not simulated, because the pull-up of node a is fixed in the circuit. The hand start point, with a pull-up of about 50 nA and a 0.42 um MP1, still rose 5.7 mV to 8.3 mV over ten equal pulses (schematic, tt, 3.3 V). The capture bench now applies each peak ten times, and error_mv and within_60mv take the readings after the first and the tenth pulse. With the pull-up fixed in the circuit and sized by the tool, the rise over ten pulses is under 0.1 mV at tt (``repeat_mv``, schematic).
    * - S2
      - The bandgap can stick in a state where only the R2 resistors conduct.
      - Not built yet. The bandgap's start-up must stay active until a PNP conducts, not merely until current flows, and its startup bench must run over mismatch samples with the vref bounds, including at ss, -40 C and 3.0 V. The case stands on ``signoff/pending`` as ``minhold:bandgap_startup:*``.

@@ -40,7 +40,7 @@ def point(figures, gate):
 # hand calculations from the same sweep
 def test_vt_and_kp_match_two_points(measured):
     figures, fit = measured
-    (low, first), (high, second) = point(figures, 1.3), point(figures, 2.1)
+    (low, first), (high, second) = point(figures, 1.0), point(figures, 1.7)
     slope = (math.sqrt(second) - math.sqrt(first)) / (high - low)
     vt = low - math.sqrt(first) / slope
     kp = 2 * slope ** 2 * 2.0 / devices.WIDTH * 1e6
@@ -113,7 +113,7 @@ def test_strong_window_needs_enough_points():
     vgs, current = devices.sweep(made_up(step=0.25), "saturated")
     with pytest.raises(devices.FitError, match="points in the strong-inversion window"):
         devices.square(vgs, current)
-    vgs, current = devices.sweep(made_up(step=0.2), "saturated")
+    vgs, current = devices.sweep(made_up(step=0.16), "saturated")
     assert devices.square(vgs, current)[0] == pytest.approx(0.7, abs=0.01)
 
 
