@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from . import kits, ngspice
+from . import kits, ngspice, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -337,12 +337,7 @@ def load_fits(kit, path=None):
     """{(device, length, corner): Fit} of a kit's fits file."""
     kits.get(kit)
     path = Path(path or path_of(kit))
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise FitError(f"{path}: no fits file, run minhold characterise --kit {kit}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise FitError(f"{path}: not a fits file ({error})") from None
+    data = sizing.read_toml(path, FitError, "fits file", f", run minhold characterise --kit {kit}")
     if data.get("kit") != kit:
         raise FitError(f"{path}: fits kit {data.get('kit')!r}, not {kit!r}")
     fits = {}

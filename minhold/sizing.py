@@ -35,15 +35,20 @@ def path_of(block, kit):
     return ROOT / "designs" / block / f"{kit}.toml"
 
 
+def read_toml(path, error, what, hint=""):
+    """A TOML file's tables; a missing or garbled file raises error, naming what it should have been."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no {what}{hint}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: not a {what} ({problem})") from None
+
+
 def load(path, block=None):
     """Read a sizing file and check it against the topology and the kit's device limits."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no sizing file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: not a sizing file ({error})") from None
+    data = read_toml(path, SizingError, "sizing file")
     for key in ("block", "kit", "command", "devices"):
         if key not in data:
             raise SizingError(f"{path}: {key} is missing")
