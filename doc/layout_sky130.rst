@@ -1,0 +1,18 @@
+SKY130 layout
+=============
+
+``layout/sky130/detector.tcl`` draws the detector in Magic from the sizes that ``minhold netlist`` writes to ``build/netlist/sky130/detector_sizes.tcl``. Every device comes from the kit's generators (``magic::gencell sky130::...``). A transistor is drawn as nf fingers of w/nf, and Magic's extraction gives one device a finger, which the sign-off merges back to the width of the schematic. The resistor is drawn as straight segments of l/segments in series, joined on first metal, and the capacitor as m separate MIM units with the top plate on hold.
+
+The pair (MN1, MN2), the PMOS mirrors (MP3, MP4, MP1, MP2, in one n-well) and the NMOS mirror (MN6, MN5, MN4, with MN5 in the middle) are each placed side by side inside shared guard rings. No dummies are drawn, because every device of a group sits in the same ring. MN3 sits in its own deep n-well with an n-well ring on vdd and a p-tap ring on out. Placement follows the generated cells' sizes: large devices are folded into rows of fingers, the blocks are packed into shelves with a routing channel above each, and one vertical wire a shared net joins the channels. vdd, vss, in and out are labelled as ports on third metal in the top cell, and hold is labelled there too.
+
+``make layout`` writes ``build/gds/detector.gds``. The script removes the old GDS first and exits non-zero when it fails.
+
+Body of MN3
+-----------
+
+Before the full layout was drawn, a small cell checked that the extraction gives a transistor in deep n-well a body net of its own. The cell held a follower ``XM1 vdd g out out`` (w = 4 um in two fingers, l = 1 um) in a deep n-well with its n-well ring on vdd and its p-tap ring on out, and a second transistor ``XM2 out g vss vss`` on the substrate. ``signoff extract`` on it gave the two fingers of XM1 as ``X1 out g vdd out`` and ``X2 vdd g out out``, with the body on out, and XM2 as ``X0 out g vss vss``. ``signoff run --only drc,lvs`` passed on the cell. The cell itself was a scratch project and is not kept.
+
+Results
+-------
+
+On commit 48fdb66 the sign-off run passed DRC in the KLayout deck and in Magic's full rules, and LVS matched 13 devices and 4 ports. The bounding box is 7368 um^2, against a limit of 20000 um^2. Most of it is the NMOS mirror, three devices of 74.8 um by 8 um, and the 1000 um^2 of MIM. With the planted fault, which doubles the width of MN4, the layout grows to 9142 um^2 and still passes DRC and LVS, so that only the held-error row catches the fault.
