@@ -30,9 +30,11 @@ def layout_dict(block, data):
     kit = kits.get(data["kit"])
     lines = [f"# {block} sizes for {kit.name}, written by minhold netlist from designs/{block}/{kit.name}.toml",
              "set sizes [dict create]"]
+    nets = connections(block)
     for name, generic in sizing.instances(block).items():
         pairs = " ".join(f"{key} {value:g}" for key, value in data["devices"][name].items())
-        lines.append(f"dict set sizes {name} [dict create device {kit.device(generic).model} {pairs}]")
+        lines.append(f"dict set sizes {name} [dict create device {kit.device(generic).model} {pairs} "
+                     f"nets {{{' '.join(nets[name])}}}]")
     return "\n".join(lines) + "\n"
 
 
@@ -45,6 +47,16 @@ def write(block, kit_name, out="build/netlist"):
     tcl = folder / f"{block}_sizes.tcl"
     tcl.write_text(layout_dict(block, data))
     return spice, tcl
+
+
+def connections(block):
+    """{device name: its nets in the topology's order}."""
+    found = {}
+    for line in sizing.topology(block).read_text().split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1].startswith("{"):
+            found[words[0][1:]] = words[1:-2]
+    return found
 
 
 def ports(block):

@@ -4,21 +4,6 @@ set wide {vdd 0.6 vss 0.6}
 set order {vss hold in a tail bias pb out vdd}
 set ports {vdd vss in out}
 
-# drain gate source body
-set connections {
-    MN1 {a in tail vss}
-    MN2 {vdd hold tail vss}
-    MN3 {vdd hold out out}
-    MN4 {tail bias vss vss}
-    MN5 {bias bias vss vss}
-    MN6 {out bias vss vss}
-    MN7 {pb bias vss vss}
-    MP1 {a a vdd vdd}
-    MP2 {hold a vdd vdd}
-    MP3 {pb pb vdd vdd}
-    MP4 {a pb vdd vdd}
-}
-
 # placement blocks, matched devices side by side in one
 set blocks {
     resistor {kind psub devices R}
@@ -789,6 +774,14 @@ set status [catch {
     set scratch [file normalize [file join [file dirname $env(GDS)] scratch[pid]]]
     file mkdir $scratch
     source $env(SIZES)
+
+    # drain gate source body of each transistor, from the topology
+    set connections [dict create]
+    dict for {name size} $sizes {
+        if {[dict exists $size nf]} {
+            dict set connections $name [dict get $size nets]
+        }
+    }
     build
 } message]
 if {[info exists scratch]} {
