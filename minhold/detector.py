@@ -11,6 +11,7 @@ SUPPLY = 3.3
 LOW_SUPPLY = 3.0
 PEAKS = (1.0, 1.3, 1.6)
 HOLD_CAP = 2e-12
+LOAD_CAP = 2e-12
 SLOPE = 50e3
 
 # rows that the window serves, in mV
@@ -34,14 +35,17 @@ PULL_UP_LENGTH = 4.0
 PULL_UP_FINGER = 4.0
 PULL_UP_LEG = 8
 PULL_UP_DIODE = 5
-PULL_UP_FINGERS = 2
+# a new peak must first pull node a down from vdd, so a peak just above the held one is missed by a
+# band that narrows as the square root of the pull-up current; four fingers of five give IR/10
+PULL_UP_FINGERS = 4
 FINGER = 8.0
 CAP_UNIT = 22.4
 CAP_UNITS = 2
 SEGMENTS = 5
 
-# allowances and budgets
-PEAK_SPREAD_FLOOR = 4.0
+# allowances and budgets; the re-arm allowance is what the capture bench's 20 mV steps read
+# below the repeated peaks with a pull-up of IR/10 (schematic, tt)
+REARM_ALLOWANCE = 10.0
 SETTLE_BUDGET = 0.5e-6
 CAPTURE_SHORTFALL = 5e-3
 HEADROOM_UT = 4.0
@@ -298,7 +302,7 @@ def window(sizes, model, low_model, resistance, coefficients):
     high = errors_mv(readings(sizes, model, resistance, SUPPLY))
     low = errors_mv(readings(sizes, low_model, resistance, LOW_SUPPLY))
     shift = sum(high) / len(high) - sum(low) / len(low)
-    spread = max(max(high) - min(high), PEAK_SPREAD_FLOOR)
+    spread = max(high) - min(high) + REARM_ALLOWANCE
     sigma = mismatch_sigma(sizes, low_model, resistance, LOW_SUPPLY, coefficients)
     return Window(shift, spread, sigma), (max(high) + min(high)) / 2
 
@@ -345,14 +349,17 @@ CAP_DENSITY = 2e-15
 
 
 def settling(sizes, model, resistance, supply):
-    """Slew and subthreshold approach of a 1 V acquisition step, ending 20 mV from the settled value."""
+    """Slew and subthreshold approach of a 1 V acquisition step, then the follower's own approach into the load."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[-1])
     gain = ratio(sizes, "MP2") / ratio(sizes, "MP1")
-    slope = model["MN1"].n * model["MN1"].ut
-    approach = capacitance(sizes) * slope / (gain * point.ipu)
-    start, end = 0.1 / slope, 0.02 / slope
     slew = capacitance(sizes) * 1.0 / (gain * point.ib)
-    return slew + approach * math.log((1 - math.exp(-start)) / (1 - math.exp(-end))), point
+
+    def approach(cap, current, device):
+        slope = model[device].n * model[device].ut
+        start, end = 0.1 / slope, 0.02 / slope
+        return cap * slope / current * math.log((1 - math.exp(-start)) / (1 - math.exp(-end)))
+
+    return slew + approach(capacitance(sizes), gain * point.ipu, "MN1") + approach(LOAD_CAP, point.iout, "MN3"), point
 
 
 def supply_current(sizes, model, resistance, supply):
@@ -441,15 +448,7 @@ class Design:
 
 def design(fits, resistors, coefficients):
     """Sizes from the design rules and equations (1) to (17), aimed at the window's centre, with their checks."""
-    for fingers in range(1, PULL_UP_DIODE + 1):
-        sizes = rule_sizes(fits, resistors, fingers)
-        slow = settling(dict(sizes, MN2=dict(sizes["MN2"], w=2.0)), models(fits, sizes, "ss_hot"),
-                        resistance_at(sizes, resistors, "ss_hot"), CORNERS["ss_hot"][1])[0]
-        if slow <= SETTLE_BUDGET:
-            break
-    else:
-        raise DesignError(f"acquisition estimate {slow * 1e6:.2f} us at ss_hot with the largest pull-up, "
-                          f"budget {SETTLE_BUDGET * 1e6:.2f} us")
+    sizes = rule_sizes(fits, resistors)
 
     # the window depends a little on MN2, so aim twice
     target = 0.0

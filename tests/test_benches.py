@@ -8,8 +8,10 @@ from minhold import netlist, ngspice
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "detector"
 
 # reading time and highest peak so far, worked out by hand from the capture deck
-READINGS = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "first13": (1082e-6, 1.3), "last13": (2090e-6, 1.3),
-            "first16": (2214e-6, 1.6), "last16": (3330e-6, 1.6), "first12": (3438e-6, 1.6), "last12": (4410e-6, 1.6)}
+READINGS = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "step102": (1070.8e-6, 1.02),
+            "first13": (1182.8e-6, 1.3), "last13": (2190.8e-6, 1.3), "step132": (2303.6e-6, 1.32),
+            "step158": (2426.8e-6, 1.58), "first16": (2550.8e-6, 1.6), "last16": (3666.8e-6, 1.6),
+            "first12": (3774.8e-6, 1.6), "last12": (4746.8e-6, 1.6)}
 DROOP = {"vpeak": 1.0, "vrest": 0}
 STEP = 10e-6
 
@@ -48,9 +50,9 @@ def capture(tmp_path, errors=None, levels=None):
     return run(tmp_path, "capture", standin(points))
 
 
-def settling(*tail):
-    """out at 0.5 V until the step, on a ramp to 0.97 V at 0.7 us, then the given points."""
-    return standin([(0, 0.5), (STEP, 0.5), (STEP + 0.7e-6, 0.97), *tail])
+def settling(*tail, start=0.0):
+    """out at start until the step, on a ramp to 0.97 V at 0.7 us, then the given points."""
+    return standin([(0, start), (STEP, start), (STEP + 0.7e-6, 0.97), *tail])
 
 
 @pytest.fixture(scope="module")
@@ -111,9 +113,22 @@ def test_capture_repeat_is_the_largest_change_with_its_sign(tmp_path, changes, w
     assert capture(tmp_path, errors)["repeat_mv"] == pytest.approx(worst, abs=0.01)
 
 
+@pytest.mark.parametrize("errors, worst", [
+    ({"step102": -25, "first16": 15}, -25),
+    ({"step158": 25, "last10": -15}, 25),
+    ({"step132": -18, "step102": 12}, -18),
+])
+def test_capture_steps_count_in_the_worst(tmp_path, errors, worst):
+    figures = capture(tmp_path, errors)
+    assert figures["error_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["step_mv"] == pytest.approx(worst if "step" in max(errors, key=lambda name: abs(errors[name])) else
+                                               max((value for name, value in errors.items() if "step" in name), key=abs),
+                                               abs=0.01)
+
+
 def test_capture_short_run_fails(tmp_path):
     with pytest.raises(ngspice.RunError, match="capture"):
-        run(tmp_path, "capture", standin([(0, 1.0)]), replace=[("{t12+10*(2.4/slope+gap)}", "{t12}")])
+        run(tmp_path, "capture", standin([(0, 1.0)]), replace=[("{t12+10*p12}", "{t12}")])
 
 
 # droop
@@ -155,9 +170,9 @@ def test_droop_real_is_small(real):
     assert abs(real["droop"]["droop_mv_per_ms"]) < 1.0
 
 
-@pytest.mark.xfail(strict=True, reason="at slope=500k the real detector overshoots to about 1.39 V on the first "
+@pytest.mark.xfail(strict=True, reason="at slope=500k the real detector overshoots to about 1.45 V on the first "
                                        "1.0 V pulse and the second pulse moves out by under 0.01 mV, so the guard "
-                                       "passes and the droop figure is printed for a capture near 390 mV high")
+                                       "passes and the droop figure is printed for a capture near 450 mV high")
 def test_droop_steep_pulse_fails(tmp_path):
     spice, _ = netlist.write("detector", "sky130", tmp_path / "netlist")
     with pytest.raises(ngspice.RunError):
@@ -168,7 +183,7 @@ def test_droop_steep_pulse_fails(tmp_path):
 
 @pytest.mark.parametrize("circuit", [
     settling((STEP + 0.701e-6, 1.0)),
-    standin([(0, 0.5), (STEP, 0.5), (STEP + 0.3e-6, 1.05), (STEP + 0.7e-6, 1.021), (STEP + 0.701e-6, 1.0)]),
+    standin([(0, 0.0), (STEP, 0.0), (STEP + 0.3e-6, 1.05), (STEP + 0.7e-6, 1.021), (STEP + 0.701e-6, 1.0)]),
     settling((STEP + 0.701e-6, 1.019), (STEP + 1.5e-6, 1.019), (STEP + 1.501e-6, 1.0)),
 ], ids=["ramp", "overshoot", "inside"])
 def test_acquire_time_is_last_exit(tmp_path, circuit):
@@ -193,6 +208,18 @@ def test_acquire_drift_past_limit_fails(tmp_path, drift):
     circuit = settling((STEP + 0.701e-6, 1.0), (20e-6, 1.0), (29.9e-6, 1.0 + drift / 1000))
     with pytest.raises(ngspice.RunError, match="time_us"):
         run(tmp_path, "acquire", circuit)
+
+
+@pytest.mark.parametrize("start", [0.09, -0.09])
+def test_acquire_step_inside_limit(tmp_path, start):
+    circuit = settling((STEP + 0.701e-6, 1.0), start=start)
+    assert run(tmp_path, "acquire", circuit, wants=("time_us",))["step_v"] == pytest.approx(1.0 - start, abs=1e-3)
+
+
+@pytest.mark.parametrize("start", [0.11, -0.11])
+def test_acquire_step_past_limit_fails(tmp_path, start):
+    with pytest.raises(ngspice.RunError, match="time_us"):
+        run(tmp_path, "acquire", settling((STEP + 0.701e-6, 1.0), start=start))
 
 
 def test_acquire_out_that_never_moves_fails(tmp_path):

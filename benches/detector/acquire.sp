@@ -25,15 +25,18 @@ tran 0.1u 100u 0 5n
 * settled value with the input still at 1.6 V, then the last time out lies outside 20 mV of it
 meas tran settled find v(out) at=29.9u
 meas tran early find v(out) at=20u
+meas tran before find v(out) at=9.9u
 let outside = abs(v(out) - settled) gt 0.02
 let window = time lt 29.9e-6
 let late = vecmax(time * outside * window)
 let time_us = (late - 10e-6) * 1e6
 let drift_mv = (settled - early) * 1000
-print settled drift_mv
+let step_v = settled - before
+print settled drift_mv step_v
 * a target still moving by more than 5 mV over the last 10 us of the step is no settled value,
-* and an out that never lay outside the band after the step was never measured
-if abs(drift_mv) gt 5 or late le 10e-6
+* an out that never lay outside the band after the step was never measured, and a step
+* more than 0.1 V from 1 V is not the step of the row
+if abs(drift_mv) gt 5 or late le 10e-6 or abs(step_v - 1) gt 0.1
   echo "time_us = failed"
 else
   print time_us
