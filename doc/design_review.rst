@@ -21,7 +21,7 @@ Findings of the first review
      - Every pulse of every bench rises and falls at 50 mV/us (``slope`` in each deck). ``minhold size`` aims the centre of the 3.3 V readings at the middle of the window that both rows leave, with the supply shift that the equations compute, and records equation (17) as printed under ``[reference]`` in the sizing file. ``test_window_centre_limit`` and ``test_centre_and_shift_against_capture`` check the window and its aim.
    * - R3
      - The droop bench reported an unfinished capture as droop.
-     - The droop pulse has the capture slope. The guard that stops an unfinished capture from being reported is the second-pulse check of S4, and a first pulse that leaves out less than half way up the pulse fails the figure too. ``tests/test_benches.py`` trips the guard with stand-ins whose second reading moves by 21 mV or whose out never rises. On the real detector a pulse ten times steeper than the capture slope does not trip it: the capture is complete but overshoots to about 1.39 V on a 1.0 V peak (schematic, tt), and the second pulse adds under 0.01 mV. That test stays in as a listed miss (``test_droop_steep_pulse_fails``).
+     - The droop pulse has the capture slope. The guard that stops an unfinished capture from being reported is the second-pulse check of S4, and a first pulse that leaves out less than half way up the pulse fails the figure too. ``tests/test_benches.py`` trips the guard with stand-ins whose second reading moves by 21 mV or whose out never rises. On the real detector a pulse ten times steeper than the capture slope does not trip it: the capture is complete but overshoots to about 1.45 V on a 1.0 V peak (schematic, tt), and the second pulse adds under 0.01 mV. That test stays in as a listed miss (``test_droop_steep_pulse_fails``).
    * - R4
      - With the input resting 0.4 V below a 1.0 V peak, the held value creeps whatever the sizes.
      - The pull-up of node a (MN7, MP3, MP4) is part of the circuit, and it absorbs the subthreshold current of MN1 below its own. The droop row runs with ``vrest = 0`` and the creep row with ``vrest = 0.6``, both with gmin at 1e-15 S from ``[spice] options``. The runner uses the same gmin. ``minhold characterise`` fits the subthreshold swing.
@@ -63,3 +63,33 @@ Cases of the second review
    * - S4
      - The droop bench's 60 mV guard made the stretch corner-error limit mandatory.
      - Held. With the first sizing, out 20 us after the pulse lay 92 mV and 101 mV below vpeak at ss, 27 C, 3.0 V and 97 mV and 91 mV above it at ff, 27 C, 3.6 V, while a second equal pulse moved out by under 0.01 mV (schematic). The guard is now a completeness check: the pulse is applied twice, and droop_mv_per_ms fails when out after the second pulse differs from out after the first by 20 mV or more. The same runs showed that a 2 us time step put out 400 mV off at ff, 27 C, so every bench limits its step to 0.5 us.
+
+Review of the changed plan
+--------------------------
+
+The fixed pull-up of node a, the sizing rules and the changed benches alter the plan, so they were reviewed again by one reviewer who had only the specification, the plan and a summary of the changes, and who ran nothing. The findings were then checked by the shortest simulation that shows each, on the schematic at tt unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - Id
+     - Finding
+     - Result
+   * - F1
+     - Between captures the pull-up holds node a at vdd, so a new peak only slightly above the held one is missed until MN1 has pulled node a down to where MP1 conducts. The capture bench, with its 300 mV steps and exact repeats, could not see it.
+     - Held. With a pull-up of about 100 nA, a 1.02 V peak after a 1.0 V one read -18.1 mV, against -2.2 mV for the 1.0 V peak. The band narrows as the square root of the pull-up current, so the tool now sets the pull-up at IR/10, about 400 nA: the 1.02 V peak then reads 12.1 mV against 11.7 mV, and a 1.03 V peak straight after it reads 10 mV low. The capture bench adds single pulses to 1.02 V, 1.32 V and 1.58 V, each 20 mV above the peak held before it, and takes their readings into error_mv and within_60mv (``step_mv`` prints the worst of them). The sizing window carries a re-arm allowance of 10 mV for this band.
+   * - F2
+     - The acquire bench did not check the size of the step.
+     - Held in part. The second pass now fails when out settles less than 0.9 V or more than 1.1 V above its value just before the step. The initial condition of the second pass is applied after ``reset`` (hold 1 V below the first pass's held value 5 us into the second pass, in a probe), and the second pass already limits the time step to 5 ns.
+   * - F3
+     - The headroom and first-capture checks assumed that MN1 is sized like MN2.
+     - Already handled. ``minhold size`` takes the tail from the fitted weak-inversion and square-law model of MN1 at its own W/L, and the first-capture check solves MN1, MN2 and MN4 in triode together for the tail at every time step.
+   * - F4
+     - The computed supply shift left out DIBL of MN1 and MN3 and resistor mismatch.
+     - Already handled in part. The equations take lambda of MN2, MN3, MN4 and MN6 at their drain voltages and the resistor's own Pelgrom term into the mismatch sigma. ``test_centre_and_shift_against_capture`` holds the computed shift within 10 mV of the capture bench at 3.3 V and 3.0 V, and ``test_mismatch_sigma_against_monte_carlo`` holds the sigma within a factor of 1.6 of a 40-sample Monte Carlo run.
+   * - F5
+     - Two 22.4 um MIM units give about 2 pF on SKY130 but less on SG13G2.
+     - Not built yet. The SG13G2 sizing must size its cap_cmim units for the same 2 pF, and comes with the SG13G2 detector (``detector_sg13g2:*`` on ``signoff/pending``).
+
+The reviewer found no fault in the dead zone of the first 1.0 V capture, the acquisition with the pull-up, the 5 mV drift guard of the acquire bench, droop and creep, the droop bench's guards, repeated peaks, the supply current of the pull-up branch, the mismatch of the pull-up, the settle condition of the equations, the planted fault and the 0.5 us time step.

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import datasheet, detector, devices, kits, netlist, sizing
+from . import benches, datasheet, detector, devices, kits, netlist, sizing
 from .ngspice import RunError
 
 BLOCKS = ("detector",)
@@ -23,6 +23,8 @@ def main(argv=None):
     command = commands.add_parser("size", help="size a block from its design equations and write its sizing file")
     command.add_argument("block", choices=BLOCKS)
     command.add_argument("--kit", required=True)
+    command.add_argument("--calibrate", metavar="NETLIST",
+                         help="netlist of the committed sizing, such as the extracted one, to measure the lag of node a on")
 
     command = commands.add_parser("datasheet", help="write a block's datasheet from its last whole sign-off run")
     command.add_argument("block", choices=BLOCKS)
@@ -69,20 +71,36 @@ def _size(arguments):
     fits = devices.load_fits(kit.name)
     resistors = devices.load_resistors(kit.name)
     coefficients = {generic: kit.mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
-    found = detector.design(fits, resistors, coefficients)
     command = f"minhold size {arguments.block} --kit {kit.name}"
+    path = sizing.path_of(arguments.block, kit.name)
+
+    # the equations leave out the lag of node a, so one capture run measures how far the readings lie above them
+    if arguments.calibrate:
+        command += f" --calibrate {arguments.calibrate}"
+        measured_sizes = sizing.load(path, arguments.block)["devices"]
+        circuit = benches.read_netlist(arguments.calibrate)
+        where = arguments.calibrate
+    else:
+        measured_sizes = detector.design(fits, resistors, coefficients).sizes
+        circuit = netlist.render(arguments.block, {"kit": kit.name, "devices": measured_sizes})
+        where = "the schematic of the uncorrected sizing"
+    measured, _ = benches.capture_centre(circuit, kit.name)
+    offset = measured - detector.equation_centre(measured_sizes, fits, resistors)
+    found = detector.design(fits, resistors, coefficients, offset)
+
     window = found.window
-    point = {"centre_mv": found.centre, "target_mv": window.centre, "window_low_mv": window.lower,
+    point = {"centre_mv": found.centre + offset, "target_mv": window.centre, "window_low_mv": window.lower,
              "window_high_mv": window.upper, "supply_shift_mv": window.shift, "peak_spread_mv": window.spread,
-             "mismatch_sigma_mv": window.sigma, **found.checks, "area_um2": detector.area(found.sizes)}
+             "mismatch_sigma_mv": window.sigma, "lag_offset_mv": offset, **found.checks,
+             "area_um2": detector.area(found.sizes)}
     data = {"header": [f"written by `{command}` from designs/fits/{kit.name}.toml; the netlist and the layout read it",
-                       "point: what equations (1) to (17) and the sizing checks give for these sizes",
+                       "point: what equations (1) to (17) and the sizing checks give for these sizes; lag_offset_mv is",
+                       f"how far the capture bench at tt, 3.3 V read above the equations on {where}",
                        "reference: equation (17) as printed, error = 0 at 3.3 V, for the optimiser's reference runs"],
             "block": arguments.block, "kit": kit.name, "command": command,
             "point": {key: round(value, 3) for key, value in point.items()},
             "reference": {"MN2": dict(found.sizes["MN2"], w=found.reference_width)},
             "devices": found.sizes}
-    path = sizing.path_of(arguments.block, kit.name)
     path.write_text(sizing.dump(data))
     sizing.load(path, arguments.block)
     for key, value in point.items():

@@ -24,13 +24,13 @@ REFERENCE_CURRENT = 4e-6
 MIRROR_LENGTH = 8.0
 MIRROR_OVERDRIVE = 0.10
 PAIR_LENGTH = 1.0
-PAIR_WIDTH = 40.0
+PAIR_WIDTH = 20.0
 HOLD_SIDE_LENGTH = 20.0
 FOLLOWER_LENGTH = 2.0
 FOLLOWER_OVERDRIVE = 0.10
 LOAD_WIDTH = 1.0
 LOAD_LENGTH = 0.5
-CHARGE_RATIO = 8
+CHARGE_RATIO = 4
 PULL_UP_LENGTH = 4.0
 PULL_UP_FINGER = 4.0
 PULL_UP_LEG = 8
@@ -446,18 +446,27 @@ class Design:
     reference_width: float
 
 
-def design(fits, resistors, coefficients):
-    """Sizes from the design rules and equations (1) to (17), aimed at the window's centre, with their checks."""
+def equation_centre(sizes, fits, resistors):
+    """Centre of the 3.3 V readings over the peaks (mV), by the equations."""
+    found = errors_mv(readings(sizes, models(fits, sizes, "tt"), resistance_at(sizes, resistors, "tt"), SUPPLY))
+    return (max(found) + min(found)) / 2
+
+
+def design(fits, resistors, coefficients, offset=0.0):
+    """Sizes from the design rules and equations (1) to (17), aimed at the window's centre, with their checks.
+
+    offset (mV) is how far the simulated readings lie above the equations' static ones, which leave out the lag
+    of node a after each peak; the aim is lowered by it."""
     sizes = rule_sizes(fits, resistors)
 
     # the window depends a little on MN2, so aim twice
     target = 0.0
     for _ in range(3):
-        sizes["MN2"]["w"] = solve_hold_side(sizes, fits, resistors, target)
+        sizes["MN2"]["w"] = solve_hold_side(sizes, fits, resistors, target - offset)
         found, centre = window(sizes, models(fits, sizes, "tt"), models(fits, sizes, "tt_low"),
                                resistance_at(sizes, resistors, "tt"), coefficients)
         target = found.centre
-    sizes["MN2"]["w"] = solve_hold_side(sizes, fits, resistors, target)
+    sizes["MN2"]["w"] = solve_hold_side(sizes, fits, resistors, target - offset)
     found, centre = window(sizes, models(fits, sizes, "tt"), models(fits, sizes, "tt_low"),
                            resistance_at(sizes, resistors, "tt"), coefficients)
     sizes["MN2"] = _mos(sizes["MN2"]["w"], HOLD_SIDE_LENGTH)

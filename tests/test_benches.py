@@ -255,3 +255,33 @@ def test_bench_without_detector_fails(tmp_path, name):
 def test_real_figures_are_finite(real, figure):
     name, key = figure.split(".")
     assert math.isfinite(real[name][key])
+
+
+# centre of the readings, as the sizing measures it
+
+def capture_standin(errors):
+    points = [(0, 0)]
+    for name, (time, peak) in READINGS.items():
+        value = peak + errors.get(name, 0) / 1000
+        points += [(time - 3e-6, 0), (time - 2e-6, value), (time + 2e-6, value), (time + 3e-6, 0)]
+    return standin(points)
+
+
+@pytest.mark.parametrize("errors, centre", [
+    ({"first10": 12, "step132": -4}, 4.0),
+    ({"first10": -4, "step132": 12}, 4.0),
+    ({"last16": -30, "first13": -2}, -15.0),
+])
+def test_capture_centre_is_the_middle_of_the_readings(tmp_path, errors, centre):
+    from minhold import benches
+    found, readings = benches.capture_centre(capture_standin(errors), "sky130", tmp_path)
+    assert found == pytest.approx(centre, abs=0.01)
+    assert len(readings) == len(READINGS)
+
+
+def test_capture_centre_refuses_a_missing_or_broken_netlist(tmp_path):
+    from minhold import benches
+    with pytest.raises(ngspice.RunError):
+        benches.capture_centre("* no detector here\n", "sky130", tmp_path)
+    with pytest.raises(ngspice.RunError):
+        benches.read_netlist(tmp_path / "missing.spice")

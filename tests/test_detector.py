@@ -140,7 +140,7 @@ def test_headroom_against_op(sized, tmp_path):
     assert margin * 1000 == pytest.approx(data["point"]["headroom_ff_cold_mv"], abs=0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="the first-capture model lets the second 1.0 V pulse add about 0.7 mV at ss, -40 C, "
+@pytest.mark.xfail(strict=True, reason="the first-capture model lets the second 1.0 V pulse add about 4.5 mV at ss, -40 C, "
                                        "where the bench's second pulse adds under 0.1 mV")
 def test_capture_shortfall_against_bench(sized, tmp_path):
     data, *_ = sized
