@@ -14,7 +14,7 @@ Run the tests:
 
     make test
 
-`make size` runs `minhold characterise --kit sky130` and `minhold size detector --kit sky130`, which rewrite `designs/fits/sky130.toml` and `designs/detector/sky130.toml`. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
+`make size` runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and then `minhold size detector --kit sky130` twice, which rewrites `designs/detector/sky130.toml`. The equations leave out the lag of node a after each peak, so each sizing run measures it with one capture run at tt and 3.3 V and aims the equations below it by that much: first on the schematic, then with `--calibrate` on the netlist that `signoff extract` gives for the first sizing's layout. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
 
 | Command | Result |
 |---|---|
