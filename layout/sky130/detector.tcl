@@ -3,6 +3,12 @@ set pitch 0.7
 set wide {vdd 0.6 vss 0.6}
 set order {vss hold in a tail bias pb out vdd}
 set ports {vdd vss in out}
+# nets kept short and spaced, and the widest fold of a device on one
+set quiet {a tail}
+set reach 10.0
+
+# blocks on a quiet net, placed side by side in this order
+set joined {{pmos pair}}
 
 # placement blocks, matched devices side by side in one
 set blocks {
@@ -87,12 +93,17 @@ proc shapes {cell} {
     select clear
     set shapes [dict create]
     set layer ""
+    set unit 0.01
     set file [open $path.mag]
     foreach line [split [read $file] \n] {
+        # magic leaves the scale out when the cell is on the coarse grid
+        if {[regexp {^magscale (\d+) (\d+)} $line -> up down]} {
+            set unit [expr {0.01 * $up / $down}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+            dict lappend shapes $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
         }
     }
     close $file
@@ -153,6 +164,17 @@ proc resistor_pins {cell} {
     return $segments
 }
 
+# the members of list that are in front, first and in that order
+proc ahead {front list} {
+    set result {}
+    foreach item [concat $front $list] {
+        if {$item in $list && $item ni $result} {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
 proc divisors {n} {
     set result {}
     for {set k 1} {$k <= $n} {incr k} {
@@ -190,10 +212,19 @@ proc mos_variant {name rows {left 1} {right 1}} {
 }
 
 # the most rows that keep a mos within the height; a fold whose middle lies
-# over 14 um from the ring breaks the latch-up rule and is taken only if no other will do
+# over 14 um from the ring breaks the latch-up rule and is taken only if no other will do.
+# A mos on a quiet net takes the fewest rows within reach instead, to keep its straps short.
 proc fold {name height} {
-    global sizes
+    global sizes connections quiet reach
     set all [lmap rows [divisors [dict get $sizes $name nf]] {mos_variant $name $rows}]
+    set nets [lrange [dict get $connections $name] 0 2]
+    if {[llength [lmap net $nets {if {$net in $quiet} {set net} else continue}]]} {
+        foreach variant $all {
+            if {[dict get $variant width] <= $reach && [dict get $variant height] <= $height + 0.001} {
+                return $variant
+            }
+        }
+    }
     set pool [lmap variant $all {
         if {min([dict get $variant width], [dict get $variant height]) <= 28.0} {set variant} else continue
     }]
@@ -279,14 +310,21 @@ proc block_nets {block} {
     return [lsort -unique $nets]
 }
 
+# quiet tracks at minimum width, 1 um from the next
 proc track_width {net} {
-    global wide
+    global wide quiet
+    if {$net in $quiet} {
+        return 0.3
+    }
     return [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.4}]
 }
 
 # the capacitor strip makes vss wide metal, which needs more space
 proc track_step {net} {
-    global pitch
+    global pitch quiet
+    if {$net in $quiet} {
+        return [expr {[track_width $net] + 1.0}]
+    }
     return [expr {[track_width $net] + $pitch - 0.4 + ($net eq "vss" ? 0.1 : 0.0)}]
 }
 
@@ -310,36 +348,57 @@ proc measure {block height} {
     return [dict get $measures $key]
 }
 
+# blocks added to the right of a shelf, or nothing when one does not fit its height
+proc extend {members used last group tall} {
+    global blocks
+    foreach block $group {
+        set size [measure $block $tall]
+        if {![dict get $size fits]} {
+            return {}
+        }
+        set kind [dict get $blocks $block kind]
+        if {$last ne ""} {
+            set used [expr {$used + [clearance $last $kind]}]
+        }
+        set used [expr {$used + [dict get $size width]}]
+        dict set members $block $size
+        set last $kind
+    }
+    return [list $members $used $last]
+}
+
 # shelves of blocks, tallest first, each block folded to the height of the first shelf it fits
 proc pack {height limit} {
-    global blocks
+    global blocks joined
+    set groups [concat $joined [lmap block [dict keys $blocks] {
+        if {$block in [concat {*}$joined]} continue
+        list $block
+    }]]
+    set order [lsort -real -decreasing -index 1 [lmap group $groups {
+        list $group [tcl::mathfunc::max {*}[lmap block $group {dict get [measure $block $height] height}]]
+    }]]
     set shelves {}
-    set order [lsort -real -decreasing -index 1 \
-        [lmap block [dict keys $blocks] {list $block [dict get [measure $block $height] height]}]]
     foreach item $order {
-        set block [lindex $item 0]
-        set kind [dict get $blocks $block kind]
+        lassign $item group tall
         set placed 0
         for {set k 0} {$k < [llength $shelves]} {incr k} {
-            lassign [lindex $shelves $k] members used last tall
-            set size [measure $block $tall]
-            if {![dict get $size fits]} continue
-            set need [expr {$used + [clearance $last $kind] + [dict get $size width]}]
-            if {$need <= $limit + 0.001} {
-                lset shelves $k [list [dict replace $members $block $size] $need $kind $tall]
+            lassign [lindex $shelves $k] members used last high
+            set grown [extend $members $used $last $group $high]
+            if {$grown ne "" && [lindex $grown 1] <= $limit + 0.001} {
+                lset shelves $k [list {*}$grown $high]
                 set placed 1
                 break
             }
         }
         if {!$placed} {
-            set size [measure $block $height]
-            lappend shelves [list [dict create $block $size] [dict get $size width] $kind [dict get $size height]]
+            lappend shelves [list {*}[extend {} 0.0 "" $group $tall] $tall]
         }
     }
     return $shelves
 }
 
 proc estimate {shelves} {
+    global quiet
     set width 0.0
     set height 0.0
     set seen [dict create]
@@ -352,8 +411,9 @@ proc estimate {shelves} {
         }
         set height [expr {$height + $tall + [channel_height $nets]}]
     }
-    set spine [llength [lmap {net count} $seen {if {$count > 1} {set net} else continue}]]
-    return [expr {($width + 1.0 + 0.7 * $spine) * $height}]
+    set spine [lmap {net count} $seen {if {$count > 1} {set net} else continue}]
+    set spaced [lmap net $spine {if {$net in $quiet} {set net} else continue}]
+    return [expr {($width + 1.0 + 0.7 * ([llength $spine] + [llength $spaced])) * $height}]
 }
 
 # the folding height and shelf width of least area
@@ -501,24 +561,25 @@ proc contact_sides {choice} {
     return $result
 }
 
-# neighbours overlap their guard ring sides, offset to keep the tip implants apart
-proc draw_row {kind choice x y} {
+# neighbours overlap their guard ring sides, offset to keep the tip implants apart;
+# tops are aligned so that the short devices sit next to the channel
+proc draw_row {kind choice x top} {
     global edges connections
     set edge [dict get $edges $kind]
     set line [expr {$x + $edge}]
     set offset 0.0
-    set high 0.0
+    set low $top
     foreach {name variant} $choice {
         set cell [dict get $variant cell]
         lassign [fixed $cell] x1 y1 x2 y2
-        place $name $cell [expr {$line + $offset - $x1}] [expr {$y + $edge - $y1}]
+        place $name $cell [expr {$line + $offset - $x1}] [expr {$top - $edge - $y2}]
         set line [expr {$line + $offset - $x1 + $x2}]
         set offset 0.05
-        set high [expr {max($high, $y + $edge + $y2 - $y1)}]
+        set low [expr {min($low, $top - $edge - $y2 + $y1)}]
         wire_mos $name $variant
     }
     if {$kind eq "nwell"} {
-        rect nwell $x $y [expr {$line + $edge}] [expr {$high + $edge}]
+        rect nwell $x [expr {$low - $edge}] [expr {$line + $edge}] $top
     }
     set first [lindex $choice 0]
     wire_ring $first [lindex [dict get $connections $first] 3]
@@ -615,7 +676,7 @@ proc draw_capacitor {choice x y} {
 }
 
 proc build {} {
-    global sizes blocks devices terminals variants measures resistor capacitor order ports env
+    global sizes blocks devices terminals variants measures resistor capacitor order ports quiet env
 
     # kit cells
     set variants [dict create]
@@ -659,18 +720,24 @@ proc build {} {
                 set x [expr {$x + [clearance $last $kind]}]
             }
             set choice [dict get $size choice]
+            set base [expr {$y + $tall - [dict get $size height]}]
             switch $block {
-                resistor {draw_resistor $x $y}
-                follower {draw_follower $choice $x $y}
-                capacitor {draw_capacitor $choice $x $y}
-                default {draw_row $kind $choice $x $y}
+                resistor {draw_resistor $x $base}
+                follower {draw_follower $choice $x $base}
+                capacitor {draw_capacitor $choice $x $base}
+                default {draw_row $kind $choice $x [expr {$y + $tall}]}
             }
             set x [expr {$x + [dict get $size width]}]
             set last $kind
         }
         set right [expr {max($right, $x)}]
+        # a third metal terminal is a plate up to its own track, which must therefore
+        # come first; the quiet tracks come next, so that their stubs cross no other track
         set nets [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]
-        set nets [lmap net $order {if {$net in $nets} {set net} else continue}]
+        set filled [lmap terminal $terminals {
+            if {[lindex $terminal 3] eq "m3"} {lindex $terminal 0} else continue
+        }]
+        set nets [ahead [concat $filled $quiet] [lmap net $order {if {$net in $nets} {set net} else continue}]]
         set base [expr {$y + $tall + 0.6}]
         set tracks [dict create]
         set level $base
@@ -682,10 +749,10 @@ proc build {} {
         set y [expr {$y + $tall + [channel_height $nets]}]
     }
 
-    # spine joining the channels at the right
+    # spine joining the channels at the right, quiet nets outermost and spaced
     set spine [dict create]
     set x [expr {$right + 1.0}]
-    foreach net $order {
+    foreach net [concat [lmap net $order {if {$net in $quiet} continue; set net}] $quiet] {
         set levels {}
         foreach channel $channels {
             set tracks [lindex $channel 0]
@@ -694,6 +761,9 @@ proc build {} {
             }
         }
         if {[llength $levels] < 2} continue
+        if {$net in $quiet} {
+            set x [expr {$x + 0.7}]
+        }
         set levels [lsort -real $levels]
         rect m2 [expr {$x - 0.15}] [lindex $levels 0] [expr {$x + 0.15}] [lindex $levels end]
         foreach level $levels {
