@@ -47,7 +47,8 @@ SEGMENTS = 5
 # below the repeated peaks with a pull-up of IR/10 (schematic, tt)
 REARM_ALLOWANCE = 10.0
 SETTLE_BUDGET = 0.5e-6
-CAPTURE_SHORTFALL = 5e-3
+# the charge that a first 1.0 V capture can take by the peak, as a multiple of what it needs
+CHARGE_MARGIN = 2.0
 HEADROOM_UT = 4.0
 READ_DELAY = 20e-6
 SUPPLY_LIMIT = 40e-6
@@ -315,29 +316,24 @@ def headroom(sizes, model, resistance, supply):
     return point.tail - needed, point
 
 
-def first_capture(sizes, model, resistance, supply, step=20e-9, pulses=2):
-    """Hold voltage after each 1.0 V pulse at the capture slope, from a discharged capacitor, read as the bench reads."""
+def charge_budget(sizes, model, resistance, supply, step=20e-9):
+    """Charge that MP2 can deliver while a 1.0 V pulse rises at the capture slope, with hold still at 0 V and MN2 off,
+    over the charge that the hold capacitor needs to reach its settled value."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[0])
-    mn1, mn2, mn4 = model["MN1"], model["MN2"], model["MN4"]
-    s1, s2 = ratio(sizes, "MN1"), ratio(sizes, "MN2")
+    mn1, mn4 = model["MN1"], model["MN4"]
+    s1 = ratio(sizes, "MN1")
     gain = ratio(sizes, "MP2") / ratio(sizes, "MP1")
-    rise = PEAKS[0] / SLOPE
-    hold, held = 0.0, []
-    for _ in range(pulses):
-        time = 0.0
-        while time < 2 * rise + READ_DELAY:
-            vin = PEAKS[0] * max(0.0, 1 - abs(time - rise) / rise)
+    delivered, time = 0.0, 0.0
+    while time < PEAKS[0] / SLOPE:
+        vin = SLOPE * time
 
-            def balance(tail):
-                return (mn1.current(vin - tail, s1, vsb=tail) + mn2.current(hold - tail, s2, vsb=tail)
-                        - point.ib * mn4.triode(point.vgs5, tail))
+        def balance(tail):
+            return mn1.current(vin - tail, s1, vsb=tail) - point.ib * mn4.triode(point.vgs5, tail)
 
-            tail = _bisect(balance, 0.0, max(vin, hold, 0.0) + 0.5, "tail voltage", rounds=40)
-            charge = gain * max(0.0, mn1.current(vin - tail, s1, vsb=tail) - point.ipu)
-            hold += charge * step / capacitance(sizes)
-            time += step
-        held.append(hold)
-    return held, point
+        tail = _bisect(balance, 0.0, vin + 0.5, "tail voltage", rounds=40)
+        delivered += gain * max(0.0, mn1.current(vin - tail, s1, vsb=tail) - point.ipu) * step
+        time += step
+    return delivered / (capacitance(sizes) * point.hold), point
 
 
 def capacitance(sizes):
@@ -482,8 +478,8 @@ def checks(sizes, fits, resistors):
         supply = CORNERS[corner][1]
         margin, _ = headroom(sizes, model, resistance, supply)
         found[f"headroom_{corner}_mv"] = 1000 * margin
-        held, _ = first_capture(sizes, model, resistance, supply)
-        found[f"capture_shortfall_{corner}_mv"] = 1000 * (held[1] - held[0])
+        budget, _ = charge_budget(sizes, model, resistance, supply)
+        found[f"charge_budget_{corner}"] = budget
     slow, _ = settling(sizes, models(fits, sizes, "ss_hot"), resistance_at(sizes, resistors, "ss_hot"),
                        CORNERS["ss_hot"][1])
     found["acquisition_ss_hot_us"] = slow * 1e6
@@ -502,9 +498,9 @@ def judge(found):
         if name.startswith("headroom_") and value < 0:
             raise DesignError(f"MN4 leaves saturation at the end of a 1.0 V capture at {name[9:-3]}: "
                               f"{-value:.1f} mV short")
-        if name.startswith("capture_shortfall_") and value > CAPTURE_SHORTFALL * 1000:
-            raise DesignError(f"the first 1.0 V capture at {name[18:-3]} is unfinished: a second pulse adds "
-                              f"{value:.1f} mV, budget {CAPTURE_SHORTFALL * 1000:g} mV")
+        if name.startswith("charge_budget_") and value < CHARGE_MARGIN:
+            raise DesignError(f"the first 1.0 V capture at {name[14:]} has {value:.2f} times the charge it needs "
+                              f"by the peak, at least {CHARGE_MARGIN:g} wanted")
         if name.startswith("acquisition_") and value > SETTLE_BUDGET * 1e6:
             raise DesignError(f"acquisition estimate {value:.2f} us at ss_hot, budget {SETTLE_BUDGET * 1e6:g} us")
         if name.startswith("supply_") and value > SUPPLY_LIMIT * 1e6:

@@ -140,15 +140,25 @@ def test_headroom_against_op(sized, tmp_path):
     assert margin * 1000 == pytest.approx(data["point"]["headroom_ff_cold_mv"], abs=0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="the first-capture model lets the second 1.0 V pulse add about 4.5 mV at ss, -40 C, "
-                                       "where the bench's second pulse adds under 0.1 mV")
-def test_capture_shortfall_against_bench(sized, tmp_path):
-    data, *_ = sized
-    deck = ngspice.Deck("second", netlist.render("detector", data) + bench("droop"), corner("ss_cold"),
-                        params={"vpeak": 1.0, "vrest": 0.0})
+def test_charge_budget_against_simulation(sized, tmp_path):
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    model = detector.models(fits, sizes, "ss_cold")
+    budget, point = detector.charge_budget(sizes, model, detector.resistance_at(sizes, resistors, "ss_cold"), 3.0)
+
+    # hold pinned at 0 V by a source, whose current is the charge MP2 delivers while the pulse rises
+    rise = 1.0 / detector.SLOPE
+    deck = ngspice.Deck("budget", netlist.render("detector", data) + f"""
+vdd vdd 0 {{vdd}}
+x1 vdd 0 in out detector
+vhold x1.hold 0 0
+vin in 0 pwl(0 0 {rise:g} 1.0)
+.tran 10n {rise:g} 0 50n
+.meas tran charge integ i(vhold) from=0 to={rise:g}
+.meas tran simulated param='charge / ({detector.capacitance(sizes):g} * {point.hold:g})'
+""", corner=corner("ss_cold"), wants=("simulated",))
     found = ngspice.run([deck], tmp_path)[0]
-    figure = data["point"]["capture_shortfall_ss_cold_mv"]
-    assert 0.5 < figure / max(found["second_pulse_mv"], 1e-3) < 2.0
+    assert 0.5 < budget / found["simulated"] < 2.0
 
 
 # the tool's own limits, a case just past each
@@ -163,13 +173,13 @@ def test_window_centre_limit():
         _ = detector.Window(shift=30.0, spread=10.0, sigma=edge / detector.YIELD_Z + 0.01).centre
 
 
-GOOD = {"headroom_ff_cold_mv": 100.0, "capture_shortfall_ff_cold_mv": 1.0, "acquisition_ss_hot_us": 0.3,
+GOOD = {"headroom_ff_cold_mv": 100.0, "charge_budget_ff_cold": 10.0, "acquisition_ss_hot_us": 0.3,
         "supply_ff_cold_ua": 16.0}
 
 
 @pytest.mark.parametrize("name, inside, outside", [
     ("headroom_ff_cold_mv", 0.0, -0.1),
-    ("capture_shortfall_ff_cold_mv", detector.CAPTURE_SHORTFALL * 1000, detector.CAPTURE_SHORTFALL * 1000 + 0.1),
+    ("charge_budget_ff_cold", detector.CHARGE_MARGIN, detector.CHARGE_MARGIN - 0.01),
     ("acquisition_ss_hot_us", detector.SETTLE_BUDGET * 1e6, detector.SETTLE_BUDGET * 1e6 + 0.01),
     ("supply_ff_cold_ua", detector.SUPPLY_LIMIT * 1e6, detector.SUPPLY_LIMIT * 1e6 + 0.1),
 ])
