@@ -30,7 +30,7 @@ Findings of the first review
      - Not built yet. The bandgap reference is on ``signoff/pending``.
    * - R6
      - MN4's headroom was checked at the easiest corner.
-     - ``minhold size`` checks the headroom of MN4 and the first-capture charge budget at the 1.0 V peak at ff_cold and at ss, -40 C, and refuses a sizing that misses either (``test_checks_just_past_each_limit``, ``test_headroom_margin_sign``, ``test_headroom_against_op``).
+     - ``minhold size`` checks the headroom of MN4 at the end of a 1.0 V capture and the first-capture charge budget at ff_cold and at ss, -40 C, and refuses a sizing that misses either (``test_checks_just_past_each_limit``, ``test_headroom_margin_sign``, ``test_headroom_against_op``, ``test_charge_budget_against_simulation``). The budget is the charge that MP2 can deliver while a 1.0 V pulse rises, with hold still at 0 V, over the charge that the hold capacitor needs, and must be at least 2. A first form of the check, which modelled two pulses and asked how much the second added, gave about 4.5 mV where the droop bench's second pulse added under 0.01 mV, so it was replaced.
    * - R7
      - A 100-sample count cannot decide a 90 % yield near its boundary.
      - Not built yet. The optimiser, with its normal-fit yield, its Wilson interval and the 300-sample acceptance, is on ``signoff/pending`` as ``minhold:optimiser:*``.
@@ -39,7 +39,7 @@ Findings of the first review
      - ``.ci/run`` is timed on two cores with ``taskset -c 0,1``. The figure is in ``doc/ci_time.rst``.
    * - R9
      - Droop and the tail of acquisition are set by the recovery of node a, not by junction leakage.
-     - The pull-up of node a is a kit-device mirror from the NMOS bias, sized by the tool and included in the equations: the hold settles where MN1 carries the pull-up current. The mirror of MP1 and MP2 uses equal 1 um fingers, because a 0.42 um MP1 against wider MP2 fingers gave a mirror ratio near 3 instead of 8 in the final approach and an acquisition of 1.7 us at ss_hot (schematic probe). Droop and acquisition rows of the sign-off run cover the result.
+     - The pull-up of node a is a kit-device mirror from the NMOS bias, sized by the tool and included in the equations: the hold settles where MN1 carries the pull-up current. The mirror of MP1 and MP2 uses equal 1 um fingers, because a 0.42 um MP1 against wider MP2 fingers gave a mirror ratio near 3 instead of 8 in the final approach and an acquisition of 1.7 us at ss_hot (schematic probe). The ratio k is now 4, for the reason given under F1. Droop and acquisition rows of the sign-off run cover the result.
 
 Cases of the second review
 --------------------------
@@ -78,13 +78,13 @@ The fixed pull-up of node a, the sizing rules and the changed benches alter the 
      - Result
    * - F1
      - Between captures the pull-up holds node a at vdd, so a new peak only slightly above the held one is missed until MN1 has pulled node a down to where MP1 conducts. The capture bench, with its 300 mV steps and exact repeats, could not see it.
-     - Held. With a pull-up of about 100 nA, a 1.02 V peak after a 1.0 V one read -18.1 mV, against -2.2 mV for the 1.0 V peak. The band narrows as the square root of the pull-up current, so the tool now sets the pull-up at IR/10, about 400 nA: the 1.02 V peak then reads 12.1 mV against 11.7 mV, and a 1.03 V peak straight after it reads 10 mV low. The capture bench adds single pulses to 1.02 V, 1.32 V and 1.58 V, each 20 mV above the peak held before it, and takes their readings into error_mv and within_60mv (``step_mv`` prints the worst of them). The sizing window carries a re-arm allowance of 10 mV for this band.
+     - Held. With a pull-up of about 100 nA, a 1.02 V peak after a 1.0 V one read -18.1 mV, against -2.2 mV for the 1.0 V peak. The band narrows as the square root of the pull-up current, so the tool now sets the pull-up at IR/10, about 400 nA: the 1.02 V peak then reads 12.1 mV against 11.7 mV, and a 1.03 V peak straight after it reads 10 mV low. The capture bench adds single pulses to 1.02 V, 1.32 V and 1.58 V, each 20 mV above the peak held before it, and takes their readings into error_mv and within_60mv (``step_mv`` prints the worst of them). The sizing window carries a re-arm allowance of 10 mV for this band. The first sign-off run with the steps failed the held-error row after extraction (22.3 mV at tt): node a carried about 49 fF of wiring, against about 15 fF of devices, and every 20 mV step read 20 mV low. A schematic with 50 fF added on node a showed the same, and 20 fF or less kept the steps within about 7 mV once MP2 was cut to four fingers (k = 4) and MN1 to 20 um. The layout now places the pair beside the PMOS mirror and keeps node a and tail short and on their own tracks, which brought the wiring on node a to 11.4 fF.
    * - F2
      - The acquire bench did not check the size of the step.
      - Held in part. The second pass now fails when out settles less than 0.9 V or more than 1.1 V above its value just before the step. The initial condition of the second pass is applied after ``reset`` (hold 1 V below the first pass's held value 5 us into the second pass, in a probe), and the second pass already limits the time step to 5 ns.
    * - F3
      - The headroom and first-capture checks assumed that MN1 is sized like MN2.
-     - Already handled. ``minhold size`` takes the tail from the fitted weak-inversion and square-law model of MN1 at its own W/L, and the first-capture check solves MN1, MN2 and MN4 in triode together for the tail at every time step.
+     - Already handled. ``minhold size`` takes the tail from the fitted weak-inversion and square-law model of MN1 at its own W/L, and the charge budget solves MN1 and MN4 in triode together for the tail at every time step.
    * - F4
      - The computed supply shift left out DIBL of MN1 and MN3 and resistor mismatch.
      - Already handled in part. The equations take lambda of MN2, MN3, MN4 and MN6 at their drain voltages and the resistor's own Pelgrom term into the mismatch sigma. ``test_centre_and_shift_against_capture`` holds the computed shift within 10 mV of the capture bench at 3.3 V and 3.0 V, and ``test_mismatch_sigma_against_monte_carlo`` holds the sigma within a factor of 1.6 of a 40-sample Monte Carlo run.

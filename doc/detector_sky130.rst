@@ -5,7 +5,7 @@ Detector on sky130
 
 The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.
 
-The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 48fdb66, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 4246877, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -43,7 +43,7 @@ Specification
    * - Held-output error, Vout minus peak, peaks 1.0 to 1.6 V
      - -20 to 20 mV
      - tt
-     - 5.555 mV
+     - 4.955 mV
      - layout
    * - Monte Carlo yield, error within 60 mV, typical, 3.0 V
      - at least 0.9
@@ -53,47 +53,47 @@ Specification
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - tt
-     - 0.241 us
+     - 0.3263 us
      - layout
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - ss_hot
-     - 0.5908 us
+     - 0.7286 us
      - layout
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - ff_cold
-     - 0.1307 us
+     - 0.1559 us
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.0 vrest=0
-     - 0.01576 mV/ms
+     - 0.007956 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.6 vrest=0
-     - 0.0102 mV/ms
+     - 0.005143 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0
-     - 0.005838 mV/ms
+     - 0.002974 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.6 vrest=0
-     - 0.003369 mV/ms
+     - 0.001717 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0
-     - 0.06838 mV/ms
+     - 0.03422 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.6 vrest=0
-     - 0.04448 mV/ms
+     - 0.02222 mV/ms
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
@@ -103,7 +103,7 @@ Specification
    * - Supply current at 3.6 V
      - at most 40 uA
      - ss_hot vdd=3.6
-     - 12.81 uA
+     - 12.8 uA
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
@@ -113,35 +113,35 @@ Specification
    * - Area including the hold capacitor
      - at most 20000 um2
      - the bounding box of detector
-     - 7368 um2
+     - 7706 um2
      - layout
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ss_hot
-     - 268.4 mV
+     - 255.9 mV
      - layout
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ff_cold
-     - -143.5 mV
+     - -146.6 mV
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - tt temp=27 vpeak=1.0 vrest=0.6
-     - 0.01576 mV/ms
+     - 0.007963 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0.6
-     - 0.005842 mV/ms
+     - 0.002975 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0.6
-     - 0.06777 mV/ms
+     - 0.03427 mV/ms
      - layout
 
 Stretch rows gate nothing. The run printed:
 
-- stretch row corner_error, missed: 268.439 mV (at least -60, at most 60) at ss_hot; 2 values from -143.55 to 268.44, 2 outside
-- stretch row creep_near_peak, met: 0.0677706 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0058421 to 0.067771
+- stretch row corner_error, missed: 255.863 mV (at least -60, at most 60) at ss_hot; 2 values from -146.61 to 255.86, 2 outside
+- stretch row creep_near_peak, met: 0.0342745 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0029746 to 0.034274

@@ -5,6 +5,8 @@ SKY130 layout
 
 The pair (MN1, MN2), the PMOS mirrors (MP3, MP4, MP1, MP2, in one n-well) and the NMOS mirror (MN6, MN5, MN4, with MN5 in the middle) are each placed side by side inside shared guard rings. No dummies are drawn, because every device of a group sits in the same ring. MN3 sits in its own deep n-well with an n-well ring on vdd and a p-tap ring on out. Placement follows the generated cells' sizes: large devices are folded into rows of fingers, the blocks are packed into shelves with a routing channel above each, and one vertical wire a shared net joins the channels. vdd, vss, in and out are labelled as ports on third metal in the top cell, and hold is labelled there too.
 
+Node a and tail are kept short, because the capacitance of node a slows its recovery after each peak, which makes the hold overshoot on a large step and then miss a following peak that is only slightly higher. The pair is always placed beside the PMOS mirror, with MP2 next to MN1, so that node a stays in one channel and needs no vertical wire. Devices on these two nets are folded into as few rows as fit, and their tracks run lowest in the channel at minimum width, so that their stubs cross no other track. Devices sit at the top of their shelf, next to the channel. Extraction gives node a 11.4 fF of wiring, of which about 7.5 fF lies inside the kit cells, where the first layout gave about 49 fF on the sizing of that time.
+
 ``make layout`` writes ``build/gds/detector.gds``. The script removes the old GDS first and exits non-zero when it fails.
 
 Body of MN3
@@ -15,4 +17,4 @@ Before the full layout was drawn, a small cell checked that the extraction gives
 Results
 -------
 
-On commit 48fdb66 the sign-off run passed DRC in the KLayout deck and in Magic's full rules, and LVS matched 13 devices and 4 ports. The bounding box is 7368 um^2, against a limit of 20000 um^2. Most of it is the NMOS mirror, three devices of 74.8 um by 8 um, and the 1000 um^2 of MIM. With the planted fault, which doubles the width of MN4, the layout grows to 9142 um^2 and still passes DRC and LVS, so that only the held-error row catches the fault.
+On commit 4246877 the sign-off run passed DRC in the KLayout deck and in Magic's full rules, and LVS matched 13 devices and 4 ports. The bounding box is 7706 um^2, against a limit of 20000 um^2. Most of it is the NMOS mirror, three devices of 74.8 um by 8 um, and the 1000 um^2 of MIM. With the planted fault, which doubles the width of MN4, a scratch build of the layout grew to 9595 um^2 and still passed DRC and LVS, so that the fault reaches the simulation, where the held-error row catches it.
