@@ -21,7 +21,7 @@ Findings of the first review
      - Every pulse of every bench rises and falls at 50 mV/us (``slope`` in each deck). ``minhold size`` aims the centre of the 3.3 V readings at the middle of the window that both rows leave, with the supply shift that the equations compute, and records equation (17) as printed under ``[reference]`` in the sizing file. ``test_window_centre_limit`` and ``test_centre_and_shift_against_capture`` check the window and its aim.
    * - R3
      - The droop bench reported an unfinished capture as droop.
-     - The droop pulse has the capture slope. The guard that stops an unfinished capture from being reported is the second-pulse check of S4, and a first pulse that leaves out less than half way up the pulse fails the figure too. ``tests/test_benches.py`` trips the guard with stand-ins whose second reading moves by 21 mV or whose out never rises. On the real detector a pulse ten times steeper than the capture slope does not trip it: the capture is complete but overshoots to about 1.45 V on a 1.0 V peak (schematic, tt), and the second pulse adds under 0.01 mV. That test stays in as a listed miss (``test_droop_steep_pulse_fails``).
+     - The droop pulse has the capture slope. The guard that stops an unfinished capture from being reported is the second-pulse check of S4, and a first pulse that leaves out less than half way up the pulse fails the figure too. ``tests/test_benches.py`` trips the guard with stand-ins whose second reading moves by 21 mV or whose out never rises. On the real detector a pulse ten times steeper than the capture slope does not trip it: the capture is complete but overshoots to about 1.07 V on a 1.0 V peak (schematic, tt, commit 4246877 sizing), and the second pulse adds under 0.01 mV. That test stays in as a listed miss (``test_droop_steep_pulse_fails``).
    * - R4
      - With the input resting 0.4 V below a 1.0 V peak, the held value creeps whatever the sizes.
      - The pull-up of node a (MN7, MP3, MP4) is part of the circuit, and it absorbs the subthreshold current of MN1 below its own. The droop row runs with ``vrest = 0`` and the creep row with ``vrest = 0.6``, both with gmin at 1e-15 S from ``[spice] options``. The runner uses the same gmin. ``minhold characterise`` fits the subthreshold swing.

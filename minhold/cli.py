@@ -101,8 +101,14 @@ def _size(arguments):
             "point": {key: round(value, 3) for key, value in point.items()},
             "reference": {"MN2": dict(found.sizes["MN2"], w=found.reference_width)},
             "devices": found.sizes}
-    path.write_text(sizing.dump(data))
-    sizing.load(path, arguments.block)
+    trial = path.with_suffix(".trial")
+    trial.write_text(sizing.dump(data))
+    try:
+        sizing.load(trial, arguments.block)
+    except sizing.SizingError:
+        trial.unlink()
+        raise
+    trial.replace(path)
     for key, value in point.items():
         print(f"{key:28} {value:10.3f}")
     print(f"wrote {path}")

@@ -170,9 +170,9 @@ def test_droop_real_is_small(real):
     assert abs(real["droop"]["droop_mv_per_ms"]) < 1.0
 
 
-@pytest.mark.xfail(strict=True, reason="at slope=500k the real detector overshoots to about 1.45 V on the first "
+@pytest.mark.xfail(strict=True, reason="at slope=500k the real detector overshoots to about 1.07 V on the first "
                                        "1.0 V pulse and the second pulse moves out by under 0.01 mV, so the guard "
-                                       "passes and the droop figure is printed for a capture near 450 mV high")
+                                       "passes and the droop figure is printed for a capture near 70 mV high")
 def test_droop_steep_pulse_fails(tmp_path):
     spice, _ = netlist.write("detector", "sky130", tmp_path / "netlist")
     with pytest.raises(ngspice.RunError):
