@@ -46,7 +46,8 @@ SEGMENTS = 5
 # allowances and budgets; the re-arm allowance is what the capture bench's 20 mV steps read
 # below the repeated peaks with a pull-up of IR/10 (schematic, tt)
 REARM_ALLOWANCE = 10.0
-SETTLE_BUDGET = 0.5e-6
+# the acquisition screen leaves a fifth of the 1.0 us row for what the estimate leaves out
+SETTLE_BUDGET = 0.8e-6
 # the charge that a first 1.0 V capture can take by the peak, as a multiple of what it needs
 CHARGE_MARGIN = 2.0
 HEADROOM_UT = 4.0
@@ -101,11 +102,12 @@ class Model:
         return devices.REFERENCE * math.exp((gate - self.vcc) / (self.n * self.ut))
 
     def current(self, vgs, ratio, vsb=0.0, vds=None):
-        weak = vgs - self.shift(vsb, weak=True)
-        per = self._weak(min(weak, self.vt + 1.0))
-        strong = vgs - self.shift(vsb)
-        if strong > self.vt:
-            per = min(per, self.kp / 2 * (strong - self.vt) ** 2)
+        """The exact inverse of vgs: the weak law up to where it meets VT, then the lesser of the two laws."""
+        knee = self._weak(self.vt)
+        per = self._weak(min(vgs - self.shift(vsb, weak=True), self.vt + 1.0))
+        if per > knee:
+            strong = vgs - self.shift(vsb) - self.vt
+            per = max(knee, min(per, self.kp / 2 * strong ** 2 if strong > 0 else 0.0))
         return per * ratio * self._drain(vds)
 
     def vgs(self, current, ratio, vsb=0.0, vds=None):
@@ -344,18 +346,36 @@ def capacitance(sizes):
 CAP_DENSITY = 2e-15
 
 
-def settling(sizes, model, resistance, supply):
-    """Slew and subthreshold approach of a 1 V acquisition step, then the follower's own approach into the load."""
+def settling(sizes, model, resistance, supply, step=2e-9, limit=20e-6):
+    """Time for a hold 1 V below its settled value to come within 20 mV of it with the input at 1.6 V, the pair
+    handing IB over from MN1 to MN2 on the way and MP2 leaving saturation near vdd, then the follower's own
+    approach into the load."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[-1])
-    gain = ratio(sizes, "MP2") / ratio(sizes, "MP1")
-    slew = capacitance(sizes) * 1.0 / (gain * point.ib)
+    mn1, mn2, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
+    s1, s2 = ratio(sizes, "MN1"), ratio(sizes, "MN2")
+    hold, time = point.hold - 1.0, 0.0
+    while hold < point.hold - 0.02:
+        if time > limit:
+            raise DesignError(f"an acquisition step at {supply:g} V does not settle in {limit * 1e6:g} us")
 
-    def approach(cap, current, device):
-        slope = model[device].n * model[device].ut
-        start, end = 0.1 / slope, 0.02 / slope
-        return cap * slope / current * math.log((1 - math.exp(-start)) / (1 - math.exp(-end)))
+        def balance(tail):
+            return (mn1.current(PEAKS[-1] - tail, s1, vsb=tail) + mn2.current(hold - tail, s2, vsb=tail)
+                    - point.ib * mn4.triode(point.vgs5, tail))
 
-    return slew + approach(capacitance(sizes), gain * point.ipu, "MN1") + approach(LOAD_CAP, point.iout, "MN3"), point
+        tail = _bisect(balance, 0.0, PEAKS[-1] + 0.5, "tail voltage", rounds=40)
+        mirror = mn1.current(PEAKS[-1] - tail, s1, vsb=tail) - point.ipu
+        if mirror > 0:
+            # MP1 is a diode, so its own drain voltage is its gate voltage
+            gate = mp1.vgs(mirror, ratio(sizes, "MP1"), vds=1.0)
+            gate = mp1.vgs(mirror, ratio(sizes, "MP1"), vds=gate)
+            charge = mp2.current(gate, ratio(sizes, "MP2"), vds=supply - hold) * mp2.triode(gate, supply - hold)
+            hold += charge * step / capacitance(sizes)
+        time += step
+
+    slope = model["MN3"].n * model["MN3"].ut
+    start, end = 0.1 / slope, 0.02 / slope
+    follower = LOAD_CAP * slope / point.iout * math.log((1 - math.exp(-start)) / (1 - math.exp(-end)))
+    return time + follower, point
 
 
 def supply_current(sizes, model, resistance, supply):

@@ -8,10 +8,12 @@ from minhold import netlist, ngspice
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "detector"
 
 # reading time and highest peak so far, worked out by hand from the capture deck
-READINGS = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "step102": (1070.8e-6, 1.02),
-            "first13": (1182.8e-6, 1.3), "last13": (2190.8e-6, 1.3), "step132": (2303.6e-6, 1.32),
-            "step158": (2426.8e-6, 1.58), "first16": (2550.8e-6, 1.6), "last16": (3666.8e-6, 1.6),
-            "first12": (3774.8e-6, 1.6), "last12": (4746.8e-6, 1.6)}
+READINGS = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "step101": (1070.4e-6, 1.01),
+            "step1025": (1171.4e-6, 1.025), "step1045": (1273.2e-6, 1.045), "first13": (1385.2e-6, 1.3),
+            "last13": (2393.2e-6, 1.3), "step131": (2505.6e-6, 1.31), "step1325": (2618.6e-6, 1.325),
+            "step1345": (2732.4e-6, 1.345), "step1555": (2854.6e-6, 1.555), "step1565": (2977.2e-6, 1.565),
+            "step158": (3100.4e-6, 1.58), "first16": (3224.4e-6, 1.6), "last16": (4340.4e-6, 1.6),
+            "first12": (4448.4e-6, 1.6), "last12": (5420.4e-6, 1.6)}
 DROOP = {"vpeak": 1.0, "vrest": 0}
 STEP = 10e-6
 
@@ -114,9 +116,9 @@ def test_capture_repeat_is_the_largest_change_with_its_sign(tmp_path, changes, w
 
 
 @pytest.mark.parametrize("errors, worst", [
-    ({"step102": -25, "first16": 15}, -25),
+    ({"step101": -25, "first16": 15}, -25),
     ({"step158": 25, "last10": -15}, 25),
-    ({"step132": -18, "step102": 12}, -18),
+    ({"step1325": -18, "step1565": 12}, -18),
 ])
 def test_capture_steps_count_in_the_worst(tmp_path, errors, worst):
     figures = capture(tmp_path, errors)
@@ -268,8 +270,8 @@ def capture_standin(errors):
 
 
 @pytest.mark.parametrize("errors, centre", [
-    ({"first10": 12, "step132": -4}, 4.0),
-    ({"first10": -4, "step132": 12}, 4.0),
+    ({"first10": 12, "step1325": -4}, 4.0),
+    ({"first10": -4, "step1325": 12}, 4.0),
     ({"last16": -30, "first13": -2}, -15.0),
 ])
 def test_capture_centre_is_the_middle_of_the_readings(tmp_path, errors, centre):

@@ -26,13 +26,16 @@ tran 0.1u 100u 0 5n
 meas tran settled find v(out) at=29.9u
 meas tran early find v(out) at=20u
 meas tran before find v(out) at=9.9u
+meas tran final find v(x1.hold) at=29.9u
 let outside = abs(v(out) - settled) gt 0.02
 let window = time lt 29.9e-6
 let late = vecmax(time * outside * window)
 let time_us = (late - 10e-6) * 1e6
 let drift_mv = (settled - early) * 1000
 let step_v = settled - before
-print settled drift_mv step_v
+* how far the step leaves the hold above the value that the first pass captured, for the datasheet
+let overshoot_mv = (final - tran1.held) * 1000
+print settled drift_mv step_v overshoot_mv
 * a target still moving by more than 5 mV over the last 10 us of the step is no settled value,
 * an out that never lay outside the band after the step was never measured, and a step
 * more than 0.1 V from 1 V is not the step of the row

@@ -1,8 +1,9 @@
-* detector capture: peaks of 1.0, 1.3, 1.6 and 1.2 V, each applied ten times, and steps of 20 mV above a held peak
+* detector capture: peaks of 1.0, 1.3, 1.6 and 1.2 V, each applied ten times, and steps of 10, 15 and 20 mV above a held peak
 .param slope=50k gap=60u lead=10u settle=20u
-.param p10='2.0/slope+gap' p102='2.04/slope+gap' p13='2.6/slope+gap' p132='2.64/slope+gap'
-.param p158='3.16/slope+gap' p16='3.2/slope+gap' p12='2.4/slope+gap'
-.param t10=lead t102='t10+10*p10' t13='t102+p102' t132='t13+10*p13' t158='t132+p132' t16='t158+p158' t12='t16+10*p16'
+.param p10='2/slope+gap' p101='2.02/slope+gap' p1025='2.05/slope+gap' p1045='2.09/slope+gap' p13='2.6/slope+gap' p131='2.62/slope+gap' p1325='2.65/slope+gap'
+.param p1345='2.69/slope+gap' p1555='3.11/slope+gap' p1565='3.13/slope+gap' p158='3.16/slope+gap' p16='3.2/slope+gap' p12='2.4/slope+gap'
+.param t10=lead t101='t10+10*p10' t1025='t101+p101' t1045='t1025+p1025' t13='t1045+p1045' t131='t13+10*p13' t1325='t131+p131'
+.param t1345='t1325+p1325' t1555='t1345+p1345' t1565='t1555+p1555' t158='t1565+p1565' t16='t158+p158' t12='t16+10*p16'
 
 x1 vdd vss in out detector
 vdd vdd 0 {vdd}
@@ -11,23 +12,35 @@ cload out vss 2p
 .ic v(x1.hold)=0
 
 * triangular pulses in series; a zero width means the default width in ngspice, so the top lasts 1 ns
-v10 in n102 pulse(0 1.0 {t10} {1.0/slope} {1.0/slope} 1n {p10} 10)
-v102 n102 n13 pulse(0 1.02 {t102} {1.02/slope} {1.02/slope} 1n {p102} 1)
-v13 n13 n132 pulse(0 1.3 {t13} {1.3/slope} {1.3/slope} 1n {p13} 10)
-v132 n132 n158 pulse(0 1.32 {t132} {1.32/slope} {1.32/slope} 1n {p132} 1)
+v10 in n101 pulse(0 1 {t10} {1/slope} {1/slope} 1n {p10} 10)
+v101 n101 n1025 pulse(0 1.01 {t101} {1.01/slope} {1.01/slope} 1n {p101} 1)
+v1025 n1025 n1045 pulse(0 1.025 {t1025} {1.025/slope} {1.025/slope} 1n {p1025} 1)
+v1045 n1045 n13 pulse(0 1.045 {t1045} {1.045/slope} {1.045/slope} 1n {p1045} 1)
+v13 n13 n131 pulse(0 1.3 {t13} {1.3/slope} {1.3/slope} 1n {p13} 10)
+v131 n131 n1325 pulse(0 1.31 {t131} {1.31/slope} {1.31/slope} 1n {p131} 1)
+v1325 n1325 n1345 pulse(0 1.325 {t1325} {1.325/slope} {1.325/slope} 1n {p1325} 1)
+v1345 n1345 n1555 pulse(0 1.345 {t1345} {1.345/slope} {1.345/slope} 1n {p1345} 1)
+v1555 n1555 n1565 pulse(0 1.555 {t1555} {1.555/slope} {1.555/slope} 1n {p1555} 1)
+v1565 n1565 n158 pulse(0 1.565 {t1565} {1.565/slope} {1.565/slope} 1n {p1565} 1)
 v158 n158 n16 pulse(0 1.58 {t158} {1.58/slope} {1.58/slope} 1n {p158} 1)
 v16 n16 n12 pulse(0 1.6 {t16} {1.6/slope} {1.6/slope} 1n {p16} 10)
 v12 n12 0 pulse(0 1.2 {t12} {1.2/slope} {1.2/slope} 1n {p12} 10)
 
-.tran 0.1u {t12+10*p12} 0 0.5u
+.tran 0.1u {t12+10*p12} 0 0.1u
 
-* out 20 us after the first and the tenth pulse of each peak, and after each step
-.meas tran first10 find v(out) at={t10+2.0/slope+settle}
-.meas tran last10 find v(out) at={t10+9*p10+2.0/slope+settle}
-.meas tran step102 find v(out) at={t102+2.04/slope+settle}
+* out 20 us after the first and the tenth pulse of each repeated peak, and after each step
+.meas tran first10 find v(out) at={t10+2/slope+settle}
+.meas tran last10 find v(out) at={t10+9*p10+2/slope+settle}
+.meas tran step101 find v(out) at={t101+2.02/slope+settle}
+.meas tran step1025 find v(out) at={t1025+2.05/slope+settle}
+.meas tran step1045 find v(out) at={t1045+2.09/slope+settle}
 .meas tran first13 find v(out) at={t13+2.6/slope+settle}
 .meas tran last13 find v(out) at={t13+9*p13+2.6/slope+settle}
-.meas tran step132 find v(out) at={t132+2.64/slope+settle}
+.meas tran step131 find v(out) at={t131+2.62/slope+settle}
+.meas tran step1325 find v(out) at={t1325+2.65/slope+settle}
+.meas tran step1345 find v(out) at={t1345+2.69/slope+settle}
+.meas tran step1555 find v(out) at={t1555+3.11/slope+settle}
+.meas tran step1565 find v(out) at={t1565+3.13/slope+settle}
 .meas tran step158 find v(out) at={t158+3.16/slope+settle}
 .meas tran first16 find v(out) at={t16+3.2/slope+settle}
 .meas tran last16 find v(out) at={t16+9*p16+3.2/slope+settle}
@@ -35,32 +48,36 @@ v12 n12 0 pulse(0 1.2 {t12} {1.2/slope} {1.2/slope} 1n {p12} 10)
 .meas tran last12 find v(out) at={t12+9*p12+2.4/slope+settle}
 
 * errors against the highest peak so far, in mV
-.meas tran error_first10 param='(first10-1.0)*1000'
-.meas tran error_last10 param='(last10-1.0)*1000'
-.meas tran error_step102 param='(step102-1.02)*1000'
+.meas tran error_first10 param='(first10-1)*1000'
+.meas tran error_last10 param='(last10-1)*1000'
+.meas tran error_step101 param='(step101-1.01)*1000'
+.meas tran error_step1025 param='(step1025-1.025)*1000'
+.meas tran error_step1045 param='(step1045-1.045)*1000'
 .meas tran error_first13 param='(first13-1.3)*1000'
 .meas tran error_last13 param='(last13-1.3)*1000'
-.meas tran error_step132 param='(step132-1.32)*1000'
+.meas tran error_step131 param='(step131-1.31)*1000'
+.meas tran error_step1325 param='(step1325-1.325)*1000'
+.meas tran error_step1345 param='(step1345-1.345)*1000'
+.meas tran error_step1555 param='(step1555-1.555)*1000'
+.meas tran error_step1565 param='(step1565-1.565)*1000'
 .meas tran error_step158 param='(step158-1.58)*1000'
 .meas tran error_first16 param='(first16-1.6)*1000'
 .meas tran error_last16 param='(last16-1.6)*1000'
 .meas tran error_first12 param='(first12-1.6)*1000'
 .meas tran error_last12 param='(last12-1.6)*1000'
-.meas tran high_repeats param='max(max(max(error_first10,error_last10),max(error_first13,error_last13)),max(max(error_first16,error_last16),max(error_first12,error_last12)))'
-.meas tran low_repeats param='min(min(min(error_first10,error_last10),min(error_first13,error_last13)),min(min(error_first16,error_last16),min(error_first12,error_last12)))'
-.meas tran high param='max(high_repeats,max(max(error_step102,error_step132),error_step158))'
-.meas tran low param='min(low_repeats,min(min(error_step102,error_step132),error_step158))'
+.meas tran high param='max(max(max(max(max(error_first10,error_last10),max(error_step101,error_step1025)),max(max(error_step1045,error_first13),max(error_last13,error_step131))),max(max(max(error_step1325,error_step1345),max(error_step1555,error_step1565)),max(max(error_step158,error_first16),max(error_last16,error_first12)))),error_last12)'
+.meas tran low param='min(min(min(min(min(error_first10,error_last10),min(error_step101,error_step1025)),min(min(error_step1045,error_first13),min(error_last13,error_step131))),min(min(min(error_step1325,error_step1345),min(error_step1555,error_step1565)),min(min(error_step158,error_first16),min(error_last16,error_first12)))),error_last12)'
 .meas tran error_mv param='high+low >= 0 ? high : low'
 .meas tran within_60mv param='high <= 60 && low >= -60 ? 1 : 0'
 .meas tran error_1v0_mv param='error_first10'
 .meas tran error_1v3_mv param='error_first13'
 .meas tran error_1v6_mv param='error_first16'
 
-* largest change over ten pulses of one peak, and largest step error, sign kept
+* largest change over ten pulses of one peak, and the worst step reading, sign kept
 .meas tran rise_high param='max(max(error_last10-error_first10,error_last13-error_first13),max(error_last16-error_first16,error_last12-error_first12))'
 .meas tran rise_low param='min(min(error_last10-error_first10,error_last13-error_first13),min(error_last16-error_first16,error_last12-error_first12))'
 .meas tran repeat_mv param='rise_high+rise_low >= 0 ? rise_high : rise_low'
-.meas tran step_high param='max(max(error_step102,error_step132),error_step158)'
-.meas tran step_low param='min(min(error_step102,error_step132),error_step158)'
+.meas tran step_high param='max(max(max(max(error_step101,error_step1025),max(error_step1045,error_step131)),max(max(error_step1325,error_step1345),max(error_step1555,error_step1565))),error_step158)'
+.meas tran step_low param='min(min(min(min(error_step101,error_step1025),min(error_step1045,error_step131)),min(min(error_step1325,error_step1345),min(error_step1555,error_step1565))),error_step158)'
 .meas tran step_mv param='step_high+step_low >= 0 ? step_high : step_low'
 .end
