@@ -67,7 +67,7 @@ Cases of the second review
 Review of the changed plan
 --------------------------
 
-The fixed pull-up of node a, the sizing rules and the changed benches alter the plan, so they were reviewed again by one reviewer who had only the specification, the plan and a summary of the changes, and who ran nothing. The findings were then checked by the shortest simulation that shows each, on the schematic at tt unless a row says otherwise.
+The fixed pull-up of node a, the sizing rules and the changed benches alter the plan, so they were reviewed again by one reviewer who had only the specification, the plan and a summary of the changes, and who ran nothing. F1 and F2 were then checked by the shortest simulation that shows each, on the schematic at tt unless a row says otherwise, F3 and F4 against the code and the tests that the table names, and F5 waits for the SG13G2 detector.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ The fixed pull-up of node a, the sizing rules and the changed benches alter the 
      - Result
    * - F1
      - Between captures the pull-up holds node a at vdd, so a new peak only slightly above the held one is missed until MN1 has pulled node a down to where MP1 conducts. The capture bench, with its 300 mV steps and exact repeats, could not see it.
-     - Held. With a pull-up of about 100 nA, a 1.02 V peak after a 1.0 V one read -18.1 mV, against -2.2 mV for the 1.0 V peak. The band narrows as the square root of the pull-up current, so the tool now sets the pull-up at IR/10, about 400 nA: the 1.02 V peak then reads 12.1 mV against 11.7 mV, and a 1.03 V peak straight after it reads 10 mV low. The capture bench adds single pulses to 1.02 V, 1.32 V and 1.58 V, each 20 mV above the peak held before it, and takes their readings into error_mv and within_60mv (``step_mv`` prints the worst of them). The sizing window carries a re-arm allowance of 10 mV for this band. The first sign-off run with the steps failed the held-error row after extraction (22.3 mV at tt): node a carried about 49 fF of wiring, against about 15 fF of devices, and every 20 mV step read 20 mV low. A schematic with 50 fF added on node a showed the same, and 20 fF or less kept the steps within about 7 mV once MP2 was cut to four fingers (k = 4) and MN1 to 20 um. The layout now places the pair beside the PMOS mirror and keeps node a and tail short and on their own tracks, which brought the wiring on node a to 11.4 fF.
+     - Held. With a pull-up of about 100 nA, a 1.02 V peak after a 1.0 V one read -18.1 mV, against -2.2 mV for the 1.0 V peak. The band narrows as the square root of the pull-up current, so the tool now sets the pull-up at IR/10, about 400 nA: the 1.02 V peak then reads 12.1 mV against 11.7 mV, and a 1.03 V peak straight after it reads 10 mV low. The capture bench adds single pulses 20 mV above the peak held before them, and takes their readings into error_mv and within_60mv (``step_mv`` prints the worst of them); G1 below widened these to steps of 10, 15 and 20 mV. The sizing window carries a re-arm allowance of 10 mV for this band. The first sign-off run with the steps failed the held-error row after extraction (22.3 mV at tt): node a carried about 49 fF of wiring, against about 15 fF of devices, and every 20 mV step read 20 mV low. A schematic with 50 fF added on node a showed the same, and 20 fF or less kept the steps within about 7 mV once MP2 was cut to four fingers (k = 4) and MN1 to 20 um. The layout now places the pair beside the PMOS mirror and keeps node a and tail short and on their own tracks, which brought the wiring on node a to 11.4 fF.
    * - F2
      - The acquire bench did not check the size of the step.
      - Held in part. The second pass now fails when out settles less than 0.9 V or more than 1.1 V above its value just before the step. The initial condition of the second pass is applied after ``reset`` (hold 1 V below the first pass's held value 5 us into the second pass, in a probe), and the second pass already limits the time step to 5 ns.
@@ -93,3 +93,36 @@ The fixed pull-up of node a, the sizing rules and the changed benches alter the 
      - Not built yet. The SG13G2 sizing must size its cap_cmim units for the same 2 pF, and comes with the SG13G2 detector (``detector_sg13g2:*`` on ``signoff/pending``).
 
 The reviewer found no fault in the dead zone of the first 1.0 V capture, the acquisition with the pull-up, the 5 mV drift guard of the acquire bench, droop and creep, the droop bench's guards, repeated peaks, the supply current of the pull-up branch, the mismatch of the pull-up, the settle condition of the equations, the planted fault and the 0.5 us time step.
+
+Second review of the changed plan
+---------------------------------
+
+The answers to F1 to F5 changed the plan again (the pull-up at IR/10, k = 4, a 20 um MN1, the measured lag offset, the charge budget and the stepped capture bench), so a second reviewer, again with only the specification, the plan and a summary of the changes, looked for cases in them and ran nothing. G1, G3, G4 and G5 were then simulated on the netlist extracted from the layout of commit 62491c4 at tt, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - Id
+     - Finding
+     - Result
+   * - G1
+     - The re-arm band may be near 20 mV, so steps of exactly 20 mV above the held peak sit near its edge and read less than the worst case.
+     - Held. After a 1.0 V capture that read 4.5 mV, single peaks 5, 10, 15, 20, 30 and 50 mV higher read -0.5, -5.5, -7.0, 1.4, 4.8 and 7.5 mV, so the worst step is near 15 mV, and at 3.0 V it read 12 mV below the first capture. The capture bench now steps 10, 15 and 20 mV above the held peak after the 1.0 V and 1.3 V repeats and before the 1.6 V ones, and takes all nine readings into error_mv and within_60mv.
+   * - G2
+     - The lag offset is measured at tt and 3.3 V only, so the 3.0 V aim rests on the equations' supply shift.
+     - Already handled in part. The issue asks for the equations' supply shift, and ``test_centre_and_shift_against_capture`` holds it within 10 mV of the capture bench. The offset is taken from the centre of all the readings, steps included, which is the quantity that the window places, so the re-arm readings are not counted twice.
+   * - G3
+     - A fast-edge acquisition can leave the hold above the value that a capture at the slope gives, and the acquire bench measures only settling to its own final value.
+     - Held as a figure. The acquire bench now prints ``overshoot_mv``, the hold at the end of the second pass less the hold after the first: 7.0 mV at tt, 10.1 mV at ss_hot and 14.0 mV at ff_cold (extracted layout of commit 8d95b59). The row asks for settling to within 20 mV, which these meet, so no limit was added.
+   * - G4
+     - The acquisition estimate at ss_hot took the slew alone and passed a design close to the 1.0 us row.
+     - Held. The estimate gave 0.34 us where the bench gave 0.73 us at ss_hot. It now integrates the hold from 1 V below its settled value with the input at 1.6 V, the pair handing IB from MN1 to MN2 on the way, MP1 at its own drain voltage and MP2 leaving saturation near vdd, and adds the follower's approach into the load: 0.69 us at ss_hot, against 0.73 us from the bench. Because the estimate now stands for the whole settling, the sizing's screen was moved from 0.5 us, which served the slew-only estimate, to 0.8 us, a fifth inside the row.
+   * - G5
+     - A 0.5 us time step is about as wide as the re-arm event, so step readings may follow the step control.
+     - Held. A 20 mV step read 1.4 mV with a 0.5 us limit and -1.9 mV with 20 ns; with 0.1 us it read -1.6 mV, and a 15 mV step -9.15 mV against -9.16 mV at 50 ns. The capture bench now limits its step to 0.1 us.
+   * - G6
+     - The droop guard lies inside the re-arm band, so a first capture 20 mV to 40 mV short passes it.
+     - Not changed. With the pull-up the first capture completes (the charge budget is 5.0 at ss, -40 C and 11.7 at ff_cold), and the reviewer rated the case unlikely. The half-height guard stops a capture that never ran.
+
+The reviewer found no fault in the supply current, droop and creep, the first capture and its charge budget, the headroom check, the overshoot at the capture slope and the mismatch of the pull-up.

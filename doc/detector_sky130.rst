@@ -5,7 +5,7 @@ Detector on sky130
 
 The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.
 
-The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 4246877, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 8d95b59, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -43,7 +43,7 @@ Specification
    * - Held-output error, Vout minus peak, peaks 1.0 to 1.6 V
      - -20 to 20 mV
      - tt
-     - 4.955 mV
+     - 7.653 mV
      - layout
    * - Monte Carlo yield, error within 60 mV, typical, 3.0 V
      - at least 0.9
@@ -58,7 +58,7 @@ Specification
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - ss_hot
-     - 0.7286 us
+     - 0.7336 us
      - layout
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
@@ -68,32 +68,32 @@ Specification
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.0 vrest=0
-     - 0.007956 mV/ms
+     - 0.007944 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.6 vrest=0
-     - 0.005143 mV/ms
+     - 0.005132 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0
-     - 0.002974 mV/ms
+     - 0.002969 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.6 vrest=0
-     - 0.001717 mV/ms
+     - 0.001713 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0
-     - 0.03422 mV/ms
+     - 0.03415 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.6 vrest=0
-     - 0.02222 mV/ms
+     - 0.02217 mV/ms
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
@@ -118,30 +118,30 @@ Specification
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ss_hot
-     - 255.9 mV
+     - 258.8 mV
      - layout
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ff_cold
-     - -146.6 mV
+     - -152.4 mV
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - tt temp=27 vpeak=1.0 vrest=0.6
-     - 0.007963 mV/ms
+     - 0.007951 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0.6
-     - 0.002975 mV/ms
+     - 0.00297 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0.6
-     - 0.03427 mV/ms
+     - 0.0342 mV/ms
      - layout
 
 Stretch rows gate nothing. The run printed:
 
-- stretch row corner_error, missed: 255.863 mV (at least -60, at most 60) at ss_hot; 2 values from -146.61 to 255.86, 2 outside
-- stretch row creep_near_peak, met: 0.0342745 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0029746 to 0.034274
+- stretch row corner_error, missed: 258.798 mV (at least -60, at most 60) at ss_hot; 2 values from -152.41 to 258.8, 2 outside
+- stretch row creep_near_peak, met: 0.0342044 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0029698 to 0.034204
