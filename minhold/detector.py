@@ -10,8 +10,11 @@ CHARGE = 1.602176634e-19
 SUPPLY = 3.3
 LOW_SUPPLY = 3.0
 PEAKS = (1.0, 1.3, 1.6)
-HOLD_CAP = 2e-12
 LOAD_CAP = 2e-12
+
+# MIM density and the width of the xhigh poly resistor, as the kit draws them
+CAP_DENSITY = 2e-15
+RESISTOR_WIDTH = 0.35
 SLOPE = 50e3
 
 # rows that the window serves, in mV
@@ -51,7 +54,6 @@ SETTLE_BUDGET = 0.8e-6
 # the charge that a first 1.0 V capture can take by the peak, as a multiple of what it needs
 CHARGE_MARGIN = 2.0
 HEADROOM_UT = 4.0
-READ_DELAY = 20e-6
 SUPPLY_LIMIT = 40e-6
 
 # conditions of the fits that the checks use
@@ -269,12 +271,10 @@ def mismatch_sigma(sizes, model, resistance, supply, coefficients):
         sigma = coefficients["nmos" if name in NMOS else "pmos"] / math.sqrt(area)
         moved = dict(model, **{name: replace(model[name], vt=model[name].vt + sigma)})
         total += (operating_point(sizes, moved, resistance, supply, peak).error - base) ** 2
-    spread = coefficients["hires"] / math.sqrt(resistor_width * sizes["R"]["l"])
+    spread = coefficients["hires"] / math.sqrt(RESISTOR_WIDTH * sizes["R"]["l"])
     total += (operating_point(sizes, model, resistance * (1 + spread), supply, peak).error - base) ** 2
     return 1000 * math.sqrt(total)
 
-
-resistor_width = 0.35
 
 
 @dataclass(frozen=True)
@@ -342,8 +342,6 @@ def capacitance(sizes):
     unit = sizes["C"]
     return CAP_DENSITY * unit["w"] * unit["l"] * unit["m"]
 
-
-CAP_DENSITY = 2e-15
 
 
 def settling(sizes, model, resistance, supply, step=2e-9, limit=20e-6):
@@ -529,7 +527,7 @@ def judge(found):
 
 def area(sizes):
     """Drawn area estimate (um^2): gate area with diffusion and spacing, the MIM units and the resistor."""
-    gates = sum(sizes[name]["w"] * (sizes[name]["l"] + 1.2) + 2.0 * sizes[name]["nf"] * sizes[name]["w"] ** 0
+    gates = sum(sizes[name]["w"] * (sizes[name]["l"] + 1.2) + 2.0 * sizes[name]["nf"]
                 for name in NMOS + PMOS)
     capacitor = sizes["C"]["m"] * (sizes["C"]["w"] + 2.0) * (sizes["C"]["l"] + 2.0)
     resistor = sizes["R"]["l"] * 1.2

@@ -47,16 +47,14 @@ proc square {layer x y half {wide 0} {tall 0}} {
         [expr {$x + $half + $wide}] [expr {$y + $half + $tall}]
 }
 
-proc via1 {x y} {
+# a gate bar has no room above or below, so its first metal is widened sideways instead
+proc via1 {x y {sideways 0}} {
     square via1 $x $y 0.13
-    square m1 $x $y 0.13 0 0.03
-    square m2 $x $y 0.13 0 0.03
-}
-
-# wide first metal for gate bars, which have no room above or below
-proc via1_wide {x y} {
-    square via1 $x $y 0.13
-    square m1 $x $y 0.13 0.03 0
+    if {$sideways} {
+        square m1 $x $y 0.13 0.03 0
+    } else {
+        square m1 $x $y 0.13 0 0.03
+    }
     square m2 $x $y 0.13 0 0.03
 }
 
@@ -522,7 +520,7 @@ proc wire_mos {name variant} {
             set right [expr {max($right, $cx + 0.115)}]
         }
         rect m1 [expr {$x + $left}] [expr {$y + $y1}] [expr {$x + $right}] [expr {$y + $y2 + 0.1}]
-        via1_wide $stem [expr {$y + $y1 + 0.13}]
+        via1 $stem [expr {$y + $y1 + 0.13}] 1
     }
     terminal $gate $stem [expr {$y + [lindex $levels 0] + 0.13}]
     set index 0
