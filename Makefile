@@ -16,12 +16,16 @@ build/gds/detector.gds: layout/sky130/detector.tcl build/netlist/sky130/detector
 	mkdir -p build/gds
 	SIZES=build/netlist/sky130/detector_sizes.tcl GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/detector.tcl </dev/null
 
-# sizing from the equations, then aimed again on the netlist extracted from its own layout
+# sizing from the equations, with the devices fitted again at the sized widths, then aimed again on the netlist
+# extracted from its own layout
 size:
+	$(PYTHON) -m minhold characterise --kit $(KIT)
+	$(PYTHON) -m minhold size detector --kit $(KIT)
 	$(PYTHON) -m minhold characterise --kit $(KIT)
 	$(PYTHON) -m minhold size detector --kit $(KIT)
 	$(MAKE) netlist layout
 	signoff extract signoff/detector_$(KIT).toml detector
+	$(PYTHON) -m minhold characterise --kit $(KIT)
 	$(PYTHON) -m minhold size detector --kit $(KIT) --calibrate build/extracted/detector.spice
 	$(MAKE) netlist layout
 

@@ -87,7 +87,7 @@ The fixed pull-up of node a, the sizing rules and the changed benches alter the 
      - Already handled. ``minhold size`` takes the tail from the fitted weak-inversion and square-law model of MN1 at its own W/L, and the charge budget solves MN1 and MN4 in triode together for the tail at every time step.
    * - F4
      - The computed supply shift left out DIBL of MN1 and MN3 and resistor mismatch.
-     - Already handled in part. The equations take lambda of MN2, MN3, MN4 and MN6 at their drain voltages and the resistor's own Pelgrom term into the mismatch sigma. ``test_centre_and_shift_against_capture`` holds the computed shift within 10 mV of the capture bench at 3.3 V and 3.0 V, and ``test_mismatch_sigma_against_monte_carlo`` holds the sigma within a factor of 1.6 of a 40-sample Monte Carlo run.
+     - Already handled in part. The equations take the current of every transistor at its own drain voltage from measured tables (see the repairs below) and the resistor's own Pelgrom term into the mismatch sigma. ``test_centre_and_shift_against_capture`` holds the computed shift within 10 mV of the capture bench at 3.3 V and 3.0 V, and ``test_mismatch_sigma_against_monte_carlo`` holds the sigma within a factor of 1.6 of a 40-sample Monte Carlo run.
    * - F5
      - Two 22.4 um MIM units give about 2 pF on SKY130 but less on SG13G2.
      - Not built yet. The SG13G2 sizing must size its cap_cmim units for the same 2 pF, and comes with the SG13G2 detector (``detector_sg13g2:*`` on ``signoff/pending``).
@@ -126,3 +126,73 @@ The answers to F1 to F5 changed the plan again (the pull-up at IR/10, k = 4, a 2
      - Not changed. With the pull-up the first capture completes (the charge budget is 5.0 at ss, -40 C and 11.7 at ff_cold), and the reviewer rated the case unlikely. The half-height guard stops a capture that never ran.
 
 The reviewer found no fault in the supply current, droop and creep, the first capture and its charge budget, the headroom check, the overshoot at the capture slope and the mismatch of the pull-up.
+
+Repairs of the equations
+------------------------
+
+A review of the landed detector found that the equations missed the static balance by 12 mV to 19 mV and that several comparisons could not fail. The rows below give each finding with the run that settled it. Unless a row says otherwise, the figures are for the committed sizing (MN2 2.85 um, R 83.13 um), on the schematic at tt and 3.3 V, from the DC balance of ``minhold.benches.static_balance``, in which a source pins hold and the sweep stops where MP1 carries a ten-thousandth of the pull-up current.
+
+.. list-table:: Held error at the three peaks, mV
+   :header-rows: 1
+
+   * - Peak
+     - DC balance
+     - Equations before
+     - Equations now
+     - Capture bench, schematic
+     - Capture bench, extracted
+   * - 1.0 V
+     - 5.56
+     - -6.49
+     - 5.41
+     - 4.18
+     - 5.67
+   * - 1.3 V
+     - 7.81
+     - -10.65
+     - 8.75
+     - 4.21
+     - 5.53
+   * - 1.6 V
+     - 5.89
+     - -12.69
+     - 6.88
+     - 0.73
+     - -0.71
+
+"Equations before" is the code of commit fd57363 run on the committed sizing. The capture columns are the bench's first readings of each peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - Id
+     - Finding
+     - Result
+   * - E1
+     - The equations missed the static balance by 12 mV to 19 mV.
+     - Fixed. Each gate voltage of the old model was compared with a one-device simulation at the same current, source-body and drain voltage (sizing of commit fd57363, 1.3 V peak). VGS1 read 6.5 mV high, because the weak-inversion body effect was fitted at 1 nA a square and MN1 runs at 20 nA a square. VGS3 read 5.7 mV high and VGS5 18 mV high, because the square law fails in moderate inversion at a 0.1 V overdrive. VGS2 read 3 mV low, the sum of a square-law error, a body-effect error of 10 mV and a narrow-width error of 10.5 mV (MN2 at 2.85 um against the 4 um fit, in another bin of the kit's models). At the 1.0 V peak the model also gave MN4 2.1 % more current than it carries with 0.23 V across it. The device model is now the measured gate voltage at 19 drain currents a square, interpolated along the sum of the weak and the strong law, with the body effect fitted at each current and the share of the current left at eight lower drain voltages. Every transistor is fitted at its own length and finger width. The equations now lie within 1 mV of the DC balance at each peak, and the offset that the sizing measures splits into ``model_offset_mv`` (-0.4 mV, equations against the balance) and ``lag_offset_mv`` (-7.3 mV, the balance against the capture bench on the extracted netlist). The capture bench reads below the balance, so the lag of node a has the opposite sign to the old ``lag_offset_mv`` of +8.8 mV, which was mostly model error.
+   * - E2
+     - The equation-(17) test never compared the held error, and its DC sweep crossed at the model's own pull-up current.
+     - Fixed. ``test_operating_point_against_the_dc_balance`` compares the error within 5 mV, VGS1, VGS2 and the tail within 3 mV and the pull-up current within 3 % at each peak, all from the simulated balance. ``test_operating_point_against_op`` holds IR, IB and IOUT within 1.5 % and VGS5 and VGS3 within 3 mV at that balance, and ``test_equations_follow_the_bias_resistor`` repeats the error comparison with a 40 % longer resistor, which moves the error by about 90 mV. Patches that double ``pull_up()`` or flip the sign of ``Point.error`` each fail three of these tests (run on a copy).
+   * - E3
+     - Comparisons too loose to catch a factor of 2 or a flipped sign, and figures with no comparison.
+     - Fixed. Every comparison now computes the figure with the code as it stands. The charge budget lies within 8 % of the pinned-hold simulation (7.54 against 8.18 at ss, -40 C, 20.7 against 19.7 at ff_cold), once MP2 is taken at its own drain voltage, where its short channel gives 6.6 times the MP1 current instead of 4, and MN4 is taken from its measured triode current. The bound is 0.8 to 1.25. The acquisition estimate must lie within 0.75 to 1.33 of the bench at ss_hot (0.664 us against 0.673 us on the schematic). The centre is compared at 3 mV, and a flipped sign of the equations' centre fails. The needed term of the headroom is held within 25 % of the model card's own saturation voltage (vdsat from .op: 0.091, 0.080 and 0.066 V against 0.104, 0.085 and 0.080 V at tt, ff_cold and ss, -40 C), and the spread over peaks within 4 mV of the capture bench's. The area estimate (``minhold/area.py``, 7829 um2) lies within 10 % of the bounding box of a layout built in the test (7706 um2), and the same holds with four MIM units and with MN4 to MN6 twice as wide. Its two constants were fitted to 14 layouts that include these three, so this comparison is not independent of the fit. The pull-up current is compared in E2. Patches that double the budget, halve the acquisition estimate, flip the centre, or take the lesser of the two headroom terms each fail their tests (run on a copy).
+   * - E4
+     - ``supply_current`` counted the pull-up current twice, and ``mismatch_sigma`` gave MN1 no term.
+     - Fixed. The supply estimate is 16.05 uA against 16.07 uA from the bench at ff_cold on the schematic, held within 1.5 %. A threshold shift now moves the whole measured curve of its device, so MN1 contributes -1.83 mV of the 5.2 mV sigma at 3.0 V (``test_mismatch_of_mn1_counts``), and ``test_mn1_threshold_moves_the_error`` compares a 10 mV shift of MN1 with a simulation whose MN1 gate is 10 mV lower.
+   * - E5
+     - ``operating_point(pull=False)`` called a method that does not exist.
+     - Removed. The pull-up is part of the circuit, so the path had no use.
+   * - E6
+     - The equations did not predict the error away from tt.
+     - Fixed. The equations give -255.4, +8.8 and +384.3 mV at -40 C, 27 C and 125 C (tt, 3.3 V), +260.3 mV at ss_hot and -153.1 mV at ff_cold, against -258.3, +5.7, +383.2, +258.8 and -157.2 mV from the capture bench on the schematic, all within 4.1 mV where the test allows a tenth of the 641 mV swing. ``minhold size`` prints the coefficient split into its terms at the 1.3 V peak: +3.77 mV/K in all (the bench gives +3.72 mV/K), of which +2.63 mV/K is the overdrive of MN2 with its body effect, +1.30 mV/K the follower's threshold, +0.23 mV/K the bias current, -0.27 mV/K the thresholds of the pair, -0.16 mV/K the follower's overdrive and +0.04 mV/K the weak-inversion term of MN1.
+   * - T2
+     - The plan's d(error)/d(ln I) of 0.4 V is the square-law value, not this design's.
+     - Held, measured. ``minhold slope detector --kit sky130 --netlist build/extracted/detector.spice`` on the extracted netlist of the committed sizing gave 0.261 V at tt, 0.298 V at ss_hot and 0.239 V at ff_cold, with the bias resistor 10 % shorter and longer and ln of the supply current as ln I. The equations give 0.260, 0.302 and 0.228 V, and ``test_schematic_slope_at_tt_against_the_equations`` holds the schematic's figure at tt within 10 % of them. The same runs showed that ngspice gives the kit's xhigh poly resistor no temperature coefficient: a 20 um resistor read 147.29 kOhm at 27 C and 147.25 kOhm at 125 C, because its body is written as a resistance that depends on its own voltage, and ngspice drops the tc1 of the model card for such a resistor (a three-line deck shows the same). The bias current therefore rises only 0.048 %/K in simulation, from VGS5 alone, and the signed-off benches see the same.
+   * - E7
+     - ``judge()`` passed a missing figure, and ``Window.centre`` passed a NaN. Several refusals had no test.
+     - Fixed. ``judge`` needs exactly the six figures of the checks and names the missing or unknown one, ``Window.centre`` refuses a non-finite shift, spread or sigma, and tests reach the refusals for a pull-up above the tail current, a tail left without drain voltage, a settling that never ends (half its own time, and a 100-fold hold capacitor against the 20 us limit), a bisection without a solution, and each term of the headroom's greater need in turn.
+   * - E8
+     - ``test_droop_real_is_small`` judged a row that signoff judges, and ``test_real_figures_are_finite`` could not fail.
+     - Both removed, with their fixture. The droop row is signoff's, and the runner already refuses a missing or non-finite figure (``tests/test_ngspice.py``).

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import benches, datasheet, detector, devices, kits, netlist, sizing
+from . import benches, datasheet, detector, devices, kits, netlist, sizing, slope
 from .ngspice import RunError
 
 BLOCKS = ("detector",)
@@ -30,11 +30,17 @@ def main(argv=None):
     command.add_argument("block", choices=BLOCKS)
     command.add_argument("--kit", required=True)
 
+    command = commands.add_parser("slope", help="measure the held error's slope against ln of the bias current")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--kit", required=True)
+    command.add_argument("--netlist", required=True, help="netlist to measure, such as build/extracted/detector.spice")
+    command.add_argument("--jobs", type=int, default=slope.JOBS, help="parallel ngspice runs")
+
     arguments = parser.parse_args(argv)
     try:
         return globals()["_" + arguments.command](arguments)
     except (kits.KitError, sizing.SizingError, devices.FitError, detector.DesignError, datasheet.DatasheetError,
-            RunError) as error:
+            slope.SlopeError, RunError) as error:
         print(f"minhold: {error}", file=sys.stderr)
         return 2
 
@@ -53,12 +59,26 @@ def _characterise(arguments):
     if arguments.lengths:
         command += " --lengths " + " ".join(f"{length:g}" for length in arguments.lengths)
         sizes = [(device, length) for device in devices.POLARITY for length in arguments.lengths]
-    requests = [(device, length, devices.WIDTH, corner) for corner in devices.CORNERS for device, length in sizes]
+    shapes = [(device, length, devices.WIDTH) for device, length in sizes]
+
+    # every transistor of a committed sizing is fitted again at its own length and finger width
+    for block in BLOCKS:
+        path = sizing.path_of(block, arguments.kit)
+        if path.exists():
+            data = sizing.load(path, block)
+            for name, generic in sizing.instances(block).items():
+                one = data["devices"][name]
+                if generic in devices.POLARITY:
+                    shapes.append((generic, float(one["l"]), round(one["w"] / one["nf"], 4)))
+    shapes = sorted(set(shapes))
+
+    requests = [(device, length, width, corner) for corner in devices.CORNERS for device, length, width in shapes]
     fits = devices.characterise(requests, arguments.kit)
-    print(f"{'device':6} {'l um':>5} {'corner':7} {'vt V':>6} {'kp uA/V2':>8} {'lambda':>7} {'swing':>6} {'n':>5} {'gamma':>6}")
+    print(f"{'device':6} {'l um':>5} {'w um':>6} {'corner':7} {'vt V':>6} {'kp uA/V2':>8} {'lambda':>7} {'swing':>6} "
+          f"{'n':>5} {'gamma':>6}")
     for one in fits:
-        print(f"{one.device:6} {one.length:5g} {one.corner:7} {one.vt:6.3f} {one.kp:8.1f} {one.lambda_:7.4f} "
-              f"{one.swing:6.1f} {one.n:5.2f} {one.gamma:6.3f}")
+        print(f"{one.device:6} {one.length:5g} {one.width:6g} {one.corner:7} {one.vt:6.3f} {one.kp:8.1f} "
+              f"{one.lambda_:7.4f} {one.swing:6.1f} {one.n:5.2f} {one.gamma:6.3f}")
     resistors = devices.resistor_fits(arguments.kit)
     for name, (per_um, fixed) in resistors.items():
         print(f"hires  {name:7} {per_um / 1e3:8.2f} kohm/um {fixed / 1e3:8.2f} kohm")
@@ -74,7 +94,8 @@ def _size(arguments):
     command = f"minhold size {arguments.block} --kit {kit.name}"
     path = sizing.path_of(arguments.block, kit.name)
 
-    # the equations leave out the lag of node a, so one capture run measures how far the readings lie above them
+    # the readings lie above the equations by their model error, which a DC balance of the schematic measures,
+    # and by the lag of node a after each peak, which one capture run measures on top of it
     if arguments.calibrate:
         command += f" --calibrate {arguments.calibrate}"
         measured_sizes = sizing.load(path, arguments.block)["devices"]
@@ -84,21 +105,36 @@ def _size(arguments):
         measured_sizes = detector.design(fits, resistors, coefficients).sizes
         circuit = netlist.render(arguments.block, {"kit": kit.name, "devices": measured_sizes})
         where = "the schematic of the uncorrected sizing"
+    schematic = netlist.render(arguments.block, {"kit": kit.name, "devices": measured_sizes})
+    static = benches.static_balance(schematic, kit.name, detector.PEAKS)
+    static_centre = (max(one["error_mv"] for one in static.values()) + min(one["error_mv"] for one in static.values())) / 2
     measured, _ = benches.capture_centre(circuit, kit.name)
-    offset = measured - detector.equation_centre(measured_sizes, fits, resistors)
-    found = detector.design(fits, resistors, coefficients, offset)
+    model_offset = static_centre - detector.equation_centre(measured_sizes, fits, resistors)
+    lag_offset = measured - static_centre
+    found = detector.design(fits, resistors, coefficients, model_offset + lag_offset)
+
+    # the error over temperature and against the bias current, for the sizing just made
+    terms, coefficient, bias_coefficient = detector.temperature_terms(found.sizes, fits, resistors)
+    predicted = detector.predicted_errors(found.sizes, fits, resistors)
+    slopes = {corner: detector.current_slope(found.sizes, detector.models(fits, found.sizes, corner),
+                                             detector.resistance_at(found.sizes, resistors, corner),
+                                             detector.CORNERS[corner][1])
+              for corner in ("tt", "ss_hot", "ff_cold")}
 
     window = found.window
-    point = {"centre_mv": found.centre + offset, "target_mv": window.centre, "window_low_mv": window.lower,
-             "window_high_mv": window.upper, "supply_shift_mv": window.shift, "peak_spread_mv": window.spread,
-             "mismatch_sigma_mv": window.sigma, "lag_offset_mv": offset, **found.checks,
-             "area_um2": detector.area(found.sizes)}
+    point = {"centre_mv": found.centre + model_offset + lag_offset, "target_mv": window.centre,
+             "window_low_mv": window.lower, "window_high_mv": window.upper, "supply_shift_mv": window.shift,
+             "peak_spread_mv": window.spread, "mismatch_sigma_mv": window.sigma, "model_offset_mv": model_offset,
+             "lag_offset_mv": lag_offset, **found.checks, "area_um2": detector.area(found.sizes),
+             "error_tc_mv_per_k": coefficient, **{f"current_slope_{corner}_v": value for corner, value in slopes.items()}}
     data = {"header": [f"written by `{command}` from designs/fits/{kit.name}.toml; the netlist and the layout read it",
-                       "point: what equations (1) to (17) and the sizing checks give for these sizes; lag_offset_mv is",
-                       f"how far the capture bench at tt, 3.3 V read above the equations on {where}",
+                       "point: what equations (1) to (17) and the sizing checks give for these sizes. model_offset_mv is",
+                       "how far a DC balance of the schematic at tt, 3.3 V, hold swept until MN1 carries the pull-up",
+                       "current, read above the equations, and lag_offset_mv how far the capture bench then read above",
+                       f"that balance on {where}; the aim is lowered by both",
                        "reference: equation (17) as printed, error = 0 at 3.3 V, for the optimiser's reference runs"],
             "block": arguments.block, "kit": kit.name, "command": command,
-            "point": {key: round(value, 3) for key, value in point.items()},
+            "point": {key: round(value, 4) for key, value in point.items()},
             "reference": {"MN2": dict(found.sizes["MN2"], w=found.reference_width)},
             "devices": found.sizes}
     trial = path.with_suffix(".trial")
@@ -111,6 +147,13 @@ def _size(arguments):
     trial.replace(path)
     for key, value in point.items():
         print(f"{key:28} {value:10.3f}")
+    print(f"\nerror at tt, 3.3 V from -40 C to 125 C: {coefficient:+.3f} mV/K at {detector.PEAKS[1]:g} V, "
+          f"the bias current moving {bias_coefficient:+.3f} %/K")
+    for name, value in terms.items():
+        print(f"  {name:24} {value:+.3f} mV/K")
+    print("error predicted, mV: " + ", ".join(f"{corner} {value:+.1f}" for corner, value in predicted.items()))
+    for name, width in detector.unfitted(found.sizes, fits):
+        print(f"note: {name} is taken from the fit at {width:g} um, not at its own finger width; characterise and size again")
     print(f"wrote {path}")
     return 0
 
@@ -118,4 +161,27 @@ def _size(arguments):
 def _datasheet(arguments):
     kits.get(arguments.kit)
     print(f"wrote {datasheet.write(arguments.block, arguments.kit)}")
+    return 0
+
+
+def _slope(arguments):
+    kit = kits.get(arguments.kit)
+    circuit = benches.read_netlist(arguments.netlist)
+
+    # the equations' slope beside the measured one
+    equations = {}
+    sizes = sizing.load(sizing.path_of(arguments.block, kit.name), arguments.block)["devices"]
+    fits = devices.load_fits(kit.name)
+    resistors = devices.load_resistors(kit.name)
+    for corner in slope.corners():
+        model = detector.models(fits, sizes, corner.name)
+        resistance = detector.resistance_at(sizes, resistors, corner.name)
+        equations[corner.name] = detector.current_slope(sizes, model, resistance, corner.vdd)
+
+    found = slope.measure(circuit, kit.name, workers=arguments.jobs)
+    print(f"{'corner':8} {'idd uA':>26} {'centre mV':>26} {'slope V':>8} {'equations V':>11}")
+    for name, one in found.items():
+        currents = " ".join(f"{current:8.3f}" for current in one.currents)
+        centres = " ".join(f"{centre:8.3f}" for centre in one.centres)
+        print(f"{name:8} {currents} {centres} {one.slope:8.4f} {equations[name]:11.4f}")
     return 0

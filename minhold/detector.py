@@ -1,7 +1,11 @@
 import math
 from dataclasses import dataclass, replace
+from functools import lru_cache
+
+import numpy
 
 from . import devices
+from .area import estimate as layout_area
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -56,6 +60,10 @@ CHARGE_MARGIN = 2.0
 HEADROOM_UT = 4.0
 SUPPLY_LIMIT = 40e-6
 
+# at the balance node a sits where MP1, diode-connected, carries this share of the pull-up current (16 pA of 396 nA
+# at the knee of a DC sweep of hold, schematic, tt)
+KNEE = 1e-4
+
 # conditions of the fits that the checks use
 CORNERS = {
     "tt": ("tt_27", SUPPLY, 27.0, "typ"),
@@ -63,7 +71,12 @@ CORNERS = {
     "ff_cold": ("ff_m40", 3.6, -40.0, "low"),
     "ss_cold": ("ss_m40", LOW_SUPPLY, -40.0, "high"),
     "ss_hot": ("ss_125", LOW_SUPPLY, 125.0, "high"),
+    "tt_cold": ("tt_m40", SUPPLY, -40.0, "typ"),
+    "tt_hot": ("tt_125", SUPPLY, 125.0, "typ"),
 }
+
+# where the equations predict the error over temperature, the corner keys above
+TEMPERATURE_POINTS = ("tt_cold", "tt", "tt_hot", "ss_hot", "ff_cold")
 
 NMOS = ("MN1", "MN2", "MN3", "MN4", "MN5", "MN6", "MN7")
 PMOS = ("MP1", "MP2", "MP3", "MP4")
@@ -79,59 +92,119 @@ def thermal(temp):
 
 @dataclass(frozen=True)
 class Model:
-    """Square law above VT and the fitted swing below it, from one fit; currents scale by W/L."""
+    """One transistor at one condition: the gate voltage measured at each drain current a square in saturation, its
+    body term, the share of that current left at lower drain voltages, and the square-law fit beside them for the
+    saturation voltage and the printed equations."""
 
     vt: float
     kp: float
     n: float
-    vcc: float
     gamma: float
     phi: float
-    gamma_cc: float
-    phi_cc: float
-    lam: float
     ut: float
+    gate: tuple
+    shifts: tuple
+    fractions: tuple
+    offset: float = 0.0
 
-    def shift(self, vsb, weak=False):
-        gamma, phi = (self.gamma_cc, self.phi_cc) if weak else (self.gamma, self.phi)
-        return gamma * (math.sqrt(phi + max(vsb, 0.0)) - math.sqrt(phi))
-
-    def _drain(self, vds):
-        # the fits are taken at the sweep's drain voltage
-        return 1.0 if vds is None else (1 + self.lam * vds) / (1 + self.lam * devices.SWEEPS["saturated"][0])
-
-    def _weak(self, gate):
-        return devices.REFERENCE * math.exp((gate - self.vcc) / (self.n * self.ut))
-
-    def current(self, vgs, ratio, vsb=0.0, vds=None):
-        """The exact inverse of vgs: the weak law up to where it meets VT, then the lesser of the two laws."""
-        knee = self._weak(self.vt)
-        per = self._weak(min(vgs - self.shift(vsb, weak=True), self.vt + 1.0))
-        if per > knee:
-            strong = vgs - self.shift(vsb) - self.vt
-            per = max(knee, min(per, self.kp / 2 * strong ** 2 if strong > 0 else 0.0))
-        return per * ratio * self._drain(vds)
-
-    def vgs(self, current, ratio, vsb=0.0, vds=None):
-        if current <= 0:
-            raise DesignError(f"no gate voltage carries {current:g} A")
-        per = current / ratio / self._drain(vds)
-        weak = self.vcc + self.n * self.ut * math.log(per / devices.REFERENCE)
-        if weak <= self.vt:
-            return weak + self.shift(vsb, weak=True)
-        return max(weak + self.shift(vsb, weak=True), self.vt + math.sqrt(2 * per / self.kp) + self.shift(vsb))
-
-    def triode(self, vgs, vds):
-        """Share of the saturated current that flows with the drain vds above the source."""
-        over = vgs - self.vt
-        weak = -math.expm1(-max(vds, 0.0) / self.ut)
-        if over <= 0:
-            return weak
-        part = min(max(vds, 0.0) / over, 1.0)
-        return min(weak, part * (2 - part))
+    def shift(self, vsb):
+        return self.gamma * (math.sqrt(self.phi + max(vsb, 0.0)) - math.sqrt(self.phi))
 
     def overdrive(self, vgs, vsb=0.0):
-        return max(vgs - self.shift(vsb) - self.vt, 0.0)
+        return max(vgs - self.shift(vsb) - self.vt - self.offset, 0.0)
+
+    # saturated law: the gate voltage is interpolated against the sum of the weak and the strong law, along which
+    # it runs nearly straight, because against ln ID alone it bends by about 8 mV between table points
+    def _scale(self, log):
+        return self.n * self.ut * log + math.sqrt(2 * math.exp(log) / self.kp)
+
+    @property
+    def scales(self):
+        return _scales(self.n, self.ut, self.kp)
+
+    def _gates(self, vsb):
+        bias = max(vsb, 0.0)
+        return [gate + gamma * (math.sqrt(phi + bias) - math.sqrt(phi)) + self.offset
+                for gate, (gamma, phi) in zip(self.gate, self.shifts)]
+
+    def saturated_gate(self, log, vsb=0.0):
+        """Gate voltage for ln of the saturated drain current a square."""
+        scale, scales, gates = self._scale(log), self.scales, self._gates(vsb)
+        index = min(max(int(numpy.searchsorted(scales, scale)), 1), len(scales) - 1)
+        return gates[index - 1] + (gates[index] - gates[index - 1]) * (scale - scales[index - 1]) / (
+            scales[index] - scales[index - 1])
+
+    def saturated_log(self, vgs, vsb=0.0):
+        """ln of the saturated drain current a square at a gate voltage, the inverse of saturated_gate."""
+        gates, scales = self._gates(vsb), self.scales
+        index = min(max(int(numpy.searchsorted(gates, vgs)), 1), len(gates) - 1)
+        part = (vgs - gates[index - 1]) / (gates[index] - gates[index - 1])
+        scale = scales[index - 1] + part * (scales[index] - scales[index - 1])
+        log = LOGS[index - 1] + part * (LOGS[index] - LOGS[index - 1])
+        for _ in range(30):
+            step = (self._scale(log) - scale) / (self.n * self.ut + math.sqrt(math.exp(log) / (2 * self.kp)))
+            log -= step
+            if abs(step) < 1e-12:
+                return log
+        raise DesignError(f"no drain current at a gate voltage of {vgs:g} V")
+
+    def fraction(self, log, vds):
+        """Share of the saturated current that flows at the drain voltage vds, straight down to 0 below the lowest
+        sweep and on along the last two above the highest."""
+        if vds is None:
+            return 1.0
+        column = [float(numpy.interp(log, LOGS, row)) for row in self.fractions] + [1.0]
+        if vds <= DRAIN_VOLTAGES[0]:
+            return column[0] * max(vds, 0.0) / DRAIN_VOLTAGES[0]
+        if vds >= DRAIN_VOLTAGES[-1]:
+            return 1.0 + (1.0 - column[-2]) * (vds - DRAIN_VOLTAGES[-1]) / (DRAIN_VOLTAGES[-1] - DRAIN_VOLTAGES[-2])
+        return float(numpy.interp(vds, DRAIN_VOLTAGES, column))
+
+    def current(self, vgs, ratio, vsb=0.0, vds=None):
+        log = self.saturated_log(vgs, vsb)
+        return ratio * math.exp(log) * self.fraction(log, vds)
+
+    def vgs(self, current, ratio, vsb=0.0, vds=None):
+        """The inverse of current."""
+        if current <= 0 or (vds is not None and vds <= 0):
+            raise DesignError(f"no gate voltage carries {current:g} A at a drain voltage of {vds}")
+        wanted = math.log(current / ratio)
+        log = wanted
+        for _ in range(60):
+            new = wanted - math.log(self.fraction(log, vds))
+            if abs(new - log) < 1e-12:
+                return self.saturated_gate(new, vsb)
+            log = new
+        raise DesignError(f"no gate voltage carries {current:g} A at a drain voltage of {vds:g} V")
+
+
+def unfitted(sizes, fits):
+    """(transistor, the finger width of the fit it is taken from) for each one without a fit at its own width."""
+    found = []
+    for name in NMOS + PMOS:
+        kind = "nmos" if name in NMOS else "pmos"
+        finger = round(sizes[name]["w"] / sizes[name]["nf"], 4)
+        widths = [width for device, length, width, _ in fits if (device, length) == (kind, float(sizes[name]["l"]))]
+        if widths and finger not in widths:
+            found.append((name, min(widths, key=lambda width: abs(math.log(width / finger)))))
+    return found
+
+
+LOGS = tuple(math.log(density) for density in devices.DENSITIES)
+DRAIN_VOLTAGES = tuple(devices.SWEEPS[name][0] for name in devices.DRAINS) + (devices.SWEEPS["saturated"][0],)
+
+
+@lru_cache(maxsize=None)
+def _scales(n, ut, kp):
+    return tuple(n * ut * log + math.sqrt(2 * math.exp(log) / kp) for log in LOGS)
+
+
+@lru_cache(maxsize=None)
+def _shifts(fit):
+    """gamma and 2 phi_F of the body effect at each table density."""
+    half, full = devices.SWEEPS["half"][1], devices.SWEEPS["body"][1]
+    return tuple(devices.body_effect(((half, middle - gate), (full, far - gate)), f"body effect at {density:g} A")
+                 for density, gate, middle, far in zip(devices.DENSITIES, fit.gate, fit.gate_half, fit.gate_body))
 
 
 def _bisect(function, low, high, what, rounds=200):
@@ -149,19 +222,19 @@ def _bisect(function, low, high, what, rounds=200):
 
 
 def models(fits, sizes, corner):
-    """Model of every transistor at one condition, from the fit at its own length."""
+    """Model of every transistor at one condition, from the fit at its own length and the nearest finger width."""
     fit_corner, _, temp, _ = CORNERS[corner]
     ut = thermal(temp)
     found = {}
     for name in NMOS + PMOS:
         kind = "nmos" if name in NMOS else "pmos"
-        length = sizes[name]["l"]
-        key = (kind, float(length), fit_corner)
-        if key not in fits:
+        length, finger = float(sizes[name]["l"]), sizes[name]["w"] / sizes[name]["nf"]
+        widths = [width for device, at, width, where in fits if (device, at, where) == (kind, length, fit_corner)]
+        if not widths:
             raise DesignError(f"no {kind} fit at l = {length:g} um and {fit_corner}: run minhold characterise")
-        fit = fits[key]
-        found[name] = Model(fit.vt, fit.kp * 1e-6, fit.n, fit.vcc, fit.gamma_st, fit.phi_st, fit.gamma_cc, fit.phi_cc,
-                            fit.lambda_, ut)
+        fit = fits[kind, length, min(widths, key=lambda width: abs(math.log(width / finger))), fit_corner]
+        found[name] = Model(fit.vt, fit.kp * 1e-6, fit.n, fit.gamma_st, fit.phi_st, ut, fit.gate, _shifts(fit),
+                            fit.fraction)
     return found
 
 
@@ -179,6 +252,8 @@ class Point:
     ib: float
     iout: float
     ipu: float
+    leg: float
+    node_a: float
     vgs5: float
     vgs1: float
     vgs2: float
@@ -205,41 +280,68 @@ def bias(sizes, model, resistance, supply):
     return (supply - vgs5) / resistance, vgs5
 
 
+def _settle(function, start, what, rounds=60):
+    value = start
+    for _ in range(rounds):
+        new = function(value)
+        if abs(new - value) < 1e-10:
+            return new
+        value = new
+    raise DesignError(f"{what} did not settle")
+
+
 def pull_up(sizes, model, vgs5, supply):
-    """Current of MP4 into node a: MN7 mirrors MN5, MP3 takes it as a diode and MP4 mirrors MP3."""
-    leg = model["MN7"].current(vgs5, ratio(sizes, "MN7"), vds=supply - 1.0)
-    diode = model["MP3"].vgs(leg, ratio(sizes, "MP3"))
-    return model["MP4"].current(diode, ratio(sizes, "MP4"))
+    """MN7 mirrors MN5 into the diode MP3, and MP4 mirrors MP3 into node a, which at the balance sits where MP1
+    carries a negligible share of that current: (MP4 current, MN7 current, node a)."""
+    mn7, mp1, mp3, mp4 = (model[name] for name in ("MN7", "MP1", "MP3", "MP4"))
+    s7, s1, s3, s4 = (ratio(sizes, name) for name in ("MN7", "MP1", "MP3", "MP4"))
+    diode = _settle(lambda drop: mp3.vgs(mn7.current(vgs5, s7, vds=supply - drop), s3, vds=drop), 1.0,
+                    "the pull-up diode")
+    leg = mn7.current(vgs5, s7, vds=supply - diode)
+    ipu = mp4.current(diode, s4)
+    drop = 1.0
+    for _ in range(2):
+        drop = _settle(lambda value: mp1.vgs(KNEE * ipu, s1, vds=value), drop, "node a")
+        ipu = mp4.current(diode, s4, vds=drop)
+    return ipu, leg, supply - drop
 
 
-def operating_point(sizes, model, resistance, supply, peak, pull=True):
+def operating_point(sizes, model, resistance, supply, peak):
     """Held voltage at one peak: MN1 carries the pull-up current, MN2 the rest of the tail current."""
     ir, vgs5 = bias(sizes, model, resistance, supply)
-    mn5 = model["MN5"]
-    reference = mn5.current(vgs5, ratio(sizes, "MN5"), vds=vgs5)
-    ipu = pull_up(sizes, model, vgs5, supply) if pull else 0.0
-    tail = peak - model["MN1"].vt
+    ipu, leg, node_a = pull_up(sizes, model, vgs5, supply)
+    return balance(sizes, model, supply, peak, ir, vgs5, ipu, leg, node_a)
+
+
+def balance(sizes, model, supply, peak, ir, vgs5, ipu, leg, node_a, currents=None):
+    """Equations (9) to (15) at one peak for a given bias; currents, a (IB, IOUT) pair, holds the tail and follower
+    currents instead of taking them from MN4 and MN6."""
+    mn1, mn2, mn3, mn4, mn6 = (model[name] for name in ("MN1", "MN2", "MN3", "MN4", "MN6"))
+    tail = peak - mn1.vt
     out = peak
     for _ in range(60):
-        ib = ir * model["MN4"].current(vgs5, ratio(sizes, "MN4"), vds=tail) / reference
-        iout = ir * model["MN6"].current(vgs5, ratio(sizes, "MN6"), vds=out) / reference
+        if currents:
+            ib, iout = currents
+        else:
+            ib = mn4.current(vgs5, ratio(sizes, "MN4"), vds=tail)
+            iout = mn6.current(vgs5, ratio(sizes, "MN6"), vds=out)
         if ipu >= ib:
             raise DesignError(f"pull-up {ipu:.3g} A exceeds the tail current {ib:.3g} A")
-        if pull:
-            vgs1 = model["MN1"].vgs(ipu, ratio(sizes, "MN1"), vsb=tail)
-        else:
-            vgs1 = model["MN1"].threshold(tail)
+        vgs1 = mn1.vgs(ipu, ratio(sizes, "MN1"), vsb=tail, vds=node_a - tail)
         new_tail = peak - vgs1
-        vgs2 = model["MN2"].vgs(ib - ipu, ratio(sizes, "MN2"), vsb=new_tail, vds=supply - new_tail)
+        if new_tail <= 0:
+            raise DesignError(f"at {peak:g} V MN1 needs {vgs1:.3f} V, so MN4 is left no drain voltage")
+        vgs2 = mn2.vgs(ib - ipu, ratio(sizes, "MN2"), vsb=new_tail, vds=supply - new_tail)
         hold = new_tail + vgs2
-        vgs3 = model["MN3"].vgs(iout, ratio(sizes, "MN3"), vds=supply - out)
+        vgs3 = mn3.vgs(iout, ratio(sizes, "MN3"), vds=supply - out)
         new_out = hold - vgs3
         if abs(new_tail - tail) < 1e-9 and abs(new_out - out) < 1e-9:
             break
         tail, out = new_tail, new_out
     else:
         raise DesignError(f"the operating point at {peak:g} V did not settle")
-    return Point(supply, peak, ir, ib, iout, ipu, vgs5, vgs1, vgs2, vgs3, hold - peak, new_tail, hold, new_out)
+    return Point(supply, peak, ir, ib, iout, ipu, leg, node_a, vgs5, vgs1, vgs2, vgs3, hold - peak, new_tail, hold,
+                 new_out)
 
 
 def printed_error(sizes, model, resistance, supply):
@@ -253,28 +355,96 @@ def printed_error(sizes, model, resistance, supply):
     return vos - vgs3, ib, iout, vgs3
 
 
-def readings(sizes, model, resistance, supply, pull=True):
-    return [operating_point(sizes, model, resistance, supply, peak, pull) for peak in PEAKS]
+def readings(sizes, model, resistance, supply):
+    return [operating_point(sizes, model, resistance, supply, peak) for peak in PEAKS]
 
 
 def errors_mv(points):
     return [1000 * point.error for point in points]
 
 
-def mismatch_sigma(sizes, model, resistance, supply, coefficients):
-    """One sigma of the held error (mV) from threshold and resistor mismatch, linearised at the middle peak."""
+def mismatch_terms(sizes, model, resistance, supply, coefficients):
+    """One sigma of the held error (mV) from each device's threshold, or the resistor's value, linearised at the
+    middle peak; a threshold shift moves the whole measured curve of its device, weak inversion included."""
     peak = PEAKS[len(PEAKS) // 2]
     base = operating_point(sizes, model, resistance, supply, peak).error
-    total = 0.0
+    terms = {}
     for name in NMOS + PMOS:
         area = sizes[name]["w"] * sizes[name]["l"]
         sigma = coefficients["nmos" if name in NMOS else "pmos"] / math.sqrt(area)
-        moved = dict(model, **{name: replace(model[name], vt=model[name].vt + sigma)})
-        total += (operating_point(sizes, moved, resistance, supply, peak).error - base) ** 2
+        moved = dict(model, **{name: replace(model[name], offset=model[name].offset + sigma)})
+        terms[name] = 1000 * (operating_point(sizes, moved, resistance, supply, peak).error - base)
     spread = coefficients["hires"] / math.sqrt(RESISTOR_WIDTH * sizes["R"]["l"])
-    total += (operating_point(sizes, model, resistance * (1 + spread), supply, peak).error - base) ** 2
-    return 1000 * math.sqrt(total)
+    terms["R"] = 1000 * (operating_point(sizes, model, resistance * (1 + spread), supply, peak).error - base)
+    return terms
 
+
+def mismatch_sigma(sizes, model, resistance, supply, coefficients):
+    return math.sqrt(sum(term ** 2 for term in mismatch_terms(sizes, model, resistance, supply, coefficients).values()))
+
+
+def centre_mv(points):
+    found = errors_mv(points)
+    return (max(found) + min(found)) / 2
+
+
+def worst_mv(points):
+    """The reading with the largest magnitude, sign kept, as the capture bench's error_mv."""
+    return max(errors_mv(points), key=abs)
+
+
+BIAS_STEPS = (1 / 0.9, 1.0, 1 / 1.1)
+
+
+def current_slope(sizes, model, resistance, supply):
+    """d(error)/d(ln I) in V: the centre of the readings against ln of the supply current, with the bias resistor
+    scaled as the slope measurement scales it."""
+    logs, centres = [], []
+    for step in BIAS_STEPS:
+        current, _ = supply_current(sizes, model, resistance / step, supply)
+        logs.append(math.log(current))
+        centres.append(centre_mv(readings(sizes, model, resistance / step, supply)) / 1000)
+    return float(numpy.polyfit(logs, centres, 1)[0])
+
+
+def predicted_errors(sizes, fits, resistors):
+    """{point: the error (mV) at the corners of TEMPERATURE_POINTS}, as error_mv reads it."""
+    found = {}
+    for corner in TEMPERATURE_POINTS:
+        points = readings(sizes, models(fits, sizes, corner), resistance_at(sizes, resistors, corner),
+                          CORNERS[corner][1])
+        found[corner] = worst_mv(points)
+    return found
+
+
+def temperature_terms(sizes, fits, resistors, peak=PEAKS[1]):
+    """Coefficient of the held error (mV/K) from -40 C to 125 C at tt and 3.3 V, split into its terms at one peak.
+
+    The hot point is solved a second time with the currents of the cold one, so that the terms at fixed current
+    and the bias current's own term add up exactly to the whole."""
+    ends = []
+    for corner in ("tt_cold", "tt_hot"):
+        model = models(fits, sizes, corner)
+        ends.append((model, operating_point(sizes, model, resistance_at(sizes, resistors, corner), SUPPLY, peak)))
+    (cold_model, cold), (hot_model, hot) = ends
+    fixed = balance(sizes, hot_model, SUPPLY, peak, cold.ir, hot.vgs5, cold.ipu, cold.leg, cold.node_a,
+                    currents=(cold.ib, cold.iout))
+    span = CORNERS["tt_hot"][2] - CORNERS["tt_cold"][2]
+
+    def change(hot_value, cold_value):
+        return 1000 * (hot_value - cold_value) / span
+
+    vt = {name: (hot_model[name].vt, cold_model[name].vt) for name in ("MN1", "MN2", "MN3")}
+    terms = {
+        "follower threshold": -change(*vt["MN3"]),
+        "follower overdrive": -change(fixed.vgs3 - vt["MN3"][0], cold.vgs3 - vt["MN3"][1]),
+        "MN2 overdrive": change(fixed.vgs2 - vt["MN2"][0], cold.vgs2 - vt["MN2"][1]),
+        "pair thresholds": change(vt["MN2"][0] - vt["MN1"][0], vt["MN2"][1] - vt["MN1"][1]),
+        "MN1 weak inversion": -change(fixed.vgs1 - vt["MN1"][0], cold.vgs1 - vt["MN1"][1]),
+        "bias current": change(hot.error, fixed.error),
+    }
+    total = change(hot.error, cold.error)
+    return terms, total, 100 * math.log(hot.ir / cold.ir) / span
 
 
 @dataclass(frozen=True)
@@ -295,6 +465,9 @@ class Window:
 
     @property
     def centre(self):
+        if not all(math.isfinite(value) for value in (self.shift, self.spread, self.sigma)):
+            raise DesignError(f"no window for a supply shift of {self.shift}, a spread of {self.spread} and a sigma "
+                              f"of {self.sigma} mV")
         if self.lower > self.upper:
             raise DesignError(f"no window: the 3.0 V yield row needs a centre of at least {self.lower:.1f} mV "
                               f"and the held-error row at most {self.upper:.1f} mV")
@@ -322,18 +495,21 @@ def charge_budget(sizes, model, resistance, supply, step=20e-9):
     """Charge that MP2 can deliver while a 1.0 V pulse rises at the capture slope, with hold still at 0 V and MN2 off,
     over the charge that the hold capacitor needs to reach its settled value."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[0])
-    mn1, mn4 = model["MN1"], model["MN4"]
-    s1 = ratio(sizes, "MN1")
-    gain = ratio(sizes, "MP2") / ratio(sizes, "MP1")
+    mn1, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN4", "MP1", "MP2"))
+    s1, s4, sp1, sp2 = (ratio(sizes, name) for name in ("MN1", "MN4", "MP1", "MP2"))
     delivered, time = 0.0, 0.0
     while time < PEAKS[0] / SLOPE:
         vin = SLOPE * time
 
         def balance(tail):
-            return mn1.current(vin - tail, s1, vsb=tail) - point.ib * mn4.triode(point.vgs5, tail)
+            return mn1.current(vin - tail, s1, vsb=tail) - mn4.current(point.vgs5, s4, vds=tail)
 
         tail = _bisect(balance, 0.0, vin + 0.5, "tail voltage", rounds=40)
-        delivered += gain * max(0.0, mn1.current(vin - tail, s1, vsb=tail) - point.ipu) * step
+        mirror = mn1.current(vin - tail, s1, vsb=tail) - point.ipu
+        if mirror > 0:
+            # MP1 is a diode, and MP2 works into the hold at 0 V, so each sits at its own drain voltage
+            gate = _settle(lambda value: mp1.vgs(mirror, sp1, vds=value), 1.0, "the MP1 diode")
+            delivered += mp2.current(gate, sp2, vds=supply) * step
         time += step
     return delivered / (capacitance(sizes) * point.hold), point
 
@@ -350,15 +526,15 @@ def settling(sizes, model, resistance, supply, step=2e-9, limit=20e-6):
     approach into the load."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[-1])
     mn1, mn2, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
-    s1, s2 = ratio(sizes, "MN1"), ratio(sizes, "MN2")
+    s1, s2, s4 = ratio(sizes, "MN1"), ratio(sizes, "MN2"), ratio(sizes, "MN4")
     hold, time = point.hold - 1.0, 0.0
     while hold < point.hold - 0.02:
         if time > limit:
             raise DesignError(f"an acquisition step at {supply:g} V does not settle in {limit * 1e6:g} us")
 
         def balance(tail):
-            return (mn1.current(PEAKS[-1] - tail, s1, vsb=tail) + mn2.current(hold - tail, s2, vsb=tail)
-                    - point.ib * mn4.triode(point.vgs5, tail))
+            return (mn1.current(PEAKS[-1] - tail, s1, vsb=tail)
+                    + mn2.current(hold - tail, s2, vsb=tail, vds=supply - tail) - mn4.current(point.vgs5, s4, vds=tail))
 
         tail = _bisect(balance, 0.0, PEAKS[-1] + 0.5, "tail voltage", rounds=40)
         mirror = mn1.current(PEAKS[-1] - tail, s1, vsb=tail) - point.ipu
@@ -366,7 +542,7 @@ def settling(sizes, model, resistance, supply, step=2e-9, limit=20e-6):
             # MP1 is a diode, so its own drain voltage is its gate voltage
             gate = mp1.vgs(mirror, ratio(sizes, "MP1"), vds=1.0)
             gate = mp1.vgs(mirror, ratio(sizes, "MP1"), vds=gate)
-            charge = mp2.current(gate, ratio(sizes, "MP2"), vds=supply - hold) * mp2.triode(gate, supply - hold)
+            charge = mp2.current(gate, ratio(sizes, "MP2"), vds=supply - hold)
             hold += charge * step / capacitance(sizes)
         time += step
 
@@ -378,8 +554,7 @@ def settling(sizes, model, resistance, supply, step=2e-9, limit=20e-6):
 
 def supply_current(sizes, model, resistance, supply):
     point = operating_point(sizes, model, resistance, supply, PEAKS[-1])
-    leg = model["MN7"].current(point.vgs5, ratio(sizes, "MN7"), vds=supply - 1.0)
-    return point.ir + point.ib + point.iout + leg + point.ipu, point
+    return point.ir + point.ib + point.iout + point.leg, point
 
 
 def _fingers(width, finger=FINGER):
@@ -400,9 +575,9 @@ def resistance_at(sizes, resistors, corner):
 def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0):
     """Every size that the design rules fix, MN2 left at a trial width."""
     fit_corner = CORNERS["tt"][0]
-    mirror = fits["nmos", MIRROR_LENGTH, fit_corner]
+    mirror = fits["nmos", MIRROR_LENGTH, devices.WIDTH, fit_corner]
     mirror_ratio = 2 * REFERENCE_CURRENT / (mirror.kp * 1e-6 * MIRROR_OVERDRIVE ** 2)
-    follower = fits["nmos", FOLLOWER_LENGTH, fit_corner]
+    follower = fits["nmos", FOLLOWER_LENGTH, devices.WIDTH, fit_corner]
     follower_ratio = 2 * REFERENCE_CURRENT / (follower.kp * 1e-6 * FOLLOWER_OVERDRIVE ** 2)
     sizes = {
         "MN1": _mos(PAIR_WIDTH, PAIR_LENGTH),
@@ -428,14 +603,14 @@ def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0)
     return sizes
 
 
-def solve_hold_side(sizes, fits, resistors, target, pull=True, supply=SUPPLY):
+def solve_hold_side(sizes, fits, resistors, target, supply=SUPPLY):
     """Width of MN2 that puts the centre of the 3.3 V readings at target (mV)."""
     model = models(fits, sizes, "tt")
     resistance = resistance_at(sizes, resistors, "tt")
 
     def centre(log_width):
         trial = dict(sizes, MN2=dict(sizes["MN2"], w=math.exp(log_width)))
-        found = errors_mv(readings(trial, model, resistance, supply, pull))
+        found = errors_mv(readings(trial, model, resistance, supply))
         return (max(found) + min(found)) / 2 - target
 
     width = math.exp(_bisect(centre, math.log(0.42), math.log(100.0), "width of MN2", rounds=60))
@@ -462,8 +637,7 @@ class Design:
 
 def equation_centre(sizes, fits, resistors):
     """Centre of the 3.3 V readings over the peaks (mV), by the equations."""
-    found = errors_mv(readings(sizes, models(fits, sizes, "tt"), resistance_at(sizes, resistors, "tt"), SUPPLY))
-    return (max(found) + min(found)) / 2
+    return centre_mv(readings(sizes, models(fits, sizes, "tt"), resistance_at(sizes, resistors, "tt"), SUPPLY))
 
 
 def design(fits, resistors, coefficients, offset=0.0):
@@ -508,10 +682,19 @@ def checks(sizes, fits, resistors):
     return found
 
 
+CHECKS = ("headroom_ff_cold_mv", "charge_budget_ff_cold", "headroom_ss_cold_mv", "charge_budget_ss_cold",
+          "acquisition_ss_hot_us", "supply_ff_cold_ua")
+
+
 def judge(found):
-    """Raise DesignError on the first figure past its budget."""
-    for name, value in found.items():
-        if not math.isfinite(value):
+    """Raise DesignError on a missing, unknown or non-finite figure, or the first figure past its budget."""
+    missing = [name for name in CHECKS if name not in found]
+    unknown = [name for name in found if name not in CHECKS]
+    if missing or unknown:
+        raise DesignError(f"sizing checks: missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'}")
+    for name in CHECKS:
+        value = found[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise DesignError(f"{name} is {value}")
         if name.startswith("headroom_") and value < 0:
             raise DesignError(f"MN4 leaves saturation at the end of a 1.0 V capture at {name[9:-3]}: "
@@ -526,9 +709,5 @@ def judge(found):
 
 
 def area(sizes):
-    """Drawn area estimate (um^2): gate area with diffusion and spacing, the MIM units and the resistor."""
-    gates = sum(sizes[name]["w"] * (sizes[name]["l"] + 1.2) + 2.0 * sizes[name]["nf"]
-                for name in NMOS + PMOS)
-    capacitor = sizes["C"]["m"] * (sizes["C"]["w"] + 2.0) * (sizes["C"]["l"] + 2.0)
-    resistor = sizes["R"]["l"] * 1.2
-    return 3.0 * gates + capacitor + resistor
+    """Bounding-box estimate (um^2) of the layout that the Magic script draws."""
+    return layout_area(sizes)

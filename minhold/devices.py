@@ -20,13 +20,17 @@ CORNERS = (
     ngspice.Corner("ss_m40", "ss", temp=-40.0),
     ngspice.Corner("ff_m40", "ff", temp=-40.0),
     ngspice.Corner("ss_125", "ss", temp=125.0),
+    ngspice.Corner("tt_m40", "tt", temp=-40.0),
+    ngspice.Corner("tt_125", "tt", temp=125.0),
 )
 POLARITY = {"nmos": 1, "pmos": -1}
 
 # sweep set, magnitudes in volts
 STEP = 0.01
 TOP = 3.3
-SWEEPS = {"saturated": (3.0, 0.0), "drain": (2.0, 0.0), "half": (3.0, 0.5), "body": (3.0, 1.0)}
+SWEEPS = {"saturated": (3.0, 0.0), "drain": (2.0, 0.0), "half": (3.0, 0.5), "body": (3.0, 1.0),
+          "d025": (0.025, 0.0), "d050": (0.05, 0.0), "d100": (0.1, 0.0), "d200": (0.2, 0.0), "d300": (0.3, 0.0),
+          "d500": (0.5, 0.0), "d1000": (1.0, 0.0)}
 
 # fit windows and limits
 STRONG = (0.2, 1.0)
@@ -39,11 +43,15 @@ SETTLED = 0.5e-3
 OVERDRIVE = 0.5
 PHI = 0.8
 
-FIELDS = ("vt", "kp", "lambda", "swing", "n", "gamma", "vcc", "gamma_cc", "phi_cc", "gamma_st", "phi_st")
+FIELDS = ("vt", "kp", "lambda", "swing", "n", "gamma", "gamma_st", "phi_st")
 
-# drain currents a square at which the body effect is read, in weak and in strong inversion
-REFERENCE = 1e-9
+# drain current a square at which the square law's body effect is read
 STRONG_REFERENCE = 10e-6
+
+# drain currents a square of the gate-voltage tables, four a decade, and the drain sweeps of the fraction table
+DENSITIES = tuple(float(f"{1e-9 * 10 ** (step / 4):.6g}") for step in range(19))
+TABLES = {"gate": "saturated", "gate_half": "half", "gate_body": "body"}
+DRAINS = ("d025", "d050", "d100", "d200", "d300", "d500", "d1000", "drain")
 
 
 class FitError(ValueError):
@@ -66,11 +74,12 @@ class Fit:
     swing: float
     n: float
     gamma: float
-    vcc: float = math.nan
-    gamma_cc: float = math.nan
-    phi_cc: float = math.nan
     gamma_st: float = math.nan
     phi_st: float = math.nan
+    gate: tuple = ()
+    gate_half: tuple = ()
+    gate_body: tuple = ()
+    fraction: tuple = ()
 
     def figure(self, name):
         return getattr(self, "lambda_" if name == "lambda" else name)
@@ -94,7 +103,7 @@ def deck(device, length, width=WIDTH, at=CORNERS[0], kit="sky130"):
                   "let gate = vgs[k]", "let current = id[k]", f'echo "{name}_vgs_$&k = $&gate"',
                   f'echo "{name}_id_$&k = $&current"', "let k = k + 1", "end"]
     lines.append(".endc")
-    return ngspice.Deck(f"{device}_l{length:g}_{at.name}", "\n".join(lines), corner=at, kit=kit)
+    return ngspice.Deck(f"{device}_l{length:g}_w{width:g}_{at.name}", "\n".join(lines), corner=at, kit=kit)
 
 
 def sweep(figures, name):
@@ -171,7 +180,7 @@ def swing(vgs, current, vt, temp=27.0, name="saturated"):
     return millivolts, n
 
 
-def constant_current(vgs, current, squares, name="saturated", reference=REFERENCE):
+def constant_current(vgs, current, squares, name, reference):
     """Gate voltage at which the drain current is reference a square, read between sweep points on ln ID."""
     per = current / squares
     above = numpy.nonzero(per > reference)[0]
@@ -227,14 +236,33 @@ def fit(figures, device, length, width=WIDTH, at=CORNERS[0]):
         raise FitError(f"gamma {gamma:.3g}: VT does not rise with source-body bias")
 
     squares = width / length
-    vcc = constant_current(vgs, current, squares)
-    found = {}
-    for label, reference in (("weak", REFERENCE), ("strong", STRONG_REFERENCE)):
-        zero = constant_current(vgs, current, squares, reference=reference)
-        shifts = [(SWEEPS[name][1], constant_current(*curves[name], squares, name, reference) - zero) for name in ("half", "body")]
-        found[label] = body_effect(shifts, f"{label} body effect")
+    zero = constant_current(vgs, current, squares, "saturated", STRONG_REFERENCE)
+    shifts = [(SWEEPS[name][1], constant_current(*curves[name], squares, name, STRONG_REFERENCE) - zero)
+              for name in ("half", "body")]
+    strong = body_effect(shifts, "strong body effect")
+    tables = {key: gate_table(*curves[name], squares, name) for key, name in TABLES.items()}
+    tables["fraction"] = tuple(fraction_table(*curves[name], tables["gate"], squares, name) for name in DRAINS)
+    for low, high in zip(tables["fraction"], tables["fraction"][1:] + ((1.0,) * len(DENSITIES),)):
+        if any(near >= far for near, far in zip(low, high)):
+            raise FitError("sweeps d025 to saturated: the drain current does not rise with the drain voltage")
     return Fit(device, float(length), float(width), at.name, at.process, at.temp, float(vt), float(kp),
-               float(lambda_), float(millivolts), float(n), float(gamma), vcc, *found["weak"], *found["strong"])
+               float(lambda_), float(millivolts), float(n), float(gamma), *strong, **tables)
+
+
+def fraction_table(vgs, current, gates, squares, name):
+    """Drain current of one sweep at each saturated gate voltage, as a share of the saturated current."""
+    if (current <= 0).any():
+        raise FitError(f"sweep {name}: the drain current is not positive throughout")
+    logs = numpy.interp(gates, vgs, numpy.log(current / squares))
+    return tuple(float(numpy.exp(log) / density) for log, density in zip(logs, DENSITIES))
+
+
+def gate_table(vgs, current, squares, name):
+    """Gate voltage at each of DENSITIES, which must rise with the current."""
+    table = tuple(constant_current(vgs, current, squares, name, density) for density in DENSITIES)
+    if any(high <= low for low, high in zip(table, table[1:])):
+        raise FitError(f"sweep {name}: the gate voltage does not rise with the drain current")
+    return table
 
 
 def characterise(requests, kit="sky130", folder="build/runs/characterise", workers=None):
@@ -310,22 +338,30 @@ def write_fits(kit, fits, command, path=None, resistors=None):
     path = Path(path or path_of(kit))
     lines = [f"# written by `{command}`",
              "# generated file, not to be edited by hand: run the command again instead",
+             "# tables are keyed by device, length and finger width in um, then corner",
              f"# vt and kp (uA/V^2, mu Cox) from sqrt(ID) at |VDS| {SWEEPS['saturated'][0]:g} V over overdrive "
              f"{STRONG[0]:g} V to {STRONG[1]:g} V",
              f"# lambda (1/V) from ID at |VDS| {SWEEPS['drain'][0]:g} V and {SWEEPS['saturated'][0]:g} V, "
              f"overdrive {OVERDRIVE:g} V",
              f"# swing (mV/decade) the steepest {(SPAN - 1) * STEP:g} V run from VT - {WEAK[0]:g} V to VT - {WEAK[1]:g} V",
              f"# gamma (V^0.5) from VT at VSB 0 V and {SWEEPS['body'][1]:g} V, 2 phi_F {PHI:g} V",
-             f"# vcc (V) the gate voltage at {REFERENCE:g} A a square, at |VDS| {SWEEPS['saturated'][0]:g} V",
-             f"# gamma_cc, phi_cc and gamma_st, phi_st: shifts of the gate voltage at {REFERENCE:g} A and "
-             f"{STRONG_REFERENCE:g} A a square at VSB {SWEEPS['half'][1]:g} V and {SWEEPS['body'][1]:g} V",
+             f"# gamma_st, phi_st: shifts of the gate voltage at {STRONG_REFERENCE:g} A a square at VSB "
+             f"{SWEEPS['half'][1]:g} V and {SWEEPS['body'][1]:g} V",
+             "# gate, gate_half, gate_body: gate voltage at each of densities (A a square) with "
+             + ", ".join(f"|VDS| {SWEEPS[name][0]:g} V and VSB {SWEEPS[name][1]:g} V" for name in TABLES.values()),
+             "# fraction: drain current at the gate voltage of each density over the saturated current, at |VDS| "
+             + ", ".join(f"{SWEEPS[name][0]:g}" for name in DRAINS) + " V",
              "",
              f'kit = "{kit}"',
-             f'command = "{command}"']
+             f'command = "{command}"',
+             "densities = [" + ", ".join(f"{density:.6g}" for density in DENSITIES) + "]"]
     for one in fits:
-        lines += ["", f'[{one.device}."{one.length:g}".{one.corner}]', f'process = "{one.process}"',
+        lines += ["", f'[{one.device}."{one.length:g}"."{one.width:g}".{one.corner}]', f'process = "{one.process}"',
                   f"temp = {_number(one.temp)}", f"width = {_number(one.width)}", f"length = {_number(one.length)}"]
         lines += [f"{name} = {_number(one.figure(name))}" for name in FIELDS]
+        lines += [f"{name} = [" + ", ".join(_number(value) for value in one.figure(name)) + "]" for name in TABLES]
+        lines += ["fraction = [" + ", ".join("[" + ", ".join(_number(value) for value in row) + "]"
+                                             for row in one.fraction) + "]"]
     path.parent.mkdir(parents=True, exist_ok=True)
     for name, (per_um, fixed) in (resistors or {}).items():
         lines += ["", f"[hires.{name}]", f"per_um = {_number(per_um)}", f"fixed = {_number(fixed)}"]
@@ -334,33 +370,60 @@ def write_fits(kit, fits, command, path=None, resistors=None):
 
 
 def load_fits(kit, path=None):
-    """{(device, length, corner): Fit} of a kit's fits file."""
+    """{(device, length, finger width, corner): Fit} of a kit's fits file."""
     kits.get(kit)
     path = Path(path or path_of(kit))
-    data = sizing.read_toml(path, FitError, "fits file", f", run minhold characterise --kit {kit}")
+    hint = f", run minhold characterise --kit {kit}"
+    data = sizing.read_toml(path, FitError, "fits file", hint)
     if data.get("kit") != kit:
         raise FitError(f"{path}: fits kit {data.get('kit')!r}, not {kit!r}")
+    if data.get("densities") != list(DENSITIES):
+        raise FitError(f"{path}: its tables are not at the densities that minhold uses{hint}")
     fits = {}
     for device in POLARITY:
-        for length, corners in data.get(device, {}).items():
-            for name, table in corners.items():
-                where = f"{path}: {device} {length} {name}"
-                if not isinstance(table, dict):
-                    raise FitError(f"{where} is not a table")
-                numbers = {}
-                for key in ("temp", "width", "length", *FIELDS):
-                    value = table.get(key)
-                    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                        raise FitError(f"{where}: {key} is missing or not a number")
-                    numbers[key] = float(value)
-                if not isinstance(table.get("process"), str):
-                    raise FitError(f"{where}: process is missing")
-                if f"{numbers['length']:g}" != length:
-                    raise FitError(f"{where}: length {numbers['length']:g} does not match its table")
-                fits[device, numbers["length"], name] = Fit(
-                    device, numbers["length"], numbers["width"], name, table["process"], numbers["temp"],
-                    *(numbers[key] for key in FIELDS))
-    extra = [key for key in data if key not in ("kit", "command", "hires", *POLARITY)]
+        for length, widths in data.get(device, {}).items():
+            for width, corners in widths.items():
+                if not isinstance(corners, dict):
+                    raise FitError(f"{path}: {device} {length} {width} is not a table of corners")
+                for name, table in corners.items():
+                    fit = _fit_table(path, device, length, width, name, table)
+                    fits[device, fit.length, fit.width, name] = fit
+    extra = [key for key in data if key not in ("kit", "command", "densities", "hires", *POLARITY)]
     if extra or not fits:
         raise FitError(f"{path}: no fits" if not fits else f"{path}: unknown tables {extra}")
     return fits
+
+
+def _fit_table(path, device, length, width, name, table):
+    where = f"{path}: {device} {length} {width} {name}"
+    if not isinstance(table, dict):
+        raise FitError(f"{where} is not a table")
+    numbers = {}
+    for key in ("temp", "width", "length", *FIELDS):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{where}: {key} is missing or not a number")
+        numbers[key] = float(value)
+    tables = {}
+    for key in TABLES:
+        values = table.get(key)
+        if (not isinstance(values, list) or len(values) != len(DENSITIES)
+                or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                       for value in values)):
+            raise FitError(f"{where}: {key} is missing or not {len(DENSITIES)} numbers")
+        if any(high <= low for low, high in zip(values, values[1:])):
+            raise FitError(f"{where}: {key} does not rise with the drain current")
+        tables[key] = tuple(float(value) for value in values)
+    rows = table.get("fraction")
+    if (not isinstance(rows, list) or len(rows) != len(DRAINS)
+            or any(not isinstance(row, list) or len(row) != len(DENSITIES) for row in rows)
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1.5
+                   for row in rows for value in row)):
+        raise FitError(f"{where}: fraction is missing or not {len(DRAINS)} rows of {len(DENSITIES)} shares")
+    tables["fraction"] = tuple(tuple(float(value) for value in row) for row in rows)
+    if not isinstance(table.get("process"), str):
+        raise FitError(f"{where}: process is missing")
+    if f"{numbers['length']:g}" != length or f"{numbers['width']:g}" != width:
+        raise FitError(f"{where}: length {numbers['length']:g} and width {numbers['width']:g} do not match its table")
+    return Fit(device, numbers["length"], numbers["width"], name, table["process"], numbers["temp"],
+               *(numbers[key] for key in FIELDS), **tables)

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import pytest
@@ -55,18 +54,6 @@ def capture(tmp_path, errors=None, levels=None):
 def settling(*tail, start=0.0):
     """out at start until the step, on a ramp to 0.97 V at 0.7 us, then the given points."""
     return standin([(0, start), (STEP, start), (STEP + 0.7e-6, 0.97), *tail])
-
-
-@pytest.fixture(scope="module")
-def real(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("real")
-    spice, _ = netlist.write("detector", "sky130", folder / "netlist")
-    circuit = spice.read_text()
-    decks = [bench("capture", circuit, wants=("error_mv", "within_60mv")),
-             bench("acquire", circuit, wants=("time_us",)),
-             bench("droop", circuit, params=DROOP, wants=("droop_mv_per_ms",)),
-             bench("supply", circuit, wants=("idd_ua",))]
-    return dict(zip(("capture", "acquire", "droop", "supply"), ngspice.run(decks, folder / "runs")))
 
 
 # capture
@@ -168,10 +155,6 @@ def test_droop_short_run_fails(tmp_path):
         droop(tmp_path, replace=[("{done+5.05m}", "{done+4m}")])
 
 
-def test_droop_real_is_small(real):
-    assert abs(real["droop"]["droop_mv_per_ms"]) < 1.0
-
-
 @pytest.mark.xfail(strict=True, reason="at slope=500k the real detector overshoots to about 1.07 V on the first "
                                        "1.0 V pulse and the second pulse moves out by under 0.01 mV, so the guard "
                                        "passes and the droop figure is printed for a capture near 70 mV high")
@@ -250,13 +233,6 @@ def test_supply_averages_hold_window(tmp_path, spike, current):
 def test_bench_without_detector_fails(tmp_path, name):
     with pytest.raises(ngspice.RunError, match=name):
         run(tmp_path, name, "", params=DROOP if name == "droop" else None)
-
-
-@pytest.mark.parametrize("figure", ["capture.error_mv", "capture.within_60mv", "acquire.time_us",
-                                    "droop.droop_mv_per_ms", "supply.idd_ua"])
-def test_real_figures_are_finite(real, figure):
-    name, key = figure.split(".")
-    assert math.isfinite(real[name][key])
 
 
 # centre of the readings, as the sizing measures it

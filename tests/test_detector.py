@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from minhold import detector, devices, kits, netlist, ngspice, sizing
+from minhold import benches, detector, devices, kits, netlist, ngspice, sizing
 
 ROOT = sizing.ROOT
 KIT = "sky130"
@@ -26,55 +26,106 @@ def corner(name):
     table = {"tt": ngspice.Corner("tt", "tt", 3.3, 27.0), "tt_low": ngspice.Corner("tt_low", "tt", 3.0, 27.0),
              "ss_hot": ngspice.Corner("ss_hot", "ss", 3.0, 125.0, "high", "high"),
              "ff_cold": ngspice.Corner("ff_cold", "ff", 3.6, -40.0, "low", "low"),
-             "ss_cold": ngspice.Corner("ss_cold", "ss", 3.0, -40.0, "high", "high")}
+             "ss_cold": ngspice.Corner("ss_cold", "ss", 3.0, -40.0, "high", "high"),
+             "tt_cold": ngspice.Corner("tt_cold", "tt", 3.3, -40.0), "tt_hot": ngspice.Corner("tt_hot", "tt", 3.3, 125.0)}
     return table[name]
 
 
-# operating point of equation (17) against ngspice .op
+def at_corner(sized, name):
+    """Sizes, models and bias resistance of the committed sizing at one condition of the equations."""
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    return sizes, detector.models(fits, sizes, name), detector.resistance_at(sizes, resistors, name)
 
-PROBES = ("mn1", "mn3", "mn4", "mn5", "mn6")
+
+# operating point of equations (1) to (17) against the DC balance of the schematic
+
+PROBES = ("mn3", "mn4", "mn5", "mn6")
 
 
-def operating_deck(data, point, name):
+@pytest.fixture(scope="module")
+def balanced(sized, tmp_path_factory):
+    data, fits, resistors = sized
+    found = benches.static_balance(netlist.render("detector", data), KIT, detector.PEAKS,
+                                   folder=tmp_path_factory.mktemp("balance"))
+    sizes = data["devices"]
+    model = detector.models(fits, sizes, "tt")
+    resistance = detector.resistance_at(sizes, resistors, "tt")
+    return {peak: (detector.operating_point(sizes, model, resistance, 3.3, peak), found[peak]) for peak in detector.PEAKS}
+
+
+@pytest.mark.parametrize("peak", detector.PEAKS)
+def test_operating_point_against_the_dc_balance(balanced, peak):
+    point, found = balanced[peak]
+
+    # the error within 5 mV, the gate voltages and the tail within 3 mV, the pull-up current within 3 %
+    assert 1000 * point.error == pytest.approx(found["error_mv"], abs=5)
+    assert point.vgs1 == pytest.approx(peak - found["tail_v"], abs=0.003)
+    assert point.vgs2 == pytest.approx(found["held"] - found["tail_v"], abs=0.003)
+    assert point.tail == pytest.approx(found["tail_v"], abs=0.003)
+    assert point.ipu == pytest.approx(found["pull_up_a"], rel=0.03)
+
+
+def operating_deck(data, hold, peak, name, at):
     net = netlist.render("detector", data)
     device = "@m.x1.x{0}.msky130_fd_pr__nfet_g5v0d10v5"
-    saves = " ".join(f"{device.format(probe)}[id] {device.format(probe)}[vgs]" for probe in PROBES)
+    saves = " ".join(f"{device.format(probe)}[id] {device.format(probe)}[vgs] {device.format(probe)}[vdsat]"
+                     for probe in PROBES)
     prints = "\n".join(f"let i_{probe} = {device.format(probe)}[id]\nlet v_{probe} = {device.format(probe)}[vgs]\n"
-                       f"print i_{probe} v_{probe}" for probe in PROBES)
-    # hold has no DC balance (MP2 charges it to vdd), so a source holds it; the sweep finds where MN1 carries the pull-up
+                       f"let s_{probe} = {device.format(probe)}[vdsat]\nprint i_{probe} v_{probe} s_{probe}"
+                       for probe in PROBES)
+    # a source pins hold where the balance put it, because MP2 would otherwise charge it to vdd
     return ngspice.Deck(name, net + f"""
 vdd vdd 0 {{vdd}}
-vin in 0 {point.peak}
+vin in 0 {peak}
 x1 vdd 0 in out detector
-vhold x1.hold 0 {point.hold}
+vhold x1.hold 0 {hold}
 .control
 save all {saves}
 op
 {prints}
 let tail = v(x1.tail)
 print tail
-dc vhold {point.hold - 0.15:.4f} {point.hold + 0.15:.4f} 0.0005
-let current = {device.format("mn1")}[id]
-meas dc held when current={point.ipu}
-let vos = held - {point.peak}
-print vos
-.endc""", corner=corner("tt"), wants=tuple(f"{kind}_{probe}" for probe in PROBES for kind in "iv") + ("vos", "tail"))
+.endc""", corner=corner(at), wants=tuple(f"{kind}_{probe}" for probe in PROBES for kind in "ivs") + ("tail",))
 
 
-def test_operating_point_against_op(sized, tmp_path):
+def test_operating_point_against_op(sized, balanced, tmp_path):
+    data, *_ = sized
+    point, found = balanced[1.3]
+    figures = ngspice.run([operating_deck(data, found["held"], 1.3, "operating", "tt")], tmp_path)[0]
+
+    # currents within 1.5 %, gate voltages within 3 mV
+    assert figures["i_mn5"] == pytest.approx(point.ir, rel=0.015)
+    assert figures["i_mn4"] == pytest.approx(point.ib, rel=0.015)
+    assert figures["i_mn6"] == pytest.approx(point.iout, rel=0.015)
+    assert figures["v_mn5"] == pytest.approx(point.vgs5, abs=0.003)
+    assert figures["v_mn3"] == pytest.approx(point.vgs3, abs=0.003)
+
+
+def test_equations_follow_the_bias_resistor(sized, tmp_path):
     data, fits, resistors = sized
-    sizes = data["devices"]
-    model = detector.models(fits, sizes, "tt")
-    point = detector.operating_point(sizes, model, detector.resistance_at(sizes, resistors, "tt"), 3.3, 1.3)
-    found = ngspice.run([operating_deck(data, point, "operating")], tmp_path)[0]
+    longer = dict(data, devices=dict(data["devices"], R=dict(data["devices"]["R"], l=data["devices"]["R"]["l"] * 1.4)))
+    found = benches.static_balance(netlist.render("detector", longer), KIT, detector.PEAKS, folder=tmp_path)
+    sizes = longer["devices"]
+    points = detector.readings(sizes, detector.models(fits, sizes, "tt"), detector.resistance_at(sizes, resistors, "tt"),
+                               3.3)
 
-    # currents within 5 %, gate voltages within 25 mV, Vos within 20 mV
-    assert found["i_mn5"] == pytest.approx(point.ir, rel=0.05)
-    assert found["i_mn4"] == pytest.approx(point.ib, rel=0.05)
-    assert found["i_mn6"] == pytest.approx(point.iout, rel=0.05)
-    assert found["v_mn5"] == pytest.approx(point.vgs5, abs=0.025)
-    assert found["v_mn3"] == pytest.approx(point.vgs3, abs=0.025)
-    assert found["vos"] == pytest.approx(point.vos, abs=0.020)
+    # a 40 % longer resistor moves the error by about 90 mV, against which 5 mV is a tight bound
+    for point in points:
+        assert 1000 * point.error == pytest.approx(found[point.peak]["error_mv"], abs=5)
+    assert all(found[peak]["error_mv"] < -50 for peak in detector.PEAKS)
+
+
+def test_mn1_threshold_moves_the_error(sized, balanced, tmp_path):
+    sizes, model, resistance = at_corner(sized, "tt")
+    shifted = dict(model, MN1=replace(model["MN1"], offset=0.010))
+    moved = detector.operating_point(sizes, shifted, resistance, 3.3, 1.3).error - balanced[1.3][0].error
+
+    # MN1's gate 10 mV lower stands for a threshold 10 mV higher, and MN1 runs in weak inversion
+    lower = benches.static_balance(netlist.render("detector", sized[0]), KIT, (1.29,), folder=tmp_path)[1.29]
+    simulated = lower["out_v"] - balanced[1.3][1]["out_v"]
+    assert moved == pytest.approx(simulated, abs=0.0015)
+    assert -0.012 < simulated < -0.008
 
 
 def test_printed_reference_solves_equation_17(sized):
@@ -85,66 +136,140 @@ def test_printed_reference_solves_equation_17(sized):
     assert abs(error) < 2e-3
 
 
+def test_sizing_file_point_is_what_the_code_gives(sized):
+    data, fits, resistors = sized
+    sizes, point = data["devices"], data["point"]
+    checks = detector.checks(sizes, fits, resistors)
+    for name, value in checks.items():
+        assert point[name] == pytest.approx(value, abs=1e-3), name
+    offset = point["model_offset_mv"] + point["lag_offset_mv"]
+    assert point["centre_mv"] == pytest.approx(detector.equation_centre(sizes, fits, resistors) + offset, abs=1e-3)
+    assert point["area_um2"] == pytest.approx(detector.area(sizes), abs=0.01)
+
+
 # design figures against the benches, at one point each
 
-def test_centre_and_shift_against_capture(sized, tmp_path):
+@pytest.fixture(scope="module")
+def captured(sized, tmp_path_factory):
     data, *_ = sized
     net = netlist.render("detector", data)
-    decks = [ngspice.Deck(name, net + bench("capture"), corner(name)) for name in ("tt", "tt_low")]
-    high, low = ngspice.run(decks, tmp_path)
+    names = ("tt", "tt_low", "tt_cold", "tt_hot", "ss_hot", "ff_cold")
+    decks = [ngspice.Deck(name, net + bench("capture"), corner(name)) for name in names]
+    return dict(zip(names, ngspice.run(decks, tmp_path_factory.mktemp("capture"))))
 
-    def centre(figures):
-        values = [value for key, value in figures.items() if key.startswith(("error_first", "error_last"))]
-        return (max(values) + min(values)) / 2
 
-    point = data["point"]
-    assert centre(high) == pytest.approx(point["centre_mv"], abs=15)
-    assert centre(high) - centre(low) == pytest.approx(point["supply_shift_mv"], abs=10)
+def readings_of(figures):
+    return [value for key, value in figures.items() if key.startswith(benches.READINGS)]
+
+
+def centre_of(figures):
+    values = readings_of(figures)
+    return (max(values) + min(values)) / 2
+
+
+def test_centre_and_shift_against_capture(sized, captured):
+    data, fits, resistors = sized
+    sizes, point = data["devices"], data["point"]
+
+    # the lag offset was measured on the extracted netlist, which lies within about 2 mV of the schematic
+    centre = detector.equation_centre(sizes, fits, resistors) + point["model_offset_mv"] + point["lag_offset_mv"]
+    assert centre_of(captured["tt"]) == pytest.approx(centre, abs=3)
+    model, low = detector.models(fits, sizes, "tt"), detector.models(fits, sizes, "tt_low")
+    coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
+    window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients)
+    assert centre_of(captured["tt"]) - centre_of(captured["tt_low"]) == pytest.approx(window.shift, abs=8)
+    assert max(readings_of(captured["tt"])) - min(readings_of(captured["tt"])) == pytest.approx(window.spread, abs=4)
+
+
+def test_errors_over_temperature_against_capture(sized, captured):
+    data, fits, resistors = sized
+    predicted = detector.predicted_errors(data["devices"], fits, resistors)
+    swing = captured["tt_hot"]["error_mv"] - captured["tt_cold"]["error_mv"]
+    assert swing > 400
+    for name, value in predicted.items():
+        assert value == pytest.approx(captured[name]["error_mv"], abs=0.1 * swing), name
+
+
+def test_temperature_terms_add_up_to_the_bench(sized, captured):
+    data, fits, resistors = sized
+    terms, total, _ = detector.temperature_terms(data["devices"], fits, resistors)
+    assert sum(terms.values()) == pytest.approx(total, abs=1e-9)
+    simulated = (captured["tt_hot"]["error_1v3_mv"] - captured["tt_cold"]["error_1v3_mv"]) / 165
+    assert total == pytest.approx(simulated, rel=0.1)
+
+    # the overdrive of MN2 and the follower's threshold both rise with temperature and carry most of it
+    assert terms["MN2 overdrive"] > 0 and terms["follower threshold"] > 0
+    assert terms["MN2 overdrive"] + terms["follower threshold"] > 0.8 * total
 
 
 def test_mismatch_sigma_against_monte_carlo(sized, tmp_path):
-    data, *_ = sized
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
+    predicted = detector.mismatch_sigma(sizes, detector.models(fits, sizes, "tt_low"),
+                                        detector.resistance_at(sizes, resistors, "tt"), 3.0, coefficients)
     net = netlist.render("detector", data)
     decks = [ngspice.Deck(f"sample{seed}", net + bench("capture"), corner("tt_low"), seed=seed) for seed in range(1, 41)]
     errors = [figures["error_1v3_mv"] for figures in ngspice.run(decks, tmp_path)]
     mean = sum(errors) / len(errors)
     sigma = math.sqrt(sum((error - mean) ** 2 for error in errors) / (len(errors) - 1))
-    assert 0.6 < data["point"]["mismatch_sigma_mv"] / sigma < 1.6
+    assert 0.6 < predicted / sigma < 1.6
+
+
+def test_mismatch_of_mn1_counts(sized):
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    coefficients = {"nmos": 0.01, "pmos": 0.01, "hires": 0.01}
+    terms = detector.mismatch_terms(sizes, detector.models(fits, sizes, "tt_low"),
+                                    detector.resistance_at(sizes, resistors, "tt"), 3.0, coefficients)
+
+    # a threshold step of MN1 lowers the held value by about as much
+    step = 1000 * coefficients["nmos"] / math.sqrt(sizes["MN1"]["w"] * sizes["MN1"]["l"])
+    assert terms["MN1"] == pytest.approx(-step, rel=0.2)
 
 
 def test_acquisition_estimate_against_bench(sized, tmp_path):
-    data, *_ = sized
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    estimate, _ = detector.settling(sizes, detector.models(fits, sizes, "ss_hot"),
+                                    detector.resistance_at(sizes, resistors, "ss_hot"), 3.0)
     found = ngspice.run([ngspice.Deck("acquire", netlist.render("detector", data) + bench("acquire"), corner("ss_hot"))],
                         tmp_path)[0]
-    assert 0.5 < data["point"]["acquisition_ss_hot_us"] / found["time_us"] < 2.0
+    assert 0.75 < estimate * 1e6 / found["time_us"] < 1.33
 
 
 def test_supply_estimate_against_bench(sized, tmp_path):
-    data, *_ = sized
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    estimate, _ = detector.supply_current(sizes, detector.models(fits, sizes, "ff_cold"),
+                                          detector.resistance_at(sizes, resistors, "ff_cold"), 3.6)
     found = ngspice.run([ngspice.Deck("supply", netlist.render("detector", data) + bench("supply"), corner("ff_cold"))],
                         tmp_path)[0]
-    assert data["point"]["supply_ff_cold_ua"] == pytest.approx(found["idd_ua"], rel=0.1)
+
+    # the pull-up branch adds 2.5 %, so 1.5 % tells a current counted twice
+    assert estimate * 1e6 == pytest.approx(found["idd_ua"], rel=0.015)
 
 
-def test_headroom_against_op(sized, tmp_path):
+@pytest.mark.parametrize("at", ["tt", "ff_cold", "ss_cold"])
+def test_headroom_against_op(sized, tmp_path, at):
     data, fits, resistors = sized
     sizes = data["devices"]
-    model = detector.models(fits, sizes, "ff_cold")
-    margin, point = detector.headroom(sizes, model, detector.resistance_at(sizes, resistors, "ff_cold"), 3.6)
-    deck = operating_deck(data, point, "headroom")
-    deck = replace(deck, corner=corner("ff_cold"))
-    found = ngspice.run([deck], tmp_path)[0]
+    model = detector.models(fits, sizes, at)
+    margin, point = detector.headroom(sizes, model, detector.resistance_at(sizes, resistors, at), detector.CORNERS[at][1])
+    found = ngspice.run([operating_deck(data, point.hold, 1.0, f"headroom_{at}", at)], tmp_path)[0]
 
-    # the simulated tail at the equations' hold, against the equations' tail
-    assert found["tail"] == pytest.approx(point.tail, abs=0.03)
-    assert margin * 1000 == pytest.approx(data["point"]["headroom_ff_cold_mv"], abs=0.5)
+    # the tail at the equations' hold, and the needed term against the saturation voltage of the model card
+    assert found["tail"] == pytest.approx(point.tail, abs=0.005)
+    assert point.tail - margin == pytest.approx(found["s_mn4"], rel=0.25)
 
 
-def test_charge_budget_against_simulation(sized, tmp_path):
+@pytest.mark.parametrize("at", ["ss_cold", "ff_cold"])
+def test_charge_budget_against_simulation(sized, tmp_path, at):
     data, fits, resistors = sized
     sizes = data["devices"]
-    model = detector.models(fits, sizes, "ss_cold")
-    budget, point = detector.charge_budget(sizes, model, detector.resistance_at(sizes, resistors, "ss_cold"), 3.0)
+    model = detector.models(fits, sizes, at)
+    budget, point = detector.charge_budget(sizes, model, detector.resistance_at(sizes, resistors, at),
+                                           detector.CORNERS[at][1])
 
     # hold pinned at 0 V by a source, whose current is the charge MP2 delivers while the pulse rises
     rise = 1.0 / detector.SLOPE
@@ -156,9 +281,9 @@ vin in 0 pwl(0 0 {rise:g} 1.0)
 .tran 10n {rise:g} 0 50n
 .meas tran charge integ i(vhold) from=0 to={rise:g}
 .meas tran simulated param='charge / ({detector.capacitance(sizes):g} * {point.hold:g})'
-""", corner=corner("ss_cold"), wants=("simulated",))
+""", corner=corner(at), wants=("simulated",))
     found = ngspice.run([deck], tmp_path)[0]
-    assert 0.5 < budget / found["simulated"] < 2.0
+    assert 0.8 < budget / found["simulated"] < 1.25
 
 
 # the tool's own limits, a case just past each
@@ -173,13 +298,22 @@ def test_window_centre_limit():
         _ = detector.Window(shift=30.0, spread=10.0, sigma=edge / detector.YIELD_Z + 0.01).centre
 
 
-GOOD = {"headroom_ff_cold_mv": 100.0, "charge_budget_ff_cold": 10.0, "acquisition_ss_hot_us": 0.3,
-        "supply_ff_cold_ua": 16.0}
+@pytest.mark.parametrize("field", ["shift", "spread", "sigma"])
+def test_window_refuses_a_nan(field):
+    values = {"shift": 30.0, "spread": 10.0, "sigma": 9.0, field: math.nan}
+    with pytest.raises(detector.DesignError, match="no window"):
+        _ = detector.Window(**values).centre
+
+
+GOOD = {"headroom_ff_cold_mv": 100.0, "charge_budget_ff_cold": 10.0, "headroom_ss_cold_mv": 50.0,
+        "charge_budget_ss_cold": 5.0, "acquisition_ss_hot_us": 0.3, "supply_ff_cold_ua": 16.0}
 
 
 @pytest.mark.parametrize("name, inside, outside", [
     ("headroom_ff_cold_mv", 0.0, -0.1),
+    ("headroom_ss_cold_mv", 0.0, -0.1),
     ("charge_budget_ff_cold", detector.CHARGE_MARGIN, detector.CHARGE_MARGIN - 0.01),
+    ("charge_budget_ss_cold", detector.CHARGE_MARGIN, detector.CHARGE_MARGIN - 0.01),
     ("acquisition_ss_hot_us", detector.SETTLE_BUDGET * 1e6, detector.SETTLE_BUDGET * 1e6 + 0.01),
     ("supply_ff_cold_ua", detector.SUPPLY_LIMIT * 1e6, detector.SUPPLY_LIMIT * 1e6 + 0.1),
 ])
@@ -189,23 +323,113 @@ def test_checks_just_past_each_limit(name, inside, outside):
         detector.judge(dict(GOOD, **{name: outside}))
 
 
-def test_checks_refuse_a_missing_figure():
-    with pytest.raises(detector.DesignError):
-        detector.judge(dict(GOOD, supply_ff_cold_ua=math.nan))
+@pytest.mark.parametrize("found, named", [
+    ({}, "headroom_ff_cold_mv"),
+    ({"acquisition_ss_hot_us": 99.0}, "supply_ff_cold_ua"),
+    ({name: value for name, value in GOOD.items() if name != "charge_budget_ss_cold"}, "charge_budget_ss_cold"),
+    (dict(GOOD, acquisition_tt_us=0.2), "acquisition_tt_us"),
+])
+def test_checks_refuse_a_missing_or_unknown_figure(found, named):
+    with pytest.raises(detector.DesignError, match=named):
+        detector.judge(found)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "0.3", None])
+def test_checks_refuse_a_garbled_figure(value):
+    with pytest.raises(detector.DesignError, match="supply_ff_cold_ua"):
+        detector.judge(dict(GOOD, supply_ff_cold_ua=value))
 
 
 def test_headroom_margin_sign(sized):
-    data, fits, resistors = sized
-    sizes = data["devices"]
-    model = detector.models(fits, sizes, "ss_cold")
-    resistance = detector.resistance_at(sizes, resistors, "ss_cold")
+    sizes, model, resistance = at_corner(sized, "ss_cold")
     margin, point = detector.headroom(sizes, model, resistance, 3.0)
     assert margin > 0
 
-    # a threshold raised well past the margin, less the body effect it gives back, leaves MN4 short
-    raised = dict(model, MN1=replace(model["MN1"], vt=model["MN1"].vt + 2 * margin + 0.05,
-                                     vcc=model["MN1"].vcc + 2 * margin + 0.05))
+    # a threshold raised twice the margin, less the body effect it gives back, leaves MN4 short
+    raised = dict(model, MN1=replace(model["MN1"], offset=2 * margin))
     assert detector.headroom(sizes, raised, resistance, 3.0)[0] < 0
+
+
+@pytest.mark.parametrize("shift", [-0.3, 0.3], ids=["overdrive", "thermal"])
+def test_headroom_takes_the_greater_need(sized, shift):
+    sizes, model, resistance = at_corner(sized, "tt")
+
+    # MN4's fitted threshold moves only the overdrive, not the measured curve, so the point stays put
+    moved = dict(model, MN4=replace(model["MN4"], vt=model["MN4"].vt + shift))
+    margin, point = detector.headroom(sizes, moved, resistance, 3.3)
+    overdrive, thermal = moved["MN4"].overdrive(point.vgs5), detector.HEADROOM_UT * moved["MN4"].ut
+    assert (overdrive > thermal) == (shift < 0)
+    assert margin == pytest.approx(point.tail - max(overdrive, thermal), abs=1e-12)
+
+
+def test_tail_without_drain_voltage_is_refused(sized):
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    model = detector.models(fits, sizes, "tt")
+    raised = dict(model, MN1=replace(model["MN1"], offset=0.5))
+    with pytest.raises(detector.DesignError, match="no drain voltage"):
+        detector.operating_point(sizes, raised, detector.resistance_at(sizes, resistors, "tt"), 3.3, 1.0)
+
+
+def test_pull_up_above_the_tail_current_is_refused(sized):
+    data, fits, resistors = sized
+    sizes = dict(data["devices"], MP4=dict(data["devices"]["MP4"], w=data["devices"]["MP4"]["w"] * 20,
+                                           nf=data["devices"]["MP4"]["nf"] * 20))
+    with pytest.raises(detector.DesignError, match="exceeds the tail current"):
+        detector.operating_point(sizes, detector.models(fits, sizes, "tt"),
+                                 detector.resistance_at(sizes, resistors, "tt"), 3.3, 1.3)
+
+
+def test_settling_that_never_ends_is_refused(sized):
+    sizes, model, resistance = at_corner(sized, "tt")
+    time, _ = detector.settling(sizes, model, resistance, 3.3)
+    with pytest.raises(detector.DesignError, match="does not settle"):
+        detector.settling(sizes, model, resistance, 3.3, limit=0.5 * time)
+
+    # a hold capacitor 100 times larger needs far more than the default 20 us
+    large = dict(sizes, C=dict(sizes["C"], m=sizes["C"]["m"] * 100))
+    with pytest.raises(detector.DesignError, match="does not settle in 20 us"):
+        detector.settling(large, model, resistance, 3.3)
+
+
+def test_bisection_without_a_solution_is_refused():
+    with pytest.raises(detector.DesignError, match="no solution"):
+        detector._bisect(lambda value: value * value + 1.0, -1.0, 1.0, "a test function")
+    assert detector._bisect(lambda value: value - 0.25, -1.0, 1.0, "a test function") == pytest.approx(0.25)
+
+
+# the device model between and beyond its table
+
+@pytest.mark.parametrize("current, vsb, vds", [
+    (1e-13, 0.0, None), (4e-7, 0.46, 2.4), (3.6e-6, 0.23, 3.07), (1e-3, 1.2, 3.5), (4e-6, 0.0, 0.06), (4e-6, 0.0, 0.01),
+])
+def test_model_current_inverts_vgs(sized, current, vsb, vds):
+    data, fits, _ = sized
+    model = detector.models(fits, data["devices"], "tt")["MN2"]
+    gate = model.vgs(current, 0.1425, vsb=vsb, vds=vds)
+    assert model.current(gate, 0.1425, vsb=vsb, vds=vds) == pytest.approx(current, rel=1e-6)
+
+
+def test_model_refuses_no_drain_voltage(sized):
+    data, fits, _ = sized
+    model = detector.models(fits, data["devices"], "tt")["MN4"]
+    assert model.current(0.85, 9.35, vds=0.0) == 0.0
+    with pytest.raises(detector.DesignError, match="drain voltage"):
+        model.vgs(4e-6, 9.35, vds=0.0)
+
+
+def test_sized_transistors_have_their_own_fits(sized):
+    data, fits, _ = sized
+    assert detector.unfitted(data["devices"], fits) == []
+    wider = dict(data["devices"], MN2=dict(data["devices"]["MN2"], w=3.0))
+    assert detector.unfitted(wider, fits) == [("MN2", data["devices"]["MN2"]["w"])]
+
+
+def test_model_needs_a_fit_at_the_length(sized):
+    data, fits, _ = sized
+    sizes = dict(data["devices"], MN2=dict(data["devices"]["MN2"], l=13.0))
+    with pytest.raises(detector.DesignError, match="l = 13 um"):
+        detector.models(fits, sizes, "tt")
 
 
 # refusals

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from minhold import cli, devices, kits, ngspice
+from minhold import cli, devices, kits, ngspice, sizing
 
 THERMAL = devices.BOLTZMANN * 300.15 / devices.CHARGE
 
@@ -200,12 +200,14 @@ def test_unknown_device_is_refused():
 
 # fits file
 def test_fits_file_round_trip(tmp_path):
-    fits = [devices.fit(made_up(), "nmos", 2.0), devices.fit(made_up(vt=0.8, kp=26.0), "pmos", 0.5)]
+    fits = [devices.fit(made_up(), "nmos", 2.0), devices.fit(made_up(vt=0.8, kp=26.0, length=0.5), "pmos", 0.5)]
     path = devices.write_fits("sky130", fits, "minhold characterise --kit sky130", tmp_path / "sky130.toml")
     assert path.read_text().startswith("# written by `minhold characterise --kit sky130`")
     loaded = devices.load_fits("sky130", path)
-    assert sorted(loaded) == [("nmos", 2.0, "tt_27"), ("pmos", 0.5, "tt_27")]
-    assert loaded["pmos", 0.5, "tt_27"].vt == pytest.approx(fits[1].vt, rel=1e-5)
+    assert sorted(loaded) == [("nmos", 2.0, 4.0, "tt_27"), ("pmos", 0.5, 4.0, "tt_27")]
+    assert loaded["pmos", 0.5, 4.0, "tt_27"].vt == pytest.approx(fits[1].vt, rel=1e-5)
+    assert loaded["nmos", 2.0, 4.0, "tt_27"].gate == pytest.approx(fits[0].gate, rel=1e-5)
+    assert loaded["nmos", 2.0, 4.0, "tt_27"].fraction[0] == pytest.approx(fits[0].fraction[0], rel=1e-5)
 
 
 def test_missing_fits_file_is_refused(tmp_path):
@@ -239,7 +241,67 @@ def test_kept_fits_file_loads():
     fits = devices.load_fits("sky130")
     for device, length in devices.SIZES:
         for corner in devices.CORNERS:
-            assert (device, length, corner.name) in fits
+            assert (device, length, devices.WIDTH, corner.name) in fits
+
+
+def test_kept_fits_hold_every_sized_transistor():
+    fits = devices.load_fits("sky130")
+    data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
+    for name, generic in sizing.instances("detector").items():
+        if generic in devices.POLARITY:
+            one = data["devices"][name]
+            for corner in devices.CORNERS:
+                assert (generic, one["l"], round(one["w"] / one["nf"], 4), corner.name) in fits, name
+
+
+# gate-voltage and fraction tables
+def test_gate_table_against_the_square_law():
+    fit = devices.fit(made_up(), "nmos", 2.0)
+    density = devices.DENSITIES[-1]
+    squares = devices.WIDTH / 2.0
+    # the made-up device adds its subthreshold tail and 1 + 3 lambda to the square law
+    strong = 0.7 + math.sqrt(2 * density / (80e-6 * 1.03))
+    assert fit.gate[-1] == pytest.approx(strong, abs=0.01)
+    assert fit.gate_body[-1] - fit.gate[-1] == pytest.approx(0.7 * (math.sqrt(devices.PHI + 1) - math.sqrt(devices.PHI)),
+                                                             abs=0.01)
+    assert fit.fraction[-1][0] == pytest.approx((1 + 0.01 * 2.0) / (1 + 0.01 * 3.0), rel=1e-3)
+    assert squares == 2.0
+
+
+def test_fraction_that_falls_with_the_drain_voltage_is_refused():
+    figures = made_up()
+    count = sum(key.startswith("d100_id_") for key in figures)
+    for index in range(count):
+        figures[f"d100_id_{index}"] *= 1.2
+    with pytest.raises(devices.FitError, match="does not rise with the drain voltage"):
+        devices.fit(figures, "nmos", 2.0)
+
+
+def test_sweep_that_never_reaches_the_top_density_is_refused():
+    with pytest.raises(devices.FitError, match="does not rise once through"):
+        devices.fit(made_up(kp=0.5), "nmos", 2.0)
+
+
+@pytest.mark.parametrize("edit", ["short", "falling", "text", "rows", "share", "densities"])
+def test_fits_file_with_a_garbled_table_is_refused(tmp_path, edit):
+    fits = [devices.fit(made_up(), "nmos", 2.0)]
+    path = devices.write_fits("sky130", fits, "minhold characterise --kit sky130", tmp_path / "sky130.toml")
+    text = path.read_text()
+    gate = next(line for line in text.split("\n") if line.startswith("gate = "))
+    fraction = next(line for line in text.split("\n") if line.startswith("fraction = "))
+    values = gate[len("gate = ["):-1].split(", ")
+    edits = {
+        "short": (gate, "gate = [" + ", ".join(values[:-1]) + "]"),
+        "falling": (gate, "gate = [" + ", ".join(values[1:2] + values[:1] + values[2:]) + "]"),
+        "text": (gate, "gate = [\"x\"" + gate[gate.index(","):]),
+        "rows": (fraction, fraction[:fraction.rindex(", [")] + "]"),
+        "share": (fraction, "fraction = [[2.0" + fraction[fraction.index(","):]),
+        "densities": ("densities = [1e-09", "densities = [2e-09"),
+    }
+    old, new = edits[edit]
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(devices.FitError):
+        devices.load_fits("sky130", path)
 
 
 def test_fits_of_nokit_are_refused():

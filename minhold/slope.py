@@ -1,0 +1,154 @@
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import benches, kits, ngspice
+
+# bias resistor length factors, for about -10 %, 0 and +10 % of current
+VARIANTS = (("minus", 1 / 0.9), ("nominal", 1.0), ("plus", 1 / 1.1))
+JOBS = 4
+LENGTH = re.compile(r"(?<=\s)([lL]\s*=\s*)(\S+)")
+NUMBER = re.compile(rf"^{ngspice.NUMBER}$")
+
+
+class SlopeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Slope:
+    corner: str
+    currents: tuple
+    centres: tuple
+    slope: float
+
+    @property
+    def points(self):
+        return log_points(self.currents, self.centres)
+
+
+def corners():
+    return (ngspice.Corner("tt", "tt", 3.3, 27.0, "typ", "typ"),
+            ngspice.Corner("ss_hot", "ss", 3.0, 125.0, "high", "high"),
+            ngspice.Corner("ff_cold", "ff", 3.6, -40.0, "low", "low"))
+
+
+def scaled(netlist_text, factor, kit="sky130"):
+    """The netlist with the length of every bias resistor segment multiplied by factor, and nothing else changed."""
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
+        raise SlopeError(f"length factor {factor!r} is not a positive number")
+    model = kits.get(kit).device("hires").model.lower()
+    lines = netlist_text.split("\n")
+    found = 0
+
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or model not in (word.lower() for word in words):
+            continue
+        found += 1
+        lengths = LENGTH.findall(line)
+        if len(lengths) != 1:
+            raise SlopeError(f"resistor {words[0]}: {len(lengths)} l= fields on its line, not one")
+        value = lengths[0][1]
+        if not NUMBER.match(value) or not float(value) > 0:
+            raise SlopeError(f"resistor {words[0]}: l={value} is not a positive number")
+        lines[index] = LENGTH.sub(lambda match: f"{match[1]}{float(match[2]) * factor:.9g}", line)
+
+    if not found:
+        raise SlopeError(f"no {model} in the netlist")
+    return "\n".join(lines)
+
+
+def centre(figures, where):
+    """Centre of the capture bench's readings (mV), as benches.capture_centre takes it."""
+    found = {name: value for name, value in figures.items() if name.startswith(benches.READINGS)}
+    if len(found) < 2:
+        raise ngspice.RunError(f"deck {where}: the capture bench printed no readings")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise SlopeError(f"deck {where}: a capture reading is not a finite number")
+    return (max(found.values()) + min(found.values())) / 2
+
+
+def supply(figures, where):
+    current = figures.get("idd_ua")
+    if current is None:
+        raise ngspice.RunError(f"deck {where}: no figure idd_ua")
+    if not (math.isfinite(current) and current > 0):
+        raise SlopeError(f"deck {where}: supply current {current:g} uA is not a positive number")
+    return current
+
+
+def least_squares(points):
+    """Slope of y against x over (x, y) points."""
+    points = list(points)
+    if len(points) < 2:
+        raise SlopeError(f"{len(points)} points give no slope")
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if not spread > 0:
+        raise SlopeError("the points share the same x and give no slope")
+    return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+
+
+def log_points(currents, centres):
+    """(ln I in A, centre in V) from currents in uA and centres in mV."""
+    return tuple((math.log(current * 1e-6), centre / 1000) for current, centre in zip(currents, centres))
+
+
+def judge(corner, currents, centres):
+    """The slope of one corner from its currents (uA) and centres (mV), in the order of VARIANTS."""
+    if not len(currents) == len(centres) == len(VARIANTS):
+        raise SlopeError(f"corner {corner}: {len(currents)} currents and {len(centres)} centres, not {len(VARIANTS)} of each")
+    for index in range(1, len(VARIANTS)):
+        if not currents[index] > currents[index - 1]:
+            raise SlopeError(f"corner {corner}: supply current {currents[index]:g} uA at {VARIANTS[index][0]} does not "
+                             f"rise above {currents[index - 1]:g} uA at {VARIANTS[index - 1][0]}, though the bias "
+                             "resistor is shorter")
+    return Slope(corner, tuple(currents), tuple(centres), least_squares(log_points(currents, centres)))
+
+
+def chosen(at=None):
+    """The sign-off corners named in at, or all of them."""
+    known = {corner.name: corner for corner in corners()}
+    unknown = [name for name in at or () if name not in known]
+    if unknown:
+        raise SlopeError(f"no sign-off corner {unknown[0]!r}: the corners are {', '.join(known)}")
+    return [corner for name, corner in known.items() if not at or name in at]
+
+
+def decks(netlist_text, kit="sky130", at=None):
+    """(run folder name, capture deck, supply deck) of every corner and variant."""
+    found = []
+    for variant, factor in VARIANTS:
+        circuit = scaled(netlist_text, factor, kit)
+        for corner in chosen(at):
+            capture = ngspice.Deck("capture", benches.body("detector", "capture", circuit), corner, kit=kit,
+                                   wants=("error_mv",))
+            draw = ngspice.Deck("supply", benches.body("detector", "supply", circuit), corner, kit=kit,
+                                wants=("idd_ua",))
+            found.append((f"{corner.name}_{variant}", capture, draw))
+    return found
+
+
+def measure(netlist_text, kit="sky130", folder="build/runs/slope", workers=None, at=None):
+    """{corner: Slope} of the held error against ln of the bias current, from a sweep of the bias resistor."""
+    runs = [(Path(folder) / name, deck) for name, *pair in decks(netlist_text, kit, at) for deck in pair]
+    workers = max(1, min(workers or JOBS, os.cpu_count() or 1, len(runs)))
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda run: ngspice.run([run[1]], run[0], 1)[0], runs))
+    figures = {(where.name, deck.name): result for (where, deck), result in zip(runs, results)}
+
+    # every current of the block is mirrored from the resistor's, so the supply current stands for it
+    found = {}
+    for corner in chosen(at):
+        currents, centres = [], []
+        for variant, _ in VARIANTS:
+            name = f"{corner.name}_{variant}"
+            centres.append(centre(figures[name, "capture"], Path(folder) / name / "capture"))
+            currents.append(supply(figures[name, "supply"], Path(folder) / name / "supply"))
+        found[corner.name] = judge(corner.name, currents, centres)
+    return found

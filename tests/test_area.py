@@ -1,0 +1,197 @@
+import copy
+import os
+import subprocess
+
+import klayout.db
+import pytest
+
+from minhold import area, netlist, sizing
+
+ROOT = sizing.ROOT
+KIT = "sky130"
+TOLERANCE = 0.10
+
+
+def committed():
+    return sizing.load(sizing.path_of("detector", KIT), "detector")
+
+
+def doubled(devices):
+    return {
+        "committed": {},
+        "four capacitor units": {"C": {"m": 2 * devices["C"]["m"]}},
+        "mirror twice as wide": {name: {"w": 2 * devices[name]["w"]} for name in ("MN4", "MN5", "MN6")},
+    }
+
+
+def magic(sizes, gds):
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "layout/sky130/detector.tcl"],
+                          cwd=ROOT, env=dict(os.environ, SIZES=str(sizes), GDS=str(gds)),
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return gds
+
+
+def within(estimate, drawn):
+    return abs(estimate / drawn - 1) <= TOLERANCE
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    data = committed()
+    found = {}
+    for case, changes in doubled(data["devices"]).items():
+        folder = tmp_path_factory.mktemp("layout")
+        if changes:
+            changed = copy.deepcopy(data)
+            for name, fields in changes.items():
+                changed["devices"][name].update(fields)
+            sizes = folder / KIT / "detector_sizes.tcl"
+            sizes.parent.mkdir()
+            sizes.write_text(netlist.layout_dict("detector", changed))
+        else:
+            changed = data
+            _, sizes = netlist.write("detector", KIT, folder)
+        gds = magic(sizes, folder / "detector.gds")
+        found[case] = (area.estimate(changed["devices"]), area.drawn(gds))
+    return found
+
+
+def gds_file(path, boxes, cell="detector"):
+    layout = klayout.db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    child = layout.create_cell("unit")
+    layer = layout.layer(68, 20)
+    for box in boxes:
+        child.shapes(layer).insert(klayout.db.DBox(*box))
+    top.insert(klayout.db.DCellInstArray(child.cell_index(), klayout.db.DTrans(klayout.db.DVector(5.0, -2.0))))
+    layout.write(str(path))
+    return path
+
+
+# estimate against the drawn layout
+
+@pytest.mark.parametrize("case", ["committed", "four capacitor units", "mirror twice as wide"])
+def test_estimate_meets_layout(layouts, case):
+    estimate, drawn = layouts[case]
+    assert within(estimate, drawn), f"{case}: estimate {estimate:.0f} um^2, drawn {drawn:.0f} um^2"
+
+
+@pytest.mark.parametrize("case", ["four capacitor units", "mirror twice as wide"])
+def test_estimate_follows_change(layouts, case):
+    estimate, drawn = layouts[case]
+    base_estimate, base_drawn = layouts["committed"]
+    assert drawn / base_drawn > 1 + TOLERANCE
+    assert within(estimate / base_estimate, drawn / base_drawn)
+
+
+def test_tolerance_edges():
+    assert within(1.0999, 1.0) and within(0.9001, 1.0)
+    assert not within(1.1001, 1.0) and not within(0.8999, 1.0)
+    assert not within(2.0, 1.0) and not within(0.5, 1.0)
+
+
+# estimate rules
+
+def test_fold_closest_to_square():
+    long_fingers = {"w": 4.0, "l": 4.0, "nf": 4}
+    wide_fingers = {"w": 80.0, "l": 0.5, "nf": 4}
+    assert area.folded(long_fingers) == area.cell(long_fingers, 4)
+    assert area.folded(wide_fingers) == area.cell(wide_fingers, 1)
+
+
+def test_ring_takes_tallest_member():
+    devices = committed()["devices"]
+    outlines = {}
+    for name in ("MN4", "MN6"):
+        changed = copy.deepcopy(devices)
+        changed[name]["w"] *= 4
+        outlines[name] = area.outlines(changed)["mirror"]
+    assert outlines["MN4"] == pytest.approx(outlines["MN6"])
+    assert outlines["MN4"][1] > area.outlines(devices)["mirror"][1]
+
+
+def test_estimate_grows_with_each_group():
+    devices = committed()["devices"]
+    base = area.estimate(devices)
+    for name, key in (("MN1", "w"), ("MP3", "l"), ("MN3", "w"), ("R", "l"), ("C", "m")):
+        changed = copy.deepcopy(devices)
+        changed[name][key] *= 2
+        assert area.estimate(changed) > base, name
+
+
+@pytest.mark.parametrize("name, key, value", [
+    ("MN1", "w", 0.0), ("MN1", "w", -1.0), ("MN1", "w", float("nan")), ("MN1", "w", float("inf")),
+    ("MN1", "w", "wide"), ("MN1", "w", True),
+    ("MN7", "nf", 2.5), ("C", "m", 0), ("R", "segments", None),
+])
+def test_estimate_refuses_garbled_sizes(name, key, value):
+    devices = copy.deepcopy(committed()["devices"])
+    devices[name][key] = value
+    with pytest.raises(area.AreaError, match=name):
+        area.estimate(devices)
+
+
+def test_estimate_takes_small_positive_sizes():
+    devices = copy.deepcopy(committed()["devices"])
+    devices["MN1"]["w"] = 0.001
+    assert area.estimate(devices) > 0
+
+
+@pytest.mark.parametrize("name", ["MN3", "R", "C", "MP2"])
+def test_estimate_refuses_missing_device(name):
+    devices = copy.deepcopy(committed()["devices"])
+    del devices[name]
+    with pytest.raises(area.AreaError, match=f"no {name}"):
+        area.estimate(devices)
+
+
+# bounding box of a GDS
+
+def test_drawn_reads_bounding_box(tmp_path):
+    path = gds_file(tmp_path / "boxes.gds", [(0.0, 0.0, 10.0, 4.0), (2.0, 3.0, 3.0, 20.0)])
+    assert area.drawn(path) == pytest.approx(10.0 * 20.0)
+
+
+def test_drawn_refuses_missing_file(tmp_path):
+    with pytest.raises(area.AreaError, match="no GDS file"):
+        area.drawn(tmp_path / "absent.gds")
+    with pytest.raises(area.AreaError, match="no GDS file"):
+        area.drawn(tmp_path)
+
+
+def test_drawn_refuses_garbled_file(tmp_path):
+    text = tmp_path / "text.gds"
+    text.write_text("not a layout\n")
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    with pytest.raises(area.AreaError, match="not a GDS"):
+        area.drawn(text)
+    with pytest.raises(area.AreaError, match="not a GDS"):
+        area.drawn(empty)
+
+    whole = gds_file(tmp_path / "whole.gds", [(0.0, 0.0, 10.0, 4.0)] * 40)
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(whole.read_bytes()[:200])
+    with pytest.raises(area.AreaError, match="unreadable GDS"):
+        area.drawn(cut)
+
+
+def test_drawn_refuses_other_format(tmp_path):
+    layout = klayout.db.Layout()
+    layout.create_cell("detector").shapes(layout.layer(68, 20)).insert(klayout.db.DBox(0, 0, 1, 1))
+    oasis = tmp_path / "detector.oas"
+    layout.write(str(oasis))
+    with pytest.raises(area.AreaError, match="not a GDS"):
+        area.drawn(oasis)
+
+
+def test_drawn_refuses_missing_or_empty_cell(tmp_path):
+    path = gds_file(tmp_path / "other.gds", [(0.0, 0.0, 1.0, 1.0)], cell="bandgap")
+    with pytest.raises(area.AreaError, match="no cell 'detector'"):
+        area.drawn(path)
+    assert area.drawn(path, "bandgap") == pytest.approx(1.0)
+    with pytest.raises(area.AreaError, match="empty"):
+        area.drawn(gds_file(tmp_path / "bare.gds", []))

@@ -1,0 +1,157 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from minhold import cli, detector, devices, kits, netlist, ngspice, sizing, slope
+
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+SCHEMATIC = f""".subckt detector vdd vss in out
+XMN4 tail bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=74.8 l=8 nf=10
+XR vdd bias vss {RESISTOR} l=82.5
+.ends detector
+"""
+EXTRACTED = f""".subckt detector vdd vss in out
+X6 bias net_1 vss {RESISTOR} l=16.5
+X8 hold vss sky130_fd_pr__cap_mim_m3_1 l=22.4 w=22.4
+X16 net_2 vdd vss {RESISTOR} l=16.5
+X27 net_1 net_2 vss {RESISTOR} l=16.5
+Cw7 bias net_1 3.32e-18
+.ends detector
+"""
+
+
+def changed(before, after):
+    return [(old, new) for old, new in zip(before.split("\n"), after.split("\n")) if old != new]
+
+
+def test_one_resistor_is_scaled():
+    found = slope.scaled(SCHEMATIC, 1 / 1.1)
+    assert changed(SCHEMATIC, found) == [(f"XR vdd bias vss {RESISTOR} l=82.5", f"XR vdd bias vss {RESISTOR} l=75")]
+
+
+def test_every_segment_is_scaled_and_nothing_else():
+    found = slope.scaled(EXTRACTED, 1 / 0.9)
+    assert len(changed(EXTRACTED, found)) == 3
+    assert found.count("l=18.3333333") == 3
+    assert "X8 hold vss sky130_fd_pr__cap_mim_m3_1 l=22.4 w=22.4" in found.split("\n")
+    assert slope.scaled(EXTRACTED, 1.0) == EXTRACTED
+
+
+def test_netlist_without_the_resistor_raises():
+    text = SCHEMATIC.replace(RESISTOR, "sky130_fd_pr__res_high_po_0p35")
+    with pytest.raises(slope.SlopeError, match=f"no {RESISTOR}"):
+        slope.scaled(text, 1 / 1.1)
+
+
+@pytest.mark.parametrize("length", ["l=abc", "l={lr}", "l=-16.5", "l=0", "w=0.35", "l=16.5 l=3"])
+def test_garbled_length_raises(length):
+    with pytest.raises(slope.SlopeError, match="resistor X16"):
+        slope.scaled(EXTRACTED.replace("X16 net_2 vdd vss " + RESISTOR + " l=16.5",
+                                       f"X16 net_2 vdd vss {RESISTOR} {length}"), 1 / 1.1)
+
+
+def test_factor_and_kit_are_checked():
+    with pytest.raises(slope.SlopeError, match="factor"):
+        slope.scaled(SCHEMATIC, 0.0)
+    with pytest.raises(kits.KitError, match="nokit"):
+        slope.scaled(SCHEMATIC, 1.0, kit="nokit")
+
+
+def test_least_squares_by_hand_in_both_orders():
+    points = [(0.0, 1.0), (1.0, 3.0), (3.0, 4.0)]
+    assert slope.least_squares(points) == pytest.approx(13 / 14)
+    assert slope.least_squares(points[::-1]) == pytest.approx(13 / 14)
+    with pytest.raises(slope.SlopeError, match="same x"):
+        slope.least_squares([(1.0, 1.0), (1.0, 2.0)])
+    with pytest.raises(slope.SlopeError, match="no slope"):
+        slope.least_squares([(1.0, 1.0)])
+
+
+def test_centre_of_readings_in_both_orders():
+    assert slope.centre({"error_first10": 8.0, "error_step101": -2.0, "error_mv": 30.0}, "here") == 3.0
+    assert slope.centre({"error_step101": -2.0, "error_first10": 8.0, "high": 30.0}, "here") == 3.0
+    with pytest.raises(ngspice.RunError, match="no readings"):
+        slope.centre({"error_first10": 8.0, "error_mv": 8.0}, "here")
+    with pytest.raises(slope.SlopeError, match="not a finite number"):
+        slope.centre({"error_first10": 8.0, "error_step101": math.nan}, "here")
+
+
+def test_supply_must_be_a_positive_figure():
+    assert slope.supply({"idd_ua": 1e-3}, "here") == 1e-3
+    with pytest.raises(ngspice.RunError, match="no figure idd_ua"):
+        slope.supply({"supply": -1e-5}, "here")
+    with pytest.raises(slope.SlopeError, match="not a positive"):
+        slope.supply({"idd_ua": 0.0}, "here")
+    with pytest.raises(slope.SlopeError, match="not a positive"):
+        slope.supply({"idd_ua": math.nan}, "here")
+
+
+@pytest.mark.parametrize("currents", [(9.0, 10.0, 10.0), (10.0, 9.999, 11.0)])
+def test_current_that_does_not_rise_raises(currents):
+    with pytest.raises(slope.SlopeError, match="does not rise"):
+        slope.judge("tt", currents, (1.0, 2.0, 3.0))
+    assert slope.judge("tt", (9.0, 10.0, 10.001), (1.0, 2.0, 3.0)).slope > 0
+
+
+def standin(monkeypatch, currents, centres, drop=()):
+    """The runner replaced by made-up figures for each variant, by run folder."""
+    def run(decks, folder, workers=None):
+        deck, = decks
+        variant = Path(folder).name.split("_")[-1]
+        if deck.name == "capture":
+            figures = {"error_first10": centres[variant] - 1.5, "error_last16": centres[variant] + 1.5}
+        else:
+            figures = {"idd_ua": currents[variant]}
+        return [{name: value for name, value in figures.items() if name not in drop}]
+    monkeypatch.setattr(slope.ngspice, "run", run)
+
+
+def test_standin_gives_the_slope_at_every_corner(monkeypatch, tmp_path):
+    currents = {"minus": 9.0, "nominal": 10.0, "plus": 11.5}
+    standin(monkeypatch, currents, {name: 300 * math.log(value * 1e-6) for name, value in currents.items()})
+    found = slope.measure(SCHEMATIC, folder=tmp_path)
+    assert list(found) == ["tt", "ss_hot", "ff_cold"]
+    assert found["ss_hot"].slope == pytest.approx(0.3)
+    assert found["tt"].currents == (9.0, 10.0, 11.5)
+
+
+def test_standin_with_falling_current_fails(monkeypatch, tmp_path):
+    standin(monkeypatch, {"minus": 11.0, "nominal": 10.0, "plus": 9.0}, {"minus": 1.0, "nominal": 2.0, "plus": 3.0})
+    with pytest.raises(slope.SlopeError, match="corner tt: supply current 10 uA at nominal does not rise"):
+        slope.measure(SCHEMATIC, folder=tmp_path)
+
+
+def test_standin_without_supply_figure_fails(monkeypatch, tmp_path):
+    standin(monkeypatch, {"minus": 9.0, "nominal": 10.0, "plus": 11.0}, {"minus": 1.0, "nominal": 2.0, "plus": 3.0},
+            drop=("idd_ua",))
+    with pytest.raises(ngspice.RunError, match="tt_minus/supply: no figure idd_ua"):
+        slope.measure(SCHEMATIC, folder=tmp_path)
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(slope.SlopeError, match="no sign-off corner 'ss_cold'"):
+        slope.chosen(["ss_cold"])
+
+
+def test_command_prints_the_equations_beside_the_measurement(monkeypatch, tmp_path, capsys):
+    path = tmp_path / "detector.spice"
+    path.write_text(SCHEMATIC)
+    monkeypatch.setattr(detector, "current_slope", lambda sizes, model, resistance, supply: supply / 10)
+    monkeypatch.setattr(slope, "measure", lambda text, kit, workers: {
+        "tt": slope.Slope("tt", (9.0, 10.0, 11.0), (-20.0, 1.0, 20.0), 0.2)})
+    assert cli.main(["slope", "detector", "--kit", "sky130", "--netlist", str(path)]) == 0
+    line = capsys.readouterr().out.split("\n")[1].split()
+    assert line[0] == "tt" and line[-2] == "0.2000" and line[-1] == "0.3300"
+
+
+def test_schematic_slope_at_tt_against_the_equations(tmp_path):
+    spice, _ = netlist.write("detector", "sky130", tmp_path / "netlist")
+    found = slope.measure(spice.read_text(), folder=tmp_path / "runs", at=("tt",))["tt"]
+    assert found.currents[0] < found.currents[1] < found.currents[2]
+
+    # the square law would give about 0.4 V; a tenth catches a factor of 2 and a swapped sense
+    sizes = sizing.load(sizing.path_of("detector", "sky130"), "detector")["devices"]
+    model = detector.models(devices.load_fits("sky130"), sizes, "tt")
+    resistance = detector.resistance_at(sizes, devices.load_resistors("sky130"), "tt")
+    assert found.slope == pytest.approx(detector.current_slope(sizes, model, resistance, 3.3), rel=0.1)

@@ -14,12 +14,15 @@ Run the tests:
 
     make test
 
-`make size` runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and then `minhold size detector --kit sky130` twice, which rewrites `designs/detector/sky130.toml`. The equations leave out the lag of node a after each peak, so each sizing run measures it with one capture run at tt and 3.3 V and aims the equations below it by that much: first on the schematic, then with `--calibrate` on the netlist that `signoff extract` gives for the first sizing's layout. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
+`make size` runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
+
+The equations take every transistor from its measured gate voltage at 19 drain currents a square, with its body effect and the share of its current left at lower drain voltages, so that the pair, the follower and the mirrors are right in moderate inversion and MN4 is right near the edge of saturation. Each sizing run measures two offsets and aims the equations below their sum. `model_offset_mv` is how far a DC balance of the schematic reads above the equations at tt and 3.3 V, with hold swept until MN1 carries the pull-up current, and is the error of the device model (-0.4 mV for the committed sizing). `lag_offset_mv` is how far one capture run at tt and 3.3 V then reads above that balance, and is the lag of node a after each peak together with the wiring of the extracted netlist (-7.3 mV, so the capture reads below the balance). Both come from `minhold size detector --kit sky130 --calibrate build/extracted/detector.spice` on the committed sizing.
 
 | Command | Result |
 |---|---|
-| `minhold characterise --kit sky130` | VT, KP, lambda, swing and body effect of the NMOS and PMOS at the lengths of the design rules, and the bias resistor, at four corners |
-| `minhold size detector --kit sky130` | the sizing file, with the figures that the equations predict |
+| `minhold characterise --kit sky130` | VT, KP, lambda, swing, body effect and gate-voltage tables of the NMOS and PMOS at the lengths of the design rules and at every sized transistor's own length and width, and the bias resistor, at six corners |
+| `minhold size detector --kit sky130` | the sizing file, with the figures that the equations predict, and the held error's temperature coefficient split into its terms |
+| `minhold slope detector --kit sky130 --netlist NETLIST` | the held error against ln of the bias current at tt, ss_hot and ff_cold, with the bias resistor 10 % shorter and longer, beside the equations' slope |
 | `minhold netlist detector --kit sky130` | `build/netlist/sky130/detector.spice` and the Tcl dictionary of sizes for the layout |
 
 ## Requirements
