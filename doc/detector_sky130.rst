@@ -5,7 +5,7 @@ Detector on sky130
 
 The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.
 
-The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 8d95b59, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 1c308b9, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -43,7 +43,7 @@ Specification
    * - Held-output error, Vout minus peak, peaks 1.0 to 1.6 V
      - -20 to 20 mV
      - tt
-     - 7.653 mV
+     - -6.994 mV
      - layout
    * - Monte Carlo yield, error within 60 mV, typical, 3.0 V
      - at least 0.9
@@ -68,47 +68,47 @@ Specification
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.0 vrest=0
-     - 0.007944 mV/ms
+     - 0.007957 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.6 vrest=0
-     - 0.005132 mV/ms
+     - 0.005142 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0
-     - 0.002969 mV/ms
+     - 0.002974 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.6 vrest=0
-     - 0.001713 mV/ms
+     - 0.001717 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0
-     - 0.03415 mV/ms
+     - 0.03423 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.6 vrest=0
-     - 0.02217 mV/ms
+     - 0.02223 mV/ms
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - tt vdd=3.6
-     - 14.15 uA
+     - 14.04 uA
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - ss_hot vdd=3.6
-     - 12.8 uA
+     - 12.71 uA
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - ff_cold vdd=3.6
-     - 16.22 uA
+     - 16.09 uA
      - layout
    * - Area including the hold capacitor
      - at most 20000 um2
@@ -118,30 +118,30 @@ Specification
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ss_hot
-     - 258.8 mV
+     - 256.5 mV
      - layout
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ff_cold
-     - -152.4 mV
+     - -154.2 mV
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - tt temp=27 vpeak=1.0 vrest=0.6
-     - 0.007951 mV/ms
+     - 0.007963 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0.6
-     - 0.00297 mV/ms
+     - 0.002974 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0.6
-     - 0.0342 mV/ms
+     - 0.03428 mV/ms
      - layout
 
 Stretch rows gate nothing. The run printed:
 
-- stretch row corner_error, missed: 258.798 mV (at least -60, at most 60) at ss_hot; 2 values from -152.41 to 258.8, 2 outside
-- stretch row creep_near_peak, met: 0.0342044 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0029698 to 0.034204
+- stretch row corner_error, missed: 256.543 mV (at least -60, at most 60) at ss_hot; 2 values from -154.2 to 256.54, 2 outside
+- stretch row creep_near_peak, met: 0.0342761 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0029744 to 0.034276
