@@ -1,5 +1,6 @@
-import math
 from pathlib import Path
+
+from . import sizing
 
 # guard ring blocks of layout/sky130/detector.tcl, devices side by side
 RINGS = {
@@ -32,7 +33,7 @@ def _fields(sizes, name, keys, whole=()):
     values = {}
     for key in keys:
         value = size.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+        if not sizing.is_number(value) or value <= 0:
             raise AreaError(f"sizing: {name}.{key} = {value!r} is not a positive number")
         if key in whole and value != int(value):
             raise AreaError(f"sizing: {name}.{key} = {value!r} is not a whole number")

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from . import kits, ngspice, sizing
@@ -17,10 +18,16 @@ def capture_centre(circuit, kit, folder="build/runs/size"):
     """Centre of the capture bench's readings at tt and 3.3 V (mV), and the readings."""
     deck = ngspice.Deck("capture_centre", body("detector", "capture", circuit), ngspice.Corner("tt", "tt", 3.3, 27.0),
                         kit=kit, wants=("error_mv",))
-    figures = ngspice.run([deck], folder)[0]
+    return readings_centre(ngspice.run([deck], folder)[0], deck.name)
+
+
+def readings_centre(figures, where):
+    """Centre of a capture run's readings (mV), halfway between the highest and the lowest, and the readings."""
     found = {name: value for name, value in figures.items() if name.startswith(READINGS)}
     if len(found) < 2:
-        raise ngspice.RunError(f"deck {deck.name}: the capture bench printed no readings")
+        raise ngspice.RunError(f"deck {where}: the capture bench printed no readings")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise ngspice.RunError(f"deck {where}: a capture reading is not a finite number")
     return (max(found.values()) + min(found.values())) / 2, found
 
 

@@ -99,15 +99,14 @@ def _size(arguments):
     if arguments.calibrate:
         command += f" --calibrate {arguments.calibrate}"
         measured_sizes = sizing.load(path, arguments.block)["devices"]
-        circuit = benches.read_netlist(arguments.calibrate)
         where = arguments.calibrate
     else:
         measured_sizes = detector.design(fits, resistors, coefficients).sizes
-        circuit = netlist.render(arguments.block, {"kit": kit.name, "devices": measured_sizes})
         where = "the schematic of the uncorrected sizing"
     schematic = netlist.render(arguments.block, {"kit": kit.name, "devices": measured_sizes})
+    circuit = benches.read_netlist(arguments.calibrate) if arguments.calibrate else schematic
     static = benches.static_balance(schematic, kit.name, detector.PEAKS)
-    static_centre = (max(one["error_mv"] for one in static.values()) + min(one["error_mv"] for one in static.values())) / 2
+    static_centre = detector.middle(one["error_mv"] for one in static.values())
     measured, _ = benches.capture_centre(circuit, kit.name)
     model_offset = static_centre - detector.equation_centre(measured_sizes, fits, resistors)
     lag_offset = measured - static_centre

@@ -4,7 +4,7 @@ from functools import lru_cache
 
 import numpy
 
-from . import devices
+from . import devices, sizing
 from .area import estimate as layout_area
 
 BOLTZMANN = 1.380649e-23
@@ -178,15 +178,23 @@ class Model:
         raise DesignError(f"no gate voltage carries {current:g} A at a drain voltage of {vds:g} V")
 
 
+def _fitted_width(fits, sizes, name, fit_corner):
+    """Finger width of the fit that a transistor is taken from: its own, or the nearest at its length."""
+    kind = "nmos" if name in NMOS else "pmos"
+    length, finger = float(sizes[name]["l"]), round(sizes[name]["w"] / sizes[name]["nf"], 4)
+    widths = [width for device, at, width, where in fits if (device, at, where) == (kind, length, fit_corner)]
+    if not widths:
+        raise DesignError(f"no {kind} fit at l = {length:g} um and {fit_corner}: run minhold characterise")
+    return min(widths, key=lambda width: abs(math.log(width / finger))), finger
+
+
 def unfitted(sizes, fits):
     """(transistor, the finger width of the fit it is taken from) for each one without a fit at its own width."""
     found = []
     for name in NMOS + PMOS:
-        kind = "nmos" if name in NMOS else "pmos"
-        finger = round(sizes[name]["w"] / sizes[name]["nf"], 4)
-        widths = [width for device, length, width, _ in fits if (device, length) == (kind, float(sizes[name]["l"]))]
-        if widths and finger not in widths:
-            found.append((name, min(widths, key=lambda width: abs(math.log(width / finger)))))
+        width, finger = _fitted_width(fits, sizes, name, CORNERS["tt"][0])
+        if width != finger:
+            found.append((name, width))
     return found
 
 
@@ -227,12 +235,8 @@ def models(fits, sizes, corner):
     ut = thermal(temp)
     found = {}
     for name in NMOS + PMOS:
-        kind = "nmos" if name in NMOS else "pmos"
-        length, finger = float(sizes[name]["l"]), sizes[name]["w"] / sizes[name]["nf"]
-        widths = [width for device, at, width, where in fits if (device, at, where) == (kind, length, fit_corner)]
-        if not widths:
-            raise DesignError(f"no {kind} fit at l = {length:g} um and {fit_corner}: run minhold characterise")
-        fit = fits[kind, length, min(widths, key=lambda width: abs(math.log(width / finger))), fit_corner]
+        width, _ = _fitted_width(fits, sizes, name, fit_corner)
+        fit = fits["nmos" if name in NMOS else "pmos", float(sizes[name]["l"]), width, fit_corner]
         found[name] = Model(fit.vt, fit.kp * 1e-6, fit.n, fit.gamma_st, fit.phi_st, ut, fit.gate, _shifts(fit),
                             fit.fraction)
     return found
@@ -290,6 +294,11 @@ def _settle(function, start, what, rounds=60):
     raise DesignError(f"{what} did not settle")
 
 
+def _diode(device, current, squares, what):
+    """Gate voltage of a diode-connected transistor, whose drain voltage is its gate voltage."""
+    return _settle(lambda value: device.vgs(current, squares, vds=value), 1.0, what)
+
+
 def pull_up(sizes, model, vgs5, supply):
     """MN7 mirrors MN5 into the diode MP3, and MP4 mirrors MP3 into node a, which at the balance sits where MP1
     carries a negligible share of that current: (MP4 current, MN7 current, node a)."""
@@ -299,9 +308,8 @@ def pull_up(sizes, model, vgs5, supply):
                     "the pull-up diode")
     leg = mn7.current(vgs5, s7, vds=supply - diode)
     ipu = mp4.current(diode, s4)
-    drop = 1.0
     for _ in range(2):
-        drop = _settle(lambda value: mp1.vgs(KNEE * ipu, s1, vds=value), drop, "node a")
+        drop = _diode(mp1, KNEE * ipu, s1, "node a")
         ipu = mp4.current(diode, s4, vds=drop)
     return ipu, leg, supply - drop
 
@@ -383,9 +391,14 @@ def mismatch_sigma(sizes, model, resistance, supply, coefficients):
     return math.sqrt(sum(term ** 2 for term in mismatch_terms(sizes, model, resistance, supply, coefficients).values()))
 
 
+def middle(values):
+    """Halfway between the highest and the lowest, as the centre of readings is taken."""
+    values = list(values)
+    return (max(values) + min(values)) / 2
+
+
 def centre_mv(points):
-    found = errors_mv(points)
-    return (max(found) + min(found)) / 2
+    return middle(errors_mv(points))
 
 
 def worst_mv(points):
@@ -480,7 +493,7 @@ def window(sizes, model, low_model, resistance, coefficients):
     shift = sum(high) / len(high) - sum(low) / len(low)
     spread = max(high) - min(high) + REARM_ALLOWANCE
     sigma = mismatch_sigma(sizes, low_model, resistance, LOW_SUPPLY, coefficients)
-    return Window(shift, spread, sigma), (max(high) + min(high)) / 2
+    return Window(shift, spread, sigma), middle(high)
 
 
 def headroom(sizes, model, resistance, supply):
@@ -507,8 +520,8 @@ def charge_budget(sizes, model, resistance, supply, step=20e-9):
         tail = _bisect(balance, 0.0, vin + 0.5, "tail voltage", rounds=40)
         mirror = mn1.current(vin - tail, s1, vsb=tail) - point.ipu
         if mirror > 0:
-            # MP1 is a diode, and MP2 works into the hold at 0 V, so each sits at its own drain voltage
-            gate = _settle(lambda value: mp1.vgs(mirror, sp1, vds=value), 1.0, "the MP1 diode")
+            # MP2 works into the hold at 0 V, the full supply across it
+            gate = _diode(mp1, mirror, sp1, "the MP1 diode")
             delivered += mp2.current(gate, sp2, vds=supply) * step
         time += step
     return delivered / (capacitance(sizes) * point.hold), point
@@ -539,9 +552,7 @@ def settling(sizes, model, resistance, supply, step=2e-9, limit=20e-6):
         tail = _bisect(balance, 0.0, PEAKS[-1] + 0.5, "tail voltage", rounds=40)
         mirror = mn1.current(PEAKS[-1] - tail, s1, vsb=tail) - point.ipu
         if mirror > 0:
-            # MP1 is a diode, so its own drain voltage is its gate voltage
-            gate = mp1.vgs(mirror, ratio(sizes, "MP1"), vds=1.0)
-            gate = mp1.vgs(mirror, ratio(sizes, "MP1"), vds=gate)
+            gate = _diode(mp1, mirror, ratio(sizes, "MP1"), "the MP1 diode")
             charge = mp2.current(gate, ratio(sizes, "MP2"), vds=supply - hold)
             hold += charge * step / capacitance(sizes)
         time += step
@@ -610,8 +621,7 @@ def solve_hold_side(sizes, fits, resistors, target, supply=SUPPLY):
 
     def centre(log_width):
         trial = dict(sizes, MN2=dict(sizes["MN2"], w=math.exp(log_width)))
-        found = errors_mv(readings(trial, model, resistance, supply))
-        return (max(found) + min(found)) / 2 - target
+        return centre_mv(readings(trial, model, resistance, supply)) - target
 
     width = math.exp(_bisect(centre, math.log(0.42), math.log(100.0), "width of MN2", rounds=60))
     return round(width, 2)
@@ -694,7 +704,7 @@ def judge(found):
         raise DesignError(f"sizing checks: missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'}")
     for name in CHECKS:
         value = found[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not sizing.is_number(value):
             raise DesignError(f"{name} is {value}")
         if name.startswith("headroom_") and value < 0:
             raise DesignError(f"MN4 leaves saturation at the end of a 1.0 V capture at {name[9:-3]}: "

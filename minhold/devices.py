@@ -289,7 +289,7 @@ def load_resistors(kit, path=None):
     found = {}
     for name, table in tables.items():
         values = [table.get(key) if isinstance(table, dict) else None for key in ("per_um", "fixed")]
-        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):
+        if not all(sizing.is_number(value) for value in values):
             raise FitError(f"{path}: resistor {name}: per_um and fixed must be numbers")
         if values[0] <= 0:
             raise FitError(f"{path}: resistor {name}: per_um must be positive")
@@ -401,15 +401,14 @@ def _fit_table(path, device, length, width, name, table):
     numbers = {}
     for key in ("temp", "width", "length", *FIELDS):
         value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not sizing.is_number(value):
             raise FitError(f"{where}: {key} is missing or not a number")
         numbers[key] = float(value)
     tables = {}
     for key in TABLES:
         values = table.get(key)
         if (not isinstance(values, list) or len(values) != len(DENSITIES)
-                or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-                       for value in values)):
+                or not all(sizing.is_number(value) for value in values)):
             raise FitError(f"{where}: {key} is missing or not {len(DENSITIES)} numbers")
         if any(high <= low for low, high in zip(values, values[1:])):
             raise FitError(f"{where}: {key} does not rise with the drain current")
@@ -417,8 +416,7 @@ def _fit_table(path, device, length, width, name, table):
     rows = table.get("fraction")
     if (not isinstance(rows, list) or len(rows) != len(DRAINS)
             or any(not isinstance(row, list) or len(row) != len(DENSITIES) for row in rows)
-            or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1.5
-                   for row in rows for value in row)):
+            or not all(sizing.is_number(value) and 0 < value < 1.5 for row in rows for value in row)):
         raise FitError(f"{where}: fraction is missing or not {len(DRAINS)} rows of {len(DENSITIES)} shares")
     tables["fraction"] = tuple(tuple(float(value) for value in row) for row in rows)
     if not isinstance(table.get("process"), str):

@@ -14,6 +14,11 @@ class SizingError(ValueError):
     pass
 
 
+def is_number(value):
+    """A finite int or float, and not a bool, as TOML gives it."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def topology(block):
     path = ROOT / "designs" / block / f"{block}.spice"
     if not path.exists():
@@ -72,7 +77,7 @@ def check(name, sizes, device, where="sizing"):
         raise SizingError(f"{where}: {name} needs exactly {', '.join(fields)}")
     for key, value in sizes.items():
         whole = key in WHOLE
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not is_number(value) or value <= 0:
             raise SizingError(f"{where}: {name}.{key} = {value!r} is not a positive number")
         if whole and value != int(value):
             raise SizingError(f"{where}: {name}.{key} = {value!r} is not a whole number")

@@ -1,9 +1,8 @@
 import math
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
+
+import numpy
 
 from . import benches, kits, ngspice
 
@@ -62,16 +61,6 @@ def scaled(netlist_text, factor, kit="sky130"):
     return "\n".join(lines)
 
 
-def centre(figures, where):
-    """Centre of the capture bench's readings (mV), as benches.capture_centre takes it."""
-    found = {name: value for name, value in figures.items() if name.startswith(benches.READINGS)}
-    if len(found) < 2:
-        raise ngspice.RunError(f"deck {where}: the capture bench printed no readings")
-    if not all(math.isfinite(value) for value in found.values()):
-        raise SlopeError(f"deck {where}: a capture reading is not a finite number")
-    return (max(found.values()) + min(found.values())) / 2
-
-
 def supply(figures, where):
     current = figures.get("idd_ua")
     if current is None:
@@ -86,12 +75,9 @@ def least_squares(points):
     points = list(points)
     if len(points) < 2:
         raise SlopeError(f"{len(points)} points give no slope")
-    mean_x = sum(x for x, _ in points) / len(points)
-    mean_y = sum(y for _, y in points) / len(points)
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if not spread > 0:
+    if len({x for x, _ in points}) < 2:
         raise SlopeError("the points share the same x and give no slope")
-    return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return float(numpy.polyfit([x for x, _ in points], [y for _, y in points], 1)[0])
 
 
 def log_points(currents, centres):
@@ -121,26 +107,23 @@ def chosen(at=None):
 
 
 def decks(netlist_text, kit="sky130", at=None):
-    """(run folder name, capture deck, supply deck) of every corner and variant."""
+    """Capture and supply decks of every corner and variant, each named by both."""
     found = []
     for variant, factor in VARIANTS:
         circuit = scaled(netlist_text, factor, kit)
         for corner in chosen(at):
-            capture = ngspice.Deck("capture", benches.body("detector", "capture", circuit), corner, kit=kit,
-                                   wants=("error_mv",))
-            draw = ngspice.Deck("supply", benches.body("detector", "supply", circuit), corner, kit=kit,
-                                wants=("idd_ua",))
-            found.append((f"{corner.name}_{variant}", capture, draw))
+            name = f"{corner.name}_{variant}"
+            found.append(ngspice.Deck(f"{name}_capture", benches.body("detector", "capture", circuit), corner, kit=kit,
+                                      wants=("error_mv",)))
+            found.append(ngspice.Deck(f"{name}_supply", benches.body("detector", "supply", circuit), corner, kit=kit,
+                                      wants=("idd_ua",)))
     return found
 
 
 def measure(netlist_text, kit="sky130", folder="build/runs/slope", workers=None, at=None):
     """{corner: Slope} of the held error against ln of the bias current, from a sweep of the bias resistor."""
-    runs = [(Path(folder) / name, deck) for name, *pair in decks(netlist_text, kit, at) for deck in pair]
-    workers = max(1, min(workers or JOBS, os.cpu_count() or 1, len(runs)))
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda run: ngspice.run([run[1]], run[0], 1)[0], runs))
-    figures = {(where.name, deck.name): result for (where, deck), result in zip(runs, results)}
+    runs = decks(netlist_text, kit, at)
+    figures = dict(zip((deck.name for deck in runs), ngspice.run(runs, folder, workers or JOBS)))
 
     # every current of the block is mirrored from the resistor's, so the supply current stands for it
     found = {}
@@ -148,7 +131,7 @@ def measure(netlist_text, kit="sky130", folder="build/runs/slope", workers=None,
         currents, centres = [], []
         for variant, _ in VARIANTS:
             name = f"{corner.name}_{variant}"
-            centres.append(centre(figures[name, "capture"], Path(folder) / name / "capture"))
-            currents.append(supply(figures[name, "supply"], Path(folder) / name / "supply"))
+            centres.append(benches.readings_centre(figures[f"{name}_capture"], f"{name}_capture")[0])
+            currents.append(supply(figures[f"{name}_supply"], f"{name}_supply"))
         found[corner.name] = judge(corner.name, currents, centres)
     return found

@@ -1,9 +1,8 @@
 import math
-from pathlib import Path
 
 import pytest
 
-from minhold import cli, detector, devices, kits, netlist, ngspice, sizing, slope
+from minhold import benches, cli, detector, devices, kits, netlist, ngspice, sizing, slope
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 SCHEMATIC = f""".subckt detector vdd vss in out
@@ -69,12 +68,12 @@ def test_least_squares_by_hand_in_both_orders():
 
 
 def test_centre_of_readings_in_both_orders():
-    assert slope.centre({"error_first10": 8.0, "error_step101": -2.0, "error_mv": 30.0}, "here") == 3.0
-    assert slope.centre({"error_step101": -2.0, "error_first10": 8.0, "high": 30.0}, "here") == 3.0
+    assert benches.readings_centre({"error_first10": 8.0, "error_step101": -2.0, "error_mv": 30.0}, "here")[0] == 3.0
+    assert benches.readings_centre({"error_step101": -2.0, "error_first10": 8.0, "high": 30.0}, "here")[0] == 3.0
     with pytest.raises(ngspice.RunError, match="no readings"):
-        slope.centre({"error_first10": 8.0, "error_mv": 8.0}, "here")
-    with pytest.raises(slope.SlopeError, match="not a finite number"):
-        slope.centre({"error_first10": 8.0, "error_step101": math.nan}, "here")
+        benches.readings_centre({"error_first10": 8.0, "error_mv": 8.0}, "here")
+    with pytest.raises(ngspice.RunError, match="not a finite number"):
+        benches.readings_centre({"error_first10": 8.0, "error_step101": math.nan}, "here")
 
 
 def test_supply_must_be_a_positive_figure():
@@ -95,15 +94,17 @@ def test_current_that_does_not_rise_raises(currents):
 
 
 def standin(monkeypatch, currents, centres, drop=()):
-    """The runner replaced by made-up figures for each variant, by run folder."""
+    """The runner replaced by made-up figures for each variant, by deck name."""
     def run(decks, folder, workers=None):
-        deck, = decks
-        variant = Path(folder).name.split("_")[-1]
-        if deck.name == "capture":
-            figures = {"error_first10": centres[variant] - 1.5, "error_last16": centres[variant] + 1.5}
-        else:
-            figures = {"idd_ua": currents[variant]}
-        return [{name: value for name, value in figures.items() if name not in drop}]
+        found = []
+        for deck in decks:
+            variant, bench = deck.name.split("_")[-2:]
+            if bench == "capture":
+                figures = {"error_first10": centres[variant] - 1.5, "error_last16": centres[variant] + 1.5}
+            else:
+                figures = {"idd_ua": currents[variant]}
+            found.append({name: value for name, value in figures.items() if name not in drop})
+        return found
     monkeypatch.setattr(slope.ngspice, "run", run)
 
 
@@ -125,7 +126,7 @@ def test_standin_with_falling_current_fails(monkeypatch, tmp_path):
 def test_standin_without_supply_figure_fails(monkeypatch, tmp_path):
     standin(monkeypatch, {"minus": 9.0, "nominal": 10.0, "plus": 11.0}, {"minus": 1.0, "nominal": 2.0, "plus": 3.0},
             drop=("idd_ua",))
-    with pytest.raises(ngspice.RunError, match="tt_minus/supply: no figure idd_ua"):
+    with pytest.raises(ngspice.RunError, match="tt_minus_supply: no figure idd_ua"):
         slope.measure(SCHEMATIC, folder=tmp_path)
 
 
