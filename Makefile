@@ -1,5 +1,9 @@
 PYTHON ?= python3
 KIT ?= sky130
+# ngspice runs and signoff cores at a time, one a core when empty
+JOBS ?=
+JOBS_OPTION = $(if $(JOBS),--jobs $(JOBS))
+CORES_OPTION = $(if $(JOBS),-j $(JOBS))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES = $(wildcard minhold/*.py)
 
@@ -7,7 +11,7 @@ all: netlist layout
 
 netlist: build/netlist/$(KIT)/detector.spice
 
-build/netlist/$(KIT)/detector.spice build/netlist/$(KIT)/detector_sizes.tcl: designs/detector/$(KIT).toml designs/detector/detector.spice $(SOURCES)
+build/netlist/$(KIT)/detector.spice build/netlist/$(KIT)/detector_sizes.tcl &: designs/detector/$(KIT).toml designs/detector/detector.spice $(SOURCES)
 	$(PYTHON) -m minhold netlist detector --kit $(KIT)
 
 layout: build/gds/detector.gds
@@ -19,23 +23,36 @@ build/gds/detector.gds: layout/sky130/detector.tcl build/netlist/sky130/detector
 # sizing from the equations, with the devices fitted again at the sized widths, then aimed again on the netlist
 # extracted from its own layout
 size:
-	$(PYTHON) -m minhold characterise --kit $(KIT)
-	$(PYTHON) -m minhold size detector --kit $(KIT)
-	$(PYTHON) -m minhold characterise --kit $(KIT)
-	$(PYTHON) -m minhold size detector --kit $(KIT)
+	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
+	$(PYTHON) -m minhold size detector --kit $(KIT) $(JOBS_OPTION)
+	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
+	$(PYTHON) -m minhold size detector --kit $(KIT) $(JOBS_OPTION)
 	$(MAKE) netlist layout
-	signoff extract signoff/detector_$(KIT).toml detector
-	$(PYTHON) -m minhold characterise --kit $(KIT)
-	$(PYTHON) -m minhold size detector --kit $(KIT) --calibrate build/extracted/detector.spice
+	signoff extract signoff/detector_$(KIT).toml detector $(CORES_OPTION)
+	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
+	$(PYTHON) -m minhold size detector --kit $(KIT) --calibrate build/extracted/detector.spice $(JOBS_OPTION)
 	$(MAKE) netlist layout
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/detector_$(KIT).toml
+	signoff run signoff/detector_$(KIT).toml $(CORES_OPTION)
+
+# the crossings that the specification's ranges allow, run once outside CI; droop at each case's own temperature
+CROSSINGS = build/signoff/detector_$(KIT)_crossings
+CROSSED = signoff sim signoff/detector_$(KIT)_crossings.toml $(CORES_OPTION)
+
+crossings: all
+	$(CROSSED) capture acquire supply --corner ss_cold,ff_hot,ss_hot_low,ff_cold_high,tt_hot,tt_cold --samples 0 \
+		--out $(CROSSINGS)/corners
+	$(CROSSED) droop --corner ff_hot,ss_hot_low,tt_hot --at temp=125 --out $(CROSSINGS)/droop_hot
+	$(CROSSED) droop --corner ss_cold,ff_cold_high,tt_cold --at temp=-40 --out $(CROSSINGS)/droop_cold
+	$(CROSSED) droop --corner ss_hot_low,ff_cold_high --out $(CROSSINGS)/droop_27
+	$(CROSSED) capture --corner tt --at temp=-40,27,125 --samples 0 --out $(CROSSINGS)/temperature
+	$(PYTHON) -m minhold crossings detector --kit $(KIT)
 
 clean:
 	rm -rf build
 
-.PHONY: all netlist layout size test signoff clean
+.PHONY: all netlist layout size test signoff crossings clean

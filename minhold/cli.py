@@ -1,46 +1,68 @@
 import argparse
 import sys
 
-from . import benches, datasheet, detector, devices, kits, netlist, sizing, slope
+from . import benches, crossings, datasheet, detector, devices, kits, netlist, sizing, slope
 from .ngspice import RunError
 
 BLOCKS = ("detector",)
+JOBS_HELP = "parallel ngspice runs, one a core by default"
+
+
+def jobs(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"must be a whole number of 1 or more, not {text!r}")
+    return count
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="minhold", description="sizes and builds the minhold analog blocks")
     commands = parser.add_subparsers(dest="command", required=True)
+    kit_help = f"kit to use, one of {', '.join(sorted(kits.KITS))}"
 
     command = commands.add_parser("netlist", help="render a block's topology with its sizing for a kit")
     command.add_argument("block", choices=BLOCKS)
-    command.add_argument("--kit", required=True)
-    command.add_argument("--out", default="build/netlist")
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--out", default="build/netlist",
+                         help="folder that receives KIT/BLOCK.spice and the layout's KIT/BLOCK_sizes.tcl "
+                              "(default %(default)s)")
 
     command = commands.add_parser("characterise", help="fit square-law and subthreshold figures of the kit's devices")
-    command.add_argument("--kit", required=True)
+    command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--lengths", type=float, nargs="+", help="lengths in um, for both devices")
+    command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
 
     command = commands.add_parser("size", help="size a block from its design equations and write its sizing file")
     command.add_argument("block", choices=BLOCKS)
-    command.add_argument("--kit", required=True)
+    command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--calibrate", metavar="NETLIST",
                          help="netlist of the committed sizing, such as the extracted one, to measure the lag of node a on")
+    command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
 
     command = commands.add_parser("datasheet", help="write a block's datasheet from its last whole sign-off run")
     command.add_argument("block", choices=BLOCKS)
-    command.add_argument("--kit", required=True)
+    command.add_argument("--kit", required=True, help=kit_help)
+
+    command = commands.add_parser("crossings", help="gather the runs of make crossings into the file that the "
+                                                    "datasheet reads")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--kit", required=True, help=kit_help)
 
     command = commands.add_parser("slope", help="measure the held error's slope against ln of the bias current")
     command.add_argument("block", choices=BLOCKS)
-    command.add_argument("--kit", required=True)
+    command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--netlist", required=True, help="netlist to measure, such as build/extracted/detector.spice")
-    command.add_argument("--jobs", type=int, default=slope.JOBS, help="parallel ngspice runs")
+    command.add_argument("--jobs", type=jobs, default=slope.JOBS, metavar="N",
+                         help=f"parallel ngspice runs, {slope.JOBS} by default")
 
     arguments = parser.parse_args(argv)
     try:
         return globals()["_" + arguments.command](arguments)
     except (kits.KitError, sizing.SizingError, devices.FitError, detector.DesignError, datasheet.DatasheetError,
-            slope.SlopeError, RunError) as error:
+            slope.SlopeError, crossings.CrossingsError, RunError) as error:
         print(f"minhold: {error}", file=sys.stderr)
         return 2
 
@@ -73,13 +95,13 @@ def _characterise(arguments):
     shapes = sorted(set(shapes))
 
     requests = [(device, length, width, corner) for corner in devices.CORNERS for device, length, width in shapes]
-    fits = devices.characterise(requests, arguments.kit)
+    fits = devices.characterise(requests, arguments.kit, workers=arguments.jobs)
     print(f"{'device':6} {'l um':>5} {'w um':>6} {'corner':7} {'vt V':>6} {'kp uA/V2':>8} {'lambda':>7} {'swing':>6} "
           f"{'n':>5} {'gamma':>6}")
     for one in fits:
         print(f"{one.device:6} {one.length:5g} {one.width:6g} {one.corner:7} {one.vt:6.3f} {one.kp:8.1f} "
               f"{one.lambda_:7.4f} {one.swing:6.1f} {one.n:5.2f} {one.gamma:6.3f}")
-    resistors = devices.resistor_fits(arguments.kit)
+    resistors = devices.resistor_fits(arguments.kit, workers=arguments.jobs)
     for name, (per_um, fixed) in resistors.items():
         print(f"hires  {name:7} {per_um / 1e3:8.2f} kohm/um {fixed / 1e3:8.2f} kohm")
     print(f"wrote {devices.write_fits(arguments.kit, fits, command, resistors=resistors)}")
@@ -105,9 +127,9 @@ def _size(arguments):
         where = "the schematic of the uncorrected sizing"
     schematic = netlist.render(arguments.block, {"kit": kit.name, "devices": measured_sizes})
     circuit = benches.read_netlist(arguments.calibrate) if arguments.calibrate else schematic
-    static = benches.static_balance(schematic, kit.name, detector.PEAKS)
+    static = benches.static_balance(schematic, kit.name, detector.PEAKS, workers=arguments.jobs)
     static_centre = detector.middle(one["error_mv"] for one in static.values())
-    measured, _ = benches.capture_centre(circuit, kit.name)
+    measured, _ = benches.capture_centre(circuit, kit.name, workers=arguments.jobs)
     model_offset = static_centre - detector.equation_centre(measured_sizes, fits, resistors)
     lag_offset = measured - static_centre
     found = detector.design(fits, resistors, coefficients, model_offset + lag_offset)
@@ -160,6 +182,12 @@ def _size(arguments):
 def _datasheet(arguments):
     kits.get(arguments.kit)
     print(f"wrote {datasheet.write(arguments.block, arguments.kit)}")
+    return 0
+
+
+def _crossings(arguments):
+    kits.get(arguments.kit)
+    print(f"wrote {crossings.collect(arguments.block, arguments.kit, datasheet.commit())}")
     return 0
 
 

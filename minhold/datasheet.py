@@ -4,7 +4,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from . import sizing
+from . import crossings, sizing
 
 PORTS = (("vdd", "supply", "3.0 V to 3.6 V"), ("vss", "ground", "substrate"),
          ("in", "input", "signal whose peak is held, peaks of 1.0 V to 1.6 V"), ("out", "output", "held peak"))
@@ -29,7 +29,7 @@ def _read(folder):
     return report, values
 
 
-def _commit():
+def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sizing.ROOT, capture_output=True, text=True)
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=sizing.ROOT,
                              capture_output=True, text=True)
@@ -38,9 +38,10 @@ def _commit():
     return f"commit {head.stdout.strip()}"
 
 
-def render(block, kit, folder, limits):
+def render(block, kit, folder, limits, crossing_values=None, crossing_config=None, more=None):
     report, values = _read(folder)
     rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+    more = more or sizing.ROOT / "doc" / f"{block}_{kit}_notes.rst"
     where = Path(folder).resolve()
     where = where.relative_to(sizing.ROOT).as_posix() if where.is_relative_to(sizing.ROOT) else where.name
     lines = [f".. written by `minhold datasheet {block} --kit {kit}` from {where}; "
@@ -51,7 +52,7 @@ def render(block, kit, folder, limits):
              "fitted device figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.", "",
              f"The figures below were measured by ``signoff run signoff/detector_{kit}.toml`` (signoff "
              f"{report.get('version', 'of unknown version')}, verdict {report['verdict']}) on the sources of "
-             f"{_commit()}, on the netlist extracted from the layout unless a row says schematic.", "",
+             f"{commit()}, on the netlist extracted from the layout unless a row says schematic.", "",
              "Ports", "-----", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Port", "     - Direction", "     - Function"]
     for port, direction, function in PORTS:
@@ -71,6 +72,11 @@ def render(block, kit, folder, limits):
     notes = [note for note in report["checks"]["spec"].get("notes", []) if note.startswith("stretch row")]
     if notes:
         lines += ["", "Stretch rows gate nothing. The run printed:", ""] + [f"- {note}" for note in notes]
+    lines += [""] + crossings.section(block, kit, crossing_values, crossing_config)
+    try:
+        lines += Path(more).read_text().strip().split("\n")
+    except FileNotFoundError:
+        raise DatasheetError(f"{more}: no notes for the datasheet") from None
     return "\n".join(lines) + "\n"
 
 

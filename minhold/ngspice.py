@@ -111,11 +111,11 @@ def run_one(deck, folder):
 
 
 def run(decks, folder="build/runs", workers=None):
-    """Figures of each deck, in order; one ngspice process a deck, at most one a core."""
+    """Figures of each deck, in order; one ngspice process a deck, at most one a core that this process may use."""
     decks = list(decks)
     names = [deck.name for deck in decks]
     if len(set(names)) != len(names):
         raise RunError("two decks of one batch share a name, and so a run folder")
-    workers = max(1, min(workers or os.cpu_count() or 1, len(decks) or 1))
+    workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(decks) or 1))
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda deck: run_one(deck, folder), decks))

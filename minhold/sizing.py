@@ -53,7 +53,10 @@ def read_toml(path, error, what, hint=""):
 def load(path, block=None):
     """Read a sizing file and check it against the topology and the kit's device limits."""
     path = Path(path)
-    data = read_toml(path, SizingError, "sizing file")
+    hint = ""
+    if block and path == path_of(block, path.stem):
+        hint = f", run make size KIT={path.stem} or minhold size {block} --kit {path.stem}"
+    data = read_toml(path, SizingError, "sizing file", hint)
     for key in ("block", "kit", "command", "devices"):
         if key not in data:
             raise SizingError(f"{path}: {key} is missing")

@@ -1,10 +1,12 @@
 from pathlib import Path
+from string import Template
 
 import pytest
 
 from minhold import netlist, ngspice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "detector"
+STANDIN = Template((Path(__file__).parent / "cases" / "standin.sp").read_text())
 
 # reading time and highest peak so far, worked out by hand from the capture deck
 READINGS = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "step101": (1070.4e-6, 1.01),
@@ -21,12 +23,10 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
 
 
-def standin(points, draw=None):
-    """A detector whose out follows a fixed waveform, with a bare hold node for the benches to probe."""
-    lines = [".subckt detector vdd vss in out", f"vout out vss {pwl(points)}", "chold hold vss 1p"]
-    if draw:
-        lines.append(f"idraw vdd vss {pwl(draw)}")
-    return "\n".join(lines + [".ends detector", ""])
+def standin(points, draw=None, hold=None):
+    """A detector whose out follows a fixed waveform, and whose hold node and supply current do too where given."""
+    return STANDIN.substitute(out=pwl(points), hold=f"vhold drive vss {pwl(hold)}\nrhold drive hold 1" if hold else "",
+                              draw=f"idraw vdd vss {pwl(draw)}" if draw else "")
 
 
 def bench(name, circuit, replace=(), params=None, wants=()):
@@ -122,11 +122,15 @@ def test_capture_short_run_fails(tmp_path):
 
 # droop
 
-def droop(tmp_path, change=0.0, fall=0.0, **options):
-    """A stand-in that moves by change between the pulse readings and by fall from 1 ms to 5 ms, in mV."""
-    held = 1.0 + change / 1000
-    points = [(0, 1.0), (120e-6, 1.0), (121e-6, held), (1150e-6, held), (5150e-6, held + fall / 1000)]
-    return run(tmp_path, "droop", standin(points), params=DROOP, **options)
+# hold rises by 1.9 V during the first pulse, which rises from 10 us to 30 us
+HOLD = [(0, 0), (12e-6, 0), (30e-6, 1.9)]
+
+
+def droop(tmp_path, change=0.0, fall=0.0, level=1.0, hold=HOLD, params=DROOP, **options):
+    """A stand-in held at level, moving by change between the pulse readings and by fall from 1 ms to 5 ms, in mV."""
+    held = level + change / 1000
+    points = [(0, level), (120e-6, level), (121e-6, held), (1150e-6, held), (5150e-6, held + fall / 1000)]
+    return run(tmp_path, "droop", standin(points, hold=hold), params=params, **options)
 
 
 @pytest.mark.parametrize("change", [19, -19])
@@ -148,6 +152,31 @@ def test_droop_keeps_its_sign(tmp_path, fall, rate):
 def test_droop_without_capture_fails(tmp_path):
     with pytest.raises(ngspice.RunError):
         run(tmp_path, "droop", standin([(0, 0)]), params=DROOP, wants=("droop_mv_per_ms",))
+
+
+@pytest.mark.parametrize("rise, captured", [(0.19, 0), (0.21, 1)])
+def test_droop_hold_rise_edges(tmp_path, rise, captured):
+    rest = {"vpeak": 1.0, "vrest": 0.6}
+    hold = [(0, 1.5), (12e-6, 1.5), (30e-6, 1.5 + rise)]
+    if captured:
+        assert droop(tmp_path, level=0.7, hold=hold, params=rest)["captured"] == 1
+    else:
+        with pytest.raises(ngspice.RunError):
+            droop(tmp_path, level=0.7, hold=hold, params=rest, wants=("droop_mv_per_ms",))
+
+
+def test_droop_large_static_error_is_a_capture(tmp_path):
+    figures = droop(tmp_path, fall=0.012, level=0.7, params={"vpeak": 1.0, "vrest": 0.6}, wants=("droop_mv_per_ms",))
+    assert figures["droop_mv_per_ms"] == pytest.approx(0.003, abs=1e-4)
+
+
+def test_droop_real_detector_far_below_the_peak(tmp_path):
+    spice, _ = netlist.write("detector", "sky130", tmp_path / "netlist")
+    deck = bench("droop", spice.read_text(), params={"vpeak": 1.0, "vrest": 0.6}, wants=("droop_mv_per_ms",))
+    deck.corner = ngspice.Corner("tt_m40", "tt", 3.3, -40.0)
+    figures = ngspice.run([deck], tmp_path)[0]
+    assert figures["after_first"] < 0.8
+    assert figures["captured"] == 1
 
 
 def test_droop_short_run_fails(tmp_path):
@@ -205,6 +234,38 @@ def test_acquire_step_inside_limit(tmp_path, start):
 def test_acquire_step_past_limit_fails(tmp_path, start):
     with pytest.raises(ngspice.RunError, match="time_us"):
         run(tmp_path, "acquire", settling((STEP + 0.701e-6, 1.0), start=start))
+
+
+def captured_at(level, *points):
+    """A stand-in that follows points in the second pass and reads level from 40 us, where the first pass reads."""
+    return standin([(0, 0.0), (STEP, 0.0), *points, (35e-6, points[-1][1]), (40e-6, level)])
+
+
+@pytest.mark.parametrize("gap", [19, -19])
+def test_acquire_captured_inside_limit(tmp_path, gap):
+    circuit = captured_at(1.0 - gap / 1000, (STEP + 0.7e-6, 0.97), (STEP + 0.701e-6, 1.0))
+    figures = run(tmp_path, "acquire", circuit, wants=("time_us",))
+    assert figures["gap_mv"] == pytest.approx(gap, abs=0.01)
+    assert figures["time_us"] == pytest.approx(0.7, abs=0.02)
+
+
+@pytest.mark.parametrize("gap", [21, -21])
+def test_acquire_captured_past_limit_fails(tmp_path, gap):
+    circuit = captured_at(1.0 - gap / 1000, (STEP + 0.7e-6, 0.97), (STEP + 0.701e-6, 1.0))
+    with pytest.raises(ngspice.RunError, match="time_us"):
+        run(tmp_path, "acquire", circuit)
+
+
+def test_acquire_times_the_slow_end_below_the_settled_value(tmp_path):
+    # out lies within 20 mV of the captured 0.986 V from 0.7 us, and of the settled 1.0 V only from 1.1 us
+    circuit = captured_at(0.986, (STEP + 0.7e-6, 0.975), (STEP + 2.7e-6, 1.0))
+    assert run(tmp_path, "acquire", circuit, wants=("time_us",))["time_us"] == pytest.approx(1.1, abs=0.02)
+
+
+def test_acquire_times_an_overshoot_above_the_captured_value(tmp_path):
+    # out at 1.015 V lies within 20 mV of the settled 1.0 V, but not of the captured 0.986 V, until 1.5 us
+    circuit = captured_at(0.986, (STEP + 0.7e-6, 1.015), (STEP + 1.5e-6, 1.015), (STEP + 1.501e-6, 1.0))
+    assert run(tmp_path, "acquire", circuit, wants=("time_us",))["time_us"] == pytest.approx(1.5, abs=0.02)
 
 
 def test_acquire_out_that_never_moves_fails(tmp_path):

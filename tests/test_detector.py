@@ -1,14 +1,18 @@
 import math
+import shutil
 import subprocess
 import sys
 import tomllib
 from dataclasses import replace
+from pathlib import Path
+from string import Template
 
 import pytest
 
 from minhold import benches, detector, devices, kits, netlist, ngspice, sizing
 
 ROOT = sizing.ROOT
+CASES = Path(__file__).parent / "cases"
 KIT = "sky130"
 
 
@@ -20,6 +24,10 @@ def sized():
 
 def bench(name):
     return "\n".join((ROOT / "benches" / "detector" / f"{name}.sp").read_text().split("\n")[1:])
+
+
+def case(name, **values):
+    return Template((CASES / name).read_text()).substitute(values)
 
 
 def corner(name):
@@ -75,18 +83,9 @@ def operating_deck(data, hold, peak, name, at):
                        f"let s_{probe} = {device.format(probe)}[vdsat]\nprint i_{probe} v_{probe} s_{probe}"
                        for probe in PROBES)
     # a source pins hold where the balance put it, because MP2 would otherwise charge it to vdd
-    return ngspice.Deck(name, net + f"""
-vdd vdd 0 {{vdd}}
-vin in 0 {peak}
-x1 vdd 0 in out detector
-vhold x1.hold 0 {hold}
-.control
-save all {saves}
-op
-{prints}
-let tail = v(x1.tail)
-print tail
-.endc""", corner=corner(at), wants=tuple(f"{kind}_{probe}" for probe in PROBES for kind in "ivs") + ("tail",))
+    body = case("operating_point.sp", peak=peak, hold=hold, saves=saves, prints=prints)
+    return ngspice.Deck(name, net + "\n" + body, corner=corner(at),
+                        wants=tuple(f"{kind}_{probe}" for probe in PROBES for kind in "ivs") + ("tail",))
 
 
 def test_operating_point_against_op(sized, balanced, tmp_path):
@@ -273,15 +272,10 @@ def test_charge_budget_against_simulation(sized, tmp_path, at):
 
     # hold pinned at 0 V by a source, whose current is the charge MP2 delivers while the pulse rises
     rise = 1.0 / detector.SLOPE
-    deck = ngspice.Deck("budget", netlist.render("detector", data) + f"""
-vdd vdd 0 {{vdd}}
-x1 vdd 0 in out detector
-vhold x1.hold 0 0
-vin in 0 pwl(0 0 {rise:g} 1.0)
-.tran 10n {rise:g} 0 50n
-.meas tran charge integ i(vhold) from=0 to={rise:g}
-.meas tran simulated param='charge / ({detector.capacitance(sizes):g} * {point.hold:g})'
-""", corner=corner(at), wants=("simulated",))
+    body = case("charge_budget.sp", rise=f"{rise:g}", capacitance=f"{detector.capacitance(sizes):g}",
+                hold=f"{point.hold:g}")
+    deck = ngspice.Deck("budget", netlist.render("detector", data) + "\n" + body, corner=corner(at),
+                        wants=("simulated",))
     found = ngspice.run([deck], tmp_path)[0]
     assert 0.8 < budget / found["simulated"] < 1.25
 
@@ -475,11 +469,13 @@ def test_datasheet_refuses_missing_and_garbled_runs(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.render("detector", KIT, tmp_path, limits)
     (tmp_path / "spec").mkdir()
-    (tmp_path / "report.json").write_text('{"verdict": "PASS", "checks": {"spec": {"notes": []}}}')
-    (tmp_path / "spec" / "values.csv").write_text("row,where\nheld_error,tt\n")
+    shutil.copy(CASES / "signoff_report.json", tmp_path / "report.json")
+    shutil.copy(CASES / "signoff_values_garbled.csv", tmp_path / "spec" / "values.csv")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.render("detector", KIT, tmp_path, limits)
-    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nheld_error,tt,5.5,mV,layout\n"
-                                                  "droop,ss_hot temp=27,-0.25,mV/ms,layout\n")
-    text = datasheet.render("detector", KIT, tmp_path, limits)
+    shutil.copy(CASES / "signoff_values.csv", tmp_path / "spec" / "values.csv")
+    notes = tmp_path / "notes.rst"
+    notes.write_text("Notes\n-----\n")
+    text = datasheet.render("detector", KIT, tmp_path, limits, CASES / "crossings.csv",
+                            ROOT / "signoff" / "detector_sky130_crossings.toml", notes)
     assert "5.5 mV" in text and "-0.25 mV/ms" in text and "-20 to 20 mV" in text

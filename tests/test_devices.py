@@ -1,10 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy
 import pytest
 
 from minhold import cli, devices, kits, ngspice, sizing
 
+CASES = Path(__file__).parent / "cases"
 THERMAL = devices.BOLTZMANN * 300.15 / devices.CHARGE
 
 
@@ -215,11 +217,9 @@ def test_missing_fits_file_is_refused(tmp_path):
         devices.load_fits("sky130", tmp_path / "sky130.toml")
 
 
-def test_garbled_fits_file_is_refused(tmp_path):
-    path = tmp_path / "sky130.toml"
-    path.write_text('kit = "sky130"\n[nmos."2".tt_27\nvt = 0.7\n')
+def test_garbled_fits_file_is_refused():
     with pytest.raises(devices.FitError, match="not a fits file"):
-        devices.load_fits("sky130", path)
+        devices.load_fits("sky130", CASES / "fits_garbled.toml")
 
 
 def test_fits_file_with_a_bad_figure_is_refused(tmp_path):
@@ -258,14 +258,12 @@ def test_kept_fits_hold_every_sized_transistor():
 def test_gate_table_against_the_square_law():
     fit = devices.fit(made_up(), "nmos", 2.0)
     density = devices.DENSITIES[-1]
-    squares = devices.WIDTH / 2.0
     # the made-up device adds its subthreshold tail and 1 + 3 lambda to the square law
     strong = 0.7 + math.sqrt(2 * density / (80e-6 * 1.03))
     assert fit.gate[-1] == pytest.approx(strong, abs=0.01)
     assert fit.gate_body[-1] - fit.gate[-1] == pytest.approx(0.7 * (math.sqrt(devices.PHI + 1) - math.sqrt(devices.PHI)),
                                                              abs=0.01)
     assert fit.fraction[-1][0] == pytest.approx((1 + 0.01 * 2.0) / (1 + 0.01 * 3.0), rel=1e-3)
-    assert squares == 2.0
 
 
 def test_fraction_that_falls_with_the_drain_voltage_is_refused():

@@ -1,17 +1,17 @@
+from pathlib import Path
+
 import pytest
 
 from minhold import kits, ngspice
 
-DIVIDER = """
-V1 a 0 1
-R1 a b 1k
-R2 b 0 1k
-.control
-op
-let half = v(b)
-echo "half = $&half"
-.endc
-"""
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+DIVIDER = case("divider.sp")
 
 
 def run(tmp_path, name, body, **options):
@@ -23,20 +23,18 @@ def test_good_deck_gives_its_figure(tmp_path):
 
 
 def test_unknown_device_names_the_deck(tmp_path):
-    body = "Vd d 0 1\nVg g 0 1\nX1 d g 0 0 sky130_fd_pr__nofet w=1 l=1\n.op\n"
     with pytest.raises(ngspice.RunError, match="unknown_device"):
-        run(tmp_path, "unknown_device", body)
+        run(tmp_path, "unknown_device", case("unknown_device.sp"))
 
 
 def test_syntax_error_names_the_deck(tmp_path):
     with pytest.raises(ngspice.RunError, match="bad_line"):
-        run(tmp_path, "bad_line", "V1 a 0 1\nR1 a 0\n.op\n")
+        run(tmp_path, "bad_line", case("syntax_error.sp"))
 
 
 def test_failed_measure_names_the_deck(tmp_path):
-    body = "V1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nR1 a 0 1k\n.tran 0.1n 20n\n.meas tran crossing when v(a)=2 rise=1\n"
     with pytest.raises(ngspice.RunError, match="no_crossing.*measure crossing failed"):
-        run(tmp_path, "no_crossing", body)
+        run(tmp_path, "no_crossing", case("no_crossing.sp"))
 
 
 def test_missing_figure_names_the_deck(tmp_path):
@@ -50,9 +48,8 @@ def test_garbled_figure_names_the_deck(tmp_path):
 
 
 def test_time_out_names_the_deck(tmp_path):
-    body = "V1 a 0 sin(0 1 1meg)\nR1 a b 1k\nC1 b 0 1n\n.tran 1p 10m\n.control\nrun\n.endc\n"
     with pytest.raises(ngspice.RunError, match="slow.*no result after 1 s"):
-        run(tmp_path, "slow", body, timeout=1)
+        run(tmp_path, "slow", case("slow_transient.sp"), timeout=1)
 
 
 def test_shared_run_folder_is_refused(tmp_path):
@@ -60,11 +57,40 @@ def test_shared_run_folder_is_refused(tmp_path):
         ngspice.run([ngspice.Deck("twin", DIVIDER), ngspice.Deck("twin", DIVIDER)], tmp_path)
 
 
-def test_nokit_is_refused():
-    with pytest.raises(kits.KitError, match="nokit"):
-        kits.get("nokit")
-
-
 def test_deck_of_nokit_is_refused(tmp_path):
     with pytest.raises(kits.KitError, match="nokit"):
         run(tmp_path, "divider", DIVIDER, kit="nokit")
+
+
+# the acquire bench's two passes must belong to one mismatch sample; ngspice keeps it across reset only
+# where the deck sets its seed, which the runner's header does
+@pytest.mark.parametrize("seed", [7, 8])
+def test_runner_keeps_the_sample_across_reset(tmp_path, seed):
+    figures = run(tmp_path, f"reset_{seed}", case("reset_sample.sp"), seed=seed, wants=("first", "second"))
+    assert figures["second"] == figures["first"]
+    assert abs(figures["first"] - 1.0) > 1e-6
+
+
+def test_samples_of_two_seeds_differ(tmp_path):
+    found = [run(tmp_path, f"seed_{seed}", case("reset_sample.sp"), seed=seed)["first"] for seed in (7, 8)]
+    assert found[0] != found[1]
+
+
+def test_worker_count_follows_the_cores_allowed(tmp_path, monkeypatch):
+    used = []
+    monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: {4, 5})
+    monkeypatch.setattr(ngspice, "ThreadPoolExecutor", lambda count: used.append(count) or _Pool())
+    ngspice.run([ngspice.Deck(f"deck_{index}", DIVIDER) for index in range(5)], tmp_path)
+    ngspice.run([ngspice.Deck(f"deck_{index}", DIVIDER) for index in range(5)], tmp_path, workers=3)
+    assert used == [2, 3]
+
+
+class _Pool:
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *arguments):
+        return False
+
+    def map(self, function, items):
+        return [None for _ in items]

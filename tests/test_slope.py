@@ -1,23 +1,14 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from minhold import benches, cli, detector, devices, kits, netlist, ngspice, sizing, slope
 
+CASES = Path(__file__).parent / "cases"
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
-SCHEMATIC = f""".subckt detector vdd vss in out
-XMN4 tail bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=74.8 l=8 nf=10
-XR vdd bias vss {RESISTOR} l=82.5
-.ends detector
-"""
-EXTRACTED = f""".subckt detector vdd vss in out
-X6 bias net_1 vss {RESISTOR} l=16.5
-X8 hold vss sky130_fd_pr__cap_mim_m3_1 l=22.4 w=22.4
-X16 net_2 vdd vss {RESISTOR} l=16.5
-X27 net_1 net_2 vss {RESISTOR} l=16.5
-Cw7 bias net_1 3.32e-18
-.ends detector
-"""
+SCHEMATIC = (CASES / "schematic_one_resistor.spice").read_text()
+EXTRACTED = (CASES / "extracted_three_segments.spice").read_text()
 
 
 def changed(before, after):
@@ -135,9 +126,8 @@ def test_unknown_corner_raises():
         slope.chosen(["ss_cold"])
 
 
-def test_command_prints_the_equations_beside_the_measurement(monkeypatch, tmp_path, capsys):
-    path = tmp_path / "detector.spice"
-    path.write_text(SCHEMATIC)
+def test_command_prints_the_equations_beside_the_measurement(monkeypatch, capsys):
+    path = CASES / "schematic_one_resistor.spice"
     monkeypatch.setattr(detector, "current_slope", lambda sizes, model, resistance, supply: supply / 10)
     monkeypatch.setattr(slope, "measure", lambda text, kit, workers: {
         "tt": slope.Slope("tt", (9.0, 10.0, 11.0), (-20.0, 1.0, 20.0), 0.2)})

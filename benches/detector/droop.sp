@@ -12,12 +12,15 @@ vin in 0 pwl(0 {vrest} {lead} {vrest} {lead+rise} {vpeak} {lead+2*rise} {vrest} 
 
 .tran 0.1u {done+5.05m} 0 0.5u
 
-* the second pulse must find the capture complete, and the first must have reached half the pulse
+* the second pulse must find the capture complete, and the first must have raised hold by half the pulse;
+* hold and not out, because out can sit far below the peak by the static error of the follower
 .meas tran after_first find v(out) at={lead+2*rise+settle}
 .meas tran after_second find v(out) at={done+settle}
 .meas tran at_1ms find v(out) at={done+1m}
 .meas tran at_5ms find v(out) at={done+5m}
+.meas tran hold_before find v(x1.hold) at={lead}
+.meas tran hold_after find v(x1.hold) at={lead+2*rise+settle}
 .meas tran second_pulse_mv param='(after_second-after_first)*1000'
-.meas tran captured param='after_first - vrest > (vpeak - vrest) / 2 ? 1 : 0'
+.meas tran captured param='hold_after - hold_before > (vpeak - vrest) / 2 ? 1 : 0'
 .meas tran droop_mv_per_ms param='abs(second_pulse_mv) < 20 && captured > 0.5 ? (at_5ms-at_1ms)*1000/4 : 1/0'
 .end

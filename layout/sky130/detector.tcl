@@ -80,15 +80,18 @@ proc tap_ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
-# cell geometry, read back from a saved selection
+# cell geometry, read back from the cell saved to scratch
 proc shapes {cell} {
-    global scratch
+    global scratch geometry
+    if {[dict exists $geometry $cell]} {
+        return [dict get $geometry $cell]
+    }
+    # every cell is saved itself and once, not as a selection, because Magic gives a cell at most one
+    # timestamp a second and reports an out-of-date timestamp for a cell saved again within it
     set path [file join $scratch $cell]
     load $cell
-    select top cell
-    select area *
-    select save $path
-    select clear
+    cellname filepath $cell $scratch
+    save
     set shapes [dict create]
     set layer ""
     set unit 0.01
@@ -106,6 +109,7 @@ proc shapes {cell} {
     }
     close $file
     file delete $path.mag
+    dict set geometry $cell $shapes
     return $shapes
 }
 
@@ -841,6 +845,7 @@ set status [catch {
     file delete $env(GDS)
     set scratch [file normalize [file join [file dirname $env(GDS)] scratch[pid]]]
     file mkdir $scratch
+    set geometry [dict create]
     source $env(SIZES)
 
     # drain gate source body of each transistor, from the topology

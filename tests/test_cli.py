@@ -1,0 +1,101 @@
+import pytest
+
+from minhold import cli, devices, kits, netlist, ngspice, sizing, slope
+
+KIT = "sky130"
+
+
+@pytest.fixture
+def runs(monkeypatch):
+    """Workers asked of ngspice.run, whose first batch stops the command before any ngspice starts."""
+    asked = []
+
+    def run(decks, folder="build/runs", workers=None):
+        asked.append(workers)
+        raise ngspice.RunError("stopped by the test")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return asked
+
+
+@pytest.fixture
+def circuit(tmp_path):
+    path = tmp_path / "detector.spice"
+    path.write_text(netlist.render("detector", sizing.load(sizing.path_of("detector", KIT), "detector")))
+    return str(path)
+
+
+def commands(circuit):
+    return {"characterise": ["characterise", "--kit", KIT],
+            "size": ["size", "detector", "--kit", KIT, "--calibrate", circuit],
+            "slope": ["slope", "detector", "--kit", KIT, "--netlist", circuit]}
+
+
+# job count
+@pytest.mark.parametrize("count", ["0", "-2", "two"])
+@pytest.mark.parametrize("name", ["characterise", "size", "slope"])
+def test_jobs_below_one_are_refused(name, count, circuit, runs, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(commands(circuit)[name] + ["--jobs", count])
+    assert stop.value.code == 2
+    assert "--jobs: must be a whole number of 1 or more" in capsys.readouterr().err
+    assert runs == []
+
+
+@pytest.mark.parametrize("name", ["characterise", "size", "slope"])
+def test_jobs_reach_ngspice(name, circuit, runs, capsys):
+    assert cli.main(commands(circuit)[name] + ["--jobs", "3"]) == 2
+    assert runs == [3]
+    assert "stopped by the test" in capsys.readouterr().err
+
+
+def test_default_is_one_run_a_core_and_slope_keeps_its_own(circuit, runs):
+    found = commands(circuit)
+    cli.main(found["characterise"])
+    cli.main(found["size"])
+    cli.main(found["slope"])
+    assert runs == [None, None, slope.JOBS]
+
+
+# kits
+@pytest.mark.parametrize("arguments", [["netlist", "detector"], ["characterise"], ["size", "detector"],
+                                       ["datasheet", "detector"], ["slope", "detector", "--netlist", "none.spice"]])
+def test_unknown_kit_is_refused(arguments, runs, capsys):
+    assert cli.main(arguments + ["--kit", "nokit"]) == 2
+    error = capsys.readouterr().err
+    assert "unknown kit 'nokit'" in error
+    assert all(name in error for name in kits.KITS)
+    assert runs == []
+
+
+@pytest.mark.parametrize("name", ["netlist", "characterise", "size", "datasheet", "slope"])
+def test_help_lists_the_kits(name, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main([name, "--help"])
+    assert stop.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert f"kit to use, one of {', '.join(sorted(kits.KITS))}" in text
+
+
+def test_help_names_the_output_folder(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["netlist", "--help"])
+    assert "(default build/netlist)" in " ".join(capsys.readouterr().out.split())
+
+
+# missing files
+def test_missing_sizing_file_names_the_remedy(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "path_of", lambda block, kit: tmp_path / block / f"{kit}.toml")
+    assert cli.main(["netlist", "detector", "--kit", KIT, "--out", str(tmp_path / "netlist")]) == 2
+    error = capsys.readouterr().err
+    assert "no sizing file" in error
+    assert f"make size KIT={KIT} or minhold size detector --kit {KIT}" in error
+
+
+def test_missing_fits_file_names_the_remedy(monkeypatch, tmp_path, runs, capsys):
+    monkeypatch.setattr(devices, "path_of", lambda kit: tmp_path / f"{kit}.toml")
+    assert cli.main(["size", "detector", "--kit", KIT]) == 2
+    error = capsys.readouterr().err
+    assert "no fits file" in error
+    assert f"minhold characterise --kit {KIT}" in error
+    assert runs == []

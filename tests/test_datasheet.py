@@ -1,0 +1,125 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from minhold import crossings, datasheet
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CONFIG = ROOT / "signoff" / "detector_sky130_crossings.toml"
+LIMITS = ROOT / "signoff" / "detector_sky130.limits.toml"
+
+
+def crossing_file(tmp_path, old=None, new=""):
+    text = (CASES / "crossings.csv").read_text()
+    if old:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "crossings.csv"
+    path.write_text(text)
+    return path
+
+
+def section(path):
+    return "\n".join(crossings.section("detector", "sky130", path, CONFIG))
+
+
+def parts(tmp_path, skip=None, garble=None):
+    """Run folders as make crossings leaves them, cut from the case file."""
+    lines = (CASES / "crossings.csv").read_text().split("\n")[3:]
+    for part in crossings.PARTS:
+        if part == skip:
+            continue
+        folder = tmp_path / "runs" / part / "spec"
+        folder.mkdir(parents=True)
+        rows = [line.split(",", 1)[1] for line in lines if line.startswith(part + ",")]
+        header = "row,where,value,unit" if part == garble else "row,where,value,unit,netlist"
+        (folder / "values.csv").write_text("\n".join([header] + rows) + "\n")
+    return tmp_path / "runs"
+
+
+# gathering the runs
+
+def test_collect_keeps_every_value_with_its_part(tmp_path):
+    out = crossings.collect("detector", "sky130", "commit 1234567", parts(tmp_path), tmp_path / "out.csv")
+    values, made = crossings.read(out)
+    assert made == ("make crossings", "commit 1234567")
+    assert values[("corners", "held_error", "ff_hot", ())] == pytest.approx(452.911)
+    assert values[("temperature", "held_error", "tt", (("temp", "-40"),))] == pytest.approx(-257.163)
+    assert len(values) == len((CASES / "crossings.csv").read_text().strip().split("\n")) - 3
+
+
+def test_collect_refuses_a_missing_part(tmp_path):
+    with pytest.raises(crossings.CrossingsError, match="droop_27.*make crossings"):
+        crossings.collect("detector", "sky130", "commit 1234567", parts(tmp_path, skip="droop_27"), tmp_path / "o.csv")
+
+
+def test_collect_refuses_a_garbled_part(tmp_path):
+    with pytest.raises(crossings.CrossingsError, match="droop_hot.*garbled"):
+        crossings.collect("detector", "sky130", "commit 1234567", parts(tmp_path, garble="droop_hot"),
+                          tmp_path / "o.csv")
+
+
+# reading the committed file
+
+def test_read_refuses_a_missing_file(tmp_path):
+    with pytest.raises(crossings.CrossingsError, match="make crossings"):
+        crossings.read(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("# run: make crossings on commit 0000000\n", ""),
+    ("# written by", "# made by"),
+    ("corners,held_error,ff_hot,452.911", "corners,held_error,ff_hot,big"),
+    ("corners,held_error,ff_hot,452.911,mV,layout", "corners,held_error,ff_hot"),
+    ("ff_hot temp=125.0 vpeak=1.0 vrest=0,", "ff_hot temp vpeak=1.0 vrest=0,"),
+])
+def test_read_refuses_a_garbled_file(tmp_path, old, new):
+    with pytest.raises(crossings.CrossingsError):
+        crossings.read(crossing_file(tmp_path, old, new))
+
+
+# the datasheet's section
+
+def test_section_puts_each_figure_in_its_case(tmp_path):
+    text = section(crossing_file(tmp_path))
+    ff_hot = text.split("   * - ff_hot")[1].split("   * - ")[0]
+    assert "+452.9 mV" in ff_hot and "0.478 us" in ff_hot and "17.3 uA" in ff_hot
+    assert "22.6 and 15.6 mV/ms" in ff_hot
+    assert "-257.2 mV at -40 C" in text and "+384.7 mV at 125 C" in text
+    assert "commit 0000000" in text
+
+
+def test_section_keeps_the_order_of_the_peaks(tmp_path):
+    # the 1.0 V droop is the larger one in the case file; the two values swapped must swap in the table
+    path = crossing_file(tmp_path, "droop_hot,droop,ff_hot temp=125.0 vpeak=1.0 vrest=0,22.5591",
+                         "droop_hot,droop,ff_hot temp=125.0 vpeak=1.0 vrest=0,1.5")
+    ff_hot = section(path).split("   * - ff_hot")[1].split("   * - ")[0]
+    assert "1.5 and 15.6 mV/ms" in ff_hot
+
+
+def test_section_takes_droop_at_the_case_temperature(tmp_path):
+    text = section(crossing_file(tmp_path))
+    ss_cold = text.split("   * - ss_cold")[1].split("   * - ")[0]
+    ss_hot_low = text.split("   * - ss_hot_low")[1].split("   * - ")[0]
+    assert "0.00225 and 0.00129 mV/ms" in ss_cold and "not run" in ss_cold
+    assert "2.88 and 2.15 mV/ms" in ss_hot_low and "0.00346 and 0.0019 mV/ms" in ss_hot_low
+
+
+def test_section_refuses_a_missing_value(tmp_path):
+    path = crossing_file(tmp_path, "corners,acquisition,tt_hot,0.59322742299,us,layout\n")
+    with pytest.raises(crossings.CrossingsError, match="acquisition of corners at tt_hot"):
+        section(path)
+
+
+def test_datasheet_holds_the_crossings_and_the_notes(tmp_path):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASES / "signoff_report.json", tmp_path / "report.json")
+    shutil.copy(CASES / "signoff_values.csv", tmp_path / "spec" / "values.csv")
+    notes = tmp_path / "notes.rst"
+    notes.write_text("Notes\n-----\n\nMP2 charges the hold node.\n")
+    text = datasheet.render("detector", "sky130", tmp_path, LIMITS, crossing_file(tmp_path), CONFIG, notes)
+    assert "Crossings\n---------" in text and "MP2 charges the hold node." in text
+    with pytest.raises(datasheet.DatasheetError, match="notes"):
+        datasheet.render("detector", "sky130", tmp_path, LIMITS, crossing_file(tmp_path), CONFIG, tmp_path / "no.rst")

@@ -16,6 +16,26 @@ Run the tests:
 
 `make size` runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
 
+`make signoff` runs `signoff run signoff/detector_sky130.toml`, which prints its verdict as its last line and leaves its results in `build/signoff/detector_sky130/`. Every run empties that folder first.
+
+| Path | Contents |
+|---|---|
+| `build/signoff/detector_sky130/report.json` | the verdict, and the figures and items of every check |
+| `build/signoff/detector_sky130/spec/table.md` | every specification row with its limit, worst value, corner and status |
+| `build/signoff/detector_sky130/spec/values.csv` | the value of every row, which the datasheet reads |
+| `build/signoff/detector_sky130/CHECK/` | each tool's script, command line and log, such as `drc/magic_drc.log` |
+| `build/gds/detector.gds` | the layout |
+
+The sign-off takes about 17 min on two cores, most of it in the spec check. In the clean-clone run of commit 1c308b9 in `doc/ci_time.rst`, the detector_sky130 sign-off took 16.9 min with its planted fault, the spec check 990 s of it, and the whole of `.ci/run` 20 min 33 s. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
+
+`JOBS` sets how many ngspice runs and signoff cores `make size` and `make signoff` take at a time, as in `make signoff JOBS=2`. The minhold commands that run ngspice take the same count as `--jobs N`. An empty `JOBS` passes no count, so minhold starts one ngspice run a core (4 for `minhold slope`) and signoff takes its own default.
+
+The datasheet, `doc/detector_sky130.rst`, is written by `python3 -m minhold datasheet detector --kit sky130` from `build/signoff/detector_sky130/`. It must follow a whole `make signoff` on a committed tree, because the datasheet names the commit that it was measured on.
+
+The layout can be viewed with `klayout build/gds/detector.gds`, or in Magic with the kit's rc file, where `gds read build/gds/detector.gds` and `load detector` open it:
+
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+
 The equations take every transistor from its measured gate voltage at 19 drain currents a square, with its body effect and the share of its current left at lower drain voltages, so that the pair, the follower and the mirrors are right in moderate inversion and MN4 is right near the edge of saturation. Each sizing run measures two offsets and aims the equations below their sum. `model_offset_mv` is how far a DC balance of the schematic reads above the equations at tt and 3.3 V, with hold swept until MN1 carries the pull-up current, and is the error of the device model (-0.4 mV for the committed sizing). `lag_offset_mv` is how far one capture run at tt and 3.3 V then reads above that balance, and is the lag of node a after each peak together with the wiring of the extracted netlist (-7.3 mV, so the capture reads below the balance). Both come from `minhold size detector --kit sky130 --calibrate build/extracted/detector.spice` on the committed sizing.
 
 | Command | Result |
