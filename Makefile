@@ -39,17 +39,19 @@ test: all
 signoff: all
 	signoff run signoff/detector_$(KIT).toml $(CORES_OPTION)
 
-# the crossings that the specification's ranges allow, run once outside CI; droop at each case's own temperature
+# the crossings that the specification's ranges allow, run once outside CI; droop at each case's own temperature.
+# signoff sim exits 1 where a row is missed, as the held error is at every crossing, so its status is ignored and
+# the collector refuses a part that left no value
 CROSSINGS = build/signoff/detector_$(KIT)_crossings
 CROSSED = signoff sim signoff/detector_$(KIT)_crossings.toml $(CORES_OPTION)
 
 crossings: all
-	$(CROSSED) capture acquire supply --corner ss_cold,ff_hot,ss_hot_low,ff_cold_high,tt_hot,tt_cold --samples 0 \
+	-$(CROSSED) capture acquire supply --corner ss_cold,ff_hot,ss_hot_low,ff_cold_high,tt_hot,tt_cold --samples 0 \
 		--out $(CROSSINGS)/corners
-	$(CROSSED) droop --corner ff_hot,ss_hot_low,tt_hot --at temp=125 --out $(CROSSINGS)/droop_hot
-	$(CROSSED) droop --corner ss_cold,ff_cold_high,tt_cold --at temp=-40 --out $(CROSSINGS)/droop_cold
-	$(CROSSED) droop --corner ss_hot_low,ff_cold_high --out $(CROSSINGS)/droop_27
-	$(CROSSED) capture --corner tt --at temp=-40,27,125 --samples 0 --out $(CROSSINGS)/temperature
+	-$(CROSSED) droop --corner ff_hot,ss_hot_low,tt_hot --at temp=125 --out $(CROSSINGS)/droop_hot
+	-$(CROSSED) droop --corner ss_cold,ff_cold_high,tt_cold --at temp=-40 --out $(CROSSINGS)/droop_cold
+	-$(CROSSED) droop --corner ss_hot_low,ff_cold_high --out $(CROSSINGS)/droop_27
+	-$(CROSSED) capture --corner tt --at temp=-40,27,125 --samples 0 --out $(CROSSINGS)/temperature
 	$(PYTHON) -m minhold crossings detector --kit $(KIT)
 
 clean:
