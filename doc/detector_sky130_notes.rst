@@ -35,3 +35,35 @@ At 125 C the hold node is charged by MP2, the charge transistor, through its own
      - 17.7 fA
 
 A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the committed sizing (unchanged since commit f0c49e9), run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C.
+
+Extraction
+----------
+
+The sign-off simulates the netlist that Magic extracts with capacitance only (``parasitics = "c"``, the default). One whole sign-off with ``parasitics = "rc"`` on the cell passed as well, on the benches and sizing of commit fcf8da6. Against the capacitance-only run of that commit, the held errors moved by under 0.04 mV, acquisition by under 1.2 % and the supply current by under 0.05 %, while the droop figures, a few hundredths of their limit, read 1 % to 18 % lower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Capacitance only
+     - With wire resistance
+   * - Held error, tt
+     - -6.994 mV
+     - -6.985 mV
+   * - Held error at 3.0 V, 100 samples, mean and sigma
+     - -40.28 and 5.00 mV
+     - -40.28 and 5.00 mV
+   * - Acquisition, tt, ss_hot, ff_cold
+     - 0.326, 0.734, 0.156 us
+     - 0.330, 0.737, 0.154 us
+   * - Droop, 1.0 V peak, tt, ss_hot, ff_cold
+     - 0.0080, 0.0030, 0.0342 mV/ms
+     - 0.0077, 0.0028, 0.0338 mV/ms
+   * - Supply current, tt, ss_hot, ff_cold
+     - 14.04, 12.71, 16.09 uA
+     - 14.04, 12.71, 16.10 uA
+   * - Corner error, ss_hot and ff_cold
+     - +256.5 and -154.2 mV
+     - +256.5 and -154.2 mV
+
+The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction.

@@ -1,5 +1,6 @@
 import csv
 import io
+import math
 import tomllib
 from pathlib import Path
 
@@ -131,13 +132,32 @@ def corners_of(config):
     return corners
 
 
-def section(block, kit, path=None, config=None):
+def misses(rows, limits):
+    """The binding rows that a crossing misses, as 'row at case'; rows whose values the table does not hold are left
+    to the sign-off."""
+    found = []
+    for row in rows:
+        checked = [("acquisition", [row["acquisition"]]), ("supply_current", [row["supply"]]),
+                   ("droop", row["droop_27"] or [])]
+        for name, readings in checked:
+            limit = limits[name]
+            if any(value < limit.get("min", -math.inf) or value > limit.get("max", math.inf) for value in readings):
+                found.append(f"{name} at {row['case']}")
+    return found
+
+
+def section(block, kit, path=None, config=None, limits=None):
     """The datasheet's lines on the crossings."""
     values, made = read(path or path_of(block, kit))
+    limits = tomllib.loads(Path(limits or sizing.ROOT / "signoff" / f"{block}_{kit}.limits.toml").read_text())
+    limits = {row["name"]: row for row in limits["spec"]}
     corners = corners_of(config or sizing.ROOT / "signoff" / f"{block}_{kit}_crossings.toml")
     passives = [corner["name"] for corner in corners if corner["process"] != "tt"
                 and corner.get("res") != {"ss": "high", "ff": "low"}[corner["process"]]]
     rows = table(values, corners, passives)
+    missed = misses(rows, limits)
+    verdict = (f"The crossings miss {', '.join(missed)}." if missed else "Every binding row that the crossings reach "
+               "(acquisition, supply current, and droop at 27 C with the passives crossed) is met there.")
     temperatures = [(temp, _pick(values, "temperature", "held_error", "tt", temp=temp)) for temp in (-40, 27, 125)]
 
     lines = ["Crossings", "---------", "",
@@ -145,8 +165,7 @@ def section(block, kit, path=None, config=None):
              "three corners do not hold. The shortest benches were run once at six such crossings, outside CI, "
              "on the netlist extracted from the layout. The specification binds the held error at tt and 3.3 V "
              "only and droop at 27 C only, so the held error and the droop at a crossing's own temperature are "
-             "figures for the design and not rows. Every binding row that the crossings reach (acquisition, supply "
-             "current, and droop at 27 C with the passives crossed) is met there.", "",
+             "figures for the design and not rows. " + verdict, "",
              f"The figures come from ``{made[0]}`` on {made[1]}, which runs ``signoff sim "
              f"signoff/{block}_{kit}_crossings.toml`` once for each group of benches.", "",
              ".. list-table::", "   :header-rows: 1", "",

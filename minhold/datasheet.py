@@ -74,9 +74,11 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
         lines += ["", "Stretch rows gate nothing. The run printed:", ""] + [f"- {note}" for note in notes]
     lines += [""] + crossings.section(block, kit, crossing_values, crossing_config)
     try:
-        lines += Path(more).read_text().strip().split("\n")
+        notes = Path(more).read_text().strip().split("\n")
     except FileNotFoundError:
         raise DatasheetError(f"{more}: no notes for the datasheet") from None
+    # the notes file opens with a comment on where it goes, which the datasheet leaves out
+    lines += notes[1:] if notes[0].startswith("..") else notes
     return "\n".join(lines) + "\n"
 
 

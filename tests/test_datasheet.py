@@ -107,6 +107,24 @@ def test_section_takes_droop_at_the_case_temperature(tmp_path):
     assert "2.88 and 2.15 mV/ms" in ss_hot_low and "0.00346 and 0.0019 mV/ms" in ss_hot_low
 
 
+@pytest.mark.parametrize("old, new, missed", [
+    ("corners,acquisition,tt_hot,0.59322742299", "corners,acquisition,tt_hot,1.01", "acquisition at tt_hot"),
+    ("corners,acquisition,tt_hot,0.59322742299", "corners,acquisition,tt_hot,0.99", None),
+    ("corners,supply_current,ff_hot vdd=3.6,17.2797", "corners,supply_current,ff_hot vdd=3.6,40.1",
+     "supply_current at ff_hot"),
+    ("droop_27,droop,ss_hot_low temp=27 vpeak=1.6 vrest=0,0.00190432", "droop_27,droop,ss_hot_low temp=27 vpeak=1.6 "
+     "vrest=0,-1.01", "droop at ss_hot_low"),
+    ("droop_27,droop,ss_hot_low temp=27 vpeak=1.6 vrest=0,0.00190432", "droop_27,droop,ss_hot_low temp=27 vpeak=1.6 "
+     "vrest=0,-0.99", None),
+])
+def test_section_names_a_missed_binding_row(tmp_path, old, new, missed):
+    text = section(crossing_file(tmp_path, old, new))
+    if missed:
+        assert f"The crossings miss {missed}." in text
+    else:
+        assert "is met there" in text
+
+
 def test_section_refuses_a_missing_value(tmp_path):
     path = crossing_file(tmp_path, "corners,acquisition,tt_hot,0.59322742299,us,layout\n")
     with pytest.raises(crossings.CrossingsError, match="acquisition of corners at tt_hot"):

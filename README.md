@@ -30,7 +30,9 @@ The sign-off takes about 17 min on two cores, most of it in the spec check. In t
 
 `JOBS` sets how many ngspice runs and signoff cores `make size` and `make signoff` take at a time, as in `make signoff JOBS=2`. The minhold commands that run ngspice take the same count as `--jobs N`. An empty `JOBS` passes no count, so minhold starts one ngspice run a core (4 for `minhold slope`) and signoff takes its own default.
 
-The datasheet, `doc/detector_sky130.rst`, is written by `python3 -m minhold datasheet detector --kit sky130` from `build/signoff/detector_sky130/`. It must follow a whole `make signoff` on a committed tree, because the datasheet names the commit that it was measured on.
+`make crossings` runs the capture, acquire, supply and droop benches once on the extracted layout at the six crossings of process, temperature, supply and passives in `signoff/detector_sky130_crossings.toml`, which CI does not run, and gathers their values into `doc/detector_sky130_crossings.csv` with `minhold crossings detector --kit sky130`. It took 2 min on four cores (commit d3144e8).
+
+The datasheet, `doc/detector_sky130.rst`, is written by `python3 -m minhold datasheet detector --kit sky130` from `build/signoff/detector_sky130/`, the crossings file and `doc/detector_sky130_notes.rst`. It must follow a whole `make signoff` on a committed tree, because the datasheet names the commit that it was measured on.
 
 The layout can be viewed with `klayout build/gds/detector.gds`, or in Magic with the kit's rc file, where `gds read build/gds/detector.gds` and `load detector` open it:
 
@@ -44,6 +46,8 @@ The equations take every transistor from its measured gate voltage at 19 drain c
 | `minhold size detector --kit sky130` | the sizing file, with the figures that the equations predict, and the held error's temperature coefficient split into its terms |
 | `minhold slope detector --kit sky130 --netlist NETLIST` | the held error against ln of the bias current at tt, ss_hot and ff_cold, with the bias resistor 10 % shorter and longer, beside the equations' slope |
 | `minhold netlist detector --kit sky130` | `build/netlist/sky130/detector.spice` and the Tcl dictionary of sizes for the layout |
+| `minhold crossings detector --kit sky130` | `doc/detector_sky130_crossings.csv` from the runs of `make crossings` |
+| `minhold datasheet detector --kit sky130` | `doc/detector_sky130.rst` from the last whole sign-off run, the crossings file and the notes |
 
 ## Requirements
 
@@ -59,5 +63,6 @@ Python 3.11 or later with NumPy, ngspice, Magic, Netgen and KLayout on the path,
 | `designs/fits/sky130.toml` | the device fits, written by the tool |
 | `benches/detector/` | the capture, acquire, droop and supply benches |
 | `layout/sky130/detector.tcl` | the Magic layout generator |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table and the CI time |
+| `signoff/` | the sign-off configuration, the crossings configuration, the locked limits and the pending list |
+| `tests/` | pytest, with the inputs that the tests read in `tests/cases/` and the planted bugs in `tests/faults/` |
+| `doc/` | the datasheet with its crossings file and notes, the design review table and the CI time |
