@@ -5,7 +5,7 @@ Detector on sky130
 
 The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.
 
-The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 1c308b9, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 2050116, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -145,3 +145,162 @@ Stretch rows gate nothing. The run printed:
 
 - stretch row corner_error, missed: 256.543 mV (at least -60, at most 60) at ss_hot; 2 values from -154.2 to 256.54, 2 outside
 - stretch row creep_near_peak, met: 0.0342761 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0029744 to 0.034276
+
+Crossings
+---------
+
+The specification's ranges allow process, temperature, supply and passives to cross in ways that its three corners do not hold. The shortest benches were run once at six such crossings, outside CI, on the netlist extracted from the layout. The specification binds the held error at tt and 3.3 V only and droop at 27 C only, so the held error and the droop at a crossing's own temperature are figures for the design and not rows. Every binding row that the crossings reach (acquisition, supply current, and droop at 27 C with the passives crossed) is met there.
+
+The figures come from ``make crossings`` on commit d3144e8, which runs ``signoff sim signoff/detector_sky130_crossings.toml`` once for each group of benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Process
+     - Temperature
+     - Supply
+     - Passives
+     - Held error
+     - Acquisition
+     - Supply current at 3.6 V
+     - Droop at its temperature, 1.0 V and 1.6 V peaks
+     - Creep, 0.6 V rest
+     - Droop at 27 C
+   * - ss_cold
+     - ss
+     - -40 C
+     - 3.0 V
+     - high
+     - -351.0 mV
+     - 0.414 us
+     - 11.8 uA
+     - 0.00225 and 0.00129 mV/ms
+     - 0.00225 mV/ms
+     - not run
+   * - ff_hot
+     - ff
+     - 125 C
+     - 3.0 V
+     - low
+     - +452.9 mV
+     - 0.478 us
+     - 17.3 uA
+     - 22.6 and 15.6 mV/ms
+     - 22.6 mV/ms
+     - not run
+   * - ss_hot_low
+     - ss
+     - 125 C
+     - 3.0 V
+     - low
+     - +353.8 mV
+     - 0.473 us
+     - 17.0 uA
+     - 2.88 and 2.15 mV/ms
+     - 2.89 mV/ms
+     - 0.00346 and 0.0019 mV/ms
+   * - ff_cold_high
+     - ff
+     - -40 C
+     - 3.6 V
+     - high
+     - -217.6 mV
+     - 0.246 us
+     - 12.0 uA
+     - 0.00308 and 0.00212 mV/ms
+     - 0.00308 mV/ms
+     - 0.0295 and 0.0192 mV/ms
+   * - tt_hot
+     - tt
+     - 125 C
+     - 3.0 V
+     - typical
+     - +341.7 mV
+     - 0.593 us
+     - 14.7 uA
+     - 7.36 and 5.31 mV/ms
+     - 7.39 mV/ms
+     - not run
+   * - tt_cold
+     - tt
+     - -40 C
+     - 3.6 V
+     - typical
+     - -232.9 mV
+     - 0.205 us
+     - 13.6 uA
+     - 0.00337 and 0.00232 mV/ms
+     - 0.00337 mV/ms
+     - not run
+
+At tt and 3.3 V the held error runs -257.2 mV at -40 C, -7.0 mV at 27 C, +384.7 mV at 125 C.
+
+
+Droop when hot
+--------------
+
+At 125 C the hold node is charged by MP2, the charge transistor, through its own subthreshold current. The pull-up of node a holds MP2's gate within 10 uV of vdd, so this is the off-state current of MP2 at the voltage across it, and it rises steeply with temperature. The droop row holds at 27 C, where the same current is a few femtoamperes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, 1.0 V peak
+     - Droop
+     - MP2 channel
+     - MP2 drain junction
+     - Hold capacitance times the slope
+   * - ff, 125 C, 3.0 V, passives low
+     - 22.6 mV/ms
+     - 44.4 pA
+     - 0.41 pA
+     - 44.7 pA
+   * - ss, 125 C, 3.0 V, passives low
+     - 2.88 mV/ms
+     - 5.31 pA
+     - 0.41 pA
+     - 5.71 pA
+   * - tt, 125 C, 3.0 V
+     - 7.36 mV/ms
+     - 16.0 pA
+     - 0.41 pA
+     - 16.4 pA
+   * - tt, 27 C, 3.3 V
+     - 0.008 mV/ms
+     - 12.0 fA
+     - 5.8 fA
+     - 17.7 fA
+
+A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the committed sizing (unchanged since commit f0c49e9), run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C.
+
+Extraction
+----------
+
+The sign-off simulates the netlist that Magic extracts with capacitance only (``parasitics = "c"``, the default). One whole sign-off with ``parasitics = "rc"`` on the cell passed as well, on the benches and sizing of commit fcf8da6. Against the capacitance-only run of that commit, the held errors moved by under 0.04 mV, acquisition by under 1.2 % and the supply current by under 0.05 %, while the droop figures, a few hundredths of their limit, read 1 % to 18 % lower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Capacitance only
+     - With wire resistance
+   * - Held error, tt
+     - -6.994 mV
+     - -6.985 mV
+   * - Held error at 3.0 V, 100 samples, mean and sigma
+     - -40.28 and 5.00 mV
+     - -40.28 and 5.00 mV
+   * - Acquisition, tt, ss_hot, ff_cold
+     - 0.326, 0.734, 0.156 us
+     - 0.330, 0.737, 0.154 us
+   * - Droop, 1.0 V peak, tt, ss_hot, ff_cold
+     - 0.0080, 0.0030, 0.0342 mV/ms
+     - 0.0077, 0.0028, 0.0338 mV/ms
+   * - Supply current, tt, ss_hot, ff_cold
+     - 14.04, 12.71, 16.09 uA
+     - 14.04, 12.71, 16.10 uA
+   * - Corner error, ss_hot and ff_cold
+     - +256.5 and -154.2 mV
+     - +256.5 and -154.2 mV
+
+The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction.
