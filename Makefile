@@ -41,11 +41,12 @@ signoff: all
 
 # the crossings that the specification's ranges allow, run once outside CI; droop at each case's own temperature.
 # signoff sim exits 1 where a row is missed, as the held error is at every crossing, so its status is ignored and
-# the collector refuses a part that left no value
+# the collector refuses a part that left no value; old runs are removed first, so that none can stand in for a new one
 CROSSINGS = build/signoff/detector_$(KIT)_crossings
 CROSSED = signoff sim signoff/detector_$(KIT)_crossings.toml $(CORES_OPTION)
 
 crossings: all
+	rm -rf $(CROSSINGS)
 	-$(CROSSED) capture acquire supply --corner ss_cold,ff_hot,ss_hot_low,ff_cold_high,tt_hot,tt_cold --samples 0 \
 		--out $(CROSSINGS)/corners
 	-$(CROSSED) droop --corner ff_hot,ss_hot_low,tt_hot --at temp=125 --out $(CROSSINGS)/droop_hot

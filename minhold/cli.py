@@ -137,10 +137,7 @@ def _size(arguments):
     # the error over temperature and against the bias current, for the sizing just made
     terms, coefficient, bias_coefficient = detector.temperature_terms(found.sizes, fits, resistors)
     predicted = detector.predicted_errors(found.sizes, fits, resistors)
-    slopes = {corner: detector.current_slope(found.sizes, detector.models(fits, found.sizes, corner),
-                                             detector.resistance_at(found.sizes, resistors, corner),
-                                             detector.CORNERS[corner][1])
-              for corner in ("tt", "ss_hot", "ff_cold")}
+    slopes = detector.current_slopes(found.sizes, fits, resistors)
 
     window = found.window
     point = {"centre_mv": found.centre + model_offset + lag_offset, "target_mv": window.centre,
@@ -196,14 +193,9 @@ def _slope(arguments):
     circuit = benches.read_netlist(arguments.netlist)
 
     # the equations' slope beside the measured one
-    equations = {}
     sizes = sizing.load(sizing.path_of(arguments.block, kit.name), arguments.block)["devices"]
-    fits = devices.load_fits(kit.name)
-    resistors = devices.load_resistors(kit.name)
-    for corner in slope.corners():
-        model = detector.models(fits, sizes, corner.name)
-        resistance = detector.resistance_at(sizes, resistors, corner.name)
-        equations[corner.name] = detector.current_slope(sizes, model, resistance, corner.vdd)
+    equations = detector.current_slopes(sizes, devices.load_fits(kit.name), devices.load_resistors(kit.name),
+                                        [corner.name for corner in slope.corners()])
 
     found = slope.measure(circuit, kit.name, workers=arguments.jobs)
     print(f"{'corner':8} {'idd uA':>26} {'centre mV':>26} {'slope V':>8} {'equations V':>11}")

@@ -1,7 +1,6 @@
 import csv
 import io
 import math
-import tomllib
 from pathlib import Path
 
 from . import sizing
@@ -30,20 +29,12 @@ def collect(block, kit, commit, folder=None, out=None):
     out = Path(out or path_of(block, kit))
     rows = []
     for part in PARTS:
-        path = folder / part / "spec" / "values.csv"
-        try:
-            with open(path, newline="") as handle:
-                found = list(csv.DictReader(handle))
-        except FileNotFoundError:
-            raise CrossingsError(f"{path}: no values; run make crossings") from None
-        if not found or any(set(row) != set(FIELDS[1:]) for row in found):
-            raise CrossingsError(f"{path} is empty or garbled")
+        found = sizing.read_rows(folder / part / "spec" / "values.csv", FIELDS[1:], CrossingsError,
+                                 "table of values", "; run make crossings")
         rows += [{"part": part, **row} for row in found]
     text = io.StringIO()
-    where = folder.resolve()
-    where = where.relative_to(sizing.ROOT).as_posix() if where.is_relative_to(sizing.ROOT) else where.name
-    text.write(f"# written by `minhold crossings {block} --kit {kit}` from {where}; run make crossings again "
-               "rather than edit this file\n")
+    text.write(f"# written by `minhold crossings {block} --kit {kit}` from {sizing.shown(folder)}; run make crossings "
+               "again rather than edit this file\n")
     text.write(f"# run: make crossings on {commit}\n")
     writer = csv.DictWriter(text, FIELDS, lineterminator="\n")
     writer.writeheader()
@@ -79,17 +70,13 @@ def read(path):
     if not lines[0].startswith("# written by") or not lines[1:2] or not lines[1].startswith("# run: "):
         raise CrossingsError(f"{path} does not say how it was made")
     values = {}
-    for row in csv.DictReader(lines[2:]):
-        if set(row) != set(FIELDS) or None in row.values():
-            raise CrossingsError(f"{path} is garbled")
+    for row in sizing.read_rows(path, FIELDS, CrossingsError, "crossings file", comments=2):
         case, settings = _where(row["where"])
         try:
             value = float(row["value"])
         except ValueError:
             raise CrossingsError(f"{path}: {row['row']} at {row['where']} is not a number") from None
         values[(row["part"], row["row"], case, tuple(sorted(settings.items())))] = value
-    if not values:
-        raise CrossingsError(f"{path} holds no values")
     run, _, commit = lines[1].removeprefix("# run: ").partition(" on ")
     if not run or not commit:
         raise CrossingsError(f"{path} does not say how it was made")
@@ -125,8 +112,7 @@ def table(values, corners, passives_cases):
 
 
 def corners_of(config):
-    data = tomllib.loads(Path(config).read_text())
-    corners = data.get("corner", [])
+    corners = sizing.read_toml(config, CrossingsError, "crossings configuration").get("corner", [])
     if not corners:
         raise CrossingsError(f"{config} names no crossing corners")
     return corners
@@ -149,7 +135,8 @@ def misses(rows, limits):
 def section(block, kit, path=None, config=None, limits=None):
     """The datasheet's lines on the crossings."""
     values, made = read(path or path_of(block, kit))
-    limits = tomllib.loads(Path(limits or sizing.ROOT / "signoff" / f"{block}_{kit}.limits.toml").read_text())
+    limits = sizing.read_toml(limits or sizing.ROOT / "signoff" / f"{block}_{kit}.limits.toml", CrossingsError,
+                              "limits file")
     limits = {row["name"]: row for row in limits["spec"]}
     corners = corners_of(config or sizing.ROOT / "signoff" / f"{block}_{kit}_crossings.toml")
     passives = [corner["name"] for corner in corners if corner["process"] != "tt"

@@ -1,13 +1,15 @@
-import csv
 import json
 import subprocess
-import tomllib
 from pathlib import Path
 
 from . import crossings, sizing
 
 PORTS = (("vdd", "supply", "3.0 V to 3.6 V"), ("vss", "ground", "substrate"),
          ("in", "input", "signal whose peak is held, peaks of 1.0 V to 1.6 V"), ("out", "output", "held peak"))
+
+
+# the columns of signoff's spec/values.csv
+VALUES = ("row", "where", "value", "unit", "netlist")
 
 
 class DatasheetError(ValueError):
@@ -18,12 +20,9 @@ def _read(folder):
     folder = Path(folder)
     try:
         report = json.loads((folder / "report.json").read_text())
-        with open(folder / "spec" / "values.csv", newline="") as handle:
-            values = list(csv.DictReader(handle))
     except (FileNotFoundError, json.JSONDecodeError) as error:
         raise DatasheetError(f"{folder}: no whole sign-off run to read ({error})") from None
-    if not values or any(set(row) != {"row", "where", "value", "unit", "netlist"} for row in values):
-        raise DatasheetError(f"{folder}/spec/values.csv is empty or garbled")
+    values = sizing.read_rows(folder / "spec" / "values.csv", VALUES, DatasheetError, "table of sign-off values")
     if "verdict" not in report or "spec" not in report.get("checks", {}):
         raise DatasheetError(f"{folder}/report.json holds no verdict or no spec check")
     return report, values
@@ -38,13 +37,11 @@ def commit():
     return f"commit {head.stdout.strip()}"
 
 
-def render(block, kit, folder, limits, crossing_values=None, crossing_config=None, more=None):
+def render(block, kit, folder, limits, crossing_values=None, crossing_config=None, notes_file=None):
     report, values = _read(folder)
-    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
-    more = more or sizing.ROOT / "doc" / f"{block}_{kit}_notes.rst"
-    where = Path(folder).resolve()
-    where = where.relative_to(sizing.ROOT).as_posix() if where.is_relative_to(sizing.ROOT) else where.name
-    lines = [f".. written by `minhold datasheet {block} --kit {kit}` from {where}; "
+    rows = {row["name"]: row for row in sizing.read_toml(limits, DatasheetError, "limits file")["spec"]}
+    notes_file = notes_file or sizing.ROOT / "doc" / f"{block}_{kit}_notes.rst"
+    lines = [f".. written by `minhold datasheet {block} --kit {kit}` from {sizing.shown(folder)}; "
              "run it again rather than edit this file", "",
              f"Detector on {kit}", "=" * len(f"Detector on {kit}"), "",
              "The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body "
@@ -69,14 +66,14 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
         lines += [f"   * - {row.get('about', row['name'])}", f"     - {limit} {value['unit']}".rstrip(),
                   f"     - {value['where']}", f"     - {float(value['value']):.4g} {value['unit']}".rstrip(),
                   f"     - {value['netlist']}"]
-    notes = [note for note in report["checks"]["spec"].get("notes", []) if note.startswith("stretch row")]
-    if notes:
-        lines += ["", "Stretch rows gate nothing. The run printed:", ""] + [f"- {note}" for note in notes]
-    lines += [""] + crossings.section(block, kit, crossing_values, crossing_config)
+    stretch = [note for note in report["checks"]["spec"].get("notes", []) if note.startswith("stretch row")]
+    if stretch:
+        lines += ["", "Stretch rows gate nothing. The run printed:", ""] + [f"- {note}" for note in stretch]
+    lines += [""] + crossings.section(block, kit, crossing_values, crossing_config, limits)
     try:
-        notes = Path(more).read_text().strip().split("\n")
+        notes = Path(notes_file).read_text().strip().split("\n")
     except FileNotFoundError:
-        raise DatasheetError(f"{more}: no notes for the datasheet") from None
+        raise DatasheetError(f"{notes_file}: no notes for the datasheet") from None
     # the notes file opens with a comment on where it goes, which the datasheet leaves out
     lines += notes[1:] if notes[0].startswith("..") else notes
     return "\n".join(lines) + "\n"

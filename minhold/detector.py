@@ -169,13 +169,9 @@ class Model:
         if current <= 0 or (vds is not None and vds <= 0):
             raise DesignError(f"no gate voltage carries {current:g} A at a drain voltage of {vds}")
         wanted = math.log(current / ratio)
-        log = wanted
-        for _ in range(60):
-            new = wanted - math.log(self.fraction(log, vds))
-            if abs(new - log) < 1e-12:
-                return self.saturated_gate(new, vsb)
-            log = new
-        raise DesignError(f"no gate voltage carries {current:g} A at a drain voltage of {vds:g} V")
+        log = _settle(lambda log: wanted - math.log(self.fraction(log, vds)), wanted,
+                      f"the gate voltage for {current:g} A at a drain voltage of {vds} V", tolerance=1e-12)
+        return self.saturated_gate(log, vsb)
 
 
 def _fitted_width(fits, sizes, name, fit_corner):
@@ -284,11 +280,11 @@ def bias(sizes, model, resistance, supply):
     return (supply - vgs5) / resistance, vgs5
 
 
-def _settle(function, start, what, rounds=60):
+def _settle(function, start, what, rounds=60, tolerance=1e-10):
     value = start
     for _ in range(rounds):
         new = function(value)
-        if abs(new - value) < 1e-10:
+        if abs(new - value) < tolerance:
             return new
         value = new
     raise DesignError(f"{what} did not settle")
@@ -409,6 +405,11 @@ def worst_mv(points):
 BIAS_STEPS = (1 / 0.9, 1.0, 1 / 1.1)
 
 
+def condition(sizes, fits, resistors, corner):
+    """The models, the bias resistance and the supply of one corner of CORNERS."""
+    return models(fits, sizes, corner), resistance_at(sizes, resistors, corner), CORNERS[corner][1]
+
+
 def current_slope(sizes, model, resistance, supply):
     """d(error)/d(ln I) in V: the centre of the readings against ln of the supply current, with the bias resistor
     scaled as the slope measurement scales it."""
@@ -420,14 +421,15 @@ def current_slope(sizes, model, resistance, supply):
     return float(numpy.polyfit(logs, centres, 1)[0])
 
 
+def current_slopes(sizes, fits, resistors, corners=("tt", "ss_hot", "ff_cold")):
+    """{corner: d(error)/d(ln I) in V} by the equations, at the corners where the slope is measured."""
+    return {corner: current_slope(sizes, *condition(sizes, fits, resistors, corner)) for corner in corners}
+
+
 def predicted_errors(sizes, fits, resistors):
     """{point: the error (mV) at the corners of TEMPERATURE_POINTS}, as error_mv reads it."""
-    found = {}
-    for corner in TEMPERATURE_POINTS:
-        points = readings(sizes, models(fits, sizes, corner), resistance_at(sizes, resistors, corner),
-                          CORNERS[corner][1])
-        found[corner] = worst_mv(points)
-    return found
+    return {corner: worst_mv(readings(sizes, *condition(sizes, fits, resistors, corner)))
+            for corner in TEMPERATURE_POINTS}
 
 
 def temperature_terms(sizes, fits, resistors, peak=PEAKS[1]):

@@ -1,3 +1,4 @@
+import csv
 import math
 import re
 import tomllib
@@ -48,6 +49,26 @@ def read_toml(path, error, what, hint=""):
         raise error(f"{path}: no {what}{hint}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
         raise error(f"{path}: not a {what} ({problem})") from None
+
+
+def read_rows(path, fields, error, what, hint="", comments=0):
+    """The rows of a CSV file with exactly the columns fields, after its first comments lines; a missing, empty or
+    garbled file raises error, naming what it should have been."""
+    try:
+        with open(path, newline="") as handle:
+            lines = handle.read().split("\n")[comments:]
+    except FileNotFoundError:
+        raise error(f"{path}: no {what}{hint}") from None
+    rows = list(csv.DictReader(lines))
+    if not rows or any(set(row) != set(fields) or None in row.values() for row in rows):
+        raise error(f"{path}: {what} is empty or garbled")
+    return rows
+
+
+def shown(path):
+    """A path as the project names it: from the root where it lies inside the project, else its last part."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
 
 
 def load(path, block=None):

@@ -61,6 +61,14 @@ def test_collect_refuses_a_garbled_part(tmp_path):
                           tmp_path / "o.csv")
 
 
+def test_collect_refuses_a_short_row(tmp_path):
+    runs = parts(tmp_path)
+    path = runs / "droop_27" / "spec" / "values.csv"
+    path.write_text(path.read_text() + "droop,ss_hot_low temp=27 vpeak=1.0 vrest=0\n")
+    with pytest.raises(crossings.CrossingsError, match="droop_27.*garbled"):
+        crossings.collect("detector", "sky130", "commit 1234567", runs, tmp_path / "o.csv")
+
+
 # reading the committed file
 
 def test_read_refuses_a_missing_file(tmp_path):
@@ -141,3 +149,11 @@ def test_datasheet_holds_the_crossings_and_the_notes(tmp_path):
     assert "Crossings\n---------" in text and "MP2 charges the hold node." in text
     with pytest.raises(datasheet.DatasheetError, match="notes"):
         datasheet.render("detector", "sky130", tmp_path, LIMITS, crossing_file(tmp_path), CONFIG, tmp_path / "no.rst")
+
+
+def test_datasheet_refuses_a_missing_limits_file(tmp_path):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASES / "signoff_report.json", tmp_path / "report.json")
+    shutil.copy(CASES / "signoff_values.csv", tmp_path / "spec" / "values.csv")
+    with pytest.raises(datasheet.DatasheetError, match="no limits file"):
+        datasheet.render("detector", "sky130", tmp_path, tmp_path / "none.toml", crossing_file(tmp_path), CONFIG)
