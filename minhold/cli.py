@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import benches, crossings, datasheet, detector, devices, kits, netlist, sizing, slope
+from . import benches, crossings, datasheet, detector, devices, kits, montecarlo, netlist, optimise, reference, sizing, slope, spec
 from .ngspice import RunError
 
 BLOCKS = ("detector",)
@@ -16,6 +16,28 @@ def jobs(text):
     if count < 1:
         raise argparse.ArgumentTypeError(f"must be a whole number of 1 or more, not {text!r}")
     return count
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = -1
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"must be a whole number, not {text!r}")
+    return value
+
+
+def study_options(command, kit_help):
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--trials", type=count, required=True, metavar="N", help="trials of each study")
+    command.add_argument("--samples", type=count, required=True, metavar="N",
+                         help="Monte Carlo samples a trial at tt and 3.0 V")
+    command.add_argument("--seed", type=count, required=True, metavar="N", help="the sampler's seed")
+    command.add_argument("--storage", metavar="URL",
+                         help="Optuna storage URL, an SQLite file under build/optimise by default")
+    command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
 
 
 def main(argv=None):
@@ -58,11 +80,20 @@ def main(argv=None):
     command.add_argument("--jobs", type=jobs, default=slope.JOBS, metavar="N",
                          help=f"parallel ngspice runs, {slope.JOBS} by default")
 
+    command = commands.add_parser("optimise", help="refine a sizing for its 3.0 V yield and its corner error, and "
+                                                   "replace it by the front's point that passes 300 fresh samples")
+    study_options(command, kit_help)
+
+    command = commands.add_parser("reference", help="score the optimiser against equations-only, typical-only and "
+                                                    "yield-only sizing on the same seeds, then accept as optimise does")
+    study_options(command, kit_help)
+
     arguments = parser.parse_args(argv)
     try:
         return globals()["_" + arguments.command](arguments)
     except (kits.KitError, sizing.SizingError, devices.FitError, detector.DesignError, datasheet.DatasheetError,
-            slope.SlopeError, crossings.CrossingsError, RunError) as error:
+            slope.SlopeError, crossings.CrossingsError, optimise.OptimiseError, montecarlo.MonteCarloError,
+            reference.ReferenceError, spec.SpecError, RunError) as error:
         print(f"minhold: {error}", file=sys.stderr)
         return 2
 
@@ -203,4 +234,60 @@ def _slope(arguments):
         currents = " ".join(f"{current:8.3f}" for current in one.currents)
         centres = " ".join(f"{centre:8.3f}" for centre in one.centres)
         print(f"{name:8} {currents} {centres} {one.slope:8.4f} {equations[name]:11.4f}")
+    return 0
+
+
+def _study_command(arguments, name):
+    command = (f"minhold {name} {arguments.block} --kit {arguments.kit} --trials {arguments.trials} "
+               f"--samples {arguments.samples} --seed {arguments.seed}")
+    if arguments.storage:
+        command += f" --storage {arguments.storage}"
+    return command
+
+
+def _flushed(line):
+    print(line, flush=True)
+
+
+def _tried(tried):
+    for trial, result in tried:
+        low, high = result.interval
+        verdict = "accepted" if optimise.passes_confirmation(result) else "refused"
+        print(f"trial {trial.number}: corner error {trial.values[1]:.1f} mV, {result.passes} of {result.count} "
+              f"passes{' before it stopped' if result.stopped else ''} (Wilson {low:.3f} to {high:.3f}), {verdict}")
+
+
+def _optimise(arguments):
+    kit = kits.get(arguments.kit)
+    if arguments.samples < 2:
+        raise optimise.OptimiseError("a normal fit needs 2 samples or more a trial")
+    fits, resistors = devices.load_fits(kit.name), devices.load_resistors(kit.name)
+    base = optimise.equations_point(kit, fits, resistors)
+    study = optimise.run_study("both", base, fits, resistors, kit, arguments.trials, arguments.samples,
+                               arguments.seed, arguments.storage, arguments.jobs, _flushed)
+    chosen, result, tried = optimise.accept_front(study, kit, arguments.jobs, _flushed)
+    _tried(tried)
+    if chosen is None:
+        print(f"no point of the front passed {optimise.CONFIRM_PASSES} of {optimise.CONFIRM_SAMPLES}; the sizing is "
+              "left as it was")
+        return 1
+    run = optimise.Study(study, arguments.storage, arguments.seed, arguments.trials, arguments.samples)
+    path = optimise.write_sizing(base, chosen, result, run, kit, fits, resistors, _study_command(arguments, "optimise"))
+    print(f"wrote {path}")
+    return 0
+
+
+def _reference(arguments):
+    kit = kits.get(arguments.kit)
+    if arguments.samples < 2:
+        raise optimise.OptimiseError("a normal fit needs 2 samples or more a trial")
+    command = _study_command(arguments, "reference")
+    rows, tried, path = reference.run_all(kit, arguments.trials, arguments.samples, arguments.seed, arguments.storage,
+                                          arguments.jobs, command, datasheet.commit(), _flushed)
+    _tried(tried)
+    for row in rows:
+        print(f"{row['method']:10} {row['passes']:3d} of {row['samples']} ({row['wilson_low']:.3f} to "
+              f"{row['wilson_high']:.3f}), mean {row['mean_mv']:.1f} mV, sigma {row['sigma_mv']:.2f} mV, tt "
+              f"{row['tt_mv']:.1f}, ss_hot {row['ss_hot_mv']:.1f}, ff_cold {row['ff_cold_mv']:.1f} mV")
+    print(f"wrote {reference.CSV}, {reference.TABLE}, {reference.FRONT}, {reference.HISTOGRAM} and {path}")
     return 0

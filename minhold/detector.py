@@ -575,7 +575,7 @@ def _fingers(width, finger=FINGER):
     return {"w": round(width / count, 2) * count, "nf": count}
 
 
-def _mos(width, length, finger=FINGER):
+def mos(width, length, finger=FINGER):
     split = _fingers(width, finger)
     return {"w": round(split["w"], 4), "l": length, "nf": split["nf"]}
 
@@ -593,15 +593,15 @@ def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0)
     follower = fits["nmos", FOLLOWER_LENGTH, devices.WIDTH, fit_corner]
     follower_ratio = 2 * REFERENCE_CURRENT / (follower.kp * 1e-6 * FOLLOWER_OVERDRIVE ** 2)
     sizes = {
-        "MN1": _mos(PAIR_WIDTH, PAIR_LENGTH),
+        "MN1": mos(PAIR_WIDTH, PAIR_LENGTH),
         "MN2": {"w": hold_width, "l": HOLD_SIDE_LENGTH, "nf": 1},
         "MP1": {"w": LOAD_WIDTH, "l": LOAD_LENGTH, "nf": 1},
         "MP2": {"w": LOAD_WIDTH * CHARGE_RATIO, "l": LOAD_LENGTH, "nf": CHARGE_RATIO},
         "C": {"w": CAP_UNIT, "l": CAP_UNIT, "m": CAP_UNITS},
-        "MN3": _mos(follower_ratio * FOLLOWER_LENGTH, FOLLOWER_LENGTH),
-        "MN4": _mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
-        "MN5": _mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
-        "MN6": _mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
+        "MN3": mos(follower_ratio * FOLLOWER_LENGTH, FOLLOWER_LENGTH),
+        "MN4": mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
+        "MN5": mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
+        "MN6": mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
         "R": {"l": 100.0, "segments": SEGMENTS},
         "MN7": {"w": round(mirror_ratio * MIRROR_LENGTH / PULL_UP_LEG, 2), "l": MIRROR_LENGTH, "nf": 1},
         "MP3": {"w": PULL_UP_FINGER * PULL_UP_DIODE, "l": PULL_UP_LENGTH, "nf": PULL_UP_DIODE},
@@ -616,8 +616,9 @@ def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0)
     return sizes
 
 
-def solve_hold_side(sizes, fits, resistors, target, supply=SUPPLY):
-    """Width of MN2 that puts the centre of the 3.3 V readings at target (mV)."""
+def solve_hold_side(sizes, fits, resistors, target, supply=SUPPLY, rounds=60):
+    """Width of MN2 that puts the centre of the 3.3 V readings at target (mV); 24 rounds reach the 0.01 um that the
+    sizing keeps."""
     model = models(fits, sizes, "tt")
     resistance = resistance_at(sizes, resistors, "tt")
 
@@ -625,7 +626,7 @@ def solve_hold_side(sizes, fits, resistors, target, supply=SUPPLY):
         trial = dict(sizes, MN2=dict(sizes["MN2"], w=math.exp(log_width)))
         return centre_mv(readings(trial, model, resistance, supply)) - target
 
-    width = math.exp(_bisect(centre, math.log(0.42), math.log(100.0), "width of MN2", rounds=60))
+    width = math.exp(_bisect(centre, math.log(0.42), math.log(100.0), "width of MN2", rounds=rounds))
     return round(width, 2)
 
 
@@ -669,12 +670,13 @@ def design(fits, resistors, coefficients, offset=0.0):
     sizes["MN2"]["w"] = solve_hold_side(sizes, fits, resistors, target - offset)
     found, centre = window(sizes, models(fits, sizes, "tt"), models(fits, sizes, "tt_low"),
                            resistance_at(sizes, resistors, "tt"), coefficients)
-    sizes["MN2"] = _mos(sizes["MN2"]["w"], HOLD_SIDE_LENGTH)
+    sizes["MN2"] = mos(sizes["MN2"]["w"], HOLD_SIDE_LENGTH)
     return Design(sizes, found, centre, checks(sizes, fits, resistors), equations_only(sizes, fits, resistors))
 
 
-def checks(sizes, fits, resistors):
-    """Headroom, first capture, acquisition and supply figures, each at its corner, judged against their budgets."""
+def checks(sizes, fits, resistors, judged=True):
+    """Headroom, first capture, acquisition and supply figures, each at its corner, judged against their budgets
+    unless judged is false."""
     found = {}
     for corner in ("ff_cold", "ss_cold"):
         model = models(fits, sizes, corner)
@@ -690,7 +692,8 @@ def checks(sizes, fits, resistors):
     current, _ = supply_current(sizes, models(fits, sizes, "ff_cold"), resistance_at(sizes, resistors, "ff_cold"),
                                 CORNERS["ff_cold"][1])
     found["supply_ff_cold_ua"] = current * 1e6
-    judge(found)
+    if judged:
+        judge(found)
     return found
 
 

@@ -110,12 +110,23 @@ def run_one(deck, folder):
     return figures
 
 
-def run(decks, folder="build/runs", workers=None):
-    """Figures of each deck, in order; one ngspice process a deck, at most one a core that this process may use."""
+def run(decks, folder="build/runs", workers=None, keep_errors=False):
+    """Figures of each deck, in order; one ngspice process a deck, at most one a core that this process may use.
+
+    With keep_errors, a deck that fails gives its RunError in its place and the others still run."""
     decks = list(decks)
     names = [deck.name for deck in decks]
     if len(set(names)) != len(names):
         raise RunError("two decks of one batch share a name, and so a run folder")
     workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(decks) or 1))
+
+    def one(deck):
+        try:
+            return run_one(deck, folder)
+        except RunError as error:
+            if keep_errors:
+                return error
+            raise
+
     with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(lambda deck: run_one(deck, folder), decks))
+        return list(pool.map(one, decks))

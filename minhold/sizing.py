@@ -122,7 +122,7 @@ def dump(data):
     lines = [f"# {line}" for line in data.get("header", [])]
     for key in ("block", "kit", "command"):
         lines.append(f"{key} = {_value(data[key])}")
-    for table in ("point", "reference"):
+    for table in ("point", "reference", "optimiser"):
         if data.get(table):
             lines += ["", f"[{table}]"] + [f"{key} = {_value(value)}" for key, value in data[table].items()]
     lines += ["", "[devices]"]

@@ -1,0 +1,518 @@
+import dataclasses
+import json
+import math
+import os
+import warnings
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+import optuna
+
+from . import benches, detector, montecarlo, netlist, ngspice, sizing, spec
+
+BLOCK = "detector"
+OBJECTIVES = {
+    "both": ("maximize", "minimize"),
+    "yield": ("maximize",),
+    "typical": ("minimize",),
+}
+
+# free sizes as ratios of the equations' point; the transistors of the pair, the follower and the mirrors change by
+# whole fingers of their own width, so that every device keeps a fitted finger and the mirrors keep unit devices
+# the trim of MN2 moves the 3.3 V error by about 20 mV at either end, the width of the held-error row
+RATIOS = {"hold_capacitor": (0.5, 2.0), "hold_side_trim": (0.95, 1.05), "bias_resistor": (0.6, 1.6)}
+FINGERS = {"MP2": (2, 8), "MP4": (2, 8), "MN1": (2, 6), "MN3": (1, 6), "MN4": (5, 20), "MN6": (5, 20)}
+HOLD_SIDE_LENGTHS = (8.0, 20.0)
+SOLVE_ROUNDS = 24
+
+# the study runs on the schematic; the extracted landed design read its lowest 3.3 V reading 2.0 mV lower, its
+# acquisition at ss_hot 9 % slower and the acquire bench's gap between the two passes 7.9 mV wider at ff_cold, so
+# the study holds these rows that much tighter and more (c extraction, commit 96cae27)
+HELD_MARGIN_MV = 5.0
+ACQUISITION_MARGIN = 0.15
+GAP_LIMIT_MV = 12.0
+
+CONSTRAINTS = ("equations", "held_error", "acquisition", "acquire_gap", "droop", "supply_current", "area")
+# what a row that gave no value counts past its limit
+NO_VALUE = 1000.0
+CONFIRM_SAMPLES = 300
+CONFIRM_PASSES = 293
+STARTUP_TRIALS = 12
+HEARTBEAT = 20
+
+
+class OptimiseError(ValueError):
+    pass
+
+
+# storage
+
+def default_storage(block=BLOCK, kit="sky130"):
+    return sizing.ROOT / "build" / "optimise" / f"{block}_{kit}.db"
+
+
+def storage(url=None, block=BLOCK, kit="sky130"):
+    """The study storage: an SQLite file under build/ unless a URL is given."""
+    if url is None:
+        path = default_storage(block, kit)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        url = f"sqlite:///{path}"
+    if url.startswith("sqlite:///"):
+        path = Path(url[len("sqlite:///"):])
+        if not path.parent.is_dir():
+            raise OptimiseError(f"storage {url}: no folder {path.parent} for the study file")
+        if path.exists() and path.stat().st_size and not path.read_bytes()[:16] == b"SQLite format 3\x00":
+            raise OptimiseError(f"storage {url}: {path} is not an SQLite study file")
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        try:
+            return optuna.storages.RDBStorage(url, heartbeat_interval=HEARTBEAT, grace_period=3 * HEARTBEAT)
+        except Exception as error:
+            # sqlalchemy and the database drivers raise their own kinds, and every one of them means no storage
+            raise OptimiseError(f"storage {url}: {type(error).__name__}: {str(error).splitlines()[0]}") from None
+
+
+def study_name(objective, seed, samples, block=BLOCK, kit="sky130"):
+    return f"{block}_{kit}_{objective}_seed{seed}_samples{samples}"
+
+
+class TrialSeeded(optuna.samplers.TPESampler):
+    """TPE whose random state is set from the study's seed and the trial's number before each trial. An unbroken
+    study then repeats itself, and two processes on one storage draw different points."""
+
+    def __init__(self, seed, **options):
+        super().__init__(seed=seed, **options)
+        self.study_seed = seed
+
+    def before_trial(self, study, trial):
+        super().before_trial(study, trial)
+        state = int(numpy.random.SeedSequence([self.study_seed, trial.number]).generate_state(1)[0])
+        try:
+            self._rng.rng.seed(state)
+            self._random_sampler._rng.rng.seed(state ^ 0x5EED)
+        except AttributeError:
+            raise OptimiseError(f"Optuna {optuna.__version__} keeps its sampler's random state elsewhere") from None
+
+
+def open_study(objective, seed, samples, url=None, kit="sky130", create=True):
+    if objective not in OBJECTIVES:
+        raise OptimiseError(f"unknown objective {objective!r}: one of {', '.join(OBJECTIVES)}")
+    name = study_name(objective, seed, samples, kit=kit)
+    store = storage(url, kit=kit)
+    sampler = TrialSeeded(seed, n_startup_trials=STARTUP_TRIALS, multivariate=True)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        if not create:
+            try:
+                return optuna.load_study(study_name=name, storage=store, sampler=sampler)
+            except KeyError:
+                raise OptimiseError(f"no study {name} in {url or default_storage(kit=kit)}") from None
+        return optuna.create_study(study_name=name, storage=store, sampler=sampler, load_if_exists=True,
+                                   directions=list(OBJECTIVES[objective]))
+
+
+# candidates
+
+@dataclass(frozen=True)
+class Base:
+    """The equations' point that the study's ratios scale, and the aim that MN2 is solved to."""
+
+    sizes: dict
+    target: float
+    reference_width: float
+    offsets: dict
+
+
+def equations_point(kit, fits, resistors):
+    """The sizing that minhold size gives, from the fits and the offsets that the committed sizing measured."""
+    point = sizing.load(sizing.path_of(BLOCK, kit.name), BLOCK).get("point", {})
+    offsets = {name: point.get(name) for name in ("model_offset_mv", "lag_offset_mv")}
+    if not all(sizing.is_number(value) for value in offsets.values()):
+        raise OptimiseError(f"{sizing.path_of(BLOCK, kit.name)}: the point has no model_offset_mv and lag_offset_mv; "
+                            f"run minhold size {BLOCK} --kit {kit.name}")
+    coefficients = {generic: kit.mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
+    found = detector.design(fits, resistors, coefficients, sum(offsets.values()))
+    return Base(found.sizes, found.window.centre - sum(offsets.values()), found.reference_width, offsets)
+
+
+def start(base):
+    """The equations' point in the search space, which every fresh study runs first."""
+    return {**dict.fromkeys(RATIOS, 1.0), **{f"{name}_fingers": base.sizes[name]["nf"] for name in FINGERS},
+            "hold_side_length": base.sizes["MN2"]["l"]}
+
+
+def suggest(trial):
+    """The trial's point in the search space."""
+    params = {name: trial.suggest_float(name, low, high, log=True) for name, (low, high) in RATIOS.items()}
+    params.update({f"{name}_fingers": trial.suggest_int(f"{name}_fingers", low, high)
+                   for name, (low, high) in FINGERS.items()})
+    params["hold_side_length"] = trial.suggest_categorical("hold_side_length", HOLD_SIDE_LENGTHS)
+    return params
+
+
+def _fingers(size, count):
+    finger = size["w"] / size["nf"]
+    return {"w": round(finger * count, 4), "l": size["l"], "nf": count}
+
+
+def candidate(base, params, fits, resistors, kit):
+    """Sizes of one point: the ratios and finger counts applied to the equations' point, and MN2 solved by the
+    equations to the same aim at its drawn length, then trimmed."""
+    sizes = {name: dict(size) for name, size in base.sizes.items()}
+    for name in FINGERS:
+        sizes[name] = _fingers(base.sizes[name], params[f"{name}_fingers"])
+
+    # hold capacitor: the units grow until one would pass the kit's largest side
+    unit = base.sizes["C"]
+    total = unit["w"] * unit["l"] * unit["m"] * params["hold_capacitor"]
+    largest = kit.device("mim").limits["w"][1]
+    count = unit["m"]
+    while math.sqrt(total / count) > largest:
+        count += 1
+    side = round(math.sqrt(total / count), 2)
+    sizes["C"] = {"w": side, "l": side, "m": count}
+    sizes["R"] = {"l": round(base.sizes["R"]["l"] * params["bias_resistor"], 2),
+                  "segments": base.sizes["R"]["segments"]}
+
+    sizes["MN2"] = {"w": base.sizes["MN2"]["w"], "l": float(params["hold_side_length"]), "nf": 1}
+    width = detector.solve_hold_side(sizes, fits, resistors, base.target, rounds=SOLVE_ROUNDS)
+    sizes["MN2"] = detector.mos(width * params["hold_side_trim"], float(params["hold_side_length"]))
+    for name, generic in sizing.instances(BLOCK).items():
+        sizing.check(name, sizes[name], kit.device(generic), "candidate")
+    return sizes
+
+
+# benches of one point
+
+def _corners():
+    found = spec.corners(spec.configuration(BLOCK, "sky130"))
+    return [found[name] for name in ("tt", "ss_hot", "ff_cold")]
+
+
+def _at(corner, row):
+    """The corner with the supply and temperature of a row's at table in place."""
+    settings = row.get("at", {})
+    return dataclasses.replace(corner, vdd=float(settings.get("vdd", corner.vdd)),
+                               temp=float(settings.get("temp", corner.temp)))
+
+
+def corner_decks(circuit, kit, rows, capture="capture_short"):
+    """The decks of the binding rows at tt and both extreme corners, each named by bench and corner."""
+    decks = []
+    droop = rows["droop"]
+    peaks = droop["at"]["vpeak"]
+    for corner in _corners():
+        decks.append(ngspice.Deck(f"{capture}_{corner.name}", benches.body(BLOCK, capture, circuit), corner, kit=kit,
+                                  wants=("error_mv",)))
+        decks.append(ngspice.Deck(f"acquire_{corner.name}", benches.body(BLOCK, "acquire", circuit), corner, kit=kit,
+                                  wants=("time_us", "gap_mv")))
+        decks.append(ngspice.Deck(f"supply_{corner.name}", benches.body(BLOCK, "supply", circuit),
+                                  _at(corner, rows["supply_current"]), kit=kit, wants=("idd_ua",)))
+        for peak in peaks if isinstance(peaks, list) else [peaks]:
+            decks.append(ngspice.Deck(f"droop_{corner.name}_{peak:g}", benches.body(BLOCK, "droop", circuit),
+                                      _at(corner, droop), kit=kit, wants=("droop_mv_per_ms",),
+                                      params={"vpeak": peak, "vrest": droop["at"]["vrest"]}))
+    return decks
+
+
+def past(value, row, margin=0.0):
+    """How far value lies outside the row's bounds, each drawn in by margin; negative inside."""
+    found = []
+    if "max" in row:
+        found.append(value - (spec.bound(row, "max") - margin))
+    if "min" in row:
+        found.append((spec.bound(row, "min") + margin) - value)
+    if not found:
+        raise OptimiseError(f"row {row.get('name')} has neither min nor max")
+    return max(found)
+
+
+def corner_error(readings):
+    """(corner, error) of the larger magnitude among the extreme corners' worst readings."""
+    if not readings:
+        raise OptimiseError("no corner readings")
+    name = max(readings, key=lambda corner: abs(readings[corner]))
+    return name, readings[name]
+
+
+def judge(figures, rows, area):
+    """{constraint: how far past its row} from the figures of corner_decks, a figure that is missing counting as
+    NO_VALUE past."""
+
+    def worst(prefix, figure, row, margin=0.0, scale=1.0):
+        values = [one.get(figure) for name, one in figures.items() if name.startswith(prefix)]
+        if not values or any(value is None for value in values):
+            return NO_VALUE
+        return max(past(value, row, margin) for value in values) / scale
+
+    acquisition = rows["acquisition"]
+    gaps = [one.get("gap_mv") for name, one in figures.items() if name.startswith("acquire_")]
+    return {
+        "equations": 0.0,
+        "held_error": worst("capture_short_tt", "error_mv", rows["held_error"], HELD_MARGIN_MV),
+        "acquisition": worst("acquire_", "time_us", acquisition, ACQUISITION_MARGIN * spec.bound(acquisition, "max")),
+        "acquire_gap": NO_VALUE if not gaps or None in gaps else max(abs(gap) for gap in gaps) - GAP_LIMIT_MV,
+        "droop": worst("droop_", "droop_mv_per_ms", rows["droop"]),
+        "supply_current": worst("supply_", "idd_ua", rows["supply_current"]),
+        "area": past(area, rows["area"]),
+    }
+
+
+@dataclass
+class Evaluation:
+    sizes: dict
+    constraints: dict
+    readings: dict
+    batch: montecarlo.Result = None
+    reason: str = ""
+
+    @property
+    def feasible(self):
+        return all(value <= 0 for value in self.constraints.values())
+
+    @property
+    def corner(self):
+        return corner_error({name: self.readings[name] for name in ("ss_hot", "ff_cold") if name in self.readings})
+
+    def values(self, objective):
+        """The study's objectives: normal-fit yield at 3.0 V, the larger |error| of the extreme corners, or |error|
+        at tt and 3.3 V."""
+        yield_ = self.batch.fitted_yield if self.batch and len(self.batch.worsts) >= 2 else 0.0
+        corner = abs(self.corner[1]) if {"ss_hot", "ff_cold"} <= set(self.readings) else NO_VALUE
+        typical = abs(self.readings["tt"]) if "tt" in self.readings else NO_VALUE
+        return {"both": (yield_, corner), "yield": (yield_,), "typical": (typical,)}[objective]
+
+
+def evaluate(sizes, kit, rows, objective, seeds, workers=None, folder="build/runs/optimise", progress=print):
+    """Constraints and readings of one point; the Monte Carlo runs only where the objective needs it and every
+    constraint holds."""
+    circuit = netlist.render(BLOCK, {"kit": kit, "devices": sizes})
+    decks = corner_decks(circuit, kit, rows)
+    figures = {}
+    for deck, found in zip(decks, ngspice.run(decks, folder, workers, keep_errors=True)):
+        figures[deck.name] = {} if isinstance(found, ngspice.RunError) else found
+    readings = {}
+    for corner in _corners():
+        found = figures[f"capture_short_{corner.name}"]
+        if "error_mv" in found:
+            readings[corner.name] = montecarlo.sample_worst(found, f"capture_short_{corner.name}")
+    found = Evaluation(sizes, judge(figures, rows, detector.area(sizes)), readings)
+    if objective != "typical" and found.feasible:
+        yield_row = rows["yield_3v0"]
+        corner = _at(_corners()[0], yield_row)
+        found.batch = montecarlo.run(circuit, "capture_short", corner, seeds, detector.YIELD_LIMIT, kit=kit,
+                                          folder=f"{folder}/montecarlo", workers=workers, progress=progress)
+    return found
+
+
+# the study
+
+def record(trial, params, found):
+    trial.set_user_attr("process", os.getpid())
+    trial.set_user_attr("sizes", json.dumps(found.sizes))
+    trial.set_user_attr("constraints", [float(found.constraints[name]) for name in CONSTRAINTS])
+    for name in CONSTRAINTS:
+        trial.set_constraint(name, found.constraints[name])
+    trial.set_user_attr("readings", {name: round(value, 4) for name, value in found.readings.items()})
+    if found.reason:
+        trial.set_user_attr("reason", found.reason)
+    if found.batch:
+        trial.set_user_attr("montecarlo", found.batch.record())
+
+
+def objective_of(objective, base, fits, resistors, kit, samples, workers, folder, progress=print):
+    rows = spec.rows(spec.configuration(BLOCK, kit.name))
+    seeds = montecarlo.study_seeds(samples)
+
+    def run(trial):
+        params = suggest(trial)
+        try:
+            sizes = candidate(base, params, fits, resistors, kit)
+        except (detector.DesignError, sizing.SizingError) as error:
+            found = Evaluation({}, dict.fromkeys(CONSTRAINTS, 0.0) | {"equations": NO_VALUE}, {}, reason=str(error))
+        else:
+            found = evaluate(sizes, kit.name, rows, objective, seeds, workers, folder, progress)
+        record(trial, params, found)
+        values = found.values(objective)
+        if progress:
+            state = "feasible" if found.feasible else "infeasible: " + ", ".join(
+                name for name in CONSTRAINTS if found.constraints[name] > 0)
+            progress(f"trial {trial.number}: {', '.join(f'{value:.4g}' for value in values)} ({state})")
+        return values if len(values) > 1 else values[0]
+
+    return run
+
+
+def optimise(study, run, trials):
+    """Trials until the study holds trials finished or running ones, so that several processes share one count."""
+    if not isinstance(trials, int) or trials < 0:
+        raise OptimiseError(f"trial count {trials!r} is not a whole number")
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        optuna.logging.set_verbosity(optuna.logging.WARNING)
+        while True:
+            optuna.storages.fail_stale_trials(study)
+            states = [trial.state for trial in study.get_trials(deepcopy=False)]
+            if states.count(optuna.trial.TrialState.COMPLETE) + states.count(optuna.trial.TrialState.RUNNING) >= trials:
+                return study
+            study.optimize(run, n_trials=1, catch=())
+
+
+def finished(study):
+    return [trial for trial in study.get_trials(deepcopy=False) if trial.state == optuna.trial.TrialState.COMPLETE]
+
+
+def feasible(trial):
+    return all(value <= 0 for value in trial.user_attrs["constraints"])
+
+
+def front(trials):
+    """The feasible trials that no other feasible one beats in both yield and corner error, least corner error
+    first."""
+    pool = [trial for trial in trials if feasible(trial)]
+
+    def beaten(one):
+        return any(other.values[0] >= one.values[0] and other.values[1] <= one.values[1] and other.values != one.values
+                   for other in pool)
+
+    return sorted((trial for trial in pool if not beaten(trial)), key=lambda trial: (trial.values[1], trial.number))
+
+
+def best(trials, direction):
+    pool = [trial for trial in trials if feasible(trial)]
+    if not pool:
+        return None
+    key = (lambda trial: (-trial.values[0], trial.number)) if direction == "maximize" else (
+        lambda trial: (trial.values[0], trial.number))
+    return min(pool, key=key)
+
+
+def sizes_of(trial):
+    return json.loads(trial.user_attrs["sizes"])
+
+
+# acceptance
+
+def passes_confirmation(result):
+    if result.count < CONFIRM_SAMPLES and not result.stopped:
+        raise OptimiseError(f"a confirmation of {result.count} samples, not {CONFIRM_SAMPLES}")
+    return result.passes >= CONFIRM_PASSES
+
+
+def confirm(sizes, kit, workers=None, folder="build/runs/confirm", progress=print, label="confirmation"):
+    """The full capture bench at tt and 3.0 V on seeds that no study uses, stopped once it can't pass."""
+    rows = spec.rows(spec.configuration(BLOCK, kit))
+    circuit = netlist.render(BLOCK, {"kit": kit, "devices": sizes})
+    return montecarlo.run(circuit, "capture", _at(_corners()[0], rows["yield_3v0"]),
+                          montecarlo.confirm_seeds(CONFIRM_SAMPLES), detector.YIELD_LIMIT, kit=kit, folder=folder,
+                          workers=workers, fails_allowed=CONFIRM_SAMPLES - CONFIRM_PASSES, label=label,
+                          progress=progress)
+
+
+def accept(points, run_confirmation):
+    """The first of points, least corner error first, whose confirmation passes, its result, and every
+    (point, result) tried; (None, None, tried) where none passes."""
+    tried = []
+    for point in points:
+        result = run_confirmation(point)
+        tried.append((point, result))
+        if passes_confirmation(result):
+            return point, result, tried
+    return None, None, tried
+
+
+@dataclass(frozen=True)
+class Study:
+    """A finished study as the sizing file names it."""
+
+    study: object
+    url: str
+    seed: int
+    trials: int
+    samples: int
+
+
+def write_sizing(base, chosen, result, run, kit, fits, resistors, command):
+    """Replaces the sizing file by an accepted trial, with the equations' figures for it and the study's record."""
+    path = sizing.path_of(BLOCK, kit.name)
+    sizes = sizes_of(chosen)
+    point = {"centre_mv": detector.equation_centre(sizes, fits, resistors) + sum(base.offsets.values()),
+             "target_mv": base.target + sum(base.offsets.values()), **base.offsets,
+             **detector.checks(sizes, fits, resistors, judged=False), "area_um2": detector.area(sizes)}
+    data = {"header": [f"written by `{command}` from designs/fits/{kit.name}.toml; the netlist and the layout read it",
+                       *notes(run, chosen, result),
+                       "point: what equations (1) to (17) and the sizing checks give for these sizes, unjudged, with",
+                       "the model and lag offsets that the equations' point was aimed with",
+                       "reference: equation (17) as printed, error = 0 at 3.3 V, for the optimiser's reference runs"],
+            "block": BLOCK, "kit": kit.name, "command": command,
+            "point": {key: round(value, 4) for key, value in point.items()},
+            "reference": {"MN2": dict(base.sizes["MN2"], w=base.reference_width)},
+            "optimiser": summary(run, chosen, result),
+            "devices": sizes}
+    trial = path.with_suffix(".trial")
+    trial.write_text(sizing.dump(data))
+    try:
+        sizing.load(trial, BLOCK)
+    except sizing.SizingError:
+        trial.unlink()
+        raise
+    trial.replace(path)
+    return path
+
+
+def history(study):
+    """How a study ran, as the sizing file and the reference table say."""
+    trials = study.get_trials(deepcopy=False)
+    processes = {trial.user_attrs.get("process") for trial in trials}
+    stopped = sum(trial.state != optuna.trial.TrialState.COMPLETE for trial in trials)
+    if len(processes) == 1 and not stopped:
+        return "unbroken, in one process"
+    return f"in {len(processes)} processes or resumptions, with {stopped} trial(s) stopped or failed"
+
+
+def run_study(objective, base, fits, resistors, kit, trials, samples, seed, url=None, workers=None,
+              progress=print):
+    """Creates or resumes one study and runs it to trials finished ones."""
+    study = open_study(objective, seed, samples, url, kit.name)
+    drawn = json.dumps(base.sizes, sort_keys=True)
+    if study.user_attrs.get("base", drawn) != drawn:
+        raise OptimiseError(f"study {study.study_name} was started from another equations' point; the fits or the "
+                            "sizing changed since, so give it another seed or storage")
+    study.set_user_attr("base", drawn)
+    if not study.user_attrs.get("started"):
+        study.set_user_attr("started", True)
+        study.enqueue_trial(start(base))
+    folder = sizing.ROOT / "build" / "runs" / "optimise" / objective
+    optimise(study, objective_of(objective, base, fits, resistors, kit, samples, workers, folder, progress), trials)
+    return study
+
+
+def accept_front(study, kit, workers=None, progress=print):
+    """The accepted trial of a two-objective study's front, its confirmation and every confirmation tried."""
+    folder = sizing.ROOT / "build" / "runs" / "confirm"
+    return accept(front(finished(study)), lambda trial: confirm(sizes_of(trial), kit.name, workers, folder,
+                                                                  progress, f"confirmation of trial {trial.number}"))
+
+
+def summary(run, chosen, result):
+    """The optimiser table of the sizing file: the study, its seed, the point chosen and its confirmation."""
+    low, high = result.interval
+    seeds = montecarlo.confirm_seeds(CONFIRM_SAMPLES)
+    return {"study": run.study.study_name, "storage": run.url or sizing.shown(default_storage()), "seed": run.seed,
+            "trials": run.trials, "samples": run.samples, "history": history(run.study), "trial": chosen.number,
+            "fitted_yield": round(chosen.values[0], 6), "corner_error_mv": round(chosen.values[1], 3),
+            "confirmed_passes": result.passes, "confirmed_samples": result.count, "wilson_low": round(low, 4),
+            "wilson_high": round(high, 4), "confirmation_seeds": f"{seeds[0]} to {seeds[-1]}",
+            "confirmation_bench": "capture, schematic, tt, 3.0 V"}
+
+
+def notes(run, chosen, result):
+    low, high = result.interval
+    seeds = montecarlo.confirm_seeds(CONFIRM_SAMPLES)
+    return [f"optimiser: study {run.study.study_name} in {run.url or sizing.shown(default_storage())}, sampler seed",
+            f"{run.seed}, {run.trials} trials of {run.samples} samples, run {history(run.study)}; the point is trial",
+            f"{chosen.number} of the front, normal-fit yield {chosen.values[0]:.4f} and corner error",
+            f"{chosen.values[1]:.1f} mV in the study;",
+            f"confirmation: {result.passes} of {result.count} passes (Wilson {low:.3f} to {high:.3f}) on seeds",
+            f"{seeds[0]} to {seeds[-1]}, full capture bench on the schematic at tt and 3.0 V"]

@@ -1,0 +1,199 @@
+import csv
+import io
+import statistics
+
+from . import benches, detector, devices, montecarlo, netlist, ngspice, optimise, sizing, spec
+
+METHODS = {
+    "equations": "equations only, equation (17) as printed",
+    "typical": "typical only, least error at tt and 3.3 V",
+    "yield": "yield only, normal-fit yield at 3.0 V",
+    "both": "yield and corner error",
+}
+CROSSINGS = ("ss_cold", "ff_hot", "ss_hot_low", "ff_cold_high", "tt_hot", "tt_cold")
+FIELDS = ("method", "trial", "samples", "passes", "wilson_low", "wilson_high", "mean_mv", "sigma_mv", "tt_mv",
+          "ss_hot_mv", "ff_cold_mv", *(f"{name}_mv" for name in CROSSINGS), "acquisition_ss_hot_us",
+          "supply_ff_cold_ua", "area_um2")
+CSV = sizing.ROOT / "doc" / "optimiser_reference.csv"
+FRONT = sizing.ROOT / "doc" / "optimiser_front.png"
+HISTOGRAM = sizing.ROOT / "doc" / "optimiser_histogram.png"
+TABLE = sizing.ROOT / "doc" / "optimiser_reference.rst"
+
+
+class ReferenceError(ValueError):
+    pass
+
+
+def score_decks(circuit, kit, method):
+    """Full capture bench at tt, the extreme corners and the crossings, acquisition at ss_hot and the supply
+    current at ff_cold, each named by method and corner."""
+    rows = spec.rows(spec.configuration(optimise.BLOCK, kit))
+    known = spec.corners(spec.crossings(optimise.BLOCK, kit))
+    decks = [ngspice.Deck(f"{method}_capture_{name}", benches.body(optimise.BLOCK, "capture", circuit), known[name],
+                          kit=kit, wants=("error_mv",)) for name in ("tt", "ss_hot", "ff_cold", *CROSSINGS)]
+    decks.append(ngspice.Deck(f"{method}_acquire_ss_hot", benches.body(optimise.BLOCK, "acquire", circuit),
+                              known["ss_hot"], kit=kit, wants=("time_us",)))
+    decks.append(ngspice.Deck(f"{method}_supply_ff_cold", benches.body(optimise.BLOCK, "supply", circuit),
+                              optimise._at(known["ff_cold"], rows["supply_current"]), kit=kit, wants=("idd_ua",)))
+    return decks
+
+
+def score(method, sizes, kit, result, workers, folder):
+    """One row of the table: the 3.0 V Monte Carlo of the confirmation seeds and the corner figures."""
+    circuit = netlist.render(optimise.BLOCK, {"kit": kit, "devices": sizes})
+    decks = score_decks(circuit, kit, method)
+    found = dict(zip((deck.name[len(method) + 1:] for deck in decks), ngspice.run(decks, folder, workers)))
+    low, high = result.interval
+    row = {"method": method, "samples": result.count, "passes": result.passes, "wilson_low": low,
+           "wilson_high": high, "mean_mv": result.mean, "sigma_mv": result.sigma,
+           "acquisition_ss_hot_us": found["acquire_ss_hot"]["time_us"],
+           "supply_ff_cold_ua": found["supply_ff_cold"]["idd_ua"], "area_um2": detector.area(sizes)}
+    for name in ("tt", "ss_hot", "ff_cold", *CROSSINGS):
+        row[f"{name}_mv"] = montecarlo.sample_worst(found[f"capture_{name}"], f"{method}_capture_{name}")
+    return row
+
+
+def equations_sizes(base):
+    return dict(base.sizes, MN2=detector.mos(base.reference_width, base.sizes["MN2"]["l"]))
+
+
+def write_csv(rows, command, run, path=CSV):
+    text = io.StringIO()
+    text.write(f"# written by `{command}`; run it again rather than edit this file\n")
+    text.write(f"# run: {run}\n")
+    writer = csv.DictWriter(text, FIELDS, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    path.write_text(text.getvalue())
+    return path
+
+
+def read_csv(path=CSV):
+    return sizing.read_rows(path, FIELDS, ReferenceError, "reference table", "; run minhold reference", comments=2)
+
+
+def plot_front(trials, chosen, path=FRONT):
+    """Corner error against the normal-fit yield of every feasible trial of the two-objective study."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    pool = [trial for trial in trials if optimise.feasible(trial)]
+    if not pool:
+        raise ReferenceError("the two-objective study has no feasible trial to plot")
+    best = optimise.front(trials)
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.4), dpi=100)
+    axes.scatter([100 * trial.values[0] for trial in pool], [trial.values[1] for trial in pool], s=10, color="0.7",
+                 label="feasible trials")
+    axes.plot([100 * trial.values[0] for trial in best], [trial.values[1] for trial in best], "o-", ms=4,
+              color="tab:blue", label="front")
+    if chosen is not None:
+        axes.plot([100 * chosen.values[0]], [chosen.values[1]], "*", ms=12, color="tab:red", label="accepted")
+    axes.set_xlabel("normal-fit yield at 3.0 V (%)")
+    axes.set_ylabel("larger |error| at ss_hot, ff_cold (mV)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+    return path
+
+
+def plot_histograms(results, path=HISTOGRAM):
+    """The 3.0 V worst reading of each sample, one panel a method."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    every = [value for result in results.values() for value in result.worsts]
+    low = min(min(every), -detector.YIELD_LIMIT) - 5
+    high = max(max(every), detector.YIELD_LIMIT) + 5
+    bins = [low + (high - low) * step / 60 for step in range(61)]
+    figure, panels = pyplot.subplots(len(results), 1, figsize=(5.0, 1.3 * len(results) + 0.6), dpi=100, sharex=True)
+    for axes, (method, result) in zip(panels, results.items()):
+        axes.hist(result.worsts, bins=bins, color="tab:blue")
+        axes.axvline(-detector.YIELD_LIMIT, color="tab:red", lw=1)
+        axes.axvline(detector.YIELD_LIMIT, color="tab:red", lw=1)
+        axes.set_ylabel(method, fontsize=8)
+        axes.text(0.01, 0.8, f"mean {statistics.fmean(result.worsts):.1f} mV, sigma {statistics.stdev(result.worsts):.1f} mV",
+                  transform=axes.transAxes, fontsize=7)
+    panels[-1].set_xlabel("worst reading at tt, 3.0 V (mV)")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+    return path
+
+
+
+def table(rows, command, run, tried=()):
+    """The reference table as reStructuredText, with the two figures."""
+    heads = ("Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "tt mV", "ss_hot mV", "ff_cold mV",
+             *(f"{name} mV" for name in CROSSINGS), "Acquisition ss_hot us", "Current ff_cold uA", "Area um2")
+    lines = [f".. written by `{command}` on {run}; run it again rather than edit this file", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - " + "\n     - ".join(heads))
+    for row in rows:
+        cells = [f"{METHODS[row['method']]}" + (f" (trial {row['trial']})" if row.get("trial") not in (None, "") else ""),
+                 f"{row['passes']} of {row['samples']} ({float(row['wilson_low']):.3f} to {float(row['wilson_high']):.3f})",
+                 *(f"{float(row[key]):.1f}" for key in ("mean_mv", "sigma_mv", "tt_mv", "ss_hot_mv", "ff_cold_mv")),
+                 *(f"{float(row[f'{name}_mv']):.1f}" for name in CROSSINGS),
+                 f"{float(row['acquisition_ss_hot_us']):.3f}", f"{float(row['supply_ff_cold_ua']):.2f}",
+                 f"{float(row['area_um2']):.0f}"]
+        lines.append("   * - " + "\n     - ".join(cells))
+    if tried:
+        lines += ["", "Points of the front confirmed in turn, least corner error first:", ""]
+        for trial, result in tried:
+            low, high = result.interval
+            stopped = ", stopped once it could no longer pass" if result.stopped else ""
+            lines.append(f"- trial {trial.number}, corner error {trial.values[1]:.1f} mV in the study: {result.passes} "
+                         f"of {result.count} passes (Wilson {low:.3f} to {high:.3f}){stopped}")
+    lines += ["", f".. figure:: {FRONT.name}", "",
+              "   Corner error against the normal-fit yield of the two-objective study's feasible trials.", "",
+              f".. figure:: {HISTOGRAM.name}", "",
+              "   The worst reading of each of the 300 samples at tt and 3.0 V, for each method.", ""]
+    TABLE.write_text("\n".join(lines))
+    return TABLE
+
+
+def run_all(kit, trials, samples, seed, url, workers, command, run, progress=print):
+    """The three studies and the equations' point, each scored on the confirmation seeds and at the corners and
+    crossings; the two-objective study's front goes through acceptance, and the accepted point replaces the sizing."""
+    fits, resistors = devices.load_fits(kit.name), devices.load_resistors(kit.name)
+    base = optimise.equations_point(kit, fits, resistors)
+    studies = {objective: optimise.run_study(objective, base, fits, resistors, kit, trials, samples, seed, url,
+                                             workers, progress) for objective in ("typical", "yield", "both")}
+    chosen, accepted, tried = optimise.accept_front(studies["both"], kit, workers, progress)
+    if chosen is None:
+        raise ReferenceError(f"no point of the front of {studies['both'].study_name} passed its confirmation")
+    picks = {"typical": optimise.best(optimise.finished(studies["typical"]), "minimize"),
+             "yield": optimise.best(optimise.finished(studies["yield"]), "maximize")}
+    for method, trial in picks.items():
+        if trial is None:
+            raise ReferenceError(f"the {method} study has no feasible trial")
+    points = {"equations": (None, equations_sizes(base)),
+              **{method: (trial, optimise.sizes_of(trial)) for method, trial in picks.items()},
+              "both": (chosen, optimise.sizes_of(chosen))}
+
+    rows, results = [], {}
+    folder = sizing.ROOT / "build" / "runs" / "reference"
+    for method, (trial, sizes) in points.items():
+        if method == "both":
+            result = accepted
+        else:
+            circuit = netlist.render(optimise.BLOCK, {"kit": kit.name, "devices": sizes})
+            yield_row = spec.rows(spec.configuration(optimise.BLOCK, kit.name))["yield_3v0"]
+            result = montecarlo.run(circuit, "capture", optimise._at(optimise._corners()[0], yield_row),
+                                    montecarlo.confirm_seeds(optimise.CONFIRM_SAMPLES), detector.YIELD_LIMIT,
+                                    kit=kit.name, folder=folder / method, workers=workers, progress=progress,
+                                    label=f"score of {method}")
+        results[method] = result
+        rows.append({**score(method, sizes, kit.name, result, workers, folder / method),
+                     "trial": "" if trial is None else trial.number})
+
+    write_csv(rows, command, run)
+    table(rows, command, run, tried)
+    plot_front(optimise.finished(studies["both"]), chosen)
+    plot_histograms(results)
+    study = optimise.Study(studies["both"], url, seed, trials, samples)
+    path = optimise.write_sizing(base, chosen, accepted, study, kit, fits, resistors, command)
+    return rows, tried, path
