@@ -33,6 +33,19 @@ size:
 	$(PYTHON) -m minhold size detector --kit $(KIT) --calibrate build/extracted/detector.spice $(JOBS_OPTION)
 	$(MAKE) netlist layout
 
+# the study of 3.0 V yield and corner error, and the reference runs beside it; both replace the sizing file by the
+# front's point that passes its 300-sample confirmation, so make layout and make signoff follow
+TRIALS ?= 100
+SAMPLES ?= 32
+SEED ?= 1
+STUDY = detector --kit $(KIT) --trials $(TRIALS) --samples $(SAMPLES) --seed $(SEED) $(JOBS_OPTION)
+
+optimise: netlist
+	$(PYTHON) -m minhold optimise $(STUDY)
+
+reference: netlist
+	$(PYTHON) -m minhold reference $(STUDY)
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -58,4 +71,4 @@ crossings: all
 clean:
 	rm -rf build
 
-.PHONY: all netlist layout size test signoff crossings clean
+.PHONY: all netlist layout size optimise reference test signoff crossings clean

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import sys
 
 from . import benches, crossings, datasheet, detector, devices, kits, montecarlo, netlist, optimise, reference, sizing, slope, spec
@@ -80,9 +81,22 @@ def main(argv=None):
     command.add_argument("--jobs", type=jobs, default=slope.JOBS, metavar="N",
                          help=f"parallel ngspice runs, {slope.JOBS} by default")
 
+    command = commands.add_parser("sim", help="a Monte Carlo batch of a capture bench, with its yield and Wilson interval")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("bench", choices=("capture", "capture_short"))
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--samples", type=jobs, required=True, metavar="N", help="samples, a seed each")
+    command.add_argument("--corner", default="tt", help="sign-off corner (default %(default)s)")
+    command.add_argument("--vdd", type=float, help="supply in place of the corner's")
+    command.add_argument("--first-seed", type=jobs, default=montecarlo.CONFIRM_SEEDS, metavar="N",
+                         help="first seed (default %(default)s, the first of the confirmation seeds)")
+    command.add_argument("--netlist", help="netlist to run, the schematic in build/netlist by default")
+    command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
+
     command = commands.add_parser("optimise", help="refine a sizing for its 3.0 V yield and its corner error, and "
                                                    "replace it by the front's point that passes 300 fresh samples")
     study_options(command, kit_help)
+    command.add_argument("--resume", action="store_true", help="go on with a stopped study, which must exist")
 
     command = commands.add_parser("reference", help="score the optimiser against equations-only, typical-only and "
                                                     "yield-only sizing on the same seeds, then accept as optimise does")
@@ -261,6 +275,9 @@ def _optimise(arguments):
     kit = kits.get(arguments.kit)
     if arguments.samples < 2:
         raise optimise.OptimiseError("a normal fit needs 2 samples or more a trial")
+    # the storage fails before the 20 s of the equations' point
+    optimise.open_study("both", arguments.seed, arguments.samples, arguments.storage, kit.name,
+                        create=not arguments.resume)
     fits, resistors = devices.load_fits(kit.name), devices.load_resistors(kit.name)
     base = optimise.equations_point(kit, fits, resistors)
     study = optimise.run_study("both", base, fits, resistors, kit, arguments.trials, arguments.samples,
@@ -282,6 +299,7 @@ def _reference(arguments):
     if arguments.samples < 2:
         raise optimise.OptimiseError("a normal fit needs 2 samples or more a trial")
     command = _study_command(arguments, "reference")
+    optimise.storage(arguments.storage, kit=kit.name)
     rows, tried, path = reference.run_all(kit, arguments.trials, arguments.samples, arguments.seed, arguments.storage,
                                           arguments.jobs, command, datasheet.commit(), _flushed)
     _tried(tried)
@@ -290,4 +308,25 @@ def _reference(arguments):
               f"{row['wilson_high']:.3f}), mean {row['mean_mv']:.1f} mV, sigma {row['sigma_mv']:.2f} mV, tt "
               f"{row['tt_mv']:.1f}, ss_hot {row['ss_hot_mv']:.1f}, ff_cold {row['ff_cold_mv']:.1f} mV")
     print(f"wrote {reference.CSV}, {reference.TABLE}, {reference.FRONT}, {reference.HISTOGRAM} and {path}")
+    return 0
+
+
+def _sim(arguments):
+    kit = kits.get(arguments.kit)
+    corners = spec.corners(spec.crossings(arguments.block, kit.name))
+    if arguments.corner not in corners:
+        raise spec.SpecError(f"no corner {arguments.corner!r}: the corners are {', '.join(corners)}")
+    corner = corners[arguments.corner]
+    if arguments.vdd is not None:
+        corner = dataclasses.replace(corner, vdd=arguments.vdd)
+    path = arguments.netlist or f"build/netlist/{kit.name}/{arguments.block}.spice"
+    seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
+    result = montecarlo.run(benches.read_netlist(path), arguments.bench, corner, seeds, detector.YIELD_LIMIT,
+                            kit=kit.name, folder="build/runs/sim", workers=arguments.jobs, progress=_flushed)
+    low, high = result.interval
+    print(f"{result.passes} of {result.count} within {detector.YIELD_LIMIT:g} mV (Wilson {low:.3f} to {high:.3f}), "
+          f"{len(result.failed)} without a value")
+    if len(result.worsts) >= 2:
+        print(f"worst reading mean {result.mean:.2f} mV, sigma {result.sigma:.2f} mV, normal-fit yield "
+              f"{result.fitted_yield:.4f}")
     return 0

@@ -37,16 +37,34 @@ def commit():
     return f"commit {head.stdout.strip()}"
 
 
-def render(block, kit, folder, limits, crossing_values=None, crossing_config=None, notes_file=None):
+def origin(data):
+    """How the sizing was made, from the sizing file's own record."""
+    record = data.get("optimiser")
+    if not record:
+        return ("Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device "
+                "figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.")
+    try:
+        return (f"Its sizing is trial {record['trial']} of the optimiser's study {record['study']} (sampler seed "
+                f"{record['seed']}, {record['trials']} trials of {record['samples']} samples), which refined the "
+                "sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at "
+                f"the extreme corners. It was the point of the study's front with the least corner error to pass "
+                f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples at tt and 3.0 V (Wilson "
+                f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}), and doc/optimiser.rst compares it with "
+                "the methods it replaces.")
+    except (KeyError, TypeError, ValueError) as problem:
+        raise DatasheetError(f"the sizing file's optimiser table is garbled ({problem})") from None
+
+
+def render(block, kit, folder, limits, crossing_values=None, crossing_config=None, notes_file=None, sized=None):
     report, values = _read(folder)
+    sized = sized or sizing.load(sizing.path_of(block, kit), block)
     rows = {row["name"]: row for row in sizing.read_toml(limits, DatasheetError, "limits file")["spec"]}
     notes_file = notes_file or sizing.ROOT / "doc" / f"{block}_{kit}_notes.rst"
     lines = [f".. written by `minhold datasheet {block} --kit {kit}` from {sizing.shown(folder)}; "
              "run it again rather than edit this file", "",
              f"Detector on {kit}", "=" * len(f"Detector on {kit}"), "",
              "The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body "
-             "is tied to its source. Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the "
-             "fitted device figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.", "",
+             f"is tied to its source. {origin(sized)}", "",
              f"The figures below were measured by ``signoff run signoff/detector_{kit}.toml`` (signoff "
              f"{report.get('version', 'of unknown version')}, verdict {report['verdict']}) on the sources of "
              f"{commit()}, on the netlist extracted from the layout unless a row says schematic.", "",

@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import os
+import uuid
 import warnings
 from dataclasses import dataclass
 from pathlib import Path
@@ -52,14 +53,17 @@ def default_storage(block=BLOCK, kit="sky130"):
     return sizing.ROOT / "build" / "optimise" / f"{block}_{kit}.db"
 
 
-def storage(url=None, block=BLOCK, kit="sky130"):
+def storage(url=None, block=BLOCK, kit="sky130", must_exist=False):
     """The study storage: an SQLite file under build/ unless a URL is given."""
     if url is None:
         path = default_storage(block, kit)
-        path.parent.mkdir(parents=True, exist_ok=True)
+        if not must_exist:
+            path.parent.mkdir(parents=True, exist_ok=True)
         url = f"sqlite:///{path}"
     if url.startswith("sqlite:///"):
         path = Path(url[len("sqlite:///"):])
+        if must_exist and not path.exists():
+            raise OptimiseError(f"storage {url}: no study file {path}")
         if not path.parent.is_dir():
             raise OptimiseError(f"storage {url}: no folder {path.parent} for the study file")
         if path.exists() and path.stat().st_size and not path.read_bytes()[:16] == b"SQLite format 3\x00":
@@ -99,7 +103,7 @@ def open_study(objective, seed, samples, url=None, kit="sky130", create=True):
     if objective not in OBJECTIVES:
         raise OptimiseError(f"unknown objective {objective!r}: one of {', '.join(OBJECTIVES)}")
     name = study_name(objective, seed, samples, kit=kit)
-    store = storage(url, kit=kit)
+    store = storage(url, kit=kit, must_exist=not create)
     sampler = TrialSeeded(seed, n_startup_trials=STARTUP_TRIALS, multivariate=True)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
@@ -308,8 +312,9 @@ def evaluate(sizes, kit, rows, objective, seeds, workers=None, folder="build/run
 
 # the study
 
-def record(trial, params, found):
+def record(trial, session, found):
     trial.set_user_attr("process", os.getpid())
+    trial.set_user_attr("session", session)
     trial.set_user_attr("sizes", json.dumps(found.sizes))
     trial.set_user_attr("constraints", [float(found.constraints[name]) for name in CONSTRAINTS])
     for name in CONSTRAINTS:
@@ -321,7 +326,7 @@ def record(trial, params, found):
         trial.set_user_attr("montecarlo", found.batch.record())
 
 
-def objective_of(objective, base, fits, resistors, kit, samples, workers, folder, progress=print):
+def objective_of(objective, base, fits, resistors, kit, samples, workers, folder, progress=print, session=""):
     rows = spec.rows(spec.configuration(BLOCK, kit.name))
     seeds = montecarlo.study_seeds(samples)
 
@@ -333,7 +338,7 @@ def objective_of(objective, base, fits, resistors, kit, samples, workers, folder
             found = Evaluation({}, dict.fromkeys(CONSTRAINTS, 0.0) | {"equations": NO_VALUE}, {}, reason=str(error))
         else:
             found = evaluate(sizes, kit.name, rows, objective, seeds, workers, folder, progress)
-        record(trial, params, found)
+        record(trial, session, found)
         values = found.values(objective)
         if progress:
             state = "feasible" if found.feasible else "infeasible: " + ", ".join(
@@ -464,11 +469,11 @@ def write_sizing(base, chosen, result, run, kit, fits, resistors, command):
 def history(study):
     """How a study ran, as the sizing file and the reference table say."""
     trials = study.get_trials(deepcopy=False)
-    processes = {trial.user_attrs.get("process") for trial in trials}
+    sessions = {trial.user_attrs.get("session") for trial in trials}
     stopped = sum(trial.state != optuna.trial.TrialState.COMPLETE for trial in trials)
-    if len(processes) == 1 and not stopped:
-        return "unbroken, in one process"
-    return f"in {len(processes)} processes or resumptions, with {stopped} trial(s) stopped or failed"
+    if len(sessions) == 1 and not stopped:
+        return "unbroken, in one run"
+    return f"in {len(sessions)} runs or resumptions, with {stopped} trial(s) stopped or failed"
 
 
 def run_study(objective, base, fits, resistors, kit, trials, samples, seed, url=None, workers=None,
@@ -484,7 +489,9 @@ def run_study(objective, base, fits, resistors, kit, trials, samples, seed, url=
         study.set_user_attr("started", True)
         study.enqueue_trial(start(base))
     folder = sizing.ROOT / "build" / "runs" / "optimise" / objective
-    optimise(study, objective_of(objective, base, fits, resistors, kit, samples, workers, folder, progress), trials)
+    session = uuid.uuid4().hex[:12]
+    optimise(study, objective_of(objective, base, fits, resistors, kit, samples, workers, folder, progress, session),
+             trials)
     return study
 
 

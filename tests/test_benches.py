@@ -120,6 +120,71 @@ def test_capture_short_run_fails(tmp_path):
         run(tmp_path, "capture", standin([(0, 1.0)]), replace=[("{t12+10*p12}", "{t12}")])
 
 
+# short capture
+
+# reading time and highest peak so far, worked out by hand from the short capture deck
+SHORT = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "step101": (1070.4e-6, 1.01),
+         "step1025": (1171.4e-6, 1.025), "first13": (1283.4e-6, 1.3), "step131": (1395.8e-6, 1.31),
+         "step1555": (1518.0e-6, 1.555), "step1565": (1640.6e-6, 1.565), "first16": (1764.6e-6, 1.6)}
+
+
+def short_capture(tmp_path, errors=None):
+    points = [(0, 0)]
+    for name, (time, peak) in SHORT.items():
+        value = peak + (errors or {}).get(name, 0) / 1000
+        points += [(time - 3e-6, 0), (time - 2e-6, value), (time + 2e-6, value), (time + 3e-6, 0)]
+    return run(tmp_path, "capture_short", standin(points))
+
+
+def test_short_capture_reads_at_the_hand_times(tmp_path):
+    errors = {name: index + 1.0 for index, name in enumerate(SHORT)}
+    figures = short_capture(tmp_path, errors)
+    for name, value in errors.items():
+        assert figures[f"error_{name}"] == pytest.approx(value, abs=0.01), name
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"first10": 30, "step1565": -20}, 30),
+    ({"first10": -30, "step1565": 20}, -30),
+    ({"step101": -25, "first16": 15}, -25),
+    ({"step101": 15, "first16": -25}, -25),
+])
+def test_short_capture_error_is_the_largest_with_its_sign(tmp_path, errors, worst):
+    assert short_capture(tmp_path, errors)["error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("worst, within", [(59.5, 1), (60.5, 0), (-59.5, 1), (-60.5, 0)])
+def test_short_capture_window_edges(tmp_path, worst, within):
+    figures = short_capture(tmp_path, {"first10": 10, "step131": worst, "first16": -10})
+    assert figures["error_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["within_60mv"] == within
+
+
+def test_short_capture_short_run_fails(tmp_path):
+    with pytest.raises(ngspice.RunError, match="capture_short"):
+        run(tmp_path, "capture_short", standin([(0, 1.0)]), replace=[("{t16+3.2/slope+settle+1u}", "{t16}")])
+
+
+# the short form against the full bench on the committed detector, where the study's objectives are read
+@pytest.fixture(scope="module")
+def both_forms(tmp_path_factory):
+    from minhold import sizing, spec
+
+    circuit = netlist.render("detector", sizing.load(sizing.path_of("detector", "sky130"), "detector"))
+    corners = spec.corners(spec.configuration("detector", "sky130"))
+    decks = []
+    for name in ("tt", "ss_hot", "ff_cold"):
+        for form in ("capture", "capture_short"):
+            decks.append(ngspice.Deck(f"{form}_{name}", bench(form, circuit).body, corners[name], wants=("error_mv",)))
+    return {deck.name: figures for deck, figures in zip(decks, ngspice.run(decks, tmp_path_factory.mktemp("forms")))}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_short_form_reads_the_full_bench_error(both_forms, corner):
+    assert both_forms[f"capture_short_{corner}"]["error_mv"] == pytest.approx(both_forms[f"capture_{corner}"]["error_mv"],
+                                                                              abs=2.0)
+
+
 # droop
 
 # hold rises by 1.9 V during the first pulse, which rises from 10 us to 30 us

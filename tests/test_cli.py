@@ -99,3 +99,40 @@ def test_missing_fits_file_names_the_remedy(monkeypatch, tmp_path, runs, capsys)
     assert "no fits file" in error
     assert f"minhold characterise --kit {KIT}" in error
     assert runs == []
+
+
+STUDY = ["detector", "--kit", "sky130", "--trials", "1", "--samples", "2", "--seed", "1"]
+
+
+@pytest.mark.parametrize("name", ["optimise", "reference"])
+def test_garbled_study_file_is_refused(name, tmp_path, capsys):
+    garbled = tmp_path / "study.db"
+    garbled.write_text("trials\n")
+    assert cli.main([name, *STUDY, "--storage", f"sqlite:///{garbled}"]) == 2
+    assert "is not an SQLite study file" in capsys.readouterr().err
+
+
+def test_unreachable_storage_is_refused(capsys):
+    assert cli.main(["optimise", *STUDY, "--storage", "postgresql://127.0.0.1:9/study"]) == 2
+    assert "minhold: storage postgresql://127.0.0.1:9/study" in capsys.readouterr().err
+
+
+def test_resume_needs_the_study(tmp_path, capsys):
+    assert cli.main(["optimise", *STUDY, "--storage", f"sqlite:///{tmp_path}/absent.db", "--resume"]) == 2
+    assert "no study file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option, value", [("--trials", "-1"), ("--samples", "two"), ("--seed", "1.5")])
+def test_study_counts_must_be_whole(option, value, capsys):
+    arguments = list(STUDY)
+    arguments[arguments.index(option) + 1] = value
+    with pytest.raises(SystemExit):
+        cli.main(["optimise", *arguments])
+    assert "must be a whole number" in capsys.readouterr().err
+
+
+def test_one_sample_gives_no_normal_fit(tmp_path, capsys):
+    arguments = list(STUDY)
+    arguments[arguments.index("--samples") + 1] = "1"
+    assert cli.main(["optimise", *arguments, "--storage", f"sqlite:///{tmp_path}/study.db"]) == 2
+    assert "2 samples or more" in capsys.readouterr().err

@@ -157,3 +157,23 @@ def test_datasheet_refuses_a_missing_limits_file(tmp_path):
     shutil.copy(CASES / "signoff_values.csv", tmp_path / "spec" / "values.csv")
     with pytest.raises(datasheet.DatasheetError, match="no limits file"):
         datasheet.render("detector", "sky130", tmp_path, tmp_path / "none.toml", crossing_file(tmp_path), CONFIG)
+
+
+RECORD = {"study": "detector_sky130_both_seed1_samples32", "seed": 1, "trials": 100, "samples": 32, "trial": 41,
+          "confirmed_passes": 297, "confirmed_samples": 300, "wilson_low": 0.971, "wilson_high": 0.997}
+
+
+def test_origin_names_the_equations_or_the_study():
+    assert datasheet.origin({}).startswith("Its sizing comes from equations (1) to (17)")
+    text = datasheet.origin({"optimiser": RECORD})
+    assert "trial 41 of the optimiser's study detector_sky130_both_seed1_samples32" in text
+    assert "297 of 300 fresh samples" in text and "Wilson 0.971 to 0.997" in text
+
+
+@pytest.mark.parametrize("change", [{"trial": None}, {"wilson_low": "low"}])
+def test_origin_refuses_a_garbled_record(change):
+    record = {**RECORD, **change}
+    if change.get("trial", 0) is None:
+        record.pop("trial")
+    with pytest.raises(datasheet.DatasheetError, match="optimiser table is garbled"):
+        datasheet.origin({"optimiser": record})

@@ -1,0 +1,105 @@
+Optimiser
+=========
+
+The optimiser refines the detector's sizing for two figures at once: the yield at the lowest supply, and the error at the extreme corners. It starts from the point that equations (1) to (17) give, which already meets the 3.0 V yield row, and searches the free sizes around it with an Optuna study. The command is ``minhold optimise detector --kit sky130 --trials N --samples N --seed N``, and ``make optimise`` runs it with the counts of the reference run below.
+
+Study
+-----
+
+Every trial draws a point of the search space, turns it into a sizing, renders the schematic netlist and runs the benches on it. The sampler is Optuna's multivariate TPE, whose random state is set from the study's seed and the trial's number before each trial, so an unbroken study repeats itself and two processes on one storage draw different points. The first trial of a fresh study is the equations' point. The first 12 trials are drawn at random.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Device
+     - Range
+     - Drawn as
+   * - hold capacitor
+     - C
+     - 0.5 to 2 times the area
+     - ratio; units of up to 30 um by 30 um are added as the area grows
+   * - mirror ratio k
+     - MP2
+     - 2 to 8 fingers of MP1's 1 um
+     - whole fingers
+   * - pull-up ratio
+     - MP4
+     - 2 to 8 fingers of 4 um, against MP3's 5
+     - whole fingers
+   * - pair
+     - MN1
+     - 2 to 6 fingers of 6.67 um
+     - whole fingers
+   * - MN2's length
+     - MN2
+     - 8 um or 20 um
+     - choice
+   * - MN2's width
+     - MN2
+     - 0.95 to 1.05 times the width that the equations solve for the trial's other sizes
+     - ratio
+   * - follower
+     - MN3
+     - 1 to 6 fingers of 6.28 um
+     - whole fingers
+   * - tail mirror
+     - MN4
+     - 5 to 20 fingers of 7.48 um, against MN5's 10
+     - whole fingers
+   * - follower mirror
+     - MN6
+     - 5 to 20 fingers of 7.48 um, against MN5's 10
+     - whole fingers
+   * - bias resistor
+     - R
+     - 0.6 to 1.6 times the length
+     - ratio
+
+The transistors change by whole fingers of their own width, so that every one keeps a finger width that the device fits hold and the NMOS mirror keeps unit devices. MN2's width is solved by the equations for each trial, aimed at the same centre as the equations' point, and then trimmed. The trim moves the 3.3 V error by about 20 mV at either end, the width of the held-error row. A point for which the equations find no operating point is infeasible without a simulation.
+
+The two objectives are the yield of |error| within 60 mV at tt and 3.0 V, taken from a normal fit of each sample's worst reading, and the larger |error| of ss_hot and ff_cold. The normal fit still ranks designs whose every sample passes. The count of passes and its Wilson interval (from SciPy) are kept with every trial.
+
+The other binding rows are constraints, each judged from the same benches that sign-off uses, at tt and at both extreme corners. The study runs on the schematic, and the extracted layout of the landed design read beyond it in three places: its lowest 3.3 V reading 2.0 mV lower, its acquisition at ss_hot 9 % slower, and the acquire bench's gap between its two passes 7.9 mV wider at ff_cold. The study therefore holds those rows tighter than the specification does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Corners
+     - Held by the study to
+   * - held error
+     - short capture, 3.3 V
+     - tt
+     - -15 mV to 15 mV
+   * - acquisition
+     - acquire
+     - tt, ss_hot, ff_cold
+     - at most 0.85 us, with the gap between the captured and the settled out at most 12 mV
+   * - droop
+     - droop, 27 C, 1.0 V and 1.6 V peaks
+     - tt, ss_hot, ff_cold
+     - -1 to 1 mV/ms
+   * - supply current
+     - supply, 3.6 V
+     - tt, ss_hot, ff_cold
+     - at most 40 uA
+   * - area
+     - estimate from the sizing
+     -
+     - at most 20000 um2
+
+A trial runs the corner benches first, 15 runs, and the Monte Carlo batch only where every constraint holds. A figure that a bench does not print counts as 1000 past its row. The Monte Carlo samples of the study use seeds 1 to N, and every confirmation uses seeds from 1000001 on, so that a confirmation never repeats a sample that a study saw.
+
+Short capture bench
+-------------------
+
+The full capture bench runs 5.4 ms of input. The short form, benches/detector/capture_short.sp, keeps the readings that set error_mv on the landed design at tt, 3.0 V, ss_hot and ff_cold: the first and the tenth capture of a 1.0 V peak, the steps 10 mV above a held 1.0 V, 1.3 V and 1.555 V peak, and the first capture of 1.3 V and 1.6 V. It runs 1.77 ms. On the landed design its error_mv equals the full bench's to 0.01 mV at tt, tt at 3.0 V, ss_hot and ff_cold, on both the schematic and the extracted netlist, and a test compares the two at tt, ss_hot and ff_cold within 2 mV. The full bench decides the confirmation and the sign-off.
+
+Storage and acceptance
+----------------------
+
+The study is kept in build/optimise/detector_sky130.db unless ``--storage`` names another Optuna storage URL. A stopped study goes on where it stopped and keeps its finished trials. Several processes, on one machine or several, can share one study; each stops once the study holds the trial count in finished and running trials, so the count can be passed by one trial. A resumed or shared study does not repeat the sampler's sequence of an unbroken one, and the sizing file says which it was.
+
+The front is the set of feasible trials that no other feasible trial beats in both objectives. Its points are confirmed in order of corner error, least first, each by 300 samples of the full capture bench on the schematic at tt and 3.0 V. The first to give at least 293 passes replaces the sizing file, whose header and optimiser table name the study, its seed, the trial chosen and the confirmation. A confirmation stops as soon as 8 samples have failed, because it can no longer pass. Where no point passes, the sizing file is left as it was.

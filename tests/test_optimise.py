@@ -1,0 +1,275 @@
+import os
+import subprocess
+import sys
+import textwrap
+import time
+from dataclasses import dataclass
+
+import optuna
+import pytest
+
+from minhold import devices, kits, montecarlo, optimise, sizing, spec
+
+KIT = kits.get("sky130")
+ROWS = spec.rows(spec.configuration("detector", "sky130"))
+
+
+@dataclass
+class Point:
+    number: int
+    values: tuple
+    user_attrs: dict
+
+
+def point(number, yield_, corner, feasible=True):
+    return Point(number, (yield_, corner), {"constraints": [0.0 if feasible else 1.0]})
+
+
+def result(passes, count=300, stopped=False):
+    worsts = tuple([0.0] * passes + [99.0] * (count - passes))
+    return montecarlo.Result(tuple(range(count)), worsts, (), 60.0, stopped)
+
+
+# acceptance
+
+@pytest.mark.parametrize("passes, accepted", [(292, False), (293, True), (300, True)])
+def test_acceptance_needs_293_of_300(passes, accepted):
+    assert optimise.passes_confirmation(result(passes)) is accepted
+
+
+def test_acceptance_refuses_a_short_confirmation():
+    with pytest.raises(optimise.OptimiseError, match="not 300"):
+        optimise.passes_confirmation(result(100, 100))
+    assert optimise.passes_confirmation(result(10, 18, stopped=True)) is False
+
+
+def test_accept_takes_the_first_that_passes():
+    points = [point(4, 0.95, 200.0), point(7, 0.99, 230.0), point(2, 1.0, 250.0)]
+    outcomes = {4: result(292), 7: result(293), 2: result(300)}
+    chosen, found, tried = optimise.accept(points, lambda one: outcomes[one.number])
+    assert chosen.number == 7 and found.passes == 293
+    assert [one.number for one, _ in tried] == [4, 7]
+    assert optimise.accept(points[:1], lambda one: outcomes[one.number])[:2] == (None, None)
+
+
+# front and the corner objective
+
+@pytest.mark.parametrize("readings, worst", [
+    ({"ss_hot": 250.0, "ff_cold": -260.0}, ("ff_cold", -260.0)),
+    ({"ff_cold": -260.0, "ss_hot": 250.0}, ("ff_cold", -260.0)),
+    ({"ss_hot": 270.0, "ff_cold": -260.0}, ("ss_hot", 270.0)),
+    ({"ff_cold": -260.0, "ss_hot": 270.0}, ("ss_hot", 270.0)),
+])
+def test_corner_objective_is_the_larger_magnitude(readings, worst):
+    assert optimise.corner_error(readings) == worst
+
+
+def test_corner_objective_needs_readings():
+    with pytest.raises(optimise.OptimiseError):
+        optimise.corner_error({})
+
+
+def test_front_keeps_the_points_that_nothing_beats():
+    points = [point(0, 0.99, 250.0), point(1, 0.95, 240.0), point(2, 0.94, 245.0), point(3, 0.999, 260.0),
+              point(4, 1.0, 200.0, feasible=False)]
+    assert [one.number for one in optimise.front(points)] == [1, 0, 3]
+    assert [one.number for one in optimise.front(points[::-1])] == [1, 0, 3]
+
+
+@pytest.mark.parametrize("direction, number", [("maximize", 3), ("minimize", 2)])
+def test_best_in_either_direction(direction, number):
+    points = [point(0, 0.99, 0), point(1, 0.95, 0), point(2, 0.94, 0), point(3, 0.999, 0), point(4, 1.0, 0, False)]
+    assert optimise.best(points, direction).number == number
+    assert optimise.best(points[::-1], direction).number == number
+
+
+# constraints just past each limit
+
+@pytest.mark.parametrize("value, inside", [(14.999, True), (15.001, False), (-14.999, True), (-15.001, False)])
+def test_held_error_with_the_study_margin(value, inside):
+    assert (optimise.past(value, ROWS["held_error"], optimise.HELD_MARGIN_MV) <= 0) is inside
+
+
+def figures(**changes):
+    found = {}
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        found[f"capture_short_{corner}"] = {"error_mv": 1.0}
+        found[f"acquire_{corner}"] = {"time_us": 0.5, "gap_mv": 5.0}
+        found[f"supply_{corner}"] = {"idd_ua": 15.0}
+        found[f"droop_{corner}_1"] = {"droop_mv_per_ms": 0.01}
+        found[f"droop_{corner}_1.6"] = {"droop_mv_per_ms": -0.01}
+    for name, value in changes.items():
+        deck, figure = name.split("__")
+        if value is None:
+            found[deck].pop(figure)
+        else:
+            found[deck][figure] = value
+    return found
+
+
+@pytest.mark.parametrize("changes, constraint", [
+    ({"acquire_ss_hot__time_us": 0.851}, "acquisition"),
+    ({"acquire_ff_cold__gap_mv": -12.01}, "acquire_gap"),
+    ({"supply_ff_cold__idd_ua": 40.01}, "supply_current"),
+    ({"droop_tt_1__droop_mv_per_ms": -1.001}, "droop"),
+    ({"capture_short_tt__error_mv": -15.01}, "held_error"),
+])
+def test_each_constraint_just_past_its_limit(changes, constraint):
+    assert all(value <= 0 for value in optimise.judge(figures(), ROWS, 10000.0).values())
+    found = optimise.judge(figures(**changes), ROWS, 10000.0)
+    assert [name for name, value in found.items() if value > 0] == [constraint]
+
+
+def test_area_just_past_its_limit():
+    assert optimise.judge(figures(), ROWS, 20000.01)["area"] > 0
+    assert optimise.judge(figures(), ROWS, 19999.99)["area"] <= 0
+
+
+@pytest.mark.parametrize("missing, constraint", [
+    ("acquire_tt__time_us", "acquisition"), ("acquire_tt__gap_mv", "acquire_gap"),
+    ("supply_ss_hot__idd_ua", "supply_current"), ("capture_short_tt__error_mv", "held_error"),
+])
+def test_a_missing_figure_counts_far_past(missing, constraint):
+    assert optimise.judge(figures(**{missing: None}), ROWS, 10000.0)[constraint] == optimise.NO_VALUE
+
+
+# storage
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(optimise.OptimiseError, match="no folder"):
+        optimise.storage(f"sqlite:///{tmp_path}/nokit/study.db")
+
+
+def test_garbled_study_file_fails(tmp_path):
+    text = tmp_path / "text.db"
+    text.write_text("not a database\n")
+    with pytest.raises(optimise.OptimiseError, match="not an SQLite study file"):
+        optimise.storage(f"sqlite:///{text}")
+    broken = tmp_path / "broken.db"
+    broken.write_bytes(b"SQLite format 3\x00" + b"\xff" * 200)
+    with pytest.raises(optimise.OptimiseError, match=f"storage sqlite:///{broken}"):
+        optimise.storage(f"sqlite:///{broken}")
+
+
+def test_unreachable_storage_fails():
+    with pytest.raises(optimise.OptimiseError, match="storage postgresql://127.0.0.1:9/study"):
+        optimise.storage("postgresql://127.0.0.1:9/study")
+
+
+def test_missing_study_fails(tmp_path):
+    with pytest.raises(optimise.OptimiseError, match="no study file"):
+        optimise.open_study("both", 1, 2, f"sqlite:///{tmp_path}/absent.db", create=False)
+    optimise.open_study("yield", 1, 2, f"sqlite:///{tmp_path}/other.db")
+    with pytest.raises(optimise.OptimiseError, match="no study detector_sky130_both_seed1_samples2"):
+        optimise.open_study("both", 1, 2, f"sqlite:///{tmp_path}/other.db", create=False)
+
+
+def test_unknown_objective_fails(tmp_path):
+    with pytest.raises(optimise.OptimiseError, match="unknown objective"):
+        optimise.open_study("nokit", 1, 2, f"sqlite:///{tmp_path}/study.db")
+
+
+# the sampler
+
+def draws(seed, trials=4):
+    study = optuna.create_study(sampler=optimise.TrialSeeded(seed, n_startup_trials=2))
+    study.optimize(lambda trial: trial.suggest_float("x", 0, 1) ** 2, n_trials=trials)
+    return [trial.params["x"] for trial in study.trials]
+
+
+def test_sampler_repeats_an_unbroken_study():
+    assert draws(1) == draws(1)
+    assert draws(1) != draws(2)
+
+
+# candidates and studies on real decks
+
+@pytest.fixture(scope="module")
+def base():
+    data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
+    point = data["point"]
+    offsets = {name: point[name] for name in ("model_offset_mv", "lag_offset_mv")}
+    return optimise.Base(data["devices"], point["target_mv"] - sum(offsets.values()), data["reference"]["MN2"]["w"],
+                         offsets)
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    return devices.load_fits("sky130"), devices.load_resistors("sky130")
+
+
+def test_start_is_the_equations_point(base, fitted):
+    assert optimise.candidate(base, optimise.start(base), *fitted, KIT) == base.sizes
+
+
+def test_candidate_keeps_fingers_and_grows_units(base, fitted):
+    params = dict(optimise.start(base), hold_capacitor=2.0, MN4_fingers=12, MP2_fingers=6)
+    sizes = optimise.candidate(base, params, *fitted, KIT)
+    unit = base.sizes["C"]
+    assert sizes["C"]["m"] == 3 and sizes["C"]["w"] <= 30
+    assert sizes["C"]["w"] ** 2 * 3 == pytest.approx(2 * unit["w"] * unit["l"] * unit["m"], rel=1e-3)
+    assert sizes["MN4"] == {"w": pytest.approx(base.sizes["MN4"]["w"] * 1.2), "l": 8.0, "nf": 12}
+    assert sizes["MP2"]["w"] / sizes["MP2"]["nf"] == base.sizes["MP2"]["w"] / base.sizes["MP2"]["nf"]
+
+
+def trial_summary(trial):
+    return trial.number, trial.params, trial.values, trial.user_attrs["constraints"]
+
+
+def test_stopped_study_resumes_with_its_trials(base, fitted, tmp_path):
+    url = f"sqlite:///{tmp_path}/study.db"
+    first = optimise.run_study("both", base, *fitted, KIT, 1, 2, 1, url, workers=2, progress=None)
+    kept = [trial_summary(trial) for trial in optimise.finished(first)]
+    assert len(kept) == 1 and kept[0][1] == optimise.start(base)
+    assert optimise.history(first) == "unbroken, in one run"
+
+    again = optimise.run_study("both", base, *fitted, KIT, 2, 2, 1, url, workers=2, progress=None)
+    found = [trial_summary(trial) for trial in optimise.finished(again)]
+    assert len(found) == 2 and found[0] == kept[0]
+    assert optimise.finished(again)[0].user_attrs["montecarlo"]["samples"] == 2
+    assert optimise.history(again) == "in 2 runs or resumptions, with 0 trial(s) stopped or failed"
+
+
+def test_a_study_from_another_equations_point_is_refused(base, fitted, tmp_path):
+    url = f"sqlite:///{tmp_path}/study.db"
+    optimise.open_study("typical", 1, 2, url).set_user_attr("base", "{}")
+    with pytest.raises(optimise.OptimiseError, match="another equations' point"):
+        optimise.run_study("typical", base, *fitted, KIT, 1, 2, 1, url, workers=1, progress=None)
+
+
+WORKER = textwrap.dedent("""
+    import sys
+    from minhold import devices, kits, optimise, sizing
+    data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
+    point = data["point"]
+    offsets = {name: point[name] for name in ("model_offset_mv", "lag_offset_mv")}
+    base = optimise.Base(data["devices"], point["target_mv"] - sum(offsets.values()), data["reference"]["MN2"]["w"],
+                         offsets)
+    optimise.run_study("typical", base, devices.load_fits("sky130"), devices.load_resistors("sky130"),
+                       kits.get("sky130"), 4, 2, 1, sys.argv[1], workers=1, progress=None)
+""")
+
+
+def test_two_processes_finish_one_study(tmp_path):
+    url = f"sqlite:///{tmp_path}/study.db"
+    script = tmp_path / "worker.py"
+    script.write_text(WORKER)
+    environment = dict(os.environ, PYTHONPATH=str(sizing.ROOT))
+    first = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
+
+    # the second joins once the first has started the study, as a worker on another machine would
+    for _ in range(600):
+        try:
+            if first.poll() is not None or optimise.open_study("typical", 1, 2, url, create=False).get_trials():
+                break
+        except optimise.OptimiseError:
+            pass
+        time.sleep(0.1)
+    second = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
+    assert first.wait(timeout=600) == 0 and second.wait(timeout=600) == 0
+
+    study = optimise.open_study("typical", 1, 2, url, create=False)
+    trials = optimise.finished(study)
+    assert 4 <= len(trials) <= 5
+    assert len({trial.user_attrs["process"] for trial in trials}) == 2
+    assert len({tuple(sorted(trial.params.items())) for trial in trials}) == len(trials)

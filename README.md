@@ -40,18 +40,23 @@ The layout can be viewed with `klayout build/gds/detector.gds`, or in Magic with
 
 The equations take every transistor from its measured gate voltage at 19 drain currents a square, with its body effect and the share of its current left at lower drain voltages, so that the pair, the follower and the mirrors are right in moderate inversion and MN4 is right near the edge of saturation. Each sizing run measures two offsets and aims the equations below their sum. `model_offset_mv` is how far a DC balance of the schematic reads above the equations at tt and 3.3 V, with hold swept until MN1 carries the pull-up current, and is the error of the device model (-0.4 mV for the committed sizing). `lag_offset_mv` is how far one capture run at tt and 3.3 V then reads above that balance, and is the lag of node a after each peak together with the wiring of the extracted netlist (-7.3 mV, so the capture reads below the balance). Both come from `minhold size detector --kit sky130 --calibrate build/extracted/detector.spice` on the committed sizing.
 
+`make optimise` runs `minhold optimise detector --kit sky130 --trials 100 --samples 32 --seed 1`, an Optuna study of the 3.0 V yield and the error at ss_hot and ff_cold over the free sizes around the equations' point. It replaces the sizing file by the point of the study's front with the least corner error whose 300 fresh samples at tt and 3.0 V give at least 293 passes, and leaves it unchanged, with exit status 1, where none does. `make reference` runs the same study beside a typical-only and a yield-only study and the equations-only point, scores all four on the same 300 seeds, at the corners and at the crossings, writes `doc/optimiser_reference.rst` with its table and figures, and then accepts as `make optimise` does. `TRIALS`, `SAMPLES` and `SEED` set the counts. The studies are kept in `build/optimise/detector_sky130.db`, so a stopped run goes on where it stopped, and `--storage URL` names any other Optuna storage, which several machines can share. `doc/optimiser.rst` describes the study and the reference run.
+
 | Command | Result |
 |---|---|
 | `minhold characterise --kit sky130` | VT, KP, lambda, swing, body effect and gate-voltage tables of the NMOS and PMOS at the lengths of the design rules and at every sized transistor's own length and width, and the bias resistor, at six corners |
 | `minhold size detector --kit sky130` | the sizing file, with the figures that the equations predict, and the held error's temperature coefficient split into its terms |
 | `minhold slope detector --kit sky130 --netlist NETLIST` | the held error against ln of the bias current at tt, ss_hot and ff_cold, with the bias resistor 10 % shorter and longer, beside the equations' slope |
 | `minhold netlist detector --kit sky130` | `build/netlist/sky130/detector.spice` and the Tcl dictionary of sizes for the layout |
+| `minhold sim detector capture --kit sky130 --samples 100` | a Monte Carlo batch of the capture bench at a sign-off corner or crossing (`--corner`, `--vdd`), with its count, Wilson interval and normal-fit yield |
+| `minhold optimise detector --kit sky130 --trials N --samples N --seed N` | the two-objective study and its acceptance; `--resume` goes on with a stopped study, which must exist |
+| `minhold reference detector --kit sky130 --trials N --samples N --seed N` | the four methods scored side by side, and the acceptance |
 | `minhold crossings detector --kit sky130` | `doc/detector_sky130_crossings.csv` from the runs of `make crossings` |
 | `minhold datasheet detector --kit sky130` | `doc/detector_sky130.rst` from the last whole sign-off run, the crossings file and the notes |
 
 ## Requirements
 
-Python 3.11 or later with NumPy, ngspice, Magic, Netgen and KLayout on the path, the SKY130 kit under `$PDK_ROOT`, and `signoff`.
+Python 3.11 or later with NumPy, SciPy, Optuna and Matplotlib (which the install command fetches), ngspice, Magic, Netgen and KLayout on the path, the SKY130 kit under `$PDK_ROOT`, and `signoff`.
 
 ## Layout of the repository
 
@@ -61,8 +66,8 @@ Python 3.11 or later with NumPy, ngspice, Magic, Netgen and KLayout on the path,
 | `designs/detector/detector.spice` | the topology, with generic devices |
 | `designs/detector/sky130.toml` | the sizing, written by the tool |
 | `designs/fits/sky130.toml` | the device fits, written by the tool |
-| `benches/detector/` | the capture, acquire, droop and supply benches |
+| `benches/detector/` | the capture, acquire, droop and supply benches, and the short capture bench of the study |
 | `layout/sky130/detector.tcl` | the Magic layout generator |
 | `signoff/` | the sign-off configuration, the crossings configuration, the locked limits and the pending list |
 | `tests/` | pytest, with the inputs that the tests read in `tests/cases/` and the planted bugs in `tests/faults/` |
-| `doc/` | the datasheet with its crossings file and notes, the design review table and the CI time |
+| `doc/` | the datasheet with its crossings file and notes, the optimiser's method and reference run, the design review table and the CI time |
