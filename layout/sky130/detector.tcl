@@ -1,3 +1,4 @@
+set generated 0
 set grid 0.005
 set pitch 0.7
 set wide {vdd 0.6 vss 0.6}
@@ -113,11 +114,16 @@ proc shapes {cell} {
     return $shapes
 }
 
+# the kit's generator names a cell by a hash of its parameters, and some pairs of finger and row counts share one
+# (nf 11 m 1 and nf 1 m 11), so that the second is drawn over the first; every cell is renamed as it is made
 proc generate {device args} {
+    global generated
     units internal
     set cell [magic::gencell_makecell sky130::$device {*}$args]
     units microns
-    return $cell
+    set unique "${cell}_[incr generated]"
+    cellname rename $cell $unique
+    return $unique
 }
 
 proc fixed {cell} {
