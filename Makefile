@@ -40,11 +40,17 @@ SAMPLES ?= 32
 SEED ?= 1
 STUDY = detector --kit $(KIT) --trials $(TRIALS) --samples $(SAMPLES) --seed $(SEED) $(JOBS_OPTION)
 
+# the accepted sizing's transistors are then fitted at their own widths, and its point is written again from those fits
+REFIT = $(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION) && \
+	$(PYTHON) -m minhold size detector --kit $(KIT) --refresh
+
 optimise: netlist
 	$(PYTHON) -m minhold optimise $(STUDY)
+	$(REFIT)
 
 reference: netlist
 	$(PYTHON) -m minhold reference $(STUDY)
+	$(REFIT)
 
 test: all
 	$(PYTHON) -m pytest -q tests

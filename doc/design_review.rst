@@ -48,8 +48,8 @@ Findings R1 to R9
    * - R7
      - A 100-sample count cannot decide a 90 % yield near its boundary.
      - high
-     - Not built yet. The optimiser ranks by a normal-fit yield with its Wilson interval and replaces the sizing only when 300 fresh samples give at least 293 passes.
-     - ``minhold:optimiser:*`` on ``signoff/pending``.
+     - The study ranks by a normal-fit yield and keeps the count and its Wilson interval with every trial. The sizing is replaced only when 300 samples on seeds that no study uses give at least 293 passes, and trial 83 gave 300 of 300 in the reference run of commit 3f59373.
+     - ``test_wilson_at_293_of_300``, ``test_normal_fit_against_hand_calculation``, ``test_acceptance_needs_293_of_300`` and ``test_accept_takes_the_first_that_passes``.
    * - R8
      - The CI budget was set for 8 cores.
      - low
@@ -182,7 +182,7 @@ Figures are on the netlist extracted from the layout of commit 62491c4 at tt unl
 Repairs E1 to E8
 ----------------
 
-Unless a row says otherwise, figures are for the committed sizing (MN2 2.85 um, R 83.13 um) on the schematic at tt and 3.3 V, from the DC balance of ``minhold.benches.static_balance``.
+Unless a row says otherwise, figures are for the equations' sizing (MN2 2.85 um, R 83.13 um) on the schematic at tt and 3.3 V, from the DC balance of ``minhold.benches.static_balance``.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,7 @@ Unless a row says otherwise, figures are for the committed sizing (MN2 2.85 um, 
      - 0.73
      - -0.71
 
-"Equations before" is the code of commit fd57363 run on the committed sizing. The capture columns are the bench's first readings of each peak.
+"Equations before" is the code of commit fd57363 run on the equations' sizing that was committed then. The capture columns are the bench's first readings of each peak.
 
 Findings T1 to T5
 -----------------
@@ -284,7 +284,7 @@ Findings T1 to T5
    * - T2
      - The plan's d(error)/d(ln I) of 0.4 V is the square-law value, not this design's.
      - medium
-     - Measured. ``minhold slope detector --kit sky130 --netlist build/extracted/detector.spice`` gave 0.261 V at tt against 0.260 V from the equations (extracted, committed sizing) and showed that ngspice drops the xhigh poly tc1, so the bias current rises only 0.048 %/K in simulation.
+     - Measured. ``minhold slope detector --kit sky130 --netlist build/extracted/detector.spice`` gave 0.261 V at tt against 0.260 V from the equations (extracted, the equations' sizing) and showed that ngspice drops the xhigh poly tc1, so the bias current rises only 0.048 %/K in simulation.
      - ``test_schematic_slope_at_tt_against_the_equations``.
    * - T3
      - A start-up release at 0.4 % of the operating PNP current falls back for 0.9 % of chips (N = 8, 5 mV sigma), which 30 samples catch with a probability of 25 %.

@@ -34,12 +34,12 @@ At 125 C the hold node is charged by MP2, the charge transistor, through its own
      - 5.8 fA
      - 17.7 fA
 
-A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the committed sizing (unchanged since commit f0c49e9), run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C.
+A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the equations' sizing, which was committed from commit f0c49e9 to commit 96cae27 and which the optimiser's sizing then replaced, run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C. The probes were not repeated on the optimiser's sizing, which keeps MP2 as it was and draws the hold capacitor 12 % larger. Its droop at 125 C is in the crossings above.
 
 Extraction
 ----------
 
-The sign-off simulates the netlist that Magic extracts with capacitance only (``parasitics = "c"``, the default). One whole sign-off with ``parasitics = "rc"`` on the cell passed as well, on the benches and sizing of commit fcf8da6. Against the capacitance-only run of that commit, the held errors moved by under 0.04 mV, acquisition by under 1.2 % and the supply current by under 0.05 %, while the droop figures, a few hundredths of their limit, read 1 % to 18 % lower.
+The sign-off simulates the netlist that Magic extracts with capacitance only (``parasitics = "c"``, the default). One whole sign-off with ``parasitics = "rc"`` on the cell passed as well, on the benches and the equations' sizing of commit fcf8da6. Against the capacitance-only run of that commit, the held errors moved by under 0.04 mV, acquisition by under 1.2 % and the supply current by under 0.05 %, while the droop figures, a few hundredths of their limit, read 1 % to 18 % lower.
 
 .. list-table::
    :header-rows: 1
@@ -66,4 +66,4 @@ The sign-off simulates the netlist that Magic extracts with capacitance only (``
      - +256.5 and -154.2 mV
      - +256.5 and -154.2 mV
 
-The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction.
+The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction. The rc sign-off was not repeated on the optimiser's sizing.

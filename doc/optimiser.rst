@@ -103,3 +103,20 @@ Storage and acceptance
 The study is kept in build/optimise/detector_sky130.db unless ``--storage`` names another Optuna storage URL. A stopped study goes on where it stopped and keeps its finished trials. Several processes, on one machine or several, can share one study; each stops once the study holds the trial count in finished and running trials, so the count can be passed by one trial. A resumed or shared study does not repeat the sampler's sequence of an unbroken one, and the sizing file says which it was.
 
 The front is the set of feasible trials that no other feasible trial beats in both objectives. Its points are confirmed in order of corner error, least first, each by 300 samples of the full capture bench on the schematic at tt and 3.0 V. The first to give at least 293 passes replaces the sizing file, whose header and optimiser table name the study, its seed, the trial chosen and the confirmation. A confirmation stops as soon as 8 samples have failed, because it can no longer pass. Where no point passes, the sizing file is left as it was.
+
+Reference run
+-------------
+
+The reference run compares the study with the methods that it replaces: equation (17) as printed (error = 0 at 3.3 V, with every other size of the equations' point), a study that minimises |error| at tt and 3.3 V alone, a study of the normal-fit yield alone, and the two-objective study. The three studies share the trial count, the sample count, the seed and the constraints, so that every method's point meets the same rows. Each point is scored by the full capture bench at tt and 3.0 V on the same 300 confirmation seeds, and once at tt and 3.3 V, at ss_hot and ff_cold, at the six crossings of the specification's ranges, for acquisition at ss_hot and for the supply current at ff_cold, all on the schematic. The typical-only and the yield-only points are their studies' best feasible trials, and the two-objective point is the one that acceptance chose.
+
+The table and the figures below come from one run of ``minhold reference detector --kit sky130 --trials 100 --samples 32 --seed 1`` on commit 3f59373, on six cores, which took 52 min. Each of the three studies ran unbroken in that one process.
+
+.. include:: optimiser_reference.rst
+
+Every method meets the yield row with all 300 samples, so the count does not separate them, while the normal fit and the mean do. Equation (17) as printed takes VGS3 by the square law and lets charging stop where MN1 is cut off rather than where it carries the pull-up current, and its point reads +37.3 mV at 3.3 V, past the held-error row. Its 3.0 V readings fall into two groups, near -10 mV and near +8 mV, as the worst reading changes sign from sample to sample. The typical-only study found no feasible point nearer zero at 3.3 V than the equations' point itself, its trial 0. The yield-only study centred the 3.0 V readings best (mean -27.6 mV) and, with them, raised the error at ss_hot to 284.3 mV.
+
+Sizing alone moved the corner error from 258.8 mV at the equations' point to 253.9 mV, by 4.9 mV, on the schematic, and from 256.5 mV to 251.8 mV after extraction (sign-off runs of commits 2050116 and c7e795d). Over the 37 feasible trials of the two-objective study, ss_hot read 252.5 mV to 279.8 mV above tt, and ff_cold 151.0 mV to 172.4 mV below it. The error at ss_hot is therefore at least the 3.3 V error plus about 252 mV, and the held-error row, which the study holds to -15 mV, bounds the 3.3 V error from below. Of the 14 trials that read less corner error than the accepted point, 7 were past the held-error row, 12 past the acquire bench's gap of 12 mV and 5 past the acquisition time. The held-error row and the gap between the captured and the settled out of the acquire bench stop sizing alone there. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The 27 mV spread of ss_hot less tt over the study is what the second-order terms leave. The levers of the Temperature section of the plan, a bias current of chosen temperature coefficient and a drop in series with the follower, remain.
+
+The accepted sizing is trial 83. It has MN4 with 11 fingers and MN6 with 12 against MN5's 10, a 12 % larger hold capacitor, a 2.6 % longer bias resistor and MN2 at 3.03 um, with the other sizes of the equations' point. Its layout is 10401 um2 against 7706 um2 for the equations' point. The area estimate of the sizing gave 11685 um2, 12 % above the drawn layout, where it had met the layouts of fourteen earlier sizings within 4 %. Refitted afterwards by least squares to the Magic layouts of the 150 distinct sizings that the three studies drew, it meets them within 11.3 % (two beyond 10 %) and gives 10621 um2 for trial 83. No trial of the reference run came near the area row, whose largest estimate by the earlier fit was 14107 um2 against 20000 um2. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. signoff run passed on commit c7e795d with a held error of -10.5 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.737 us (ss_hot) and a supply current of up to 17.2 uA (ff_cold, 3.6 V).
+
+The normal fit reaches 1.0 in double precision only where the mean lies more than about 8 standard deviations inside both limits, and then no longer ranks designs. The best trial of the yield-only study, trial 79, fell short of 1.0 by 7.7e-8, so every feasible trial of this run was still ranked.

@@ -14,10 +14,11 @@ CLEARANCE = 1.4
 WELL_MARGIN = 2 * (1.8 + 0.55)
 CAP_GAP = 1.0
 
-# the packer leaves a quarter of its shelves empty, and the channels and the spine add a nearly
-# fixed area; both were fitted to the Magic layouts of fourteen sizings, which they meet within 4 %
-FILL = 0.75
-ROUTING = 1500.0
+# the packer leaves a little of its shelves empty, and the channels and the spine add a nearly fixed area; both
+# were fitted by least squares to the Magic layouts of the 150 distinct sizings that the three studies of the
+# reference run of commit 3f59373 drew, which they meet within 11.3 % (two beyond 10 %)
+FILL = 0.983
+ROUTING = 2850.0
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 

@@ -63,6 +63,8 @@ def main(argv=None):
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--calibrate", metavar="NETLIST",
                          help="netlist of the committed sizing, such as the extracted one, to measure the lag of node a on")
+    command.add_argument("--refresh", action="store_true",
+                         help="keep the committed optimised sizes and rewrite their point from the current fits")
     command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
 
     command = commands.add_parser("datasheet", help="write a block's datasheet from its last whole sign-off run")
@@ -157,6 +159,11 @@ def _size(arguments):
     kit = kits.get(arguments.kit)
     fits = devices.load_fits(kit.name)
     resistors = devices.load_resistors(kit.name)
+    if arguments.refresh:
+        if arguments.calibrate:
+            raise sizing.SizingError("--refresh keeps the sizes, so --calibrate has nothing to aim")
+        print(f"wrote {optimise.refresh(kit, fits, resistors, f'minhold size {arguments.block} --kit {kit.name} --refresh')}")
+        return 0
     coefficients = {generic: kit.mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
     command = f"minhold size {arguments.block} --kit {kit.name}"
     path = sizing.path_of(arguments.block, kit.name)

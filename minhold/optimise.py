@@ -438,20 +438,53 @@ class Study:
     samples: int
 
 
+def point_of(sizes, fits, resistors, offsets, target):
+    """The point table of an optimised sizing: the equations' centre with the offsets that the equations' point was
+    aimed with, the aim, and the sizing checks unjudged."""
+    point = {"centre_mv": detector.equation_centre(sizes, fits, resistors) + sum(offsets.values()),
+             "target_mv": target, **offsets, **detector.checks(sizes, fits, resistors, judged=False),
+             "area_um2": detector.area(sizes)}
+    return {key: round(value, 4) for key, value in point.items()}
+
+
+def refresh(kit, fits, resistors, command):
+    """Rewrites the point of the committed optimised sizing from the current fits and area estimate, sizes and
+    record unchanged, as after minhold characterise has fitted its transistors at their own widths."""
+    path = sizing.path_of(BLOCK, kit.name)
+    data = sizing.load(path, BLOCK)
+    if not data.get("optimiser"):
+        raise OptimiseError(f"{sizing.shown(path)} holds no optimised sizing; run minhold size {BLOCK} --kit "
+                            f"{kit.name} to size it again")
+    old = data.get("point", {})
+    offsets = {name: old.get(name) for name in ("model_offset_mv", "lag_offset_mv")}
+    if not all(sizing.is_number(value) for value in [*offsets.values(), old.get("target_mv")]):
+        raise OptimiseError(f"{sizing.shown(path)}: the point has no offsets or aim to keep")
+    data["point"] = point_of(data["devices"], fits, resistors, offsets, old["target_mv"])
+    header = [line for line in sizing.header(path) if not line.startswith("point refreshed by")]
+    data["header"] = header + [f"point refreshed by `{command}` from designs/fits/{kit.name}.toml"]
+    trial = path.with_suffix(".trial")
+    trial.write_text(sizing.dump(data))
+    try:
+        sizing.load(trial, BLOCK)
+    except sizing.SizingError:
+        trial.unlink()
+        raise
+    trial.replace(path)
+    return path
+
+
 def write_sizing(base, chosen, result, run, kit, fits, resistors, command):
     """Replaces the sizing file by an accepted trial, with the equations' figures for it and the study's record."""
     path = sizing.path_of(BLOCK, kit.name)
     sizes = sizes_of(chosen)
-    point = {"centre_mv": detector.equation_centre(sizes, fits, resistors) + sum(base.offsets.values()),
-             "target_mv": base.target + sum(base.offsets.values()), **base.offsets,
-             **detector.checks(sizes, fits, resistors, judged=False), "area_um2": detector.area(sizes)}
+    point = point_of(sizes, fits, resistors, base.offsets, base.target + sum(base.offsets.values()))
     data = {"header": [f"written by `{command}` from designs/fits/{kit.name}.toml; the netlist and the layout read it",
                        *notes(run, chosen, result),
                        "point: what equations (1) to (17) and the sizing checks give for these sizes, unjudged, with",
                        "the model and lag offsets that the equations' point was aimed with",
                        "reference: equation (17) as printed, error = 0 at 3.3 V, for the optimiser's reference runs"],
             "block": BLOCK, "kit": kit.name, "command": command,
-            "point": {key: round(value, 4) for key, value in point.items()},
+            "point": point,
             "reference": {"MN2": dict(base.sizes["MN2"], w=base.reference_width)},
             "optimiser": summary(run, chosen, result),
             "devices": sizes}

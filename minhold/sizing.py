@@ -71,6 +71,16 @@ def shown(path):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
 
 
+def header(path):
+    """The comment lines that open a sizing file, without their marks."""
+    found = []
+    for line in Path(path).read_text().split("\n"):
+        if not line.startswith("#"):
+            break
+        found.append(line[2:] if line.startswith("# ") else line[1:])
+    return found
+
+
 def load(path, block=None):
     """Read a sizing file and check it against the topology and the kit's device limits."""
     path = Path(path)
@@ -140,7 +150,7 @@ def _value(value):
     if isinstance(value, int):
         return str(value)
     if isinstance(value, float):
-        return f"{value:.6g}" if re.search(r"[.e]", f"{value:.6g}") else f"{value:.6g}.0"
+        return f"{value:.10g}" if re.search(r"[.e]", f"{value:.10g}") else f"{value:.10g}.0"
     if isinstance(value, dict):
         return "{" + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + "}"
     raise SizingError(f"can't write {value!r} to a sizing file")

@@ -185,17 +185,23 @@ def test_sampler_repeats_an_unbroken_study():
 # candidates and studies on real decks
 
 @pytest.fixture(scope="module")
-def base():
+def fitted():
+    return devices.load_fits("sky130"), devices.load_resistors("sky130")
+
+
+@pytest.fixture(scope="module")
+def base(fitted):
+    return optimise.equations_point(KIT, *fitted)
+
+
+def committed_base():
+    """The committed sizing as a study's base, which the studies on real decks start from without the 20 s of the
+    equations' point."""
     data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
     point = data["point"]
     offsets = {name: point[name] for name in ("model_offset_mv", "lag_offset_mv")}
     return optimise.Base(data["devices"], point["target_mv"] - sum(offsets.values()), data["reference"]["MN2"]["w"],
                          offsets)
-
-
-@pytest.fixture(scope="module")
-def fitted():
-    return devices.load_fits("sky130"), devices.load_resistors("sky130")
 
 
 def test_start_is_the_equations_point(base, fitted):
@@ -216,7 +222,8 @@ def trial_summary(trial):
     return trial.number, trial.params, trial.values, trial.user_attrs["constraints"]
 
 
-def test_stopped_study_resumes_with_its_trials(base, fitted, tmp_path):
+def test_stopped_study_resumes_with_its_trials(fitted, tmp_path):
+    base = committed_base()
     url = f"sqlite:///{tmp_path}/study.db"
     first = optimise.run_study("both", base, *fitted, KIT, 1, 2, 1, url, workers=2, progress=None)
     kept = [trial_summary(trial) for trial in optimise.finished(first)]
@@ -230,7 +237,8 @@ def test_stopped_study_resumes_with_its_trials(base, fitted, tmp_path):
     assert optimise.history(again) == "in 2 runs or resumptions, with 0 trial(s) stopped or failed"
 
 
-def test_a_study_from_another_equations_point_is_refused(base, fitted, tmp_path):
+def test_a_study_from_another_equations_point_is_refused(fitted, tmp_path):
+    base = committed_base()
     url = f"sqlite:///{tmp_path}/study.db"
     optimise.open_study("typical", 1, 2, url).set_user_attr("base", "{}")
     with pytest.raises(optimise.OptimiseError, match="another equations' point"):
@@ -239,13 +247,9 @@ def test_a_study_from_another_equations_point_is_refused(base, fitted, tmp_path)
 
 WORKER = textwrap.dedent("""
     import sys
-    from minhold import devices, kits, optimise, sizing
-    data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
-    point = data["point"]
-    offsets = {name: point[name] for name in ("model_offset_mv", "lag_offset_mv")}
-    base = optimise.Base(data["devices"], point["target_mv"] - sum(offsets.values()), data["reference"]["MN2"]["w"],
-                         offsets)
-    optimise.run_study("typical", base, devices.load_fits("sky130"), devices.load_resistors("sky130"),
+    from minhold import devices, kits, optimise
+    from test_optimise import committed_base
+    optimise.run_study("typical", committed_base(), devices.load_fits("sky130"), devices.load_resistors("sky130"),
                        kits.get("sky130"), 4, 2, 1, sys.argv[1], workers=1, progress=None)
 """)
 
@@ -254,7 +258,7 @@ def test_two_processes_finish_one_study(tmp_path):
     url = f"sqlite:///{tmp_path}/study.db"
     script = tmp_path / "worker.py"
     script.write_text(WORKER)
-    environment = dict(os.environ, PYTHONPATH=str(sizing.ROOT))
+    environment = dict(os.environ, PYTHONPATH=f"{sizing.ROOT}{os.pathsep}{sizing.ROOT / 'tests'}")
     first = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
 
     # the second joins once the first has started the study, as a worker on another machine would
@@ -273,3 +277,35 @@ def test_two_processes_finish_one_study(tmp_path):
     assert 4 <= len(trials) <= 5
     assert len({trial.user_attrs["process"] for trial in trials}) == 2
     assert len({tuple(sorted(trial.params.items())) for trial in trials}) == len(trials)
+
+
+# the point of an optimised sizing, refreshed after the fits
+
+@pytest.fixture
+def sizing_copy(tmp_path, monkeypatch):
+    path = tmp_path / "sky130.toml"
+    path.write_text(sizing.path_of("detector", "sky130").read_text())
+    monkeypatch.setattr(optimise.sizing, "path_of", lambda block, kit: path)
+    return path
+
+
+def test_refresh_keeps_sizes_and_record(sizing_copy, fitted):
+    before = sizing.load(sizing_copy, "detector")
+    for _ in range(2):
+        optimise.refresh(KIT, *fitted, "minhold size detector --kit sky130 --refresh")
+    after = sizing.load(sizing_copy, "detector")
+    assert after["devices"] == before["devices"] and after["optimiser"] == before["optimiser"]
+    offsets = {name: before["point"][name] for name in ("model_offset_mv", "lag_offset_mv")}
+    expected = optimise.point_of(before["devices"], *fitted, offsets, before["point"]["target_mv"])
+    assert after["point"] == pytest.approx(expected, rel=1e-5)
+    lines = sizing.header(sizing_copy)
+    assert lines[0].startswith("written by `minhold reference detector")
+    assert sum(line.startswith("point refreshed by") for line in lines) == 1
+
+
+def test_refresh_refuses_an_equations_sizing(sizing_copy, fitted):
+    text = sizing_copy.read_text()
+    start = text.index("[optimiser]")
+    sizing_copy.write_text(text[:start] + text[text.index("[devices]"):])
+    with pytest.raises(optimise.OptimiseError, match="no optimised sizing"):
+        optimise.refresh(KIT, *fitted, "minhold size detector --kit sky130 --refresh")
