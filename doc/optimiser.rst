@@ -120,3 +120,26 @@ Sizing alone moved the corner error from 258.8 mV at the equations' point to 253
 The accepted sizing is trial 83. It has MN4 with 11 fingers and MN6 with 12 against MN5's 10, a 12 % larger hold capacitor, a 2.6 % longer bias resistor and MN2 at 3.03 um, with the other sizes of the equations' point. Its layout is 10401 um2 against 7706 um2 for the equations' point. The area estimate of the sizing gave 11685 um2, 12 % above the drawn layout, where it had met the layouts of fourteen earlier sizings within 4 %. Refitted afterwards by least squares to the Magic layouts of the 150 distinct sizings that the three studies drew, it meets them within 11.3 % (two beyond 10 %) and gives 10621 um2 for trial 83. No trial of the reference run came near the area row, whose largest estimate by the earlier fit was 14107 um2 against 20000 um2. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. signoff run passed on commit c7e795d with a held error of -10.5 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.737 us (ss_hot) and a supply current of up to 17.2 uA (ff_cold, 3.6 V).
 
 The normal fit reaches 1.0 in double precision only where the mean lies more than about 8 standard deviations inside both limits, and then no longer ranks designs. The best trial of the yield-only study, trial 79, fell short of 1.0 by 7.7e-8, so every feasible trial of this run was still ranked.
+
+Cost of a sample
+----------------
+
+Both figures are whole-process wall times of commands run in turn, A then B, on commit c7e795d with nothing else running, and each ratio is the median of the ratios of the pairs. They can be repeated with ``/usr/bin/time -v`` on the same commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - A
+     - B
+     - A over B
+   * - The tool against bare ngspice, 8 samples of the short capture bench at tt and 3.0 V on one core, 5 pairs
+     - ``minhold sim detector capture_short --kit sky130 --samples 8 --vdd 3.0 --jobs 1``, 12.23 s
+     - ``ngspice -b`` of the same 8 decks, each in its folder with its .spiceinit, 11.21 s
+     - 1.09
+   * - One core against all eight, 100 samples of the same bench, 3 pairs
+     - ``--jobs 1``, 150.7 s
+     - ``--jobs 8``, 21.9 s
+     - 7.10
+
+The tool's own cost, its start-up, the writing of each deck and the reading of its log, is about 9 % of a sample of the short bench, whose run is 1.4 s on one core. The batch of 100 samples runs 7.1 times faster on eight cores than on one. It falls short of 8 because the batches of 32 samples leave cores idle at their ends and the last batch holds only 4 samples.
