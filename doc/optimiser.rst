@@ -142,4 +142,4 @@ Both figures are whole-process wall times of commands run in turn, A then B, on 
      - ``--jobs 8``, 21.9 s
      - 7.10
 
-The tool's own cost, its start-up, the writing of each deck and the reading of its log, is about 9 % of a sample of the short bench, whose run is 1.4 s on one core. The batch of 100 samples runs 7.1 times faster on eight cores than on one. It falls short of 8 because the batches of 32 samples leave cores idle at their ends and the last batch holds only 4 samples.
+The tool's own cost, its start-up, the writing of each deck and the reading of its log, is about 9 % of a sample of the short bench, whose run is 1.4 s on one core. The batch of 100 samples runs 7.1 times faster on eight cores than on one. The batches of 32 samples leave cores idle at their ends, and the last holds only 4 samples, which accounts for part of the shortfall from 8. The parts were not measured apart.

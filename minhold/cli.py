@@ -207,14 +207,7 @@ def _size(arguments):
             "point": {key: round(value, 4) for key, value in point.items()},
             "reference": {"MN2": dict(found.sizes["MN2"], w=found.reference_width)},
             "devices": found.sizes}
-    trial = path.with_suffix(".trial")
-    trial.write_text(sizing.dump(data))
-    try:
-        sizing.load(trial, arguments.block)
-    except sizing.SizingError:
-        trial.unlink()
-        raise
-    trial.replace(path)
+    sizing.replace(path, data)
     for key, value in point.items():
         print(f"{key:28} {value:10.3f}")
     print(f"\nerror at tt, 3.3 V from -40 C to 125 C: {coefficient:+.3f} mV/K at {detector.PEAKS[1]:g} V, "

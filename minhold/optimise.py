@@ -462,15 +462,7 @@ def refresh(kit, fits, resistors, command):
     data["point"] = point_of(data["devices"], fits, resistors, offsets, old["target_mv"])
     header = [line for line in sizing.header(path) if not line.startswith("point refreshed by")]
     data["header"] = header + [f"point refreshed by `{command}` from designs/fits/{kit.name}.toml"]
-    trial = path.with_suffix(".trial")
-    trial.write_text(sizing.dump(data))
-    try:
-        sizing.load(trial, BLOCK)
-    except sizing.SizingError:
-        trial.unlink()
-        raise
-    trial.replace(path)
-    return path
+    return sizing.replace(path, data)
 
 
 def write_sizing(base, chosen, result, run, kit, fits, resistors, command):
@@ -488,15 +480,7 @@ def write_sizing(base, chosen, result, run, kit, fits, resistors, command):
             "reference": {"MN2": dict(base.sizes["MN2"], w=base.reference_width)},
             "optimiser": summary(run, chosen, result),
             "devices": sizes}
-    trial = path.with_suffix(".trial")
-    trial.write_text(sizing.dump(data))
-    try:
-        sizing.load(trial, BLOCK)
-    except sizing.SizingError:
-        trial.unlink()
-        raise
-    trial.replace(path)
-    return path
+    return sizing.replace(path, data)
 
 
 def history(study):

@@ -142,6 +142,20 @@ def dump(data):
     return "\n".join(lines) + "\n"
 
 
+def replace(path, data):
+    """Writes a sizing in place of the file at path, only once the written text reads back as a valid sizing."""
+    path = Path(path)
+    trial = path.with_suffix(".trial")
+    trial.write_text(dump(data))
+    try:
+        load(trial, data["block"])
+    except SizingError:
+        trial.unlink()
+        raise
+    trial.replace(path)
+    return path
+
+
 def _value(value):
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'

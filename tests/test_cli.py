@@ -136,3 +136,8 @@ def test_one_sample_gives_no_normal_fit(tmp_path, capsys):
     arguments[arguments.index("--samples") + 1] = "1"
     assert cli.main(["optimise", *arguments, "--storage", f"sqlite:///{tmp_path}/study.db"]) == 2
     assert "2 samples or more" in capsys.readouterr().err
+
+
+def test_refresh_has_nothing_to_calibrate(capsys):
+    assert cli.main(["size", "detector", "--kit", "sky130", "--refresh", "--calibrate", "build/extracted/detector.spice"]) == 2
+    assert "--refresh keeps the sizes" in capsys.readouterr().err
