@@ -117,7 +117,7 @@ Every method meets the yield row with all 300 samples, so the count does not sep
 
 Sizing alone moved the corner error from 258.8 mV at the equations' point to 253.9 mV, by 4.9 mV, on the schematic, and from 256.5 mV to 251.8 mV after extraction (sign-off runs of commits 2050116 and c7e795d). Over the 37 feasible trials of the two-objective study, ss_hot read 252.5 mV to 279.8 mV above tt, and ff_cold 151.0 mV to 172.4 mV below it. The error at ss_hot is therefore at least the 3.3 V error plus about 252 mV, and the held-error row, which the study holds to -15 mV, bounds the 3.3 V error from below. Of the 14 trials that read less corner error than the accepted point, 7 were past the held-error row, 12 past the acquire bench's gap of 12 mV and 5 past the acquisition time. The held-error row and the gap between the captured and the settled out of the acquire bench stop sizing alone there. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The 27 mV spread of ss_hot less tt over the study is what the second-order terms leave. The levers of the Temperature section of the plan, a bias current of chosen temperature coefficient and a drop in series with the follower, remain.
 
-The accepted sizing is trial 83. It has MN4 with 11 fingers and MN6 with 12 against MN5's 10, a 12 % larger hold capacitor, a 2.6 % longer bias resistor and MN2 at 3.03 um, with the other sizes of the equations' point. Its layout is 10401 um2 against 7706 um2 for the equations' point. The area estimate of the sizing gave 11685 um2, 12 % above the drawn layout, where it had met the layouts of fourteen earlier sizings within 4 %. Refitted afterwards by least squares to the Magic layouts of the 150 distinct sizings that the three studies drew, it meets them within 11.3 % (two beyond 10 %) and gives 10621 um2 for trial 83. No trial of the reference run came near the area row, whose largest estimate by the earlier fit was 14107 um2 against 20000 um2. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. signoff run passed on commit c7e795d with a held error of -10.5 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.737 us (ss_hot) and a supply current of up to 17.2 uA (ff_cold, 3.6 V).
+The accepted sizing is trial 83. It has MN4 with 11 fingers and MN6 with 12 against MN5's 10, a 12 % larger hold capacitor, a 2.6 % longer bias resistor and MN2 at 3.03 um, with the other sizes of the equations' point. Its layout is 10401 um2 against 7706 um2 for the equations' point. The area estimate of the sizing gave 11685 um2, 12 % above the drawn layout, where it had met the layouts of fourteen earlier sizings within 4 %. Refitted afterwards by least squares to the Magic layouts of the 150 distinct sizings that the three studies drew, it meets them within 11.3 % (two beyond 10 %) and gives 10621 um2 for trial 83. No trial of the reference run came near the area row, whose largest estimate by the earlier fit was 14107 um2 against 20000 um2. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. On the netlist extracted from its layout, the same 300 confirmation seeds gave 299 passes (Wilson 0.981 to 0.999), a mean of -43.5 mV and a sigma of 5.86 mV, against -41.0 mV and 4.82 mV on the schematic (``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice`` on commit 173a45a). signoff run passed on commit c7e795d with a held error of -10.5 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.737 us (ss_hot) and a supply current of up to 17.2 uA (ff_cold, 3.6 V).
 
 The normal fit reaches 1.0 in double precision only where the mean lies more than about 8 standard deviations inside both limits, and then no longer ranks designs. The best trial of the yield-only study, trial 79, fell short of 1.0 by 7.7e-8, so every feasible trial of this run was still ranked.
 
