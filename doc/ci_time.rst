@@ -9,9 +9,12 @@ The whole of ``.ci/run`` is timed on two cores, because the 2-core budget of the
    * - Run
      - Wall time
      - Budget
-   * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit 2050116, SKY130 detector with its two planted faults
-     - 21 min 41 s (pytest 243 s, the spec check of the sign-off 1026 s, its faults 24 s)
+   * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit 173a45a, the optimiser's sizing, with a 300-sample run on the extracted netlist on six other cores for its first 25 min
+     - 27 min 23 s (pytest 427 s, the spec check of the sign-off 1180 s, its faults 27 s)
      - 55 min in all, 15 min for the detector_sky130 sign-off
+   * - The same on a clean clone of commit 2050116, SKY130 detector with its two planted faults
+     - 21 min 41 s (pytest 243 s, the spec check of the sign-off 1026 s, its faults 24 s)
+     -
    * - The same on a clean clone of commit fcf8da6, with a sign-off in rc and the crossings running on four other cores
      - 26 min 4 s (pytest 273 s, the spec check 1250 s, the faults 31 s)
      -
@@ -22,6 +25,6 @@ The whole of ``.ci/run`` is timed on two cores, because the 2-core budget of the
      - 13 min 27 s (pytest 92 s, the spec check of the sign-off 691 s, its fault 17 s)
      - 
 
-Each figure was measured around the run (``/usr/bin/time -v``, or the shell's clock for commit fcf8da6), on an 8-core machine on which other work ran at the same time on the other cores, so it may read somewhat high. The run of commit fcf8da6 shows how much: with simulations on four other cores its spec check took 22 % longer than that of commit 2050116, whose benches cost the same. The detector_sky130 sign-off of commit 2050116 took about 17.7 min with its two faults, over the 15 min of the plan, as that of commit 1c308b9 (16.9 min) was. Its benches did not change in that commit: one capture run of a Monte Carlo sample at 3.0 V took 20.5 s on the extracted netlist of commit fd57363 and 20.2 s on that of commit 1c308b9 (medians of three runs in turn on one core), so a 100-sample yield row needs about 1000 s on two cores whatever the sizing. pytest grew from 92 s to 212 s with the DC balances, the capture runs at five temperature points and the layouts that the area tests build.
+Each figure was measured around the run (``/usr/bin/time -v``, or the shell's clock for commit fcf8da6), on an 8-core machine on which other work ran at the same time on the other cores, so it may read somewhat high. The run of commit fcf8da6 shows how much: with simulations on four other cores its spec check took 22 % longer than that of commit 2050116, whose benches cost the same. The detector_sky130 sign-off of commit 2050116 took about 17.7 min with its two faults, over the 15 min of the plan, as that of commit 1c308b9 (16.9 min) was. Its benches did not change in that commit: one capture run of a Monte Carlo sample at 3.0 V took 20.5 s on the extracted netlist of commit fd57363 and 20.2 s on that of commit 1c308b9 (medians of three runs in turn on one core), so a 100-sample yield row needs about 1000 s on two cores whatever the sizing. pytest grew from 92 s to 212 s with the DC balances, the capture runs at five temperature points and the layouts that the area tests build. It grew to 427 s with the optimiser's tests, of which the resumed study, the study shared by two processes and the short bench against the full one run real decks, and with six cores busy beside it. The detector_sky130 sign-off of commit 173a45a took about 20.2 min, over the 15 min of the plan.
 
 Most of the time is the capture bench, which runs 5.4 ms of input at a time step of at most 0.1 us, once for each of the 100 Monte Carlo samples of the 3.0 V yield row. With a 0.5 us step the same run took 3 min 33 s (commit 4246877), but the readings of small steps above a held peak then moved by up to 3 mV with the step control.

@@ -3,9 +3,9 @@
 Detector on sky130
 ==================
 
-The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.
+The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing is trial 83 of the optimiser's study detector_sky130_both_seed1_samples32 (sampler seed 1, 100 trials of 32 samples), which refined the sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at the extreme corners. It was the point of the study's front with the least corner error to pass 300 of 300 fresh samples at tt and 3.0 V (Wilson 0.987 to 1.000), and doc/optimiser.rst compares it with the methods it replaces.
 
-The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 2050116, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 173a45a, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -43,7 +43,7 @@ Specification
    * - Held-output error, Vout minus peak, peaks 1.0 to 1.6 V
      - -20 to 20 mV
      - tt
-     - -6.994 mV
+     - -10.53 mV
      - layout
    * - Monte Carlo yield, error within 60 mV, typical, 3.0 V
      - at least 0.9
@@ -53,105 +53,105 @@ Specification
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - tt
-     - 0.3263 us
+     - 0.3157 us
      - layout
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - ss_hot
-     - 0.7336 us
+     - 0.7371 us
      - layout
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - ff_cold
-     - 0.1559 us
+     - 0.15 us
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.0 vrest=0
-     - 0.007957 mV/ms
+     - 0.007145 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.6 vrest=0
-     - 0.005142 mV/ms
+     - 0.004611 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0
-     - 0.002974 mV/ms
+     - 0.00267 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.6 vrest=0
-     - 0.001717 mV/ms
+     - 0.001536 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0
-     - 0.03423 mV/ms
+     - 0.03072 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.6 vrest=0
-     - 0.02223 mV/ms
+     - 0.01994 mV/ms
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - tt vdd=3.6
-     - 14.04 uA
+     - 15.01 uA
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - ss_hot vdd=3.6
-     - 12.71 uA
+     - 13.59 uA
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - ff_cold vdd=3.6
-     - 16.09 uA
+     - 17.2 uA
      - layout
    * - Area including the hold capacitor
      - at most 20000 um2
      - the bounding box of detector
-     - 7706 um2
+     - 1.04e+04 um2
      - layout
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ss_hot
-     - 256.5 mV
+     - 251.8 mV
      - layout
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ff_cold
-     - -154.2 mV
+     - -156.2 mV
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - tt temp=27 vpeak=1.0 vrest=0.6
-     - 0.007963 mV/ms
+     - 0.00715 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0.6
-     - 0.002974 mV/ms
+     - 0.00267 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0.6
-     - 0.03428 mV/ms
+     - 0.03077 mV/ms
      - layout
 
 Stretch rows gate nothing. The run printed:
 
-- stretch row corner_error, missed: 256.543 mV (at least -60, at most 60) at ss_hot; 2 values from -154.2 to 256.54, 2 outside
-- stretch row creep_near_peak, met: 0.0342761 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0029744 to 0.034276
+- stretch row corner_error, missed: 251.817 mV (at least -60, at most 60) at ss_hot; 2 values from -156.16 to 251.82, 2 outside
+- stretch row creep_near_peak, met: 0.0307709 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0026702 to 0.030771
 
 Crossings
 ---------
 
 The specification's ranges allow process, temperature, supply and passives to cross in ways that its three corners do not hold. The shortest benches were run once at six such crossings, outside CI, on the netlist extracted from the layout. The specification binds the held error at tt and 3.3 V only and droop at 27 C only, so the held error and the droop at a crossing's own temperature are figures for the design and not rows. Every binding row that the crossings reach (acquisition, supply current, and droop at 27 C with the passives crossed) is met there.
 
-The figures come from ``make crossings`` on commit d3144e8, which runs ``signoff sim signoff/detector_sky130_crossings.toml`` once for each group of benches.
+The figures come from ``make crossings`` on commit c7e795d, which runs ``signoff sim signoff/detector_sky130_crossings.toml`` once for each group of benches.
 
 .. list-table::
    :header-rows: 1
@@ -172,69 +172,69 @@ The figures come from ``make crossings`` on commit d3144e8, which runs ``signoff
      - -40 C
      - 3.0 V
      - high
-     - -351.0 mV
-     - 0.414 us
-     - 11.8 uA
-     - 0.00225 and 0.00129 mV/ms
-     - 0.00225 mV/ms
+     - -353.9 mV
+     - 0.392 us
+     - 12.6 uA
+     - 0.00202 and 0.00115 mV/ms
+     - 0.00202 mV/ms
      - not run
    * - ff_hot
      - ff
      - 125 C
      - 3.0 V
      - low
-     - +452.9 mV
-     - 0.478 us
-     - 17.3 uA
-     - 22.6 and 15.6 mV/ms
-     - 22.6 mV/ms
+     - +445.4 mV
+     - 0.467 us
+     - 18.5 uA
+     - 20.3 and 14.1 mV/ms
+     - 20.4 mV/ms
      - not run
    * - ss_hot_low
      - ss
      - 125 C
      - 3.0 V
      - low
-     - +353.8 mV
-     - 0.473 us
-     - 17.0 uA
-     - 2.88 and 2.15 mV/ms
-     - 2.89 mV/ms
-     - 0.00346 and 0.0019 mV/ms
+     - +349.8 mV
+     - 0.462 us
+     - 18.2 uA
+     - 2.59 and 1.93 mV/ms
+     - 2.6 mV/ms
+     - 0.00311 and 0.0017 mV/ms
    * - ff_cold_high
      - ff
      - -40 C
      - 3.6 V
      - high
-     - -217.6 mV
-     - 0.246 us
-     - 12.0 uA
-     - 0.00308 and 0.00212 mV/ms
-     - 0.00308 mV/ms
-     - 0.0295 and 0.0192 mV/ms
+     - -219.8 mV
+     - 0.234 us
+     - 12.8 uA
+     - 0.00277 and 0.0019 mV/ms
+     - 0.00277 mV/ms
+     - 0.0265 and 0.0173 mV/ms
    * - tt_hot
      - tt
      - 125 C
      - 3.0 V
      - typical
-     - +341.7 mV
-     - 0.593 us
-     - 14.7 uA
-     - 7.36 and 5.31 mV/ms
-     - 7.39 mV/ms
+     - +336.9 mV
+     - 0.587 us
+     - 15.7 uA
+     - 6.62 and 4.77 mV/ms
+     - 6.65 mV/ms
      - not run
    * - tt_cold
      - tt
      - -40 C
      - 3.6 V
      - typical
-     - -232.9 mV
-     - 0.205 us
-     - 13.6 uA
-     - 0.00337 and 0.00232 mV/ms
-     - 0.00337 mV/ms
+     - -234.9 mV
+     - 0.194 us
+     - 14.6 uA
+     - 0.00304 and 0.00208 mV/ms
+     - 0.00304 mV/ms
      - not run
 
-At tt and 3.3 V the held error runs -257.2 mV at -40 C, -7.0 mV at 27 C, +384.7 mV at 125 C.
+At tt and 3.3 V the held error runs -259.6 mV at -40 C, -10.5 mV at 27 C, +380.1 mV at 125 C.
 
 
 Droop when hot
@@ -271,12 +271,12 @@ At 125 C the hold node is charged by MP2, the charge transistor, through its own
      - 5.8 fA
      - 17.7 fA
 
-A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the committed sizing (unchanged since commit f0c49e9), run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C.
+A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the equations' sizing, which was committed from commit f0c49e9 to commit 96cae27 and which the optimiser's sizing then replaced, run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C. The probes were not repeated on the optimiser's sizing, which keeps MP2 as it was and draws the hold capacitor 12 % larger. Its droop at 125 C is in the crossings above.
 
 Extraction
 ----------
 
-The sign-off simulates the netlist that Magic extracts with capacitance only (``parasitics = "c"``, the default). One whole sign-off with ``parasitics = "rc"`` on the cell passed as well, on the benches and sizing of commit fcf8da6. Against the capacitance-only run of that commit, the held errors moved by under 0.04 mV, acquisition by under 1.2 % and the supply current by under 0.05 %, while the droop figures, a few hundredths of their limit, read 1 % to 18 % lower.
+The sign-off simulates the netlist that Magic extracts with capacitance only (``parasitics = "c"``, the default). One whole sign-off with ``parasitics = "rc"`` on the cell passed as well, on the benches and the equations' sizing of commit fcf8da6. Against the capacitance-only run of that commit, the held errors moved by under 0.04 mV, acquisition by under 1.2 % and the supply current by under 0.05 %, while the droop figures, a few hundredths of their limit, read 1 % to 18 % lower.
 
 .. list-table::
    :header-rows: 1
@@ -303,4 +303,4 @@ The sign-off simulates the netlist that Magic extracts with capacitance only (``
      - +256.5 and -154.2 mV
      - +256.5 and -154.2 mV
 
-The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction.
+The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction. The rc sign-off was not repeated on the optimiser's sizing.

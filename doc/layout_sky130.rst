@@ -17,4 +17,4 @@ Before the full layout was drawn, a small cell checked that the extraction gives
 Results
 -------
 
-On commits 4246877 and 8d95b59 the sign-off run passed DRC in the KLayout deck and in Magic's full rules, and LVS matched 13 devices and 4 ports. The bounding box is 7706 um^2, against a limit of 20000 um^2. Most of it is the NMOS mirror, three devices of 74.8 um by 8 um, and the 1000 um^2 of MIM. With the planted fault, which doubles the width of MN4, a scratch build of the layout grew to 9595 um^2 and still passed DRC and LVS, so that the fault reaches the simulation, where the held-error row catches it.
+On commits 4246877 and 8d95b59 the sign-off run passed DRC in the KLayout deck and in Magic's full rules, and LVS matched 13 devices and 4 ports. The bounding box is 7706 um^2, against a limit of 20000 um^2. Most of it is the NMOS mirror, three devices of 74.8 um by 8 um, and the 1000 um^2 of MIM. With the planted fault, which doubles the width of MN4, a scratch build of the layout grew to 9595 um^2 and still passed DRC and LVS, so that the fault reaches the simulation, where the held-error row catches it. The optimiser's sizing, with MN4 and MN6 of 11 and 12 fingers against MN5's 10 and a 12 % larger hold capacitor, draws 10401 um^2 and passed DRC and LVS in the sign-off runs of commits c7e795d and 173a45a. The kit's device generator gave its 11-finger MN4 folded in one row and in eleven rows one cell name, so that the second was drawn over the first, until the script renamed every cell as it made it.

@@ -49,8 +49,8 @@ def origin(data):
                 "sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at "
                 f"the extreme corners. It was the point of the study's front with the least corner error to pass "
                 f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples at tt and 3.0 V (Wilson "
-                f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}), and doc/optimiser.rst compares it with "
-                "the methods it replaces.")
+                f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}). The reference run of the *Optimiser* "
+                "document compares it with the methods that it replaces.")
     except (KeyError, TypeError, ValueError) as problem:
         raise DatasheetError(f"the sizing file's optimiser table is garbled ({problem})") from None
 

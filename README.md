@@ -26,7 +26,7 @@ Run the tests:
 | `build/signoff/detector_sky130/CHECK/` | each tool's script, command line and log, such as `drc/magic_drc.log` |
 | `build/gds/detector.gds` | the layout |
 
-The sign-off takes about 18 min on two cores, most of it in the spec check. In the clean-clone run of commit 2050116 in `doc/ci_time.rst`, the detector_sky130 sign-off took about 17.7 min with its two planted faults, the spec check 1026 s of it, and the whole of `.ci/run` 21 min 41 s. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
+The sign-off takes about 18 min to 20 min on two cores, most of it in the spec check. In the clean-clone run of commit 173a45a in `doc/ci_time.rst`, with other work on six more cores, the detector_sky130 sign-off took about 20.2 min with its two planted faults, the spec check 1180 s of it, and the whole of `.ci/run` 27 min 23 s. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
 
 `JOBS` sets how many ngspice runs and signoff cores `make size` and `make signoff` take at a time, as in `make signoff JOBS=2`. The minhold commands that run ngspice take the same count as `--jobs N`. An empty `JOBS` passes no count, so minhold starts one ngspice run a core (4 for `minhold slope`) and signoff takes its own default.
 
