@@ -95,7 +95,7 @@ A trial runs the corner benches first, 15 runs, and the Monte Carlo batch only w
 Short capture bench
 -------------------
 
-The full capture bench runs 5.4 ms of input. The short form, benches/detector/capture_short.sp, keeps the readings that set error_mv on the landed design at tt, 3.0 V, ss_hot and ff_cold: the first and the tenth capture of a 1.0 V peak, the steps 10 mV above a held 1.0 V, 1.3 V and 1.555 V peak, and the first capture of 1.3 V and 1.6 V. It runs 1.77 ms. On the landed design its error_mv equals the full bench's to 0.01 mV at tt, tt at 3.0 V, ss_hot and ff_cold, on both the schematic and the extracted netlist, and a test compares the two at tt, ss_hot and ff_cold within 2 mV. The full bench decides the confirmation and the sign-off.
+The full capture bench runs 5.4 ms of input. The short form, benches/detector/capture_short.sp, keeps the readings that set error_mv on the landed design at tt, 3.0 V, ss_hot and ff_cold: the first and the tenth capture of a 1.0 V peak, the steps 10 mV above a held 1.0 V, 1.3 V and 1.555 V peak, and the first capture of 1.3 V and 1.6 V. It runs 1.77 ms, and one sample took 1.4 s on one core against 3.8 s for the full bench, on the schematic of the equations' sizing. On the landed design its error_mv equals the full bench's to 0.01 mV at tt, tt at 3.0 V, ss_hot and ff_cold, on both the schematic and the extracted netlist, and a test compares the two at tt, ss_hot and ff_cold within 2 mV. The full bench decides the confirmation and the sign-off.
 
 Storage and acceptance
 ----------------------
@@ -115,7 +115,7 @@ The table and the figures below come from one run of ``minhold reference detecto
 
 Every method meets the yield row with all 300 samples, so the count does not separate them, while the normal fit and the mean do. Equation (17) as printed takes VGS3 by the square law and lets charging stop where MN1 is cut off rather than where it carries the pull-up current, and its point reads +37.3 mV at 3.3 V, past the held-error row. Its 3.0 V readings fall into two groups, near -10 mV and near +8 mV, as the worst reading changes sign from sample to sample. The typical-only study found no feasible point nearer zero at 3.3 V than the equations' point itself, its trial 0. The yield-only study centred the 3.0 V readings best (mean -27.6 mV) and, with them, raised the error at ss_hot to 284.3 mV.
 
-Sizing alone moved the corner error from 258.8 mV at the equations' point to 253.9 mV, by 4.9 mV, on the schematic, and from 256.5 mV to 251.8 mV after extraction (sign-off runs of commits 2050116 and c7e795d). Over the 37 feasible trials of the two-objective study, ss_hot read 252.5 mV to 279.8 mV above tt, and ff_cold 151.0 mV to 172.4 mV below it. The error at ss_hot is therefore at least the 3.3 V error plus about 252 mV, and the held-error row, which the study holds to -15 mV, bounds the 3.3 V error from below. Of the 14 trials that read less corner error than the accepted point, 7 were past the held-error row, 12 past the acquire bench's gap of 12 mV and 5 past the acquisition time. The held-error row and the gap between the captured and the settled out of the acquire bench stop sizing alone there. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The 27 mV spread of ss_hot less tt over the study is what the second-order terms leave. The levers of the Temperature section of the plan, a bias current of chosen temperature coefficient and a drop in series with the follower, remain.
+Sizing alone moved the corner error from 258.8 mV at the equations' point to 253.9 mV, by 4.9 mV, on the schematic, and from 256.5 mV to 251.8 mV after extraction (sign-off runs of commits 2050116 and c7e795d). Over the 37 feasible trials of the two-objective study, ss_hot read 252.5 mV to 279.8 mV above tt, and ff_cold 151.0 mV to 172.4 mV below it. In every feasible trial the error at ss_hot was the 3.3 V error plus at least 252 mV, and the held-error row, which the study holds to -15 mV, bounds the 3.3 V error from below. Of the 14 trials that read less corner error than the accepted point, 7 were past the held-error row, 12 past the acquire bench's gap of 12 mV and 5 past the acquisition time. The held-error row and the gap between the captured and the settled out of the acquire bench stop sizing alone there. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The 27 mV spread of ss_hot less tt over the study is what the second-order terms leave. The levers of the Temperature section of the plan, a bias current of chosen temperature coefficient and a drop in series with the follower, remain.
 
 The accepted sizing is trial 83. It has MN4 with 11 fingers and MN6 with 12 against MN5's 10, a 12 % larger hold capacitor, a 2.6 % longer bias resistor and MN2 at 3.03 um, with the other sizes of the equations' point. Its layout is 10401 um2 against 7706 um2 for the equations' point. The area estimate of the sizing gave 11685 um2, 12 % above the drawn layout, where it had met the layouts of fourteen earlier sizings within 4 %. Refitted afterwards by least squares to the Magic layouts of the 150 distinct sizings that the three studies drew, it meets them within 11.3 % (two beyond 10 %) and gives 10621 um2 for trial 83. No trial of the reference run came near the area row, whose largest estimate by the earlier fit was 14107 um2 against 20000 um2. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. On the netlist extracted from its layout, the same 300 confirmation seeds gave 299 passes (Wilson 0.981 to 0.999), a mean of -43.5 mV and a sigma of 5.86 mV, against -41.0 mV and 4.82 mV on the schematic (``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice`` on commit 173a45a). signoff run passed on commit c7e795d with a held error of -10.5 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.737 us (ss_hot) and a supply current of up to 17.2 uA (ff_cold, 3.6 V).
 

@@ -141,3 +141,8 @@ def test_one_sample_gives_no_normal_fit(tmp_path, capsys):
 def test_refresh_has_nothing_to_calibrate(capsys):
     assert cli.main(["size", "detector", "--kit", "sky130", "--refresh", "--calibrate", "build/extracted/detector.spice"]) == 2
     assert "--refresh keeps the sizes" in capsys.readouterr().err
+
+
+def test_sim_refuses_an_unknown_corner(capsys):
+    assert cli.main(["sim", "detector", "capture_short", "--kit", "sky130", "--samples", "2", "--corner", "nokit"]) == 2
+    assert "no corner 'nokit'" in capsys.readouterr().err
