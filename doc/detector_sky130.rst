@@ -3,9 +3,9 @@
 Detector on sky130
 ==================
 
-The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing is trial 83 of the optimiser's study detector_sky130_both_seed1_samples32 (sampler seed 1, 100 trials of 32 samples), which refined the sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at the extreme corners. It was the point of the study's front with the least corner error to pass 300 of 300 fresh samples at tt and 3.0 V (Wilson 0.987 to 1.000), and doc/optimiser.rst compares it with the methods it replaces.
+The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing is trial 83 of the optimiser's study detector_sky130_both_seed1_samples32 (sampler seed 1, 100 trials of 32 samples), which refined the sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at the extreme corners. It was the point of the study's front with the least corner error to pass 300 of 300 fresh samples at tt and 3.0 V (Wilson 0.987 to 1.000). The reference run of the *Optimiser* document compares it with the methods that it replaces.
 
-The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 173a45a, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 35a6f47, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
