@@ -119,7 +119,7 @@ class Result:
 
 
 def run(circuit, bench, corner, seeds, limit, kit="sky130", folder="build/runs/montecarlo", workers=None,
-        batch=None, fails_allowed=None, label=None, progress=print):
+        batch=None, fails_allowed=None, label=None, progress=print, block="detector"):
     """Monte Carlo of one capture bench at one corner, a deck a seed, in batches with a progress line each.
 
     With fails_allowed, the run stops after the batch in which more samples than that have failed the limit, because
@@ -127,7 +127,7 @@ def run(circuit, bench, corner, seeds, limit, kit="sky130", folder="build/runs/m
     seeds = list(seeds)
     if not seeds:
         raise MonteCarloError("no seeds to run")
-    body = benches.body("detector", bench, circuit)
+    body = benches.body(block, bench, circuit)
     label = label or f"{bench} {corner.name} {corner.vdd:g} V"
     size = batch or 4 * (workers or len(os.sched_getaffinity(0)))
     worsts, failed, done = [], [], []

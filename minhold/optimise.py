@@ -1,4 +1,3 @@
-import dataclasses
 import json
 import math
 import os
@@ -189,33 +188,21 @@ def candidate(base, params, fits, resistors, kit):
 
 # benches of one point
 
-def _corners():
-    found = spec.corners(spec.configuration(BLOCK, "sky130"))
-    return [found[name] for name in ("tt", "ss_hot", "ff_cold")]
-
-
-def _at(corner, row):
-    """The corner with the supply and temperature of a row's at table in place."""
-    settings = row.get("at", {})
-    return dataclasses.replace(corner, vdd=float(settings.get("vdd", corner.vdd)),
-                               temp=float(settings.get("temp", corner.temp)))
-
-
 def corner_decks(circuit, kit, rows, capture="capture_short"):
     """The decks of the binding rows at tt and both extreme corners, each named by bench and corner."""
     decks = []
     droop = rows["droop"]
     peaks = droop["at"]["vpeak"]
-    for corner in _corners():
+    for corner in spec.sign_off_corners(BLOCK, kit):
         decks.append(ngspice.Deck(f"{capture}_{corner.name}", benches.body(BLOCK, capture, circuit), corner, kit=kit,
                                   wants=("error_mv",)))
         decks.append(ngspice.Deck(f"acquire_{corner.name}", benches.body(BLOCK, "acquire", circuit), corner, kit=kit,
                                   wants=("time_us", "gap_mv")))
         decks.append(ngspice.Deck(f"supply_{corner.name}", benches.body(BLOCK, "supply", circuit),
-                                  _at(corner, rows["supply_current"]), kit=kit, wants=("idd_ua",)))
+                                  spec.at(corner, rows["supply_current"]), kit=kit, wants=("idd_ua",)))
         for peak in peaks if isinstance(peaks, list) else [peaks]:
             decks.append(ngspice.Deck(f"droop_{corner.name}_{peak:g}", benches.body(BLOCK, "droop", circuit),
-                                      _at(corner, droop), kit=kit, wants=("droop_mv_per_ms",),
+                                      spec.at(corner, droop), kit=kit, wants=("droop_mv_per_ms",),
                                       params={"vpeak": peak, "vrest": droop["at"]["vrest"]}))
     return decks
 
@@ -244,11 +231,11 @@ def judge(figures, rows, area):
     """{constraint: how far past its row} from the figures of corner_decks, a figure that is missing counting as
     NO_VALUE past."""
 
-    def worst(prefix, figure, row, margin=0.0, scale=1.0):
+    def worst(prefix, figure, row, margin=0.0):
         values = [one.get(figure) for name, one in figures.items() if name.startswith(prefix)]
         if not values or any(value is None for value in values):
             return NO_VALUE
-        return max(past(value, row, margin) for value in values) / scale
+        return max(past(value, row, margin) for value in values)
 
     acquisition = rows["acquisition"]
     gaps = [one.get("gap_mv") for name, one in figures.items() if name.startswith("acquire_")]
@@ -297,16 +284,15 @@ def evaluate(sizes, kit, rows, objective, seeds, workers=None, folder="build/run
     for deck, found in zip(decks, ngspice.run(decks, folder, workers, keep_errors=True)):
         figures[deck.name] = {} if isinstance(found, ngspice.RunError) else found
     readings = {}
-    for corner in _corners():
+    for corner in spec.sign_off_corners(BLOCK, kit):
         found = figures[f"capture_short_{corner.name}"]
         if "error_mv" in found:
             readings[corner.name] = montecarlo.sample_worst(found, f"capture_short_{corner.name}")
     found = Evaluation(sizes, judge(figures, rows, detector.area(sizes)), readings)
     if objective != "typical" and found.feasible:
-        yield_row = rows["yield_3v0"]
-        corner = _at(_corners()[0], yield_row)
+        corner = spec.at(spec.sign_off_corners(BLOCK, kit)[0], rows["yield_3v0"])
         found.batch = montecarlo.run(circuit, "capture_short", corner, seeds, detector.YIELD_LIMIT, kit=kit,
-                                          folder=f"{folder}/montecarlo", workers=workers, progress=progress)
+                                     folder=f"{folder}/montecarlo", workers=workers, progress=progress)
     return found
 
 
@@ -405,14 +391,15 @@ def passes_confirmation(result):
     return result.passes >= CONFIRM_PASSES
 
 
-def confirm(sizes, kit, workers=None, folder="build/runs/confirm", progress=print, label="confirmation"):
-    """The full capture bench at tt and 3.0 V on seeds that no study uses, stopped once it can't pass."""
+def confirm(sizes, kit, workers=None, folder="build/runs/confirm", progress=print, label="confirmation", stop=True):
+    """The full capture bench at tt and 3.0 V on seeds that no study uses, stopped once it can't pass unless stop is
+    false, as the reference run scores every method on all of them."""
     rows = spec.rows(spec.configuration(BLOCK, kit))
     circuit = netlist.render(BLOCK, {"kit": kit, "devices": sizes})
-    return montecarlo.run(circuit, "capture", _at(_corners()[0], rows["yield_3v0"]),
+    return montecarlo.run(circuit, "capture", spec.at(spec.sign_off_corners(BLOCK, kit)[0], rows["yield_3v0"]),
                           montecarlo.confirm_seeds(CONFIRM_SAMPLES), detector.YIELD_LIMIT, kit=kit, folder=folder,
-                          workers=workers, fails_allowed=CONFIRM_SAMPLES - CONFIRM_PASSES, label=label,
-                          progress=progress)
+                          workers=workers, fails_allowed=CONFIRM_SAMPLES - CONFIRM_PASSES if stop else None,
+                          label=label, progress=progress)
 
 
 def accept(points, run_confirmation):
@@ -532,11 +519,12 @@ def summary(run, chosen, result):
 
 
 def notes(run, chosen, result):
-    low, high = result.interval
-    seeds = montecarlo.confirm_seeds(CONFIRM_SAMPLES)
-    return [f"optimiser: study {run.study.study_name} in {run.url or sizing.shown(default_storage())}, sampler seed",
-            f"{run.seed}, {run.trials} trials of {run.samples} samples, run {history(run.study)}; the point is trial",
-            f"{chosen.number} of the front, normal-fit yield {chosen.values[0]:.4f} and corner error",
+    """The optimiser table in words, for the sizing file's header."""
+    record = summary(run, chosen, result)
+    return [f"optimiser: study {record['study']} in {record['storage']}, sampler seed {record['seed']},",
+            f"{record['trials']} trials of {record['samples']} samples, run {record['history']}; the point is trial",
+            f"{record['trial']} of the front, normal-fit yield {chosen.values[0]:.4f} and corner error",
             f"{chosen.values[1]:.1f} mV in the study;",
-            f"confirmation: {result.passes} of {result.count} passes (Wilson {low:.3f} to {high:.3f}) on seeds",
-            f"{seeds[0]} to {seeds[-1]}, full capture bench on the schematic at tt and 3.0 V"]
+            f"confirmation: {record['confirmed_passes']} of {record['confirmed_samples']} passes (Wilson "
+            f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}) on seeds",
+            f"{record['confirmation_seeds']}, full capture bench on the schematic at tt and 3.0 V"]

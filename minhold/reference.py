@@ -34,7 +34,7 @@ def score_decks(circuit, kit, method):
     decks.append(ngspice.Deck(f"{method}_acquire_ss_hot", benches.body(optimise.BLOCK, "acquire", circuit),
                               known["ss_hot"], kit=kit, wants=("time_us",)))
     decks.append(ngspice.Deck(f"{method}_supply_ff_cold", benches.body(optimise.BLOCK, "supply", circuit),
-                              optimise._at(known["ff_cold"], rows["supply_current"]), kit=kit, wants=("idd_ua",)))
+                              spec.at(known["ff_cold"], rows["supply_current"]), kit=kit, wants=("idd_ua",)))
     return decks
 
 
@@ -180,12 +180,8 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
         if method == "both":
             result = accepted
         else:
-            circuit = netlist.render(optimise.BLOCK, {"kit": kit.name, "devices": sizes})
-            yield_row = spec.rows(spec.configuration(optimise.BLOCK, kit.name))["yield_3v0"]
-            result = montecarlo.run(circuit, "capture", optimise._at(optimise._corners()[0], yield_row),
-                                    montecarlo.confirm_seeds(optimise.CONFIRM_SAMPLES), detector.YIELD_LIMIT,
-                                    kit=kit.name, folder=folder / method, workers=workers, progress=progress,
-                                    label=f"score of {method}")
+            result = optimise.confirm(sizes, kit.name, workers, folder / method, progress, f"score of {method}",
+                                      stop=False)
         results[method] = result
         rows.append({**score(method, sizes, kit.name, result, workers, folder / method),
                      "trial": "" if trial is None else trial.number})

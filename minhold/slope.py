@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import benches, kits, ngspice
+from . import benches, kits, ngspice, spec
 
 # bias resistor length factors, for about -10 %, 0 and +10 % of current
 VARIANTS = (("minus", 1 / 0.9), ("nominal", 1.0), ("plus", 1 / 1.1))
@@ -29,10 +29,8 @@ class Slope:
         return log_points(self.currents, self.centres)
 
 
-def corners():
-    return (ngspice.Corner("tt", "tt", 3.3, 27.0, "typ", "typ"),
-            ngspice.Corner("ss_hot", "ss", 3.0, 125.0, "high", "high"),
-            ngspice.Corner("ff_cold", "ff", 3.6, -40.0, "low", "low"))
+def corners(kit="sky130"):
+    return tuple(spec.sign_off_corners("detector", kit))
 
 
 def scaled(netlist_text, factor, kit="sky130"):

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 from . import ngspice, sizing
@@ -63,3 +64,15 @@ def bound(row, key):
     if not sizing.is_number(value):
         raise SpecError(f"row {row.get('name')} has no {key}")
     return float(value)
+
+
+def sign_off_corners(block, kit):
+    """The corners of a block's sign-off configuration, tt and both extremes, in its order."""
+    return list(corners(configuration(block, kit)).values())
+
+
+def at(corner, row):
+    """The corner with the supply and temperature of a row's at table in place."""
+    settings = row.get("at", {})
+    return dataclasses.replace(corner, vdd=float(settings.get("vdd", corner.vdd)),
+                               temp=float(settings.get("temp", corner.temp)))

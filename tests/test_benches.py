@@ -42,13 +42,13 @@ def run(tmp_path, *arguments, **options):
     return ngspice.run([bench(*arguments, **options)], tmp_path)[0]
 
 
-def capture(tmp_path, errors=None, levels=None):
+def capture(tmp_path, errors=None, levels=None, name="capture", readings=READINGS):
     """Capture figures of a stand-in that reads each peak so far plus an error in mV, and 0 V between readings."""
     points = [(0, 0)]
-    for name, (time, peak) in READINGS.items():
-        value = (levels or {}).get(name, peak + (errors or {}).get(name, 0) / 1000)
+    for reading, (time, peak) in readings.items():
+        value = (levels or {}).get(reading, peak + (errors or {}).get(reading, 0) / 1000)
         points += [(time - 3e-6, 0), (time - 2e-6, value), (time + 2e-6, value), (time + 3e-6, 0)]
-    return run(tmp_path, "capture", standin(points))
+    return run(tmp_path, name, standin(points))
 
 
 def settling(*tail, start=0.0):
@@ -129,11 +129,7 @@ SHORT = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "step101": (1070.4e-6
 
 
 def short_capture(tmp_path, errors=None):
-    points = [(0, 0)]
-    for name, (time, peak) in SHORT.items():
-        value = peak + (errors or {}).get(name, 0) / 1000
-        points += [(time - 3e-6, 0), (time - 2e-6, value), (time + 2e-6, value), (time + 3e-6, 0)]
-    return run(tmp_path, "capture_short", standin(points))
+    return capture(tmp_path, errors, name="capture_short", readings=SHORT)
 
 
 def test_short_capture_reads_at_the_hand_times(tmp_path):

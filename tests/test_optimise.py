@@ -30,6 +30,16 @@ def result(passes, count=300, stopped=False):
     return montecarlo.Result(tuple(range(count)), worsts, (), 60.0, stopped)
 
 
+# the conditions of a row
+
+def test_row_conditions_replace_supply_and_temperature():
+    tt, ss_hot, ff_cold = spec.sign_off_corners("detector", "sky130")
+    assert (tt.name, ss_hot.name, ff_cold.name) == ("tt", "ss_hot", "ff_cold")
+    assert spec.at(ss_hot, ROWS["supply_current"]).vdd == 3.6 and spec.at(ss_hot, ROWS["supply_current"]).temp == 125
+    assert spec.at(ff_cold, ROWS["droop"]).temp == 27 and spec.at(ff_cold, ROWS["droop"]).vdd == 3.6
+    assert spec.at(ss_hot, ROWS["acquisition"]) == ss_hot
+
+
 # acceptance
 
 @pytest.mark.parametrize("passes, accepted", [(292, False), (293, True), (300, True)])
