@@ -21,16 +21,22 @@ build/gds/detector.gds: layout/sky130/detector.tcl build/netlist/sky130/detector
 	SIZES=build/netlist/sky130/detector_sizes.tcl GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/detector.tcl </dev/null
 
 # sizing from the equations, with the devices fitted again at the sized widths, then aimed again on the netlist
-# extracted from its own layout
+# extracted from its own layout; an optimised sizing is replaced only with REPLACE=1
+REPLACE ?=
+SIZE = $(PYTHON) -m minhold size detector --kit $(KIT) $(if $(REPLACE),--replace-optimised) $(JOBS_OPTION)
+
 size:
+	@if [ -z "$(REPLACE)" ] && grep -q '^\[optimiser\]' designs/detector/$(KIT).toml; then \
+		echo "make size: designs/detector/$(KIT).toml holds the optimiser's accepted sizing; make size REPLACE=1" \
+			"replaces it by the equations' own" >&2; exit 2; fi
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
-	$(PYTHON) -m minhold size detector --kit $(KIT) $(JOBS_OPTION)
+	$(SIZE)
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
-	$(PYTHON) -m minhold size detector --kit $(KIT) $(JOBS_OPTION)
+	$(SIZE)
 	$(MAKE) netlist layout
 	signoff extract signoff/detector_$(KIT).toml detector $(CORES_OPTION)
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
-	$(PYTHON) -m minhold size detector --kit $(KIT) --calibrate build/extracted/detector.spice $(JOBS_OPTION)
+	$(SIZE) --calibrate build/extracted/detector.spice
 	$(MAKE) netlist layout
 
 # the study of 3.0 V yield and corner error, and the reference runs beside it; both replace the sizing file by the

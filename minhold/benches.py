@@ -14,11 +14,11 @@ def body(block, name, circuit):
     return circuit + "\n" + "\n".join(path.read_text().split("\n")[1:])
 
 
-def capture_centre(circuit, kit, folder="build/runs/size", workers=None):
+def capture_centre(circuit, kit, folder="build/runs/size", workers=None, progress=None):
     """Centre of the capture bench's readings at tt and 3.3 V (mV), and the readings."""
     deck = ngspice.Deck("capture_centre", body("detector", "capture", circuit), ngspice.Corner("tt", "tt", 3.3, 27.0),
                         kit=kit, wants=("error_mv",))
-    return readings_centre(ngspice.run([deck], folder, workers)[0], deck.name)
+    return readings_centre(ngspice.run([deck], folder, workers, progress=progress)[0], deck.name)
 
 
 def readings_centre(figures, where):
@@ -73,8 +73,8 @@ print out_v tail_v node_a_v pull_up_a error_mv
                         wants=("held", "out_v", "tail_v", "node_a_v", "pull_up_a", "error_mv"))
 
 
-def static_balance(circuit, kit, peaks, corner=None, folder="build/runs/balance", workers=None):
+def static_balance(circuit, kit, peaks, corner=None, folder="build/runs/balance", workers=None, progress=None):
     """{peak: figures of the DC balance}: the held voltage, out, tail, node a, the pull-up current and the error."""
     corner = corner or ngspice.Corner("tt", "tt", 3.3, 27.0)
     decks = [balance_deck(circuit, kit, peak, corner) for peak in peaks]
-    return dict(zip(peaks, ngspice.run(decks, folder, workers)))
+    return dict(zip(peaks, ngspice.run(decks, folder, workers, progress=progress)))

@@ -65,6 +65,8 @@ def main(argv=None):
                          help="netlist of the committed sizing, such as the extracted one, to measure the lag of node a on")
     command.add_argument("--refresh", action="store_true",
                          help="keep the committed optimised sizes and rewrite their point from the current fits")
+    command.add_argument("--replace-optimised", action="store_true",
+                         help="replace an optimised sizing by the equations' own, which is refused without it")
     command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
 
     command = commands.add_parser("datasheet", help="write a block's datasheet from its last whole sign-off run")
@@ -104,6 +106,15 @@ def main(argv=None):
                                                     "yield-only sizing on the same seeds, then accept as optimise does")
     study_options(command, kit_help)
 
+    command = commands.add_parser("trials", help="write doc/optimiser_trials.csv again from the stored studies of a "
+                                                 "reference run")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--samples", type=count, required=True, metavar="N", help="the studies' sample count")
+    command.add_argument("--seed", type=count, required=True, metavar="N", help="the studies' sampler seed")
+    command.add_argument("--storage", metavar="URL",
+                         help="Optuna storage URL, an SQLite file under build/optimise by default")
+
     arguments = parser.parse_args(argv)
     try:
         return globals()["_" + arguments.command](arguments)
@@ -142,17 +153,36 @@ def _characterise(arguments):
     shapes = sorted(set(shapes))
 
     requests = [(device, length, width, corner) for corner in devices.CORNERS for device, length, width in shapes]
-    fits = devices.characterise(requests, arguments.kit, workers=arguments.jobs)
+    fits = devices.characterise(requests, arguments.kit, workers=arguments.jobs, progress=_flushed)
     print(f"{'device':6} {'l um':>5} {'w um':>6} {'corner':7} {'vt V':>6} {'kp uA/V2':>8} {'lambda':>7} {'swing':>6} "
           f"{'n':>5} {'gamma':>6}")
     for one in fits:
         print(f"{one.device:6} {one.length:5g} {one.width:6g} {one.corner:7} {one.vt:6.3f} {one.kp:8.1f} "
               f"{one.lambda_:7.4f} {one.swing:6.1f} {one.n:5.2f} {one.gamma:6.3f}")
-    resistors = devices.resistor_fits(arguments.kit, workers=arguments.jobs)
+    resistors = devices.resistor_fits(arguments.kit, workers=arguments.jobs, progress=_flushed)
     for name, (per_um, fixed) in resistors.items():
         print(f"hires  {name:7} {per_um / 1e3:8.2f} kohm/um {fixed / 1e3:8.2f} kohm")
     print(f"wrote {devices.write_fits(arguments.kit, fits, command, resistors=resistors)}")
     return 0
+
+
+def keep_optimised(path, block, kit):
+    """Refuses to size over the optimiser's accepted sizing, which the datasheet and the sign-off describe."""
+    if not path.exists():
+        return
+    record = sizing.load(path, block).get("optimiser")
+    if record:
+        raise sizing.SizingError(
+            f"{sizing.shown(path)} holds the optimiser's accepted sizing (trial {record.get('trial')} of "
+            f"{record.get('study')}), which the equations' own would replace; give --replace-optimised, or run "
+            "make size REPLACE=1, to replace it")
+
+
+def temperature_split(terms, coefficient, bias_coefficient):
+    """The held error's temperature coefficient and its terms, as minhold size prints them."""
+    lines = [f"error at tt, 3.3 V from -40 C to 125 C: {coefficient:+.3f} mV/K at {detector.PEAKS[1]:g} V, "
+             f"the bias current moving {bias_coefficient:+.3f} %/K"]
+    return lines + [f"  {name:24} {value:+.3f} mV/K" for name, value in terms.items()]
 
 
 def _size(arguments):
@@ -167,6 +197,8 @@ def _size(arguments):
     coefficients = {generic: kit.mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
     command = f"minhold size {arguments.block} --kit {kit.name}"
     path = sizing.path_of(arguments.block, kit.name)
+    if not arguments.replace_optimised:
+        keep_optimised(path, arguments.block, kit.name)
 
     # the readings lie above the equations by their model error, which a DC balance of the schematic measures,
     # and by the lag of node a after each peak, which one capture run measures on top of it
@@ -179,9 +211,9 @@ def _size(arguments):
         where = "the schematic of the uncorrected sizing"
     schematic = netlist.render(arguments.block, {"kit": kit.name, "devices": measured_sizes})
     circuit = benches.read_netlist(arguments.calibrate) if arguments.calibrate else schematic
-    static = benches.static_balance(schematic, kit.name, detector.PEAKS, workers=arguments.jobs)
+    static = benches.static_balance(schematic, kit.name, detector.PEAKS, workers=arguments.jobs, progress=_flushed)
     static_centre = detector.middle(one["error_mv"] for one in static.values())
-    measured, _ = benches.capture_centre(circuit, kit.name, workers=arguments.jobs)
+    measured, _ = benches.capture_centre(circuit, kit.name, workers=arguments.jobs, progress=_flushed)
     model_offset = static_centre - detector.equation_centre(measured_sizes, fits, resistors)
     lag_offset = measured - static_centre
     found = detector.design(fits, resistors, coefficients, model_offset + lag_offset)
@@ -210,10 +242,9 @@ def _size(arguments):
     sizing.replace(path, data)
     for key, value in point.items():
         print(f"{key:28} {value:10.3f}")
-    print(f"\nerror at tt, 3.3 V from -40 C to 125 C: {coefficient:+.3f} mV/K at {detector.PEAKS[1]:g} V, "
-          f"the bias current moving {bias_coefficient:+.3f} %/K")
-    for name, value in terms.items():
-        print(f"  {name:24} {value:+.3f} mV/K")
+    print()
+    for line in temperature_split(terms, coefficient, bias_coefficient):
+        print(line)
     print("error predicted, mV: " + ", ".join(f"{corner} {value:+.1f}" for corner, value in predicted.items()))
     for name, width in detector.unfitted(found.sizes, fits):
         print(f"note: {name} is taken from the fit at {width:g} um, not at its own finger width; characterise and size again")
@@ -242,7 +273,7 @@ def _slope(arguments):
     equations = detector.current_slopes(sizes, devices.load_fits(kit.name), devices.load_resistors(kit.name),
                                         [corner.name for corner in slope.corners()])
 
-    found = slope.measure(circuit, kit.name, workers=arguments.jobs)
+    found = slope.measure(circuit, kit.name, workers=arguments.jobs, progress=_flushed)
     print(f"{'corner':8} {'idd uA':>26} {'centre mV':>26} {'slope V':>8} {'equations V':>11}")
     for name, one in found.items():
         currents = " ".join(f"{current:8.3f}" for current in one.currents)
@@ -267,7 +298,8 @@ def _tried(tried):
     for trial, result in tried:
         low, high = result.interval
         verdict = "accepted" if optimise.passes_confirmation(result) else "refused"
-        print(f"trial {trial.number}: corner error {trial.values[1]:.1f} mV, {result.passes} of {result.count} "
+        print(f"trial {trial.number}: margin {trial.values[0]:.2f} sigma, corner error {trial.values[1]:.1f} mV, "
+              f"{result.passes} of {result.count} "
               f"passes{' before it stopped' if result.stopped else ''} (Wilson {low:.3f} to {high:.3f}), {verdict}")
 
 
@@ -282,13 +314,13 @@ def _optimise(arguments):
     base = optimise.equations_point(kit, fits, resistors)
     study = optimise.run_study("both", base, fits, resistors, kit, arguments.trials, arguments.samples,
                                arguments.seed, arguments.storage, arguments.jobs, _flushed)
-    chosen, result, tried = optimise.accept_front(study, kit, arguments.jobs, _flushed)
+    chosen, result, tried = optimise.accept_study(study, kit, arguments.jobs, _flushed)
     _tried(tried)
     if chosen is None:
-        print(f"no point of the front passed {optimise.CONFIRM_PASSES} of {optimise.CONFIRM_SAMPLES}; the sizing is "
+        print(f"no feasible trial passed {optimise.CONFIRM_PASSES} of {optimise.CONFIRM_SAMPLES}; the sizing is "
               "left as it was")
         return 1
-    run = optimise.Study(study, arguments.storage, arguments.seed, arguments.trials, arguments.samples)
+    run = optimise.Study(study, arguments.storage, arguments.seed, arguments.trials, arguments.samples, kit.name)
     path = optimise.write_sizing(base, chosen, result, run, kit, fits, resistors, _study_command(arguments, "optimise"))
     print(f"wrote {path}")
     return 0
@@ -308,6 +340,15 @@ def _reference(arguments):
               f"{row['wilson_high']:.3f}), mean {row['mean_mv']:.1f} mV, sigma {row['sigma_mv']:.2f} mV, tt "
               f"{row['tt_mv']:.1f}, ss_hot {row['ss_hot_mv']:.1f}, ff_cold {row['ff_cold_mv']:.1f} mV")
     print(f"wrote {reference.CSV}, {reference.TABLE}, {reference.FRONT}, {reference.HISTOGRAM} and {path}")
+    return 0
+
+
+def _trials(arguments):
+    kit = kits.get(arguments.kit)
+    command = f"minhold trials {arguments.block} --kit {kit.name} --samples {arguments.samples} --seed {arguments.seed}"
+    if arguments.storage:
+        command += f" --storage {arguments.storage}"
+    print(f"wrote {reference.stored_trials(kit, arguments.samples, arguments.seed, arguments.storage, command)}")
     return 0
 
 

@@ -47,7 +47,8 @@ def origin(data):
         return (f"Its sizing is trial {record['trial']} of the optimiser's study {record['study']} (sampler seed "
                 f"{record['seed']}, {record['trials']} trials of {record['samples']} samples), which refined the "
                 "sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at "
-                f"the extreme corners. It was the point of the study's front with the least corner error to pass "
+                f"the extreme corners. It came from group {record['group']} of the acceptance order, with a margin of "
+                f"{record['margin_z']:.2f} sigma in the study, and was the first to pass "
                 f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples at tt and 3.0 V (Wilson "
                 f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}). The reference run of the *Optimiser* "
                 "document compares it with the methods that it replaces.")

@@ -6,6 +6,7 @@ import numpy
 
 from . import devices, sizing
 from .area import estimate as layout_area
+from .netlist import segment_length
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -16,7 +17,7 @@ LOW_SUPPLY = 3.0
 PEAKS = (1.0, 1.3, 1.6)
 LOAD_CAP = 2e-12
 
-# MIM density and the width of the xhigh poly resistor, as the kit draws them
+# MIM density and the width of the high poly resistor, as the kit draws them
 CAP_DENSITY = 2e-15
 RESISTOR_WIDTH = 0.35
 SLOPE = 50e3
@@ -48,7 +49,8 @@ PULL_UP_FINGERS = 4
 FINGER = 8.0
 CAP_UNIT = 22.4
 CAP_UNITS = 2
-SEGMENTS = 5
+# the resistor is folded into segments of at most this length (um), near the height of the mirror's rows
+SEGMENT_LENGTH = 20.0
 
 # allowances and budgets; the re-arm allowance is what the capture bench's 20 mV steps read
 # below the repeated peaks with a pull-up of IR/10 (schematic, tt)
@@ -581,8 +583,10 @@ def mos(width, length, finger=FINGER):
 
 
 def resistance_at(sizes, resistors, corner):
+    """The bias resistor at one corner, each of its segments with its own heads."""
     per_um, fixed = resistors[CORNERS[corner][0]]
-    return per_um * sizes["R"]["l"] + fixed
+    count = sizes["R"]["segments"]
+    return count * (per_um * segment_length(sizes["R"]) + fixed)
 
 
 def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0):
@@ -602,7 +606,7 @@ def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0)
         "MN4": mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
         "MN5": mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
         "MN6": mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
-        "R": {"l": 100.0, "segments": SEGMENTS},
+        "R": {"l": 100.0, "segments": 1},
         "MN7": {"w": round(mirror_ratio * MIRROR_LENGTH / PULL_UP_LEG, 2), "l": MIRROR_LENGTH, "nf": 1},
         "MP3": {"w": PULL_UP_FINGER * PULL_UP_DIODE, "l": PULL_UP_LENGTH, "nf": PULL_UP_DIODE},
         "MP4": {"w": PULL_UP_FINGER * pull_up_fingers, "l": PULL_UP_LENGTH, "nf": pull_up_fingers},
@@ -611,8 +615,11 @@ def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0)
     # equations (1) and (2) at the reference current set the resistor
     model = models(fits, sizes, "tt")
     vgs5 = model["MN5"].vgs(REFERENCE_CURRENT, ratio(sizes, "MN5"), vds=None)
+    # every segment brings its own heads, so the length is found with the least count that keeps segments short
     per_um, fixed = resistors[fit_corner]
-    sizes["R"]["l"] = round(((SUPPLY - vgs5) / REFERENCE_CURRENT - fixed) / per_um, 2)
+    wanted = (SUPPLY - vgs5) / REFERENCE_CURRENT
+    count = next(count for count in range(1, 1000) if (wanted - count * fixed) / per_um <= count * SEGMENT_LENGTH)
+    sizes["R"] = {"l": round((wanted - count * fixed) / per_um, 2), "segments": count}
     return sizes
 
 

@@ -265,11 +265,11 @@ def gate_table(vgs, current, squares, name):
     return table
 
 
-def characterise(requests, kit="sky130", folder="build/runs/characterise", workers=None):
+def characterise(requests, kit="sky130", folder="build/runs/characterise", workers=None, progress=None):
     """Fits of (device, length, width, corner) requests, all decks in one batch."""
     requests = list(requests)
     decks = [deck(device, length, width, at, kit) for device, length, width, at in requests]
-    results = ngspice.run(decks, folder, workers)
+    results = ngspice.run(decks, folder, workers, progress=progress)
     fits = []
     for (device, length, width, at), figures, run in zip(requests, results, decks):
         try:
@@ -311,10 +311,11 @@ def resistor_deck(length, at, kit="sky130"):
     return ngspice.Deck(f"hires_l{length:g}_{at.name}", body, corner=corner, kit=kit, wants=("ohms",))
 
 
-def resistor_fits(kit="sky130", folder="build/runs/characterise", workers=None):
+def resistor_fits(kit="sky130", folder="build/runs/characterise", workers=None, progress=None):
     """{corner: (ohms per um, fixed ohms)} of the bias resistor, from two lengths at each fit corner."""
     requests = [(length, at) for at in CORNERS for length in RESISTOR_LENGTHS]
-    results = ngspice.run([resistor_deck(length, at, kit) for length, at in requests], folder, workers)
+    results = ngspice.run([resistor_deck(length, at, kit) for length, at in requests], folder, workers,
+                          progress=progress)
     found = {}
     for at in CORNERS:
         (short, long_), = [[figures["ohms"] for (length, where), figures in zip(requests, results) if where is at]]

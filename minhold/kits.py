@@ -90,14 +90,14 @@ SKY130 = Kit(
                        {"l": (0.5, 20.0), "finger": (0.42, 100.0)}),
         "mim": Device("sky130_fd_pr__cap_mim_m3_1", "w={w:g} l={l:g} m={m:d}", "cap",
                       {"l": (2.0, 30.0), "w": (2.0, 30.0)}),
-        "hires": Device("sky130_fd_pr__res_xhigh_po_0p35", "l={l:g}", "res",
+        "hires": Device("sky130_fd_pr__res_high_po_0p35", "l={l:g}", "res",
                         {"segment": (0.5, 200.0)}),
     },
     spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
     passives={"typ": "typ", "low": "low", "high": "high"},
     layout=True,
     mismatch={"nmos": "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5", "pmos": "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
-              "hires": "sw_mm_sky130_fd_pr__res_xhigh_po"},
+              "hires": "sw_mm_sky130_fd_pr__res_high_po"},
 )
 
 KITS = {kit.name: kit for kit in (SKY130,)}

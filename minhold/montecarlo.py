@@ -74,19 +74,55 @@ def sample_worst(figures, where):
     return worst(found.values())
 
 
+def sample_extremes(figures, where):
+    """(highest, lowest) capture reading of one sample (mV), from every reading that the bench prints."""
+    _, found = benches.readings_centre(figures, where)
+    return max(found.values()), min(found.values())
+
+
+def _side(values, what):
+    values = list(values)
+    if len(values) < 2:
+        raise MonteCarloError(f"{len(values)} {what} readings give no margin")
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise MonteCarloError(f"a {what} reading is missing or not a finite number")
+    sigma = statistics.stdev(values)
+    if sigma == 0:
+        raise MonteCarloError(f"the {what} readings have a sigma of zero, so they give no margin")
+    return statistics.fmean(values), sigma
+
+
+def margin(highs, lows, limit):
+    """Margin in sigmas of the readings to +-limit, the lesser of the highest readings' to +limit and the lowest
+    readings' to -limit; a sample's signed worst would split a centred design into two groups."""
+    if not (isinstance(limit, (int, float)) and limit > 0):
+        raise MonteCarloError(f"limit {limit!r} is not positive")
+    high_mean, high_sigma = _side(highs, "highest")
+    low_mean, low_sigma = _side(lows, "lowest")
+    return min((limit - high_mean) / high_sigma, (low_mean + limit) / low_sigma)
+
+
 @dataclass(frozen=True)
 class Result:
-    """One Monte Carlo batch: each sample's worst reading, in seed order, and the samples that gave no value."""
+    """One Monte Carlo batch: each sample's highest and lowest reading, in seed order, and the samples that gave no
+    value."""
 
     seeds: tuple
-    worsts: tuple
+    highs: tuple
+    lows: tuple
     failed: tuple
     limit: float
     stopped: bool = False
 
     @property
+    def worsts(self):
+        """Each sample's reading of the larger magnitude, sign kept."""
+        return tuple(high if abs(high) >= abs(low) else low for high, low in zip(self.highs, self.lows))
+
+    @property
     def count(self):
-        return len(self.worsts) + len(self.failed)
+        return len(self.highs) + len(self.failed)
 
     @property
     def passes(self):
@@ -99,6 +135,13 @@ class Result:
     @property
     def fitted_yield(self):
         return normal_yield(self.worsts, self.limit) * len(self.worsts) / self.count
+
+    @property
+    def margin(self):
+        """The margin in sigmas; a sample that gave no value leaves the batch without one."""
+        if self.failed:
+            raise MonteCarloError(f"{len(self.failed)} sample(s) gave no reading, seed {self.failed[0]} first")
+        return margin(self.highs, self.lows, self.limit)
 
     @property
     def mean(self):
@@ -114,7 +157,13 @@ class Result:
         found = {"samples": self.count, "passes": self.passes, "failed": len(self.failed), "wilson_low": low,
                  "wilson_high": high, "stopped": self.stopped}
         if len(self.worsts) >= 2:
-            found.update(fitted_yield=self.fitted_yield, mean_mv=self.mean, sigma_mv=self.sigma)
+            found.update(fitted_yield=self.fitted_yield, mean_mv=self.mean, sigma_mv=self.sigma,
+                         high_mean_mv=statistics.fmean(self.highs), high_sigma_mv=statistics.stdev(self.highs),
+                         low_mean_mv=statistics.fmean(self.lows), low_sigma_mv=statistics.stdev(self.lows))
+            try:
+                found["margin_z"] = self.margin
+            except MonteCarloError:
+                found["margin_z"] = None
         return found
 
 
@@ -130,7 +179,7 @@ def run(circuit, bench, corner, seeds, limit, kit="sky130", folder="build/runs/m
     body = benches.body(block, bench, circuit)
     label = label or f"{bench} {corner.name} {corner.vdd:g} V"
     size = batch or 4 * (workers or len(os.sched_getaffinity(0)))
-    worsts, failed, done = [], [], []
+    highs, lows, failed, done = [], [], [], []
     for start in range(0, len(seeds), size):
         part = seeds[start:start + size]
         decks = [ngspice.Deck(f"{bench}_{corner.name}_{seed}", body, corner, kit=kit, seed=seed, wants=("error_mv",),
@@ -140,12 +189,14 @@ def run(circuit, bench, corner, seeds, limit, kit="sky130", folder="build/runs/m
             try:
                 if isinstance(figures, ngspice.RunError):
                     raise figures
-                worsts.append(sample_worst(figures, deck.name))
+                high, low = sample_extremes(figures, deck.name)
+                highs.append(high)
+                lows.append(low)
             except (ngspice.RunError, MonteCarloError):
                 failed.append(seed)
-        result = Result(tuple(done), tuple(worsts), tuple(failed), limit)
+        result = Result(tuple(done), tuple(highs), tuple(lows), tuple(failed), limit)
         if progress:
             progress(f"{label}: {result.count} of {len(seeds)} samples, {result.passes} pass")
         if fails_allowed is not None and result.count - result.passes > fails_allowed:
-            return Result(tuple(done), tuple(worsts), tuple(failed), limit, stopped=len(done) < len(seeds))
-    return Result(tuple(done), tuple(worsts), tuple(failed), limit)
+            return Result(tuple(done), tuple(highs), tuple(lows), tuple(failed), limit, stopped=len(done) < len(seeds))
+    return Result(tuple(done), tuple(highs), tuple(lows), tuple(failed), limit)

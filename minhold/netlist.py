@@ -3,6 +3,8 @@ from pathlib import Path
 
 from . import kits, sizing
 
+GRID = 0.005
+
 
 def render(block, data):
     """The topology with the kit's devices and the sizing's values in place of the generic names."""
@@ -16,13 +18,31 @@ def render(block, data):
             device = kit.device(generic)
             sizes = dict(devices[name])
             if device.kind == "res":
-                sizes.pop("segments")
+                lines += segments(words, device, sizes)
+                continue
             fields = device.fields.format(**{key: int(value) if key in sizing.WHOLE else value for key, value in sizes.items()})
             line = " ".join(words[:-2] + [device.model, fields])
         elif line.startswith("*") and not line.startswith(".subckt"):
             continue
         lines.append(line)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def segment_length(sizes):
+    """Length of one resistor segment (um), on the 5 nm grid of the layout."""
+    return round(round(sizes["l"] / sizes["segments"] / GRID) * GRID, 3)
+
+
+def segments(words, device, sizes):
+    """A resistor as its drawn segments in series, each with its own heads, as the layout and its extraction have
+    them."""
+    name, first, last, body = words[0], words[1], words[2], words[3:-2]
+    count = int(sizes["segments"])
+    fields = device.fields.format(l=segment_length(sizes))
+    nets = [first, *(f"{name[1:]}_{index}" for index in range(1, count)), last]
+    suffix = (lambda index: f"_{index + 1}") if count > 1 else (lambda index: "")
+    return [" ".join([f"{name}{suffix(index)}", nets[index], nets[index + 1], *body, device.model, fields])
+            for index in range(count)]
 
 
 def layout_dict(block, data):

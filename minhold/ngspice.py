@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -110,23 +111,32 @@ def run_one(deck, folder):
     return figures
 
 
-def run(decks, folder="build/runs", workers=None, keep_errors=False):
+def run(decks, folder="build/runs", workers=None, keep_errors=False, progress=None):
     """Figures of each deck, in order; one ngspice process a deck, at most one a core that this process may use.
 
-    With keep_errors, a deck that fails gives its RunError in its place and the others still run."""
+    With keep_errors, a deck that fails gives its RunError in its place and the others still run. progress, where
+    given, receives a line as each deck finishes."""
     decks = list(decks)
     names = [deck.name for deck in decks]
     if len(set(names)) != len(names):
         raise RunError("two decks of one batch share a name, and so a run folder")
     workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(decks) or 1))
+    lock = threading.Lock()
+    finished = []
 
     def one(deck):
         try:
-            return run_one(deck, folder)
+            found = run_one(deck, folder)
         except RunError as error:
-            if keep_errors:
-                return error
-            raise
+            if not keep_errors:
+                raise
+            found = error
+        if progress:
+            with lock:
+                finished.append(deck.name)
+                state = "failed" if isinstance(found, RunError) else "done"
+                progress(f"{deck.name}: {state}, {len(finished)} of {len(decks)} decks")
+        return found
 
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(one, decks))

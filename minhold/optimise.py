@@ -38,6 +38,12 @@ CONSTRAINTS = ("equations", "held_error", "acquisition", "acquire_gap", "droop",
 NO_VALUE = 1000.0
 CONFIRM_SAMPLES = 300
 CONFIRM_PASSES = 293
+# acceptance: the corner row met with this much to spare comes first, and a margin of this many sigmas or more is
+# taken as enough, because the study's margin from 32 samples has a standard error of about 0.5
+CORNER_SPARE_MV = 5.0
+ENOUGH_Z = 5.0
+# what a trial without a margin scores
+NO_MARGIN = -NO_VALUE
 STARTUP_TRIALS = 12
 HEARTBEAT = 20
 
@@ -143,6 +149,11 @@ def start(base):
     """The equations' point in the search space, which every fresh study runs first."""
     return {**dict.fromkeys(RATIOS, 1.0), **{f"{name}_fingers": base.sizes[name]["nf"] for name in FINGERS},
             "hold_side_length": base.sizes["MN2"]["l"]}
+
+
+def start_names():
+    """Names of the study's parameters, in the order drawn."""
+    return [*RATIOS, *(f"{name}_fingers" for name in FINGERS), "hold_side_length"]
 
 
 def suggest(trial):
@@ -266,13 +277,20 @@ class Evaluation:
     def corner(self):
         return corner_error({name: self.readings[name] for name in ("ss_hot", "ff_cold") if name in self.readings})
 
+    @property
+    def margin(self):
+        """The margin in sigmas at 3.0 V, NO_MARGIN where the batch is missing or gave none."""
+        try:
+            return self.batch.margin if self.batch else NO_MARGIN
+        except montecarlo.MonteCarloError:
+            return NO_MARGIN
+
     def values(self, objective):
-        """The study's objectives: normal-fit yield at 3.0 V, the larger |error| of the extreme corners, or |error|
-        at tt and 3.3 V."""
-        yield_ = self.batch.fitted_yield if self.batch and len(self.batch.worsts) >= 2 else 0.0
+        """The study's objectives: the margin in sigmas at 3.0 V, the larger |error| of the extreme corners, or
+        |error| at tt and 3.3 V."""
         corner = abs(self.corner[1]) if {"ss_hot", "ff_cold"} <= set(self.readings) else NO_VALUE
         typical = abs(self.readings["tt"]) if "tt" in self.readings else NO_VALUE
-        return {"both": (yield_, corner), "yield": (yield_,), "typical": (typical,)}[objective]
+        return {"both": (self.margin, corner), "yield": (self.margin,), "typical": (typical,)}[objective]
 
 
 def evaluate(sizes, kit, rows, objective, seeds, workers=None, folder="build/runs/optimise", progress=print):
@@ -359,7 +377,7 @@ def feasible(trial):
 
 
 def front(trials):
-    """The feasible trials that no other feasible one beats in both yield and corner error, least corner error
+    """The feasible trials that no other feasible one beats in both margin and corner error, least corner error
     first."""
     pool = [trial for trial in trials if feasible(trial)]
 
@@ -385,6 +403,20 @@ def sizes_of(trial):
 
 # acceptance
 
+def groups(trials, corner_limit):
+    """The feasible trials of a two-objective study in the order they are confirmed, each with its group: 1, the
+    corner row met with CORNER_SPARE_MV to spare, by margin; 2, a margin of ENOUGH_Z or more, taken as equal, by
+    corner error; 3, the rest, by margin."""
+    pool = [trial for trial in trials if feasible(trial)]
+    first = [trial for trial in pool if trial.values[1] <= corner_limit - CORNER_SPARE_MV]
+    second = [trial for trial in pool if trial not in first and trial.values[0] >= ENOUGH_Z]
+    third = [trial for trial in pool if trial not in first and trial not in second]
+    by_margin = lambda trial: (-trial.values[0], trial.number)
+    return ([(1, trial) for trial in sorted(first, key=by_margin)]
+            + [(2, trial) for trial in sorted(second, key=lambda trial: (trial.values[1], trial.number))]
+            + [(3, trial) for trial in sorted(third, key=by_margin)])
+
+
 def passes_confirmation(result):
     if result.count < CONFIRM_SAMPLES and not result.stopped:
         raise OptimiseError(f"a confirmation of {result.count} samples, not {CONFIRM_SAMPLES}")
@@ -403,8 +435,8 @@ def confirm(sizes, kit, workers=None, folder="build/runs/confirm", progress=prin
 
 
 def accept(points, run_confirmation):
-    """The first of points, least corner error first, whose confirmation passes, its result, and every
-    (point, result) tried; (None, None, tried) where none passes."""
+    """The first of points, in their order, whose confirmation passes, its result, and every (point, result)
+    tried; (None, None, tried) where none passes."""
     tried = []
     for point in points:
         result = run_confirmation(point)
@@ -423,6 +455,7 @@ class Study:
     seed: int
     trials: int
     samples: int
+    kit: str = "sky130"
 
 
 def point_of(sizes, fits, resistors, offsets, target):
@@ -499,20 +532,40 @@ def run_study(objective, base, fits, resistors, kit, trials, samples, seed, url=
     return study
 
 
-def accept_front(study, kit, workers=None, progress=print):
-    """The accepted trial of a two-objective study's front, its confirmation and every confirmation tried."""
+def corner_limit(kit):
+    """The bound of the stretch corner row, which holds on both sides."""
+    row = spec.rows(spec.configuration(BLOCK, kit))["corner_error"]
+    low, high = -spec.bound(row, "min"), spec.bound(row, "max")
+    if low != high:
+        raise OptimiseError(f"the corner row is bounded at {-low:g} and {high:g} mV, not symmetrically")
+    return high
+
+
+def accept_study(study, kit, workers=None, progress=print):
+    """The accepted trial of a two-objective study, its confirmation and every (trial, confirmation) tried, the
+    trials taken in the order of groups."""
     folder = sizing.ROOT / "build" / "runs" / "confirm"
-    return accept(front(finished(study)), lambda trial: confirm(sizes_of(trial), kit.name, workers, folder,
-                                                                  progress, f"confirmation of trial {trial.number}"))
+    order = groups(finished(study), corner_limit(kit.name))
+    group = {trial.number: number for number, trial in order}
+
+    def run_confirmation(trial):
+        return confirm(sizes_of(trial), kit.name, workers, folder, progress,
+                       f"confirmation of trial {trial.number} (group {group[trial.number]})")
+
+    return accept([trial for _, trial in order], run_confirmation)
 
 
 def summary(run, chosen, result):
     """The optimiser table of the sizing file: the study, its seed, the point chosen and its confirmation."""
     low, high = result.interval
     seeds = montecarlo.confirm_seeds(CONFIRM_SAMPLES)
+    group = {trial.number: number for number, trial in groups(finished(run.study), corner_limit(run.kit))}
     return {"study": run.study.study_name, "storage": run.url or sizing.shown(default_storage()), "seed": run.seed,
-            "trials": run.trials, "samples": run.samples, "history": history(run.study), "trial": chosen.number,
-            "fitted_yield": round(chosen.values[0], 6), "corner_error_mv": round(chosen.values[1], 3),
+            "trials": run.trials, "samples": run.samples, "history": history(run.study),
+            "optuna": optuna.__version__, "trial": chosen.number, "group": group[chosen.number],
+            "margin_z": round(chosen.values[0], 4),
+            "fitted_yield": round(chosen.user_attrs["montecarlo"]["fitted_yield"], 6),
+            "corner_error_mv": round(chosen.values[1], 3),
             "confirmed_passes": result.passes, "confirmed_samples": result.count, "wilson_low": round(low, 4),
             "wilson_high": round(high, 4), "confirmation_seeds": f"{seeds[0]} to {seeds[-1]}",
             "confirmation_bench": "capture, schematic, tt, 3.0 V"}
@@ -522,9 +575,9 @@ def notes(run, chosen, result):
     """The optimiser table in words, for the sizing file's header."""
     record = summary(run, chosen, result)
     return [f"optimiser: study {record['study']} in {record['storage']}, sampler seed {record['seed']},",
-            f"{record['trials']} trials of {record['samples']} samples, run {record['history']}; the point is trial",
-            f"{record['trial']} of the front, normal-fit yield {chosen.values[0]:.4f} and corner error",
-            f"{chosen.values[1]:.1f} mV in the study;",
+            f"{record['trials']} trials of {record['samples']} samples, run {record['history']}, Optuna",
+            f"{record['optuna']}; the point is trial {record['trial']}, group {record['group']} of the acceptance,",
+            f"margin {chosen.values[0]:.2f} sigma and corner error {chosen.values[1]:.1f} mV in the study;",
             f"confirmation: {record['confirmed_passes']} of {record['confirmed_samples']} passes (Wilson "
             f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}) on seeds",
             f"{record['confirmation_seeds']}, full capture bench on the schematic at tt and 3.0 V"]

@@ -1,5 +1,7 @@
 import csv
 import io
+import json
+import math
 import statistics
 
 from . import benches, detector, devices, montecarlo, netlist, ngspice, optimise, sizing, spec
@@ -7,14 +9,18 @@ from . import benches, detector, devices, montecarlo, netlist, ngspice, optimise
 METHODS = {
     "equations": "equations only, equation (17) as printed",
     "typical": "typical only, least error at tt and 3.3 V",
-    "yield": "yield only, normal-fit yield at 3.0 V",
+    "yield": "yield only, margin in sigmas at 3.0 V",
     "both": "yield and corner error",
 }
 CROSSINGS = ("ss_cold", "ff_hot", "ss_hot_low", "ff_cold_high", "tt_hot", "tt_cold")
-FIELDS = ("method", "trial", "samples", "passes", "wilson_low", "wilson_high", "mean_mv", "sigma_mv", "tt_mv",
+FIELDS = ("method", "trial", "samples", "passes", "wilson_low", "wilson_high", "mean_mv", "sigma_mv", "margin_z", "tt_mv",
           "ss_hot_mv", "ff_cold_mv", *(f"{name}_mv" for name in CROSSINGS), "acquisition_ss_hot_us",
           "supply_ff_cold_ua", "area_um2")
 CSV = sizing.ROOT / "doc" / "optimiser_reference.csv"
+TRIALS = sizing.ROOT / "doc" / "optimiser_trials.csv"
+OBJECTIVE_FIELDS = {"both": ("margin_z", "corner_error_mv"), "yield": ("margin_z",), "typical": ("typical_error_mv",)}
+RECORD_FIELDS = ("samples", "passes", "failed", "wilson_low", "wilson_high", "fitted_yield", "mean_mv", "sigma_mv",
+                 "high_mean_mv", "high_sigma_mv", "low_mean_mv", "low_sigma_mv")
 FRONT = sizing.ROOT / "doc" / "optimiser_front.png"
 HISTOGRAM = sizing.ROOT / "doc" / "optimiser_histogram.png"
 TABLE = sizing.ROOT / "doc" / "optimiser_reference.rst"
@@ -38,14 +44,14 @@ def score_decks(circuit, kit, method):
     return decks
 
 
-def score(method, sizes, kit, result, workers, folder):
+def score(method, sizes, kit, result, workers, folder, progress=None):
     """One row of the table: the 3.0 V Monte Carlo of the confirmation seeds and the corner figures."""
     circuit = netlist.render(optimise.BLOCK, {"kit": kit, "devices": sizes})
     decks = score_decks(circuit, kit, method)
-    found = dict(zip((deck.name[len(method) + 1:] for deck in decks), ngspice.run(decks, folder, workers)))
+    found = dict(zip((deck.name[len(method) + 1:] for deck in decks), ngspice.run(decks, folder, workers, progress=progress)))
     low, high = result.interval
     row = {"method": method, "samples": result.count, "passes": result.passes, "wilson_low": low,
-           "wilson_high": high, "mean_mv": result.mean, "sigma_mv": result.sigma,
+           "wilson_high": high, "mean_mv": result.mean, "sigma_mv": result.sigma, "margin_z": result.margin,
            "acquisition_ss_hot_us": found["acquire_ss_hot"]["time_us"],
            "supply_ff_cold_ua": found["supply_ff_cold"]["idd_ua"], "area_um2": detector.area(sizes)}
     for name in ("tt", "ss_hot", "ff_cold", *CROSSINGS):
@@ -69,12 +75,63 @@ def write_csv(rows, command, run, path=CSV):
     return path
 
 
+def trial_fields(sizes):
+    """Columns of the trials table: the trial, its point, objectives, constraints, Monte Carlo record, readings and
+    sizes."""
+    params = tuple(optimise.start_names())
+    size_fields = tuple(f"{name}_{key}" for name, size in sizes.items() for key in size)
+    return ("study", "trial", "state", "group", *params, "margin_z", "corner_error_mv", "typical_error_mv",
+            *(f"past_{name}" for name in optimise.CONSTRAINTS), "feasible", *(f"mc_{name}" for name in RECORD_FIELDS),
+            *(f"reading_{corner}_mv" for corner in ("tt", "ss_hot", "ff_cold")), "reason", *size_fields)
+
+
+def trial_rows(studies, corner_limit):
+    """One row a finished trial of each study, in study and trial order."""
+    rows = []
+    for objective, study in studies.items():
+        group = {}
+        if objective == "both":
+            group = {trial.number: number for number, trial in optimise.groups(optimise.finished(study), corner_limit)}
+        for trial in study.get_trials(deepcopy=False):
+            row = {"study": objective, "trial": trial.number, "state": trial.state.name,
+                   "group": group.get(trial.number, "")}
+            row.update(trial.params)
+            if trial.values is not None:
+                row.update(zip(OBJECTIVE_FIELDS[objective], trial.values))
+            constraints = trial.user_attrs.get("constraints")
+            if constraints is not None:
+                row.update({f"past_{name}": value for name, value in zip(optimise.CONSTRAINTS, constraints)})
+                row["feasible"] = int(optimise.feasible(trial))
+            record = trial.user_attrs.get("montecarlo") or {}
+            row.update({f"mc_{name}": record[name] for name in RECORD_FIELDS if name in record})
+            row.update({f"reading_{corner}_mv": value for corner, value in trial.user_attrs.get("readings", {}).items()})
+            row["reason"] = trial.user_attrs.get("reason", "")
+            if "sizes" in trial.user_attrs:
+                row.update({f"{name}_{key}": value for name, size in optimise.sizes_of(trial).items()
+                            for key, value in size.items()})
+            rows.append(row)
+    return rows
+
+
+def write_trials(studies, base, command, corner_limit, path=TRIALS):
+    """Every trial of the studies as CSV, so that each trial-level figure of the Optimiser document can be checked."""
+    fields = trial_fields(base.sizes)
+    text = io.StringIO()
+    text.write(f"# written by `{command}` from the study storage; run it again rather than edit this file\n")
+    writer = csv.DictWriter(text, fields, lineterminator="\n", extrasaction="raise")
+    writer.writeheader()
+    for row in trial_rows(studies, corner_limit):
+        writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    path.write_text(text.getvalue())
+    return path
+
+
 def read_csv(path=CSV):
     return sizing.read_rows(path, FIELDS, ReferenceError, "reference table", "; run minhold reference", comments=2)
 
 
 def plot_front(trials, chosen, path=FRONT):
-    """Corner error against the normal-fit yield of every feasible trial of the two-objective study."""
+    """Corner error against the margin in sigmas of every feasible trial of the two-objective study."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -84,13 +141,13 @@ def plot_front(trials, chosen, path=FRONT):
         raise ReferenceError("the two-objective study has no feasible trial to plot")
     best = optimise.front(trials)
     figure, axes = pyplot.subplots(figsize=(5.0, 3.4), dpi=100)
-    axes.scatter([100 * trial.values[0] for trial in pool], [trial.values[1] for trial in pool], s=10, color="0.7",
+    axes.scatter([trial.values[0] for trial in pool], [trial.values[1] for trial in pool], s=10, color="0.7",
                  label="feasible trials")
-    axes.plot([100 * trial.values[0] for trial in best], [trial.values[1] for trial in best], "o-", ms=4,
+    axes.plot([trial.values[0] for trial in best], [trial.values[1] for trial in best], "o-", ms=4,
               color="tab:blue", label="front")
     if chosen is not None:
-        axes.plot([100 * chosen.values[0]], [chosen.values[1]], "*", ms=12, color="tab:red", label="accepted")
-    axes.set_xlabel("normal-fit yield at 3.0 V (%)")
+        axes.plot([chosen.values[0]], [chosen.values[1]], "*", ms=12, color="tab:red", label="accepted")
+    axes.set_xlabel("margin at 3.0 V (sigma)")
     axes.set_ylabel("larger |error| at ss_hot, ff_cold (mV)")
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -127,7 +184,8 @@ def plot_histograms(results, path=HISTOGRAM):
 
 def table(rows, command, run, tried=()):
     """The reference table as reStructuredText, with the two figures."""
-    heads = ("Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "tt mV", "ss_hot mV", "ff_cold mV",
+    heads = ("Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "Margin sigma", "tt mV", "ss_hot mV",
+             "ff_cold mV",
              *(f"{name} mV" for name in CROSSINGS), "Acquisition ss_hot us", "Current ff_cold uA", "Area um2")
     lines = [f".. written by `{command}` on {run}; run it again rather than edit this file", "",
              ".. list-table::", "   :header-rows: 1", ""]
@@ -135,20 +193,22 @@ def table(rows, command, run, tried=()):
     for row in rows:
         cells = [f"{METHODS[row['method']]}" + (f" (trial {row['trial']})" if row.get("trial") not in (None, "") else ""),
                  f"{row['passes']} of {row['samples']} ({float(row['wilson_low']):.3f} to {float(row['wilson_high']):.3f})",
-                 *(f"{float(row[key]):.1f}" for key in ("mean_mv", "sigma_mv", "tt_mv", "ss_hot_mv", "ff_cold_mv")),
+                 *(f"{float(row[key]):.1f}" for key in ("mean_mv", "sigma_mv")), f"{float(row['margin_z']):.2f}",
+                 *(f"{float(row[key]):.1f}" for key in ("tt_mv", "ss_hot_mv", "ff_cold_mv")),
                  *(f"{float(row[f'{name}_mv']):.1f}" for name in CROSSINGS),
                  f"{float(row['acquisition_ss_hot_us']):.3f}", f"{float(row['supply_ff_cold_ua']):.2f}",
                  f"{float(row['area_um2']):.0f}"]
         lines.append("   * - " + "\n     - ".join(cells))
     if tried:
-        lines += ["", "Points of the front confirmed in turn, least corner error first:", ""]
+        lines += ["", "Trials confirmed in turn, in the order of acceptance:", ""]
         for trial, result in tried:
             low, high = result.interval
             stopped = ", stopped once it could no longer pass" if result.stopped else ""
-            lines.append(f"- trial {trial.number}, corner error {trial.values[1]:.1f} mV in the study: {result.passes} "
+            lines.append(f"- trial {trial.number}, margin {trial.values[0]:.2f} sigma and corner error "
+                         f"{trial.values[1]:.1f} mV in the study: {result.passes} "
                          f"of {result.count} passes (Wilson {low:.3f} to {high:.3f}){stopped}")
     lines += ["", f".. figure:: {FRONT.name}", "",
-              "   Corner error against the normal-fit yield of the two-objective study's feasible trials.", "",
+              "   Corner error against the margin at 3.0 V of the two-objective study's feasible trials.", "",
               f".. figure:: {HISTOGRAM.name}", "",
               "   The worst reading of each of the 300 samples at tt and 3.0 V, for each method.", ""]
     TABLE.write_text("\n".join(lines))
@@ -162,9 +222,9 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
     base = optimise.equations_point(kit, fits, resistors)
     studies = {objective: optimise.run_study(objective, base, fits, resistors, kit, trials, samples, seed, url,
                                              workers, progress) for objective in ("typical", "yield", "both")}
-    chosen, accepted, tried = optimise.accept_front(studies["both"], kit, workers, progress)
+    chosen, accepted, tried = optimise.accept_study(studies["both"], kit, workers, progress)
     if chosen is None:
-        raise ReferenceError(f"no point of the front of {studies['both'].study_name} passed its confirmation")
+        raise ReferenceError(f"no feasible trial of {studies['both'].study_name} passed its confirmation")
     picks = {"typical": optimise.best(optimise.finished(studies["typical"]), "minimize"),
              "yield": optimise.best(optimise.finished(studies["yield"]), "maximize")}
     for method, trial in picks.items():
@@ -183,13 +243,26 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
             result = optimise.confirm(sizes, kit.name, workers, folder / method, progress, f"score of {method}",
                                       stop=False)
         results[method] = result
-        rows.append({**score(method, sizes, kit.name, result, workers, folder / method),
+        rows.append({**score(method, sizes, kit.name, result, workers, folder / method, progress),
                      "trial": "" if trial is None else trial.number})
 
     write_csv(rows, command, run)
+    write_trials(studies, base, command, optimise.corner_limit(kit.name))
     table(rows, command, run, tried)
     plot_front(optimise.finished(studies["both"]), chosen)
     plot_histograms(results)
-    study = optimise.Study(studies["both"], url, seed, trials, samples)
+    study = optimise.Study(studies["both"], url, seed, trials, samples, kit.name)
     path = optimise.write_sizing(base, chosen, accepted, study, kit, fits, resistors, command)
     return rows, tried, path
+
+
+def stored_trials(kit, samples, seed, url, command):
+    """The trials table written again from the three stored studies of a reference run."""
+    fits, resistors = devices.load_fits(kit.name), devices.load_resistors(kit.name)
+    studies = {objective: optimise.open_study(objective, seed, samples, url, kit.name, create=False)
+               for objective in ("typical", "yield", "both")}
+    drawn = studies["both"].user_attrs.get("base")
+    if drawn is None:
+        raise ReferenceError(f"study {studies['both'].study_name} records no equations' point")
+    base = optimise.Base(json.loads(drawn), math.nan, math.nan, {})
+    return write_trials(studies, base, command, optimise.corner_limit(kit.name))

@@ -118,10 +118,10 @@ def decks(netlist_text, kit="sky130", at=None):
     return found
 
 
-def measure(netlist_text, kit="sky130", folder="build/runs/slope", workers=None, at=None):
+def measure(netlist_text, kit="sky130", folder="build/runs/slope", workers=None, at=None, progress=None):
     """{corner: Slope} of the held error against ln of the bias current, from a sweep of the bias resistor."""
     runs = decks(netlist_text, kit, at)
-    figures = dict(zip((deck.name for deck in runs), ngspice.run(runs, folder, workers or JOBS)))
+    figures = dict(zip((deck.name for deck in runs), ngspice.run(runs, folder, workers or JOBS, progress=progress)))
 
     # every current of the block is mirrored from the resistor's, so the supply current stands for it
     found = {}

@@ -10,7 +10,7 @@ def runs(monkeypatch):
     """Workers asked of ngspice.run, whose first batch stops the command before any ngspice starts."""
     asked = []
 
-    def run(decks, folder="build/runs", workers=None):
+    def run(decks, folder="build/runs", workers=None, keep_errors=False, progress=None):
         asked.append(workers)
         raise ngspice.RunError("stopped by the test")
 
@@ -27,7 +27,7 @@ def circuit(tmp_path):
 
 def commands(circuit):
     return {"characterise": ["characterise", "--kit", KIT],
-            "size": ["size", "detector", "--kit", KIT, "--calibrate", circuit],
+            "size": ["size", "detector", "--kit", KIT, "--calibrate", circuit, "--replace-optimised"],
             "slope": ["slope", "detector", "--kit", KIT, "--netlist", circuit]}
 
 
