@@ -1,7 +1,7 @@
 Optimiser
 =========
 
-The optimiser refines the detector's sizing for two figures at once: the yield at the lowest supply, and the error at the extreme corners. It starts from the point that equations (1) to (17) give, which already meets the 3.0 V yield row, and searches the free sizes around it with an Optuna study. The command is ``minhold optimise detector --kit sky130 --trials N --samples N --seed N``, and ``make optimise`` runs it with the counts of the reference run below.
+The optimiser refines the detector's sizing for two figures at once: the margin of the yield row at the lowest supply, and the error at the extreme corners. It starts from the point that equations (1) to (17) give, which already meets the 3.0 V yield row, and searches the free sizes around it with an Optuna study. The command is ``minhold optimise detector --kit sky130 --trials N --samples N --seed N``, and ``make optimise`` runs it with the counts of the reference run below.
 
 Study
 -----
@@ -58,7 +58,11 @@ Every trial draws a point of the search space, turns it into a sizing, renders t
 
 The transistors change by whole fingers of their own width, so that every one keeps a finger width that the device fits hold and the NMOS mirror keeps unit devices. MN2's width is solved by the equations for each trial, aimed at the same centre as the equations' point, and then trimmed. The trim moves the 3.3 V error by about 20 mV at either end, the width of the held-error row. A point for which the equations find no operating point is infeasible without a simulation.
 
-The two objectives are the yield of |error| within 60 mV at tt and 3.0 V, taken from a normal fit of each sample's worst reading, and the larger |error| of ss_hot and ff_cold. The normal fit still ranks designs whose every sample passes. The count of passes and its Wilson interval (from SciPy) are kept with every trial.
+The two objectives are the margin of the 3.0 V readings to the 60 mV limit of the yield row, in sigmas, and the larger |error| of ss_hot and ff_cold. Each Monte Carlo sample at tt and 3.0 V records its highest and its lowest reading over the peaks, and the margin is
+
+    z = min((60 mV - mean of highest) / sigma of highest, (mean of lowest + 60 mV) / sigma of lowest)
+
+A sample's signed worst reading would split a centred design into two groups, because its worst reading changes sign from sample to sample, and score it below its true margin. A normal-fit yield rounds to 1 in double precision beyond about 8.3 sigma and is flat long before that, while z keeps ranking designs at any margin. A sigma of zero or a sample without a reading gives no margin, and the trial then scores -1000. The normal-fit yield of each sample's worst reading, the count of passes and its Wilson interval (from SciPy) are kept with every trial.
 
 The other binding rows are constraints, each judged from the same benches that sign-off uses, at tt and at both extreme corners. The study runs on the schematic, and the extracted layout of the landed design read beyond it in three places: its lowest 3.3 V reading 2.0 mV lower, its acquisition at ss_hot 9 % slower, and the acquire bench's gap between its two passes 7.9 mV wider at ff_cold. The study therefore holds those rows tighter than the specification does.
 
@@ -102,12 +106,18 @@ Storage and acceptance
 
 The study is kept in build/optimise/detector_sky130.db unless ``--storage`` names another Optuna storage URL. A stopped study goes on where it stopped and keeps its finished trials. Several processes, on one machine or several, can share one study; each stops once the study holds the trial count in finished and running trials, so the count can be passed by one trial. A resumed or shared study does not repeat the sampler's sequence of an unbroken one, and the sizing file says which it was.
 
-The front is the set of feasible trials that no other feasible trial beats in both objectives. Its points are confirmed in order of corner error, least first, each by 300 samples of the full capture bench on the schematic at tt and 3.0 V. The first to give at least 293 passes replaces the sizing file, whose header and optimiser table name the study, its seed, the trial chosen and the confirmation. A confirmation stops as soon as 8 samples have failed, because it can no longer pass. Where no point passes, the sizing file is left as it was.
+Every feasible trial of the two-objective study is a candidate, and the candidates are confirmed in three groups, in this order:
+
+1. the trials that meet the stretch corner row with 5 mV to spare (a corner error of at most 55 mV), by margin, largest first;
+2. the trials with a margin of at least 5 sigma, taken as equal, by corner error, least first;
+3. the rest, by margin, largest first.
+
+Ties go to the lower trial number. The study's margin from 32 samples has a standard error of about 0.5, so margins above 5 sigma are not told apart, and a trial that meets the corner row is tried first without blocking a better-yielding fallback. Each candidate is confirmed by 300 samples of the full capture bench on the schematic at tt and 3.0 V, on seeds that no study uses. The first to give at least 293 passes replaces the sizing file, whose header and optimiser table name the study, its seed, the Optuna version, the trial chosen, its group and margin, and the confirmation. A confirmation stops as soon as 8 samples have failed, because it can no longer pass. Where no candidate passes, the sizing file is left as it was.
 
 Reference run
 -------------
 
-The reference run compares the study with the methods that it replaces: equation (17) as printed (error = 0 at 3.3 V, with every other size of the equations' point), a study that minimises |error| at tt and 3.3 V alone, a study of the normal-fit yield alone, and the two-objective study. The three studies share the trial count, the sample count, the seed and the constraints, so that every method's point meets the same rows. Each point is scored by the full capture bench at tt and 3.0 V on the same 300 confirmation seeds, and once at tt and 3.3 V, at ss_hot and ff_cold, at the six crossings of the specification's ranges, for acquisition at ss_hot and for the supply current at ff_cold, all on the schematic. The typical-only and the yield-only points are their studies' best feasible trials, and the two-objective point is the one that acceptance chose.
+The reference run compares the study with the methods that it replaces: equation (17) as printed (error = 0 at 3.3 V, with every other size of the equations' point), a study that minimises |error| at tt and 3.3 V alone, a study of the margin alone, and the two-objective study. The three studies share the trial count, the sample count, the seed and the constraints, so that every method's point meets the same rows. Each point is scored by the full capture bench at tt and 3.0 V on the same 300 confirmation seeds, and once at tt and 3.3 V, at ss_hot and ff_cold, at the six crossings of the specification's ranges, for acquisition at ss_hot and for the supply current at ff_cold, all on the schematic. The typical-only and the yield-only points are their studies' best feasible trials, and the two-objective point is the one that acceptance chose.
 
 The table and the figures below come from one run of ``minhold reference detector --kit sky130 --trials 100 --samples 32 --seed 1`` on commit 3f59373, on six cores, which took 52 min. Each of the three studies ran unbroken in that one process.
 

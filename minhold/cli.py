@@ -368,6 +368,11 @@ def _sim(arguments):
     print(f"{result.passes} of {result.count} within {detector.YIELD_LIMIT:g} mV (Wilson {low:.3f} to {high:.3f}), "
           f"{len(result.failed)} without a value")
     if len(result.worsts) >= 2:
+        record = result.record()
         print(f"worst reading mean {result.mean:.2f} mV, sigma {result.sigma:.2f} mV, normal-fit yield "
               f"{result.fitted_yield:.4f}")
+        print(f"highest reading mean {record['high_mean_mv']:.2f} mV, sigma {record['high_sigma_mv']:.2f} mV; lowest "
+              f"reading mean {record['low_mean_mv']:.2f} mV, sigma {record['low_sigma_mv']:.2f} mV")
+        print(f"margin {result.margin:.2f} sigma to {detector.YIELD_LIMIT:g} mV" if record["margin_z"] is not None
+              else "no margin: a sample gave no reading or a side has a sigma of zero")
     return 0

@@ -96,7 +96,7 @@ def _side(values, what):
 def margin(highs, lows, limit):
     """Margin in sigmas of the readings to +-limit, the lesser of the highest readings' to +limit and the lowest
     readings' to -limit; a sample's signed worst would split a centred design into two groups."""
-    if not (isinstance(limit, (int, float)) and limit > 0):
+    if isinstance(limit, bool) or not (isinstance(limit, (int, float)) and limit > 0):
         raise MonteCarloError(f"limit {limit!r} is not positive")
     high_mean, high_sigma = _side(highs, "highest")
     low_mean, low_sigma = _side(lows, "lowest")

@@ -534,7 +534,9 @@ def run_study(objective, base, fits, resistors, kit, trials, samples, seed, url=
 
 def corner_limit(kit):
     """The bound of the stretch corner row, which holds on both sides."""
-    row = spec.rows(spec.configuration(BLOCK, kit))["corner_error"]
+    row = spec.rows(spec.configuration(BLOCK, kit)).get("corner_error")
+    if row is None:
+        raise OptimiseError(f"{spec.configuration(BLOCK, kit)} has no corner_error row")
     low, high = -spec.bound(row, "min"), spec.bound(row, "max")
     if low != high:
         raise OptimiseError(f"the corner row is bounded at {-low:g} and {high:g} mV, not symmetrically")

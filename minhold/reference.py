@@ -63,13 +63,17 @@ def equations_sizes(base):
     return dict(base.sizes, MN2=detector.mos(base.reference_width, base.sizes["MN2"]["l"]))
 
 
-def write_csv(rows, command, run, path=CSV):
+def write_csv(rows, command, run, path=None):
+    path = path or CSV
     text = io.StringIO()
     text.write(f"# written by `{command}`; run it again rather than edit this file\n")
     text.write(f"# run: {run}\n")
     writer = csv.DictWriter(text, FIELDS, lineterminator="\n")
     writer.writeheader()
     for row in rows:
+        missing = [field for field in FIELDS if field not in row]
+        if missing:
+            raise ReferenceError(f"the reference row of {row.get('method')} has no {', '.join(missing)}")
         writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
     path.write_text(text.getvalue())
     return path
@@ -113,8 +117,9 @@ def trial_rows(studies, corner_limit):
     return rows
 
 
-def write_trials(studies, base, command, corner_limit, path=TRIALS):
+def write_trials(studies, base, command, corner_limit, path=None):
     """Every trial of the studies as CSV, so that each trial-level figure of the Optimiser document can be checked."""
+    path = path or TRIALS
     fields = trial_fields(base.sizes)
     text = io.StringIO()
     text.write(f"# written by `{command}` from the study storage; run it again rather than edit this file\n")
@@ -126,11 +131,11 @@ def write_trials(studies, base, command, corner_limit, path=TRIALS):
     return path
 
 
-def read_csv(path=CSV):
-    return sizing.read_rows(path, FIELDS, ReferenceError, "reference table", "; run minhold reference", comments=2)
+def read_csv(path=None):
+    return sizing.read_rows(path or CSV, FIELDS, ReferenceError, "reference table", "; run minhold reference", comments=2)
 
 
-def plot_front(trials, chosen, path=FRONT):
+def plot_front(trials, chosen, path=None):
     """Corner error against the margin in sigmas of every feasible trial of the two-objective study."""
     import matplotlib
     matplotlib.use("Agg")
@@ -151,12 +156,13 @@ def plot_front(trials, chosen, path=FRONT):
     axes.set_ylabel("larger |error| at ss_hot, ff_cold (mV)")
     axes.legend(fontsize=8)
     figure.tight_layout()
+    path = path or FRONT
     figure.savefig(path)
     pyplot.close(figure)
     return path
 
 
-def plot_histograms(results, path=HISTOGRAM):
+def plot_histograms(results, path=None):
     """The 3.0 V worst reading of each sample, one panel a method."""
     import matplotlib
     matplotlib.use("Agg")
@@ -166,7 +172,9 @@ def plot_histograms(results, path=HISTOGRAM):
     low = min(min(every), -detector.YIELD_LIMIT) - 5
     high = max(max(every), detector.YIELD_LIMIT) + 5
     bins = [low + (high - low) * step / 60 for step in range(61)]
-    figure, panels = pyplot.subplots(len(results), 1, figsize=(5.0, 1.3 * len(results) + 0.6), dpi=100, sharex=True)
+    figure, panels = pyplot.subplots(len(results), 1, figsize=(5.0, 1.3 * len(results) + 0.6), dpi=100, sharex=True,
+                                     squeeze=False)
+    panels = panels[:, 0]
     for axes, (method, result) in zip(panels, results.items()):
         axes.hist(result.worsts, bins=bins, color="tab:blue")
         axes.axvline(-detector.YIELD_LIMIT, color="tab:red", lw=1)
@@ -176,10 +184,10 @@ def plot_histograms(results, path=HISTOGRAM):
                   transform=axes.transAxes, fontsize=7)
     panels[-1].set_xlabel("worst reading at tt, 3.0 V (mV)")
     figure.tight_layout()
+    path = path or HISTOGRAM
     figure.savefig(path)
     pyplot.close(figure)
     return path
-
 
 
 def table(rows, command, run, tried=()):
@@ -258,7 +266,6 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
 
 def stored_trials(kit, samples, seed, url, command):
     """The trials table written again from the three stored studies of a reference run."""
-    fits, resistors = devices.load_fits(kit.name), devices.load_resistors(kit.name)
     studies = {objective: optimise.open_study(objective, seed, samples, url, kit.name, create=False)
                for objective in ("typical", "yield", "both")}
     drawn = studies["both"].user_attrs.get("base")

@@ -1,6 +1,6 @@
 import pytest
 
-from minhold import cli, devices, kits, netlist, ngspice, sizing, slope
+from minhold import cli, detector, devices, kits, netlist, ngspice, sizing, slope
 
 KIT = "sky130"
 
@@ -146,3 +146,76 @@ def test_refresh_has_nothing_to_calibrate(capsys):
 def test_sim_refuses_an_unknown_corner(capsys):
     assert cli.main(["sim", "detector", "capture_short", "--kit", "sky130", "--samples", "2", "--corner", "nokit"]) == 2
     assert "no corner 'nokit'" in capsys.readouterr().err
+
+
+# the temperature split that minhold size prints
+TERMS = {"follower threshold": 1.25, "follower overdrive": -0.16, "MN2 overdrive": 2.65, "pair thresholds": -0.27,
+         "MN1 weak inversion": 0.04, "bias current": 0.06}
+
+
+def test_temperature_split_lines():
+    assert cli.temperature_split(TERMS, 3.57, -0.021) == [
+        "error at tt, 3.3 V from -40 C to 125 C: +3.570 mV/K at 1.3 V, the bias current moving -0.021 %/K",
+        "  follower threshold       +1.250 mV/K",
+        "  follower overdrive       -0.160 mV/K",
+        "  MN2 overdrive            +2.650 mV/K",
+        "  pair thresholds          -0.270 mV/K",
+        "  MN1 weak inversion       +0.040 mV/K",
+        "  bias current             +0.060 mV/K",
+    ]
+    assert cli.temperature_split({}, -1.5, 0.25) == [
+        "error at tt, 3.3 V from -40 C to 125 C: -1.500 mV/K at 1.3 V, the bias current moving +0.250 %/K"]
+
+
+def test_temperature_split_of_the_committed_sizing():
+    sizes = sizing.load(sizing.path_of("detector", KIT), "detector")["devices"]
+    fits, resistors = devices.load_fits(KIT), devices.load_resistors(KIT)
+    terms, total, bias = detector.temperature_terms(sizes, fits, resistors)
+    assert sum(terms.values()) == pytest.approx(total, abs=1e-9)
+
+    # the threshold terms by hand from the fitted thresholds at -40 C and 125 C
+    cold, hot = detector.models(fits, sizes, "tt_cold"), detector.models(fits, sizes, "tt_hot")
+    span = detector.CORNERS["tt_hot"][2] - detector.CORNERS["tt_cold"][2]
+    assert span == 165
+    assert terms["follower threshold"] == pytest.approx(-1000 * (hot["MN3"].vt - cold["MN3"].vt) / span, abs=1e-9)
+    assert terms["pair thresholds"] == pytest.approx(
+        1000 * ((hot["MN2"].vt - hot["MN1"].vt) - (cold["MN2"].vt - cold["MN1"].vt)) / span, abs=1e-9)
+
+    # each line read back gives its term, and the lines add up to the first
+    lines = cli.temperature_split(terms, total, bias)
+    assert float(lines[0].split(": ")[1].split()[0]) == pytest.approx(total, abs=5e-4)
+    read = {line[2:26].strip(): float(line[26:].split()[0]) for line in lines[1:]}
+    assert read == pytest.approx(terms, abs=5e-4)
+    assert sum(read.values()) == pytest.approx(total, abs=len(read) * 5e-4)
+
+
+# an optimised sizing is kept
+@pytest.fixture
+def optimised(tmp_path, monkeypatch):
+    path = tmp_path / f"{KIT}.toml"
+    data = sizing.load(sizing.path_of("detector", KIT), "detector")
+    data["optimiser"] = {"study": "detector_sky130_both_seed1_samples32", "trial": 83}
+    sizing.replace(path, data)
+    monkeypatch.setattr(sizing, "path_of", lambda block, kit: path)
+    return path
+
+
+def test_size_keeps_an_optimised_sizing(optimised, runs, capsys):
+    before = optimised.read_text()
+    assert cli.main(["size", "detector", "--kit", KIT]) == 2
+    error = capsys.readouterr().err
+    assert "holds the optimiser's accepted sizing (trial 83 of detector_sky130_both_seed1_samples32)" in error
+    assert "--replace-optimised" in error and "make size REPLACE=1" in error
+    assert runs == [] and optimised.read_text() == before
+
+
+def test_keep_optimised_passes_an_equations_sizing(optimised, tmp_path):
+    data = sizing.load(optimised, "detector")
+    del data["optimiser"]
+    plain = tmp_path / "plain" / f"{KIT}.toml"
+    plain.parent.mkdir()
+    sizing.replace(plain, data)
+    assert cli.keep_optimised(plain, "detector", KIT) is None
+    assert cli.keep_optimised(tmp_path / "absent.toml", "detector", KIT) is None
+    with pytest.raises(sizing.SizingError, match="trial 83"):
+        cli.keep_optimised(optimised, "detector", KIT)

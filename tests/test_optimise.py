@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import subprocess
 import sys
@@ -21,13 +23,33 @@ class Point:
     user_attrs: dict
 
 
-def point(number, yield_, corner, feasible=True):
-    return Point(number, (yield_, corner), {"constraints": [0.0 if feasible else 1.0]})
+def point(number, margin, corner, feasible=True):
+    return Point(number, (margin, corner), {"constraints": [0.0 if feasible else 1.0]})
 
 
 def result(passes, count=300, stopped=False):
-    worsts = tuple([0.0] * passes + [99.0] * (count - passes))
-    return montecarlo.Result(tuple(range(count)), worsts, (), 60.0, stopped)
+    """A batch of passes within the limit, the rest past it on either side in turn."""
+    fails = count - passes
+    highs = tuple([1.0] * passes + [99.0 if index % 2 else 1.0 for index in range(fails)])
+    lows = tuple([-1.0] * passes + [-1.0 if index % 2 else -99.0 for index in range(fails)])
+    return montecarlo.Result(tuple(range(count)), highs, lows, (), 60.0, stopped)
+
+
+def batch(high, low=-2.0, failed=()):
+    """Three samples whose highest readings have a mean of high and their lowest a mean of low, each with a sigma of
+    1 mV, so that the margin is the lesser of 60 - high and low + 60."""
+    highs, lows = (high - 1.0, high, high + 1.0), (low + 1.0, low, low - 1.0)
+    return montecarlo.Result(tuple(range(3 + len(failed))), highs, lows, tuple(failed), 60.0)
+
+
+def evaluation(margin=None, ss_hot=10.0, ff_cold=-5.0, tt=1.0, feasible=True):
+    """A stand-in for a point that evaluate ran, with a margin set by the highest readings."""
+    constraints = dict.fromkeys(optimise.CONSTRAINTS, -1.0)
+    if not feasible:
+        constraints["held_error"] = 2.0
+    readings = {"tt": tt, "ss_hot": ss_hot, "ff_cold": ff_cold}
+    return optimise.Evaluation({"MN1": {"w": 4.0, "l": 1.0, "nf": 2}}, constraints, readings,
+                               None if margin is None else batch(60.0 - margin))
 
 
 # the conditions of a row
@@ -44,7 +66,9 @@ def test_row_conditions_replace_supply_and_temperature():
 
 @pytest.mark.parametrize("passes, accepted", [(292, False), (293, True), (300, True)])
 def test_acceptance_needs_293_of_300(passes, accepted):
-    assert optimise.passes_confirmation(result(passes)) is accepted
+    found = result(passes)
+    assert found.passes == passes and found.count == 300
+    assert optimise.passes_confirmation(found) is accepted
 
 
 def test_acceptance_refuses_a_short_confirmation():
@@ -60,6 +84,196 @@ def test_accept_takes_the_first_that_passes():
     assert chosen.number == 7 and found.passes == 293
     assert [one.number for one, _ in tried] == [4, 7]
     assert optimise.accept(points[:1], lambda one: outcomes[one.number])[:2] == (None, None)
+
+
+def numbers(order):
+    return [(group, one.number) for group, one in order]
+
+
+@pytest.mark.parametrize("points, order", [
+    ([point(0, 3.0, 50.0), point(1, 4.0, 52.0)], [(1, 1), (1, 0)]),
+    ([point(0, 4.0, 52.0), point(1, 3.0, 50.0)], [(1, 0), (1, 1)]),
+    ([point(0, 9.0, 58.0), point(1, 5.0, 57.0)], [(2, 1), (2, 0)]),
+    ([point(0, 5.0, 57.0), point(1, 9.0, 58.0)], [(2, 0), (2, 1)]),
+    ([point(0, 2.0, 56.0), point(1, 4.9, 70.0)], [(3, 1), (3, 0)]),
+    ([point(0, 4.9, 70.0), point(1, 2.0, 56.0)], [(3, 0), (3, 1)]),
+])
+def test_groups_order_unequal_values_in_either_order(points, order):
+    assert numbers(optimise.groups(points, 60.0)) == order
+    assert numbers(optimise.groups(points[::-1], 60.0)) == order
+
+
+@pytest.mark.parametrize("margin, corner", [(3.0, 50.0), (6.0, 58.0), (1.0, 70.0)])
+def test_groups_break_ties_by_trial_number(margin, corner):
+    points = [point(5, margin, corner), point(2, margin, corner)]
+    assert [one.number for _, one in optimise.groups(points, 60.0)] == [2, 5]
+    assert [one.number for _, one in optimise.groups(points[::-1], 60.0)] == [2, 5]
+
+
+def test_groups_in_their_order():
+    points = [point(0, 1.0, 70.0), point(1, 20.0, 58.0), point(2, 0.5, 40.0), point(3, 6.0, 56.0),
+              point(4, 30.0, 10.0, feasible=False), point(5, 2.0, 54.0)]
+    assert numbers(optimise.groups(points, 60.0)) == [(1, 5), (1, 2), (2, 3), (2, 1), (3, 0)]
+    assert numbers(optimise.groups(points[::-1], 60.0)) == [(1, 5), (1, 2), (2, 3), (2, 1), (3, 0)]
+
+
+@pytest.mark.parametrize("margin, group", [(4.999, 3), (5.0, 2), (5.001, 2)])
+def test_enough_margin_from_5_sigma(margin, group):
+    assert numbers(optimise.groups([point(0, margin, 56.0)], 60.0)) == [(group, 0)]
+
+
+@pytest.mark.parametrize("corner, group", [(54.999, 1), (55.0, 1), (55.001, 3)])
+def test_corner_met_with_5_mv_to_spare(corner, group):
+    assert numbers(optimise.groups([point(0, 1.0, corner)], 60.0)) == [(group, 0)]
+    assert numbers(optimise.groups([point(0, 1.0, corner - 10.0)], 50.0)) == [(group, 0)]
+
+
+def test_groups_leave_out_infeasible_trials():
+    points = [point(0, 30.0, 10.0, feasible=False), point(1, 2.0, 80.0), point(2, 9.0, 50.0, feasible=False)]
+    assert numbers(optimise.groups(points, 60.0)) == [(3, 1)]
+    assert optimise.groups(points[:1], 60.0) == []
+
+
+def test_a_refused_trial_falls_back_to_the_next_group():
+    points = [point(0, 1.0, 70.0), point(1, 6.0, 58.0), point(2, 3.0, 50.0), point(3, 40.0, 5.0, feasible=False),
+              point(4, 2.0, 52.0)]
+    order = optimise.groups(points, 60.0)
+    assert numbers(order) == [(1, 2), (1, 4), (2, 1), (3, 0)]
+    outcomes = {2: result(292), 4: result(10, 18, stopped=True), 1: result(293), 0: result(300)}
+    asked = []
+
+    def confirmation(one):
+        asked.append(one.number)
+        return outcomes[one.number]
+
+    chosen, found, tried = optimise.accept([one for _, one in order], confirmation)
+    assert chosen.number == 1 and found.passes == 293
+    assert asked == [2, 4, 1] and [one.number for one, _ in tried] == [2, 4, 1]
+
+
+def test_corner_limit_of_the_kit():
+    assert optimise.corner_limit("sky130") == 60.0
+
+
+@pytest.mark.parametrize("row, message", [
+    ({"name": "corner_error", "figure": "x", "min": -50, "max": 60}, "bounded at -50 and 60 mV"),
+    ({"name": "corner_error", "figure": "x", "min": -60, "max": 50}, "bounded at -60 and 50 mV"),
+    ({"name": "corner_error", "figure": "x", "max": 60}, "row corner_error has no min"),
+    ({"name": "corner_error", "figure": "x", "min": -60, "max": "60"}, "row corner_error has no max"),
+])
+def test_corner_limit_refuses_a_lopsided_or_garbled_row(row, message, monkeypatch):
+    monkeypatch.setattr(optimise.spec, "rows", lambda path: {"corner_error": row})
+    with pytest.raises((optimise.OptimiseError, spec.SpecError), match=message):
+        optimise.corner_limit("sky130")
+
+
+def test_corner_limit_refuses_a_missing_row(monkeypatch):
+    monkeypatch.setattr(optimise.spec, "rows", lambda path: {"held_error": {"name": "held_error", "max": 15}})
+    with pytest.raises((optimise.OptimiseError, spec.SpecError), match="corner_error"):
+        optimise.corner_limit("sky130")
+
+
+# a stored study, accepted without ngspice
+
+def stored(values, objective="both"):
+    """An in-memory study of finished trials, one for each (margin, corner error, feasible)."""
+    study = optuna.create_study(directions=list(optimise.OBJECTIVES[objective]))
+    for number, (margin, corner, feasible) in enumerate(values):
+        study.add_trial(optuna.trial.create_trial(
+            values=[margin, corner], user_attrs={"constraints": [0.0 if feasible else 1.0],
+                                                 "sizes": json.dumps({"trial": number}),
+                                                 "montecarlo": {"fitted_yield": 0.99}}))
+    return study
+
+
+def test_accept_study_confirms_in_group_order(monkeypatch):
+    study = stored([(8.0, 50.0, True), (20.0, 10.0, False), (6.0, 58.0, True), (2.0, 70.0, True)])
+    outcomes = {0: result(292), 2: result(300), 3: result(300)}
+    labels = []
+
+    def confirm(sizes, kit, workers=None, folder=None, progress=None, label="", stop=True):
+        labels.append(label)
+        assert kit == "sky130" and stop
+        return outcomes[sizes["trial"]]
+
+    monkeypatch.setattr(optimise, "confirm", confirm)
+    chosen, found, tried = optimise.accept_study(study, KIT, progress=None)
+    assert chosen.number == 2 and found.passes == 300
+    assert [one.number for one, _ in tried] == [0, 2]
+    assert labels == ["confirmation of trial 0 (group 1)", "confirmation of trial 2 (group 2)"]
+
+
+def test_accept_study_never_confirms_an_infeasible_trial(monkeypatch):
+    study = stored([(20.0, 10.0, False), (30.0, 5.0, False)])
+    monkeypatch.setattr(optimise, "confirm", lambda *arguments, **options: pytest.fail("confirmed an infeasible trial"))
+    assert optimise.accept_study(study, KIT, progress=None) == (None, None, [])
+
+
+def test_summary_names_the_group_and_margin():
+    study = stored([(3.0, 70.0, True), (6.25, 58.0, True), (1.0, 40.0, False)])
+    chosen = optimise.finished(study)[1]
+    run = optimise.Study(study, None, 1, 3, 32, "sky130")
+    found = optimise.summary(run, chosen, result(299))
+    assert found["group"] == 2 and found["margin_z"] == 6.25 and found["corner_error_mv"] == 58.0
+    assert found["optuna"] == optuna.__version__
+    assert (found["confirmed_passes"], found["confirmed_samples"]) == (299, 300)
+    lines = " ".join(optimise.notes(run, chosen, result(299)))
+    assert "trial 1, group 2 of the acceptance" in lines
+    assert "margin 6.25 sigma and corner error 58.0 mV" in lines
+
+
+# the study's objectives
+
+@pytest.mark.parametrize("margin, low, failed", [(None, -2.0, ()), (12.0, -2.0, (3,)), (12.0, math.nan, ())])
+def test_evaluation_without_a_margin(margin, low, failed):
+    found = evaluation()
+    if margin is not None:
+        found.batch = batch(60.0 - margin, low, failed)
+    assert found.margin == optimise.NO_MARGIN
+    assert found.values("both")[0] == optimise.NO_MARGIN and found.values("yield") == (optimise.NO_MARGIN,)
+
+
+def test_evaluation_with_equal_readings_has_no_margin():
+    found = evaluation()
+    found.batch = montecarlo.Result((1, 2), (8.0, 8.0), (-9.0, -10.0), (), 60.0)
+    assert found.margin == optimise.NO_MARGIN
+
+
+@pytest.mark.parametrize("ss_hot, ff_cold, tt, values", [
+    (40.0, -30.0, -7.0, {"both": (4.0, 40.0), "yield": (4.0,), "typical": (7.0,)}),
+    (30.0, -40.0, 7.0, {"both": (4.0, 40.0), "yield": (4.0,), "typical": (7.0,)}),
+    (-30.0, 25.0, 0.5, {"both": (4.0, 30.0), "yield": (4.0,), "typical": (0.5,)}),
+])
+def test_evaluation_values(ss_hot, ff_cold, tt, values):
+    found = evaluation(4.0, ss_hot, ff_cold, tt)
+    for objective, expected in values.items():
+        assert found.values(objective) == pytest.approx(expected, abs=1e-12)
+
+
+def test_evaluation_without_readings():
+    found = optimise.Evaluation({}, dict.fromkeys(optimise.CONSTRAINTS, 0.0), {"ss_hot": 20.0}, batch(50.0))
+    assert found.values("both") == pytest.approx((10.0, optimise.NO_VALUE))
+    assert found.values("typical") == (optimise.NO_VALUE,)
+
+
+@pytest.mark.parametrize("objective, stand_ins, best", [
+    ("both", [evaluation(3.0, 50.0), evaluation(6.0, 20.0, -40.0), evaluation(5.0, 45.0)], [1]),
+    ("both", [evaluation(6.0, 20.0, -40.0), evaluation(3.0, 50.0), evaluation(5.0, 45.0)], [0]),
+    ("yield", [evaluation(3.0), evaluation(6.0), evaluation(5.0)], [1]),
+    ("yield", [evaluation(6.0), evaluation(3.0), evaluation(5.0)], [0]),
+    ("typical", [evaluation(tt=-5.0), evaluation(tt=3.0), evaluation(tt=4.0)], [1]),
+    ("typical", [evaluation(tt=3.0), evaluation(tt=-5.0), evaluation(tt=4.0)], [0]),
+])
+def test_study_directions(objective, stand_ins, best, tmp_path, monkeypatch):
+    queue = iter(stand_ins)
+    monkeypatch.setattr(optimise, "candidate", lambda base, params, fits, resistors, kit: {})
+    monkeypatch.setattr(optimise, "evaluate", lambda *arguments: next(queue))
+    run = optimise.objective_of(objective, None, None, None, KIT, 3, 1, tmp_path, progress=None)
+    study = optimise.optimise(optimise.open_study(objective, 1, 3, f"sqlite:///{tmp_path}/study.db"), run, 3)
+    assert [trial.number for trial in study.best_trials] == best
+    assert study.directions == [getattr(optuna.study.StudyDirection, direction.upper())
+                                for direction in {"both": ("maximize", "minimize"), "yield": ("maximize",),
+                                                  "typical": ("minimize",)}[objective]]
 
 
 # front and the corner objective
@@ -293,8 +507,13 @@ def test_two_processes_finish_one_study(tmp_path):
 
 @pytest.fixture
 def sizing_copy(tmp_path, monkeypatch):
+    """The committed devices and point as an optimised sizing, whichever kind the committed file holds."""
     path = tmp_path / "sky130.toml"
-    path.write_text(sizing.path_of("detector", "sky130").read_text())
+    data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
+    command = "minhold reference detector --kit sky130 --trials 2 --samples 2 --seed 1"
+    data.update(header=[f"written by `{command}` from designs/fits/sky130.toml", "optimiser: a stand-in record"],
+                command=command, optimiser={"study": "detector_sky130_both_seed1_samples2", "trial": 1, "group": 1})
+    sizing.replace(path, data)
     monkeypatch.setattr(optimise.sizing, "path_of", lambda block, kit: path)
     return path
 

@@ -6,7 +6,7 @@ import pytest
 from minhold import benches, cli, detector, devices, kits, netlist, ngspice, sizing, slope
 
 CASES = Path(__file__).parent / "cases"
-RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 SCHEMATIC = (CASES / "schematic_one_resistor.spice").read_text()
 EXTRACTED = (CASES / "extracted_three_segments.spice").read_text()
 
@@ -29,7 +29,7 @@ def test_every_segment_is_scaled_and_nothing_else():
 
 
 def test_netlist_without_the_resistor_raises():
-    text = SCHEMATIC.replace(RESISTOR, "sky130_fd_pr__res_high_po_0p35")
+    text = SCHEMATIC.replace(RESISTOR, "sky130_fd_pr__res_xhigh_po_0p35")
     with pytest.raises(slope.SlopeError, match=f"no {RESISTOR}"):
         slope.scaled(text, 1 / 1.1)
 
@@ -86,7 +86,7 @@ def test_current_that_does_not_rise_raises(currents):
 
 def standin(monkeypatch, currents, centres, drop=()):
     """The runner replaced by made-up figures for each variant, by deck name."""
-    def run(decks, folder, workers=None):
+    def run(decks, folder, workers=None, progress=None):
         found = []
         for deck in decks:
             variant, bench = deck.name.split("_")[-2:]
@@ -129,7 +129,7 @@ def test_unknown_corner_raises():
 def test_command_prints_the_equations_beside_the_measurement(monkeypatch, capsys):
     path = CASES / "schematic_one_resistor.spice"
     monkeypatch.setattr(detector, "current_slope", lambda sizes, model, resistance, supply: supply / 10)
-    monkeypatch.setattr(slope, "measure", lambda text, kit, workers: {
+    monkeypatch.setattr(slope, "measure", lambda text, kit, workers, progress=None: {
         "tt": slope.Slope("tt", (9.0, 10.0, 11.0), (-20.0, 1.0, 20.0), 0.2)})
     assert cli.main(["slope", "detector", "--kit", "sky130", "--netlist", str(path)]) == 0
     line = capsys.readouterr().out.split("\n")[1].split()

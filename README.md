@@ -6,15 +6,13 @@ The tool fits the kit's 3.3 V devices from ngspice sweeps, sizes the detector fr
 
 ## Use
 
-Set up, size, build and sign off the SKY130 detector:
+Install the tool and sign off the committed SKY130 detector:
 
-    python3 -m pip install -e ".[test]" && make size && make signoff
+    python3 -m pip install -e ".[test]" && make signoff
 
-Run the tests:
+This renders the netlist and the layout of the committed sizing, `designs/detector/sky130.toml`, into `build/` and runs the sign-off on them. It changes no committed file. Run the tests with `make test`.
 
-    make test
-
-`make size` runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. `make size` replaces an optimised sizing by the equations' own, which `make optimise` then refines again. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
+`make size` sizes the detector again from the equations. It runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. The committed sizing is the optimiser's accepted point, which the datasheet describes, and `make size` refuses to replace it unless it is run as `make size REPLACE=1` (`minhold size` takes `--replace-optimised`). `make optimise` then refines the equations' sizing again. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
 
 `make signoff` runs `signoff run signoff/detector_sky130.toml`, which prints its verdict as its last line and leaves its results in `build/signoff/detector_sky130/`. Every run empties that folder first.
 
@@ -40,18 +38,19 @@ The layout can be viewed with `klayout build/gds/detector.gds`, or in Magic with
 
 The equations take every transistor from its measured gate voltage at 19 drain currents a square, with its body effect and the share of its current left at lower drain voltages, so that the pair, the follower and the mirrors are right in moderate inversion and MN4 is right near the edge of saturation. Each sizing run measures two offsets and aims the equations below their sum. `model_offset_mv` is how far a DC balance of the schematic reads above the equations at tt and 3.3 V, with hold swept until MN1 carries the pull-up current, and is the error of the device model (-0.4 mV for the equations' sizing). `lag_offset_mv` is how far one capture run at tt and 3.3 V then reads above that balance, and is the lag of node a after each peak together with the wiring of the extracted netlist (-7.3 mV, so the capture reads below the balance). Both come from `minhold size detector --kit sky130 --calibrate build/extracted/detector.spice` on the equations' sizing of commit 96cae27, and the optimiser keeps them, because its study aims MN2 of every trial with them.
 
-`make optimise` runs `minhold optimise detector --kit sky130 --trials 100 --samples 32 --seed 1`, an Optuna study of the 3.0 V yield and the error at ss_hot and ff_cold over the free sizes around the equations' point. It replaces the sizing file by the point of the study's front with the least corner error whose 300 fresh samples at tt and 3.0 V give at least 293 passes, and leaves it unchanged, with exit status 1, where none does. `make reference` runs the same study beside a typical-only and a yield-only study and the equations-only point, scores all four on the same 300 seeds, at the corners and at the crossings, writes `doc/optimiser_reference.rst` with its table and figures, and then accepts as `make optimise` does. Both then fit the accepted sizing's transistors at their own widths with `minhold characterise` and write its point again from those fits with `minhold size detector --kit sky130 --refresh`. `TRIALS`, `SAMPLES` and `SEED` set the counts. The studies are kept in `build/optimise/detector_sky130.db`, so a stopped run goes on where it stopped, and `--storage URL` names any other Optuna storage, which several machines can share. `doc/optimiser.rst` describes the study and the reference run.
+`make optimise` runs `minhold optimise detector --kit sky130 --trials 100 --samples 32 --seed 1`, an Optuna study of the 3.0 V margin in sigmas and the error at ss_hot and ff_cold over the free sizes around the equations' point. It confirms the feasible trials in the order of the *Optimiser* document (the corner row met with 5 mV to spare, then a margin of 5 sigma or more, then the rest), replaces the sizing file by the first whose 300 fresh samples at tt and 3.0 V give at least 293 passes, and leaves it unchanged, with exit status 1, where none does. `make reference` runs the same study beside a typical-only and a yield-only study and the equations-only point, scores all four on the same 300 seeds, at the corners and at the crossings, writes `doc/optimiser_reference.rst` with its table and figures and `doc/optimiser_trials.csv` with every trial of the three studies, and then accepts as `make optimise` does. `minhold trials detector --kit sky130 --samples 32 --seed 1` writes the trials file again from the stored studies. Both then fit the accepted sizing's transistors at their own widths with `minhold characterise` and write its point again from those fits with `minhold size detector --kit sky130 --refresh`. `TRIALS`, `SAMPLES` and `SEED` set the counts. The studies are kept in `build/optimise/detector_sky130.db`, so a stopped run goes on where it stopped, and `--storage URL` names any other Optuna storage, which several machines can share. `doc/optimiser.rst` describes the study and the reference run.
 
 | Command | Result |
 |---|---|
 | `minhold characterise --kit sky130` | VT, KP, lambda, swing, body effect and gate-voltage tables of the NMOS and PMOS at the lengths of the design rules and at every sized transistor's own length and width, and the bias resistor, at six corners |
-| `minhold size detector --kit sky130` | the sizing file, with the figures that the equations predict, and the held error's temperature coefficient split into its terms |
+| `minhold size detector --kit sky130` | the sizing file, with the figures that the equations predict, and the held error's temperature coefficient split into its terms; an optimised sizing is replaced only with `--replace-optimised` |
 | `minhold size detector --kit sky130 --refresh` | the point of the committed optimised sizing written again from the current fits, sizes and record unchanged |
 | `minhold slope detector --kit sky130 --netlist NETLIST` | the held error against ln of the bias current at tt, ss_hot and ff_cold, with the bias resistor 10 % shorter and longer, beside the equations' slope |
 | `minhold netlist detector --kit sky130` | `build/netlist/sky130/detector.spice` and the Tcl dictionary of sizes for the layout |
 | `minhold sim detector capture --kit sky130 --samples 100` | a Monte Carlo batch of the capture bench at a sign-off corner or crossing (`--corner`, `--vdd`), with its count, Wilson interval and normal-fit yield |
 | `minhold optimise detector --kit sky130 --trials N --samples N --seed N` | the two-objective study and its acceptance; `--resume` goes on with a stopped study, which must exist |
 | `minhold reference detector --kit sky130 --trials N --samples N --seed N` | the four methods scored side by side, and the acceptance |
+| `minhold trials detector --kit sky130 --samples N --seed N` | `doc/optimiser_trials.csv` from the three stored studies of a reference run |
 | `minhold crossings detector --kit sky130` | `doc/detector_sky130_crossings.csv` from the runs of `make crossings` |
 | `minhold datasheet detector --kit sky130` | `doc/detector_sky130.rst` from the last whole sign-off run, the crossings file and the notes |
 
