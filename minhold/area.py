@@ -16,7 +16,10 @@ CAP_GAP = 1.0
 
 # the packer leaves a little of its shelves empty, and the channels and the spine add a nearly fixed area; both
 # were fitted by least squares to the Magic layouts of the 150 distinct sizings that the three studies of the
-# reference run of commit 3f59373 drew, which they meet within 11.3 % (two beyond 10 %)
+# reference run of commit 3f59373 drew, which they meet within 11.3 % (two beyond 10 %). The 252 distinct sizings of
+# the reference run of commit 2e85a76, with the high poly resistor in 30 segments, they meet within 19.4 %, 23 of
+# them beyond 10 %, mostly where a prime finger count folds a mirror into one tall column; a refit on those gave
+# 18.2 % with 13 beyond 10 % and was not taken, because it lost the growth of a doubled mirror
 FILL = 0.983
 ROUTING = 2850.0
 

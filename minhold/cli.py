@@ -296,6 +296,10 @@ def _flushed(line):
 
 def _tried(tried):
     for trial, result in tried:
+        if isinstance(result, optimise.Refused):
+            print(f"trial {trial.number}: margin {trial.values[0]:.2f} sigma, corner error {trial.values[1]:.1f} mV, "
+                  f"{result}")
+            continue
         low, high = result.interval
         verdict = "accepted" if optimise.passes_confirmation(result) else "refused"
         print(f"trial {trial.number}: margin {trial.values[0]:.2f} sigma, corner error {trial.values[1]:.1f} mV, "

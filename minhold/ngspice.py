@@ -24,6 +24,10 @@ class RunError(RuntimeError):
     pass
 
 
+class MeasureError(RunError):
+    """A run that finished cleanly but left a figure without a value."""
+
+
 @dataclass
 class Corner:
     name: str = "tt"
@@ -102,12 +106,12 @@ def run_one(deck, folder):
         raise RunError(f"deck {path}: ngspice exit code {done.returncode}")
     figures, failed = values(text)
     if failed:
-        raise RunError(f"deck {path}: measure {failed[0]} failed")
+        raise MeasureError(f"deck {path}: measure {failed[0]} failed")
     for name in deck.wants:
         if name not in figures:
-            raise RunError(f"deck {path}: no figure {name}")
+            raise MeasureError(f"deck {path}: no figure {name}")
         if not math.isfinite(figures[name]):
-            raise RunError(f"deck {path}: {name} is not a finite number")
+            raise MeasureError(f"deck {path}: {name} is not a finite number")
     return figures
 
 

@@ -1,6 +1,8 @@
 import json
 import math
 import os
+import shutil
+import subprocess
 import uuid
 import warnings
 from dataclasses import dataclass
@@ -9,7 +11,7 @@ from pathlib import Path
 import numpy
 import optuna
 
-from . import benches, detector, montecarlo, netlist, ngspice, sizing, spec
+from . import area, benches, detector, kits, montecarlo, netlist, ngspice, sizing, spec
 
 BLOCK = "detector"
 OBJECTIVES = {
@@ -32,12 +34,16 @@ SOLVE_ROUNDS = 24
 HELD_MARGIN_MV = 5.0
 ACQUISITION_MARGIN = 0.15
 GAP_LIMIT_MV = 12.0
+# the acquire bench's own band between the captured and the settled out, which the extracted check holds
+BENCH_GAP_MV = 20.0
 
 CONSTRAINTS = ("equations", "held_error", "acquisition", "acquire_gap", "droop", "supply_current", "area")
 # what a row that gave no value counts past its limit
 NO_VALUE = 1000.0
 CONFIRM_SAMPLES = 300
 CONFIRM_PASSES = 293
+# candidates that acceptance takes in turn at most
+CANDIDATES = 20
 # acceptance: the corner row met with this much to spare comes first, and a margin of this many sigmas or more is
 # taken as enough, because the study's margin from 32 samples has a standard error of about 0.5
 CORNER_SPARE_MV = 5.0
@@ -238,9 +244,11 @@ def corner_error(readings):
     return name, readings[name]
 
 
-def judge(figures, rows, area):
+def judge(figures, rows, area, margins=True, capture="capture_short"):
     """{constraint: how far past its row} from the figures of corner_decks, a figure that is missing counting as
-    NO_VALUE past."""
+    NO_VALUE past; without margins, at the specification's own limits and the acquire bench's own band."""
+    held, acquiring, gap_limit = (HELD_MARGIN_MV, ACQUISITION_MARGIN, GAP_LIMIT_MV) if margins else (0.0, 0.0,
+                                                                                                    BENCH_GAP_MV)
 
     def worst(prefix, figure, row, margin=0.0):
         values = [one.get(figure) for name, one in figures.items() if name.startswith(prefix)]
@@ -252,9 +260,9 @@ def judge(figures, rows, area):
     gaps = [one.get("gap_mv") for name, one in figures.items() if name.startswith("acquire_")]
     return {
         "equations": 0.0,
-        "held_error": worst("capture_short_tt", "error_mv", rows["held_error"], HELD_MARGIN_MV),
-        "acquisition": worst("acquire_", "time_us", acquisition, ACQUISITION_MARGIN * spec.bound(acquisition, "max")),
-        "acquire_gap": NO_VALUE if not gaps or None in gaps else max(abs(gap) for gap in gaps) - GAP_LIMIT_MV,
+        "held_error": worst(f"{capture}_tt", "error_mv", rows["held_error"], held),
+        "acquisition": worst("acquire_", "time_us", acquisition, acquiring * spec.bound(acquisition, "max")),
+        "acquire_gap": NO_VALUE if not gaps or None in gaps else max(abs(gap) for gap in gaps) - gap_limit,
         "droop": worst("droop_", "droop_mv_per_ms", rows["droop"]),
         "supply_current": worst("supply_", "idd_ua", rows["supply_current"]),
         "area": past(area, rows["area"]),
@@ -417,17 +425,85 @@ def groups(trials, corner_limit):
             + [(3, trial) for trial in sorted(third, key=by_margin)])
 
 
+@dataclass(frozen=True)
+class Refused:
+    """A candidate that missed a binding row on its extracted layout, with how far past each row it lay."""
+
+    constraints: dict
+
+    @property
+    def missed(self):
+        return [name for name, value in self.constraints.items() if value > 0]
+
+    def __str__(self):
+        return "refused on its extracted layout: " + ", ".join(
+            f"{name} gave no value" if self.constraints[name] >= NO_VALUE else f"{name} {self.constraints[name]:.3g} past"
+            for name in self.missed)
+
+
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def extracted(sizes, kit, folder, workers=None, progress=print):
+    """{constraint: how far past its row} of a candidate on the netlist extracted from its own layout, at the
+    specification's own limits, and that netlist; Magic draws it and signoff extracts it, each in folder."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    data = {"kit": kit, "devices": sizes}
+    views = folder / "netlist" / kit
+    views.mkdir(parents=True)
+    (views / f"{BLOCK}.spice").write_text(netlist.render(BLOCK, data))
+    (views / f"{BLOCK}_sizes.tcl").write_text(netlist.layout_dict(BLOCK, data))
+    gds = folder / "gds" / f"{BLOCK}.gds"
+    gds.parent.mkdir()
+    where = kits.get(kit).root.parent
+    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(where / MAGICRC), f"layout/{kit}/{BLOCK}.tcl"],
+              dict(SIZES=str(views / f"{BLOCK}_sizes.tcl"), GDS=str(gds))),
+             (["signoff", "extract", sizing.shown(spec.configuration(BLOCK, kit)), BLOCK, "-D",
+               f"views={folder.resolve()}", "--to", str(folder / "extracted"), "--out", str(folder / "signoff")]
+              + (["-j", str(workers)] if workers else []), {})]
+    for command, environment in steps:
+        try:
+            done = subprocess.run(command, cwd=sizing.ROOT, env=dict(os.environ, **environment),
+                                  stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise OptimiseError(f"{command[0]} for {folder}: {error}") from None
+        if done.returncode:
+            tail = (done.stdout + done.stderr).strip().split("\n")[-1]
+            raise OptimiseError(f"{command[0]} for {folder} exited {done.returncode}: {tail}")
+
+    rows = spec.rows(spec.configuration(BLOCK, kit))
+    circuit = (folder / "extracted" / f"{BLOCK}.spice").read_text()
+    figures = {}
+    decks = corner_decks(circuit, kit, rows, capture="capture")
+
+    # a measure without a value misses its row, as it does in sign-off, while a run that broke stops acceptance
+    for deck, found in zip(decks, ngspice.run(decks, folder / "runs", workers, keep_errors=True)):
+        if isinstance(found, ngspice.RunError) and not isinstance(found, ngspice.MeasureError):
+            raise OptimiseError(f"the extracted check of {folder.name} could not run: {found}")
+        figures[deck.name] = {} if isinstance(found, ngspice.RunError) else found
+    found = judge(figures, rows, area.drawn(gds, BLOCK), margins=False, capture="capture")
+    if progress:
+        progress(f"{folder.name}: extracted check " + (", ".join(f"{name} {value:+.3g}" for name, value in
+                                                                 found.items())))
+    return found, circuit
+
+
 def passes_confirmation(result):
+    if isinstance(result, Refused):
+        return False
     if result.count < CONFIRM_SAMPLES and not result.stopped:
         raise OptimiseError(f"a confirmation of {result.count} samples, not {CONFIRM_SAMPLES}")
     return result.passes >= CONFIRM_PASSES
 
 
-def confirm(sizes, kit, workers=None, folder="build/runs/confirm", progress=print, label="confirmation", stop=True):
-    """The full capture bench at tt and 3.0 V on seeds that no study uses, stopped once it can't pass unless stop is
-    false, as the reference run scores every method on all of them."""
+def confirm(sizes, kit, workers=None, folder="build/runs/confirm", progress=print, label="confirmation", stop=True,
+            circuit=None):
+    """The full capture bench at tt and 3.0 V on seeds that no study uses, on circuit or else the schematic, stopped
+    once it can't pass unless stop is false, as the reference run scores every method on all of them."""
     rows = spec.rows(spec.configuration(BLOCK, kit))
-    circuit = netlist.render(BLOCK, {"kit": kit, "devices": sizes})
+    circuit = circuit or netlist.render(BLOCK, {"kit": kit, "devices": sizes})
     return montecarlo.run(circuit, "capture", spec.at(spec.sign_off_corners(BLOCK, kit)[0], rows["yield_3v0"]),
                           montecarlo.confirm_seeds(CONFIRM_SAMPLES), detector.YIELD_LIMIT, kit=kit, folder=folder,
                           workers=workers, fails_allowed=CONFIRM_SAMPLES - CONFIRM_PASSES if stop else None,
@@ -435,10 +511,10 @@ def confirm(sizes, kit, workers=None, folder="build/runs/confirm", progress=prin
 
 
 def accept(points, run_confirmation):
-    """The first of points, in their order, whose confirmation passes, its result, and every (point, result)
-    tried; (None, None, tried) where none passes."""
+    """The first of the first CANDIDATES points, in their order, whose confirmation passes, its result, and every
+    (point, result) tried; (None, None, tried) where none passes."""
     tried = []
-    for point in points:
+    for point in points[:CANDIDATES]:
         result = run_confirmation(point)
         tried.append((point, result))
         if passes_confirmation(result):
@@ -550,9 +626,15 @@ def accept_study(study, kit, workers=None, progress=print):
     order = groups(finished(study), corner_limit(kit.name))
     group = {trial.number: number for number, trial in order}
 
+    # a kit with a layout confirms on the netlist extracted from the candidate's own layout, as sign-off judges it
     def run_confirmation(trial):
-        return confirm(sizes_of(trial), kit.name, workers, folder, progress,
-                       f"confirmation of trial {trial.number} (group {group[trial.number]})")
+        label = f"confirmation of trial {trial.number} (group {group[trial.number]})"
+        if not kit.layout:
+            return confirm(sizes_of(trial), kit.name, workers, folder, progress, label)
+        found, circuit = extracted(sizes_of(trial), kit.name, folder / f"trial_{trial.number}", workers, progress)
+        if any(value > 0 for value in found.values()):
+            return Refused(found)
+        return confirm(sizes_of(trial), kit.name, workers, folder, progress, label, circuit=circuit)
 
     return accept([trial for _, trial in order], run_confirmation)
 
@@ -570,7 +652,11 @@ def summary(run, chosen, result):
             "corner_error_mv": round(chosen.values[1], 3),
             "confirmed_passes": result.passes, "confirmed_samples": result.count, "wilson_low": round(low, 4),
             "wilson_high": round(high, 4), "confirmation_seeds": f"{seeds[0]} to {seeds[-1]}",
-            "confirmation_bench": "capture, schematic, tt, 3.0 V"}
+            "confirmation_bench": f"capture, {confirmed_on(run.kit)}, tt, 3.0 V"}
+
+
+def confirmed_on(kit):
+    return "extracted netlist" if kits.get(kit).layout else "schematic"
 
 
 def notes(run, chosen, result):
@@ -582,4 +668,4 @@ def notes(run, chosen, result):
             f"margin {chosen.values[0]:.2f} sigma and corner error {chosen.values[1]:.1f} mV in the study;",
             f"confirmation: {record['confirmed_passes']} of {record['confirmed_samples']} passes (Wilson "
             f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}) on seeds",
-            f"{record['confirmation_seeds']}, full capture bench on the schematic at tt and 3.0 V"]
+            f"{record['confirmation_seeds']}, full capture bench on the {confirmed_on(run.kit)} at tt and 3.0 V"]

@@ -190,7 +190,7 @@ def plot_histograms(results, path=None):
     return path
 
 
-def table(rows, command, run, tried=()):
+def table(rows, command, run, tried=(), where="schematic"):
     """The reference table as reStructuredText, with the two figures."""
     heads = ("Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "Margin sigma", "tt mV", "ss_hot mV",
              "ff_cold mV",
@@ -208,8 +208,12 @@ def table(rows, command, run, tried=()):
                  f"{float(row['area_um2']):.0f}"]
         lines.append("   * - " + "\n     - ".join(cells))
     if tried:
-        lines += ["", "Trials confirmed in turn, in the order of acceptance:", ""]
+        lines += ["", f"Trials taken in turn, in the order of acceptance, each confirmed on its {where}:", ""]
         for trial, result in tried:
+            if isinstance(result, optimise.Refused):
+                lines.append(f"- trial {trial.number}, margin {trial.values[0]:.2f} sigma and corner error "
+                             f"{trial.values[1]:.1f} mV in the study: {result}")
+                continue
             low, high = result.interval
             stopped = ", stopped once it could no longer pass" if result.stopped else ""
             lines.append(f"- trial {trial.number}, margin {trial.values[0]:.2f} sigma and corner error "
@@ -232,7 +236,9 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
                                              workers, progress) for objective in ("typical", "yield", "both")}
     chosen, accepted, tried = optimise.accept_study(studies["both"], kit, workers, progress)
     if chosen is None:
-        raise ReferenceError(f"no feasible trial of {studies['both'].study_name} passed its confirmation")
+        refused = "; ".join(f"trial {trial.number}: {result}" if isinstance(result, optimise.Refused) else
+                            f"trial {trial.number}: {result.passes} of {result.count} passes" for trial, result in tried)
+        raise ReferenceError(f"no feasible trial of {studies['both'].study_name} passed its confirmation ({refused})")
     picks = {"typical": optimise.best(optimise.finished(studies["typical"]), "minimize"),
              "yield": optimise.best(optimise.finished(studies["yield"]), "maximize")}
     for method, trial in picks.items():
@@ -242,21 +248,19 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
               **{method: (trial, optimise.sizes_of(trial)) for method, trial in picks.items()},
               "both": (chosen, optimise.sizes_of(chosen))}
 
+    # every method is scored on the schematic, the accepted point too, whose confirmation stands in the tried list
     rows, results = [], {}
     folder = sizing.ROOT / "build" / "runs" / "reference"
     for method, (trial, sizes) in points.items():
-        if method == "both":
-            result = accepted
-        else:
-            result = optimise.confirm(sizes, kit.name, workers, folder / method, progress, f"score of {method}",
-                                      stop=False)
+        result = optimise.confirm(sizes, kit.name, workers, folder / method, progress, f"score of {method}",
+                                  stop=False)
         results[method] = result
         rows.append({**score(method, sizes, kit.name, result, workers, folder / method, progress),
                      "trial": "" if trial is None else trial.number})
 
     write_csv(rows, command, run)
     write_trials(studies, base, command, optimise.corner_limit(kit.name))
-    table(rows, command, run, tried)
+    table(rows, command, run, tried, optimise.confirmed_on(kit.name))
     plot_front(optimise.finished(studies["both"]), chosen)
     plot_histograms(results)
     study = optimise.Study(studies["both"], url, seed, trials, samples, kit.name)

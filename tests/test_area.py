@@ -1,4 +1,5 @@
 import copy
+import csv
 import os
 import subprocess
 
@@ -21,7 +22,20 @@ def doubled(devices):
         "committed": {},
         "four capacitor units": {"C": {"m": 2 * devices["C"]["m"]}},
         "mirror twice as wide": {name: {"w": 2 * devices[name]["w"]} for name in ("MN4", "MN5", "MN6")},
+        "trial 83 of the two-objective study": trial_sizes("both", 83),
     }
+
+
+def trial_sizes(study, number):
+    """The sizes of one trial of the committed trials file."""
+    lines = (ROOT / "doc" / "optimiser_trials.csv").read_text().split("\n")[1:]
+    row, = [row for row in csv.DictReader(lines) if (row["study"], row["trial"]) == (study, str(number))]
+    sizes = {}
+    for key, value in row.items():
+        name, _, field = key.rpartition("_")
+        if name in committed()["devices"] and value:
+            sizes.setdefault(name, {})[field] = int(value) if field in sizing.WHOLE else float(value)
+    return sizes
 
 
 def magic(sizes, gds):
@@ -73,19 +87,19 @@ def gds_file(path, boxes, cell="detector"):
 
 # estimate against the drawn layout
 
-# listed miss: with the optimiser's sizing the packer places two more MIM units almost without growing the block
-# (10401 to 10665 um^2), and the estimate, which adds their outlines, grows 13 %
-FOUR_UNITS = pytest.param("four capacitor units", marks=pytest.mark.xfail(
-    strict=True, reason="the estimate adds the outlines of units that the packer fits into free space"))
+# listed miss: a prime finger count folds the mirror into one tall column, and the estimate, which adds block
+# outlines, misses the space left beside it
+PRIME_MIRROR = pytest.param("trial 83 of the two-objective study", marks=pytest.mark.xfail(
+    strict=True, reason="a mirror of a prime finger count folds into one column, whose empty side the estimate misses"))
 
 
-@pytest.mark.parametrize("case", ["committed", FOUR_UNITS, "mirror twice as wide"])
+@pytest.mark.parametrize("case", ["committed", "four capacitor units", "mirror twice as wide", PRIME_MIRROR])
 def test_estimate_meets_layout(layouts, case):
     estimate, drawn = layouts[case]
     assert within(estimate, drawn), f"{case}: estimate {estimate:.0f} um^2, drawn {drawn:.0f} um^2"
 
 
-@pytest.mark.parametrize("case", [FOUR_UNITS, "mirror twice as wide"])
+@pytest.mark.parametrize("case", ["four capacitor units", "mirror twice as wide"])
 def test_estimate_follows_change(layouts, case):
     estimate, drawn = layouts[case]
     base_estimate, base_drawn = layouts["committed"]

@@ -186,21 +186,67 @@ def stored(values, objective="both"):
     return study
 
 
+def passing(sizes, kit, folder, workers=None, progress=None):
+    return dict.fromkeys(optimise.CONSTRAINTS, -1.0), f"extracted trial {sizes['trial']}"
+
+
 def test_accept_study_confirms_in_group_order(monkeypatch):
     study = stored([(8.0, 50.0, True), (20.0, 10.0, False), (6.0, 58.0, True), (2.0, 70.0, True)])
     outcomes = {0: result(292), 2: result(300), 3: result(300)}
     labels = []
 
-    def confirm(sizes, kit, workers=None, folder=None, progress=None, label="", stop=True):
+    def confirm(sizes, kit, workers=None, folder=None, progress=None, label="", stop=True, circuit=None):
         labels.append(label)
-        assert kit == "sky130" and stop
+        assert kit == "sky130" and stop and circuit == f"extracted trial {sizes['trial']}"
         return outcomes[sizes["trial"]]
 
     monkeypatch.setattr(optimise, "confirm", confirm)
+    monkeypatch.setattr(optimise, "extracted", passing)
     chosen, found, tried = optimise.accept_study(study, KIT, progress=None)
     assert chosen.number == 2 and found.passes == 300
     assert [one.number for one, _ in tried] == [0, 2]
     assert labels == ["confirmation of trial 0 (group 1)", "confirmation of trial 2 (group 2)"]
+
+
+@pytest.mark.parametrize("row, value", [("acquisition", optimise.NO_VALUE), ("held_error", 0.001), ("area", 1.0)])
+def test_accept_study_refuses_a_candidate_past_a_row_on_its_extracted_layout(monkeypatch, row, value):
+    study = stored([(8.0, 50.0, True), (6.0, 58.0, True)])
+    confirmed = []
+
+    def extracted(sizes, kit, folder, workers=None, progress=None):
+        found, circuit = passing(sizes, kit, folder)
+        if sizes["trial"] == 0:
+            found[row] = value
+        return found, circuit
+
+    def confirm(sizes, kit, workers=None, folder=None, progress=None, label="", stop=True, circuit=None):
+        confirmed.append(sizes["trial"])
+        return result(300)
+
+    monkeypatch.setattr(optimise, "extracted", extracted)
+    monkeypatch.setattr(optimise, "confirm", confirm)
+    chosen, found, tried = optimise.accept_study(study, KIT, progress=None)
+    assert chosen.number == 1 and confirmed == [1]
+    refused = tried[0][1]
+    assert isinstance(refused, optimise.Refused) and refused.missed == [row]
+    assert not optimise.passes_confirmation(refused)
+    assert str(refused).startswith("refused on its extracted layout: " + row)
+
+
+def test_accept_study_on_a_row_just_inside_on_the_extracted_layout(monkeypatch):
+    study = stored([(8.0, 50.0, True)])
+    monkeypatch.setattr(optimise, "extracted", lambda sizes, kit, folder, workers=None, progress=None: (
+        dict.fromkeys(optimise.CONSTRAINTS, 0.0), "extracted"))
+    monkeypatch.setattr(optimise, "confirm", lambda *arguments, **options: result(293))
+    chosen, _, _ = optimise.accept_study(study, KIT, progress=None)
+    assert chosen.number == 0
+
+
+def test_acceptance_takes_at_most_its_count_of_candidates():
+    points = [point(number, 3.0, 70.0) for number in range(optimise.CANDIDATES + 5)]
+    asked = []
+    chosen, _, tried = optimise.accept(points, lambda one: asked.append(one.number) or result(0))
+    assert chosen is None and asked == list(range(optimise.CANDIDATES)) and len(tried) == optimise.CANDIDATES
 
 
 def test_accept_study_never_confirms_an_infeasible_trial(monkeypatch):
@@ -342,6 +388,81 @@ def test_each_constraint_just_past_its_limit(changes, constraint):
     assert all(value <= 0 for value in optimise.judge(figures(), ROWS, 10000.0).values())
     found = optimise.judge(figures(**changes), ROWS, 10000.0)
     assert [name for name, value in found.items() if value > 0] == [constraint]
+
+
+def extracted_figures(**changes):
+    found = {name.replace("capture_short", "capture"): one for name, one in figures().items()}
+    for name, value in changes.items():
+        deck, figure = name.split("__")
+        found[deck][figure] = value
+    return found
+
+
+@pytest.mark.parametrize("changes, constraint", [
+    ({"acquire_ss_hot__time_us": 0.999}, None),
+    ({"acquire_ss_hot__time_us": 1.001}, "acquisition"),
+    ({"acquire_ff_cold__gap_mv": 19.99}, None),
+    ({"acquire_ff_cold__gap_mv": -20.01}, "acquire_gap"),
+    ({"capture_tt__error_mv": 19.99}, None),
+    ({"capture_tt__error_mv": -20.01}, "held_error"),
+])
+def test_extracted_rows_at_the_specification_limits(changes, constraint):
+    found = optimise.judge(extracted_figures(**changes), ROWS, 10000.0, margins=False, capture="capture")
+    assert [name for name, value in found.items() if value > 0] == ([constraint] if constraint else [])
+
+
+def test_extracted_rows_read_the_full_capture_bench():
+    assert optimise.judge(figures(), ROWS, 10000.0, margins=False, capture="capture")["held_error"] == optimise.NO_VALUE
+
+
+@pytest.fixture
+def candidate_runs(monkeypatch):
+    """ngspice.run of the extracted check, every deck passing but those given a RunError."""
+    broken = {}
+
+    def run(decks, folder="build/runs", workers=None, keep_errors=False, progress=None):
+        assert keep_errors
+        found = []
+        for deck, one in zip(decks, extracted_figures().values()):
+            assert "X" in deck.body and "sky130_fd_pr__res_high_po_0p35" in deck.body
+            found.append(broken.get(deck.name, one))
+        return found
+
+    monkeypatch.setattr(optimise.ngspice, "run", run)
+    return broken
+
+
+def committed_sizes():
+    return sizing.load(sizing.path_of("detector", "sky130"), "detector")["devices"]
+
+
+def test_extracted_check_draws_and_extracts_the_candidate(candidate_runs, tmp_path):
+    folder = sizing.ROOT / "build" / "runs" / "test_extracted"
+    found, circuit = optimise.extracted(committed_sizes(), "sky130", folder, workers=1, progress=None)
+    assert all(value <= 0 for value in found.values())
+    assert (folder / "gds" / "detector.gds").exists() and circuit == (folder / "extracted" / "detector.spice").read_text()
+    assert circuit.count("sky130_fd_pr__res_high_po_0p35") == committed_sizes()["R"]["segments"]
+
+
+def test_extracted_check_refuses_a_measure_without_a_value(candidate_runs):
+    candidate_runs["acquire_ff_cold"] = optimise.ngspice.MeasureError("measure time_us failed")
+    found, _ = optimise.extracted(committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted",
+                                  workers=1, progress=None)
+    assert found["acquisition"] == optimise.NO_VALUE and found["acquire_gap"] == optimise.NO_VALUE
+
+
+def test_extracted_check_stops_on_a_broken_run(candidate_runs):
+    candidate_runs["supply_tt"] = optimise.ngspice.RunError("ngspice exit code 1")
+    with pytest.raises(optimise.OptimiseError, match="could not run: ngspice exit code 1"):
+        optimise.extracted(committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted", workers=1,
+                           progress=None)
+
+
+def test_extracted_check_stops_when_the_layout_fails(monkeypatch):
+    monkeypatch.setattr(optimise, "MAGICRC", "nokit/libs.tech/magic/nokit.magicrc")
+    with pytest.raises(optimise.OptimiseError, match="magic .* exited"):
+        optimise.extracted(committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted",
+                           workers=1, progress=None)
 
 
 def test_area_just_past_its_limit():

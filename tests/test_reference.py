@@ -157,15 +157,19 @@ def batch(passes, count=300, stopped=False):
 
 def test_table_lists_the_trials_tried():
     tried = [(Point(4, (6.2, 52.34)), batch(292)), (Point(9, (-0.5, 61.0)), batch(10, 18, stopped=True)),
+             (Point(5, (4.9, 270.9)), optimise.Refused({"held_error": -6.9, "acquisition": optimise.NO_VALUE,
+                                                        "area": -100.0})),
              (Point(2, (3.0, 40.0)), batch(300))]
-    text = reference.table([row()], "minhold reference", "commit 1234567", tried).read_text()
+    text = reference.table([row()], "minhold reference", "commit 1234567", tried, "extracted netlist").read_text()
 
     # Wilson of 292 of 300, 10 of 18 and 300 of 300
-    assert ("Trials confirmed in turn, in the order of acceptance:\n\n"
+    assert ("Trials taken in turn, in the order of acceptance, each confirmed on its extracted netlist:\n\n"
             "- trial 4, margin 6.20 sigma and corner error 52.3 mV in the study: 292 of 300 passes (Wilson 0.948 to "
             "0.986)\n"
             "- trial 9, margin -0.50 sigma and corner error 61.0 mV in the study: 10 of 18 passes (Wilson 0.337 to "
             "0.754), stopped once it could no longer pass\n"
+            "- trial 5, margin 4.90 sigma and corner error 270.9 mV in the study: refused on its extracted layout: "
+            "acquisition gave no value\n"
             "- trial 2, margin 3.00 sigma and corner error 40.0 mV in the study: 300 of 300 passes (Wilson 0.987 to "
             "1.000)\n") in text
     assert "Trials confirmed" not in reference.table([row()], "minhold reference", "commit 1234567").read_text()
