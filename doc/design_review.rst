@@ -1,7 +1,7 @@
 Design review
 =============
 
-*Design review of the plan* gave R1 to R9 before the detector was built and T1 to T5 after it landed, and the project's later reviews gave S1 to S4, F1 to F5 and G1 to G6. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
+*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6 and X1 to X5. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
 
 Findings R1 to R9
 -----------------
@@ -354,3 +354,79 @@ Findings D1 to D8
      - low
      - Every ngspice command takes ``--jobs`` (``JOBS`` in the Makefile, passed to ``signoff run -j`` and ``signoff extract -j``), the runner counts only the cores allowed, the README gives the rest, ``--kit`` lists the kits and a missing sizing file names ``make size``. The generator saves each cell once, and the GDS is unchanged (KLayout XOR over all layers, 0 polygons).
      - ``tests/test_cli.py``, ``test_worker_count_follows_the_cores_allowed`` in ``tests/test_ngspice.py``, and a clean ``make layout``.
+
+Findings C1 to C4
+-----------------
+
+C1 to C4 come from the review of the changed plan after the optimiser, which worked hand calculations and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 34 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - A tail current falling 0.5 %/K removes only 1.65 to 1.9 mV/K of the 3.9 mV/K, and the pull-up's current works against the tail's.
+     - medium
+     - Not built yet. The levers are measured one at a time, each alone on its own gate net, in the corner study that follows this repair, before the bias network is built from the bandgap.
+     - The stretch row corner_error, printed unmet by every sign-off run.
+   * - C2
+     - A margin taken from each sample's signed worst reading scores a centred design at 6.3 sigma where its true margin is 11, because its worst readings fall into two groups near -10 mV and +8 mV.
+     - medium
+     - Fixed. Each sample keeps its highest and its lowest reading, and the study's margin is the lesser of the two one-sided margins. In the reference run of commit 2e85a76 the equations' point, whose worst readings split in this way (mean -6.6 mV, sigma 8.8 mV), scored 9.57 sigma.
+     - ``test_margin_against_hand_calculation``, ``test_centred_design_scores_by_both_sides``, ``test_margin_takes_the_binding_side_in_either_order`` and ``test_margin_refuses_by_name`` in ``tests/test_montecarlo.py``, and ``doc/optimiser_reference.rst``.
+   * - C3
+     - Acceptance by margin alone lets the study's noise decide, and taking the front's point of least corner error accepted a design 2.7 sigma worse at 3.0 V for 30 mV of a stretch row still about 190 mV short.
+     - medium
+     - Fixed. Candidates are confirmed in three groups: the corner row met with 5 mV to spare, by margin; then a margin of at least 5 sigma, taken as equal, by corner error; then the rest, by margin. In the run of commit f207124 no trial came within 180 mV of the corner row and none of the two-objective study reached 5 sigma, so every candidate came from the third group.
+     - ``test_groups_order_unequal_values_in_either_order``, ``test_enough_margin_from_5_sigma``, ``test_corner_met_with_5_mv_to_spare``, ``test_a_refused_trial_falls_back_to_the_next_group`` and ``test_accept_study_confirms_in_group_order`` in ``tests/test_optimise.py``.
+   * - C4
+     - ngspice drops the temperature coefficients of the xhigh poly body, so the resistor-biased detector's corner figures were about 79 mV and 39 mV off.
+     - high
+     - Fixed. The bias resistor is high poly, drawn and simulated as its segments in series. A one-resistor test holds every resistor device of the kit to the coefficients of its own model card at each passive corner. The xhigh poly stays there as a listed miss, and so does ngspice's ignored tref of the metal, li and diffusion cards.
+     - ``tests/test_resistors.py``, and ``signoff run signoff/detector_sky130.toml`` on the high poly.
+
+Findings X1 to X5
+-----------------
+
+The first reference run on the high poly (commit 2e85a76) accepted trial 65, whose acquire bench at ff_cold read a gap of 9.1 mV between the captured and the settled out on the schematic but 30.8 mV on its extracted netlist, so the acquisition row gave no value in sign-off. Acceptance was changed to check each candidate on the netlist extracted from its own layout first. One fresh reviewer, given only the specification and the plan with that change, worked hand calculations, ran nothing, and gave X1 to X5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 34 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - A confirmation on the schematic can pass a candidate whose extracted readings at 3.0 V lie about 1 sigma lower, whose sign-off yield row then passes with a probability near 0.2.
+     - high
+     - Fixed. The 300-sample confirmation runs on the candidate's extracted netlist. The reference table still scores every method on the schematic, so that the four stay comparable.
+     - ``test_accept_study_confirms_in_group_order``, and the run of commit f207124.
+   * - X2
+     - The short capture bench agrees with the full one within 2 mV only on the schematic, so a held error of +19 mV on it can be +21 mV in sign-off.
+     - high
+     - Fixed. The extracted check runs the full capture bench at tt, ss_hot and ff_cold.
+     - ``test_extracted_rows_read_the_full_capture_bench`` and ``test_extracted_rows_at_the_specification_limits``.
+   * - X3
+     - The motivating candidate gives no value for acquisition, and a check that stops on every missing figure never reaches the next candidate, while one that refuses on every error hides a crash.
+     - medium
+     - Fixed. A measure without a value refuses the candidate and names the row, as sign-off fails that row. An ngspice error, a non-zero exit, a time-out, or a failure of Magic or of the extraction stops the acceptance.
+     - ``test_extracted_check_refuses_a_measure_without_a_value``, ``test_extracted_check_stops_on_a_broken_run`` and ``test_extracted_check_stops_when_the_layout_fails``.
+   * - X4
+     - Group 1 is chosen on the schematic's corner error, so a candidate with 5 mV to spare there can miss the corner row after extraction and still be taken before a better-yielding one.
+     - medium
+     - Not fixed. No trial of the SKY130 studies came within 180 mV of the corner row, so group 1 is empty. The corner study, which targets that row, is where the extracted corner error must decide the group.
+     - None yet.
+   * - X5
+     - Where every candidate is refused, acceptance must say so, and a long study could extract most of its trials.
+     - low
+     - Fixed in part. ``minhold optimise`` prints every refusal and exits 1, and ``minhold reference`` stops with all of them in its message. Acceptance takes at most 20 candidates. The refusals are not stored in the study, so a resumed acceptance extracts them again.
+     - ``test_acceptance_takes_at_most_its_count_of_candidates``.
+

@@ -1,4 +1,4 @@
-.. written by `minhold reference detector --kit sky130 --trials 100 --samples 32 --seed 1` on commit 2e85a76; run it again rather than edit this file
+.. written by `minhold reference detector --kit sky130 --trials 100 --samples 32 --seed 1` on commit f207124; run it again rather than edit this file
 
 .. list-table::
    :header-rows: 1
@@ -71,27 +71,28 @@
      - 0.719
      - 11.75
      - 7684
-   * - yield and corner error (trial 65)
+   * - yield and corner error (trial 81)
      - 300 of 300 (0.987 to 1.000)
-     - -32.1
-     - 5.4
-     - 5.17
-     - 14.6
-     - 270.9
-     - -157.5
-     - -324.7
-     - 439.2
-     - 357.3
-     - -215.5
-     - 337.8
-     - -221.4
-     - 0.538
-     - 14.40
-     - 8490
+     - -33.0
+     - 5.7
+     - 4.77
+     - 12.6
+     - 260.8
+     - -151.4
+     - -337.4
+     - 427.0
+     - 356.0
+     - -216.7
+     - 329.9
+     - -222.9
+     - 0.574
+     - 25.19
+     - 9302
 
-Trials confirmed in turn, in the order of acceptance:
+Trials taken in turn, in the order of acceptance, each confirmed on its extracted netlist:
 
-- trial 65, margin 4.92 sigma and corner error 270.9 mV in the study: 300 of 300 passes (Wilson 0.987 to 1.000)
+- trial 65, margin 4.92 sigma and corner error 270.9 mV in the study: refused on its extracted layout: acquisition gave no value, acquire_gap gave no value
+- trial 81, margin 4.54 sigma and corner error 260.8 mV in the study: 300 of 300 passes (Wilson 0.987 to 1.000)
 
 .. figure:: optimiser_front.png
 

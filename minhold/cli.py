@@ -303,8 +303,8 @@ def _tried(tried):
         low, high = result.interval
         verdict = "accepted" if optimise.passes_confirmation(result) else "refused"
         print(f"trial {trial.number}: margin {trial.values[0]:.2f} sigma, corner error {trial.values[1]:.1f} mV, "
-              f"{result.passes} of {result.count} "
-              f"passes{' before it stopped' if result.stopped else ''} (Wilson {low:.3f} to {high:.3f}), {verdict}")
+              f"{result.passes} of {result.count} passes{' before it stopped' if result.stopped else ''} (Wilson "
+              f"{low:.3f} to {high:.3f}){reference.margin_of(result)}, {verdict}")
 
 
 def _optimise(arguments):

@@ -49,7 +49,9 @@ def origin(data):
                 "sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at "
                 f"the extreme corners. It came from group {record['group']} of the acceptance order, with a margin of "
                 f"{record['margin_z']:.2f} sigma in the study, and was the first to pass "
-                f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples at tt and 3.0 V (Wilson "
+                f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples on "
+                f"{'its extracted netlist' if 'extracted' in record['confirmation_bench'] else 'the schematic'} at tt "
+                "and 3.0 V (Wilson "
                 f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}). The reference run of the *Optimiser* "
                 "document compares it with the methods that it replaces.")
     except (KeyError, TypeError, ValueError) as problem:

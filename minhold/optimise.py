@@ -652,7 +652,15 @@ def summary(run, chosen, result):
             "corner_error_mv": round(chosen.values[1], 3),
             "confirmed_passes": result.passes, "confirmed_samples": result.count, "wilson_low": round(low, 4),
             "wilson_high": round(high, 4), "confirmation_seeds": f"{seeds[0]} to {seeds[-1]}",
-            "confirmation_bench": f"capture, {confirmed_on(run.kit)}, tt, 3.0 V"}
+            "confirmation_bench": f"capture, {confirmed_on(run.kit)}, tt, 3.0 V", **confirmed_margin(result)}
+
+
+def confirmed_margin(result):
+    """The confirmation's margin in sigmas, where its readings give one."""
+    try:
+        return {"confirmed_margin_z": round(result.margin, 4)}
+    except montecarlo.MonteCarloError:
+        return {}
 
 
 def confirmed_on(kit):
@@ -667,5 +675,7 @@ def notes(run, chosen, result):
             f"{record['optuna']}; the point is trial {record['trial']}, group {record['group']} of the acceptance,",
             f"margin {chosen.values[0]:.2f} sigma and corner error {chosen.values[1]:.1f} mV in the study;",
             f"confirmation: {record['confirmed_passes']} of {record['confirmed_samples']} passes (Wilson "
-            f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}) on seeds",
+            f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f})"
+            + (f", margin {record['confirmed_margin_z']:.2f} sigma," if "confirmed_margin_z" in record else "")
+            + " on seeds",
             f"{record['confirmation_seeds']}, full capture bench on the {confirmed_on(run.kit)} at tt and 3.0 V"]

@@ -190,6 +190,13 @@ def plot_histograms(results, path=None):
     return path
 
 
+def margin_of(result):
+    try:
+        return f", margin {result.margin:.2f} sigma"
+    except montecarlo.MonteCarloError:
+        return ""
+
+
 def table(rows, command, run, tried=(), where="schematic"):
     """The reference table as reStructuredText, with the two figures."""
     heads = ("Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "Margin sigma", "tt mV", "ss_hot mV",
@@ -218,7 +225,7 @@ def table(rows, command, run, tried=(), where="schematic"):
             stopped = ", stopped once it could no longer pass" if result.stopped else ""
             lines.append(f"- trial {trial.number}, margin {trial.values[0]:.2f} sigma and corner error "
                          f"{trial.values[1]:.1f} mV in the study: {result.passes} "
-                         f"of {result.count} passes (Wilson {low:.3f} to {high:.3f}){stopped}")
+                         f"of {result.count} passes (Wilson {low:.3f} to {high:.3f}){stopped}{margin_of(result)}")
     lines += ["", f".. figure:: {FRONT.name}", "",
               "   Corner error against the margin at 3.0 V of the two-objective study's feasible trials.", "",
               f".. figure:: {HISTOGRAM.name}", "",

@@ -161,18 +161,19 @@ def test_datasheet_refuses_a_missing_limits_file(tmp_path):
 
 RECORD = {"study": "detector_sky130_both_seed1_samples32", "seed": 1, "trials": 100, "samples": 32, "trial": 41,
           "group": 2, "margin_z": 6.214, "confirmed_passes": 297, "confirmed_samples": 300, "wilson_low": 0.971,
-          "wilson_high": 0.997}
+          "wilson_high": 0.997, "confirmation_bench": "capture, extracted netlist, tt, 3.0 V"}
 
 
 def test_origin_names_the_equations_or_the_study():
     assert datasheet.origin({}).startswith("Its sizing comes from equations (1) to (17)")
     text = datasheet.origin({"optimiser": RECORD})
     assert "trial 41 of the optimiser's study detector_sky130_both_seed1_samples32" in text
-    assert "297 of 300 fresh samples" in text and "Wilson 0.971 to 0.997" in text
+    assert "297 of 300 fresh samples on its extracted netlist" in text and "Wilson 0.971 to 0.997" in text
     assert "group 2 of the acceptance order, with a margin of 6.21 sigma" in text
 
 
-@pytest.mark.parametrize("change", [{"trial": None}, {"wilson_low": "low"}, {"margin_z": "six"}])
+@pytest.mark.parametrize("change", [{"trial": None}, {"wilson_low": "low"}, {"margin_z": "six"},
+                                    {"confirmation_bench": None}])
 def test_origin_refuses_a_garbled_record(change):
     record = {**RECORD, **change}
     if change.get("trial", 0) is None:

@@ -266,6 +266,19 @@ def test_summary_names_the_group_and_margin():
     lines = " ".join(optimise.notes(run, chosen, result(299)))
     assert "trial 1, group 2 of the acceptance" in lines
     assert "margin 6.25 sigma and corner error 58.0 mV" in lines
+    assert "confirmed_margin_z" not in found
+
+
+def test_summary_keeps_the_confirmation_margin():
+    study = stored([(6.25, 58.0, True)])
+    run = optimise.Study(study, None, 1, 1, 32, "sky130")
+    confirmation = montecarlo.Result((1, 2, 3), (-10.0, -20.0, -30.0), (-40.0, -50.0, -45.0), (), 60.0)
+    found = optimise.summary(run, optimise.finished(study)[0], confirmation)
+
+    # lowest readings: mean -45, sigma 5, so (60 - 45)/5 = 3; highest: (60 + 20)/10 = 8
+    assert found["confirmed_margin_z"] == 3.0
+    assert found["confirmation_bench"] == "capture, extracted netlist, tt, 3.0 V"
+    assert "margin 3.00 sigma, on seeds" in " ".join(optimise.notes(run, optimise.finished(study)[0], confirmation))
 
 
 # the study's objectives

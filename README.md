@@ -26,6 +26,8 @@ This renders the netlist and the layout of the committed sizing, `designs/detect
 
 The sign-off takes about 18 min to 20 min on two cores, most of it in the spec check. In the clean-clone run of commit 173a45a in `doc/ci_time.rst`, with other work on six more cores, the detector_sky130 sign-off took about 20.2 min with its two planted faults, the spec check 1180 s of it, and the whole of `.ci/run` 27 min 23 s. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
 
+A sign-off in progress can be followed from a second shell. `signoff run` prints a line as each check ends, and the spec check, which takes most of the time, writes the deck and log of each finished simulation to `build/signoff/detector_sky130/spec/BENCH/CORNER/` (`run.sp`, `run.log`), so `find build/signoff/detector_sky130/spec -name run.log | wc -l` counts the simulations done, 118 in all (the sign-off run of commit 0de9b2e), 100 of them the 3.0 V Monte Carlo samples. The minhold commands print a line as each ngspice deck, Monte Carlo batch or study trial finishes, so their progress shows on the terminal or with `tail -f` on a log that they are piped to.
+
 `JOBS` sets how many ngspice runs and signoff cores `make size` and `make signoff` take at a time, as in `make signoff JOBS=2`. The minhold commands that run ngspice take the same count as `--jobs N`. An empty `JOBS` passes no count, so minhold starts one ngspice run a core (4 for `minhold slope`) and signoff takes its own default.
 
 `make crossings` runs the capture, acquire, supply and droop benches once on the extracted layout at the six crossings of process, temperature, supply and passives in `signoff/detector_sky130_crossings.toml`, which CI does not run, and gathers their values into `doc/detector_sky130_crossings.csv` with `minhold crossings detector --kit sky130`. It took 2 min on four cores (commit d3144e8).
