@@ -34,7 +34,12 @@ At 125 C the hold node is charged by MP2, the charge transistor, through its own
      - 5.8 fA
      - 17.7 fA
 
-A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the equations' sizing, which was committed from commit f0c49e9 to commit 96cae27 and which the optimiser's sizing then replaced, run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C. The probes were not repeated on the optimiser's sizing, which keeps MP2 as it was and draws the hold capacitor 12 % larger. Its droop at 125 C is in the crossings above.
+A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the equations' sizing, which was committed from commit f0c49e9 to commit 96cae27 and which the optimiser's sizing then replaced, run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C. The probes were not repeated on the current sizing, trial 81 of the reference run with the bias resistor on high poly, whose MP2 has five fingers in place of four and whose hold capacitor is 17 % larger. Its droop at 125 C is in the crossings above.
+
+Bias resistor
+-------------
+
+The bias resistor is high poly (``sky130_fd_pr__res_high_po_0p35``), 431.9 um long in 30 segments of 14.4 um, drawn and simulated as those segments in series. ngspice applies the temperature coefficients of its model card (tc1 = 0.514e-3/K, tc2 = 1.22e-6/K^2, about +6.1 % from 27 C to 125 C), which ``tests/test_resistors.py`` holds at each passive corner. The xhigh poly that the first sizings used reads flat in ngspice, under 0.02 % over the same range where its card gives -20 % to -23 %, because its body is an expression resistor, so its corner figures left out about +79 mV at ss_hot and -39 mV at ff_cold (finding C4 of the design review, a hand estimate).
 
 Extraction
 ----------
@@ -66,4 +71,4 @@ The sign-off simulates the netlist that Magic extracts with capacitance only (``
      - +256.5 and -154.2 mV
      - +256.5 and -154.2 mV
 
-The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction. The rc sign-off was not repeated on the optimiser's sizing.
+The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction. The rc sign-off was not repeated on the later sizings.

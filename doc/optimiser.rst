@@ -123,17 +123,17 @@ Reference run
 
 The reference run compares the study with the methods that it replaces: equation (17) as printed (error = 0 at 3.3 V, with every other size of the equations' point), a study that minimises |error| at tt and 3.3 V alone, a study of the margin alone, and the two-objective study. The three studies share the trial count, the sample count, the seed and the constraints, so that every method's point meets the same rows. Each point is scored by the full capture bench at tt and 3.0 V on the same 300 confirmation seeds, and once at tt and 3.3 V, at ss_hot and ff_cold, at the six crossings of the specification's ranges, for acquisition at ss_hot and for the supply current at ff_cold, all on the schematic. The typical-only and the yield-only points are their studies' best feasible trials, and the two-objective point is the one that acceptance chose.
 
-The table and the figures below come from one run of ``minhold reference detector --kit sky130 --trials 100 --samples 32 --seed 1`` on commit 3f59373, on six cores, which took 52 min. Each of the three studies ran unbroken in that one process.
+The three studies ran unbroken in one run of ``minhold reference detector --kit sky130 --trials 100 --samples 32 --seed 1`` on commit 2e85a76, with the bias resistor on high poly, on six cores, which took 42 min. Acceptance and the scores below were run again by the same command on commit f207124, on eight cores in 20 min, after the extracted check was added, and the studies' trials were taken from storage unchanged. ``doc/optimiser_trials.csv`` holds every trial of the three studies: its parameters, objectives, constraints, Monte Carlo record, corner readings and sizes.
 
 .. include:: optimiser_reference.rst
 
-Every method meets the yield row with all 300 samples, so the count does not separate them, while the normal fit and the mean do. Equation (17) as printed takes VGS3 by the square law and lets charging stop where MN1 is cut off rather than where it carries the pull-up current, and its point reads +37.3 mV at 3.3 V, past the held-error row. Its 3.0 V readings fall into two groups, near -10 mV and near +8 mV, as the worst reading changes sign from sample to sample. The typical-only study found no feasible point nearer zero at 3.3 V than the equations' point itself, its trial 0. The yield-only study centred the 3.0 V readings best (mean -27.6 mV) and, with them, raised the error at ss_hot to 284.3 mV.
+Every method meets the yield row with all 300 samples, so the count does not separate them, while the margin does. Equation (17) as printed takes VGS3 by the square law and lets charging stop where MN1 is cut off rather than where it carries the pull-up current, and its point reads +37.2 mV at 3.3 V, past the held-error row. Its 3.0 V readings are the best centred (a worst reading of mean -6.6 mV and sigma 8.8 mV, falling into two groups as the worst reading changes sign), so it scores 9.57 sigma. The typical-only study's best point, trial 68, reads +5.6 mV at 3.3 V and 3.80 sigma at 3.0 V. The yield-only study reached 6.67 sigma (trial 88, 18 of its 40 feasible trials at 5 sigma or more) and, with its 3.0 V readings centred, 276.6 mV at ss_hot.
 
-Sizing alone moved the corner error from 258.8 mV at the equations' point to 253.9 mV, by 4.9 mV, on the schematic, and from 256.5 mV to 251.8 mV after extraction (sign-off runs of commits 2050116 and c7e795d). Over the 37 feasible trials of the two-objective study, ss_hot read 252.5 mV to 279.8 mV above tt, and ff_cold 151.0 mV to 172.4 mV below it. In every feasible trial the error at ss_hot was the 3.3 V error plus at least 252 mV, and the held-error row, which the study holds to -15 mV, bounds the 3.3 V error from below. Of the 14 trials that read less corner error than the accepted point, 7 were past the held-error row, 12 past the acquire bench's gap of 12 mV and 5 past the acquisition time. The held-error row and the gap between the captured and the settled out of the acquire bench stop sizing alone there. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The 27 mV spread of ss_hot less tt over the study is what the second-order terms leave. The levers of the Temperature section of the plan, a bias current of chosen temperature coefficient and a drop in series with the follower, remain.
+The two-objective study found no trial at 5 sigma. Its best margin was 4.92 sigma (trial 65), and its 41 feasible trials read 239.4 mV to 276.2 mV of corner error, so groups 1 and 2 of the acceptance were empty and the candidates were taken in order of margin. The two objectives pull the 3.3 V error in opposite ways: the margin grows as the 3.0 V readings rise toward the middle of the yield row, which raises the 3.3 V error toward the held-error row, while the error at ss_hot is the 3.3 V error plus 242 mV to 276 mV in every feasible trial. The study spent its trials along that front rather than at its high-margin end. Trial 65 was refused on its extracted layout (see Storage and acceptance), and trial 81, the next by margin, passed the extracted check and gave 300 of 300 on its extracted netlist. Acceptance therefore raised the margin of the committed design to 4.86 sigma on its extracted netlist, where the earlier study's trial 83 (xhigh poly) read a mean worst reading of -43.5 mV with a sigma of 5.86 mV there (commit 173a45a), but not to 5 sigma. The yield-only study's trial 88, put through the same extracted check and a 300-sample confirmation on its extracted netlist with ``minhold.optimise.extracted`` and ``confirm`` (a probe on commit b4fe948, outside the reference command), met every binding row there and gave 300 of 300 with a margin of 6.26 sigma (highest readings at -14.8 mV and 5.28 mV, lowest at -28.6 mV and 5.00 mV). Acceptance does not take it, because its candidates are the two-objective study's trials.
 
-The accepted sizing is trial 83. It has MN4 with 11 fingers and MN6 with 12 against MN5's 10, a 12 % larger hold capacitor, a 2.6 % longer bias resistor and MN2 at 3.03 um, with the other sizes of the equations' point. Its layout is 10401 um2 against 7706 um2 for the equations' point. The area estimate of the sizing gave 11685 um2, 12 % above the drawn layout, where it had met the layouts of fourteen earlier sizings within 4 %. Refitted afterwards by least squares to the Magic layouts of the 150 distinct sizings that the three studies drew, it meets them within 11.3 % (two beyond 10 %) and gives 10621 um2 for trial 83. No trial of the reference run came near the area row, whose largest estimate by the earlier fit was 14107 um2 against 20000 um2. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. On the netlist extracted from its layout, the same 300 confirmation seeds gave 299 passes (Wilson 0.981 to 0.999), a mean of -43.5 mV and a sigma of 5.86 mV, against -41.0 mV and 4.82 mV on the schematic (``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice`` on commit 173a45a). signoff run passed on commit c7e795d with a held error of -10.5 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.737 us (ss_hot) and a supply current of up to 17.2 uA (ff_cold, 3.6 V).
+Sizing alone moved the corner error little. The equations' point, trial 0 of each study, read 254.6 mV in the study, the accepted point 260.8 mV, and the least of any feasible trial of the two-objective study 239.4 mV, against the row's 60 mV. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The levers of the Temperature section of the plan, bias currents of chosen temperature coefficient and a drop in series with the follower, remain.
 
-The normal fit reaches 1.0 in double precision only where the mean lies more than about 8 standard deviations inside both limits, and then no longer ranks designs. The best trial of the yield-only study, trial 79, fell short of 1.0 by 7.7e-8, so every feasible trial of this run was still ranked.
+The accepted sizing is trial 81. Against the equations' point it has a 26 % shorter bias resistor (431.9 um), MN4 with 8 fingers and MN6 with 18 against MN5's 10, MN3 with 6 fingers against 3, MP2 with 5 fingers (k = 5), a 17 % larger hold capacitor and MN2 at 2.70 um. Its layout is 9494 um2, against 8388 um2 for the equations' point. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. ``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice`` on commit b4fe948 gave 300 passes on the extracted netlist, the highest readings at a mean of -22.4 mV and a sigma of 5.46 mV and the lowest at -34.4 mV and 5.27 mV, so a margin of 4.86 sigma, against 4.77 sigma on the schematic. The same command on the extracted netlist of trial 65 (commit 0de9b2e) gave 5.16 sigma, but that design gives no acquisition value at ff_cold. signoff run passed on commit b4fe948 with a held error of +13.4 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.621 us (ss_hot), droop of up to 0.037 mV/ms and a supply current of up to 25.2 uA (ff_cold, 3.6 V). The stretch corner row reads +257.8 mV at ss_hot and -152.6 mV at ff_cold there, with the high poly's temperature coefficient applied.
 
 Cost of a sample
 ----------------

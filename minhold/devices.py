@@ -303,9 +303,10 @@ RESISTOR_LENGTHS = (20.0, 100.0)
 
 
 def resistor_deck(length, at, kit="sky130"):
+    # the process corner stays, because it sets the poly's drawn width (sw_polycd), which moves the high poly 3 %
     part = kits.get(kit).device("hires")
     passive = PASSIVES[at.process]
-    corner = ngspice.Corner(at.name, "tt", at.vdd, at.temp, passive, passive)
+    corner = ngspice.Corner(at.name, at.process, at.vdd, at.temp, passive, passive)
     body = "\n".join(["V1 a 0 1", f"X1 a 0 0 {part.model} {part.fields.format(l=length)}", ".control", "op",
                       "let ohms = 1 / abs(i(v1))", "print ohms", ".endc"])
     return ngspice.Deck(f"hires_l{length:g}_{at.name}", body, corner=corner, kit=kit, wants=("ohms",))

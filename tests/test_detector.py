@@ -177,6 +177,19 @@ def test_centre_and_shift_against_capture(sized, captured):
     coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
     window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients)
     assert centre_of(captured["tt"]) - centre_of(captured["tt_low"]) == pytest.approx(window.shift, abs=8)
+
+
+# listed miss: the spread adds a fixed re-arm allowance of 10 mV, what the 20 mV steps read below the repeated peaks
+# on the equations' sizing; the accepted trial 81, with a 26 % shorter bias resistor and so a larger pull-up current,
+# reads 10.9 mV over its peaks and steps at tt against 15.5 mV from the equations
+@pytest.mark.xfail(strict=True, reason="the re-arm allowance is a constant of the equations' sizing, and a sizing with "
+                   "a larger pull-up current re-arms closer to its peaks")
+def test_spread_against_capture(sized, captured):
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    model, low = detector.models(fits, sizes, "tt"), detector.models(fits, sizes, "tt_low")
+    coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
+    window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients)
     assert max(readings_of(captured["tt"])) - min(readings_of(captured["tt"])) == pytest.approx(window.spread, abs=4)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from minhold import cli, devices, kits, ngspice, sizing
+from minhold import cli, detector, devices, kits, netlist, ngspice, sizing, spec
 
 CASES = Path(__file__).parent / "cases"
 THERMAL = devices.BOLTZMANN * 300.15 / devices.CHARGE
@@ -310,3 +310,18 @@ def test_fits_of_nokit_are_refused():
 def test_characterise_refuses_nokit(capsys):
     assert cli.main(["characterise", "--kit", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+# the bias resistor as the netlist draws it, against the fits at each sign-off corner; the process corner alone moves
+# the high poly 3.4 % at ff_cold, so 0.5 % catches a fit at the wrong process, a head counted once, or a factor of 2
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_bias_resistor_fit_against_the_drawn_segments(corner, tmp_path):
+    data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
+    device = kits.get("sky130").device("hires")
+    body = netlist.segments("XR top bottom 0 hires {R}".split(), device, data["devices"]["R"])
+    body += ["V1 top 0 1", "V2 bottom 0 0", ".control", "op", "let ohms = 1 / abs(i(v2))", "print ohms", ".endc"]
+    at = {one.name: one for one in spec.sign_off_corners("detector", "sky130")}[corner]
+    found = ngspice.run([ngspice.Deck(f"resistor_{corner}", "\n".join(body), at, wants=("ohms",))], tmp_path)[0]
+    expected = detector.resistance_at(data["devices"], devices.load_resistors("sky130"), corner)
+    assert found["ohms"] == pytest.approx(expected, rel=0.005)
+

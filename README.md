@@ -24,7 +24,7 @@ This renders the netlist and the layout of the committed sizing, `designs/detect
 | `build/signoff/detector_sky130/CHECK/` | each tool's script, command line and log, such as `drc/magic_drc.log` |
 | `build/gds/detector.gds` | the layout |
 
-The sign-off takes about 18 min to 20 min on two cores, most of it in the spec check. In the clean-clone run of commit 173a45a in `doc/ci_time.rst`, with other work on six more cores, the detector_sky130 sign-off took about 20.2 min with its two planted faults, the spec check 1180 s of it, and the whole of `.ci/run` 27 min 23 s. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
+The sign-off takes about 18 min to 20 min on two cores, most of it in the spec check. In the clean-clone run of commit 173a45a in `doc/ci_time.rst`, with other work on six more cores, the detector_sky130 sign-off took about 20.2 min with its two planted faults, the spec check 1180 s of it, and the whole of `.ci/run` 27 min 23 s. On commit b4fe948 it took 7 min 16 s with `-j 4`, with a Monte Carlo run on four more cores. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
 
 A sign-off in progress can be followed from a second shell. `signoff run` prints a line as each check ends, and the spec check, which takes most of the time, writes the deck and log of each finished simulation to `build/signoff/detector_sky130/spec/BENCH/CORNER/` (`run.sp`, `run.log`), so `find build/signoff/detector_sky130/spec -name run.log | wc -l` counts the simulations done, 118 in all (the sign-off run of commit 0de9b2e), 100 of them the 3.0 V Monte Carlo samples. The minhold commands print a line as each ngspice deck, Monte Carlo batch or study trial finishes, so their progress shows on the terminal or with `tail -f` on a log that they are piped to.
 
