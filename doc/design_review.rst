@@ -387,8 +387,8 @@ C1 to C4 come from the review of the changed plan after the optimiser, which wor
    * - C4
      - ngspice drops the temperature coefficients of the xhigh poly body, so the resistor-biased detector's corner figures were about 79 mV and 39 mV off.
      - high
-     - Fixed. The bias resistor is high poly, drawn and simulated as its segments in series. A one-resistor test holds every resistor device of the kit to the coefficients of its own model card at each passive corner. The xhigh poly stays there as a listed miss, and so does ngspice's ignored tref of the metal, li and diffusion cards.
-     - ``tests/test_resistors.py``, and ``signoff run signoff/detector_sky130.toml`` on the high poly.
+     - Fixed. The bias resistor is high poly, drawn and simulated as its segments in series, and fitted at each corner's own process, whose poly width moves it 3.4 % at ff_cold. A one-resistor test holds every resistor device of the kit to the coefficients of its own model card at each passive corner. The xhigh poly stays there as a listed miss, and so does ngspice's ignored tref of the metal, li and diffusion cards.
+     - ``tests/test_resistors.py``, ``test_bias_resistor_fit_against_the_drawn_segments`` in ``tests/test_devices.py``, and ``signoff run signoff/detector_sky130.toml`` on the high poly (commit b4fe948: +257.8 mV at ss_hot and -152.6 mV at ff_cold).
 
 Findings X1 to X5
 -----------------

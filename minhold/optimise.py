@@ -157,7 +157,7 @@ def start(base):
             "hold_side_length": base.sizes["MN2"]["l"]}
 
 
-def start_names():
+def parameter_names():
     """Names of the study's parameters, in the order drawn."""
     return [*RATIOS, *(f"{name}_fingers" for name in FINGERS), "hold_side_length"]
 

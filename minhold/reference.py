@@ -82,7 +82,7 @@ def write_csv(rows, command, run, path=None):
 def trial_fields(sizes):
     """Columns of the trials table: the trial, its point, objectives, constraints, Monte Carlo record, readings and
     sizes."""
-    params = tuple(optimise.start_names())
+    params = tuple(optimise.parameter_names())
     size_fields = tuple(f"{name}_{key}" for name, size in sizes.items() for key in size)
     return ("study", "trial", "state", "group", *params, "margin_z", "corner_error_mv", "typical_error_mv",
             *(f"past_{name}" for name in optimise.CONSTRAINTS), "feasible", *(f"mc_{name}" for name in RECORD_FIELDS),

@@ -233,7 +233,7 @@ def studies(monkeypatch, tmp_path):
 def test_trial_fields():
     fields = reference.trial_fields(SIZES)
     assert fields[:4] == ("study", "trial", "state", "group")
-    assert fields[4:4 + len(optimise.start_names())] == tuple(optimise.start_names())
+    assert fields[4:4 + len(optimise.parameter_names())] == tuple(optimise.parameter_names())
     assert fields[fields.index("reason"):] == ("reason", "MN1_w", "MN1_l", "MN1_nf", "C_w", "C_l", "C_m", "R_l",
                                                "R_segments")
     assert {"margin_z", "corner_error_mv", "typical_error_mv", "feasible", "mc_mean_mv", "mc_low_sigma_mv",
@@ -272,7 +272,7 @@ def test_trial_rows_against_the_stand_ins(studies):
     assert (unsized["margin_z"], unsized["corner_error_mv"]) == (optimise.NO_MARGIN, optimise.NO_VALUE)
     assert broken["group"] == "" and broken["reason"] == ""
     assert not {"margin_z", "feasible", "past_held_error", "mc_samples", "reading_tt_mv", "MN1_w"} & set(broken)
-    assert set(broken) - {"study", "trial", "state", "group", "reason"} == set(optimise.start_names())
+    assert set(broken) - {"study", "trial", "state", "group", "reason"} == set(optimise.parameter_names())
 
 
 @pytest.mark.parametrize("limit, groups", [(60.0, [2, 1]), (56.0, [2, 1]), (54.0, [2, 3]), (63.0, [1, 1])])
