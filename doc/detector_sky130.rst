@@ -3,9 +3,9 @@
 Detector on sky130
 ==================
 
-The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing is trial 83 of the optimiser's study detector_sky130_both_seed1_samples32 (sampler seed 1, 100 trials of 32 samples), which refined the sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at the extreme corners. It was the point of the study's front with the least corner error to pass 300 of 300 fresh samples at tt and 3.0 V (Wilson 0.987 to 1.000). The reference run of the *Optimiser* document compares it with the methods that it replaces.
+The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing is trial 81 of the optimiser's study detector_sky130_both_seed1_samples32 (sampler seed 1, 100 trials of 32 samples), which refined the sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at the extreme corners. It came from group 3 of the acceptance order, with a margin of 4.54 sigma in the study, and was the first to pass 300 of 300 fresh samples on its extracted netlist at tt and 3.0 V (Wilson 0.987 to 1.000). The reference run of the *Optimiser* document compares it with the methods that it replaces.
 
-The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 35a6f47, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 1b32d47, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -43,7 +43,7 @@ Specification
    * - Held-output error, Vout minus peak, peaks 1.0 to 1.6 V
      - -20 to 20 mV
      - tt
-     - -10.53 mV
+     - 13.42 mV
      - layout
    * - Monte Carlo yield, error within 60 mV, typical, 3.0 V
      - at least 0.9
@@ -53,105 +53,105 @@ Specification
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - tt
-     - 0.3157 us
+     - 0.2884 us
      - layout
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - ss_hot
-     - 0.7371 us
+     - 0.6205 us
      - layout
    * - Acquisition to within 20 mV, 1 V step into the hold capacitor
      - at most 1 us
      - ff_cold
-     - 0.15 us
+     - 0.1424 us
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.0 vrest=0
-     - 0.007145 mV/ms
+     - 0.008448 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - tt temp=27 vpeak=1.6 vrest=0
-     - 0.004611 mV/ms
+     - 0.005435 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0
-     - 0.00267 mV/ms
+     - 0.003134 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ss_hot temp=27 vpeak=1.6 vrest=0
-     - 0.001536 mV/ms
+     - 0.00178 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0
-     - 0.03072 mV/ms
+     - 0.03656 mV/ms
      - layout
    * - Droop of the held output at 27 C
      - -1 to 1 mV/ms
      - ff_cold temp=27 vpeak=1.6 vrest=0
-     - 0.01994 mV/ms
+     - 0.0237 mV/ms
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - tt vdd=3.6
-     - 15.01 uA
+     - 22.16 uA
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - ss_hot vdd=3.6
-     - 13.59 uA
+     - 19.76 uA
      - layout
    * - Supply current at 3.6 V
      - at most 40 uA
      - ff_cold vdd=3.6
-     - 17.2 uA
+     - 25.18 uA
      - layout
    * - Area including the hold capacitor
      - at most 20000 um2
      - the bounding box of detector
-     - 1.04e+04 um2
+     - 9494 um2
      - layout
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ss_hot
-     - 251.8 mV
+     - 257.8 mV
      - layout
    * - Held-output error at the slow and fast corners
      - -60 to 60 (stretch) mV
      - ff_cold
-     - -156.2 mV
+     - -152.6 mV
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - tt temp=27 vpeak=1.0 vrest=0.6
-     - 0.00715 mV/ms
+     - 0.008459 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ss_hot temp=27 vpeak=1.0 vrest=0.6
-     - 0.00267 mV/ms
+     - 0.003134 mV/ms
      - layout
    * - Creep of the held output with the input resting 0.4 V below a 1.0 V peak, 27 C
      - -1 to 1 (stretch) mV/ms
      - ff_cold temp=27 vpeak=1.0 vrest=0.6
-     - 0.03077 mV/ms
+     - 0.03663 mV/ms
      - layout
 
 Stretch rows gate nothing. The run printed:
 
-- stretch row corner_error, missed: 251.817 mV (at least -60, at most 60) at ss_hot; 2 values from -156.16 to 251.82, 2 outside
-- stretch row creep_near_peak, met: 0.0307709 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0026702 to 0.030771
+- stretch row corner_error, missed: 257.826 mV (at least -60, at most 60) at ss_hot; 2 values from -152.55 to 257.83, 2 outside
+- stretch row creep_near_peak, met: 0.0366273 mV/ms (at least -1, at most 1) at ff_cold temp=27 vpeak=1.0 vrest=0.6; 3 values from 0.0031339 to 0.036627
 
 Crossings
 ---------
 
 The specification's ranges allow process, temperature, supply and passives to cross in ways that its three corners do not hold. The shortest benches were run once at six such crossings, outside CI, on the netlist extracted from the layout. The specification binds the held error at tt and 3.3 V only and droop at 27 C only, so the held error and the droop at a crossing's own temperature are figures for the design and not rows. Every binding row that the crossings reach (acquisition, supply current, and droop at 27 C with the passives crossed) is met there.
 
-The figures come from ``make crossings`` on commit c7e795d, which runs ``signoff sim signoff/detector_sky130_crossings.toml`` once for each group of benches.
+The figures come from ``make crossings`` on commit 7ddb0b0, which runs ``signoff sim signoff/detector_sky130_crossings.toml`` once for each group of benches.
 
 .. list-table::
    :header-rows: 1
@@ -172,69 +172,69 @@ The figures come from ``make crossings`` on commit c7e795d, which runs ``signoff
      - -40 C
      - 3.0 V
      - high
-     - -353.9 mV
-     - 0.392 us
-     - 12.6 uA
-     - 0.00202 and 0.00115 mV/ms
-     - 0.00202 mV/ms
+     - -341.9 mV
+     - 0.346 us
+     - 20.0 uA
+     - 0.00237 and 0.00133 mV/ms
+     - 0.00237 mV/ms
      - not run
    * - ff_hot
      - ff
      - 125 C
      - 3.0 V
      - low
-     - +445.4 mV
-     - 0.467 us
-     - 18.5 uA
-     - 20.3 and 14.1 mV/ms
-     - 20.4 mV/ms
+     - +433.2 mV
+     - 0.415 us
+     - 24.8 uA
+     - 24.5 and 17 mV/ms
+     - 24.6 mV/ms
      - not run
    * - ss_hot_low
      - ss
      - 125 C
      - 3.0 V
      - low
-     - +349.8 mV
-     - 0.462 us
-     - 18.2 uA
-     - 2.59 and 1.93 mV/ms
-     - 2.6 mV/ms
-     - 0.00311 and 0.0017 mV/ms
+     - +353.0 mV
+     - 0.405 us
+     - 26.1 uA
+     - 3.15 and 2.37 mV/ms
+     - 3.18 mV/ms
+     - 0.00364 and 0.00197 mV/ms
    * - ff_cold_high
      - ff
      - -40 C
      - 3.6 V
      - high
-     - -219.8 mV
-     - 0.234 us
-     - 12.8 uA
-     - 0.00277 and 0.0019 mV/ms
-     - 0.00277 mV/ms
-     - 0.0265 and 0.0173 mV/ms
+     - -214.2 mV
+     - 0.217 us
+     - 19.0 uA
+     - 0.00327 and 0.00225 mV/ms
+     - 0.00327 mV/ms
+     - 0.0315 and 0.0205 mV/ms
    * - tt_hot
      - tt
      - 125 C
      - 3.0 V
      - typical
-     - +336.9 mV
-     - 0.587 us
-     - 15.7 uA
-     - 6.62 and 4.77 mV/ms
-     - 6.65 mV/ms
+     - +330.7 mV
+     - 0.510 us
+     - 21.9 uA
+     - 7.98 and 5.77 mV/ms
+     - 8.03 mV/ms
      - not run
    * - tt_cold
      - tt
      - -40 C
      - 3.6 V
      - typical
-     - -234.9 mV
-     - 0.194 us
-     - 14.6 uA
-     - 0.00304 and 0.00208 mV/ms
-     - 0.00304 mV/ms
+     - -225.8 mV
+     - 0.181 us
+     - 22.1 uA
+     - 0.00359 and 0.00244 mV/ms
+     - 0.00359 mV/ms
      - not run
 
-At tt and 3.3 V the held error runs -259.6 mV at -40 C, -10.5 mV at 27 C, +380.1 mV at 125 C.
+At tt and 3.3 V the held error runs -250.9 mV at -40 C, +13.4 mV at 27 C, +374.3 mV at 125 C.
 
 
 Droop when hot
@@ -271,7 +271,12 @@ At 125 C the hold node is charged by MP2, the charge transistor, through its own
      - 5.8 fA
      - 17.7 fA
 
-A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the equations' sizing, which was committed from commit f0c49e9 to commit 96cae27 and which the optimiser's sizing then replaced, run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C. The probes were not repeated on the optimiser's sizing, which keeps MP2 as it was and draws the hold capacitor 12 % larger. Its droop at 125 C is in the crossings above.
+A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the equations' sizing, which was committed from commit f0c49e9 to commit 96cae27 and which the optimiser's sizing then replaced, run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C. The probes were not repeated on the current sizing, trial 81 of the reference run with the bias resistor on high poly, whose MP2 has five fingers in place of four and whose hold capacitor is 17 % larger. Its droop at 125 C is in the crossings above.
+
+Bias resistor
+-------------
+
+The bias resistor is high poly (``sky130_fd_pr__res_high_po_0p35``), 431.9 um long in 30 segments of 14.4 um, drawn and simulated as those segments in series. ngspice applies the temperature coefficients of its model card (tc1 = 0.514e-3/K, tc2 = 1.22e-6/K^2, about +6.1 % from 27 C to 125 C), which ``tests/test_resistors.py`` holds at each passive corner. The xhigh poly that the first sizings used reads flat in ngspice, under 0.02 % over the same range where its card gives -20 % to -23 %, because its body is an expression resistor, so its corner figures left out about +79 mV at ss_hot and -39 mV at ff_cold (finding C4 of the design review, a hand estimate).
 
 Extraction
 ----------
@@ -303,4 +308,4 @@ The sign-off simulates the netlist that Magic extracts with capacitance only (``
      - +256.5 and -154.2 mV
      - +256.5 and -154.2 mV
 
-The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction. The rc sign-off was not repeated on the optimiser's sizing.
+The 100 readings at 3.0 V moved by -0.015 mV to +0.024 mV, sample by sample. The wire resistance adds about 1,100 resistors to the netlist, and one capture run of a sample took 2.8 times as long (66.1 s against 23.5 s, medians of three runs in turn on one core). The yield row alone would then take about 55 min on two cores, against the 15 min that the plan gives the whole sign-off, so CI keeps the capacitance-only extraction. The rc sign-off was not repeated on the later sizings.
