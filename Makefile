@@ -26,9 +26,6 @@ REPLACE ?=
 SIZE = $(PYTHON) -m minhold size detector --kit $(KIT) $(if $(REPLACE),--replace-optimised) $(JOBS_OPTION)
 
 size:
-	@if [ -z "$(REPLACE)" ] && grep -q '^\[optimiser\]' designs/detector/$(KIT).toml; then \
-		echo "make size: designs/detector/$(KIT).toml holds the optimiser's accepted sizing; make size REPLACE=1" \
-			"replaces it by the equations' own" >&2; exit 2; fi
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
 	$(SIZE)
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)

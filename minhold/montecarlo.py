@@ -144,6 +144,14 @@ class Result:
         return margin(self.highs, self.lows, self.limit)
 
     @property
+    def margin_or_none(self):
+        """The margin in sigmas, or None where the batch gives none."""
+        try:
+            return self.margin
+        except MonteCarloError:
+            return None
+
+    @property
     def mean(self):
         return statistics.fmean(self.worsts)
 
@@ -159,11 +167,8 @@ class Result:
         if len(self.worsts) >= 2:
             found.update(fitted_yield=self.fitted_yield, mean_mv=self.mean, sigma_mv=self.sigma,
                          high_mean_mv=statistics.fmean(self.highs), high_sigma_mv=statistics.stdev(self.highs),
-                         low_mean_mv=statistics.fmean(self.lows), low_sigma_mv=statistics.stdev(self.lows))
-            try:
-                found["margin_z"] = self.margin
-            except MonteCarloError:
-                found["margin_z"] = None
+                         low_mean_mv=statistics.fmean(self.lows), low_sigma_mv=statistics.stdev(self.lows),
+                         margin_z=self.margin_or_none)
         return found
 
 

@@ -652,15 +652,8 @@ def summary(run, chosen, result):
             "corner_error_mv": round(chosen.values[1], 3),
             "confirmed_passes": result.passes, "confirmed_samples": result.count, "wilson_low": round(low, 4),
             "wilson_high": round(high, 4), "confirmation_seeds": f"{seeds[0]} to {seeds[-1]}",
-            "confirmation_bench": f"capture, {confirmed_on(run.kit)}, tt, 3.0 V", **confirmed_margin(result)}
-
-
-def confirmed_margin(result):
-    """The confirmation's margin in sigmas, where its readings give one."""
-    try:
-        return {"confirmed_margin_z": round(result.margin, 4)}
-    except montecarlo.MonteCarloError:
-        return {}
+            "confirmation_bench": f"capture, {confirmed_on(run.kit)}, tt, 3.0 V",
+            **({} if result.margin_or_none is None else {"confirmed_margin_z": round(result.margin, 4)})}
 
 
 def confirmed_on(kit):

@@ -1,7 +1,6 @@
 import csv
 import io
 import json
-import math
 import statistics
 
 from . import benches, detector, devices, montecarlo, netlist, ngspice, optimise, sizing, spec
@@ -117,10 +116,11 @@ def trial_rows(studies, corner_limit):
     return rows
 
 
-def write_trials(studies, base, command, corner_limit, path=None):
-    """Every trial of the studies as CSV, so that each trial-level figure of the Optimiser document can be checked."""
+def write_trials(studies, sizes, command, corner_limit, path=None):
+    """Every trial of the studies as CSV, so that each trial-level figure of the Optimiser document can be checked;
+    sizes, the equations' point, names the size columns."""
     path = path or TRIALS
-    fields = trial_fields(base.sizes)
+    fields = trial_fields(sizes)
     text = io.StringIO()
     text.write(f"# written by `{command}` from the study storage; run it again rather than edit this file\n")
     writer = csv.DictWriter(text, fields, lineterminator="\n", extrasaction="raise")
@@ -191,10 +191,7 @@ def plot_histograms(results, path=None):
 
 
 def margin_of(result):
-    try:
-        return f", margin {result.margin:.2f} sigma"
-    except montecarlo.MonteCarloError:
-        return ""
+    return "" if result.margin_or_none is None else f", margin {result.margin:.2f} sigma"
 
 
 def table(rows, command, run, tried=(), where="schematic"):
@@ -266,7 +263,7 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
                      "trial": "" if trial is None else trial.number})
 
     write_csv(rows, command, run)
-    write_trials(studies, base, command, optimise.corner_limit(kit.name))
+    write_trials(studies, base.sizes, command, optimise.corner_limit(kit.name))
     table(rows, command, run, tried, optimise.confirmed_on(kit.name))
     plot_front(optimise.finished(studies["both"]), chosen)
     plot_histograms(results)
@@ -282,5 +279,4 @@ def stored_trials(kit, samples, seed, url, command):
     drawn = studies["both"].user_attrs.get("base")
     if drawn is None:
         raise ReferenceError(f"study {studies['both'].study_name} records no equations' point")
-    base = optimise.Base(json.loads(drawn), math.nan, math.nan, {})
-    return write_trials(studies, base, command, optimise.corner_limit(kit.name))
+    return write_trials(studies, json.loads(drawn), command, optimise.corner_limit(kit.name))

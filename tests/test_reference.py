@@ -283,8 +283,7 @@ def test_trial_rows_group_column(studies, limit, groups):
 
 
 def test_write_trials(studies, outputs):
-    base = optimise.Base(SIZES, 0.0, 1.0, {})
-    path = reference.write_trials(studies, base, "minhold trials detector", 60.0, outputs / "trials.csv")
+    path = reference.write_trials(studies, SIZES, "minhold trials detector", 60.0, outputs / "trials.csv")
     lines = path.read_text().split("\n")
     assert lines[0] == ("# written by `minhold trials detector` from the study storage; run it again rather than edit "
                         "this file")

@@ -12,7 +12,7 @@ Install the tool and sign off the committed SKY130 detector:
 
 This renders the netlist and the layout of the committed sizing, `designs/detector/sky130.toml`, into `build/` and runs the sign-off on them. It changes no committed file. Run the tests with `make test`.
 
-`make size` sizes the detector again from the equations. It runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. The committed sizing is the optimiser's accepted point, which the datasheet describes, and `make size` refuses to replace it unless it is run as `make size REPLACE=1` (`minhold size` takes `--replace-optimised`). `make optimise` then refines the equations' sizing again. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
+`make size` sizes the detector again from the equations. It runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. The committed sizing is the optimiser's accepted point, which the datasheet describes, and `make size` refuses to replace it unless it is run as `make size REPLACE=1` (`minhold size` takes `--replace-optimised`). The refusal comes after the first characterisation, which fits the committed sizing's transistors again and leaves the fits file as committed. `make optimise` then refines the equations' sizing again. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
 
 `make signoff` runs `signoff run signoff/detector_sky130.toml`, which prints its verdict as its last line and leaves its results in `build/signoff/detector_sky130/`. Every run empties that folder first.
 
