@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 from . import kits, sizing
@@ -6,26 +5,112 @@ from . import kits, sizing
 GRID = 0.005
 
 
-def render(block, data):
-    """The topology with the kit's devices and the sizing's values in place of the generic names."""
+class NetlistError(ValueError):
+    pass
+
+
+def cells(text, where):
+    """{cell: (ports, lines as words)} of the subcircuits of a netlist text, comments left out."""
+    found, current = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current or len(words) < 2:
+                raise NetlistError(f"{where}: {line.strip()!r} opens a subcircuit inside {current or 'nothing named'}")
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif keyword == ".ends":
+            if not current:
+                raise NetlistError(f"{where}: .ends without a subcircuit")
+            current = None
+        elif current:
+            found[current][1].append(words)
+        else:
+            raise NetlistError(f"{where}: {line.strip()!r} lies outside every subcircuit")
+    if current:
+        raise NetlistError(f"{where}: subcircuit {current} is not closed")
+    return found
+
+
+def is_device(words):
+    return words[0][0] in "Xx" and words[-1].startswith("{")
+
+
+def terminals(words):
+    """Nets of one line: a device's before its generic name, an instance's before its cell, two for an element."""
+    if words[0][0] in "Xx":
+        return words[1:-2] if is_device(words) else words[1:-1]
+    return words[1:3]
+
+
+def flat(pool, cell, where):
+    """The cell's lines with every instance of a pool cell replaced by that cell's devices, its ports mapped to the
+    nets given and its inner nets kept by name, so that benches probe them as in the extracted layout."""
+    if cell not in pool:
+        raise NetlistError(f"{where}: no subcircuit {cell}")
+    ports, lines = pool[cell]
+    own = [words for words in lines if not (words[0][0] in "Xx" and words[-1] in pool)]
+    taken = set(ports) | {net for words in own for net in terminals(words)}
+    found = []
+    for words in lines:
+        if words not in own:
+            inner_ports, _ = pool[words[-1]]
+            given = terminals(words)
+            if len(given) != len(inner_ports):
+                raise NetlistError(f"{where}: {words[0]} gives {len(given)} nets to {words[-1]}, which has "
+                                   f"{len(inner_ports)} ports")
+            mapping = dict(zip(inner_ports, given))
+            for inner in flat(pool, words[-1], where):
+                if not is_device(inner):
+                    raise NetlistError(f"{where}: {inner[0]} in {words[-1]} is not a generic device")
+                nets = terminals(inner)
+                clash = {net for net in nets if net not in mapping and net in taken}
+                if clash:
+                    raise NetlistError(f"{where}: net {sorted(clash)[0]} of {words[-1]} is also a net of {cell}")
+                found.append([inner[0], *(mapping.get(net, net) for net in nets), *inner[-2:]])
+            taken |= {net for inner in found for net in terminals(inner)}
+        else:
+            found.append(words)
+    names = [words[0].lower() for words in found]
+    if len(set(names)) != len(names):
+        raise NetlistError(f"{where}: two lines of {cell} share a name")
+    return found
+
+
+def render(block, data, cell=None, around=None):
+    """The block's cell, or another, with the kit's devices and the sizing's values in place of the generic names and
+    with the topology's own cells drawn flat; around, a file of cells that wrap the topology's, replaces any of the
+    same name."""
     kit = kits.get(data["kit"])
     devices = data["devices"]
-    lines = [f"* {block} for {kit.name}, written by minhold netlist from designs/{block}/{block}.spice"]
-    for line in sizing.topology(block).read_text().split("\n"):
-        words = line.split()
-        if words and words[0][0] in "Xx" and words[-1].startswith("{"):
-            name, generic = words[0][1:], words[-2]
+    cell = cell or block
+    pool = cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+    source = f"designs/{block}/{block}.spice"
+    if around:
+        pool.update(cells(Path(around).read_text(), sizing.shown(around)))
+        source += f" and {sizing.shown(around)}"
+    drawn = flat(pool, cell, source)
+    lines = [f"* {cell} for {kit.name}, written by minhold netlist from {source}",
+             f".subckt {cell} {' '.join(pool[cell][0])}"]
+    for words in drawn:
+        if is_device(words):
+            generic, key = words[-2], words[-1][1:-1]
+            if key not in devices:
+                raise NetlistError(f"{source}: the sizing has no {key} for {words[0]}")
             device = kit.device(generic)
-            sizes = dict(devices[name])
+            sizes = dict(devices[key])
             if device.kind == "res":
                 lines += segments(words, device, sizes)
                 continue
-            fields = device.fields.format(**{key: int(value) if key in sizing.WHOLE else value for key, value in sizes.items()})
-            line = " ".join(words[:-2] + [device.model, fields])
-        elif line.startswith("*") and not line.startswith(".subckt"):
-            continue
-        lines.append(line)
-    return "\n".join(lines).rstrip() + "\n"
+            fields = device.fields.format(**{name: int(value) if name in sizing.WHOLE else value
+                                             for name, value in sizes.items()})
+            words = [*words[:-2], device.model, fields]
+        lines.append(" ".join(words))
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
 
 
 def segment_length(sizes):
@@ -70,15 +155,13 @@ def write(block, kit_name, out="build/netlist"):
 
 
 def connections(block):
-    """{device name: its nets in the topology's order}."""
-    found = {}
-    for line in sizing.topology(block).read_text().split("\n"):
-        words = line.split()
-        if words and words[0][0] in "Xx" and words[-1].startswith("{"):
-            found[words[0][1:]] = words[1:-2]
-    return found
+    """{device name: its nets in the block's cell, drawn flat}, as the layout has them."""
+    pool = cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+    return {words[0][1:]: terminals(words) for words in flat(pool, block, block) if is_device(words)}
 
 
 def ports(block):
-    found = re.search(r"(?m)^\.subckt\s+(\S+)\s+(.*)$", sizing.topology(block).read_text())
-    return found[2].split()
+    pool = cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+    if block not in pool:
+        raise NetlistError(f"{sizing.shown(sizing.topology(block))}: no subcircuit {block}")
+    return pool[block][0]
