@@ -2,7 +2,8 @@ import argparse
 import dataclasses
 import sys
 
-from . import benches, crossings, datasheet, detector, devices, kits, montecarlo, netlist, optimise, reference, sizing, slope, spec
+from . import (benches, blocks, crossings, datasheet, detector, devices, kits, montecarlo, netlist, optimise, reference,
+               sizing, slope, spec)
 from .ngspice import RunError
 
 BLOCKS = ("detector",)
@@ -118,9 +119,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return globals()["_" + arguments.command](arguments)
-    except (kits.KitError, sizing.SizingError, devices.FitError, detector.DesignError, datasheet.DatasheetError,
-            slope.SlopeError, crossings.CrossingsError, optimise.OptimiseError, montecarlo.MonteCarloError,
-            reference.ReferenceError, spec.SpecError, RunError) as error:
+    except (kits.KitError, blocks.BlockError, sizing.SizingError, devices.FitError, detector.DesignError,
+            datasheet.DatasheetError, slope.SlopeError, crossings.CrossingsError, optimise.OptimiseError,
+            montecarlo.MonteCarloError, reference.ReferenceError, spec.SpecError, RunError) as error:
         print(f"minhold: {error}", file=sys.stderr)
         return 2
 
@@ -192,7 +193,8 @@ def _size(arguments):
     if arguments.refresh:
         if arguments.calibrate:
             raise sizing.SizingError("--refresh keeps the sizes, so --calibrate has nothing to aim")
-        print(f"wrote {optimise.refresh(kit, fits, resistors, f'minhold size {arguments.block} --kit {kit.name} --refresh')}")
+        command = f"minhold size {arguments.block} --kit {kit.name} --refresh"
+        print(f"wrote {optimise.refresh(blocks.get(arguments.block), kit, fits, resistors, command)}")
         return 0
     coefficients = {generic: kit.mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
     command = f"minhold size {arguments.block} --kit {kit.name}"
@@ -309,22 +311,24 @@ def _tried(tried):
 
 def _optimise(arguments):
     kit = kits.get(arguments.kit)
+    block = blocks.get(arguments.block)
     if arguments.samples < 2:
         raise optimise.OptimiseError("a normal fit needs 2 samples or more a trial")
     # the storage fails before the 20 s of the equations' point
-    optimise.open_study("both", arguments.seed, arguments.samples, arguments.storage, kit.name,
+    optimise.open_study(block, "both", arguments.seed, arguments.samples, arguments.storage, kit.name,
                         create=not arguments.resume)
     fits, resistors = devices.load_fits(kit.name), devices.load_resistors(kit.name)
-    base = optimise.equations_point(kit, fits, resistors)
-    study = optimise.run_study("both", base, fits, resistors, kit, arguments.trials, arguments.samples,
+    base = block.equations_point(kit, fits, resistors)
+    study = optimise.run_study(block, "both", base, fits, resistors, kit, arguments.trials, arguments.samples,
                                arguments.seed, arguments.storage, arguments.jobs, _flushed)
-    chosen, result, tried = optimise.accept_study(study, kit, arguments.jobs, _flushed)
+    chosen, result, tried = optimise.accept_study(block, study, kit, arguments.jobs, _flushed)
     _tried(tried)
     if chosen is None:
         print(f"no feasible trial passed {optimise.CONFIRM_PASSES} of {optimise.CONFIRM_SAMPLES}; the sizing is "
               "left as it was")
         return 1
-    run = optimise.Study(study, arguments.storage, arguments.seed, arguments.trials, arguments.samples, kit.name)
+    run = optimise.Study(block, study, arguments.storage, arguments.seed, arguments.trials, arguments.samples,
+                         kit.name)
     path = optimise.write_sizing(base, chosen, result, run, kit, fits, resistors, _study_command(arguments, "optimise"))
     print(f"wrote {path}")
     return 0
@@ -332,12 +336,13 @@ def _optimise(arguments):
 
 def _reference(arguments):
     kit = kits.get(arguments.kit)
+    block = blocks.get(arguments.block)
     if arguments.samples < 2:
         raise optimise.OptimiseError("a normal fit needs 2 samples or more a trial")
     command = _study_command(arguments, "reference")
-    optimise.storage(arguments.storage, kit=kit.name)
-    rows, tried, path = reference.run_all(kit, arguments.trials, arguments.samples, arguments.seed, arguments.storage,
-                                          arguments.jobs, command, datasheet.commit(), _flushed)
+    optimise.storage(block, arguments.storage, kit.name)
+    rows, tried, path = reference.run_all(block, kit, arguments.trials, arguments.samples, arguments.seed,
+                                          arguments.storage, arguments.jobs, command, datasheet.commit(), _flushed)
     _tried(tried)
     for row in rows:
         print(f"{row['method']:10} {row['passes']:3d} of {row['samples']} ({row['wilson_low']:.3f} to "
@@ -352,12 +357,15 @@ def _trials(arguments):
     command = f"minhold trials {arguments.block} --kit {kit.name} --samples {arguments.samples} --seed {arguments.seed}"
     if arguments.storage:
         command += f" --storage {arguments.storage}"
-    print(f"wrote {reference.stored_trials(kit, arguments.samples, arguments.seed, arguments.storage, command)}")
+    found = reference.stored_trials(blocks.get(arguments.block), kit, arguments.samples, arguments.seed,
+                                    arguments.storage, command)
+    print(f"wrote {found}")
     return 0
 
 
 def _sim(arguments):
     kit = kits.get(arguments.kit)
+    block = blocks.get(arguments.block)
     corners = spec.corners(spec.crossings(arguments.block, kit.name))
     if arguments.corner not in corners:
         raise spec.SpecError(f"no corner {arguments.corner!r}: the corners are {', '.join(corners)}")
@@ -366,10 +374,10 @@ def _sim(arguments):
         corner = dataclasses.replace(corner, vdd=arguments.vdd)
     path = arguments.netlist or f"build/netlist/{kit.name}/{arguments.block}.spice"
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
-    result = montecarlo.run(benches.read_netlist(path), arguments.bench, corner, seeds, detector.YIELD_LIMIT,
+    result = montecarlo.run(block, benches.read_netlist(path), arguments.bench, corner, seeds, block.YIELD_LIMIT,
                             kit=kit.name, folder="build/runs/sim", workers=arguments.jobs, progress=_flushed)
     low, high = result.interval
-    print(f"{result.passes} of {result.count} within {detector.YIELD_LIMIT:g} mV (Wilson {low:.3f} to {high:.3f}), "
+    print(f"{result.passes} of {result.count} within {block.YIELD_LIMIT:g} mV (Wilson {low:.3f} to {high:.3f}), "
           f"{len(result.failed)} without a value")
     if len(result.worsts) >= 2:
         record = result.record()
@@ -377,6 +385,6 @@ def _sim(arguments):
               f"{result.fitted_yield:.4f}")
         print(f"highest reading mean {record['high_mean_mv']:.2f} mV, sigma {record['high_sigma_mv']:.2f} mV; lowest "
               f"reading mean {record['low_mean_mv']:.2f} mV, sigma {record['low_sigma_mv']:.2f} mV")
-        print(f"margin {result.margin:.2f} sigma to {detector.YIELD_LIMIT:g} mV" if record["margin_z"] is not None
+        print(f"margin {result.margin:.2f} sigma to {block.YIELD_LIMIT:g} mV" if record["margin_z"] is not None
               else "no margin: a sample gave no reading or a side has a sigma of zero")
     return 0

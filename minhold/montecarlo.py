@@ -172,16 +172,17 @@ class Result:
         return found
 
 
-def run(circuit, bench, corner, seeds, limit, kit="sky130", folder="build/runs/montecarlo", workers=None,
-        batch=None, fails_allowed=None, label=None, progress=print, block="detector"):
-    """Monte Carlo of one capture bench at one corner, a deck a seed, in batches with a progress line each.
+def run(block, circuit, bench, corner, seeds, limit, kit="sky130", folder="build/runs/montecarlo", workers=None,
+        batch=None, fails_allowed=None, label=None, progress=print):
+    """Monte Carlo of one of the block's capture benches at one corner, a deck a seed, in batches with a progress
+    line each.
 
     With fails_allowed, the run stops after the batch in which more samples than that have failed the limit, because
     no later sample can bring the count back."""
     seeds = list(seeds)
     if not seeds:
         raise MonteCarloError("no seeds to run")
-    body = benches.body(block, bench, circuit)
+    body = benches.body(block.NAME, bench, circuit)
     label = label or f"{bench} {corner.name} {corner.vdd:g} V"
     size = batch or 4 * (workers or len(os.sched_getaffinity(0)))
     highs, lows, failed, done = [], [], [], []

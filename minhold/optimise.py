@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import shutil
 import subprocess
@@ -11,33 +10,14 @@ from pathlib import Path
 import numpy
 import optuna
 
-from . import area, benches, detector, kits, montecarlo, netlist, ngspice, sizing, spec
+from . import area, kits, montecarlo, netlist, ngspice, sizing, spec
 
-BLOCK = "detector"
 OBJECTIVES = {
     "both": ("maximize", "minimize"),
     "yield": ("maximize",),
     "typical": ("minimize",),
 }
 
-# free sizes as ratios of the equations' point; the transistors of the pair, the follower and the mirrors change by
-# whole fingers of their own width, so that every device keeps a fitted finger and the mirrors keep unit devices
-# the trim of MN2 moves the 3.3 V error by about 20 mV at either end, the width of the held-error row
-RATIOS = {"hold_capacitor": (0.5, 2.0), "hold_side_trim": (0.95, 1.05), "bias_resistor": (0.6, 1.6)}
-FINGERS = {"MP2": (2, 8), "MP4": (2, 8), "MN1": (2, 6), "MN3": (1, 6), "MN4": (5, 20), "MN6": (5, 20)}
-HOLD_SIDE_LENGTHS = (8.0, 20.0)
-SOLVE_ROUNDS = 24
-
-# the study runs on the schematic; the extracted landed design read its lowest 3.3 V reading 2.0 mV lower, its
-# acquisition at ss_hot 9 % slower and the acquire bench's gap between the two passes 7.9 mV wider at ff_cold, so
-# the study holds these rows that much tighter and more (c extraction, commit 96cae27)
-HELD_MARGIN_MV = 5.0
-ACQUISITION_MARGIN = 0.15
-GAP_LIMIT_MV = 12.0
-# the acquire bench's own band between the captured and the settled out, which the extracted check holds
-BENCH_GAP_MV = 20.0
-
-CONSTRAINTS = ("equations", "held_error", "acquisition", "acquire_gap", "droop", "supply_current", "area")
 # what a row that gave no value counts past its limit
 NO_VALUE = 1000.0
 CONFIRM_SAMPLES = 300
@@ -60,11 +40,11 @@ class OptimiseError(ValueError):
 
 # storage
 
-def default_storage(block=BLOCK, kit="sky130"):
-    return sizing.ROOT / "build" / "optimise" / f"{block}_{kit}.db"
+def default_storage(block, kit="sky130"):
+    return sizing.ROOT / "build" / "optimise" / f"{block.NAME}_{kit}.db"
 
 
-def storage(url=None, block=BLOCK, kit="sky130", must_exist=False):
+def storage(block, url=None, kit="sky130", must_exist=False):
     """The study storage: an SQLite file under build/ unless a URL is given."""
     if url is None:
         path = default_storage(block, kit)
@@ -88,8 +68,8 @@ def storage(url=None, block=BLOCK, kit="sky130", must_exist=False):
             raise OptimiseError(f"storage {url}: {type(error).__name__}: {str(error).splitlines()[0]}") from None
 
 
-def study_name(objective, seed, samples, block=BLOCK, kit="sky130"):
-    return f"{block}_{kit}_{objective}_seed{seed}_samples{samples}"
+def study_name(block, objective, seed, samples, kit="sky130"):
+    return f"{block.NAME}_{kit}_{objective}_seed{seed}_samples{samples}"
 
 
 class TrialSeeded(optuna.samplers.TPESampler):
@@ -110,11 +90,11 @@ class TrialSeeded(optuna.samplers.TPESampler):
             raise OptimiseError(f"Optuna {optuna.__version__} keeps its sampler's random state elsewhere") from None
 
 
-def open_study(objective, seed, samples, url=None, kit="sky130", create=True):
+def open_study(block, objective, seed, samples, url=None, kit="sky130", create=True):
     if objective not in OBJECTIVES:
         raise OptimiseError(f"unknown objective {objective!r}: one of {', '.join(OBJECTIVES)}")
-    name = study_name(objective, seed, samples, kit=kit)
-    store = storage(url, kit=kit, must_exist=not create)
+    name = study_name(block, objective, seed, samples, kit)
+    store = storage(block, url, kit, must_exist=not create)
     sampler = TrialSeeded(seed, n_startup_trials=STARTUP_TRIALS, multivariate=True)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
@@ -122,107 +102,12 @@ def open_study(objective, seed, samples, url=None, kit="sky130", create=True):
             try:
                 return optuna.load_study(study_name=name, storage=store, sampler=sampler)
             except KeyError:
-                raise OptimiseError(f"no study {name} in {url or default_storage(kit=kit)}") from None
+                raise OptimiseError(f"no study {name} in {url or default_storage(block, kit)}") from None
         return optuna.create_study(study_name=name, storage=store, sampler=sampler, load_if_exists=True,
                                    directions=list(OBJECTIVES[objective]))
 
 
-# candidates
-
-@dataclass(frozen=True)
-class Base:
-    """The equations' point that the study's ratios scale, and the aim that MN2 is solved to."""
-
-    sizes: dict
-    target: float
-    reference_width: float
-    offsets: dict
-
-
-def equations_point(kit, fits, resistors):
-    """The sizing that minhold size gives, from the fits and the offsets that the committed sizing measured."""
-    point = sizing.load(sizing.path_of(BLOCK, kit.name), BLOCK).get("point", {})
-    offsets = {name: point.get(name) for name in ("model_offset_mv", "lag_offset_mv")}
-    if not all(sizing.is_number(value) for value in offsets.values()):
-        raise OptimiseError(f"{sizing.path_of(BLOCK, kit.name)}: the point has no model_offset_mv and lag_offset_mv; "
-                            f"run minhold size {BLOCK} --kit {kit.name}")
-    coefficients = {generic: kit.mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
-    found = detector.design(fits, resistors, coefficients, sum(offsets.values()))
-    return Base(found.sizes, found.window.centre - sum(offsets.values()), found.reference_width, offsets)
-
-
-def start(base):
-    """The equations' point in the search space, which every fresh study runs first."""
-    return {**dict.fromkeys(RATIOS, 1.0), **{f"{name}_fingers": base.sizes[name]["nf"] for name in FINGERS},
-            "hold_side_length": base.sizes["MN2"]["l"]}
-
-
-def parameter_names():
-    """Names of the study's parameters, in the order drawn."""
-    return [*RATIOS, *(f"{name}_fingers" for name in FINGERS), "hold_side_length"]
-
-
-def suggest(trial):
-    """The trial's point in the search space."""
-    params = {name: trial.suggest_float(name, low, high, log=True) for name, (low, high) in RATIOS.items()}
-    params.update({f"{name}_fingers": trial.suggest_int(f"{name}_fingers", low, high)
-                   for name, (low, high) in FINGERS.items()})
-    params["hold_side_length"] = trial.suggest_categorical("hold_side_length", HOLD_SIDE_LENGTHS)
-    return params
-
-
-def _fingers(size, count):
-    finger = size["w"] / size["nf"]
-    return {"w": round(finger * count, 4), "l": size["l"], "nf": count}
-
-
-def candidate(base, params, fits, resistors, kit):
-    """Sizes of one point: the ratios and finger counts applied to the equations' point, and MN2 solved by the
-    equations to the same aim at its drawn length, then trimmed."""
-    sizes = {name: dict(size) for name, size in base.sizes.items()}
-    for name in FINGERS:
-        sizes[name] = _fingers(base.sizes[name], params[f"{name}_fingers"])
-
-    # hold capacitor: the units grow until one would pass the kit's largest side
-    unit = base.sizes["C"]
-    total = unit["w"] * unit["l"] * unit["m"] * params["hold_capacitor"]
-    largest = kit.device("mim").limits["w"][1]
-    count = unit["m"]
-    while math.sqrt(total / count) > largest:
-        count += 1
-    side = round(math.sqrt(total / count), 2)
-    sizes["C"] = {"w": side, "l": side, "m": count}
-    sizes["R"] = {"l": round(base.sizes["R"]["l"] * params["bias_resistor"], 2),
-                  "segments": base.sizes["R"]["segments"]}
-
-    sizes["MN2"] = {"w": base.sizes["MN2"]["w"], "l": float(params["hold_side_length"]), "nf": 1}
-    width = detector.solve_hold_side(sizes, fits, resistors, base.target, rounds=SOLVE_ROUNDS)
-    sizes["MN2"] = detector.mos(width * params["hold_side_trim"], float(params["hold_side_length"]))
-    for name, generic in sizing.instances(BLOCK).items():
-        sizing.check(name, sizes[name], kit.device(generic), "candidate")
-    return sizes
-
-
-# benches of one point
-
-def corner_decks(circuit, kit, rows, capture="capture_short"):
-    """The decks of the binding rows at tt and both extreme corners, each named by bench and corner."""
-    decks = []
-    droop = rows["droop"]
-    peaks = droop["at"]["vpeak"]
-    for corner in spec.sign_off_corners(BLOCK, kit):
-        decks.append(ngspice.Deck(f"{capture}_{corner.name}", benches.body(BLOCK, capture, circuit), corner, kit=kit,
-                                  wants=("error_mv",)))
-        decks.append(ngspice.Deck(f"acquire_{corner.name}", benches.body(BLOCK, "acquire", circuit), corner, kit=kit,
-                                  wants=("time_us", "gap_mv")))
-        decks.append(ngspice.Deck(f"supply_{corner.name}", benches.body(BLOCK, "supply", circuit),
-                                  spec.at(corner, rows["supply_current"]), kit=kit, wants=("idd_ua",)))
-        for peak in peaks if isinstance(peaks, list) else [peaks]:
-            decks.append(ngspice.Deck(f"droop_{corner.name}_{peak:g}", benches.body(BLOCK, "droop", circuit),
-                                      spec.at(corner, droop), kit=kit, wants=("droop_mv_per_ms",),
-                                      params={"vpeak": peak, "vrest": droop["at"]["vrest"]}))
-    return decks
-
+# rows and objectives
 
 def past(value, row, margin=0.0):
     """How far value lies outside the row's bounds, each drawn in by margin; negative inside."""
@@ -242,31 +127,6 @@ def corner_error(readings):
         raise OptimiseError("no corner readings")
     name = max(readings, key=lambda corner: abs(readings[corner]))
     return name, readings[name]
-
-
-def judge(figures, rows, area, margins=True, capture="capture_short"):
-    """{constraint: how far past its row} from the figures of corner_decks, a figure that is missing counting as
-    NO_VALUE past; without margins, at the specification's own limits and the acquire bench's own band."""
-    held, acquiring, gap_limit = (HELD_MARGIN_MV, ACQUISITION_MARGIN, GAP_LIMIT_MV) if margins else (0.0, 0.0,
-                                                                                                    BENCH_GAP_MV)
-
-    def worst(prefix, figure, row, margin=0.0):
-        values = [one.get(figure) for name, one in figures.items() if name.startswith(prefix)]
-        if not values or any(value is None for value in values):
-            return NO_VALUE
-        return max(past(value, row, margin) for value in values)
-
-    acquisition = rows["acquisition"]
-    gaps = [one.get("gap_mv") for name, one in figures.items() if name.startswith("acquire_")]
-    return {
-        "equations": 0.0,
-        "held_error": worst(f"{capture}_tt", "error_mv", rows["held_error"], held),
-        "acquisition": worst("acquire_", "time_us", acquisition, acquiring * spec.bound(acquisition, "max")),
-        "acquire_gap": NO_VALUE if not gaps or None in gaps else max(abs(gap) for gap in gaps) - gap_limit,
-        "droop": worst("droop_", "droop_mv_per_ms", rows["droop"]),
-        "supply_current": worst("supply_", "idd_ua", rows["supply_current"]),
-        "area": past(area, rows["area"]),
-    }
 
 
 @dataclass
@@ -301,35 +161,30 @@ class Evaluation:
         return {"both": (self.margin, corner), "yield": (self.margin,), "typical": (typical,)}[objective]
 
 
-def evaluate(sizes, kit, rows, objective, seeds, workers=None, folder="build/runs/optimise", progress=print):
+def evaluate(block, sizes, kit, rows, objective, seeds, workers=None, folder="build/runs/optimise", progress=print):
     """Constraints and readings of one point; the Monte Carlo runs only where the objective needs it and every
     constraint holds."""
-    circuit = netlist.render(BLOCK, {"kit": kit, "devices": sizes})
-    decks = corner_decks(circuit, kit, rows)
+    circuit = netlist.render(block.NAME, {"kit": kit, "devices": sizes})
+    decks = block.corner_decks(circuit, kit, rows)
     figures = {}
     for deck, found in zip(decks, ngspice.run(decks, folder, workers, keep_errors=True)):
         figures[deck.name] = {} if isinstance(found, ngspice.RunError) else found
-    readings = {}
-    for corner in spec.sign_off_corners(BLOCK, kit):
-        found = figures[f"capture_short_{corner.name}"]
-        if "error_mv" in found:
-            readings[corner.name] = montecarlo.sample_worst(found, f"capture_short_{corner.name}")
-    found = Evaluation(sizes, judge(figures, rows, detector.area(sizes)), readings)
+    found = Evaluation(sizes, block.judge(figures, rows, block.area(sizes)), block.readings(figures, kit))
     if objective != "typical" and found.feasible:
-        corner = spec.at(spec.sign_off_corners(BLOCK, kit)[0], rows["yield_3v0"])
-        found.batch = montecarlo.run(circuit, "capture_short", corner, seeds, detector.YIELD_LIMIT, kit=kit,
+        corner = spec.at(spec.sign_off_corners(block.NAME, kit)[0], rows["yield_3v0"])
+        found.batch = montecarlo.run(block, circuit, block.STUDY_BENCH, corner, seeds, block.YIELD_LIMIT, kit=kit,
                                      folder=f"{folder}/montecarlo", workers=workers, progress=progress)
     return found
 
 
 # the study
 
-def record(trial, session, found):
+def record(block, trial, session, found):
     trial.set_user_attr("process", os.getpid())
     trial.set_user_attr("session", session)
     trial.set_user_attr("sizes", json.dumps(found.sizes))
-    trial.set_user_attr("constraints", [float(found.constraints[name]) for name in CONSTRAINTS])
-    for name in CONSTRAINTS:
+    trial.set_user_attr("constraints", [float(found.constraints[name]) for name in block.CONSTRAINTS])
+    for name in block.CONSTRAINTS:
         trial.set_constraint(name, found.constraints[name])
     trial.set_user_attr("readings", {name: round(value, 4) for name, value in found.readings.items()})
     if found.reason:
@@ -338,23 +193,25 @@ def record(trial, session, found):
         trial.set_user_attr("montecarlo", found.batch.record())
 
 
-def objective_of(objective, base, fits, resistors, kit, samples, workers, folder, progress=print, session=""):
-    rows = spec.rows(spec.configuration(BLOCK, kit.name))
+def objective_of(block, objective, base, fits, resistors, kit, samples, workers, folder, progress=print,
+                 session=""):
+    rows = spec.rows(spec.configuration(block.NAME, kit.name))
     seeds = montecarlo.study_seeds(samples)
 
     def run(trial):
-        params = suggest(trial)
+        params = block.suggest(trial)
         try:
-            sizes = candidate(base, params, fits, resistors, kit)
-        except (detector.DesignError, sizing.SizingError) as error:
-            found = Evaluation({}, dict.fromkeys(CONSTRAINTS, 0.0) | {"equations": NO_VALUE}, {}, reason=str(error))
+            sizes = block.candidate(base, params, fits, resistors, kit)
+        except (block.DesignError, sizing.SizingError) as error:
+            found = Evaluation({}, dict.fromkeys(block.CONSTRAINTS, 0.0) | {"equations": NO_VALUE}, {},
+                               reason=str(error))
         else:
-            found = evaluate(sizes, kit.name, rows, objective, seeds, workers, folder, progress)
-        record(trial, session, found)
+            found = evaluate(block, sizes, kit.name, rows, objective, seeds, workers, folder, progress)
+        record(block, trial, session, found)
         values = found.values(objective)
         if progress:
             state = "feasible" if found.feasible else "infeasible: " + ", ".join(
-                name for name in CONSTRAINTS if found.constraints[name] > 0)
+                name for name in block.CONSTRAINTS if found.constraints[name] > 0)
             progress(f"trial {trial.number}: {', '.join(f'{value:.4g}' for value in values)} ({state})")
         return values if len(values) > 1 else values[0]
 
@@ -444,7 +301,7 @@ class Refused:
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-def extracted(sizes, kit, folder, workers=None, progress=print):
+def extracted(block, sizes, kit, folder, workers=None, progress=print):
     """{constraint: how far past its row} of a candidate on the netlist extracted from its own layout, at the
     specification's own limits, and that netlist; Magic draws it and signoff extracts it, each in folder."""
     folder = Path(folder)
@@ -453,14 +310,15 @@ def extracted(sizes, kit, folder, workers=None, progress=print):
     data = {"kit": kit, "devices": sizes}
     views = folder / "netlist" / kit
     views.mkdir(parents=True)
-    (views / f"{BLOCK}.spice").write_text(netlist.render(BLOCK, data))
-    (views / f"{BLOCK}_sizes.tcl").write_text(netlist.layout_dict(BLOCK, data))
-    gds = folder / "gds" / f"{BLOCK}.gds"
+    name = block.NAME
+    (views / f"{name}.spice").write_text(netlist.render(name, data))
+    (views / f"{name}_sizes.tcl").write_text(netlist.layout_dict(name, data))
+    gds = folder / "gds" / f"{name}.gds"
     gds.parent.mkdir()
     where = kits.get(kit).root.parent
-    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(where / MAGICRC), f"layout/{kit}/{BLOCK}.tcl"],
-              dict(SIZES=str(views / f"{BLOCK}_sizes.tcl"), GDS=str(gds))),
-             (["signoff", "extract", sizing.shown(spec.configuration(BLOCK, kit)), BLOCK, "-D",
+    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(where / MAGICRC), f"layout/{kit}/{name}.tcl"],
+              dict(SIZES=str(views / f"{name}_sizes.tcl"), GDS=str(gds))),
+             (["signoff", "extract", sizing.shown(spec.configuration(name, kit)), name, "-D",
                f"views={folder.resolve()}", "--to", str(folder / "extracted"), "--out", str(folder / "signoff")]
               + (["-j", str(workers)] if workers else []), {})]
     for command, environment in steps:
@@ -473,17 +331,17 @@ def extracted(sizes, kit, folder, workers=None, progress=print):
             tail = (done.stdout + done.stderr).strip().split("\n")[-1]
             raise OptimiseError(f"{command[0]} for {folder} exited {done.returncode}: {tail}")
 
-    rows = spec.rows(spec.configuration(BLOCK, kit))
-    circuit = (folder / "extracted" / f"{BLOCK}.spice").read_text()
+    rows = spec.rows(spec.configuration(name, kit))
+    circuit = (folder / "extracted" / f"{name}.spice").read_text()
     figures = {}
-    decks = corner_decks(circuit, kit, rows, capture="capture")
+    decks = block.corner_decks(circuit, kit, rows, capture=block.CONFIRM_BENCH)
 
     # a measure without a value misses its row, as it does in sign-off, while a run that broke stops acceptance
     for deck, found in zip(decks, ngspice.run(decks, folder / "runs", workers, keep_errors=True)):
         if isinstance(found, ngspice.RunError) and not isinstance(found, ngspice.MeasureError):
             raise OptimiseError(f"the extracted check of {folder.name} could not run: {found}")
         figures[deck.name] = {} if isinstance(found, ngspice.RunError) else found
-    found = judge(figures, rows, area.drawn(gds, BLOCK), margins=False, capture="capture")
+    found = block.judge(figures, rows, area.drawn(gds, name), margins=False, capture=block.CONFIRM_BENCH)
     if progress:
         progress(f"{folder.name}: extracted check " + (", ".join(f"{name} {value:+.3g}" for name, value in
                                                                  found.items())))
@@ -498,14 +356,15 @@ def passes_confirmation(result):
     return result.passes >= CONFIRM_PASSES
 
 
-def confirm(sizes, kit, workers=None, folder="build/runs/confirm", progress=print, label="confirmation", stop=True,
-            circuit=None):
-    """The full capture bench at tt and 3.0 V on seeds that no study uses, on circuit or else the schematic, stopped
-    once it can't pass unless stop is false, as the reference run scores every method on all of them."""
-    rows = spec.rows(spec.configuration(BLOCK, kit))
-    circuit = circuit or netlist.render(BLOCK, {"kit": kit, "devices": sizes})
-    return montecarlo.run(circuit, "capture", spec.at(spec.sign_off_corners(BLOCK, kit)[0], rows["yield_3v0"]),
-                          montecarlo.confirm_seeds(CONFIRM_SAMPLES), detector.YIELD_LIMIT, kit=kit, folder=folder,
+def confirm(block, sizes, kit, workers=None, folder="build/runs/confirm", progress=print, label="confirmation",
+            stop=True, circuit=None):
+    """The block's confirmation bench at tt and 3.0 V on seeds that no study uses, on circuit or else the schematic,
+    stopped once it can't pass unless stop is false, as the reference run scores every method on all of them."""
+    rows = spec.rows(spec.configuration(block.NAME, kit))
+    circuit = circuit or netlist.render(block.NAME, {"kit": kit, "devices": sizes})
+    return montecarlo.run(block, circuit, block.CONFIRM_BENCH,
+                          spec.at(spec.sign_off_corners(block.NAME, kit)[0], rows["yield_3v0"]),
+                          montecarlo.confirm_seeds(CONFIRM_SAMPLES), block.YIELD_LIMIT, kit=kit, folder=folder,
                           workers=workers, fails_allowed=CONFIRM_SAMPLES - CONFIRM_PASSES if stop else None,
                           label=label, progress=progress)
 
@@ -524,8 +383,9 @@ def accept(points, run_confirmation):
 
 @dataclass(frozen=True)
 class Study:
-    """A finished study as the sizing file names it."""
+    """A finished study as the sizing file names it, with the block's search module."""
 
+    block: object
     study: object
     url: str
     seed: int
@@ -534,28 +394,19 @@ class Study:
     kit: str = "sky130"
 
 
-def point_of(sizes, fits, resistors, offsets, target):
-    """The point table of an optimised sizing: the equations' centre with the offsets that the equations' point was
-    aimed with, the aim, and the sizing checks unjudged."""
-    point = {"centre_mv": detector.equation_centre(sizes, fits, resistors) + sum(offsets.values()),
-             "target_mv": target, **offsets, **detector.checks(sizes, fits, resistors, judged=False),
-             "area_um2": detector.area(sizes)}
-    return {key: round(value, 4) for key, value in point.items()}
-
-
-def refresh(kit, fits, resistors, command):
+def refresh(block, kit, fits, resistors, command):
     """Rewrites the point of the committed optimised sizing from the current fits and area estimate, sizes and
     record unchanged, as after minhold characterise has fitted its transistors at their own widths."""
-    path = sizing.path_of(BLOCK, kit.name)
-    data = sizing.load(path, BLOCK)
+    path = sizing.path_of(block.NAME, kit.name)
+    data = sizing.load(path, block.NAME)
     if not data.get("optimiser"):
-        raise OptimiseError(f"{sizing.shown(path)} holds no optimised sizing; run minhold size {BLOCK} --kit "
+        raise OptimiseError(f"{sizing.shown(path)} holds no optimised sizing; run minhold size {block.NAME} --kit "
                             f"{kit.name} to size it again")
     old = data.get("point", {})
-    offsets = {name: old.get(name) for name in ("model_offset_mv", "lag_offset_mv")}
+    offsets = {name: old.get(name) for name in block.OFFSETS}
     if not all(sizing.is_number(value) for value in [*offsets.values(), old.get("target_mv")]):
         raise OptimiseError(f"{sizing.shown(path)}: the point has no offsets or aim to keep")
-    data["point"] = point_of(data["devices"], fits, resistors, offsets, old["target_mv"])
+    data["point"] = block.point_of(data["devices"], fits, resistors, offsets, old["target_mv"])
     header = [line for line in sizing.header(path) if not line.startswith("point refreshed by")]
     data["header"] = header + [f"point refreshed by `{command}` from designs/fits/{kit.name}.toml"]
     return sizing.replace(path, data)
@@ -563,17 +414,15 @@ def refresh(kit, fits, resistors, command):
 
 def write_sizing(base, chosen, result, run, kit, fits, resistors, command):
     """Replaces the sizing file by an accepted trial, with the equations' figures for it and the study's record."""
-    path = sizing.path_of(BLOCK, kit.name)
+    block = run.block
+    path = sizing.path_of(block.NAME, kit.name)
     sizes = sizes_of(chosen)
-    point = point_of(sizes, fits, resistors, base.offsets, base.target + sum(base.offsets.values()))
+    point = block.point_of(sizes, fits, resistors, base.offsets, base.target + sum(base.offsets.values()))
     data = {"header": [f"written by `{command}` from designs/fits/{kit.name}.toml; the netlist and the layout read it",
-                       *notes(run, chosen, result),
-                       "point: what equations (1) to (17) and the sizing checks give for these sizes, unjudged, with",
-                       "the model and lag offsets that the equations' point was aimed with",
-                       "reference: equation (17) as printed, error = 0 at 3.3 V, for the optimiser's reference runs"],
-            "block": BLOCK, "kit": kit.name, "command": command,
+                       *notes(run, chosen, result), *block.POINT_NOTES],
+            "block": block.NAME, "kit": kit.name, "command": command,
             "point": point,
-            "reference": {"MN2": dict(base.sizes["MN2"], w=base.reference_width)},
+            "reference": block.reference_sizes(base),
             "optimiser": summary(run, chosen, result),
             "devices": sizes}
     return sizing.replace(path, data)
@@ -589,10 +438,10 @@ def history(study):
     return f"in {len(sessions)} runs or resumptions, with {stopped} trial(s) stopped or failed"
 
 
-def run_study(objective, base, fits, resistors, kit, trials, samples, seed, url=None, workers=None,
+def run_study(block, objective, base, fits, resistors, kit, trials, samples, seed, url=None, workers=None,
               progress=print):
     """Creates or resumes one study and runs it to trials finished ones."""
-    study = open_study(objective, seed, samples, url, kit.name)
+    study = open_study(block, objective, seed, samples, url, kit.name)
     drawn = json.dumps(base.sizes, sort_keys=True)
     if study.user_attrs.get("base", drawn) != drawn:
         raise OptimiseError(f"study {study.study_name} was started from another equations' point; the fits or the "
@@ -600,41 +449,42 @@ def run_study(objective, base, fits, resistors, kit, trials, samples, seed, url=
     study.set_user_attr("base", drawn)
     if not study.user_attrs.get("started"):
         study.set_user_attr("started", True)
-        study.enqueue_trial(start(base))
+        study.enqueue_trial(block.start(base))
     folder = sizing.ROOT / "build" / "runs" / "optimise" / objective
     session = uuid.uuid4().hex[:12]
-    optimise(study, objective_of(objective, base, fits, resistors, kit, samples, workers, folder, progress, session),
-             trials)
+    optimise(study, objective_of(block, objective, base, fits, resistors, kit, samples, workers, folder, progress,
+                                 session), trials)
     return study
 
 
-def corner_limit(kit):
+def corner_limit(block, kit):
     """The bound of the stretch corner row, which holds on both sides."""
-    row = spec.rows(spec.configuration(BLOCK, kit)).get("corner_error")
+    row = spec.rows(spec.configuration(block.NAME, kit)).get("corner_error")
     if row is None:
-        raise OptimiseError(f"{spec.configuration(BLOCK, kit)} has no corner_error row")
+        raise OptimiseError(f"{spec.configuration(block.NAME, kit)} has no corner_error row")
     low, high = -spec.bound(row, "min"), spec.bound(row, "max")
     if low != high:
         raise OptimiseError(f"the corner row is bounded at {-low:g} and {high:g} mV, not symmetrically")
     return high
 
 
-def accept_study(study, kit, workers=None, progress=print):
+def accept_study(block, study, kit, workers=None, progress=print):
     """The accepted trial of a two-objective study, its confirmation and every (trial, confirmation) tried, the
     trials taken in the order of groups."""
     folder = sizing.ROOT / "build" / "runs" / "confirm"
-    order = groups(finished(study), corner_limit(kit.name))
+    order = groups(finished(study), corner_limit(block, kit.name))
     group = {trial.number: number for number, trial in order}
 
     # a kit with a layout confirms on the netlist extracted from the candidate's own layout, as sign-off judges it
     def run_confirmation(trial):
         label = f"confirmation of trial {trial.number} (group {group[trial.number]})"
         if not kit.layout:
-            return confirm(sizes_of(trial), kit.name, workers, folder, progress, label)
-        found, circuit = extracted(sizes_of(trial), kit.name, folder / f"trial_{trial.number}", workers, progress)
+            return confirm(block, sizes_of(trial), kit.name, workers, folder, progress, label)
+        found, circuit = extracted(block, sizes_of(trial), kit.name, folder / f"trial_{trial.number}", workers,
+                                   progress)
         if any(value > 0 for value in found.values()):
             return Refused(found)
-        return confirm(sizes_of(trial), kit.name, workers, folder, progress, label, circuit=circuit)
+        return confirm(block, sizes_of(trial), kit.name, workers, folder, progress, label, circuit=circuit)
 
     return accept([trial for _, trial in order], run_confirmation)
 
@@ -643,8 +493,9 @@ def summary(run, chosen, result):
     """The optimiser table of the sizing file: the study, its seed, the point chosen and its confirmation."""
     low, high = result.interval
     seeds = montecarlo.confirm_seeds(CONFIRM_SAMPLES)
-    group = {trial.number: number for number, trial in groups(finished(run.study), corner_limit(run.kit))}
-    return {"study": run.study.study_name, "storage": run.url or sizing.shown(default_storage()), "seed": run.seed,
+    group = {trial.number: number for number, trial in groups(finished(run.study), corner_limit(run.block, run.kit))}
+    return {"study": run.study.study_name, "storage": run.url or sizing.shown(default_storage(run.block)),
+            "seed": run.seed,
             "trials": run.trials, "samples": run.samples, "history": history(run.study),
             "optuna": optuna.__version__, "trial": chosen.number, "group": group[chosen.number],
             "margin_z": round(chosen.values[0], 4),
@@ -652,7 +503,7 @@ def summary(run, chosen, result):
             "corner_error_mv": round(chosen.values[1], 3),
             "confirmed_passes": result.passes, "confirmed_samples": result.count, "wilson_low": round(low, 4),
             "wilson_high": round(high, 4), "confirmation_seeds": f"{seeds[0]} to {seeds[-1]}",
-            "confirmation_bench": f"capture, {confirmed_on(run.kit)}, tt, 3.0 V",
+            "confirmation_bench": f"{run.block.CONFIRM_BENCH}, {confirmed_on(run.kit)}, tt, 3.0 V",
             **({} if result.margin_or_none is None else {"confirmed_margin_z": round(result.margin, 4)})}
 
 
@@ -671,4 +522,5 @@ def notes(run, chosen, result):
             f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f})"
             + (f", margin {record['confirmed_margin_z']:.2f} sigma," if "confirmed_margin_z" in record else "")
             + " on seeds",
-            f"{record['confirmation_seeds']}, full capture bench on the {confirmed_on(run.kit)} at tt and 3.0 V"]
+            f"{record['confirmation_seeds']}, full {run.block.CONFIRM_BENCH} bench on the {confirmed_on(run.kit)} at "
+            "tt and 3.0 V"]

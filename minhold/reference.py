@@ -3,7 +3,7 @@ import io
 import json
 import statistics
 
-from . import benches, detector, devices, montecarlo, netlist, ngspice, optimise, sizing, spec
+from . import devices, netlist, ngspice, optimise, sizing
 
 METHODS = {
     "equations": "equations only, equation (17) as printed",
@@ -11,10 +11,8 @@ METHODS = {
     "yield": "yield only, margin in sigmas at 3.0 V",
     "both": "yield and corner error",
 }
-CROSSINGS = ("ss_cold", "ff_hot", "ss_hot_low", "ff_cold_high", "tt_hot", "tt_cold")
-FIELDS = ("method", "trial", "samples", "passes", "wilson_low", "wilson_high", "mean_mv", "sigma_mv", "margin_z", "tt_mv",
-          "ss_hot_mv", "ff_cold_mv", *(f"{name}_mv" for name in CROSSINGS), "acquisition_ss_hot_us",
-          "supply_ff_cold_ua", "area_um2")
+# the Monte Carlo columns, which the block's own SCORES follow
+FIELDS = ("method", "trial", "samples", "passes", "wilson_low", "wilson_high", "mean_mv", "sigma_mv", "margin_z")
 CSV = sizing.ROOT / "doc" / "optimiser_reference.csv"
 TRIALS = sizing.ROOT / "doc" / "optimiser_trials.csv"
 OBJECTIVE_FIELDS = {"both": ("margin_z", "corner_error_mv"), "yield": ("margin_z",), "typical": ("typical_error_mv",)}
@@ -29,48 +27,31 @@ class ReferenceError(ValueError):
     pass
 
 
-def score_decks(circuit, kit, method):
-    """Full capture bench at tt, the extreme corners and the crossings, acquisition at ss_hot and the supply
-    current at ff_cold, each named by method and corner."""
-    rows = spec.rows(spec.configuration(optimise.BLOCK, kit))
-    known = spec.corners(spec.crossings(optimise.BLOCK, kit))
-    decks = [ngspice.Deck(f"{method}_capture_{name}", benches.body(optimise.BLOCK, "capture", circuit), known[name],
-                          kit=kit, wants=("error_mv",)) for name in ("tt", "ss_hot", "ff_cold", *CROSSINGS)]
-    decks.append(ngspice.Deck(f"{method}_acquire_ss_hot", benches.body(optimise.BLOCK, "acquire", circuit),
-                              known["ss_hot"], kit=kit, wants=("time_us",)))
-    decks.append(ngspice.Deck(f"{method}_supply_ff_cold", benches.body(optimise.BLOCK, "supply", circuit),
-                              spec.at(known["ff_cold"], rows["supply_current"]), kit=kit, wants=("idd_ua",)))
-    return decks
+def fields(block):
+    """Columns of the reference table: the Monte Carlo figures, then the block's scores."""
+    return (*FIELDS, *(field for field, _, _ in block.SCORES))
 
 
-def score(method, sizes, kit, result, workers, folder, progress=None):
+def score(block, method, sizes, kit, result, workers, folder, progress=None):
     """One row of the table: the 3.0 V Monte Carlo of the confirmation seeds and the corner figures."""
-    circuit = netlist.render(optimise.BLOCK, {"kit": kit, "devices": sizes})
-    decks = score_decks(circuit, kit, method)
+    circuit = netlist.render(block.NAME, {"kit": kit, "devices": sizes})
+    decks = block.score_decks(circuit, kit, method)
     found = dict(zip((deck.name[len(method) + 1:] for deck in decks), ngspice.run(decks, folder, workers, progress=progress)))
     low, high = result.interval
-    row = {"method": method, "samples": result.count, "passes": result.passes, "wilson_low": low,
-           "wilson_high": high, "mean_mv": result.mean, "sigma_mv": result.sigma, "margin_z": result.margin,
-           "acquisition_ss_hot_us": found["acquire_ss_hot"]["time_us"],
-           "supply_ff_cold_ua": found["supply_ff_cold"]["idd_ua"], "area_um2": detector.area(sizes)}
-    for name in ("tt", "ss_hot", "ff_cold", *CROSSINGS):
-        row[f"{name}_mv"] = montecarlo.sample_worst(found[f"capture_{name}"], f"{method}_capture_{name}")
-    return row
+    return {"method": method, "samples": result.count, "passes": result.passes, "wilson_low": low,
+            "wilson_high": high, "mean_mv": result.mean, "sigma_mv": result.sigma, "margin_z": result.margin,
+            **block.scores(found, method, sizes)}
 
 
-def equations_sizes(base):
-    return dict(base.sizes, MN2=detector.mos(base.reference_width, base.sizes["MN2"]["l"]))
-
-
-def write_csv(rows, command, run, path=None):
+def write_csv(block, rows, command, run, path=None):
     path = path or CSV
     text = io.StringIO()
     text.write(f"# written by `{command}`; run it again rather than edit this file\n")
     text.write(f"# run: {run}\n")
-    writer = csv.DictWriter(text, FIELDS, lineterminator="\n")
+    writer = csv.DictWriter(text, fields(block), lineterminator="\n")
     writer.writeheader()
     for row in rows:
-        missing = [field for field in FIELDS if field not in row]
+        missing = [field for field in fields(block) if field not in row]
         if missing:
             raise ReferenceError(f"the reference row of {row.get('method')} has no {', '.join(missing)}")
         writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
@@ -78,17 +59,17 @@ def write_csv(rows, command, run, path=None):
     return path
 
 
-def trial_fields(sizes):
+def trial_fields(block, sizes):
     """Columns of the trials table: the trial, its point, objectives, constraints, Monte Carlo record, readings and
     sizes."""
-    params = tuple(optimise.parameter_names())
+    params = tuple(block.parameter_names())
     size_fields = tuple(f"{name}_{key}" for name, size in sizes.items() for key in size)
     return ("study", "trial", "state", "group", *params, "margin_z", "corner_error_mv", "typical_error_mv",
-            *(f"past_{name}" for name in optimise.CONSTRAINTS), "feasible", *(f"mc_{name}" for name in RECORD_FIELDS),
+            *(f"past_{name}" for name in block.CONSTRAINTS), "feasible", *(f"mc_{name}" for name in RECORD_FIELDS),
             *(f"reading_{corner}_mv" for corner in ("tt", "ss_hot", "ff_cold")), "reason", *size_fields)
 
 
-def trial_rows(studies, corner_limit):
+def trial_rows(block, studies, corner_limit):
     """One row a finished trial of each study, in study and trial order."""
     rows = []
     for objective, study in studies.items():
@@ -103,7 +84,7 @@ def trial_rows(studies, corner_limit):
                 row.update(zip(OBJECTIVE_FIELDS[objective], trial.values))
             constraints = trial.user_attrs.get("constraints")
             if constraints is not None:
-                row.update({f"past_{name}": value for name, value in zip(optimise.CONSTRAINTS, constraints)})
+                row.update({f"past_{name}": value for name, value in zip(block.CONSTRAINTS, constraints)})
                 row["feasible"] = int(optimise.feasible(trial))
             record = trial.user_attrs.get("montecarlo") or {}
             row.update({f"mc_{name}": record[name] for name in RECORD_FIELDS if name in record})
@@ -116,23 +97,23 @@ def trial_rows(studies, corner_limit):
     return rows
 
 
-def write_trials(studies, sizes, command, corner_limit, path=None):
+def write_trials(block, studies, sizes, command, corner_limit, path=None):
     """Every trial of the studies as CSV, so that each trial-level figure of the Optimiser document can be checked;
     sizes, the equations' point, names the size columns."""
     path = path or TRIALS
-    fields = trial_fields(sizes)
     text = io.StringIO()
     text.write(f"# written by `{command}` from the study storage; run it again rather than edit this file\n")
-    writer = csv.DictWriter(text, fields, lineterminator="\n", extrasaction="raise")
+    writer = csv.DictWriter(text, trial_fields(block, sizes), lineterminator="\n", extrasaction="raise")
     writer.writeheader()
-    for row in trial_rows(studies, corner_limit):
+    for row in trial_rows(block, studies, corner_limit):
         writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
     path.write_text(text.getvalue())
     return path
 
 
-def read_csv(path=None):
-    return sizing.read_rows(path or CSV, FIELDS, ReferenceError, "reference table", "; run minhold reference", comments=2)
+def read_csv(block, path=None):
+    return sizing.read_rows(path or CSV, fields(block), ReferenceError, "reference table", "; run minhold reference",
+                            comments=2)
 
 
 def plot_front(trials, chosen, path=None):
@@ -162,23 +143,23 @@ def plot_front(trials, chosen, path=None):
     return path
 
 
-def plot_histograms(results, path=None):
+def plot_histograms(block, results, path=None):
     """The 3.0 V worst reading of each sample, one panel a method."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     every = [value for result in results.values() for value in result.worsts]
-    low = min(min(every), -detector.YIELD_LIMIT) - 5
-    high = max(max(every), detector.YIELD_LIMIT) + 5
+    low = min(min(every), -block.YIELD_LIMIT) - 5
+    high = max(max(every), block.YIELD_LIMIT) + 5
     bins = [low + (high - low) * step / 60 for step in range(61)]
     figure, panels = pyplot.subplots(len(results), 1, figsize=(5.0, 1.3 * len(results) + 0.6), dpi=100, sharex=True,
                                      squeeze=False)
     panels = panels[:, 0]
     for axes, (method, result) in zip(panels, results.items()):
         axes.hist(result.worsts, bins=bins, color="tab:blue")
-        axes.axvline(-detector.YIELD_LIMIT, color="tab:red", lw=1)
-        axes.axvline(detector.YIELD_LIMIT, color="tab:red", lw=1)
+        axes.axvline(-block.YIELD_LIMIT, color="tab:red", lw=1)
+        axes.axvline(block.YIELD_LIMIT, color="tab:red", lw=1)
         axes.set_ylabel(method, fontsize=8)
         axes.text(0.01, 0.8, f"mean {statistics.fmean(result.worsts):.1f} mV, sigma {statistics.stdev(result.worsts):.1f} mV",
                   transform=axes.transAxes, fontsize=7)
@@ -194,11 +175,10 @@ def margin_of(result):
     return "" if result.margin_or_none is None else f", margin {result.margin:.2f} sigma"
 
 
-def table(rows, command, run, tried=(), where="schematic"):
+def table(block, rows, command, run, tried=(), where="schematic"):
     """The reference table as reStructuredText, with the two figures."""
-    heads = ("Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "Margin sigma", "tt mV", "ss_hot mV",
-             "ff_cold mV",
-             *(f"{name} mV" for name in CROSSINGS), "Acquisition ss_hot us", "Current ff_cold uA", "Area um2")
+    heads = ("Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "Margin sigma",
+             *(head for _, head, _ in block.SCORES))
     lines = [f".. written by `{command}` on {run}; run it again rather than edit this file", "",
              ".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - " + "\n     - ".join(heads))
@@ -206,10 +186,7 @@ def table(rows, command, run, tried=(), where="schematic"):
         cells = [f"{METHODS[row['method']]}" + (f" (trial {row['trial']})" if row.get("trial") not in (None, "") else ""),
                  f"{row['passes']} of {row['samples']} ({float(row['wilson_low']):.3f} to {float(row['wilson_high']):.3f})",
                  *(f"{float(row[key]):.1f}" for key in ("mean_mv", "sigma_mv")), f"{float(row['margin_z']):.2f}",
-                 *(f"{float(row[key]):.1f}" for key in ("tt_mv", "ss_hot_mv", "ff_cold_mv")),
-                 *(f"{float(row[f'{name}_mv']):.1f}" for name in CROSSINGS),
-                 f"{float(row['acquisition_ss_hot_us']):.3f}", f"{float(row['supply_ff_cold_ua']):.2f}",
-                 f"{float(row['area_um2']):.0f}"]
+                 *(f"{float(row[field]):{form}}" for field, _, form in block.SCORES)]
         lines.append("   * - " + "\n     - ".join(cells))
     if tried:
         lines += ["", f"Trials taken in turn, in the order of acceptance, each confirmed on its {where}:", ""]
@@ -231,14 +208,14 @@ def table(rows, command, run, tried=(), where="schematic"):
     return TABLE
 
 
-def run_all(kit, trials, samples, seed, url, workers, command, run, progress=print):
+def run_all(block, kit, trials, samples, seed, url, workers, command, run, progress=print):
     """The three studies and the equations' point, each scored on the confirmation seeds and at the corners and
     crossings; the two-objective study's front goes through acceptance, and the accepted point replaces the sizing."""
     fits, resistors = devices.load_fits(kit.name), devices.load_resistors(kit.name)
-    base = optimise.equations_point(kit, fits, resistors)
-    studies = {objective: optimise.run_study(objective, base, fits, resistors, kit, trials, samples, seed, url,
+    base = block.equations_point(kit, fits, resistors)
+    studies = {objective: optimise.run_study(block, objective, base, fits, resistors, kit, trials, samples, seed, url,
                                              workers, progress) for objective in ("typical", "yield", "both")}
-    chosen, accepted, tried = optimise.accept_study(studies["both"], kit, workers, progress)
+    chosen, accepted, tried = optimise.accept_study(block, studies["both"], kit, workers, progress)
     if chosen is None:
         refused = "; ".join(f"trial {trial.number}: {result}" if isinstance(result, optimise.Refused) else
                             f"trial {trial.number}: {result.passes} of {result.count} passes" for trial, result in tried)
@@ -248,7 +225,7 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
     for method, trial in picks.items():
         if trial is None:
             raise ReferenceError(f"the {method} study has no feasible trial")
-    points = {"equations": (None, equations_sizes(base)),
+    points = {"equations": (None, block.equations_sizes(base)),
               **{method: (trial, optimise.sizes_of(trial)) for method, trial in picks.items()},
               "both": (chosen, optimise.sizes_of(chosen))}
 
@@ -256,27 +233,27 @@ def run_all(kit, trials, samples, seed, url, workers, command, run, progress=pri
     rows, results = [], {}
     folder = sizing.ROOT / "build" / "runs" / "reference"
     for method, (trial, sizes) in points.items():
-        result = optimise.confirm(sizes, kit.name, workers, folder / method, progress, f"score of {method}",
+        result = optimise.confirm(block, sizes, kit.name, workers, folder / method, progress, f"score of {method}",
                                   stop=False)
         results[method] = result
-        rows.append({**score(method, sizes, kit.name, result, workers, folder / method, progress),
+        rows.append({**score(block, method, sizes, kit.name, result, workers, folder / method, progress),
                      "trial": "" if trial is None else trial.number})
 
-    write_csv(rows, command, run)
-    write_trials(studies, base.sizes, command, optimise.corner_limit(kit.name))
-    table(rows, command, run, tried, optimise.confirmed_on(kit.name))
+    write_csv(block, rows, command, run)
+    write_trials(block, studies, base.sizes, command, optimise.corner_limit(block, kit.name))
+    table(block, rows, command, run, tried, optimise.confirmed_on(kit.name))
     plot_front(optimise.finished(studies["both"]), chosen)
-    plot_histograms(results)
-    study = optimise.Study(studies["both"], url, seed, trials, samples, kit.name)
+    plot_histograms(block, results)
+    study = optimise.Study(block, studies["both"], url, seed, trials, samples, kit.name)
     path = optimise.write_sizing(base, chosen, accepted, study, kit, fits, resistors, command)
     return rows, tried, path
 
 
-def stored_trials(kit, samples, seed, url, command):
+def stored_trials(block, kit, samples, seed, url, command):
     """The trials table written again from the three stored studies of a reference run."""
-    studies = {objective: optimise.open_study(objective, seed, samples, url, kit.name, create=False)
+    studies = {objective: optimise.open_study(block, objective, seed, samples, url, kit.name, create=False)
                for objective in ("typical", "yield", "both")}
     drawn = studies["both"].user_attrs.get("base")
     if drawn is None:
         raise ReferenceError(f"study {studies['both'].study_name} records no equations' point")
-    return write_trials(studies, json.loads(drawn), command, optimise.corner_limit(kit.name))
+    return write_trials(block, studies, json.loads(drawn), command, optimise.corner_limit(block, kit.name))

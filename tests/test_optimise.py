@@ -10,9 +10,10 @@ from dataclasses import dataclass
 import optuna
 import pytest
 
-from minhold import devices, kits, montecarlo, optimise, sizing, spec
+from minhold import blocks, devices, kits, montecarlo, optimise, sizing, spec
 
 KIT = kits.get("sky130")
+DETECTOR = blocks.get("detector")
 ROWS = spec.rows(spec.configuration("detector", "sky130"))
 
 
@@ -44,7 +45,7 @@ def batch(high, low=-2.0, failed=()):
 
 def evaluation(margin=None, ss_hot=10.0, ff_cold=-5.0, tt=1.0, feasible=True):
     """A stand-in for a point that evaluate ran, with a margin set by the highest readings."""
-    constraints = dict.fromkeys(optimise.CONSTRAINTS, -1.0)
+    constraints = dict.fromkeys(DETECTOR.CONSTRAINTS, -1.0)
     if not feasible:
         constraints["held_error"] = 2.0
     readings = {"tt": tt, "ss_hot": ss_hot, "ff_cold": ff_cold}
@@ -152,7 +153,7 @@ def test_a_refused_trial_falls_back_to_the_next_group():
 
 
 def test_corner_limit_of_the_kit():
-    assert optimise.corner_limit("sky130") == 60.0
+    assert optimise.corner_limit(DETECTOR, "sky130") == 60.0
 
 
 @pytest.mark.parametrize("row, message", [
@@ -164,13 +165,13 @@ def test_corner_limit_of_the_kit():
 def test_corner_limit_refuses_a_lopsided_or_garbled_row(row, message, monkeypatch):
     monkeypatch.setattr(optimise.spec, "rows", lambda path: {"corner_error": row})
     with pytest.raises((optimise.OptimiseError, spec.SpecError), match=message):
-        optimise.corner_limit("sky130")
+        optimise.corner_limit(DETECTOR, "sky130")
 
 
 def test_corner_limit_refuses_a_missing_row(monkeypatch):
     monkeypatch.setattr(optimise.spec, "rows", lambda path: {"held_error": {"name": "held_error", "max": 15}})
     with pytest.raises((optimise.OptimiseError, spec.SpecError), match="corner_error"):
-        optimise.corner_limit("sky130")
+        optimise.corner_limit(DETECTOR, "sky130")
 
 
 # a stored study, accepted without ngspice
@@ -186,8 +187,8 @@ def stored(values, objective="both"):
     return study
 
 
-def passing(sizes, kit, folder, workers=None, progress=None):
-    return dict.fromkeys(optimise.CONSTRAINTS, -1.0), f"extracted trial {sizes['trial']}"
+def passing(block, sizes, kit, folder, workers=None, progress=None):
+    return dict.fromkeys(DETECTOR.CONSTRAINTS, -1.0), f"extracted trial {sizes['trial']}"
 
 
 def test_accept_study_confirms_in_group_order(monkeypatch):
@@ -195,14 +196,14 @@ def test_accept_study_confirms_in_group_order(monkeypatch):
     outcomes = {0: result(292), 2: result(300), 3: result(300)}
     labels = []
 
-    def confirm(sizes, kit, workers=None, folder=None, progress=None, label="", stop=True, circuit=None):
+    def confirm(block, sizes, kit, workers=None, folder=None, progress=None, label="", stop=True, circuit=None):
         labels.append(label)
-        assert kit == "sky130" and stop and circuit == f"extracted trial {sizes['trial']}"
+        assert block is DETECTOR and kit == "sky130" and stop and circuit == f"extracted trial {sizes['trial']}"
         return outcomes[sizes["trial"]]
 
     monkeypatch.setattr(optimise, "confirm", confirm)
     monkeypatch.setattr(optimise, "extracted", passing)
-    chosen, found, tried = optimise.accept_study(study, KIT, progress=None)
+    chosen, found, tried = optimise.accept_study(DETECTOR, study, KIT, progress=None)
     assert chosen.number == 2 and found.passes == 300
     assert [one.number for one, _ in tried] == [0, 2]
     assert labels == ["confirmation of trial 0 (group 1)", "confirmation of trial 2 (group 2)"]
@@ -213,19 +214,19 @@ def test_accept_study_refuses_a_candidate_past_a_row_on_its_extracted_layout(mon
     study = stored([(8.0, 50.0, True), (6.0, 58.0, True)])
     confirmed = []
 
-    def extracted(sizes, kit, folder, workers=None, progress=None):
-        found, circuit = passing(sizes, kit, folder)
+    def extracted(block, sizes, kit, folder, workers=None, progress=None):
+        found, circuit = passing(block, sizes, kit, folder)
         if sizes["trial"] == 0:
             found[row] = value
         return found, circuit
 
-    def confirm(sizes, kit, workers=None, folder=None, progress=None, label="", stop=True, circuit=None):
+    def confirm(block, sizes, kit, workers=None, folder=None, progress=None, label="", stop=True, circuit=None):
         confirmed.append(sizes["trial"])
         return result(300)
 
     monkeypatch.setattr(optimise, "extracted", extracted)
     monkeypatch.setattr(optimise, "confirm", confirm)
-    chosen, found, tried = optimise.accept_study(study, KIT, progress=None)
+    chosen, found, tried = optimise.accept_study(DETECTOR, study, KIT, progress=None)
     assert chosen.number == 1 and confirmed == [1]
     refused = tried[0][1]
     assert isinstance(refused, optimise.Refused) and refused.missed == [row]
@@ -235,10 +236,10 @@ def test_accept_study_refuses_a_candidate_past_a_row_on_its_extracted_layout(mon
 
 def test_accept_study_on_a_row_just_inside_on_the_extracted_layout(monkeypatch):
     study = stored([(8.0, 50.0, True)])
-    monkeypatch.setattr(optimise, "extracted", lambda sizes, kit, folder, workers=None, progress=None: (
-        dict.fromkeys(optimise.CONSTRAINTS, 0.0), "extracted"))
+    monkeypatch.setattr(optimise, "extracted", lambda block, sizes, kit, folder, workers=None, progress=None: (
+        dict.fromkeys(DETECTOR.CONSTRAINTS, 0.0), "extracted"))
     monkeypatch.setattr(optimise, "confirm", lambda *arguments, **options: result(293))
-    chosen, _, _ = optimise.accept_study(study, KIT, progress=None)
+    chosen, _, _ = optimise.accept_study(DETECTOR, study, KIT, progress=None)
     assert chosen.number == 0
 
 
@@ -252,13 +253,13 @@ def test_acceptance_takes_at_most_its_count_of_candidates():
 def test_accept_study_never_confirms_an_infeasible_trial(monkeypatch):
     study = stored([(20.0, 10.0, False), (30.0, 5.0, False)])
     monkeypatch.setattr(optimise, "confirm", lambda *arguments, **options: pytest.fail("confirmed an infeasible trial"))
-    assert optimise.accept_study(study, KIT, progress=None) == (None, None, [])
+    assert optimise.accept_study(DETECTOR, study, KIT, progress=None) == (None, None, [])
 
 
 def test_summary_names_the_group_and_margin():
     study = stored([(3.0, 70.0, True), (6.25, 58.0, True), (1.0, 40.0, False)])
     chosen = optimise.finished(study)[1]
-    run = optimise.Study(study, None, 1, 3, 32, "sky130")
+    run = optimise.Study(DETECTOR, study, None, 1, 3, 32, "sky130")
     found = optimise.summary(run, chosen, result(299))
     assert found["group"] == 2 and found["margin_z"] == 6.25 and found["corner_error_mv"] == 58.0
     assert found["optuna"] == optuna.__version__
@@ -271,7 +272,7 @@ def test_summary_names_the_group_and_margin():
 
 def test_summary_keeps_the_confirmation_margin():
     study = stored([(6.25, 58.0, True)])
-    run = optimise.Study(study, None, 1, 1, 32, "sky130")
+    run = optimise.Study(DETECTOR, study, None, 1, 1, 32, "sky130")
     confirmation = montecarlo.Result((1, 2, 3), (-10.0, -20.0, -30.0), (-40.0, -50.0, -45.0), (), 60.0)
     found = optimise.summary(run, optimise.finished(study)[0], confirmation)
 
@@ -310,7 +311,7 @@ def test_evaluation_values(ss_hot, ff_cold, tt, values):
 
 
 def test_evaluation_without_readings():
-    found = optimise.Evaluation({}, dict.fromkeys(optimise.CONSTRAINTS, 0.0), {"ss_hot": 20.0}, batch(50.0))
+    found = optimise.Evaluation({}, dict.fromkeys(DETECTOR.CONSTRAINTS, 0.0), {"ss_hot": 20.0}, batch(50.0))
     assert found.values("both") == pytest.approx((10.0, optimise.NO_VALUE))
     assert found.values("typical") == (optimise.NO_VALUE,)
 
@@ -325,10 +326,10 @@ def test_evaluation_without_readings():
 ])
 def test_study_directions(objective, stand_ins, best, tmp_path, monkeypatch):
     queue = iter(stand_ins)
-    monkeypatch.setattr(optimise, "candidate", lambda base, params, fits, resistors, kit: {})
+    monkeypatch.setattr(DETECTOR, "candidate", lambda base, params, fits, resistors, kit: {})
     monkeypatch.setattr(optimise, "evaluate", lambda *arguments: next(queue))
-    run = optimise.objective_of(objective, None, None, None, KIT, 3, 1, tmp_path, progress=None)
-    study = optimise.optimise(optimise.open_study(objective, 1, 3, f"sqlite:///{tmp_path}/study.db"), run, 3)
+    run = optimise.objective_of(DETECTOR, objective, None, None, None, KIT, 3, 1, tmp_path, progress=None)
+    study = optimise.optimise(optimise.open_study(DETECTOR, objective, 1, 3, f"sqlite:///{tmp_path}/study.db"), run, 3)
     assert [trial.number for trial in study.best_trials] == best
     assert study.directions == [getattr(optuna.study.StudyDirection, direction.upper())
                                 for direction in {"both": ("maximize", "minimize"), "yield": ("maximize",),
@@ -370,7 +371,7 @@ def test_best_in_either_direction(direction, number):
 
 @pytest.mark.parametrize("value, inside", [(14.999, True), (15.001, False), (-14.999, True), (-15.001, False)])
 def test_held_error_with_the_study_margin(value, inside):
-    assert (optimise.past(value, ROWS["held_error"], optimise.HELD_MARGIN_MV) <= 0) is inside
+    assert (optimise.past(value, ROWS["held_error"], DETECTOR.HELD_MARGIN_MV) <= 0) is inside
 
 
 def figures(**changes):
@@ -398,8 +399,8 @@ def figures(**changes):
     ({"capture_short_tt__error_mv": -15.01}, "held_error"),
 ])
 def test_each_constraint_just_past_its_limit(changes, constraint):
-    assert all(value <= 0 for value in optimise.judge(figures(), ROWS, 10000.0).values())
-    found = optimise.judge(figures(**changes), ROWS, 10000.0)
+    assert all(value <= 0 for value in DETECTOR.judge(figures(), ROWS, 10000.0).values())
+    found = DETECTOR.judge(figures(**changes), ROWS, 10000.0)
     assert [name for name, value in found.items() if value > 0] == [constraint]
 
 
@@ -420,12 +421,12 @@ def extracted_figures(**changes):
     ({"capture_tt__error_mv": -20.01}, "held_error"),
 ])
 def test_extracted_rows_at_the_specification_limits(changes, constraint):
-    found = optimise.judge(extracted_figures(**changes), ROWS, 10000.0, margins=False, capture="capture")
+    found = DETECTOR.judge(extracted_figures(**changes), ROWS, 10000.0, margins=False, capture="capture")
     assert [name for name, value in found.items() if value > 0] == ([constraint] if constraint else [])
 
 
 def test_extracted_rows_read_the_full_capture_bench():
-    assert optimise.judge(figures(), ROWS, 10000.0, margins=False, capture="capture")["held_error"] == optimise.NO_VALUE
+    assert DETECTOR.judge(figures(), ROWS, 10000.0, margins=False, capture="capture")["held_error"] == optimise.NO_VALUE
 
 
 @pytest.fixture
@@ -451,7 +452,7 @@ def committed_sizes():
 
 def test_extracted_check_draws_and_extracts_the_candidate(candidate_runs, tmp_path):
     folder = sizing.ROOT / "build" / "runs" / "test_extracted"
-    found, circuit = optimise.extracted(committed_sizes(), "sky130", folder, workers=1, progress=None)
+    found, circuit = optimise.extracted(DETECTOR, committed_sizes(), "sky130", folder, workers=1, progress=None)
     assert all(value <= 0 for value in found.values())
     assert (folder / "gds" / "detector.gds").exists() and circuit == (folder / "extracted" / "detector.spice").read_text()
     assert circuit.count("sky130_fd_pr__res_high_po_0p35") == committed_sizes()["R"]["segments"]
@@ -459,28 +460,28 @@ def test_extracted_check_draws_and_extracts_the_candidate(candidate_runs, tmp_pa
 
 def test_extracted_check_refuses_a_measure_without_a_value(candidate_runs):
     candidate_runs["acquire_ff_cold"] = optimise.ngspice.MeasureError("measure time_us failed")
-    found, _ = optimise.extracted(committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted",
-                                  workers=1, progress=None)
+    found, _ = optimise.extracted(DETECTOR, committed_sizes(), "sky130",
+                                  sizing.ROOT / "build" / "runs" / "test_extracted", workers=1, progress=None)
     assert found["acquisition"] == optimise.NO_VALUE and found["acquire_gap"] == optimise.NO_VALUE
 
 
 def test_extracted_check_stops_on_a_broken_run(candidate_runs):
     candidate_runs["supply_tt"] = optimise.ngspice.RunError("ngspice exit code 1")
     with pytest.raises(optimise.OptimiseError, match="could not run: ngspice exit code 1"):
-        optimise.extracted(committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted", workers=1,
-                           progress=None)
+        optimise.extracted(DETECTOR, committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted",
+                           workers=1, progress=None)
 
 
 def test_extracted_check_stops_when_the_layout_fails(monkeypatch):
     monkeypatch.setattr(optimise, "MAGICRC", "nokit/libs.tech/magic/nokit.magicrc")
     with pytest.raises(optimise.OptimiseError, match="magic .* exited"):
-        optimise.extracted(committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted",
+        optimise.extracted(DETECTOR, committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted",
                            workers=1, progress=None)
 
 
 def test_area_just_past_its_limit():
-    assert optimise.judge(figures(), ROWS, 20000.01)["area"] > 0
-    assert optimise.judge(figures(), ROWS, 19999.99)["area"] <= 0
+    assert DETECTOR.judge(figures(), ROWS, 20000.01)["area"] > 0
+    assert DETECTOR.judge(figures(), ROWS, 19999.99)["area"] <= 0
 
 
 @pytest.mark.parametrize("missing, constraint", [
@@ -488,43 +489,43 @@ def test_area_just_past_its_limit():
     ("supply_ss_hot__idd_ua", "supply_current"), ("capture_short_tt__error_mv", "held_error"),
 ])
 def test_a_missing_figure_counts_far_past(missing, constraint):
-    assert optimise.judge(figures(**{missing: None}), ROWS, 10000.0)[constraint] == optimise.NO_VALUE
+    assert DETECTOR.judge(figures(**{missing: None}), ROWS, 10000.0)[constraint] == optimise.NO_VALUE
 
 
 # storage
 
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="no folder"):
-        optimise.storage(f"sqlite:///{tmp_path}/nokit/study.db")
+        optimise.storage(DETECTOR, f"sqlite:///{tmp_path}/nokit/study.db")
 
 
 def test_garbled_study_file_fails(tmp_path):
     text = tmp_path / "text.db"
     text.write_text("not a database\n")
     with pytest.raises(optimise.OptimiseError, match="not an SQLite study file"):
-        optimise.storage(f"sqlite:///{text}")
+        optimise.storage(DETECTOR, f"sqlite:///{text}")
     broken = tmp_path / "broken.db"
     broken.write_bytes(b"SQLite format 3\x00" + b"\xff" * 200)
     with pytest.raises(optimise.OptimiseError, match=f"storage sqlite:///{broken}"):
-        optimise.storage(f"sqlite:///{broken}")
+        optimise.storage(DETECTOR, f"sqlite:///{broken}")
 
 
 def test_unreachable_storage_fails():
     with pytest.raises(optimise.OptimiseError, match="storage postgresql://127.0.0.1:9/study"):
-        optimise.storage("postgresql://127.0.0.1:9/study")
+        optimise.storage(DETECTOR, "postgresql://127.0.0.1:9/study")
 
 
 def test_missing_study_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="no study file"):
-        optimise.open_study("both", 1, 2, f"sqlite:///{tmp_path}/absent.db", create=False)
-    optimise.open_study("yield", 1, 2, f"sqlite:///{tmp_path}/other.db")
+        optimise.open_study(DETECTOR, "both", 1, 2, f"sqlite:///{tmp_path}/absent.db", create=False)
+    optimise.open_study(DETECTOR, "yield", 1, 2, f"sqlite:///{tmp_path}/other.db")
     with pytest.raises(optimise.OptimiseError, match="no study detector_sky130_both_seed1_samples2"):
-        optimise.open_study("both", 1, 2, f"sqlite:///{tmp_path}/other.db", create=False)
+        optimise.open_study(DETECTOR, "both", 1, 2, f"sqlite:///{tmp_path}/other.db", create=False)
 
 
 def test_unknown_objective_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="unknown objective"):
-        optimise.open_study("nokit", 1, 2, f"sqlite:///{tmp_path}/study.db")
+        optimise.open_study(DETECTOR, "nokit", 1, 2, f"sqlite:///{tmp_path}/study.db")
 
 
 # the sampler
@@ -549,7 +550,7 @@ def fitted():
 
 @pytest.fixture(scope="module")
 def base(fitted):
-    return optimise.equations_point(KIT, *fitted)
+    return DETECTOR.equations_point(KIT, *fitted)
 
 
 def committed_base():
@@ -558,17 +559,17 @@ def committed_base():
     data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
     point = data["point"]
     offsets = {name: point[name] for name in ("model_offset_mv", "lag_offset_mv")}
-    return optimise.Base(data["devices"], point["target_mv"] - sum(offsets.values()), data["reference"]["MN2"]["w"],
+    return DETECTOR.Base(data["devices"], point["target_mv"] - sum(offsets.values()), data["reference"]["MN2"]["w"],
                          offsets)
 
 
 def test_start_is_the_equations_point(base, fitted):
-    assert optimise.candidate(base, optimise.start(base), *fitted, KIT) == base.sizes
+    assert DETECTOR.candidate(base, DETECTOR.start(base), *fitted, KIT) == base.sizes
 
 
 def test_candidate_keeps_fingers_and_grows_units(base, fitted):
-    params = dict(optimise.start(base), hold_capacitor=2.0, MN4_fingers=12, MP2_fingers=6)
-    sizes = optimise.candidate(base, params, *fitted, KIT)
+    params = dict(DETECTOR.start(base), hold_capacitor=2.0, MN4_fingers=12, MP2_fingers=6)
+    sizes = DETECTOR.candidate(base, params, *fitted, KIT)
     unit = base.sizes["C"]
     assert sizes["C"]["m"] == 3 and sizes["C"]["w"] <= 30
     assert sizes["C"]["w"] ** 2 * 3 == pytest.approx(2 * unit["w"] * unit["l"] * unit["m"], rel=1e-3)
@@ -583,12 +584,12 @@ def trial_summary(trial):
 def test_stopped_study_resumes_with_its_trials(fitted, tmp_path):
     base = committed_base()
     url = f"sqlite:///{tmp_path}/study.db"
-    first = optimise.run_study("both", base, *fitted, KIT, 1, 2, 1, url, workers=2, progress=None)
+    first = optimise.run_study(DETECTOR, "both", base, *fitted, KIT, 1, 2, 1, url, workers=2, progress=None)
     kept = [trial_summary(trial) for trial in optimise.finished(first)]
-    assert len(kept) == 1 and kept[0][1] == optimise.start(base)
+    assert len(kept) == 1 and kept[0][1] == DETECTOR.start(base)
     assert optimise.history(first) == "unbroken, in one run"
 
-    again = optimise.run_study("both", base, *fitted, KIT, 2, 2, 1, url, workers=2, progress=None)
+    again = optimise.run_study(DETECTOR, "both", base, *fitted, KIT, 2, 2, 1, url, workers=2, progress=None)
     found = [trial_summary(trial) for trial in optimise.finished(again)]
     assert len(found) == 2 and found[0] == kept[0]
     assert optimise.finished(again)[0].user_attrs["montecarlo"]["samples"] == 2
@@ -598,17 +599,18 @@ def test_stopped_study_resumes_with_its_trials(fitted, tmp_path):
 def test_a_study_from_another_equations_point_is_refused(fitted, tmp_path):
     base = committed_base()
     url = f"sqlite:///{tmp_path}/study.db"
-    optimise.open_study("typical", 1, 2, url).set_user_attr("base", "{}")
+    optimise.open_study(DETECTOR, "typical", 1, 2, url).set_user_attr("base", "{}")
     with pytest.raises(optimise.OptimiseError, match="another equations' point"):
-        optimise.run_study("typical", base, *fitted, KIT, 1, 2, 1, url, workers=1, progress=None)
+        optimise.run_study(DETECTOR, "typical", base, *fitted, KIT, 1, 2, 1, url, workers=1, progress=None)
 
 
 WORKER = textwrap.dedent("""
     import sys
     from minhold import devices, kits, optimise
-    from test_optimise import committed_base
-    optimise.run_study("typical", committed_base(), devices.load_fits("sky130"), devices.load_resistors("sky130"),
-                       kits.get("sky130"), 4, 2, 1, sys.argv[1], workers=1, progress=None)
+    from test_optimise import DETECTOR, committed_base
+    optimise.run_study(DETECTOR, "typical", committed_base(), devices.load_fits("sky130"),
+                       devices.load_resistors("sky130"), kits.get("sky130"), 4, 2, 1, sys.argv[1], workers=1,
+                       progress=None)
 """)
 
 
@@ -622,7 +624,8 @@ def test_two_processes_finish_one_study(tmp_path):
     # the second joins once the first has started the study, as a worker on another machine would
     for _ in range(600):
         try:
-            if first.poll() is not None or optimise.open_study("typical", 1, 2, url, create=False).get_trials():
+            if (first.poll() is not None
+                    or optimise.open_study(DETECTOR, "typical", 1, 2, url, create=False).get_trials()):
                 break
         except optimise.OptimiseError:
             pass
@@ -630,7 +633,7 @@ def test_two_processes_finish_one_study(tmp_path):
     second = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
     assert first.wait(timeout=600) == 0 and second.wait(timeout=600) == 0
 
-    study = optimise.open_study("typical", 1, 2, url, create=False)
+    study = optimise.open_study(DETECTOR, "typical", 1, 2, url, create=False)
     trials = optimise.finished(study)
     assert 4 <= len(trials) <= 5
     assert len({trial.user_attrs["process"] for trial in trials}) == 2
@@ -655,11 +658,11 @@ def sizing_copy(tmp_path, monkeypatch):
 def test_refresh_keeps_sizes_and_record(sizing_copy, fitted):
     before = sizing.load(sizing_copy, "detector")
     for _ in range(2):
-        optimise.refresh(KIT, *fitted, "minhold size detector --kit sky130 --refresh")
+        optimise.refresh(DETECTOR, KIT, *fitted, "minhold size detector --kit sky130 --refresh")
     after = sizing.load(sizing_copy, "detector")
     assert after["devices"] == before["devices"] and after["optimiser"] == before["optimiser"]
     offsets = {name: before["point"][name] for name in ("model_offset_mv", "lag_offset_mv")}
-    expected = optimise.point_of(before["devices"], *fitted, offsets, before["point"]["target_mv"])
+    expected = DETECTOR.point_of(before["devices"], *fitted, offsets, before["point"]["target_mv"])
     assert after["point"] == pytest.approx(expected, rel=1e-5)
     lines = sizing.header(sizing_copy)
     assert lines[0].startswith("written by `minhold reference detector")
@@ -671,4 +674,4 @@ def test_refresh_refuses_an_equations_sizing(sizing_copy, fitted):
     start = text.index("[optimiser]")
     sizing_copy.write_text(text[:start] + text[text.index("[devices]"):])
     with pytest.raises(optimise.OptimiseError, match="no optimised sizing"):
-        optimise.refresh(KIT, *fitted, "minhold size detector --kit sky130 --refresh")
+        optimise.refresh(DETECTOR, KIT, *fitted, "minhold size detector --kit sky130 --refresh")

@@ -7,9 +7,10 @@ from dataclasses import dataclass
 import optuna
 import pytest
 
-from minhold import detector, kits, montecarlo, optimise, reference
+from minhold import blocks, detector, kits, montecarlo, optimise, reference
 
 KIT = kits.get("sky130")
+DETECTOR = blocks.get("detector")
 SIZES = {"MN1": {"w": 4.0, "l": 1.0, "nf": 2}, "C": {"w": 20.5, "l": 20.5, "m": 2}, "R": {"l": 120.0, "segments": 4}}
 CROSSING_HEADS = ["ss_cold mV", "ff_hot mV", "ss_hot_low mV", "ff_cold_high mV", "tt_hot mV", "tt_cold mV"]
 HEADS = ["Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "Margin sigma", "tt mV", "ss_hot mV",
@@ -40,12 +41,13 @@ def row(method="both", trial=83, **changes):
 
 def test_csv_round_trip(tmp_path):
     rows = [row("equations", "", passes=300, margin_z=2.5), row()]
-    path = reference.write_csv(rows, "minhold reference detector", "commit 1234567", tmp_path / "reference.csv")
+    path = reference.write_csv(DETECTOR, rows, "minhold reference detector", "commit 1234567",
+                               tmp_path / "reference.csv")
     lines = path.read_text().split("\n")
     assert lines[:3] == ["# written by `minhold reference detector`; run it again rather than edit this file",
                          "# run: commit 1234567", HEADER]
 
-    found = reference.read_csv(path)
+    found = reference.read_csv(DETECTOR, path)
     assert [one["method"] for one in found] == ["equations", "both"]
     assert (found[0]["trial"], found[1]["trial"], found[0]["passes"]) == ("", "83", "300")
     for written, read in zip(rows, found):
@@ -57,8 +59,9 @@ def test_csv_round_trip(tmp_path):
 def test_csv_keeps_each_crossing_in_its_own_column(tmp_path):
     values = {"ss_cold_mv": 1.5, "ff_hot_mv": -2.5, "ss_hot_low_mv": 3.5, "ff_cold_high_mv": -4.5, "tt_hot_mv": 5.5,
               "tt_cold_mv": -6.5}
-    path = reference.write_csv([row(**values)], "minhold reference", "commit 1234567", tmp_path / "reference.csv")
-    found = reference.read_csv(path)[0]
+    path = reference.write_csv(DETECTOR, [row(**values)], "minhold reference", "commit 1234567",
+                               tmp_path / "reference.csv")
+    found = reference.read_csv(DETECTOR, path)[0]
     assert {name: float(found[name]) for name in values} == values
 
 
@@ -80,28 +83,30 @@ def test_csv_refuses_a_garbled_or_short_file(old, new, tmp_path):
     path = tmp_path / "reference.csv"
     text = "\n".join(GOOD)
     path.write_text(text)
-    assert len(reference.read_csv(path)) == 1
+    assert len(reference.read_csv(DETECTOR, path)) == 1
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(reference.ReferenceError, match="reference table is empty or garbled"):
-        reference.read_csv(path)
+        reference.read_csv(DETECTOR, path)
 
 
 def test_csv_refuses_a_missing_file(tmp_path):
     with pytest.raises(reference.ReferenceError, match="no reference table; run minhold reference"):
-        reference.read_csv(tmp_path / "absent.csv")
+        reference.read_csv(DETECTOR, tmp_path / "absent.csv")
 
 
 def test_csv_refuses_a_row_without_a_field(tmp_path):
     short = row()
     del short["area_um2"]
     with pytest.raises(reference.ReferenceError, match="area_um2"):
-        reference.read_csv(reference.write_csv([short], "minhold reference", "commit 1234567", tmp_path / "r.csv"))
+        reference.read_csv(DETECTOR, reference.write_csv(DETECTOR, [short], "minhold reference", "commit 1234567",
+                                                         tmp_path / "r.csv"))
 
 
 def test_csv_refuses_a_row_with_an_unknown_field(tmp_path):
     with pytest.raises(ValueError, match="unknown_mv"):
-        reference.write_csv([row(unknown_mv=1.0)], "minhold reference", "commit 1234567", tmp_path / "reference.csv")
+        reference.write_csv(DETECTOR, [row(unknown_mv=1.0)], "minhold reference", "commit 1234567",
+                            tmp_path / "reference.csv")
 
 
 # the reference table as reStructuredText
@@ -118,7 +123,8 @@ def list_table(text):
 
 
 def test_table_puts_each_cell_under_its_heading(outputs):
-    path = reference.table([row("equations", ""), row("typical", 0), row()], "minhold reference", "commit 1234567")
+    path = reference.table(DETECTOR, [row("equations", ""), row("typical", 0), row()], "minhold reference",
+                           "commit 1234567")
     assert path == outputs / "optimiser_reference.rst"
     heads, *rows = list_table(path.read_text())
     assert heads == HEADS and len(rows) == 3
@@ -137,9 +143,10 @@ def test_table_puts_each_cell_under_its_heading(outputs):
 
 def test_table_from_the_csv_reads_the_same(tmp_path):
     rows = [row("equations", ""), row("yield", 79, margin_z=-1.234)]
-    first = list_table(reference.table(rows, "minhold reference", "commit 1234567").read_text())
-    path = reference.write_csv(rows, "minhold reference", "commit 1234567", tmp_path / "reference.csv")
-    again = list_table(reference.table(reference.read_csv(path), "minhold reference", "commit 1234567").read_text())
+    first = list_table(reference.table(DETECTOR, rows, "minhold reference", "commit 1234567").read_text())
+    path = reference.write_csv(DETECTOR, rows, "minhold reference", "commit 1234567", tmp_path / "reference.csv")
+    again = list_table(reference.table(DETECTOR, reference.read_csv(DETECTOR, path), "minhold reference",
+                                       "commit 1234567").read_text())
     assert again == first
     assert dict(zip(HEADS, first[2]))["Margin sigma"] == "-1.23"
 
@@ -160,7 +167,8 @@ def test_table_lists_the_trials_tried():
              (Point(5, (4.9, 270.9)), optimise.Refused({"held_error": -6.9, "acquisition": optimise.NO_VALUE,
                                                         "area": -100.0})),
              (Point(2, (3.0, 40.0)), batch(300))]
-    text = reference.table([row()], "minhold reference", "commit 1234567", tried, "extracted netlist").read_text()
+    text = reference.table(DETECTOR, [row()], "minhold reference", "commit 1234567", tried,
+                           "extracted netlist").read_text()
 
     # Wilson of 292 of 300, 10 of 18 and 300 of 300
     assert ("Trials taken in turn, in the order of acceptance, each confirmed on its extracted netlist:\n\n"
@@ -172,7 +180,8 @@ def test_table_lists_the_trials_tried():
             "acquisition gave no value\n"
             "- trial 2, margin 3.00 sigma and corner error 40.0 mV in the study: 300 of 300 passes (Wilson 0.987 to "
             "1.000)\n") in text
-    assert "Trials confirmed" not in reference.table([row()], "minhold reference", "commit 1234567").read_text()
+    untried = reference.table(DETECTOR, [row()], "minhold reference", "commit 1234567").read_text()
+    assert "Trials confirmed" not in untried
 
 
 # the trials table
@@ -180,7 +189,7 @@ def test_table_lists_the_trials_tried():
 def stand_in(margin=None, ss_hot=10.0, ff_cold=-5.0, tt=1.0, feasible=True):
     """A point as evaluate leaves it, its three samples' highest readings 1 mV apart, so that the margin is set by
     them to margin sigmas."""
-    constraints = dict.fromkeys(optimise.CONSTRAINTS, -1.0)
+    constraints = dict.fromkeys(DETECTOR.CONSTRAINTS, -1.0)
     if not feasible:
         constraints["held_error"] = 2.0
     found = None
@@ -215,9 +224,10 @@ def fill(studies, monkeypatch, folder):
                 raise RuntimeError("a stand-in run that breaks")
             return current[0]
 
-        monkeypatch.setattr(optimise, "candidate", candidate)
+        monkeypatch.setattr(DETECTOR, "candidate", candidate)
         monkeypatch.setattr(optimise, "evaluate", evaluate)
-        run = optimise.objective_of(objective, None, None, None, KIT, 3, 1, folder, progress=None, session="stand-in")
+        run = optimise.objective_of(DETECTOR, objective, None, None, None, KIT, 3, 1, folder, progress=None,
+                                    session="stand-in")
         study.optimize(run, n_trials=len(STAND_INS[objective]), catch=(RuntimeError,))
     return studies
 
@@ -231,9 +241,9 @@ def studies(monkeypatch, tmp_path):
 
 
 def test_trial_fields():
-    fields = reference.trial_fields(SIZES)
+    fields = reference.trial_fields(DETECTOR, SIZES)
     assert fields[:4] == ("study", "trial", "state", "group")
-    assert fields[4:4 + len(optimise.parameter_names())] == tuple(optimise.parameter_names())
+    assert fields[4:4 + len(DETECTOR.parameter_names())] == tuple(DETECTOR.parameter_names())
     assert fields[fields.index("reason"):] == ("reason", "MN1_w", "MN1_l", "MN1_nf", "C_w", "C_l", "C_m", "R_l",
                                                "R_segments")
     assert {"margin_z", "corner_error_mv", "typical_error_mv", "feasible", "mc_mean_mv", "mc_low_sigma_mv",
@@ -242,7 +252,7 @@ def test_trial_fields():
 
 
 def test_trial_rows_against_the_stand_ins(studies):
-    rows = reference.trial_rows(studies, 60.0)
+    rows = reference.trial_rows(DETECTOR, studies, 60.0)
     assert [(one["study"], one["trial"], one["state"]) for one in rows] == [
         ("typical", 0, "COMPLETE"), ("typical", 1, "COMPLETE"), ("yield", 0, "COMPLETE"), ("yield", 1, "COMPLETE"),
         ("both", 0, "COMPLETE"), ("both", 1, "COMPLETE"), ("both", 2, "COMPLETE"), ("both", 3, "COMPLETE"),
@@ -272,23 +282,23 @@ def test_trial_rows_against_the_stand_ins(studies):
     assert (unsized["margin_z"], unsized["corner_error_mv"]) == (optimise.NO_MARGIN, optimise.NO_VALUE)
     assert broken["group"] == "" and broken["reason"] == ""
     assert not {"margin_z", "feasible", "past_held_error", "mc_samples", "reading_tt_mv", "MN1_w"} & set(broken)
-    assert set(broken) - {"study", "trial", "state", "group", "reason"} == set(optimise.parameter_names())
+    assert set(broken) - {"study", "trial", "state", "group", "reason"} == set(DETECTOR.parameter_names())
 
 
 @pytest.mark.parametrize("limit, groups", [(60.0, [2, 1]), (56.0, [2, 1]), (54.0, [2, 3]), (63.0, [1, 1])])
 def test_trial_rows_group_column(studies, limit, groups):
-    rows = [one for one in reference.trial_rows(studies, limit) if one["study"] == "both"]
+    rows = [one for one in reference.trial_rows(DETECTOR, studies, limit) if one["study"] == "both"]
     assert [one["group"] for one in rows] == [*groups, "", "", ""]
-    assert all(one["group"] == "" for one in reference.trial_rows(studies, limit) if one["study"] != "both")
+    assert all(one["group"] == "" for one in reference.trial_rows(DETECTOR, studies, limit) if one["study"] != "both")
 
 
 def test_write_trials(studies, outputs):
-    path = reference.write_trials(studies, SIZES, "minhold trials detector", 60.0, outputs / "trials.csv")
+    path = reference.write_trials(DETECTOR, studies, SIZES, "minhold trials detector", 60.0, outputs / "trials.csv")
     lines = path.read_text().split("\n")
     assert lines[0] == ("# written by `minhold trials detector` from the study storage; run it again rather than edit "
                         "this file")
     found = list(csv.DictReader(io.StringIO("\n".join(lines[1:]))))
-    assert list(found[0]) == list(reference.trial_fields(SIZES))
+    assert list(found[0]) == list(reference.trial_fields(DETECTOR, SIZES))
     assert len(found) == 9
     both = found[4]
     assert (both["study"], both["trial"], both["group"], both["margin_z"], both["corner_error_mv"]) == (
@@ -299,20 +309,21 @@ def test_write_trials(studies, outputs):
 
 def test_stored_trials(monkeypatch, tmp_path, outputs):
     url = f"sqlite:///{tmp_path}/study.db"
-    studies = {objective: optimise.open_study(objective, 1, 3, url) for objective in ("typical", "yield", "both")}
+    studies = {objective: optimise.open_study(DETECTOR, objective, 1, 3, url)
+               for objective in ("typical", "yield", "both")}
     fill(studies, monkeypatch, tmp_path)
     monkeypatch.setattr(reference, "write_trials", functools.partial(reference.write_trials,
                                                                      path=outputs / "stored.csv"))
     with pytest.raises(reference.ReferenceError, match="records no equations' point"):
-        reference.stored_trials(KIT, 3, 1, url, "minhold trials detector")
+        reference.stored_trials(DETECTOR, KIT, 3, 1, url, "minhold trials detector")
 
     studies["both"].set_user_attr("base", json.dumps(SIZES))
-    path = reference.stored_trials(KIT, 3, 1, url, "minhold trials detector")
+    path = reference.stored_trials(DETECTOR, KIT, 3, 1, url, "minhold trials detector")
     assert path == outputs / "stored.csv"
     found = list(csv.DictReader(io.StringIO(path.read_text().split("\n", 1)[1])))
     assert len(found) == 9 and [one["group"] for one in found[4:6]] == ["2", "1"]
     with pytest.raises(optimise.OptimiseError, match="no study detector_sky130_typical_seed2_samples3"):
-        reference.stored_trials(KIT, 3, 2, url, "minhold trials detector")
+        reference.stored_trials(DETECTOR, KIT, 3, 2, url, "minhold trials detector")
 
 
 # the front
@@ -335,11 +346,11 @@ def test_plot_front_of_feasible_trials(studies, outputs):
 
 def test_plot_histograms(outputs):
     found = montecarlo.Result((1, 2, 3), (1.0, 2.0, 3.0), (-1.0, -2.0, -4.0), (), 60.0)
-    path = reference.plot_histograms({"equations": found, "both": found}, outputs / "histogram.png")
+    path = reference.plot_histograms(DETECTOR, {"equations": found, "both": found}, outputs / "histogram.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_plot_histograms_of_one_method(outputs):
     found = montecarlo.Result((1, 2, 3), (1.0, 2.0, 3.0), (-1.0, -2.0, -4.0), (), 60.0)
-    path = reference.plot_histograms({"both": found}, outputs / "histogram.png")
+    path = reference.plot_histograms(DETECTOR, {"both": found}, outputs / "histogram.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -1,0 +1,14 @@
+from . import detector_search
+
+SEARCHES = {detector_search.NAME: detector_search}
+
+
+class BlockError(ValueError):
+    pass
+
+
+def get(name):
+    """The search module of a block: its search space, constraints, benches and yield limit."""
+    if name not in SEARCHES:
+        raise BlockError(f"unknown block {name!r}: the optimiser knows {', '.join(sorted(SEARCHES))}")
+    return SEARCHES[name]
