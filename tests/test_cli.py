@@ -1,6 +1,6 @@
 import pytest
 
-from minhold import cli, detector, devices, kits, netlist, ngspice, sizing, slope
+from minhold import blocks, cli, detector, devices, kits, netlist, ngspice, sizing, slope
 
 KIT = "sky130"
 
@@ -141,6 +141,17 @@ def test_one_sample_gives_no_normal_fit(tmp_path, capsys):
 def test_refresh_has_nothing_to_calibrate(capsys):
     assert cli.main(["size", "detector", "--kit", "sky130", "--refresh", "--calibrate", "build/extracted/detector.spice"]) == 2
     assert "--refresh keeps the sizes" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [
+    ["optimise", *STUDY], ["reference", *STUDY], ["trials", "detector", "--kit", KIT, "--samples", "2", "--seed", "1"],
+    ["sim", "detector", "capture", "--kit", KIT, "--samples", "2"], ["size", "detector", "--kit", KIT, "--refresh"],
+])
+def test_commands_take_the_block_from_the_registry(arguments, monkeypatch, runs, capsys):
+    monkeypatch.setattr(blocks, "SEARCHES", {})
+    assert cli.main(arguments) == 2
+    assert "unknown block 'detector'" in capsys.readouterr().err
+    assert runs == []
 
 
 def test_sim_refuses_an_unknown_corner(capsys):
