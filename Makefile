@@ -47,6 +47,14 @@ STUDY = detector --kit $(KIT) --trials $(TRIALS) --samples $(SAMPLES) --seed $(S
 REFIT = $(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION) && \
 	$(PYTHON) -m minhold size detector --kit $(KIT) --refresh
 
+# the corner study: the shared current's slope on the schematic and on the extracted layout, then each bias current
+# alone on the lever bench, the map and its checks, written to doc/corner_study_*
+levers: netlist layout
+	signoff extract signoff/detector_$(KIT).toml detector $(CORES_OPTION)
+	$(PYTHON) -m minhold slope detector --kit $(KIT) --netlist build/netlist/$(KIT)/detector.spice $(JOBS_OPTION)
+	$(PYTHON) -m minhold slope detector --kit $(KIT) --netlist build/extracted/detector.spice $(JOBS_OPTION)
+	$(PYTHON) -m minhold levers detector --kit $(KIT) $(JOBS_OPTION)
+
 optimise: netlist
 	$(PYTHON) -m minhold optimise $(STUDY)
 	$(REFIT)
@@ -80,4 +88,4 @@ crossings: all
 clean:
 	rm -rf build
 
-.PHONY: all netlist layout size optimise reference test signoff crossings clean
+.PHONY: all netlist layout size levers optimise reference test signoff crossings clean

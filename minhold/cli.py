@@ -2,8 +2,8 @@ import argparse
 import dataclasses
 import sys
 
-from . import (benches, blocks, crossings, datasheet, detector, devices, kits, montecarlo, netlist, optimise, reference,
-               sizing, slope, spec)
+from . import (benches, blocks, cornermap, crossings, datasheet, detector, devices, kits, levers, montecarlo, netlist,
+               optimise, reference, sizing, slope, spec)
 from .ngspice import RunError
 
 BLOCKS = ("detector",)
@@ -86,6 +86,12 @@ def main(argv=None):
     command.add_argument("--jobs", type=jobs, default=slope.JOBS, metavar="N",
                          help=f"parallel ngspice runs, {slope.JOBS} by default")
 
+    command = commands.add_parser("levers", help="measure the held error against each bias current alone on the lever "
+                                                 "bench, map where the corner row holds and check three points")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("--kit", required=True, help=kit_help)
+    command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
+
     command = commands.add_parser("sim", help="a Monte Carlo batch of a capture bench, with its yield and Wilson interval")
     command.add_argument("block", choices=BLOCKS)
     command.add_argument("bench", choices=("capture", "capture_short"))
@@ -121,7 +127,8 @@ def main(argv=None):
         return globals()["_" + arguments.command](arguments)
     except (kits.KitError, blocks.BlockError, sizing.SizingError, devices.FitError, detector.DesignError,
             datasheet.DatasheetError, slope.SlopeError, crossings.CrossingsError, optimise.OptimiseError,
-            montecarlo.MonteCarloError, reference.ReferenceError, spec.SpecError, RunError) as error:
+            montecarlo.MonteCarloError, reference.ReferenceError, spec.SpecError, levers.LeverError,
+            cornermap.MapError, RunError) as error:
         print(f"minhold: {error}", file=sys.stderr)
         return 2
 
@@ -360,6 +367,35 @@ def _trials(arguments):
     found = reference.stored_trials(blocks.get(arguments.block), kit, arguments.samples, arguments.seed,
                                     arguments.storage, command)
     print(f"wrote {found}")
+    return 0
+
+
+def _levers(arguments):
+    kit = kits.get(arguments.kit)
+    command = f"minhold levers {arguments.block} --kit {kit.name}"
+    points, checks, chosen = levers.study(kit.name, command, datasheet.commit(), arguments.jobs, _flushed)
+    slopes = {row["place"]: row for row in sizing.read_rows(levers.SLOPES, levers.SLOPE_FIELDS, levers.LeverError,
+                                                            "lever table", "", comments=2)}
+    print(f"{'place':12}" + "".join(f" {lever:>10} {'eq.':>7}" for lever in detector.LEVERS))
+    for place, row in slopes.items():
+        print(f"{place:12}" + "".join(f" {float(row[lever + '_v']):10.4f} " + (
+            f"{float(row['equations_' + lever + '_v']):7.4f}" if row["equations_" + lever + "_v"] else f"{'':7}")
+            for lever in detector.LEVERS))
+    for row in points:
+        print(f"{row['family']:10} excess {row['score']:+.3f}: tail {row['tail_level']:.3g} of the resistor bias's at "
+              f"tt, {row['tail_cold']:.3g} at -40 C, {row['tail_hot']:.3g} at 125 C; pull-up {row['pull_up_level']:.3g} "
+              f"and follower {row['follower_level']:.3g}, {row['rising_cold']:.3g} at -40 C, {row['rising_hot']:.3g} "
+              f"at 125 C; drop {row['drop_v']:g} V, {100 * row['drop_per_k']:g} %/K")
+        print(f"{'':10} ss_hot {row['ss_hot_mv']:+.1f} mV, ff_cold {row['ff_cold_mv']:+.1f} mV, acquisition "
+              f"{row['acquisition_us']:.3f} us, supply {row['supply_ua']:.1f} uA, headroom {row['headroom_v']:.3f} V; "
+              f"binding: {row['binding']}")
+    missed = [row for row in checks if not row["within"]]
+    print(f"the best is {chosen}; {len(checks) - len(missed)} of {len(checks)} checked figures within the study's "
+          f"tolerance of the map")
+    for row in missed:
+        print(f"  outside: {row['point']} {row['figure']} at {row['place']}: map {row['map']:.4g}, bench "
+              f"{row['bench']:.4g}")
+    print(f"wrote {levers.SLOPES}, {levers.POINTS}, {levers.CHECKS} and {levers.FIGURE}")
     return 0
 
 

@@ -428,6 +428,42 @@ def current_slopes(sizes, fits, resistors, corners=("tt", "ss_hot", "ff_cold")):
     return {corner: current_slope(sizes, *condition(sizes, fits, resistors, corner)) for corner in corners}
 
 
+# the bias currents of the core, each on its own gate net, and MN2's width, which centres the error again
+LEVERS = ("tail", "pull_up", "follower", "hold_side")
+
+
+def lever_centres(sizes, fits, resistors, corner, lever, ratios):
+    """Centre of the readings (V) with one lever scaled by each ratio, every other current as the resistor bias sets
+    it at the corner: the tail current, the pull-up current, the follower's current or MN2's width."""
+    return scaled_centres(sizes, fits, resistors, corner, [{lever: scale} for scale in ratios])
+
+
+def scaled_centres(sizes, fits, resistors, corner, settings):
+    """Centre of the readings (V) for each setting, a {lever: ratio} table, the levers not named left as the
+    resistor bias sets them at the corner."""
+    unknown = {lever for setting in settings for lever in setting} - set(LEVERS)
+    if unknown:
+        raise DesignError(f"unknown lever {sorted(unknown)[0]!r}: one of {', '.join(LEVERS)}")
+    model, resistance, supply = condition(sizes, fits, resistors, corner)
+    ir, vgs5 = bias(sizes, model, resistance, supply)
+    ipu, leg, node_a = pull_up(sizes, model, vgs5, supply)
+    nominal = [balance(sizes, model, supply, peak, ir, vgs5, ipu, leg, node_a) for peak in PEAKS]
+    found = []
+    for setting in settings:
+        scale = lambda lever: setting.get(lever, 1.0)
+        scaled = dict(sizes, MN2=dict(sizes["MN2"], w=sizes["MN2"]["w"] * scale("hold_side")))
+        points = [balance(scaled, model, supply, point.peak, ir, vgs5, ipu * scale("pull_up"), leg, node_a,
+                          currents=(point.ib * scale("tail"), point.iout * scale("follower"))) for point in nominal]
+        found.append(centre_mv(points) / 1000)
+    return found
+
+
+def lever_slope(sizes, fits, resistors, corner, lever, steps=(0.9, 1.1)):
+    """d(centre)/d(ln x) in V of one lever by the equations, over the same steps as the lever bench."""
+    low, high = lever_centres(sizes, fits, resistors, corner, lever, steps)
+    return (high - low) / math.log(steps[1] / steps[0])
+
+
 def predicted_errors(sizes, fits, resistors):
     """{point: the error (mV) at the corners of TEMPERATURE_POINTS}, as error_mv reads it."""
     return {corner: worst_mv(readings(sizes, *condition(sizes, fits, resistors, corner)))
