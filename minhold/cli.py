@@ -373,12 +373,11 @@ def _trials(arguments):
 def _levers(arguments):
     kit = kits.get(arguments.kit)
     command = f"minhold levers {arguments.block} --kit {kit.name}"
-    points, checks, chosen = levers.study(kit.name, command, datasheet.commit(), arguments.jobs, _flushed)
-    slopes = {row["place"]: row for row in sizing.read_rows(levers.SLOPES, levers.SLOPE_FIELDS, levers.LeverError,
-                                                            "lever table", "", comments=2)}
+    points, checks, chosen, _ = levers.study(kit.name, command, datasheet.commit(), arguments.jobs, _flushed)
+    slopes = sizing.read_rows(levers.SLOPES, levers.SLOPE_FIELDS, levers.LeverError, "lever table", comments=2)
     print(f"{'place':12}" + "".join(f" {lever:>10} {'eq.':>7}" for lever in detector.LEVERS))
-    for place, row in slopes.items():
-        print(f"{place:12}" + "".join(f" {float(row[lever + '_v']):10.4f} " + (
+    for row in slopes:
+        print(f"{row['place']:12}" + "".join(f" {float(row[lever + '_v']):10.4f} " + (
             f"{float(row['equations_' + lever + '_v']):7.4f}" if row["equations_" + lever + "_v"] else f"{'':7}")
             for lever in detector.LEVERS))
     for row in points:
@@ -387,14 +386,18 @@ def _levers(arguments):
               f"and follower {row['follower_level']:.3g}, {row['rising_cold']:.3g} at -40 C, {row['rising_hot']:.3g} "
               f"at 125 C; drop {row['drop_v']:g} V, {100 * row['drop_per_k']:g} %/K")
         print(f"{'':10} ss_hot {row['ss_hot_mv']:+.1f} mV, ff_cold {row['ff_cold_mv']:+.1f} mV, acquisition "
-              f"{row['acquisition_us']:.3f} us, supply {row['supply_ua']:.1f} uA, headroom {row['headroom_v']:.3f} V; "
+              f"{row['acquisition_us']:.3f} us, supply {row['supply_ua']:.1f} uA, margin {row['margin_z']:.2f} sigma; "
               f"binding: {row['binding']}")
-    missed = [row for row in checks if not row["within"]]
-    print(f"the best is {chosen}; {len(checks) - len(missed)} of {len(checks)} checked figures within the study's "
+    judged = [row for row in checks if row["within"] != ""]
+    missed = [row for row in judged if not row["within"]]
+    print(f"the best is {chosen}; {len(judged) - len(missed)} of {len(judged)} checked figures within the study's "
           f"tolerance of the map")
     for row in missed:
         print(f"  outside: {row['point']} {row['figure']} at {row['place']}: map {row['map']:.4g}, bench "
               f"{row['bench']:.4g}")
+    for row in checks:
+        if row["meets"] == 0:
+            print(f"  misses its row: {row['point']} {row['figure']} at {row['place']}: {row['bench']:.4g}")
     print(f"wrote {levers.SLOPES}, {levers.POINTS}, {levers.CHECKS} and {levers.FIGURE}")
     return 0
 

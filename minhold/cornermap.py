@@ -6,6 +6,9 @@ import numpy
 
 CURRENTS = ("tail", "pull_up", "follower")
 LEVERS = (*CURRENTS, "hold_side")
+# where acquisition, the acquire bench's gap and the supply current are measured, as their rows hold
+CORNERS = ("tt", "ss_hot", "ff_cold")
+BASES = ("ptat", "vgs", "veb")
 REFERENCE_TEMP = 27.0
 COLD, HOT = -40.0, 125.0
 # MN2's trim that centres the error at tt again stays within these ratios of its width
@@ -19,13 +22,30 @@ class MapError(ValueError):
 @dataclass(frozen=True)
 class Place:
     """One corner or crossing of the lever runs: its temperature, the resistor bias's diode current (A), the factor
-    by which the passives move a current set by a high poly resistor, and the capture readings (mV)."""
+    by which the passives move a current set by a high poly resistor at 27 C, the capture readings (mV), and each
+    basis current's ratio to its own value at tt and 27 C (PTAT/R, VGS/R and VEB/R)."""
 
     temp: float
     current: float
     passives: float
     high: float
     low: float
+    bases: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Corner:
+    """The acquire and supply benches at one sign-off corner: each figure at the resistor bias's currents, and its
+    slope against ln of each lever and against the drop (V); the supply current is linear in each current's ratio."""
+
+    acquisition: float
+    acquisition_exponents: dict
+    acquisition_drop: float
+    gap: float
+    gap_slopes: dict
+    gap_drop: float
+    supply: float
+    supply_currents: dict
 
 
 @dataclass(frozen=True)
@@ -34,22 +54,22 @@ class Levers:
 
     slopes holds d(centre)/d(ln x) in V of each lever at each place and drops d(centre)/d(drop); curves holds, for
     each place and lever, the equations' centre shift (V) at each ln x of their grid, scaled to a slope of 1 V, and
-    cross, for each place and pair of levers named "first*second", the equations' d2(centre)/d(ln x)d(ln y) in V."""
+    cross, for each place and pair of levers named "first*second", the equations' d2(centre)/d(ln x)d(ln y) in V.
+    low_supply holds the highest and lowest reading at tt and 3.0 V with the currents of tt and 3.3 V, sigma the
+    mismatch sigma of the 3.0 V readings (mV), offset the sigma of ln of the PTAT part from the bandgap op-amp's
+    offset, and mirror the sigma of ln of one copy of a basis current."""
 
     places: dict
     slopes: dict
     drops: dict
     curves: dict
-    acquisition: float
-    acquisition_exponents: dict
-    acquisition_drop: float
-    supply: float
-    supply_currents: dict
+    corners: dict
     held: float
     supply_voltage: float
-    gap: float
-    gap_slopes: dict
-    gap_drop: float
+    low_supply: tuple
+    sigma: float
+    offset: float
+    mirror: float
     cross: dict = field(default_factory=dict)
     grid: tuple = field(default=())
 
@@ -79,15 +99,24 @@ class Levers:
         inside = (logs >= grid[0] - 1e-9) & (logs <= grid[-1] + 1e-9)
         return numpy.where(inside, self.slope(place, lever) * numpy.interp(logs, grid, curve), numpy.nan)
 
+    def corner(self, name):
+        if name not in self.corners:
+            raise MapError(f"no acquire and supply runs at {name}")
+        return self.corners[name]
+
 
 @dataclass(frozen=True)
 class Bias:
-    """A bias of the core: each current's 27 C value as a ratio to the resistor bias's at tt, each current's
-    ratio to its 27 C value at -40 C and at 125 C, and the series drop (V at 27 C, linear coefficient 1/K)."""
+    """A bias of the core: each current's 27 C value as a ratio to the resistor bias's at tt, and its shape, either
+    its ratios to that value at -40 C and 125 C (a quadratic in temperature, moved by the passives as a current set
+    by a high poly resistor) or its PTAT share of a sum with the other basis current named (VGS/R or VEB/R); and the
+    series drop (V at 27 C, linear coefficient 1/K)."""
 
     levels: dict
-    cold: dict
-    hot: dict
+    cold: dict = field(default_factory=dict)
+    hot: dict = field(default_factory=dict)
+    shares: dict = field(default_factory=dict)
+    basis: str = ""
     drop: float = 0.0
     drop_linear: float = 0.0
 
@@ -101,20 +130,39 @@ def ratio_at(cold, hot, temp):
     return 1 + linear * delta + square * delta * delta
 
 
+def basis_of(spot, name, place):
+    value = spot.bases.get(name)
+    if value is None or not math.isfinite(value):
+        raise MapError(f"no {name} basis current at {place}")
+    return value
+
+
+def factor(levers, bias, name, place):
+    """A current's ratio to its value at tt and 27 C, at the place."""
+    spot = levers.places[place]
+    if name in bias.shares:
+        if bias.basis not in BASES[1:]:
+            raise MapError(f"the {name} current is a share of an unknown basis {bias.basis!r}")
+        share = numpy.asarray(bias.shares[name], dtype=float)
+        return share * basis_of(spot, "ptat", place) + (1 - share) * basis_of(spot, bias.basis, place)
+    if name not in bias.cold or name not in bias.hot:
+        raise MapError(f"the bias gives no shape of the {name} current")
+    return ratio_at(numpy.asarray(bias.cold[name], dtype=float), numpy.asarray(bias.hot[name], dtype=float),
+                    spot.temp) * spot.passives
+
+
 def currents(levers, bias, place):
-    """{current: its ratio to the resistor bias's at the place}; a current set by a high poly resistor follows the
-    passives, and none follows the supply or the process."""
+    """{current: its ratio to the resistor bias's at the place}; none follows the supply."""
+    if place not in levers.places:
+        raise MapError(f"no lever runs at {place}")
     spot = levers.places[place]
     reference = levers.places["tt"].current
     found = {}
     for name in CURRENTS:
-        for table in (bias.levels, bias.cold, bias.hot):
-            if name not in table:
-                raise MapError(f"the bias gives no {name} current")
-        ratio = ratio_at(bias.cold[name], bias.hot[name], spot.temp)
-        found[name] = numpy.asarray(bias.levels[name] * ratio * spot.passives * reference / spot.current)
-        if numpy.any(found[name] <= 0):
-            raise MapError(f"the {name} current is not positive at {place}")
+        if name not in bias.levels:
+            raise MapError(f"the bias gives no {name} current")
+        value = numpy.asarray(bias.levels[name] * factor(levers, bias, name, place) * reference / spot.current)
+        found[name] = numpy.where(value > 0, value, numpy.nan)
     return found
 
 
@@ -178,36 +226,31 @@ def errors(levers, bias, places=None):
     return found
 
 
-def acquisition(levers, bias):
-    """Acquisition at ss_hot (us), a power of each current's ratio and of MN2's width, and exponential in the drop."""
-    found = currents(levers, bias, "ss_hot")
+def per_corner(levers, bias, figure):
+    """{corner: figure} of one of the acquire and supply benches' figures at each sign-off corner."""
     width = trim(levers, bias)
-    logs = sum(levers.acquisition_exponents[name] * numpy.log(found[name]) for name in CURRENTS)
-    logs = logs + levers.acquisition_exponents["hold_side"] * width
-    logs = logs + levers.acquisition_drop * drop_at(bias, levers.places["ss_hot"].temp)
-    return levers.acquisition * numpy.exp(logs)
+    found = {}
+    for name in CORNERS:
+        corner = levers.corner(name)
+        logs = logs_of(levers, bias, name)
+        drop = drop_at(bias, levers.places[name].temp)
+        if figure == "acquisition_us":
+            exponent = sum(corner.acquisition_exponents[lever] * logs[lever] for lever in CURRENTS)
+            exponent = exponent + corner.acquisition_exponents["hold_side"] * width + corner.acquisition_drop * drop
+            found[name] = corner.acquisition * numpy.exp(exponent)
+        elif figure == "gap_mv":
+            total = sum(corner.gap_slopes[lever] * logs[lever] for lever in CURRENTS)
+            found[name] = corner.gap + total + corner.gap_slopes["hold_side"] * width + corner.gap_drop * drop
+        elif figure == "supply_ua":
+            found[name] = corner.supply + sum(corner.supply_currents[lever] * (numpy.exp(logs[lever]) - 1)
+                                              for lever in CURRENTS)
+        else:
+            raise MapError(f"no figure {figure} of the acquire and supply benches")
+    return found
 
 
-def gap(levers, bias):
-    """The acquire bench's gap between the captured and the settled out at ss_hot (mV), linear in ln of each current
-    and of MN2's width and in the drop."""
-    found = currents(levers, bias, "ss_hot")
-    total = sum(levers.gap_slopes[name] * numpy.log(found[name]) for name in CURRENTS)
-    total = total + levers.gap_slopes["hold_side"] * trim(levers, bias)
-    return levers.gap + total + levers.gap_drop * drop_at(bias, levers.places["ss_hot"].temp)
-
-
-def spread(levers, bias):
-    """The largest factor by which a current departs from the resistor bias's at tt or either extreme corner."""
-    found = [numpy.abs(numpy.log(value)) for place in ("tt", "ss_hot", "ff_cold")
-             for value in currents(levers, bias, place).values()]
-    return numpy.exp(functools.reduce(numpy.maximum, found))
-
-
-def supply(levers, bias):
-    """Supply current at ff_cold (uA), linear in each current."""
-    found = currents(levers, bias, "ff_cold")
-    return levers.supply + sum(levers.supply_currents[name] * (found[name] - 1) for name in CURRENTS)
+def greatest(values):
+    return functools.reduce(numpy.maximum, [numpy.asarray(value, dtype=float) for value in values])
 
 
 def headroom(levers, bias):
@@ -222,10 +265,60 @@ def headroom(levers, bias):
     return levers.supply_voltage - levers.held - moved
 
 
+def spread(levers, bias):
+    """The largest factor by which a current departs from the resistor bias's at a sign-off corner."""
+    return numpy.exp(greatest([numpy.abs(numpy.log(value)) for place in CORNERS
+                               for value in currents(levers, bias, place).values()]))
+
+
+def shares(levers, bias):
+    """{current: its PTAT share at 27 C}: the bias's own, or else the share of PTAT/R and VEB/R whose ratios at tt
+    and -40 C and 125 C lie nearest the current's; and how far, at most, those ratios lie from the current's."""
+    if bias.shares:
+        return {name: numpy.asarray(bias.shares[name], dtype=float) for name in CURRENTS}, numpy.asarray(0.0)
+    found, misses = {}, []
+    ends = [(levers.places[place], place) for place in ("tt_cold", "tt_hot")]
+    for name in CURRENTS:
+        targets = [ratio_at(numpy.asarray(bias.cold[name]), numpy.asarray(bias.hot[name]), spot.temp) * spot.passives
+                   for spot, _ in ends]
+        ptat = [basis_of(spot, "ptat", place) for spot, place in ends]
+        ctat = [basis_of(spot, "veb", place) for spot, place in ends]
+        top = sum((target - other) * (one - other) for target, one, other in zip(targets, ptat, ctat))
+        share = top / sum((one - other) ** 2 for one, other in zip(ptat, ctat))
+        found[name] = share
+        misses += [numpy.abs(other + share * (one - other) - target) for target, one, other in zip(targets, ptat, ctat)]
+    return found, greatest(misses)
+
+
+def margin(levers, bias):
+    """The 3.0 V yield margin in sigmas at tt, the lesser of the two sides, with the mismatch sigma and the bias
+    currents' own: the op-amp's offset moves every PTAT part together, and each basis copy moves alone."""
+    found, _ = shares(levers, bias)
+    common = 1000 * levers.offset * sum(levers.slope("tt", name) * found[name] for name in CURRENTS)
+    alone = [1000 * levers.mirror * levers.slope("tt", name) * numpy.sqrt(found[name] ** 2 + (1 - found[name]) ** 2)
+             for name in CURRENTS]
+    sigma = numpy.sqrt(levers.sigma ** 2 + common ** 2 + sum(part ** 2 for part in alone))
+    high, low = levers.low_supply
+    return numpy.minimum((60.0 - high) / sigma, (low + 60.0) / sigma)
+
+
+def offset_for(levers, bias, target):
+    """The op-amp offset's sigma of ln of the PTAT part at which the 3.0 V margin falls to target sigmas; zero where
+    the other sigmas alone leave less."""
+    found, _ = shares(levers, bias)
+    each = 1000 * sum(levers.slope("tt", name) * found[name] for name in CURRENTS)
+    alone = [1000 * levers.mirror * levers.slope("tt", name) * numpy.sqrt(found[name] ** 2 + (1 - found[name]) ** 2)
+             for name in CURRENTS]
+    high, low = levers.low_supply
+    allowed = numpy.minimum(60.0 - high, low + 60.0) / target
+    room = allowed ** 2 - levers.sigma ** 2 - sum(part ** 2 for part in alone)
+    return numpy.sqrt(numpy.maximum(room, 0.0)) / numpy.abs(each)
+
+
 @dataclass(frozen=True)
 class Limits:
     """The rows' limits, the least headroom of MP2 that the trimmed drops checked, the acquire bench's gap that
-    leaves room for extraction, and the factor within which the map is trusted."""
+    leaves room for extraction, the factor within which the map is trusted and the yield row's margin."""
 
     corner_mv: float
     acquisition_us: float
@@ -233,43 +326,46 @@ class Limits:
     headroom_v: float
     gap_mv: float
     spread: float
+    margin_z: float
 
 
 def figures(levers, bias):
+    """The map's figures of one bias, or of arrays of them."""
     found = errors(levers, bias, ("ss_hot", "ff_cold"))
-    return {"ss_hot_mv": found["ss_hot"], "ff_cold_mv": found["ff_cold"], "acquisition_us": acquisition(levers, bias),
-            "supply_ua": supply(levers, bias), "headroom_v": headroom(levers, bias), "gap_mv": gap(levers, bias),
-            "spread": spread(levers, bias)}
+    result = {"ss_hot_mv": found["ss_hot"], "ff_cold_mv": found["ff_cold"]}
+    for figure in ("acquisition_us", "gap_mv", "supply_ua"):
+        corners = per_corner(levers, bias, figure)
+        result[figure] = greatest(corners.values())
+        result.update({f"{figure[:-3]}_{name}{figure[-3:]}": value for name, value in corners.items()})
+    _, miss = shares(levers, bias)
+    result.update(headroom_v=headroom(levers, bias), spread=spread(levers, bias), margin_z=margin(levers, bias),
+                  drop_cold_v=numpy.asarray(drop_at(bias, COLD)), share_miss=miss)
+    return result
+
+
+def parts(found, limits):
+    """{row: figure as a fraction of its limit}, above 1 where the row is missed."""
+    return {"corner_error at ss_hot": numpy.abs(found["ss_hot_mv"]) / limits.corner_mv,
+            "corner_error at ff_cold": numpy.abs(found["ff_cold_mv"]) / limits.corner_mv,
+            "acquisition": numpy.asarray(found["acquisition_us"]) / limits.acquisition_us,
+            "supply_current": numpy.asarray(found["supply_ua"]) / limits.supply_ua,
+            "headroom at ss_hot": limits.headroom_v / numpy.maximum(numpy.asarray(found["headroom_v"]), 1e-6),
+            "acquire gap": numpy.asarray(found["gap_mv"]) / limits.gap_mv,
+            "spread of the currents": numpy.log(numpy.asarray(found["spread"])) / math.log(limits.spread),
+            "yield_3v0": limits.margin_z / numpy.maximum(numpy.asarray(found["margin_z"]), 1e-6),
+            "series drop below zero": numpy.where(numpy.asarray(found["drop_cold_v"]) < -1e-12, numpy.inf, 0.0)}
 
 
 def excess(found, limits):
     """How far the worst of the rows lies past its limit, as a fraction of it; at most 0 where all hold, nan where
     no trim centres the error."""
-    parts = [numpy.abs(found["ss_hot_mv"]) / limits.corner_mv, numpy.abs(found["ff_cold_mv"]) / limits.corner_mv,
-             numpy.asarray(found["acquisition_us"]) / limits.acquisition_us,
-             numpy.asarray(found["supply_ua"]) / limits.supply_ua,
-             limits.headroom_v / numpy.maximum(numpy.asarray(found["headroom_v"]), 1e-6),
-             numpy.asarray(found["gap_mv"]) / limits.gap_mv,
-             numpy.log(numpy.asarray(found["spread"])) / math.log(limits.spread)]
-    return functools.reduce(numpy.maximum, [numpy.asarray(part, dtype=float) for part in parts]) - 1
+    return greatest(parts(found, limits).values()) - 1
 
 
 def binding(found, limits):
     """Name of the row furthest past its limit at one point."""
-    parts = {"corner_error at ss_hot": abs(float(found["ss_hot_mv"])) / limits.corner_mv,
-             "corner_error at ff_cold": abs(float(found["ff_cold_mv"])) / limits.corner_mv,
-             "acquisition at ss_hot": float(found["acquisition_us"]) / limits.acquisition_us,
-             "supply_current at ff_cold": float(found["supply_ua"]) / limits.supply_ua,
-             "headroom at ss_hot": limits.headroom_v / max(float(found["headroom_v"]), 1e-6),
-             "acquire gap at ss_hot": float(found["gap_mv"]) / limits.gap_mv,
-             "spread of the currents": math.log(float(found["spread"])) / math.log(limits.spread)}
-    return max(parts, key=parts.get)
-
-
-def plane(levers, bias, hot, cold):
-    """The bias with the tail's ratios at 125 C and -40 C spread over a grid (hot along the rows)."""
-    hots, colds = numpy.meshgrid(numpy.asarray(hot, dtype=float), numpy.asarray(cold, dtype=float), indexing="ij")
-    return Bias(dict(bias.levels), dict(bias.cold, tail=colds), dict(bias.hot, tail=hots), bias.drop, bias.drop_linear)
+    values = {name: float(value) for name, value in parts(found, limits).items()}
+    return max(values, key=values.get)
 
 
 def best(levers, limits, candidates):
@@ -294,9 +390,12 @@ def point(bias, index):
     def pick(value):
         value = numpy.asarray(value, dtype=float)
         return float(value[index]) if value.ndim else float(value)
-    return Bias({name: pick(value) for name, value in bias.levels.items()},
-                {name: pick(value) for name, value in bias.cold.items()},
-                {name: pick(value) for name, value in bias.hot.items()}, pick(bias.drop), pick(bias.drop_linear))
+
+    def table(values):
+        return {name: pick(value) for name, value in values.items()}
+
+    return Bias(table(bias.levels), table(bias.cold), table(bias.hot), table(bias.shares), bias.basis,
+                pick(bias.drop), pick(bias.drop_linear))
 
 
 def linear(hot):
@@ -304,13 +403,19 @@ def linear(hot):
     return 1 - (REFERENCE_TEMP - COLD) / (HOT - REFERENCE_TEMP) * (numpy.asarray(hot, dtype=float) - 1)
 
 
-def search(levers, limits, tail_levels, tail_shapes, rising_shapes, pull_up_levels, follower_levels, drops=((0, 0),)):
-    """(score, Bias) of least excess over a grid: tail_shapes and rising_shapes are (ratio at -40 C, ratio at 125 C)
-    pairs, the rising one shared by the pull-up and the follower, and drops (V at 27 C, 1/K) pairs."""
-    tail_shapes = numpy.asarray(tail_shapes, dtype=float).reshape(-1, 2)
+def grid(tail_levels, tail_shapes):
+    """(levels, first shape value, second shape value) arrays over every level and shape pair."""
+    tail_shapes = numpy.asarray(tail_shapes, dtype=float).reshape(len(tail_shapes), -1)
     levels, index = numpy.meshgrid(numpy.asarray(tail_levels, dtype=float), numpy.arange(len(tail_shapes)),
                                    indexing="ij")
-    colds, hots = tail_shapes[index, 0], tail_shapes[index, 1]
+    return levels, tail_shapes[index, 0], tail_shapes[index, -1]
+
+
+def search(levers, limits, tail_levels, tail_shapes, rising_shapes, pull_up_levels, follower_levels, drops=((0, 0),)):
+    """(score, Bias) of least excess over a grid of quadratic shapes: tail_shapes and rising_shapes are (ratio at
+    -40 C, ratio at 125 C) pairs, the rising one shared by the pull-up and the follower, and drops (V at 27 C, 1/K)
+    pairs."""
+    levels, colds, hots = grid(tail_levels, tail_shapes)
 
     def candidates():
         for rising_cold, rising_hot in rising_shapes:
@@ -319,6 +424,22 @@ def search(levers, limits, tail_levels, tail_shapes, rising_shapes, pull_up_leve
                     for drop, drop_linear in drops:
                         yield Bias({"tail": levels, "pull_up": pull_up, "follower": follower},
                                    {"tail": colds, "pull_up": rising_cold, "follower": rising_cold},
-                                   {"tail": hots, "pull_up": rising_hot, "follower": rising_hot}, drop, drop_linear)
+                                   {"tail": hots, "pull_up": rising_hot, "follower": rising_hot},
+                                   drop=drop, drop_linear=drop_linear)
+
+    return best(levers, limits, candidates())
+
+
+def search_shares(levers, limits, basis, tail_levels, tail_shares, rising_shares, pull_up_levels, follower_levels):
+    """(score, Bias) of least excess over a grid of PTAT shares of sums of PTAT/R and the basis current, the rising
+    one shared by the pull-up and the follower."""
+    levels, tail, _ = grid(tail_levels, [[share] for share in tail_shares])
+
+    def candidates():
+        for rising in rising_shares:
+            for pull_up in pull_up_levels:
+                for follower in follower_levels:
+                    yield Bias({"tail": levels, "pull_up": pull_up, "follower": follower},
+                               shares={"tail": tail, "pull_up": rising, "follower": rising}, basis=basis)
 
     return best(levers, limits, candidates())

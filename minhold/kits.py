@@ -92,6 +92,7 @@ SKY130 = Kit(
                       {"l": (2.0, 30.0), "w": (2.0, 30.0)}),
         "hires": Device("sky130_fd_pr__res_high_po_0p35", "l={l:g}", "res",
                         {"segment": (0.5, 200.0)}),
+        "pnp": Device("sky130_fd_pr__pnp_05v5_W3p40L3p40", "", "bjt"),
     },
     spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
     passives={"typ": "typ", "low": "low", "high": "high"},
