@@ -128,7 +128,7 @@ def main(argv=None):
     except (kits.KitError, blocks.BlockError, sizing.SizingError, devices.FitError, detector.DesignError,
             datasheet.DatasheetError, slope.SlopeError, crossings.CrossingsError, optimise.OptimiseError,
             montecarlo.MonteCarloError, reference.ReferenceError, spec.SpecError, levers.LeverError,
-            cornermap.MapError, RunError) as error:
+            cornermap.MapError, netlist.NetlistError, RunError) as error:
         print(f"minhold: {error}", file=sys.stderr)
         return 2
 

@@ -499,7 +499,7 @@ TAIL_COLD = tuple(round(0.8 + 0.05 * step, 4) for step in range(37))
 RISING_COLD = (0.6, 0.7, 0.8, 0.9, 1.0)
 RISING_HOT = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
 TAIL_SHARES = tuple(round(-4.0 + 0.02 * step, 2) for step in range(251))
-RISING_SHARES = tuple(round(1.0 + 0.1 * step, 1) for step in range(31))
+RISING_SHARES = tuple(round(0.1 * step, 1) for step in range(41))
 DROPS_MAP = tuple(round(0.01 * step, 3) for step in range(21))
 DROP_COEFFICIENTS = tuple(round(0.0005 * step, 4) for step in range(31))
 # tolerances of a checked point against the map
