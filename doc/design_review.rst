@@ -1,7 +1,7 @@
 Design review
 =============
 
-*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6 and X1 to X5. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
+*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6, X1 to X5 and L1 to L7. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
 
 Findings R1 to R9
 -----------------
@@ -429,4 +429,54 @@ The first reference run on the high poly (commit 2e85a76) accepted trial 65, who
      - low
      - Fixed in part. ``minhold optimise`` prints every refusal and exits 1, and ``minhold reference`` stops with all of them in its message. Acceptance takes at most 20 candidates. The refusals are not stored in the study, so a resumed acceptance extracts them again.
      - ``test_acceptance_takes_at_most_its_count_of_candidates``.
+
+Findings L1 to L7
+-----------------
+
+The corner study split the topology into a core with three gate nets and the resistor bias, moved the detector's search space and constraints into a module of its own, and mapped the bias currents that meet the corner row (the *Corner study* document). One fresh reviewer, given only the specification, the plan and a description of that change with the study's first results, worked hand calculations, ran one ngspice probe of NMOS diodes at three corners, and gave L1 to L7. The study was changed for L1 to L6 before its recorded run (commit 4754889), and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 34 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The map left out the 3.0 V yield row and the bias currents' mismatch. The op-amp's offset moves every PTAT part together, and at the first VGS/R point it gave about 41 mV of error per sigma and a yield near 80 %.
+     - medium
+     - Fixed in part. The map carries the 3.0 V margin, with the offset moving every PTAT part together and each copy alone, as a row of the search, and each point gives the offset's sigma that leaves 1.28 and 3 sigma. The best point reads 1.76 sigma with the plan's 5 mV and needs 2.7 mV for 3 sigma. The lever bench does not run a Monte Carlo of the bias, so the margin is not checked by simulation.
+     - ``test_margin_counts_the_offset_together_and_each_copy_alone_by_hand``, ``test_offset_budget_by_hand`` and ``test_each_other_row_just_inside_and_outside``.
+   * - L2
+     - The VGS/R family took VGS at tt only. An NMOS diode reads +31 mV at ss and 125 C and -30 mV at ff and -40 C, which moves such a tail against the corner row at both corners.
+     - medium
+     - Fixed. PTAT/R, VGS/R and VEB/R are simulated at every place's process, temperature and passives, and the checks set each current at each place. The best VGS/R sum reads -58.9 mV at ff_cold in the map, against -50.8 mV for the VEB/R sum, which is the best point.
+     - ``test_basis_currents_against_the_resistor_fits`` and ``test_shares_of_a_basis_by_hand``.
+   * - L3
+     - The drop-only result needed a negative drop below -7.5 C, which a resistor carrying a current cannot give. Clamped at zero it misses ff_cold by about 36 mV.
+     - medium
+     - Fixed. A drop below zero at -40 C is refused. The drop alone then misses the row (+91.8 mV at ss_hot in the map), and MP2 keeps only 0.107 V there. MN3's and MN6's headroom with a drop is not reported, because no drop is part of the best point.
+     - ``test_drop_below_zero_when_cold_is_refused``.
+   * - L4
+     - The supply current was mapped at ff_cold only, though the row holds at 3.6 V at all three corners, and the bias network's own branches were not counted.
+     - medium
+     - Fixed in part. The supply current at 3.6 V is mapped and checked at tt, ss_hot and ff_cold. The bias network is not built, so its branches are not counted. The best point leaves 5.8 uA of the row for them at ff_cold. The bandgap itself has its own supply row.
+     - ``test_supply_is_the_greatest_of_the_corners_either_way``.
+   * - L5
+     - The first best points used rising currents that no sum or difference of the plan's PTAT and CTAT parts gives (0.658 and 1.5, and a current that peaks and falls).
+     - medium
+     - Fixed. The best point is the best sum of PTAT/R and VEB/R. The quadratic and linear points stay as the unconstrained map, each with its distance from the nearest such sum (0.094 for the best quadratic point).
+     - ``test_shares_of_a_quadratic_current_by_hand``.
+   * - L6
+     - Acquisition was mapped at ss_hot only, droop and creep were not run, the gap depends on the gate nets' impedance, and a check outside its own tolerance was not called a failure.
+     - medium
+     - Fixed. Acquisition and the gap are mapped and checked at all three corners. Droop and creep ran on the bench for every checked point (at most 0.036 mV/ms). Each lever keeps a diode of MN5's size, because a smaller one widened the gap to 30.6 mV. The checks table marks each figure within or outside its tolerance, and the tests list the four outside as misses.
+     - ``test_committed_check_within_tolerance_of_the_map`` and ``test_committed_check_meets_its_row``.
+   * - L7
+     - The plan's kit table and area budget still name the xhigh poly, and the corner row holds only at its two corners while the crossings stay far out.
+     - low
+     - Not fixed here. The plan is not the project's to edit. The *Corner study* document gives the crossings of the best point beside the corner row, and the datasheet prints the crossings of the signed-off design.
+     - None.
 

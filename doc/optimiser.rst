@@ -131,7 +131,7 @@ Every method meets the yield row with all 300 samples, so the count does not sep
 
 The two-objective study found no trial at 5 sigma. Its best margin was 4.92 sigma (trial 65), and its 41 feasible trials read 239.4 mV to 276.2 mV of corner error, so groups 1 and 2 of the acceptance were empty and the candidates were taken in order of margin. The two objectives pull the 3.3 V error in opposite ways: the margin grows as the 3.0 V readings rise toward the middle of the yield row, which raises the 3.3 V error toward the held-error row, while the error at ss_hot is the 3.3 V error plus 242 mV to 276 mV in every feasible trial. The study spent its trials along that front rather than at its high-margin end. Trial 65 was refused on its extracted layout (see Storage and acceptance), and trial 81, the next by margin, passed the extracted check and gave 300 of 300 on its extracted netlist. Acceptance therefore raised the margin of the committed design to 4.86 sigma on its extracted netlist, where the earlier study's trial 83 (xhigh poly) read a mean worst reading of -43.5 mV with a sigma of 5.86 mV there (commit 173a45a), but not to 5 sigma. The yield-only study's trial 88, put through the same extracted check and a 300-sample confirmation on its extracted netlist with ``minhold.optimise.extracted`` and ``confirm`` (a probe on commit b4fe948, outside the reference command), met every binding row there and gave 300 of 300 with a margin of 6.26 sigma (highest readings at -14.8 mV and 5.28 mV, lowest at -28.6 mV and 5.00 mV). Acceptance does not take it, because its candidates are the two-objective study's trials.
 
-Sizing alone moved the corner error little. The equations' point, trial 0 of each study, read 254.6 mV in the study, the accepted point 260.8 mV, and the least of any feasible trial of the two-objective study 239.4 mV, against the row's 60 mV. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The levers of the Temperature section of the plan, bias currents of chosen temperature coefficient and a drop in series with the follower, remain.
+Sizing alone moved the corner error little. The equations' point, trial 0 of each study, read 254.6 mV in the study, the accepted point 260.8 mV, and the least of any feasible trial of the two-objective study 239.4 mV, against the row's 60 mV. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The levers of the Temperature section of the plan, bias currents of chosen temperature coefficient and a drop in series with the follower, remain, and the *Corner study* document measures and maps them.
 
 The accepted sizing is trial 81. Against the equations' point it has a 26 % shorter bias resistor (431.9 um), MN4 with 8 fingers and MN6 with 18 against MN5's 10, MN3 with 6 fingers against 3, MP2 with 5 fingers (k = 5), a 17 % larger hold capacitor and MN2 at 2.70 um. Its layout is 9494 um2, against 8388 um2 for the equations' point. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. ``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice`` on commit b4fe948 gave 300 passes on the extracted netlist, the highest readings at a mean of -22.4 mV and a sigma of 5.46 mV and the lowest at -34.4 mV and 5.27 mV, so a margin of 4.86 sigma, against 4.77 sigma on the schematic. The same command on the extracted netlist of trial 65 (commit 0de9b2e) gave 5.16 sigma, but that design gives no acquisition value at ff_cold. signoff run passed on commit b4fe948 with a held error of +13.4 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.621 us (ss_hot), droop of up to 0.037 mV/ms and a supply current of up to 25.2 uA (ff_cold, 3.6 V). The stretch corner row reads +257.8 mV at ss_hot and -152.6 mV at ff_cold there, with the high poly's temperature coefficient applied.
 

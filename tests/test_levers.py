@@ -219,10 +219,11 @@ def checks():
     return sizing.read_rows(levers.CHECKS, levers.CHECK_FIELDS, levers.LeverError, "checks", comments=2)
 
 
-# figures where the map and the bench differ by more than the tolerance in the committed run, and checked figures
+# figures where the map and the bench differ by more than the tolerance in the committed run, all at the VGS/R point,
+# which cuts the tail to 0.8 and MN2's width to 0.79, further than the map's cross terms reach; and checked figures
 # that miss their row on the bench
-MISSES = {("quadratic", "error_mv", "ff_hot"), ("vgs", "error_mv", "ss_hot"), ("vgs", "error_mv", "ff_hot"),
-          ("vgs", "error_mv", "ss_hot_low"), ("vgs", "acquisition_us", "ss_hot")}
+MISSES = {("vgs", "error_mv", "ss_hot"), ("vgs", "error_mv", "ff_hot"), ("vgs", "error_mv", "ss_hot_low"),
+          ("vgs", "acquisition_us", "ss_hot")}
 ROW_MISSES = set()
 
 

@@ -30,6 +30,8 @@ A sign-off in progress can be followed from a second shell. `signoff run` prints
 
 `JOBS` sets how many ngspice runs and signoff cores `make size` and `make signoff` take at a time, as in `make signoff JOBS=2`. The minhold commands that run ngspice take the same count as `--jobs N`. An empty `JOBS` passes no count, so minhold starts one ngspice run a core (4 for `minhold slope`) and signoff takes its own default.
 
+`make levers` runs the corner study of `doc/corner_study.rst`. It measures the slope of the shared bias current with `minhold slope` on the schematic and on the extracted layout, then `minhold levers detector --kit sky130`, which sets each bias current of the core alone on the lever bench `benches/detector/levers.sp`, maps which currents of chosen temperature shape meet the corner row together with acquisition, the supply current and the 3.0 V yield, and checks three points of the map on the bench. It writes `doc/corner_study_levers.csv`, `doc/corner_study_points.csv`, `doc/corner_study_checks.csv` and `doc/corner_study_map.png`. It took about 9 min with `JOBS=7` on commit 4754889, about half of it in the search of the map, which runs on one core.
+
 `make crossings` runs the capture, acquire, supply and droop benches once on the extracted layout at the six crossings of process, temperature, supply and passives in `signoff/detector_sky130_crossings.toml`, which CI does not run, and gathers their values into `doc/detector_sky130_crossings.csv` with `minhold crossings detector --kit sky130`. It took 2 min on four cores (commit d3144e8).
 
 The datasheet, `doc/detector_sky130.rst`, is written by `python3 -m minhold datasheet detector --kit sky130` from `build/signoff/detector_sky130/`, the crossings file and `doc/detector_sky130_notes.rst`. It must follow a whole `make signoff` on a committed tree, because the datasheet names the commit that it was measured on.
@@ -53,6 +55,7 @@ The equations take every transistor from its measured gate voltage at 19 drain c
 | `minhold optimise detector --kit sky130 --trials N --samples N --seed N` | the two-objective study and its acceptance; `--resume` goes on with a stopped study, which must exist |
 | `minhold reference detector --kit sky130 --trials N --samples N --seed N` | the four methods scored side by side, and the acceptance |
 | `minhold trials detector --kit sky130 --samples N --seed N` | `doc/optimiser_trials.csv` from the three stored studies of a reference run |
+| `minhold levers detector --kit sky130` | the corner study's slopes, map, best points and checks in `doc/corner_study_*` |
 | `minhold crossings detector --kit sky130` | `doc/detector_sky130_crossings.csv` from the runs of `make crossings` |
 | `minhold datasheet detector --kit sky130` | `doc/detector_sky130.rst` from the last whole sign-off run, the crossings file and the notes |
 
@@ -65,11 +68,11 @@ Python 3.11 or later with NumPy, SciPy, Optuna and Matplotlib (which the install
 | Path | Contents |
 |---|---|
 | `minhold/` | the tool |
-| `designs/detector/detector.spice` | the topology, with generic devices |
+| `designs/detector/detector.spice` | the topology, a core with three gate nets and the resistor bias that drives them, with generic devices |
 | `designs/detector/sky130.toml` | the sizing, written by the tool |
 | `designs/fits/sky130.toml` | the device fits, written by the tool |
-| `benches/detector/` | the capture, acquire, droop and supply benches, and the short capture bench of the study |
+| `benches/detector/` | the capture, acquire, droop and supply benches, the short capture bench of the optimiser's study, and the lever bench of the corner study |
 | `layout/sky130/detector.tcl` | the Magic layout generator |
 | `signoff/` | the sign-off configuration, the crossings configuration, the locked limits and the pending list |
 | `tests/` | pytest, with the inputs that the tests read in `tests/cases/` and the planted bugs in `tests/faults/` |
-| `doc/` | the datasheet with its crossings file and notes, the optimiser's method and reference run, the design review table and the CI time |
+| `doc/` | the datasheet with its crossings file and notes, the optimiser's method and reference run, the corner study, the design review table and the CI time |
