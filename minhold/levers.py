@@ -387,17 +387,27 @@ def absolute(found, bias, place, spot=None):
     return {name: float(ratios[name]) * reference for name in CURRENTS}
 
 
+def setting_of(found, bias, place, spot=None):
+    """The lever bench's setting of a bias at a place: a quadratic shape is left to the bench's own temperature
+    coefficients, from the 27 C value moved by the passives, and a sum of basis currents is set at its value."""
+    if bias.shares:
+        return Setting(absolute(found, bias, place, spot), None, bias.drop, bias.drop_linear)
+    passives = found.places[place].passives if spot is None else spot["passives"]
+    reference = found.places["tt"].current * passives
+    return Setting({name: bias.levels[name] * reference for name in CURRENTS},
+                   {name: shape(bias.cold[name], bias.hot[name]) for name in CURRENTS}, bias.drop, bias.drop_linear)
+
+
 def check_decks(sizes, kit, found, bias, label, corners, droops, rows):
-    """Decks of one bias of the map on the lever bench, MN2 trimmed as the map trims it, each current set to its
-    value at each place: capture at every place, acquisition and the supply current at the sign-off corners, and
-    the droop and creep rows at theirs."""
+    """Decks of one bias of the map on the lever bench, MN2 trimmed as the map trims it: capture at every place,
+    acquisition and the supply current at the sign-off corners, and the droop and creep rows at theirs."""
     width = float(cornermap.trim(found, bias))
     if math.isnan(width):
         raise LeverError(f"the map's point {label} has no trim of MN2 that centres it")
     text = circuit(widened(sizes, math.exp(width)), kit)
     decks = []
     for name, corner in corners.items():
-        setting = Setting(absolute(found, bias, name), None, bias.drop, bias.drop_linear)
+        setting = setting_of(found, bias, name)
         decks.append(deck("capture", f"check_{label}_capture_{name}", text, kit, corner, setting, ("error_mv",)))
         if name in cornermap.CORNERS:
             decks.append(deck("acquire", f"check_{label}_acquire_{name}", text, kit, corner, setting,
@@ -406,7 +416,7 @@ def check_decks(sizes, kit, found, bias, label, corners, droops, rows):
                               spec.at(corner, rows["supply_current"]), setting, ("idd_ua",)))
     for name, spot in droops.items():
         corner = droop_places(kit)[name]
-        setting = Setting(absolute(found, bias, name, spot), None, bias.drop, bias.drop_linear)
+        setting = setting_of(found, bias, name, spot)
         for row in ("droop", "creep_near_peak"):
             peaks = rows[row]["at"]["vpeak"]
             for peak in peaks if isinstance(peaks, list) else [peaks]:

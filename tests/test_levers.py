@@ -1,9 +1,10 @@
 import math
+import types
 from pathlib import Path
 
 import pytest
 
-from minhold import benches, detector, devices, levers, netlist, ngspice, sizing, spec
+from minhold import benches, cornermap, detector, devices, levers, netlist, ngspice, sizing, spec
 
 KIT = "sky130"
 CASES = Path(__file__).parent / "cases"
@@ -260,3 +261,16 @@ def test_committed_check_within_tolerance_of_the_map(key):
 def test_committed_check_meets_its_row(key):
     found = one(key)
     assert levers.meets(found, spec.rows(spec.configuration("detector", KIT))[levers.row_of(found)])
+
+
+def test_quadratic_setting_leaves_the_shape_to_the_bench_and_a_sum_is_set_at_its_value():
+    spot = {"ptat": 1.2, "vgs": 0.8, "veb": 0.7, "passives": 0.9}
+    place = cornermap.Place(125.0, 4e-6, 0.9, 0.0, 0.0, spot)
+    reference = cornermap.Place(27.0, 5e-6, 1.0, 0.0, 0.0, {"ptat": 1.0, "vgs": 1.0, "veb": 1.0})
+    found = types.SimpleNamespace(places={"tt": reference, "ss_hot": place})
+    quadratic = cornermap.Bias({"tail": 1.2, "pull_up": 1.0, "follower": 1.0},
+                                      dict.fromkeys(levers.CURRENTS, 1.3), dict.fromkeys(levers.CURRENTS, 0.6))
+    setting = levers.setting_of(found, quadratic, "ss_hot")
+    assert setting.currents["tail"] == pytest.approx(1.2 * 5e-6 * 0.9)
+    linear, square = setting.shapes["tail"]
+    assert 1 + 98 * linear + 98 ** 2 * square == pytest.approx(0.6)
