@@ -3,7 +3,7 @@ Corner study
 
 The stretch corner row holds the held error within 60 mV at ss_hot and ff_cold. The signed-off detector, biased by one resistor, reads +257.8 mV and -152.6 mV there after extraction (sign-off of commit b4fe948), because the held error rises by about 3.8 mV/K at tt while process and supply move it the other way at the two corners. This study measures how each bias current of the core moves the held error, maps which currents of chosen temperature shape meet the corner row together with acquisition, the supply current and the 3.0 V yield, and checks that map on the bench. It names the currents that the bandgap must deliver. It builds no bias network, and the signed-off detector is unchanged.
 
-Every figure below comes from ``make levers JOBS=7`` on commit 5acb946, which runs ``minhold slope`` on the schematic and on the extracted layout and then ``minhold levers detector --kit sky130``. The lever runs are on the schematic of the committed sizing (trial 81). ``doc/corner_study_levers.csv``, ``doc/corner_study_points.csv``, ``doc/corner_study_checks.csv`` and ``doc/corner_study_map.png`` are written by that command, which names its commit in each CSV file.
+Every figure below comes from ``make levers JOBS=6`` on commit eb254fe, which runs ``minhold slope`` on the schematic and on the extracted layout and then ``minhold levers detector --kit sky130``. The lever runs are on the schematic of the committed sizing (trial 81). ``doc/corner_study_levers.csv``, ``doc/corner_study_points.csv``, ``doc/corner_study_checks.csv`` and ``doc/corner_study_map.png`` are written by that command, which names its commit in each CSV file.
 
 Lever bench
 -----------
@@ -359,11 +359,11 @@ Attempts on the corner row
    * - bias currents of the PTAT/R and VEB/R sum
      - -34.4
      - -51.0
-     - lever bench, schematic, commit 5acb946
+     - lever bench, schematic, commit eb254fe
    * - series drop alone, constant currents
      - +91.8
      - -34.1
-     - map, commit 5acb946
+     - map, commit eb254fe
 
 Sizing alone moved the corner error by a few millivolts (see the *Optimiser* document). Shaped currents meet the row with 9 mV to spare at ff_cold. A series drop alone does not, because a drop that stays positive at -40 C can rise by at most 1/67 of its 27 C value per kelvin, and 0.18 V at 1.45 %/K leaves +91.8 mV at ss_hot while taking MP2's headroom to 0.107 V. Where the currents meet the row, the drop is not needed.
 

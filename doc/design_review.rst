@@ -433,7 +433,7 @@ The first reference run on the high poly (commit 2e85a76) accepted trial 65, who
 Findings L1 to L7
 -----------------
 
-The corner study split the topology into a core with three gate nets and the resistor bias, moved the detector's search space and constraints into a module of its own, and mapped the bias currents that meet the corner row (the *Corner study* document). One fresh reviewer, given only the specification, the plan and a description of that change with the study's first results, worked hand calculations, ran one ngspice probe of NMOS diodes at three corners, and gave L1 to L7. The study was changed for L1 to L6 before its recorded run (commit 5acb946), and no limit was eased.
+The corner study split the topology into a core with three gate nets and the resistor bias, moved the detector's search space and constraints into a module of its own, and mapped the bias currents that meet the corner row (the *Corner study* document). One fresh reviewer, given only the specification, the plan and a description of that change with the study's first results, worked hand calculations, ran one ngspice probe of NMOS diodes at three corners, and gave L1 to L7. The study was changed for L1 to L6 before its recorded run (commit eb254fe), and no limit was eased.
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,7 @@ A sign-off in progress can be followed from a second shell. `signoff run` prints
 
 `JOBS` sets how many ngspice runs and signoff cores `make size` and `make signoff` take at a time, as in `make signoff JOBS=2`. The minhold commands that run ngspice take the same count as `--jobs N`. An empty `JOBS` passes no count, so minhold starts one ngspice run a core (4 for `minhold slope`) and signoff takes its own default.
 
-`make levers` runs the corner study of `doc/corner_study.rst`. It measures the slope of the shared bias current with `minhold slope` on the schematic and on the extracted layout, then `minhold levers detector --kit sky130`, which sets each bias current of the core alone on the lever bench `benches/detector/levers.sp`, maps which currents of chosen temperature shape meet the corner row together with acquisition, the supply current and the 3.0 V yield, and checks three points of the map on the bench. It writes `doc/corner_study_levers.csv`, `doc/corner_study_points.csv`, `doc/corner_study_checks.csv` and `doc/corner_study_map.png`. It took about 9 min with `JOBS=7` on commit 5acb946, about half of it in the search of the map, which runs on one core.
+`make levers` runs the corner study of `doc/corner_study.rst`. It measures the slope of the shared bias current with `minhold slope` on the schematic and on the extracted layout, then `minhold levers detector --kit sky130`, which sets each bias current of the core alone on the lever bench `benches/detector/levers.sp`, maps which currents of chosen temperature shape meet the corner row together with acquisition, the supply current and the 3.0 V yield, and checks three points of the map on the bench. It writes `doc/corner_study_levers.csv`, `doc/corner_study_points.csv`, `doc/corner_study_checks.csv` and `doc/corner_study_map.png`. It took 10 min with `JOBS=6` on commit eb254fe, while a clean-clone CI run shared the cores, about half of it in the search of the map, which runs on one core.
 
 `make crossings` runs the capture, acquire, supply and droop benches once on the extracted layout at the six crossings of process, temperature, supply and passives in `signoff/detector_sky130_crossings.toml`, which CI does not run, and gathers their values into `doc/detector_sky130_crossings.csv` with `minhold crossings detector --kit sky130`. It took 2 min on four cores (commit d3144e8).
 
