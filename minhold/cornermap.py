@@ -121,11 +121,16 @@ class Bias:
     drop_linear: float = 0.0
 
 
-def ratio_at(cold, hot, temp):
-    """A current's ratio to its 27 C value at temp, on the quadratic through -40 C, 27 C and 125 C."""
+def coefficients(cold, hot):
+    """(linear, square) of the quadratic in T - 27 C that is 1 at 27 C, cold at -40 C and hot at 125 C."""
     low, high = COLD - REFERENCE_TEMP, HOT - REFERENCE_TEMP
     square = ((hot - 1) / high - (cold - 1) / low) / (high - low)
-    linear = (cold - 1) / low - square * low
+    return (cold - 1) / low - square * low, square
+
+
+def ratio_at(cold, hot, temp):
+    """A current's ratio to its 27 C value at temp, on the quadratic through -40 C, 27 C and 125 C."""
+    linear, square = coefficients(cold, hot)
     delta = temp - REFERENCE_TEMP
     return 1 + linear * delta + square * delta * delta
 

@@ -6,15 +6,15 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import (benches, blocks, cornermap, detector, detector_search, devices, kits, netlist, ngspice, reference,
-               sizing, spec)
+from . import (benches, blocks, cornermap, detector, detector_search, devices, kits, netlist, ngspice, optimise,
+               reference, sizing, spec)
 
 BLOCK = "detector"
 AROUND = sizing.ROOT / "benches" / BLOCK / "levers.sp"
 CURRENTS = cornermap.CURRENTS
 STEPS = (0.9, 1.1)
 DROPS = (0.05, 0.1, 0.2)
-REFERENCE_TEMP = 27.0
+REFERENCE_TEMP = cornermap.REFERENCE_TEMP
 KELVIN = 273.15
 # the bandgap's PNP at its PTAT current, and its area ratio, for the offset's share of the PTAT part
 PNP_CURRENT = 2e-6
@@ -76,13 +76,6 @@ class Setting:
             linear, square = shapes.get(name, (0.0, 0.0))
             found.update({f"{name}_current": value, f"{name}_linear": linear, f"{name}_square": square})
         return found | {"drop": self.drop, "drop_linear": self.drop_linear}
-
-
-def shape(cold, hot, cold_temp=-40.0, hot_temp=125.0):
-    """(linear, square) of the quadratic in T - 27 C that is 1 at 27 C, cold at cold_temp and hot at hot_temp."""
-    low, high = cold_temp - REFERENCE_TEMP, hot_temp - REFERENCE_TEMP
-    square = ((hot - 1) / high - (cold - 1) / low) / (high - low)
-    return (cold - 1) / low - square * low, square
 
 
 # the resistor bias's diode current, and the basis currents of a bandgap
@@ -280,8 +273,8 @@ def figure_of(figures, name, wanted):
 
 
 def centre_of(figures, name):
-    high, low = readings(figures.get(name) or {}, name)
-    return (high + low) / 2000
+    """Centre of a capture run's readings (V)."""
+    return benches.readings_centre(figures.get(name) or {}, name)[0] / 1000
 
 
 def corner_of(figures, name):
@@ -309,8 +302,7 @@ def corner_of(figures, name):
 
 def offset_share():
     """The sigma of ln of the PTAT part, VT ln N, that the op-amp's offset gives."""
-    thermal = 1.380649e-23 * (REFERENCE_TEMP + KELVIN) / 1.602176634e-19
-    return OFFSET_SIGMA / (thermal * math.log(PNP_RATIO))
+    return OFFSET_SIGMA / (detector.thermal(REFERENCE_TEMP) * math.log(PNP_RATIO))
 
 
 def mismatch_sigma(path=None):
@@ -395,7 +387,7 @@ def setting_of(found, bias, place, spot=None):
     passives = found.places[place].passives if spot is None else spot["passives"]
     reference = found.places["tt"].current * passives
     return Setting({name: bias.levels[name] * reference for name in CURRENTS},
-                   {name: shape(bias.cold[name], bias.hot[name]) for name in CURRENTS}, bias.drop, bias.drop_linear)
+                   {name: cornermap.coefficients(bias.cold[name], bias.hot[name]) for name in CURRENTS}, bias.drop, bias.drop_linear)
 
 
 def check_decks(sizes, kit, found, bias, label, corners, droops, rows):
@@ -476,8 +468,7 @@ def meets(row, limits):
         raise LeverError(f"check {row.get('point')} {row['figure']} at {row.get('place')} has no number")
     if math.isnan(value):
         return False
-    return (("max" not in limits or value <= spec.bound(limits, "max"))
-            and ("min" not in limits or value >= spec.bound(limits, "min")))
+    return optimise.past(value, limits) <= 0
 
 
 def within(row):

@@ -70,7 +70,7 @@ def test_unknown_cell_is_refused():
 # the bench's settings
 
 def test_shape_passes_through_its_three_points():
-    linear, square = levers.shape(0.7, 1.4)
+    linear, square = cornermap.coefficients(0.7, 1.4)
     for temp, ratio in ((-40.0, 0.7), (27.0, 1.0), (125.0, 1.4)):
         delta = temp - 27.0
         assert 1 + linear * delta + square * delta * delta == pytest.approx(ratio)
