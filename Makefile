@@ -1,5 +1,8 @@
 PYTHON ?= python3
 KIT ?= sky130
+# the kit's word in file names, and whether minhold draws its layout
+STEM = $(subst ihp-,,$(KIT))
+LAID_OUT = $(filter sky130,$(KIT))
 # ngspice runs and signoff cores at a time, one a core when empty
 JOBS ?=
 JOBS_OPTION = $(if $(JOBS),--jobs $(JOBS))
@@ -7,11 +10,14 @@ CORES_OPTION = $(if $(JOBS),-j $(JOBS))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES = $(wildcard minhold/*.py)
 
-all: netlist layout
+# both kits' netlists, and the SKY130 layout
+all:
+	$(MAKE) netlist layout KIT=sky130
+	$(MAKE) netlist KIT=ihp-sg13g2
 
-netlist: build/netlist/$(KIT)/detector.spice
+netlist: build/netlist/$(STEM)/detector.spice
 
-build/netlist/$(KIT)/detector.spice build/netlist/$(KIT)/detector_sizes.tcl &: designs/detector/$(KIT).toml designs/detector/detector.spice $(SOURCES)
+build/netlist/$(STEM)/detector.spice build/netlist/$(STEM)/detector_sizes.tcl &: designs/detector/$(STEM).toml designs/detector/detector.spice $(SOURCES)
 	$(PYTHON) -m minhold netlist detector --kit $(KIT)
 
 layout: build/gds/detector.gds
@@ -21,7 +27,8 @@ build/gds/detector.gds: layout/sky130/detector.tcl build/netlist/sky130/detector
 	SIZES=build/netlist/sky130/detector_sizes.tcl GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/detector.tcl </dev/null
 
 # sizing from the equations, with the devices fitted again at the sized widths, then aimed again on the netlist
-# extracted from its own layout; an optimised sizing is replaced only with REPLACE=1
+# extracted from its own layout, or on its schematic on a kit without one; an optimised sizing is replaced only
+# with REPLACE=1
 REPLACE ?=
 SIZE = $(PYTHON) -m minhold size detector --kit $(KIT) $(if $(REPLACE),--replace-optimised) $(JOBS_OPTION)
 
@@ -30,11 +37,18 @@ size:
 	$(SIZE)
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
 	$(SIZE)
+ifneq ($(LAID_OUT),)
 	$(MAKE) netlist layout
-	signoff extract signoff/detector_$(KIT).toml detector $(CORES_OPTION)
+	signoff extract signoff/detector_$(STEM).toml detector $(CORES_OPTION)
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
 	$(SIZE) --calibrate build/extracted/detector.spice
 	$(MAKE) netlist layout
+else
+	$(MAKE) netlist
+	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
+	$(SIZE) --calibrate build/netlist/$(STEM)/detector.spice
+	$(MAKE) netlist
+endif
 
 # the study of 3.0 V yield and corner error, and the reference runs beside it; both replace the sizing file by the
 # front's point that passes its 300-sample confirmation, so make layout and make signoff follow
@@ -50,8 +64,8 @@ REFIT = $(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION) && \
 # the corner study: the shared current's slope on the schematic and on the extracted layout, then each bias current
 # alone on the lever bench, the map and its checks, written to doc/corner_study_*
 levers: netlist layout
-	signoff extract signoff/detector_$(KIT).toml detector $(CORES_OPTION)
-	$(PYTHON) -m minhold slope detector --kit $(KIT) --netlist build/netlist/$(KIT)/detector.spice $(JOBS_OPTION)
+	signoff extract signoff/detector_$(STEM).toml detector $(CORES_OPTION)
+	$(PYTHON) -m minhold slope detector --kit $(KIT) --netlist build/netlist/$(STEM)/detector.spice $(JOBS_OPTION)
 	$(PYTHON) -m minhold slope detector --kit $(KIT) --netlist build/extracted/detector.spice $(JOBS_OPTION)
 	$(PYTHON) -m minhold levers detector --kit $(KIT) $(JOBS_OPTION)
 
@@ -67,13 +81,13 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/detector_$(KIT).toml $(CORES_OPTION)
+	signoff run signoff/detector_$(STEM).toml $(CORES_OPTION)
 
 # the crossings that the specification's ranges allow, run once outside CI; droop at each case's own temperature.
 # signoff sim exits 1 where a row is missed, as the held error is at every crossing, so its status is ignored and
 # the collector refuses a part that left no value; old runs are removed first, so that none can stand in for a new one
-CROSSINGS = build/signoff/detector_$(KIT)_crossings
-CROSSED = signoff sim signoff/detector_$(KIT)_crossings.toml $(CORES_OPTION)
+CROSSINGS = build/signoff/detector_$(STEM)_crossings
+CROSSED = signoff sim signoff/detector_$(STEM)_crossings.toml $(CORES_OPTION)
 
 crossings: all
 	rm -rf $(CROSSINGS)

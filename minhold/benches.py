@@ -45,8 +45,7 @@ BALANCE_STEP = 0.5e-3
 
 
 def balance_deck(circuit, kit, peak, corner):
-    pmos = kits.get(kit).device("pmos").model
-    mp1, mp4 = (f"@m.x1.x{name}.m{pmos}[id]" for name in ("mp1", "mp4"))
+    mp1, mp4 = (kits.get(kit).current("pmos", f"x1.x{name}") for name in ("mp1", "mp4"))
     body = f"""{circuit}
 vdd vdd 0 {{vdd}}
 vin in 0 {peak:g}

@@ -238,7 +238,7 @@ def _size(arguments):
              "peak_spread_mv": window.spread, "mismatch_sigma_mv": window.sigma, "model_offset_mv": model_offset,
              "lag_offset_mv": lag_offset, **found.checks, "area_um2": detector.area(found.sizes),
              "error_tc_mv_per_k": coefficient, **{f"current_slope_{corner}_v": value for corner, value in slopes.items()}}
-    data = {"header": [f"written by `{command}` from designs/fits/{kit.name}.toml; the netlist and the layout read it",
+    data = {"header": [f"written by `{command}` from designs/fits/{kit.stem}.toml; the netlist and the layout read it",
                        "point: what equations (1) to (17) and the sizing checks give for these sizes. model_offset_mv is",
                        "how far a DC balance of the schematic at tt, 3.3 V, hold swept until MN1 carries the pull-up",
                        "current, read above the equations, and lag_offset_mv how far the capture bench then read above",
@@ -411,7 +411,7 @@ def _sim(arguments):
     corner = corners[arguments.corner]
     if arguments.vdd is not None:
         corner = dataclasses.replace(corner, vdd=arguments.vdd)
-    path = arguments.netlist or f"build/netlist/{kit.name}/{arguments.block}.spice"
+    path = arguments.netlist or f"build/netlist/{kit.stem}/{arguments.block}.spice"
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
     result = montecarlo.run(block, benches.read_netlist(path), arguments.bench, corner, seeds, block.YIELD_LIMIT,
                             kit=kit.name, folder="build/runs/sim", workers=arguments.jobs, progress=_flushed)

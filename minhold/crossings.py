@@ -3,7 +3,7 @@ import io
 import math
 from pathlib import Path
 
-from . import sizing
+from . import kits, sizing
 
 # the parts that `make crossings` runs, each into a folder of its own
 PARTS = ("corners", "droop_hot", "droop_cold", "droop_27", "temperature")
@@ -16,11 +16,11 @@ class CrossingsError(ValueError):
 
 
 def folder_of(block, kit):
-    return sizing.ROOT / "build" / "signoff" / f"{block}_{kit}_crossings"
+    return sizing.ROOT / "build" / "signoff" / f"{block}_{kits.stem(kit)}_crossings"
 
 
 def path_of(block, kit):
-    return sizing.ROOT / "doc" / f"{block}_{kit}_crossings.csv"
+    return sizing.ROOT / "doc" / f"{block}_{kits.stem(kit)}_crossings.csv"
 
 
 def collect(block, kit, commit, folder=None, out=None):
@@ -135,10 +135,10 @@ def misses(rows, limits):
 def section(block, kit, path=None, config=None, limits=None):
     """The datasheet's lines on the crossings."""
     values, made = read(path or path_of(block, kit))
-    limits = sizing.read_toml(limits or sizing.ROOT / "signoff" / f"{block}_{kit}.limits.toml", CrossingsError,
+    limits = sizing.read_toml(limits or sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}.limits.toml", CrossingsError,
                               "limits file")
     limits = {row["name"]: row for row in limits["spec"]}
-    corners = corners_of(config or sizing.ROOT / "signoff" / f"{block}_{kit}_crossings.toml")
+    corners = corners_of(config or sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}_crossings.toml")
     passives = [corner["name"] for corner in corners if corner["process"] != "tt"
                 and corner.get("res") != {"ss": "high", "ff": "low"}[corner["process"]]]
     rows = table(values, corners, passives)
@@ -154,7 +154,7 @@ def section(block, kit, path=None, config=None, limits=None):
              "only and droop at 27 C only, so the held error and the droop at a crossing's own temperature are "
              "figures for the design and not rows. " + verdict, "",
              f"The figures come from ``{made[0]}`` on {made[1]}, which runs ``signoff sim "
-             f"signoff/{block}_{kit}_crossings.toml`` once for each group of benches.", "",
+             f"signoff/{block}_{kits.stem(kit)}_crossings.toml`` once for each group of benches.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Case", "     - Process", "     - Temperature", "     - Supply", "     - Passives",
              "     - Held error", "     - Acquisition", "     - Supply current at 3.6 V",

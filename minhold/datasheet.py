@@ -2,7 +2,7 @@ import json
 import subprocess
 from pathlib import Path
 
-from . import crossings, sizing
+from . import crossings, kits, sizing
 
 PORTS = (("vdd", "supply", "3.0 V to 3.6 V"), ("vss", "ground", "substrate"),
          ("in", "input", "signal whose peak is held, peaks of 1.0 V to 1.6 V"), ("out", "output", "held peak"))
@@ -62,13 +62,13 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
     report, values = _read(folder)
     sized = sized or sizing.load(sizing.path_of(block, kit), block)
     rows = {row["name"]: row for row in sizing.read_toml(limits, DatasheetError, "limits file")["spec"]}
-    notes_file = notes_file or sizing.ROOT / "doc" / f"{block}_{kit}_notes.rst"
+    notes_file = notes_file or sizing.ROOT / "doc" / f"{block}_{kits.stem(kit)}_notes.rst"
     lines = [f".. written by `minhold datasheet {block} --kit {kit}` from {sizing.shown(folder)}; "
              "run it again rather than edit this file", "",
              f"Detector on {kit}", "=" * len(f"Detector on {kit}"), "",
              "The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body "
              f"is tied to its source. {origin(sized)}", "",
-             f"The figures below were measured by ``signoff run signoff/detector_{kit}.toml`` (signoff "
+             f"The figures below were measured by ``signoff run signoff/{block}_{kits.stem(kit)}.toml`` (signoff "
              f"{report.get('version', 'of unknown version')}, verdict {report['verdict']}) on the sources of "
              f"{commit()}, on the netlist extracted from the layout unless a row says schematic.", "",
              "Ports", "-----", "", ".. list-table::", "   :header-rows: 1", "",
@@ -101,8 +101,8 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
 
 
 def write(block, kit, folder=None, out=None):
-    folder = Path(folder or sizing.ROOT / "build" / "signoff" / f"{block}_{kit}")
-    out = Path(out or sizing.ROOT / "doc" / f"{block}_{kit}.rst")
-    limits = sizing.ROOT / "signoff" / f"{block}_{kit}.limits.toml"
+    folder = Path(folder or sizing.ROOT / "build" / "signoff" / f"{block}_{kits.stem(kit)}")
+    out = Path(out or sizing.ROOT / "doc" / f"{block}_{kits.stem(kit)}.rst")
+    limits = sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}.limits.toml"
     out.write_text(render(block, kit, folder, limits))
     return out

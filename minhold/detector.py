@@ -4,7 +4,7 @@ from functools import lru_cache
 
 import numpy
 
-from . import devices, sizing
+from . import devices, kits, sizing
 from .area import estimate as layout_area
 from .netlist import segment_length
 
@@ -17,9 +17,6 @@ LOW_SUPPLY = 3.0
 PEAKS = (1.0, 1.3, 1.6)
 LOAD_CAP = 2e-12
 
-# MIM density and the width of the high poly resistor, as the kit draws them
-CAP_DENSITY = 2e-15
-RESISTOR_WIDTH = 0.35
 SLOPE = 50e3
 
 # rows that the window serves, in mV
@@ -47,8 +44,9 @@ PULL_UP_DIODE = 5
 # band that narrows as the square root of the pull-up current; four fingers of five give IR/10
 PULL_UP_FINGERS = 4
 FINGER = 8.0
-CAP_UNIT = 22.4
+# two square MIM units of 1 pF each, on the 0.1 um that the sizing keeps
 CAP_UNITS = 2
+CAP_UNIT_VALUE = 1e-12
 # the resistor is folded into segments of at most this length (um), near the height of the mirror's rows
 SEGMENT_LENGTH = 20.0
 
@@ -369,7 +367,7 @@ def errors_mv(points):
     return [1000 * point.error for point in points]
 
 
-def mismatch_terms(sizes, model, resistance, supply, coefficients):
+def mismatch_terms(sizes, model, resistance, supply, coefficients, kit):
     """One sigma of the held error (mV) from each device's threshold, or the resistor's value, linearised at the
     middle peak; a threshold shift moves the whole measured curve of its device, weak inversion included."""
     peak = PEAKS[len(PEAKS) // 2]
@@ -380,13 +378,14 @@ def mismatch_terms(sizes, model, resistance, supply, coefficients):
         sigma = coefficients["nmos" if name in NMOS else "pmos"] / math.sqrt(area)
         moved = dict(model, **{name: replace(model[name], offset=model[name].offset + sigma)})
         terms[name] = 1000 * (operating_point(sizes, moved, resistance, supply, peak).error - base)
-    spread = coefficients["hires"] / math.sqrt(RESISTOR_WIDTH * sizes["R"]["l"])
+    spread = coefficients["hires"] / math.sqrt(kits.get(kit).device("hires").width * sizes["R"]["l"])
     terms["R"] = 1000 * (operating_point(sizes, model, resistance * (1 + spread), supply, peak).error - base)
     return terms
 
 
-def mismatch_sigma(sizes, model, resistance, supply, coefficients):
-    return math.sqrt(sum(term ** 2 for term in mismatch_terms(sizes, model, resistance, supply, coefficients).values()))
+def mismatch_sigma(sizes, model, resistance, supply, coefficients, kit):
+    terms = mismatch_terms(sizes, model, resistance, supply, coefficients, kit)
+    return math.sqrt(sum(term ** 2 for term in terms.values()))
 
 
 def middle(values):
@@ -527,12 +526,12 @@ class Window:
         return (self.lower + self.upper) / 2
 
 
-def window(sizes, model, low_model, resistance, coefficients):
+def window(sizes, model, low_model, resistance, coefficients, kit):
     high = errors_mv(readings(sizes, model, resistance, SUPPLY))
     low = errors_mv(readings(sizes, low_model, resistance, LOW_SUPPLY))
     shift = sum(high) / len(high) - sum(low) / len(low)
     spread = max(high) - min(high) + REARM_ALLOWANCE
-    sigma = mismatch_sigma(sizes, low_model, resistance, LOW_SUPPLY, coefficients)
+    sigma = mismatch_sigma(sizes, low_model, resistance, LOW_SUPPLY, coefficients, kit)
     return Window(shift, spread, sigma), middle(high)
 
 
@@ -544,7 +543,7 @@ def headroom(sizes, model, resistance, supply):
     return point.tail - needed, point
 
 
-def charge_budget(sizes, model, resistance, supply, step=20e-9):
+def charge_budget(sizes, model, resistance, supply, kit, step=20e-9):
     """Charge that MP2 can deliver while a 1.0 V pulse rises at the capture slope, with hold still at 0 V and MN2 off,
     over the charge that the hold capacitor needs to reach its settled value."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[0])
@@ -564,16 +563,16 @@ def charge_budget(sizes, model, resistance, supply, step=20e-9):
             gate = _diode(mp1, mirror, sp1, "the MP1 diode")
             delivered += mp2.current(gate, sp2, vds=supply) * step
         time += step
-    return delivered / (capacitance(sizes) * point.hold), point
+    return delivered / (capacitance(sizes, kit) * point.hold), point
 
 
-def capacitance(sizes):
+def capacitance(sizes, kit):
     unit = sizes["C"]
-    return CAP_DENSITY * unit["w"] * unit["l"] * unit["m"]
+    return kits.get(kit).device("mim").density * unit["w"] * unit["l"] * unit["m"]
 
 
 
-def settling(sizes, model, resistance, supply, step=2e-9, limit=20e-6):
+def settling(sizes, model, resistance, supply, kit, step=2e-9, limit=20e-6):
     """Time for a hold 1 V below its settled value to come within 20 mV of it with the input at 1.6 V, the pair
     handing IB over from MN1 to MN2 on the way and MP2 leaving saturation near vdd, then the follower's own
     approach into the load."""
@@ -594,7 +593,7 @@ def settling(sizes, model, resistance, supply, step=2e-9, limit=20e-6):
         if mirror > 0:
             gate = _diode(mp1, mirror, ratio(sizes, "MP1"), "the MP1 diode")
             charge = mp2.current(gate, ratio(sizes, "MP2"), vds=supply - hold)
-            hold += charge * step / capacitance(sizes)
+            hold += charge * step / capacitance(sizes, kit)
         time += step
 
     slope = model["MN3"].n * model["MN3"].ut
@@ -632,12 +631,13 @@ def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0)
     mirror_ratio = 2 * REFERENCE_CURRENT / (mirror.kp * 1e-6 * MIRROR_OVERDRIVE ** 2)
     follower = fits["nmos", FOLLOWER_LENGTH, devices.WIDTH, fit_corner]
     follower_ratio = 2 * REFERENCE_CURRENT / (follower.kp * 1e-6 * FOLLOWER_OVERDRIVE ** 2)
+    unit = round(math.sqrt(CAP_UNIT_VALUE / kits.get(fits.kit).device("mim").density), 1)
     sizes = {
         "MN1": mos(PAIR_WIDTH, PAIR_LENGTH),
         "MN2": {"w": hold_width, "l": HOLD_SIDE_LENGTH, "nf": 1},
         "MP1": {"w": LOAD_WIDTH, "l": LOAD_LENGTH, "nf": 1},
         "MP2": {"w": LOAD_WIDTH * CHARGE_RATIO, "l": LOAD_LENGTH, "nf": CHARGE_RATIO},
-        "C": {"w": CAP_UNIT, "l": CAP_UNIT, "m": CAP_UNITS},
+        "C": {"w": unit, "l": unit, "m": CAP_UNITS},
         "MN3": mos(follower_ratio * FOLLOWER_LENGTH, FOLLOWER_LENGTH),
         "MN4": mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
         "MN5": mos(mirror_ratio * MIRROR_LENGTH, MIRROR_LENGTH),
@@ -708,11 +708,11 @@ def design(fits, resistors, coefficients, offset=0.0):
     for _ in range(3):
         sizes["MN2"]["w"] = solve_hold_side(sizes, fits, resistors, target - offset)
         found, centre = window(sizes, models(fits, sizes, "tt"), models(fits, sizes, "tt_low"),
-                               resistance_at(sizes, resistors, "tt"), coefficients)
+                               resistance_at(sizes, resistors, "tt"), coefficients, fits.kit)
         target = found.centre
     sizes["MN2"]["w"] = solve_hold_side(sizes, fits, resistors, target - offset)
     found, centre = window(sizes, models(fits, sizes, "tt"), models(fits, sizes, "tt_low"),
-                           resistance_at(sizes, resistors, "tt"), coefficients)
+                           resistance_at(sizes, resistors, "tt"), coefficients, fits.kit)
     sizes["MN2"] = mos(sizes["MN2"]["w"], HOLD_SIDE_LENGTH)
     return Design(sizes, found, centre, checks(sizes, fits, resistors), equations_only(sizes, fits, resistors))
 
@@ -727,10 +727,10 @@ def checks(sizes, fits, resistors, judged=True):
         supply = CORNERS[corner][1]
         margin, _ = headroom(sizes, model, resistance, supply)
         found[f"headroom_{corner}_mv"] = 1000 * margin
-        budget, _ = charge_budget(sizes, model, resistance, supply)
+        budget, _ = charge_budget(sizes, model, resistance, supply, fits.kit)
         found[f"charge_budget_{corner}"] = budget
     slow, _ = settling(sizes, models(fits, sizes, "ss_hot"), resistance_at(sizes, resistors, "ss_hot"),
-                       CORNERS["ss_hot"][1])
+                       CORNERS["ss_hot"][1], fits.kit)
     found["acquisition_ss_hot_us"] = slow * 1e6
     current, _ = supply_current(sizes, models(fits, sizes, "ff_cold"), resistance_at(sizes, resistors, "ff_cold"),
                                 CORNERS["ff_cold"][1])

@@ -58,6 +58,14 @@ class FitError(ValueError):
     pass
 
 
+class Fits(dict):
+    """{(device, length, finger width, corner): Fit} of one kit, which it names."""
+
+    def __init__(self, kit, fits=()):
+        super().__init__(fits)
+        self.kit = kit
+
+
 @dataclass(frozen=True)
 class Fit:
     """Square-law and subthreshold figures of one device; magnitudes for a pmos."""
@@ -328,7 +336,7 @@ def resistor_fits(kit="sky130", folder="build/runs/characterise", workers=None, 
 
 
 def path_of(kit):
-    return ROOT / "designs" / "fits" / f"{kit}.toml"
+    return ROOT / "designs" / "fits" / f"{kits.stem(kit)}.toml"
 
 
 def _number(value):
@@ -381,7 +389,7 @@ def load_fits(kit, path=None):
         raise FitError(f"{path}: fits kit {data.get('kit')!r}, not {kit!r}")
     if data.get("densities") != list(DENSITIES):
         raise FitError(f"{path}: its tables are not at the densities that minhold uses{hint}")
-    fits = {}
+    fits = Fits(kit)
     for device in POLARITY:
         for length, widths in data.get(device, {}).items():
             for width, corners in widths.items():

@@ -10,10 +10,15 @@ class KitError(ValueError):
 
 @dataclass(frozen=True)
 class Device:
+    """A kit device: its model, its instance fields with the sizing's values in um, and its size limits; a resistor
+    has its drawn width (um) and a capacitor its density (F/um^2)."""
+
     model: str
     fields: str
     kind: str
     limits: dict = field(default_factory=dict)
+    width: float = None
+    density: float = None
 
 
 @dataclass(frozen=True)
@@ -21,10 +26,16 @@ class Kit:
     name: str
     pdk: str
     devices: dict
-    spiceinit: tuple
+    options: tuple
     passives: dict
     layout: bool
     mismatch: dict = field(default_factory=dict)
+    osdi: tuple = ()
+    # the kit's word in file names: designs/BLOCK/STEM.toml, signoff/BLOCK_STEM.toml, build/netlist/STEM
+    stem: str = ""
+    # a transistor's model instance inside the kit's subcircuit, and its drain current's name there
+    instance: str = "@m.{path}.m{model}"
+    drain: str = "id"
 
     @property
     def root(self):
@@ -38,10 +49,23 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name} has no device {generic!r}") from None
 
+    def current(self, generic, path):
+        """ngspice's vector of the drain current of a kit transistor at instance path (such as x1.xmp1)."""
+        return self.instance.format(path=path, model=self.device(generic).model) + f"[{self.drain}]"
+
+    def passive(self, name):
+        """The kit's name of a passive corner, given as typ, low or high or in the kit's own words."""
+        if name in self.passives:
+            return self.passives[name]
+        if name in self.passives.values():
+            return name
+        raise KitError(f"kit {self.name} has no passive corner {name!r}: only {', '.join(self.passives)}")
+
     def models(self, process, res="typ", cap="typ", mismatch=False):
-        """Model cards of one corner, with the sections that the library calls written out as .include lines."""
-        if self.name != "sky130":
-            raise KitError(f"kit {self.name}: model loading is not written yet")
+        """Model cards of one corner, as .include or .lib lines."""
+        res, cap = self.passive(res), self.passive(cap)
+        if self.name == "ihp-sg13g2":
+            return self._corner_libraries(process, res, cap, mismatch)
         library = self.root / "libs.tech/combined/sky130.lib.spice"
         if not library.exists():
             raise KitError(f"kit {self.name}: {library} is missing")
@@ -53,16 +77,48 @@ class Kit:
             text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
         return text.split("\n")
 
+    def _corner_libraries(self, process, res, cap, mismatch):
+        # the kit's corner files, each called with the section of its part of the corner
+        folder = self.root / "libs.tech/ngspice/models"
+        end = "_mismatch" if mismatch else ""
+        sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}", "RES": f"res_{res}{end}",
+                    "CAP": f"cap_{cap}{end}", "HBT": f"hbt_typ{end}",
+                    "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+        lines = []
+        for part, section in sections.items():
+            path = folder / f"corner{part}.lib"
+            if not path.exists():
+                raise KitError(f"kit {self.name}: {path} is missing")
+            if not re.search(rf"^\.lib {section}\s*$", path.read_text(errors="replace"), re.I | re.M):
+                raise KitError(f"{path} has no section {section}")
+            lines.append(f".lib {path} {section}")
+        return lines
+
+    @property
+    def spiceinit(self):
+        """ngspice start-up lines of the kit: its options and the OSDI modules of its models."""
+        lines = list(self.options)
+        for name in self.osdi:
+            path = self.root / "libs.tech/ngspice/osdi" / name
+            if not path.exists():
+                raise KitError(f"kit {self.name}: {path} is missing")
+            lines.append(f"osdi {path}")
+        return tuple(lines)
 
     def mismatch_coefficient(self, generic):
         """Pelgrom coefficient of a device, read from the kit's models: V um for a threshold, a fraction um for R."""
-        name = self.mismatch.get(generic)
-        if not name:
+        if generic not in self.mismatch:
             raise KitError(f"kit {self.name} names no mismatch parameter for {generic!r}")
+        files, cell, name, scale = self.mismatch[generic]
         pattern = re.compile(rf"\b{re.escape(name)}\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
-        for path in sorted((self.root / "libs.tech/combined/continuous").glob("*.spice")):
-            if found := pattern.search(path.read_text(errors="replace")):
-                return float(found[1])
+        for path in sorted(self.root.glob(files)):
+            text = path.read_text(errors="replace")
+            if cell:
+                # the same name serves several subcircuits, so only the named one is read
+                found = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.S | re.M | re.I)
+                text = found[1] if found else ""
+            if found := pattern.search(text):
+                return float(found[1]) * scale
         raise KitError(f"kit {self.name}: no value of {name} in its models")
 
 
@@ -83,25 +139,63 @@ def _section(path, name):
 SKY130 = Kit(
     name="sky130",
     pdk="sky130A",
+    stem="sky130",
     devices={
         "nmos": Device("sky130_fd_pr__nfet_g5v0d10v5", "w={w:g} l={l:g} nf={nf:d}", "mos",
                        {"l": (0.5, 20.0), "finger": (0.42, 100.0)}),
         "pmos": Device("sky130_fd_pr__pfet_g5v0d10v5", "w={w:g} l={l:g} nf={nf:d}", "mos",
                        {"l": (0.5, 20.0), "finger": (0.42, 100.0)}),
         "mim": Device("sky130_fd_pr__cap_mim_m3_1", "w={w:g} l={l:g} m={m:d}", "cap",
-                      {"l": (2.0, 30.0), "w": (2.0, 30.0)}),
+                      {"l": (2.0, 30.0), "w": (2.0, 30.0)}, density=2e-15),
         "hires": Device("sky130_fd_pr__res_high_po_0p35", "l={l:g}", "res",
-                        {"segment": (0.5, 200.0)}),
+                        {"segment": (0.5, 200.0)}, width=0.35),
         "pnp": Device("sky130_fd_pr__pnp_05v5_W3p40L3p40", "", "bjt"),
     },
-    spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
+    options=("set ngbehavior=hsa", "set ng_nomodcheck"),
     passives={"typ": "typ", "low": "low", "high": "high"},
     layout=True,
-    mismatch={"nmos": "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5", "pmos": "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
-              "hires": "sw_mm_sky130_fd_pr__res_high_po"},
+    mismatch={generic: ("libs.tech/combined/continuous/*.spice", None, name, 1.0) for generic, name in (
+        ("nmos", "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"), ("pmos", "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5"),
+        ("hires", "sw_mm_sky130_fd_pr__res_high_po"))},
 )
 
-KITS = {kit.name: kit for kit in (SKY130,)}
+SG13G2 = Kit(
+    name="ihp-sg13g2",
+    pdk="ihp-sg13g2",
+    stem="sg13g2",
+    instance="@n.{path}.n{model}",
+    drain="ids",
+    devices={
+        "nmos": Device("sg13_hv_nmos", "w={w:g}u l={l:g}u ng={nf:d}", "mos",
+                       {"l": (0.45, 20.0), "finger": (0.3, 100.0)}),
+        "pmos": Device("sg13_hv_pmos", "w={w:g}u l={l:g}u ng={nf:d}", "mos",
+                       {"l": (0.4, 20.0), "finger": (0.3, 100.0)}),
+        "mim": Device("cap_cmim", "w={w:g}u l={l:g}u m={m:d}", "cap",
+                      {"l": (1.14, 30.0), "w": (1.14, 30.0)}, density=1.5e-15),
+        "hires": Device("rhigh", "w=0.5u l={l:g}u", "res", {"segment": (0.96, 200.0)}, width=0.5),
+        "pnp": Device("pnpMPA", "", "bjt"),
+    },
+    options=("set ng_nomodcheck",),
+    osdi=("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"),
+    passives={"typ": "typ", "low": "bcs", "high": "wcs"},
+    layout=False,
+    # the threshold's is V over the root of the area in um^2, the resistor's a percentage over it
+    mismatch={"nmos": ("libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib", None, "sg13g2_hv_nmos_delvto_mm", 1.0),
+              "pmos": ("libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib", None, "sg13g2_hv_pmos_delvto_mm", 1.0),
+              "hires": ("libs.tech/ngspice/models/resistors_mod_mismatch.lib", "rhigh", "smm_rsh", 0.01)},
+)
+
+KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
+
+
+def stem(name):
+    """The word for a kit in the project's file names."""
+    return get(name).stem
+
+
+def named(word):
+    """The kit whose file names carry word, or None."""
+    return next((kit for kit in KITS.values() if kit.stem == word), None)
 
 
 def get(name):

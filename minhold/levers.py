@@ -81,8 +81,7 @@ class Setting:
 # the resistor bias's diode current, and the basis currents of a bandgap
 
 def bias_deck(text, kit, corner):
-    model = kits.get(kit).device("nmos").model
-    probe = f"@m.x1.xmn5.m{model}[id]"
+    probe = kits.get(kit).current("nmos", "x1.xmn5")
     body = f"""{text}
 vdd vdd 0 {{vdd}}
 vin in 0 0

@@ -133,7 +133,7 @@ def segments(words, device, sizes):
 def layout_dict(block, data):
     """The sizing as a Tcl dictionary for the Magic generator."""
     kit = kits.get(data["kit"])
-    lines = [f"# {block} sizes for {kit.name}, written by minhold netlist from designs/{block}/{kit.name}.toml",
+    lines = [f"# {block} sizes for {kit.name}, written by minhold netlist from designs/{block}/{kit.stem}.toml",
              "set sizes [dict create]"]
     nets = connections(block)
     for name, generic in sizing.instances(block).items():
@@ -145,7 +145,7 @@ def layout_dict(block, data):
 
 def write(block, kit_name, out="build/netlist"):
     data = sizing.load(sizing.path_of(block, kit_name), block)
-    folder = Path(out) / kit_name
+    folder = Path(out) / kits.stem(kit_name)
     folder.mkdir(parents=True, exist_ok=True)
     spice = folder / f"{block}.spice"
     spice.write_text(render(block, data))

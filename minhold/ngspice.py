@@ -89,7 +89,7 @@ def run_one(deck, folder):
     (folder / ".spiceinit").write_text("\n".join(("set num_threads=1", "set numdgt=10", *kit.spiceinit)) + "\n")
     path = folder / f"{deck.name}.sp"
     path.write_text(f"* {deck.name} at {deck.corner.name}\n{header(deck)}{deck.body.strip()}\n.end\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", PDK=kit.pdk)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=deck.timeout)

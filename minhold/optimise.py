@@ -41,7 +41,7 @@ class OptimiseError(ValueError):
 # storage
 
 def default_storage(block, kit="sky130"):
-    return sizing.ROOT / "build" / "optimise" / f"{block.NAME}_{kit}.db"
+    return sizing.ROOT / "build" / "optimise" / f"{block.NAME}_{kits.stem(kit)}.db"
 
 
 def storage(block, url=None, kit="sky130", must_exist=False):
@@ -69,7 +69,7 @@ def storage(block, url=None, kit="sky130", must_exist=False):
 
 
 def study_name(block, objective, seed, samples, kit="sky130"):
-    return f"{block.NAME}_{kit}_{objective}_seed{seed}_samples{samples}"
+    return f"{block.NAME}_{kits.stem(kit)}_{objective}_seed{seed}_samples{samples}"
 
 
 class TrialSeeded(optuna.samplers.TPESampler):
@@ -408,7 +408,7 @@ def refresh(block, kit, fits, resistors, command):
         raise OptimiseError(f"{sizing.shown(path)}: the point has no offsets or aim to keep")
     data["point"] = block.point_of(data["devices"], fits, resistors, offsets, old["target_mv"])
     header = [line for line in sizing.header(path) if not line.startswith("point refreshed by")]
-    data["header"] = header + [f"point refreshed by `{command}` from designs/fits/{kit.name}.toml"]
+    data["header"] = header + [f"point refreshed by `{command}` from designs/fits/{kit.stem}.toml"]
     return sizing.replace(path, data)
 
 
@@ -418,7 +418,7 @@ def write_sizing(base, chosen, result, run, kit, fits, resistors, command):
     path = sizing.path_of(block.NAME, kit.name)
     sizes = sizes_of(chosen)
     point = block.point_of(sizes, fits, resistors, base.offsets, base.target + sum(base.offsets.values()))
-    data = {"header": [f"written by `{command}` from designs/fits/{kit.name}.toml; the netlist and the layout read it",
+    data = {"header": [f"written by `{command}` from designs/fits/{kit.stem}.toml; the netlist and the layout read it",
                        *notes(run, chosen, result), *block.POINT_NOTES],
             "block": block.NAME, "kit": kit.name, "command": command,
             "point": point,

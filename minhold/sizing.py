@@ -38,7 +38,7 @@ def instances(block):
 
 
 def path_of(block, kit):
-    return ROOT / "designs" / block / f"{kit}.toml"
+    return ROOT / "designs" / block / f"{kits.stem(kit)}.toml"
 
 
 def read_toml(path, error, what, hint=""):
@@ -85,8 +85,9 @@ def load(path, block=None):
     """Read a sizing file and check it against the topology and the kit's device limits."""
     path = Path(path)
     hint = ""
-    if block and path == path_of(block, path.stem):
-        hint = f", run make size KIT={path.stem} or minhold size {block} --kit {path.stem}"
+    known = kits.named(path.stem)
+    if block and known and path == path_of(block, known.name):
+        hint = f", run make size KIT={known.name} or minhold size {block} --kit {known.name}"
     data = read_toml(path, SizingError, "sizing file", hint)
     for key in ("block", "kit", "command", "devices"):
         if key not in data:

@@ -1,7 +1,7 @@
 import dataclasses
 from pathlib import Path
 
-from . import ngspice, sizing
+from . import kits, ngspice, sizing
 
 
 class SpecError(ValueError):
@@ -9,11 +9,11 @@ class SpecError(ValueError):
 
 
 def configuration(block, kit):
-    return sizing.ROOT / "signoff" / f"{block}_{kit}.toml"
+    return sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}.toml"
 
 
 def crossings(block, kit):
-    return sizing.ROOT / "signoff" / f"{block}_{kit}_crossings.toml"
+    return sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}_crossings.toml"
 
 
 def _tables(path, seen=()):

@@ -175,7 +175,7 @@ def test_centre_and_shift_against_capture(sized, captured):
     assert centre_of(captured["tt"]) == pytest.approx(centre, abs=3)
     model, low = detector.models(fits, sizes, "tt"), detector.models(fits, sizes, "tt_low")
     coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
-    window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients)
+    window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients, KIT)
     assert centre_of(captured["tt"]) - centre_of(captured["tt_low"]) == pytest.approx(window.shift, abs=8)
 
 
@@ -189,7 +189,7 @@ def test_spread_against_capture(sized, captured):
     sizes = data["devices"]
     model, low = detector.models(fits, sizes, "tt"), detector.models(fits, sizes, "tt_low")
     coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
-    window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients)
+    window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients, KIT)
     assert max(readings_of(captured["tt"])) - min(readings_of(captured["tt"])) == pytest.approx(window.spread, abs=4)
 
 
@@ -219,7 +219,7 @@ def test_mismatch_sigma_against_monte_carlo(sized, tmp_path):
     sizes = data["devices"]
     coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
     predicted = detector.mismatch_sigma(sizes, detector.models(fits, sizes, "tt_low"),
-                                        detector.resistance_at(sizes, resistors, "tt"), 3.0, coefficients)
+                                        detector.resistance_at(sizes, resistors, "tt"), 3.0, coefficients, KIT)
     net = netlist.render("detector", data)
     decks = [ngspice.Deck(f"sample{seed}", net + bench("capture"), corner("tt_low"), seed=seed) for seed in range(1, 41)]
     errors = [figures["error_1v3_mv"] for figures in ngspice.run(decks, tmp_path)]
@@ -233,7 +233,7 @@ def test_mismatch_of_mn1_counts(sized):
     sizes = data["devices"]
     coefficients = {"nmos": 0.01, "pmos": 0.01, "hires": 0.01}
     terms = detector.mismatch_terms(sizes, detector.models(fits, sizes, "tt_low"),
-                                    detector.resistance_at(sizes, resistors, "tt"), 3.0, coefficients)
+                                    detector.resistance_at(sizes, resistors, "tt"), 3.0, coefficients, KIT)
 
     # a threshold step of MN1 lowers the held value by about as much
     step = 1000 * coefficients["nmos"] / math.sqrt(sizes["MN1"]["w"] * sizes["MN1"]["l"])
@@ -244,7 +244,7 @@ def test_acquisition_estimate_against_bench(sized, tmp_path):
     data, fits, resistors = sized
     sizes = data["devices"]
     estimate, _ = detector.settling(sizes, detector.models(fits, sizes, "ss_hot"),
-                                    detector.resistance_at(sizes, resistors, "ss_hot"), 3.0)
+                                    detector.resistance_at(sizes, resistors, "ss_hot"), 3.0, KIT)
     found = ngspice.run([ngspice.Deck("acquire", netlist.render("detector", data) + bench("acquire"), corner("ss_hot"))],
                         tmp_path)[0]
     assert 0.75 < estimate * 1e6 / found["time_us"] < 1.33
@@ -281,11 +281,11 @@ def test_charge_budget_against_simulation(sized, tmp_path, at):
     sizes = data["devices"]
     model = detector.models(fits, sizes, at)
     budget, point = detector.charge_budget(sizes, model, detector.resistance_at(sizes, resistors, at),
-                                           detector.CORNERS[at][1])
+                                           detector.CORNERS[at][1], KIT)
 
     # hold pinned at 0 V by a source, whose current is the charge MP2 delivers while the pulse rises
     rise = 1.0 / detector.SLOPE
-    body = case("charge_budget.sp", rise=f"{rise:g}", capacitance=f"{detector.capacitance(sizes):g}",
+    body = case("charge_budget.sp", rise=f"{rise:g}", capacitance=f"{detector.capacitance(sizes, KIT):g}",
                 hold=f"{point.hold:g}")
     deck = ngspice.Deck("budget", netlist.render("detector", data) + "\n" + body, corner=corner(at),
                         wants=("simulated",))
@@ -389,14 +389,14 @@ def test_pull_up_above_the_tail_current_is_refused(sized):
 
 def test_settling_that_never_ends_is_refused(sized):
     sizes, model, resistance = at_corner(sized, "tt")
-    time, _ = detector.settling(sizes, model, resistance, 3.3)
+    time, _ = detector.settling(sizes, model, resistance, 3.3, KIT)
     with pytest.raises(detector.DesignError, match="does not settle"):
-        detector.settling(sizes, model, resistance, 3.3, limit=0.5 * time)
+        detector.settling(sizes, model, resistance, 3.3, KIT, limit=0.5 * time)
 
     # a hold capacitor 100 times larger needs far more than the default 20 us
     large = dict(sizes, C=dict(sizes["C"], m=sizes["C"]["m"] * 100))
     with pytest.raises(detector.DesignError, match="does not settle in 20 us"):
-        detector.settling(large, model, resistance, 3.3)
+        detector.settling(large, model, resistance, 3.3, KIT)
 
 
 def test_bisection_without_a_solution_is_refused():

@@ -27,11 +27,16 @@ def made_up(vt=0.7, kp=80.0, length=2.0, width=4.0, swing=130.0, lambda_=0.01, g
     return figures
 
 
-@pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    deck = devices.deck("nmos", 2.0, devices.WIDTH)
+# where each kit's 2 um by 4 um NMOS lies at tt and 27 C: VT in V, KP in uA/V^2, swing in mV a decade
+RANGES = {"sky130": {"vt": (0.6, 0.85), "kp": (60, 100), "swing": (120, 145)},
+          "ihp-sg13g2": {"vt": (0.5, 0.7), "kp": (90, 125), "swing": (75, 90)}}
+
+
+@pytest.fixture(scope="module", params=sorted(RANGES))
+def measured(request, tmp_path_factory):
+    deck = devices.deck("nmos", 2.0, devices.WIDTH, kit=request.param)
     figures = ngspice.run([deck], tmp_path_factory.mktemp("runs"))[0]
-    return figures, devices.fit(figures, "nmos", 2.0)
+    return figures, devices.fit(figures, "nmos", 2.0), RANGES[request.param]
 
 
 def point(figures, gate):
@@ -41,7 +46,7 @@ def point(figures, gate):
 
 # hand calculations from the same sweep
 def test_vt_and_kp_match_two_points(measured):
-    figures, fit = measured
+    figures, fit, ranges = measured
     (low, first), (high, second) = point(figures, 1.0), point(figures, 1.7)
     slope = (math.sqrt(second) - math.sqrt(first)) / (high - low)
     vt = low - math.sqrt(first) / slope
@@ -50,11 +55,11 @@ def test_vt_and_kp_match_two_points(measured):
     # a chord of the bent sqrt(ID) curve differs from the fitted line by about 10 mV and 1 percent
     assert fit.vt == pytest.approx(vt, abs=0.02)
     assert fit.kp == pytest.approx(kp, rel=0.05)
-    assert 0.6 < fit.vt < 0.85 and 60 < fit.kp < 100
+    assert ranges["vt"][0] < fit.vt < ranges["vt"][1] and ranges["kp"][0] < fit.kp < ranges["kp"][1]
 
 
 def test_swing_matches_a_decade(measured):
-    figures, fit = measured
+    figures, fit, ranges = measured
     low, current = point(figures, round(fit.vt - 0.22, 2))
     gates = numpy.array([point(figures, index * devices.STEP)[0] for index in range(100)])
     logs = numpy.log10([point(figures, index * devices.STEP)[1] for index in range(100)])
@@ -63,11 +68,11 @@ def test_swing_matches_a_decade(measured):
 
     assert fit.swing == pytest.approx(swing, rel=0.03)
     assert fit.n == pytest.approx(swing / (1000 * THERMAL * math.log(10)), rel=0.03)
-    assert 120 < fit.swing < 145
+    assert ranges["swing"][0] < fit.swing < ranges["swing"][1]
 
 
 def test_body_and_drain_raise_the_current(measured):
-    _, fit = measured
+    _, fit, _ = measured
     assert 0 < fit.lambda_ < 0.05
     assert 0.3 < fit.gamma < 1.2
 
@@ -237,16 +242,18 @@ def test_fits_file_of_another_kit_is_refused(tmp_path):
         devices.load_fits("sky130", path)
 
 
-def test_kept_fits_file_loads():
-    fits = devices.load_fits("sky130")
+@pytest.mark.parametrize("kit", sorted(kits.KITS))
+def test_kept_fits_file_loads(kit):
+    fits = devices.load_fits(kit)
     for device, length in devices.SIZES:
         for corner in devices.CORNERS:
             assert (device, length, devices.WIDTH, corner.name) in fits
 
 
-def test_kept_fits_hold_every_sized_transistor():
-    fits = devices.load_fits("sky130")
-    data = sizing.load(sizing.path_of("detector", "sky130"), "detector")
+@pytest.mark.parametrize("kit", sorted(kits.KITS))
+def test_kept_fits_hold_every_sized_transistor(kit):
+    fits = devices.load_fits(kit)
+    data = sizing.load(sizing.path_of("detector", kit), "detector")
     for name, generic in sizing.instances("detector").items():
         if generic in devices.POLARITY:
             one = data["devices"][name]
