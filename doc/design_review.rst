@@ -378,7 +378,7 @@ C1 to C4 come from the review of the changed plan after the optimiser, which wor
      - A margin taken from each sample's signed worst reading scores a centred design at 6.3 sigma where its true margin is 11, because its worst readings fall into two groups near -10 mV and +8 mV.
      - medium
      - Fixed. Each sample keeps its highest and its lowest reading, and the study's margin is the lesser of the two one-sided margins. In the reference run of commit 2e85a76 the equations' point, whose worst readings split in this way (mean -6.6 mV, sigma 8.8 mV), scored 9.57 sigma.
-     - ``test_margin_against_hand_calculation``, ``test_centred_design_scores_by_both_sides``, ``test_margin_takes_the_binding_side_in_either_order`` and ``test_margin_refuses_by_name`` in ``tests/test_montecarlo.py``, and ``doc/optimiser_reference.rst``.
+     - ``test_margin_against_hand_calculation``, ``test_centred_design_scores_by_both_sides``, ``test_margin_takes_the_binding_side_in_either_order`` and ``test_margin_refuses_by_name`` in ``tests/test_montecarlo.py``, and ``doc/optimiser_sky130_reference.rst``.
    * - C3
      - Acceptance by margin alone lets the study's noise decide, and taking the front's point of least corner error accepted a design 2.7 sigma worse at 3.0 V for 30 mV of a stretch row still about 190 mV short.
      - medium

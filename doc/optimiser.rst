@@ -123,9 +123,9 @@ Reference run
 
 The reference run compares the study with the methods that it replaces: equation (17) as printed (error = 0 at 3.3 V, with every other size of the equations' point), a study that minimises |error| at tt and 3.3 V alone, a study of the margin alone, and the two-objective study. The three studies share the trial count, the sample count, the seed and the constraints, so that every method's point meets the same rows. Each point is scored by the full capture bench at tt and 3.0 V on the same 300 confirmation seeds, and once at tt and 3.3 V, at ss_hot and ff_cold, at the six crossings of the specification's ranges, for acquisition at ss_hot and for the supply current at ff_cold, all on the schematic. The typical-only and the yield-only points are their studies' best feasible trials, and the two-objective point is the one that acceptance chose.
 
-The three studies ran unbroken in one run of ``minhold reference detector --kit sky130 --trials 100 --samples 32 --seed 1`` on commit 2e85a76, with the bias resistor on high poly, on six cores, which took 42 min. Acceptance and the scores below were run again by the same command on commit f207124, on eight cores in 20 min, after the extracted check was added, and the studies' trials were taken from storage unchanged. ``doc/optimiser_trials.csv`` holds every trial of the three studies: its parameters, objectives, constraints, Monte Carlo record, corner readings and sizes.
+The three studies ran unbroken in one run of ``minhold reference detector --kit sky130 --trials 100 --samples 32 --seed 1`` on commit 2e85a76, with the bias resistor on high poly, on six cores, which took 42 min. Acceptance and the scores below were run again by the same command on commit f207124, on eight cores in 20 min, after the extracted check was added, and the studies' trials were taken from storage unchanged. ``doc/optimiser_sky130_trials.csv`` holds every trial of the three studies: its parameters, objectives, constraints, Monte Carlo record, corner readings and sizes.
 
-.. include:: optimiser_reference.rst
+.. include:: optimiser_sky130_reference.rst
 
 Every method meets the yield row with all 300 samples, so the count does not separate them, while the margin does. Equation (17) as printed takes VGS3 by the square law and lets charging stop where MN1 is cut off rather than where it carries the pull-up current, and its point reads +37.2 mV at 3.3 V, past the held-error row. Its 3.0 V readings are the best centred (a worst reading of mean -6.6 mV and sigma 8.8 mV, falling into two groups as the worst reading changes sign), so it scores 9.57 sigma. The typical-only study's best point, trial 68, reads +5.6 mV at 3.3 V and 3.80 sigma at 3.0 V. The yield-only study reached 6.67 sigma (trial 88, 18 of its 40 feasible trials at 5 sigma or more) and, with its 3.0 V readings centred, 276.6 mV at ss_hot.
 

@@ -113,7 +113,7 @@ def main(argv=None):
                                                     "yield-only sizing on the same seeds, then accept as optimise does")
     study_options(command, kit_help)
 
-    command = commands.add_parser("trials", help="write doc/optimiser_trials.csv again from the stored studies of a "
+    command = commands.add_parser("trials", help="write doc/optimiser_KIT_trials.csv again from the stored studies of a "
                                                  "reference run")
     command.add_argument("block", choices=BLOCKS)
     command.add_argument("--kit", required=True, help=kit_help)
@@ -355,7 +355,8 @@ def _reference(arguments):
         print(f"{row['method']:10} {row['passes']:3d} of {row['samples']} ({row['wilson_low']:.3f} to "
               f"{row['wilson_high']:.3f}), mean {row['mean_mv']:.1f} mV, sigma {row['sigma_mv']:.2f} mV, tt "
               f"{row['tt_mv']:.1f}, ss_hot {row['ss_hot_mv']:.1f}, ff_cold {row['ff_cold_mv']:.1f} mV")
-    print(f"wrote {reference.CSV}, {reference.TABLE}, {reference.FRONT}, {reference.HISTOGRAM} and {path}")
+    files = reference.outputs(kit.name)
+    print(f"wrote {files['csv']}, {files['table']}, {files['front']}, {files['histogram']} and {path}")
     return 0
 
 

@@ -304,9 +304,10 @@ def offset_share():
     return OFFSET_SIGMA / (detector.thermal(REFERENCE_TEMP) * math.log(PNP_RATIO))
 
 
-def mismatch_sigma(path=None):
+def mismatch_sigma(kit, path=None):
     """The sigma (mV) of the worst 3.0 V readings of the two-objective method, the committed sizing, over the
     reference run's 300 confirmation seeds on the schematic."""
+    path = path or reference.outputs(kit)["csv"]
     rows = [row for row in reference.read_csv(blocks.get(BLOCK), path) if row["method"] == "both"]
     if len(rows) != 1 or not rows[0]["sigma_mv"]:
         raise LeverError("the reference table has no one sigma of the two-objective method")
@@ -352,7 +353,7 @@ def measure(kit, workers=None, folder="build/runs/levers", progress=None):
     decks += headroom_decks(sizes, kit, fits, resistors, currents["ss_hot"], corners["ss_hot"])
     figures = dict(zip((deck.name for deck in decks), ngspice.run(decks, f"{folder}/runs", workers, progress=progress)))
     found, table = measured(figures, corners, currents, passives, bases, *curves(sizes, fits, resistors, corners),
-                            mismatch_sigma())
+                            mismatch_sigma(kit))
     trimmed = [{"drop_v": drop, "error_1v6_mv": figure_of(figures, f"capture_trimmed_{drop:g}", "error_1v6_mv"),
                 "error_mv": figure_of(figures, f"capture_trimmed_{drop:g}", "error_mv"),
                 "headroom_v": corners["ss_hot"].vdd - figure_of(figures, f"acquire_trimmed_{drop:g}", "held"),

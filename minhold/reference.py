@@ -3,7 +3,7 @@ import io
 import json
 import statistics
 
-from . import devices, netlist, ngspice, optimise, sizing
+from . import devices, kits, netlist, ngspice, optimise, sizing
 
 METHODS = {
     "equations": "equations only, equation (17) as printed",
@@ -13,18 +13,23 @@ METHODS = {
 }
 # the Monte Carlo columns, which the block's own SCORES follow
 FIELDS = ("method", "trial", "samples", "passes", "wilson_low", "wilson_high", "mean_mv", "sigma_mv", "margin_z")
-CSV = sizing.ROOT / "doc" / "optimiser_reference.csv"
-TRIALS = sizing.ROOT / "doc" / "optimiser_trials.csv"
+DOC = sizing.ROOT / "doc"
+# the run's files in DOC, one set a kit
+OUTPUTS = {"csv": "optimiser_{stem}_reference.csv", "trials": "optimiser_{stem}_trials.csv",
+           "front": "optimiser_{stem}_front.png", "histogram": "optimiser_{stem}_histogram.png",
+           "table": "optimiser_{stem}_reference.rst"}
 OBJECTIVE_FIELDS = {"both": ("margin_z", "corner_error_mv"), "yield": ("margin_z",), "typical": ("typical_error_mv",)}
 RECORD_FIELDS = ("samples", "passes", "failed", "wilson_low", "wilson_high", "fitted_yield", "mean_mv", "sigma_mv",
                  "high_mean_mv", "high_sigma_mv", "low_mean_mv", "low_sigma_mv")
-FRONT = sizing.ROOT / "doc" / "optimiser_front.png"
-HISTOGRAM = sizing.ROOT / "doc" / "optimiser_histogram.png"
-TABLE = sizing.ROOT / "doc" / "optimiser_reference.rst"
 
 
 class ReferenceError(ValueError):
     pass
+
+
+def outputs(kit):
+    """{kind: path} of the files that a reference run writes for a kit."""
+    return {kind: DOC / name.format(stem=kits.stem(kit)) for kind, name in OUTPUTS.items()}
 
 
 def fields(block):
@@ -43,8 +48,7 @@ def score(block, method, sizes, kit, result, workers, folder, progress=None):
             **block.scores(found, method, sizes)}
 
 
-def write_csv(block, rows, command, run, path=None):
-    path = path or CSV
+def write_csv(block, rows, command, run, path):
     text = io.StringIO()
     text.write(f"# written by `{command}`; run it again rather than edit this file\n")
     text.write(f"# run: {run}\n")
@@ -97,10 +101,9 @@ def trial_rows(block, studies, corner_limit):
     return rows
 
 
-def write_trials(block, studies, sizes, command, corner_limit, path=None):
+def write_trials(block, studies, sizes, command, corner_limit, path):
     """Every trial of the studies as CSV, so that each trial-level figure of the Optimiser document can be checked;
     sizes, the equations' point, names the size columns."""
-    path = path or TRIALS
     text = io.StringIO()
     text.write(f"# written by `{command}` from the study storage; run it again rather than edit this file\n")
     writer = csv.DictWriter(text, trial_fields(block, sizes), lineterminator="\n", extrasaction="raise")
@@ -111,12 +114,12 @@ def write_trials(block, studies, sizes, command, corner_limit, path=None):
     return path
 
 
-def read_csv(block, path=None):
-    return sizing.read_rows(path or CSV, fields(block), ReferenceError, "reference table", "; run minhold reference",
+def read_csv(block, path):
+    return sizing.read_rows(path, fields(block), ReferenceError, "reference table", "; run minhold reference",
                             comments=2)
 
 
-def plot_front(trials, chosen, path=None):
+def plot_front(trials, chosen, path):
     """Corner error against the margin in sigmas of every feasible trial of the two-objective study."""
     import matplotlib
     matplotlib.use("Agg")
@@ -137,13 +140,12 @@ def plot_front(trials, chosen, path=None):
     axes.set_ylabel("larger |error| at ss_hot, ff_cold (mV)")
     axes.legend(fontsize=8)
     figure.tight_layout()
-    path = path or FRONT
     figure.savefig(path)
     pyplot.close(figure)
     return path
 
 
-def plot_histograms(block, results, path=None):
+def plot_histograms(block, results, path):
     """The 3.0 V worst reading of each sample, one panel a method."""
     import matplotlib
     matplotlib.use("Agg")
@@ -165,7 +167,6 @@ def plot_histograms(block, results, path=None):
                   transform=axes.transAxes, fontsize=7)
     panels[-1].set_xlabel("worst reading at tt, 3.0 V (mV)")
     figure.tight_layout()
-    path = path or HISTOGRAM
     figure.savefig(path)
     pyplot.close(figure)
     return path
@@ -175,7 +176,7 @@ def margin_of(result):
     return "" if result.margin_or_none is None else f", margin {result.margin:.2f} sigma"
 
 
-def table(block, rows, command, run, tried=(), where="schematic"):
+def table(block, rows, command, run, path, tried=(), where="schematic", figures=("front.png", "histogram.png")):
     """The reference table as reStructuredText, with the two figures."""
     heads = ("Method", "Yield at 3.0 V (Wilson 95 %)", "Mean mV", "Sigma mV", "Margin sigma",
              *(head for _, head, _ in block.SCORES))
@@ -200,12 +201,12 @@ def table(block, rows, command, run, tried=(), where="schematic"):
             lines.append(f"- trial {trial.number}, margin {trial.values[0]:.2f} sigma and corner error "
                          f"{trial.values[1]:.1f} mV in the study: {result.passes} "
                          f"of {result.count} passes (Wilson {low:.3f} to {high:.3f}){stopped}{margin_of(result)}")
-    lines += ["", f".. figure:: {FRONT.name}", "",
+    lines += ["", f".. figure:: {figures[0]}", "",
               "   Corner error against the margin at 3.0 V of the two-objective study's feasible trials.", "",
-              f".. figure:: {HISTOGRAM.name}", "",
+              f".. figure:: {figures[1]}", "",
               "   The worst reading of each of the 300 samples at tt and 3.0 V, for each method.", ""]
-    TABLE.write_text("\n".join(lines))
-    return TABLE
+    path.write_text("\n".join(lines))
+    return path
 
 
 def run_all(block, kit, trials, samples, seed, url, workers, command, run, progress=print):
@@ -239,11 +240,13 @@ def run_all(block, kit, trials, samples, seed, url, workers, command, run, progr
         rows.append({**score(block, method, sizes, kit.name, result, workers, folder / method, progress),
                      "trial": "" if trial is None else trial.number})
 
-    write_csv(block, rows, command, run)
-    write_trials(block, studies, base.sizes, command, optimise.corner_limit(block, kit.name))
-    table(block, rows, command, run, tried, optimise.confirmed_on(kit.name))
-    plot_front(optimise.finished(studies["both"]), chosen)
-    plot_histograms(block, results)
+    files = outputs(kit.name)
+    write_csv(block, rows, command, run, files["csv"])
+    write_trials(block, studies, base.sizes, command, optimise.corner_limit(block, kit.name), files["trials"])
+    table(block, rows, command, run, files["table"], tried, optimise.confirmed_on(kit.name),
+          (files["front"].name, files["histogram"].name))
+    plot_front(optimise.finished(studies["both"]), chosen, files["front"])
+    plot_histograms(block, results, files["histogram"])
     study = optimise.Study(block, studies["both"], url, seed, trials, samples, kit.name)
     path = optimise.write_sizing(base, chosen, accepted, study, kit, fits, resistors, command)
     return rows, tried, path
@@ -256,4 +259,5 @@ def stored_trials(block, kit, samples, seed, url, command):
     drawn = studies["both"].user_attrs.get("base")
     if drawn is None:
         raise ReferenceError(f"study {studies['both'].study_name} records no equations' point")
-    return write_trials(block, studies, json.loads(drawn), command, optimise.corner_limit(block, kit.name))
+    return write_trials(block, studies, json.loads(drawn), command, optimise.corner_limit(block, kit.name),
+                        outputs(kit.name)["trials"])

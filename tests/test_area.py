@@ -28,7 +28,7 @@ def doubled(devices):
 
 def trial_sizes(study, number):
     """The sizes of one trial of the committed trials file."""
-    lines = (ROOT / "doc" / "optimiser_trials.csv").read_text().split("\n")[1:]
+    lines = (ROOT / "doc" / "optimiser_sky130_trials.csv").read_text().split("\n")[1:]
     row, = [row for row in csv.DictReader(lines) if (row["study"], row["trial"]) == (study, str(number))]
     sizes = {}
     for key, value in row.items():

@@ -145,11 +145,11 @@ def test_offset_share_by_hand():
 
 
 def test_mismatch_sigma_reads_the_two_objective_row(tmp_path):
-    assert levers.mismatch_sigma() == pytest.approx(5.66941)
-    text = (sizing.ROOT / "doc" / "optimiser_reference.csv").read_text().replace("\nboth,", "\nother,")
+    assert levers.mismatch_sigma("sky130") == pytest.approx(5.66941)
+    text = (sizing.ROOT / "doc" / "optimiser_sky130_reference.csv").read_text().replace("\nboth,", "\nother,")
     (tmp_path / "reference.csv").write_text(text)
     with pytest.raises(levers.LeverError, match="no one sigma"):
-        levers.mismatch_sigma(tmp_path / "reference.csv")
+        levers.mismatch_sigma("sky130", tmp_path / "reference.csv")
 
 
 def test_basis_currents_against_the_resistor_fits():

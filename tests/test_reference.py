@@ -1,5 +1,4 @@
 import csv
-import functools
 import io
 import json
 from dataclasses import dataclass
@@ -23,9 +22,19 @@ HEADER = ("method,trial,samples,passes,wilson_low,wilson_high,mean_mv,sigma_mv,m
 @pytest.fixture(autouse=True)
 def outputs(tmp_path, monkeypatch):
     """Every file of the reference run under tmp_path, so that no test writes doc/."""
-    for name in ("CSV", "TRIALS", "FRONT", "HISTOGRAM", "TABLE"):
-        monkeypatch.setattr(reference, name, tmp_path / getattr(reference, name).name)
+    monkeypatch.setattr(reference, "DOC", tmp_path)
     return tmp_path
+
+
+def table_path():
+    return reference.outputs("sky130")["table"]
+
+
+def test_each_kit_has_its_own_files(outputs):
+    sky130, sg13g2 = reference.outputs("sky130"), reference.outputs("ihp-sg13g2")
+    assert sky130["csv"] == outputs / "optimiser_sky130_reference.csv"
+    assert sg13g2["trials"] == outputs / "optimiser_sg13g2_trials.csv"
+    assert not set(sky130.values()) & set(sg13g2.values())
 
 
 def row(method="both", trial=83, **changes):
@@ -124,8 +133,8 @@ def list_table(text):
 
 def test_table_puts_each_cell_under_its_heading(outputs):
     path = reference.table(DETECTOR, [row("equations", ""), row("typical", 0), row()], "minhold reference",
-                           "commit 1234567")
-    assert path == outputs / "optimiser_reference.rst"
+                           "commit 1234567", table_path())
+    assert path == outputs / "optimiser_sky130_reference.rst"
     heads, *rows = list_table(path.read_text())
     assert heads == HEADS and len(rows) == 3
     assert all(len(cells) == len(HEADS) for cells in rows)
@@ -143,10 +152,10 @@ def test_table_puts_each_cell_under_its_heading(outputs):
 
 def test_table_from_the_csv_reads_the_same(tmp_path):
     rows = [row("equations", ""), row("yield", 79, margin_z=-1.234)]
-    first = list_table(reference.table(DETECTOR, rows, "minhold reference", "commit 1234567").read_text())
+    first = list_table(reference.table(DETECTOR, rows, "minhold reference", "commit 1234567", table_path()).read_text())
     path = reference.write_csv(DETECTOR, rows, "minhold reference", "commit 1234567", tmp_path / "reference.csv")
     again = list_table(reference.table(DETECTOR, reference.read_csv(DETECTOR, path), "minhold reference",
-                                       "commit 1234567").read_text())
+                                       "commit 1234567", table_path()).read_text())
     assert again == first
     assert dict(zip(HEADS, first[2]))["Margin sigma"] == "-1.23"
 
@@ -167,7 +176,7 @@ def test_table_lists_the_trials_tried():
              (Point(5, (4.9, 270.9)), optimise.Refused({"held_error": -6.9, "acquisition": optimise.NO_VALUE,
                                                         "area": -100.0})),
              (Point(2, (3.0, 40.0)), batch(300))]
-    text = reference.table(DETECTOR, [row()], "minhold reference", "commit 1234567", tried,
+    text = reference.table(DETECTOR, [row()], "minhold reference", "commit 1234567", table_path(), tried,
                            "extracted netlist").read_text()
 
     # Wilson of 292 of 300, 10 of 18 and 300 of 300
@@ -180,7 +189,7 @@ def test_table_lists_the_trials_tried():
             "acquisition gave no value\n"
             "- trial 2, margin 3.00 sigma and corner error 40.0 mV in the study: 300 of 300 passes (Wilson 0.987 to "
             "1.000)\n") in text
-    untried = reference.table(DETECTOR, [row()], "minhold reference", "commit 1234567").read_text()
+    untried = reference.table(DETECTOR, [row()], "minhold reference", "commit 1234567", table_path()).read_text()
     assert "Trials confirmed" not in untried
 
 
@@ -312,14 +321,12 @@ def test_stored_trials(monkeypatch, tmp_path, outputs):
     studies = {objective: optimise.open_study(DETECTOR, objective, 1, 3, url)
                for objective in ("typical", "yield", "both")}
     fill(studies, monkeypatch, tmp_path)
-    monkeypatch.setattr(reference, "write_trials", functools.partial(reference.write_trials,
-                                                                     path=outputs / "stored.csv"))
     with pytest.raises(reference.ReferenceError, match="records no equations' point"):
         reference.stored_trials(DETECTOR, KIT, 3, 1, url, "minhold trials detector")
 
     studies["both"].set_user_attr("base", json.dumps(SIZES))
     path = reference.stored_trials(DETECTOR, KIT, 3, 1, url, "minhold trials detector")
-    assert path == outputs / "stored.csv"
+    assert path == outputs / "optimiser_sky130_trials.csv"
     found = list(csv.DictReader(io.StringIO(path.read_text().split("\n", 1)[1])))
     assert len(found) == 9 and [one["group"] for one in found[4:6]] == ["2", "1"]
     with pytest.raises(optimise.OptimiseError, match="no study detector_sky130_typical_seed2_samples3"):

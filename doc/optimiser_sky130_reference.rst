@@ -94,10 +94,10 @@ Trials taken in turn, in the order of acceptance, each confirmed on its extracte
 - trial 65, margin 4.92 sigma and corner error 270.9 mV in the study: refused on its extracted layout: acquisition gave no value, acquire_gap gave no value
 - trial 81, margin 4.54 sigma and corner error 260.8 mV in the study: 300 of 300 passes (Wilson 0.987 to 1.000)
 
-.. figure:: optimiser_front.png
+.. figure:: optimiser_sky130_front.png
 
    Corner error against the margin at 3.0 V of the two-objective study's feasible trials.
 
-.. figure:: optimiser_histogram.png
+.. figure:: optimiser_sky130_histogram.png
 
    The worst reading of each of the 300 samples at tt and 3.0 V, for each method.

@@ -42,7 +42,7 @@ The layout can be viewed with `klayout build/gds/detector.gds`, or in Magic with
 
 The equations take every transistor from its measured gate voltage at 19 drain currents a square, with its body effect and the share of its current left at lower drain voltages, so that the pair, the follower and the mirrors are right in moderate inversion and MN4 is right near the edge of saturation. Each sizing run measures two offsets and aims the equations below their sum. `model_offset_mv` is how far a DC balance of the schematic reads above the equations at tt and 3.3 V, with hold swept until MN1 carries the pull-up current, and is the error of the device model (-0.4 mV for the equations' sizing). `lag_offset_mv` is how far one capture run at tt and 3.3 V then reads above that balance, and is the lag of node a after each peak together with the wiring of the extracted netlist (-7.3 mV, so the capture reads below the balance). Both come from `minhold size detector --kit sky130 --calibrate build/extracted/detector.spice` on the equations' sizing of commit 96cae27, and the optimiser keeps them, because its study aims MN2 of every trial with them.
 
-`make optimise` runs `minhold optimise detector --kit sky130 --trials 100 --samples 32 --seed 1`, an Optuna study of the 3.0 V margin in sigmas and the error at ss_hot and ff_cold over the free sizes around the equations' point. It confirms the feasible trials in the order of the *Optimiser* document (the corner row met with 5 mV to spare, then a margin of 5 sigma or more, then the rest), replaces the sizing file by the first whose 300 fresh samples at tt and 3.0 V give at least 293 passes, and leaves it unchanged, with exit status 1, where none does. `make reference` runs the same study beside a typical-only and a yield-only study and the equations-only point, scores all four on the same 300 seeds, at the corners and at the crossings, writes `doc/optimiser_reference.rst` with its table and figures and `doc/optimiser_trials.csv` with every trial of the three studies, and then accepts as `make optimise` does. `minhold trials detector --kit sky130 --samples 32 --seed 1` writes the trials file again from the stored studies. Both then fit the accepted sizing's transistors at their own widths with `minhold characterise` and write its point again from those fits with `minhold size detector --kit sky130 --refresh`. `TRIALS`, `SAMPLES` and `SEED` set the counts. The studies are kept in `build/optimise/detector_sky130.db`, so a stopped run goes on where it stopped, and `--storage URL` names any other Optuna storage, which several machines can share. `doc/optimiser.rst` describes the study and the reference run.
+`make optimise` runs `minhold optimise detector --kit sky130 --trials 100 --samples 32 --seed 1`, an Optuna study of the 3.0 V margin in sigmas and the error at ss_hot and ff_cold over the free sizes around the equations' point. It confirms the feasible trials in the order of the *Optimiser* document (the corner row met with 5 mV to spare, then a margin of 5 sigma or more, then the rest), replaces the sizing file by the first whose 300 fresh samples at tt and 3.0 V give at least 293 passes, and leaves it unchanged, with exit status 1, where none does. `make reference` runs the same study beside a typical-only and a yield-only study and the equations-only point, scores all four on the same 300 seeds, at the corners and at the crossings, writes `doc/optimiser_KIT_reference.rst` with its table and figures and `doc/optimiser_KIT_trials.csv` with every trial of the three studies, and then accepts as `make optimise` does. `minhold trials detector --kit sky130 --samples 32 --seed 1` writes the trials file again from the stored studies. Both then fit the accepted sizing's transistors at their own widths with `minhold characterise` and write its point again from those fits with `minhold size detector --kit sky130 --refresh`. `TRIALS`, `SAMPLES` and `SEED` set the counts. The studies are kept in `build/optimise/detector_sky130.db`, so a stopped run goes on where it stopped, and `--storage URL` names any other Optuna storage, which several machines can share. `doc/optimiser.rst` describes the study and the reference run.
 
 | Command | Result |
 |---|---|
@@ -54,7 +54,7 @@ The equations take every transistor from its measured gate voltage at 19 drain c
 | `minhold sim detector capture --kit sky130 --samples 100` | a Monte Carlo batch of the capture bench at a sign-off corner or crossing (`--corner`, `--vdd`), with its count, Wilson interval and normal-fit yield |
 | `minhold optimise detector --kit sky130 --trials N --samples N --seed N` | the two-objective study and its acceptance; `--resume` goes on with a stopped study, which must exist |
 | `minhold reference detector --kit sky130 --trials N --samples N --seed N` | the four methods scored side by side, and the acceptance |
-| `minhold trials detector --kit sky130 --samples N --seed N` | `doc/optimiser_trials.csv` from the three stored studies of a reference run |
+| `minhold trials detector --kit sky130 --samples N --seed N` | `doc/optimiser_KIT_trials.csv` from the three stored studies of a reference run |
 | `minhold levers detector --kit sky130` | the corner study's slopes, map, best points and checks in `doc/corner_study_*` |
 | `minhold crossings detector --kit sky130` | `doc/detector_sky130_crossings.csv` from the runs of `make crossings` |
 | `minhold datasheet detector --kit sky130` | `doc/detector_sky130.rst` from the last whole sign-off run, the crossings file and the notes |
