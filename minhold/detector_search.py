@@ -191,7 +191,8 @@ def judge(figures, rows, area, margins=True, capture=STUDY_BENCH):
         "acquire_gap": NO_VALUE if not gaps or None in gaps else max(abs(gap) for gap in gaps) - gap_limit,
         "droop": worst("droop_", "droop_mv_per_ms", rows["droop"]),
         "supply_current": worst("supply_", "idd_ua", rows["supply_current"]),
-        "area": past(area, rows["area"]),
+        # a kit whose specification bounds no area yet, as SG13G2's before its layout, is held to nothing here
+        "area": past(area, rows["area"]) if "area" in rows else 0.0,
     }
 
 
