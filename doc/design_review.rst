@@ -1,7 +1,7 @@
 Design review
 =============
 
-*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6, X1 to X5 and L1 to L7. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
+*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6, X1 to X5 and L1 to L7. The last section records what the SG13G2 kit's LVS extracts for MN3 in an isolated p-well. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
 
 Findings R1 to R9
 -----------------
@@ -480,3 +480,35 @@ The corner study split the topology into a core with three gate nets and the res
      - Not fixed here. The plan is not the project's to edit. The *Corner study* document gives the crossings of the best point beside the corner row, and the datasheet prints the crossings of the signed-off design.
      - None.
 
+
+Isolated p-well on SG13G2
+-------------------------
+
+The SG13G2 layout release needs MN3 in an isolated p-well, with its body on its own source (net out). A probe drew an sg13_hv_nmos (1 um by 1 um, ThickGateOx) in KLayout Python without the kit's PCells, with a p+ body tap strapped to the source, an n-well ring 1.2 um wide around a 7 um by 5 um hole, nBuLay over the hole grown by 0.65 um as in the kit's isolbox cell, and a p+ substrate tap outside. It then ran the kit's KLayout LVS (``libs.tech/klayout/tech/lvs/run_lvs.py``, flat, default options) against SPICE netlists of M lines. The probe's drawing script and netlists are not part of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 14 36
+
+   * - Layout
+     - Schematic body
+     - Result
+     - Extracted transistor
+   * - isolated p-well
+     - out
+     - match
+     - ``M$1 out g d out sg13_hv_nmos L=1u W=1u``
+   * - plain substrate, body tap on vss
+     - vss
+     - match
+     - ``M$1 out g d vss sg13_hv_nmos L=1u W=1u``
+   * - isolated p-well
+     - vss
+     - mismatch
+     - ``M$1 out g d out sg13_hv_nmos L=1u W=1u``
+   * - the same ring without nBuLay
+     - out
+     - mismatch, body and substrate shorted
+     - ``M$1 out|vss g d out|vss sg13_hv_nmos L=1u W=1u``
+
+The kit's LVS therefore extracts the follower with a body of its own, and needs no marker layer for it. The deck cuts the substrate net out where nBuLay overlaps a hole of the n-well (``general_derivations.lvs``), so by the deck's expressions the ring must be closed and nBuLay must cover the whole hole. A broken ring or a short nBuLay was not drawn. The ring's tie to vdd and the substrate's tie to vss carry no device, so this LVS does not check them. The kit's isolbox device did not bring them into the comparison, because the deck connects nBuLay to no other layer. The layout release needs its own check of both ties. The kit's DRC (``run_drc.py``, density left out) found no isolation rule hit on the isolated cell (NBL.a to NBL.f, NW.b, NW.b1, NW.f1, PWB.e and PWB.e1), and one LU.d hit, because the probe's n+ tie ring had contacts on one side only. The real MN3 size, hierarchical LVS and X lines in the schematic were not tried.

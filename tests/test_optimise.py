@@ -484,6 +484,13 @@ def test_area_just_past_its_limit():
     assert DETECTOR.judge(figures(), ROWS, 19999.99)["area"] <= 0
 
 
+def test_area_without_a_row_holds_nothing():
+    rows = spec.rows(spec.configuration("detector", "ihp-sg13g2"))
+    assert "area" not in rows
+    assert DETECTOR.judge(figures(), rows, 1e6)["area"] == 0.0
+    assert DETECTOR.judge(figures(), rows, 1e6)["supply_current"] <= 0
+
+
 @pytest.mark.parametrize("missing, constraint", [
     ("acquire_tt__time_us", "acquisition"), ("acquire_tt__gap_mv", "acquire_gap"),
     ("supply_ss_hot__idd_ua", "supply_current"), ("capture_short_tt__error_mv", "held_error"),
