@@ -143,7 +143,7 @@ def _netlist(arguments):
 def _characterise(arguments):
     kits.get(arguments.kit)
     command = f"minhold characterise --kit {arguments.kit}"
-    sizes = devices.SIZES
+    sizes = devices.sizes(arguments.kit)
     if arguments.lengths:
         command += " --lengths " + " ".join(f"{length:g}" for length in arguments.lengths)
         sizes = [(device, length) for device in devices.POLARITY for length in arguments.lengths]

@@ -139,8 +139,9 @@ def section(block, kit, path=None, config=None, limits=None):
                               "limits file")
     limits = {row["name"]: row for row in limits["spec"]}
     corners = corners_of(config or sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}_crossings.toml")
+    known = kits.get(kit)
     passives = [corner["name"] for corner in corners if corner["process"] != "tt"
-                and corner.get("res") != {"ss": "high", "ff": "low"}[corner["process"]]]
+                and corner.get("res") != known.passive({"ss": "high", "ff": "low"}[corner["process"]])]
     rows = table(values, corners, passives)
     missed = misses(rows, limits)
     verdict = (f"The crossings miss {', '.join(missed)}." if missed else "Every binding row that the crossings reach "
@@ -150,7 +151,8 @@ def section(block, kit, path=None, config=None, limits=None):
     lines = ["Crossings", "---------", "",
              "The specification's ranges allow process, temperature, supply and passives to cross in ways that its "
              "three corners do not hold. The shortest benches were run once at six such crossings, outside CI, "
-             "on the netlist extracted from the layout. The specification binds the held error at tt and 3.3 V "
+             f"on {'the netlist extracted from the layout' if known.layout else 'the schematic'}. The specification "
+             "binds the held error at tt and 3.3 V "
              "only and droop at 27 C only, so the held error and the droop at a crossing's own temperature are "
              "figures for the design and not rows. " + verdict, "",
              f"The figures come from ``{made[0]}`` on {made[1]}, which runs ``signoff sim "

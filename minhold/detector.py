@@ -634,7 +634,7 @@ def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0)
     unit = round(math.sqrt(CAP_UNIT_VALUE / kits.get(fits.kit).device("mim").density), 1)
     sizes = {
         "MN1": mos(PAIR_WIDTH, PAIR_LENGTH),
-        "MN2": {"w": hold_width, "l": HOLD_SIDE_LENGTH, "nf": 1},
+        "MN2": {"w": hold_width, "l": kits.within(fits.kit, "nmos", HOLD_SIDE_LENGTH), "nf": 1},
         "MP1": {"w": LOAD_WIDTH, "l": LOAD_LENGTH, "nf": 1},
         "MP2": {"w": LOAD_WIDTH * CHARGE_RATIO, "l": LOAD_LENGTH, "nf": CHARGE_RATIO},
         "C": {"w": unit, "l": unit, "m": CAP_UNITS},
@@ -713,7 +713,7 @@ def design(fits, resistors, coefficients, offset=0.0):
     sizes["MN2"]["w"] = solve_hold_side(sizes, fits, resistors, target - offset)
     found, centre = window(sizes, models(fits, sizes, "tt"), models(fits, sizes, "tt_low"),
                            resistance_at(sizes, resistors, "tt"), coefficients, fits.kit)
-    sizes["MN2"] = mos(sizes["MN2"]["w"], HOLD_SIDE_LENGTH)
+    sizes["MN2"] = mos(sizes["MN2"]["w"], sizes["MN2"]["l"])
     return Design(sizes, found, centre, checks(sizes, fits, resistors), equations_only(sizes, fits, resistors))
 
 

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from . import benches, detector, montecarlo, ngspice, sizing, spec
+from . import benches, detector, kits, montecarlo, ngspice, sizing, spec
 from .detector import YIELD_LIMIT, DesignError, area
 from .optimise import NO_VALUE, OptimiseError, past
 
@@ -79,12 +79,17 @@ def parameter_names():
     return [*RATIOS, *(f"{name}_fingers" for name in FINGERS), "hold_side_length"]
 
 
-def suggest(trial):
+def hold_side_lengths(kit):
+    """The lengths that MN2 is drawn at, each cut to the kit's longest."""
+    return tuple(dict.fromkeys(kits.within(kit.name, "nmos", length) for length in HOLD_SIDE_LENGTHS))
+
+
+def suggest(trial, kit):
     """The trial's point in the search space."""
     params = {name: trial.suggest_float(name, low, high, log=True) for name, (low, high) in RATIOS.items()}
     params.update({f"{name}_fingers": trial.suggest_int(f"{name}_fingers", low, high)
                    for name, (low, high) in FINGERS.items()})
-    params["hold_side_length"] = trial.suggest_categorical("hold_side_length", HOLD_SIDE_LENGTHS)
+    params["hold_side_length"] = trial.suggest_categorical("hold_side_length", hold_side_lengths(kit))
     return params
 
 

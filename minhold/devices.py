@@ -15,6 +15,11 @@ CHARGE = 1.602176634e-19
 # lengths of the detector's design rules, in um
 WIDTH = 4.0
 SIZES = (("nmos", 1.0), ("nmos", 2.0), ("nmos", 8.0), ("nmos", 20.0), ("pmos", 0.5), ("pmos", 4.0))
+
+
+def sizes(kit):
+    """The lengths of the design rules that a kit's devices allow, each cut to the kit's longest."""
+    return tuple(dict.fromkeys((device, kits.within(kit, device, length)) for device, length in SIZES))
 CORNERS = (
     ngspice.Corner("tt_27", "tt", temp=27.0),
     ngspice.Corner("ss_m40", "ss", temp=-40.0),

@@ -166,10 +166,11 @@ SG13G2 = Kit(
     instance="@n.{path}.n{model}",
     drain="ids",
     devices={
+        # the bounds of the kit's own device generators (sg13g2_tech.json)
         "nmos": Device("sg13_hv_nmos", "w={w:g}u l={l:g}u ng={nf:d}", "mos",
-                       {"l": (0.45, 20.0), "finger": (0.3, 100.0)}),
+                       {"l": (0.45, 10.0), "finger": (0.3, 10.0)}),
         "pmos": Device("sg13_hv_pmos", "w={w:g}u l={l:g}u ng={nf:d}", "mos",
-                       {"l": (0.4, 20.0), "finger": (0.3, 100.0)}),
+                       {"l": (0.4, 10.0), "finger": (0.3, 10.0)}),
         "mim": Device("cap_cmim", "w={w:g}u l={l:g}u m={m:d}", "cap",
                       {"l": (1.14, 30.0), "w": (1.14, 30.0)}, density=1.5e-15),
         "hires": Device("rhigh", "w=0.5u l={l:g}u", "res", {"segment": (0.96, 200.0)}, width=0.5),
@@ -186,6 +187,11 @@ SG13G2 = Kit(
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
+
+
+def within(name, generic, length):
+    """A length of the design rules, cut to the longest that the kit's device allows."""
+    return min(length, get(name).device(generic).limits["l"][1])
 
 
 def stem(name):

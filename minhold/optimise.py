@@ -199,7 +199,7 @@ def objective_of(block, objective, base, fits, resistors, kit, samples, workers,
     seeds = montecarlo.study_seeds(samples)
 
     def run(trial):
-        params = block.suggest(trial)
+        params = block.suggest(trial, kit)
         try:
             sizes = block.candidate(base, params, fits, resistors, kit)
         except (block.DesignError, sizing.SizingError) as error:

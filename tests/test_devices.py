@@ -245,7 +245,7 @@ def test_fits_file_of_another_kit_is_refused(tmp_path):
 @pytest.mark.parametrize("kit", sorted(kits.KITS))
 def test_kept_fits_file_loads(kit):
     fits = devices.load_fits(kit)
-    for device, length in devices.SIZES:
+    for device, length in devices.sizes(kit):
         for corner in devices.CORNERS:
             assert (device, length, devices.WIDTH, corner.name) in fits
 

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from minhold import kits, netlist, ngspice, sizing
+from minhold import detector_search, devices, kits, netlist, ngspice, sizing
 
 SG13G2 = kits.get("ihp-sg13g2")
 
@@ -135,3 +135,17 @@ def test_file_names_use_the_kit_stem():
     assert kits.named("sg13g2") is SG13G2 and kits.named("nokit") is None
     with pytest.raises(kits.KitError, match="nokit"):
         kits.stem("nokit")
+
+
+# lengths of the design rules within the kit's devices
+def test_rule_lengths_are_cut_to_the_kit():
+    assert devices.sizes("sky130") == devices.SIZES
+    assert ("nmos", 10.0) in devices.sizes(SG13G2.name) and ("nmos", 20.0) not in devices.sizes(SG13G2.name)
+    assert kits.within(SG13G2.name, "nmos", 10.01) == 10.0 and kits.within(SG13G2.name, "nmos", 9.99) == 9.99
+    assert detector_search.hold_side_lengths(SG13G2) == (8.0, 10.0)
+    assert detector_search.hold_side_lengths(kits.get("sky130")) == detector_search.HOLD_SIDE_LENGTHS
+
+
+def test_sg13g2_sizing_within_the_kit():
+    sizes = sizing.load(sizing.path_of("detector", SG13G2.name), "detector")["devices"]
+    assert all(size["l"] <= 10.0 and size["w"] / size["nf"] <= 10.0 for name, size in sizes.items() if name[0] == "M")

@@ -2,7 +2,7 @@
 
 minhold sizes the asymmetric CMOS peak-and-hold detector of *CMOS Voltage Peak Detector* (section 3, figure 9) for yield rather than for the typical corner, and builds the views that sign it off. The detector balances the overdrive of its input pair against the gate-source voltage of its output follower. The two are unlike quantities, so the held error moves with threshold spread, process corner and supply, and a sizing that only zeroes the typical error at 3.3 V loses yield at 3.0 V.
 
-The tool fits the kit's 3.3 V devices from ngspice sweeps, sizes the detector from equations (1) to (17) of the report with those fits, writes one netlist topology for a chosen kit, and feeds the same sizing to a Magic layout generator. The sign-off of every block is made by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows that are not met yet stand in `signoff/pending` with their figures.
+The tool fits the kit's 3.3 V devices from ngspice sweeps, sizes the detector from equations (1) to (17) of the report with those fits, writes one netlist topology for SKY130 or SG13G2, and feeds the SKY130 sizing to a Magic layout generator. The sign-off of every block is made by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows that are not met yet stand in `signoff/pending` with their figures.
 
 ## Use
 
@@ -12,7 +12,7 @@ Install the tool and sign off the committed SKY130 detector:
 
 This renders the netlist and the layout of the committed sizing, `designs/detector/sky130.toml`, into `build/` and runs the sign-off on them. It changes no committed file. Run the tests with `make test`.
 
-`make size` sizes the detector again from the equations. It runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. The committed sizing is the optimiser's accepted point, which the datasheet describes, and `make size` refuses to replace it unless it is run as `make size REPLACE=1` (`minhold size` takes `--replace-optimised`). The refusal comes after the first characterisation, which fits the committed sizing's transistors again and leaves the fits file as committed. `make optimise` then refines the equations' sizing again. `make` alone renders the netlist and the layout from the committed sizing into `build/`.
+`make size` sizes the detector again from the equations. It runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. The committed sizing is the optimiser's accepted point, which the datasheet describes, and `make size` refuses to replace it unless it is run as `make size REPLACE=1` (`minhold size` takes `--replace-optimised`). The refusal comes after the first characterisation, which fits the committed sizing's transistors again and leaves the fits file as committed. `make optimise` then refines the equations' sizing again. `make` alone renders both kits' netlists and the SKY130 layout from the committed sizings into `build/`.
 
 `make signoff` runs `signoff run signoff/detector_sky130.toml`, which prints its verdict as its last line and leaves its results in `build/signoff/detector_sky130/`. Every run empties that folder first.
 
@@ -59,9 +59,13 @@ The equations take every transistor from its measured gate voltage at 19 drain c
 | `minhold crossings detector --kit sky130` | `doc/detector_sky130_crossings.csv` from the runs of `make crossings` |
 | `minhold datasheet detector --kit sky130` | `doc/detector_sky130.rst` from the last whole sign-off run, the crossings file and the notes |
 
+## SG13G2
+
+The same topology is rendered for SG13G2 from `designs/detector/sg13g2.toml`, with sg13_hv_nmos and sg13_hv_pmos, cap_cmim and rhigh, and sized by the same commands with `--kit ihp-sg13g2` (`KIT=ihp-sg13g2` for make). Its layout is a later release, so `make size KIT=ihp-sg13g2` aims the last sizing on the schematic of the committed sizing rather than on an extracted netlist, and `signoff run signoff/detector_sg13g2.toml` holds every row on the schematic through its ROW/schematic item, with the rows that need the layout on `signoff/pending`. The file names carry the kit's stem, so its fits are `designs/fits/sg13g2.toml`, its netlist `build/netlist/sg13g2/detector.spice`, its studies `build/optimise/detector_sg13g2.db` and its reference run `doc/optimiser_sg13g2_reference.rst`. The models are loaded as signoff loads them, from the kit's corner libraries with its PSP and r3_cmc OSDI modules, and the passive corners low and high are the kit's bcs and wcs.
+
 ## Requirements
 
-Python 3.11 or later with NumPy, SciPy, Optuna and Matplotlib (which the install command fetches), ngspice, Magic, Netgen and KLayout on the path, the SKY130 kit under `$PDK_ROOT`, and `signoff`.
+Python 3.11 or later with NumPy, SciPy, Optuna and Matplotlib (which the install command fetches), ngspice with OSDI support, Magic, Netgen and KLayout on the path, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`.
 
 ## Layout of the repository
 
@@ -69,10 +73,10 @@ Python 3.11 or later with NumPy, SciPy, Optuna and Matplotlib (which the install
 |---|---|
 | `minhold/` | the tool |
 | `designs/detector/detector.spice` | the topology, a core with three gate nets and the resistor bias that drives them, with generic devices |
-| `designs/detector/sky130.toml` | the sizing, written by the tool |
-| `designs/fits/sky130.toml` | the device fits, written by the tool |
+| `designs/detector/sky130.toml`, `designs/detector/sg13g2.toml` | the sizings, written by the tool |
+| `designs/fits/sky130.toml`, `designs/fits/sg13g2.toml` | the device fits, written by the tool |
 | `benches/detector/` | the capture, acquire, droop and supply benches, the short capture bench of the optimiser's study, and the lever bench of the corner study |
 | `layout/sky130/detector.tcl` | the Magic layout generator |
-| `signoff/` | the sign-off configuration, the crossings configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of both kits, the crossings configuration, the locked limits and the pending list |
 | `tests/` | pytest, with the inputs that the tests read in `tests/cases/` and the planted bugs in `tests/faults/` |
 | `doc/` | the datasheet with its crossings file and notes, the optimiser's method and reference run, the corner study, the design review table and the CI time |
