@@ -19,8 +19,12 @@ TEMPER = re.compile(r"\(1\+(\w+)\*\(temper-(\w+)\)\+(\w+)\*\(temper-\2\)\*\(temp
 
 def resistor_coefficients(kit, device, corner="typ"):
     """tc1, tc2 and reference temperature (C) of the card that carries a kit resistor's body, at a passive corner."""
-    if corner not in kit.passives:
-        raise FitError(f"kit {kit.name} has no passive corner {corner!r}: only {', '.join(kit.passives)}")
+    try:
+        kit.passive(corner)
+    except kits.KitError as error:
+        raise FitError(str(error)) from None
+    if kit.name == "ihp-sg13g2":
+        return _r3_card(kit, device)
     try:
         lines = kit.models("tt", corner, corner)
         folder = kit.root / "libs.tech/combined"
@@ -61,6 +65,30 @@ def resistor_coefficients(kit, device, corner="typ"):
     if name in models:
         return _card(models[name], scope, device)
     raise FitError(f"{device}: no resistor of that name in kit {kit.name}")
+
+
+# the kit's resistors are subcircuits around one r3_cmc card each, with plain numbers for tc1 and tc2
+R3_FILE = "libs.tech/ngspice/models/resistors_mod.lib"
+
+
+def _r3_card(kit, device):
+    path = kit.root / R3_FILE
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    text = path.read_text(errors="replace").lower()
+    body = re.search(rf"^\.subckt\s+{re.escape(device.lower())}\s(.*?)^\.ends", text, re.S | re.M)
+    if not body:
+        raise FitError(f"{device}: no resistor of that name in kit {kit.name}")
+    card = re.search(r"^\.model\s+\S+\s+r3_cmc\s*$((?:\s*^\+.*$)*)", body[1], re.M)
+    if not card:
+        raise FitError(f"{device}: subcircuit {device} has no r3_cmc card")
+    found = {}
+    for line in card[1].split("\n"):
+        if match := re.match(r"\s*\+\s*(tc1|tc2|tnom)\s*=\s*([-+0-9.e]+)\s*(?:;.*)?$", line):
+            found[match[1]] = float(match[2])
+    if "tc1" not in found or "tc2" not in found:
+        raise FitError(f"{device}: its r3_cmc card gives no tc1 and tc2")
+    return found["tc1"], found["tc2"], found.get("tnom", NOMINAL)
 
 
 def _read_library(path, texts, models, circuits):

@@ -70,7 +70,9 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
              f"is tied to its source. {origin(sized)}", "",
              f"The figures below were measured by ``signoff run signoff/{block}_{kits.stem(kit)}.toml`` (signoff "
              f"{report.get('version', 'of unknown version')}, verdict {report['verdict']}) on the sources of "
-             f"{commit()}, on the netlist extracted from the layout unless a row says schematic.", "",
+             f"{commit()}, " + ("on the netlist extracted from the layout unless a row says schematic."
+                                if kits.get(kit).layout else "on the schematic, because the layout is a later release."),
+             "",
              "Ports", "-----", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Port", "     - Direction", "     - Function"]
     for port, direction, function in PORTS:

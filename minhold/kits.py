@@ -66,6 +66,8 @@ class Kit:
         res, cap = self.passive(res), self.passive(cap)
         if self.name == "ihp-sg13g2":
             return self._corner_libraries(process, res, cap, mismatch)
+        if self.name != "sky130":
+            raise KitError(f"kit {self.name}: model loading is not written yet")
         library = self.root / "libs.tech/combined/sky130.lib.spice"
         if not library.exists():
             raise KitError(f"kit {self.name}: {library} is missing")

@@ -180,3 +180,27 @@ def test_origin_refuses_a_garbled_record(change):
         record.pop("trial")
     with pytest.raises(datasheet.DatasheetError, match="optimiser table is garbled"):
         datasheet.origin({"optimiser": record})
+
+
+def test_sg13g2_crossings_read_their_own_passive_corners(tmp_path):
+    config = ROOT / "signoff" / "detector_sg13g2_crossings.toml"
+    text = "\n".join(crossings.section("detector", "ihp-sg13g2", crossing_file(tmp_path), config))
+    ss_hot_low = text.split("   * - ss_hot_low")[1].split("   * - ")[0]
+    ss_cold = text.split("   * - ss_cold")[1].split("   * - ")[0]
+    assert "- bcs" in ss_hot_low and "0.00346 and 0.0019 mV/ms" in ss_hot_low
+    assert "- wcs" in ss_cold and "not run" in ss_cold
+    assert "outside CI, on the schematic." in text
+    assert "on the netlist extracted from the layout." in section(crossing_file(tmp_path))
+
+
+def test_sg13g2_datasheet_says_schematic(tmp_path):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASES / "signoff_report.json", tmp_path / "report.json")
+    shutil.copy(CASES / "signoff_values.csv", tmp_path / "spec" / "values.csv")
+    notes = tmp_path / "notes.rst"
+    notes.write_text("Notes\n-----\n\nMP2 charges the hold node.\n")
+    limits = ROOT / "signoff" / "detector_sg13g2.limits.toml"
+    config = ROOT / "signoff" / "detector_sg13g2_crossings.toml"
+    text = datasheet.render("detector", "ihp-sg13g2", tmp_path, limits, crossing_file(tmp_path), config, notes)
+    assert "on the schematic, because the layout is a later release." in text
+    assert "signoff run signoff/detector_sg13g2.toml" in text

@@ -197,3 +197,57 @@ def test_missing_parameter_file_is_refused(copied):
     with pytest.raises(devices.FitError, match="parameters_res_high.spice is missing"):
         cards.resistor_coefficients(KIT, "sky130_fd_pr__res_xhigh_po_0p35", "high")
     cards.resistor_coefficients(KIT, "sky130_fd_pr__res_xhigh_po_0p35", "low")
+
+
+# SG13G2: each resistor is a subcircuit around one r3_cmc card, which the OSDI model applies
+SG13G2 = kits.get("ihp-sg13g2")
+SG13G2_RESISTORS = ("rhigh", "rppd", "rsil")
+SG13G2_PASSIVES = ("typ", "wcs", "bcs")
+
+
+def sg13g2_deck(device, passive, temp):
+    lines = [f"V1 a 0 {DRIVE:g}", f"X1 a c 0 {device} w=1u l={LENGTH:g}u", "Vsense c 0 0", ".control", "op",
+             f"let ohms = {DRIVE:g} / abs(i(vsense))", "print ohms", ".endc"]
+    corner = ngspice.Corner(f"{passive}_{temp:g}", "tt", temp=temp, res=passive, cap=passive)
+    return ngspice.Deck(f"{device}_{passive}_{temp:g}", "\n".join(lines), corner=corner, kit=SG13G2.name,
+                        wants=("ohms",))
+
+
+@pytest.fixture(scope="module")
+def sg13g2_measured(tmp_path_factory):
+    requests = [(device, passive, temp) for device in SG13G2_RESISTORS for passive in SG13G2_PASSIVES
+                for temp in TEMPS]
+    results = ngspice.run([sg13g2_deck(*request) for request in requests], tmp_path_factory.mktemp("sg13g2"), WORKERS)
+    return dict(zip(requests, results))
+
+
+# the heads carry their own coefficient (tc1rc), which moves rppd's change by under 0.5 % at this length
+@pytest.mark.parametrize("device", SG13G2_RESISTORS)
+@pytest.mark.parametrize("passive", SG13G2_PASSIVES)
+def test_sg13g2_temperature_change_follows_the_card(sg13g2_measured, device, passive):
+    cold, hot = (sg13g2_measured[device, passive, temp] for temp in TEMPS)
+    change = hot["ohms"] / cold["ohms"] - 1
+    expected = ratio(*cards.resistor_coefficients(SG13G2, device, passive)) - 1
+    assert change == pytest.approx(expected, rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("device, figures", [("rhigh", (-2300e-6, 2.1e-6, 27.0)), ("rppd", (170e-6, 0.4e-6, 27.0)),
+                                             ("rsil", (3100e-6, 0.3e-6, 27.0))])
+def test_sg13g2_cards_are_read(device, figures):
+    assert cards.resistor_coefficients(SG13G2, device) == pytest.approx(figures)
+
+
+def test_sg13g2_missing_resistor_or_card_is_refused(tmp_path, monkeypatch):
+    with pytest.raises(devices.FitError, match="rnone: no resistor"):
+        cards.resistor_coefficients(SG13G2, "rnone")
+    folder = tmp_path / SG13G2.pdk / "libs.tech/ngspice/models"
+    folder.mkdir(parents=True)
+    text = (SG13G2.root / cards.R3_FILE).read_text()
+    assert text.count("+tc1=-2300e-6") == 1
+    (folder / "resistors_mod.lib").write_text(text.replace("+tc1=-2300e-6", "+tc3=-2300e-6"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(devices.FitError, match="rhigh: its r3_cmc card gives no tc1 and tc2"):
+        cards.resistor_coefficients(SG13G2, "rhigh")
+    (folder / "resistors_mod.lib").unlink()
+    with pytest.raises(devices.FitError, match="resistors_mod.lib is missing"):
+        cards.resistor_coefficients(SG13G2, "rhigh")
