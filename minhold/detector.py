@@ -571,7 +571,6 @@ def capacitance(sizes, kit):
     return kits.get(kit).device("mim").density * unit["w"] * unit["l"] * unit["m"]
 
 
-
 def settling(sizes, model, resistance, supply, kit, step=2e-9, limit=20e-6):
     """Time for a hold 1 V below its settled value to come within 20 mV of it with the input at 1.6 V, the pair
     handing IB over from MN1 to MN2 on the way and MP2 leaving saturation near vdd, then the follower's own

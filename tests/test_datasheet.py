@@ -139,12 +139,18 @@ def test_section_refuses_a_missing_value(tmp_path):
         section(path)
 
 
-def test_datasheet_holds_the_crossings_and_the_notes(tmp_path):
+def signoff_run(tmp_path):
+    """A sign-off run's folder from the case files, and a notes file beside it."""
     (tmp_path / "spec").mkdir()
     shutil.copy(CASES / "signoff_report.json", tmp_path / "report.json")
     shutil.copy(CASES / "signoff_values.csv", tmp_path / "spec" / "values.csv")
     notes = tmp_path / "notes.rst"
     notes.write_text("Notes\n-----\n\nMP2 charges the hold node.\n")
+    return notes
+
+
+def test_datasheet_holds_the_crossings_and_the_notes(tmp_path):
+    notes = signoff_run(tmp_path)
     text = datasheet.render("detector", "sky130", tmp_path, LIMITS, crossing_file(tmp_path), CONFIG, notes)
     assert "Crossings\n---------" in text and "MP2 charges the hold node." in text
     with pytest.raises(datasheet.DatasheetError, match="notes"):
@@ -194,11 +200,7 @@ def test_sg13g2_crossings_read_their_own_passive_corners(tmp_path):
 
 
 def test_sg13g2_datasheet_says_schematic(tmp_path):
-    (tmp_path / "spec").mkdir()
-    shutil.copy(CASES / "signoff_report.json", tmp_path / "report.json")
-    shutil.copy(CASES / "signoff_values.csv", tmp_path / "spec" / "values.csv")
-    notes = tmp_path / "notes.rst"
-    notes.write_text("Notes\n-----\n\nMP2 charges the hold node.\n")
+    notes = signoff_run(tmp_path)
     limits = ROOT / "signoff" / "detector_sg13g2.limits.toml"
     config = ROOT / "signoff" / "detector_sg13g2_crossings.toml"
     text = datasheet.render("detector", "ihp-sg13g2", tmp_path, limits, crossing_file(tmp_path), config, notes)
