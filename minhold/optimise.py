@@ -40,7 +40,7 @@ class OptimiseError(ValueError):
 
 # storage
 
-def default_storage(block, kit="sky130"):
+def default_storage(block, kit):
     return sizing.ROOT / "build" / "optimise" / f"{block.NAME}_{kits.stem(kit)}.db"
 
 
@@ -391,7 +391,7 @@ class Study:
     seed: int
     trials: int
     samples: int
-    kit: str = "sky130"
+    kit: str
 
 
 def refresh(block, kit, fits, resistors, command):
@@ -494,7 +494,7 @@ def summary(run, chosen, result):
     low, high = result.interval
     seeds = montecarlo.confirm_seeds(CONFIRM_SAMPLES)
     group = {trial.number: number for number, trial in groups(finished(run.study), corner_limit(run.block, run.kit))}
-    return {"study": run.study.study_name, "storage": run.url or sizing.shown(default_storage(run.block)),
+    return {"study": run.study.study_name, "storage": run.url or sizing.shown(default_storage(run.block, run.kit)),
             "seed": run.seed,
             "trials": run.trials, "samples": run.samples, "history": history(run.study),
             "optuna": optuna.__version__, "trial": chosen.number, "group": group[chosen.number],
