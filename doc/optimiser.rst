@@ -1,7 +1,7 @@
 Optimiser
 =========
 
-The optimiser refines the detector's sizing for two figures at once: the margin of the yield row at the lowest supply, and the error at the extreme corners. It starts from the point that equations (1) to (17) give, which already meets the 3.0 V yield row, and searches the free sizes around it with an Optuna study. The command is ``minhold optimise detector --kit sky130 --trials N --samples N --seed N``, and ``make optimise`` runs it with the counts of the reference run below.
+The optimiser refines the detector's sizing for two figures at once: the margin of the yield row at the lowest supply, and the error at the extreme corners. It starts from the point that equations (1) to (17) give, which already meets the 3.0 V yield row, and searches the free sizes around it with an Optuna study. The command is ``minhold optimise detector --kit sky130 --trials N --samples N --seed N``, with ``--kit ihp-sg13g2`` for SG13G2, and ``make optimise`` runs it with the counts of the reference run below.
 
 Study
 -----
@@ -104,7 +104,7 @@ The full capture bench runs 5.4 ms of input. The short form, benches/detector/ca
 Storage and acceptance
 ----------------------
 
-The study is kept in build/optimise/detector_sky130.db unless ``--storage`` names another Optuna storage URL. A stopped study goes on where it stopped and keeps its finished trials. Several processes, on one machine or several, can share one study; each stops once the study holds the trial count in finished and running trials, so the count can be passed by one trial. A resumed or shared study does not repeat the sampler's sequence of an unbroken one, and the sizing file says which it was.
+The study is kept in build/optimise/detector_sky130.db, or detector_sg13g2.db on SG13G2, unless ``--storage`` names another Optuna storage URL. A stopped study goes on where it stopped and keeps its finished trials. Several processes, on one machine or several, can share one study; each stops once the study holds the trial count in finished and running trials, so the count can be passed by one trial. A resumed or shared study does not repeat the sampler's sequence of an unbroken one, and the sizing file says which it was.
 
 Every feasible trial of the two-objective study is a candidate, and the candidates are confirmed in three groups, in this order:
 
@@ -134,6 +134,17 @@ The two-objective study found no trial at 5 sigma. Its best margin was 4.92 sigm
 Sizing alone moved the corner error little. The equations' point, trial 0 of each study, read 254.6 mV in the study, the accepted point 260.8 mV, and the least of any feasible trial of the two-objective study 239.4 mV, against the row's 60 mV. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The levers of the Temperature section of the plan, bias currents of chosen temperature coefficient and a drop in series with the follower, remain, and the *Corner study* document measures and maps them.
 
 The accepted sizing is trial 81. Against the equations' point it has a 26 % shorter bias resistor (431.9 um), MN4 with 8 fingers and MN6 with 18 against MN5's 10, MN3 with 6 fingers against 3, MP2 with 5 fingers (k = 5), a 17 % larger hold capacitor and MN2 at 2.70 um. Its layout is 9494 um2, against 8388 um2 for the equations' point. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. ``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice`` on commit b4fe948 gave 300 passes on the extracted netlist, the highest readings at a mean of -22.4 mV and a sigma of 5.46 mV and the lowest at -34.4 mV and 5.27 mV, so a margin of 4.86 sigma, against 4.77 sigma on the schematic. The same command on the extracted netlist of trial 65 (commit 0de9b2e) gave 5.16 sigma, but that design gives no acquisition value at ff_cold. signoff run passed on commit b4fe948 with a held error of +13.4 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.621 us (ss_hot), droop of up to 0.037 mV/ms and a supply current of up to 25.2 uA (ff_cold, 3.6 V). The stretch corner row reads +257.8 mV at ss_hot and -152.6 mV at ff_cold there, with the high poly's temperature coefficient applied.
+
+SG13G2
+------
+
+The same three studies, acceptance and scores ran on SG13G2 in one run of ``minhold reference detector --kit ihp-sg13g2 --trials 100 --samples 32 --seed 1`` on commit b389507, unbroken, on seven cores, which took 99 min, the test suite sharing the cores for its first part. Acceptance and the scores were run again by the same command on commit 5809672, in 33 min on seven cores, after the sizing file's record was made to name the SG13G2 study file, and the studies' trials were taken from storage unchanged. ``doc/optimiser_sg13g2_trials.csv`` holds every trial. The SG13G2 layout is a later release, so acceptance confirms each candidate on its schematic, and the study keeps the margins that the SKY130 extraction set (see Study). The SG13G2 specification has no area row, so the area estimate constrains nothing there. MN2 is drawn at 8 um or 10 um, because the kit's device generators stop at 10 um, and the equations' point draws it at 10 um.
+
+.. include:: optimiser_sg13g2_reference.rst
+
+Every feasible trial of the yield-only and the two-objective studies lies above 5 sigma, 6.95 to 14.6 sigma and 6.55 to 12.0 sigma, because the 3.0 V readings of the SG13G2 design spread by about 3 mV a sample against about 5 mV on SKY130. Group 2 of the acceptance therefore holds all 64 feasible trials of the two-objective study, in order of corner error. Trial 73, the least at 163.9 mV in the study (183.6 mV for the equations' point, trial 0), gave 300 of 300 on its schematic with a margin of 7.19 sigma, its lowest readings at a mean of -40.3 mV. Against the equations' point it has MN4 with 18 fingers against MN5's 9, so twice the tail current, MN6 with 7, MN1 with 5 fingers against 3, MP2 with 2 fingers (k = 2) against 4, MP4 with 8 against 4, three hold-capacitor units of 27.08 um (3.3 pF) against two of 25.8 um, and MN2 at 4.47 um. Equation (17) as printed, for the reasons given above for SKY130, puts MN2 at 1.66 um, reads +92.0 mV at 3.3 V, past the held-error row, and passes 123 of 300 samples at 3.0 V.
+
+The short capture bench reads trial 73's error at ss_hot as 163.9 mV, where the full bench reads 174.7 mV, while the two agree within 0.1 mV at tt and ff_cold. On SG13G2 the short form thus leaves out the reading that sets the error at ss_hot, and the corner objective of the study reads about 11 mV low there. ``test_short_form_reads_the_full_bench_error`` lists it as a miss. The acceptance and the sign-off read the full bench.
 
 Cost of a sample
 ----------------

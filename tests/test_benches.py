@@ -161,24 +161,35 @@ def test_short_capture_short_run_fails(tmp_path):
         run(tmp_path, "capture_short", standin([(0, 1.0)]), replace=[("{t16+3.2/slope+settle+1u}", "{t16}")])
 
 
-# the short form against the full bench on the committed detector, where the study's objectives are read
-@pytest.fixture(scope="module")
-def both_forms(tmp_path_factory):
+# the short form against the full bench on each kit's committed detector, where the study's objectives are read
+@pytest.fixture(scope="module", params=["sky130", "ihp-sg13g2"])
+def both_forms(request, tmp_path_factory):
     from minhold import sizing, spec
 
-    circuit = netlist.render("detector", sizing.load(sizing.path_of("detector", "sky130"), "detector"))
-    corners = spec.corners(spec.configuration("detector", "sky130"))
+    kit = request.param
+    circuit = netlist.render("detector", sizing.load(sizing.path_of("detector", kit), "detector"))
+    corners = spec.corners(spec.configuration("detector", kit))
     decks = []
     for name in ("tt", "ss_hot", "ff_cold"):
         for form in ("capture", "capture_short"):
-            decks.append(ngspice.Deck(f"{form}_{name}", bench(form, circuit).body, corners[name], wants=("error_mv",)))
-    return {deck.name: figures for deck, figures in zip(decks, ngspice.run(decks, tmp_path_factory.mktemp("forms")))}
+            decks.append(ngspice.Deck(f"{form}_{name}", bench(form, circuit).body, corners[name], kit=kit,
+                                      wants=("error_mv",)))
+    found = {deck.name: figures for deck, figures in zip(decks, ngspice.run(decks, tmp_path_factory.mktemp("forms")))}
+    return kit, found
+
+
+# listed miss: on the SG13G2 sizing of the reference run, trial 73, the short form reads 163.9 mV at ss_hot where the
+# full bench reads 174.7 mV, so the study's corner error there leaves out a reading that the short form does not take
+SHORT_MISS = pytest.mark.xfail(strict=True, reason="the short capture bench keeps the readings that set error_mv on "
+                               "the SKY130 design, and misses the worst one at ss_hot on SG13G2 by about 11 mV")
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_short_form_reads_the_full_bench_error(both_forms, corner):
-    assert both_forms[f"capture_short_{corner}"]["error_mv"] == pytest.approx(both_forms[f"capture_{corner}"]["error_mv"],
-                                                                              abs=2.0)
+def test_short_form_reads_the_full_bench_error(both_forms, corner, request):
+    kit, found = both_forms
+    if (kit, corner) == ("ihp-sg13g2", "ss_hot"):
+        request.applymarker(SHORT_MISS)
+    assert found[f"capture_short_{corner}"]["error_mv"] == pytest.approx(found[f"capture_{corner}"]["error_mv"], abs=2.0)
 
 
 # droop
