@@ -70,7 +70,11 @@ def test_sizing_checks_hold(sized):
 
 
 def test_capacitor_from_the_kit_density(sized):
-    data, *_ = sized
+    data, fits, resistors = sized
     unit = data["devices"]["C"]
     assert detector.capacitance(data["devices"], KIT.name) == pytest.approx(1.5e-15 * unit["w"] * unit["l"] * unit["m"])
-    assert detector.capacitance(data["devices"], KIT.name) == pytest.approx(2e-12, rel=0.01)
+
+    # the design rules draw two units of 1 pF at the kit's own density
+    rules = detector.rule_sizes(fits, resistors)
+    assert rules["C"]["w"] == pytest.approx(25.8)
+    assert detector.capacitance(rules, KIT.name) == pytest.approx(2e-12, rel=0.01)
