@@ -135,8 +135,8 @@ def misses(rows, limits):
 def section(block, kit, path=None, config=None, limits=None):
     """The datasheet's lines on the crossings."""
     values, made = read(path or path_of(block, kit))
-    limits = sizing.read_toml(limits or sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}.limits.toml", CrossingsError,
-                              "limits file")
+    limits = sizing.read_toml(limits or sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}.limits.toml",
+                              CrossingsError, "limits file")
     limits = {row["name"]: row for row in limits["spec"]}
     corners = corners_of(config or sizing.ROOT / "signoff" / f"{block}_{kits.stem(kit)}_crossings.toml")
     known = kits.get(kit)

@@ -51,15 +51,19 @@ def at_corner(sized, name):
 PROBES = ("mn3", "mn4", "mn5", "mn6")
 
 
-@pytest.fixture(scope="module")
-def balanced(sized, tmp_path_factory):
+def balance_pairs(sized, kit, folder):
+    """{peak: (the equations' operating point, the DC balance of the schematic)} at tt and 3.3 V."""
     data, fits, resistors = sized
-    found = benches.static_balance(netlist.render("detector", data), KIT, detector.PEAKS,
-                                   folder=tmp_path_factory.mktemp("balance"))
+    found = benches.static_balance(netlist.render("detector", data), kit, detector.PEAKS, folder=folder)
     sizes = data["devices"]
     model = detector.models(fits, sizes, "tt")
     resistance = detector.resistance_at(sizes, resistors, "tt")
     return {peak: (detector.operating_point(sizes, model, resistance, 3.3, peak), found[peak]) for peak in detector.PEAKS}
+
+
+@pytest.fixture(scope="module")
+def balanced(sized, tmp_path_factory):
+    return balance_pairs(sized, KIT, tmp_path_factory.mktemp("balance"))
 
 
 @pytest.mark.parametrize("peak", detector.PEAKS)

@@ -3,7 +3,8 @@ from string import Template
 
 import pytest
 
-from minhold import benches, detector, devices, kits, netlist, ngspice, sizing
+from minhold import detector, devices, kits, netlist, ngspice, sizing
+from test_detector import balance_pairs
 
 CASES = Path(__file__).parent / "cases"
 KIT = kits.get("ihp-sg13g2")
@@ -18,13 +19,7 @@ def sized():
 
 @pytest.fixture(scope="module")
 def balanced(sized, tmp_path_factory):
-    data, fits, resistors = sized
-    sizes = data["devices"]
-    found = benches.static_balance(netlist.render("detector", data), KIT.name, detector.PEAKS,
-                                   folder=tmp_path_factory.mktemp("balance"))
-    model = detector.models(fits, sizes, "tt")
-    resistance = detector.resistance_at(sizes, resistors, "tt")
-    return {peak: (detector.operating_point(sizes, model, resistance, 3.3, peak), found[peak]) for peak in detector.PEAKS}
+    return balance_pairs(sized, KIT.name, tmp_path_factory.mktemp("balance"))
 
 
 @pytest.mark.parametrize("peak", detector.PEAKS)
