@@ -8,7 +8,7 @@ JOBS ?=
 JOBS_OPTION = $(if $(JOBS),--jobs $(JOBS))
 CORES_OPTION = $(if $(JOBS),-j $(JOBS))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SOURCES = $(wildcard minhold/*.py)
+SOURCES = $(wildcard minhold/*.py minhold/blocks/*.py minhold/blocks/*/*.py)
 
 # both kits' netlists, and the SKY130 layout
 all:

@@ -2,8 +2,9 @@ import argparse
 import dataclasses
 import sys
 
-from . import (benches, blocks, cornermap, crossings, datasheet, detector, devices, kits, levers, montecarlo, netlist,
-               optimise, reference, sizing, slope, spec)
+from . import (benches, blocks, crossings, datasheet, devices, kits, montecarlo, netlist, optimise, reference, sizing,
+               spec)
+from .blocks.detector import balance, cornermap, equations, levers, slope
 from .ngspice import RunError
 
 BLOCKS = ("detector",)
@@ -125,7 +126,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return globals()["_" + arguments.command](arguments)
-    except (kits.KitError, blocks.BlockError, sizing.SizingError, devices.FitError, detector.DesignError,
+    except (kits.KitError, blocks.BlockError, sizing.SizingError, devices.FitError, equations.DesignError,
             datasheet.DatasheetError, slope.SlopeError, crossings.CrossingsError, optimise.OptimiseError,
             montecarlo.MonteCarloError, reference.ReferenceError, spec.SpecError, levers.LeverError,
             cornermap.MapError, netlist.NetlistError, RunError) as error:
@@ -188,7 +189,7 @@ def keep_optimised(path, block, kit):
 
 def temperature_split(terms, coefficient, bias_coefficient):
     """The held error's temperature coefficient and its terms, as minhold size prints them."""
-    lines = [f"error at tt, 3.3 V from -40 C to 125 C: {coefficient:+.3f} mV/K at {detector.PEAKS[1]:g} V, "
+    lines = [f"error at tt, 3.3 V from -40 C to 125 C: {coefficient:+.3f} mV/K at {equations.PEAKS[1]:g} V, "
              f"the bias current moving {bias_coefficient:+.3f} %/K"]
     return lines + [f"  {name:24} {value:+.3f} mV/K" for name, value in terms.items()]
 
@@ -216,27 +217,27 @@ def _size(arguments):
         measured_sizes = sizing.load(path, arguments.block)["devices"]
         where = arguments.calibrate
     else:
-        measured_sizes = detector.design(fits, resistors, coefficients).sizes
+        measured_sizes = equations.design(fits, resistors, coefficients).sizes
         where = "the schematic of the uncorrected sizing"
     schematic = netlist.render(arguments.block, {"kit": kit.name, "devices": measured_sizes})
     circuit = benches.read_netlist(arguments.calibrate) if arguments.calibrate else schematic
-    static = benches.static_balance(schematic, kit.name, detector.PEAKS, workers=arguments.jobs, progress=_flushed)
-    static_centre = detector.middle(one["error_mv"] for one in static.values())
-    measured, _ = benches.capture_centre(circuit, kit.name, workers=arguments.jobs, progress=_flushed)
-    model_offset = static_centre - detector.equation_centre(measured_sizes, fits, resistors)
+    static = balance.static_balance(schematic, kit.name, equations.PEAKS, workers=arguments.jobs, progress=_flushed)
+    static_centre = equations.middle(one["error_mv"] for one in static.values())
+    measured, _ = balance.capture_centre(circuit, kit.name, workers=arguments.jobs, progress=_flushed)
+    model_offset = static_centre - equations.equation_centre(measured_sizes, fits, resistors)
     lag_offset = measured - static_centre
-    found = detector.design(fits, resistors, coefficients, model_offset + lag_offset)
+    found = equations.design(fits, resistors, coefficients, model_offset + lag_offset)
 
     # the error over temperature and against the bias current, for the sizing just made
-    terms, coefficient, bias_coefficient = detector.temperature_terms(found.sizes, fits, resistors)
-    predicted = detector.predicted_errors(found.sizes, fits, resistors)
-    slopes = detector.current_slopes(found.sizes, fits, resistors)
+    terms, coefficient, bias_coefficient = equations.temperature_terms(found.sizes, fits, resistors)
+    predicted = equations.predicted_errors(found.sizes, fits, resistors)
+    slopes = equations.current_slopes(found.sizes, fits, resistors)
 
     window = found.window
     point = {"centre_mv": found.centre + model_offset + lag_offset, "target_mv": window.centre,
              "window_low_mv": window.lower, "window_high_mv": window.upper, "supply_shift_mv": window.shift,
              "peak_spread_mv": window.spread, "mismatch_sigma_mv": window.sigma, "model_offset_mv": model_offset,
-             "lag_offset_mv": lag_offset, **found.checks, "area_um2": detector.area(found.sizes),
+             "lag_offset_mv": lag_offset, **found.checks, "area_um2": equations.area(found.sizes),
              "error_tc_mv_per_k": coefficient, **{f"current_slope_{corner}_v": value for corner, value in slopes.items()}}
     data = {"header": [f"written by `{command}` from designs/fits/{kit.stem}.toml; the netlist and the layout read it",
                        "point: what equations (1) to (17) and the sizing checks give for these sizes. model_offset_mv is",
@@ -255,7 +256,7 @@ def _size(arguments):
     for line in temperature_split(terms, coefficient, bias_coefficient):
         print(line)
     print("error predicted, mV: " + ", ".join(f"{corner} {value:+.1f}" for corner, value in predicted.items()))
-    for name, width in detector.unfitted(found.sizes, fits):
+    for name, width in equations.unfitted(found.sizes, fits):
         print(f"note: {name} is taken from the fit at {width:g} um, not at its own finger width; characterise and size again")
     print(f"wrote {path}")
     return 0
@@ -279,15 +280,15 @@ def _slope(arguments):
 
     # the equations' slope beside the measured one
     sizes = sizing.load(sizing.path_of(arguments.block, kit.name), arguments.block)["devices"]
-    equations = detector.current_slopes(sizes, devices.load_fits(kit.name), devices.load_resistors(kit.name),
-                                        [corner.name for corner in slope.corners()])
+    predicted = equations.current_slopes(sizes, devices.load_fits(kit.name), devices.load_resistors(kit.name),
+                                         [corner.name for corner in slope.corners()])
 
     found = slope.measure(circuit, kit.name, workers=arguments.jobs, progress=_flushed)
     print(f"{'corner':8} {'idd uA':>26} {'centre mV':>26} {'slope V':>8} {'equations V':>11}")
     for name, one in found.items():
         currents = " ".join(f"{current:8.3f}" for current in one.currents)
         centres = " ".join(f"{centre:8.3f}" for centre in one.centres)
-        print(f"{name:8} {currents} {centres} {one.slope:8.4f} {equations[name]:11.4f}")
+        print(f"{name:8} {currents} {centres} {one.slope:8.4f} {predicted[name]:11.4f}")
     return 0
 
 
@@ -376,11 +377,11 @@ def _levers(arguments):
     command = f"minhold levers {arguments.block} --kit {kit.name}"
     points, checks, chosen, _ = levers.study(kit.name, command, datasheet.commit(), arguments.jobs, _flushed)
     slopes = sizing.read_rows(levers.SLOPES, levers.SLOPE_FIELDS, levers.LeverError, "lever table", comments=2)
-    print(f"{'place':12}" + "".join(f" {lever:>10} {'eq.':>7}" for lever in detector.LEVERS))
+    print(f"{'place':12}" + "".join(f" {lever:>10} {'eq.':>7}" for lever in equations.LEVERS))
     for row in slopes:
         print(f"{row['place']:12}" + "".join(f" {float(row[lever + '_v']):10.4f} " + (
             f"{float(row['equations_' + lever + '_v']):7.4f}" if row["equations_" + lever + "_v"] else f"{'':7}")
-            for lever in detector.LEVERS))
+            for lever in equations.LEVERS))
     for row in points:
         print(f"{row['family']:10} excess {row['score']:+.3f}: tail {row['tail_level']:.3g} of the resistor bias's at "
               f"tt, {row['tail_cold']:.3g} at -40 C, {row['tail_hot']:.3g} at 125 C; pull-up {row['pull_up_level']:.3g} "

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# lengths of the detector's design rules, in um
+# lengths of the blocks' sizing rules, in um
 WIDTH = 4.0
 SIZES = (("nmos", 1.0), ("nmos", 2.0), ("nmos", 8.0), ("nmos", 20.0), ("pmos", 0.5), ("pmos", 4.0))
 

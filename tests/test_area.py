@@ -7,6 +7,7 @@ import klayout.db
 import pytest
 
 from minhold import area, netlist, sizing
+from minhold.blocks.detector import area as layout_area
 
 ROOT = sizing.ROOT
 KIT = "sky130"
@@ -68,7 +69,7 @@ def layouts(tmp_path_factory):
             changed = data
             _, sizes = netlist.write("detector", KIT, folder)
         gds = magic(sizes, folder / "detector.gds")
-        found[case] = (area.estimate(changed["devices"]), area.drawn(gds))
+        found[case] = (layout_area.estimate(changed["devices"]), area.drawn(gds, "detector"))
     return found
 
 
@@ -118,8 +119,8 @@ def test_tolerance_edges():
 def test_fold_closest_to_square():
     long_fingers = {"w": 4.0, "l": 4.0, "nf": 4}
     wide_fingers = {"w": 80.0, "l": 0.5, "nf": 4}
-    assert area.folded(long_fingers) == area.cell(long_fingers, 4)
-    assert area.folded(wide_fingers) == area.cell(wide_fingers, 1)
+    assert layout_area.folded(long_fingers) == layout_area.cell(long_fingers, 4)
+    assert layout_area.folded(wide_fingers) == layout_area.cell(wide_fingers, 1)
 
 
 def test_ring_takes_tallest_member():
@@ -132,18 +133,18 @@ def test_ring_takes_tallest_member():
     for name in ("MN4", "MN6"):
         changed = copy.deepcopy(devices)
         changed[name]["w"] *= 4
-        outlines[name] = area.outlines(changed)["mirror"]
+        outlines[name] = layout_area.outlines(changed)["mirror"]
     assert outlines["MN4"] == pytest.approx(outlines["MN6"])
-    assert outlines["MN4"][1] > area.outlines(devices)["mirror"][1]
+    assert outlines["MN4"][1] > layout_area.outlines(devices)["mirror"][1]
 
 
 def test_estimate_grows_with_each_group():
     devices = committed()["devices"]
-    base = area.estimate(devices)
+    base = layout_area.estimate(devices)
     for name, key in (("MN1", "w"), ("MP3", "l"), ("MN3", "w"), ("R", "l"), ("C", "m")):
         changed = copy.deepcopy(devices)
         changed[name][key] *= 2
-        assert area.estimate(changed) > base, name
+        assert layout_area.estimate(changed) > base, name
 
 
 @pytest.mark.parametrize("name, key, value", [
@@ -155,13 +156,13 @@ def test_estimate_refuses_garbled_sizes(name, key, value):
     devices = copy.deepcopy(committed()["devices"])
     devices[name][key] = value
     with pytest.raises(area.AreaError, match=name):
-        area.estimate(devices)
+        layout_area.estimate(devices)
 
 
 def test_estimate_takes_small_positive_sizes():
     devices = copy.deepcopy(committed()["devices"])
     devices["MN1"]["w"] = 0.001
-    assert area.estimate(devices) > 0
+    assert layout_area.estimate(devices) > 0
 
 
 @pytest.mark.parametrize("name", ["MN3", "R", "C", "MP2"])
@@ -169,21 +170,21 @@ def test_estimate_refuses_missing_device(name):
     devices = copy.deepcopy(committed()["devices"])
     del devices[name]
     with pytest.raises(area.AreaError, match=f"no {name}"):
-        area.estimate(devices)
+        layout_area.estimate(devices)
 
 
 # bounding box of a GDS
 
 def test_drawn_reads_bounding_box(tmp_path):
     path = gds_file(tmp_path / "boxes.gds", [(0.0, 0.0, 10.0, 4.0), (2.0, 3.0, 3.0, 20.0)])
-    assert area.drawn(path) == pytest.approx(10.0 * 20.0)
+    assert area.drawn(path, "detector") == pytest.approx(10.0 * 20.0)
 
 
 def test_drawn_refuses_missing_file(tmp_path):
     with pytest.raises(area.AreaError, match="no GDS file"):
-        area.drawn(tmp_path / "absent.gds")
+        area.drawn(tmp_path / "absent.gds", "detector")
     with pytest.raises(area.AreaError, match="no GDS file"):
-        area.drawn(tmp_path)
+        area.drawn(tmp_path, "detector")
 
 
 def test_drawn_refuses_garbled_file(tmp_path):
@@ -192,15 +193,15 @@ def test_drawn_refuses_garbled_file(tmp_path):
     empty = tmp_path / "empty.gds"
     empty.write_bytes(b"")
     with pytest.raises(area.AreaError, match="not a GDS"):
-        area.drawn(text)
+        area.drawn(text, "detector")
     with pytest.raises(area.AreaError, match="not a GDS"):
-        area.drawn(empty)
+        area.drawn(empty, "detector")
 
     whole = gds_file(tmp_path / "whole.gds", [(0.0, 0.0, 10.0, 4.0)] * 40)
     cut = tmp_path / "cut.gds"
     cut.write_bytes(whole.read_bytes()[:200])
     with pytest.raises(area.AreaError, match="unreadable GDS"):
-        area.drawn(cut)
+        area.drawn(cut, "detector")
 
 
 def test_drawn_refuses_other_format(tmp_path):
@@ -209,13 +210,13 @@ def test_drawn_refuses_other_format(tmp_path):
     oasis = tmp_path / "detector.oas"
     layout.write(str(oasis))
     with pytest.raises(area.AreaError, match="not a GDS"):
-        area.drawn(oasis)
+        area.drawn(oasis, "detector")
 
 
 def test_drawn_refuses_missing_or_empty_cell(tmp_path):
     path = gds_file(tmp_path / "other.gds", [(0.0, 0.0, 1.0, 1.0)], cell="bandgap")
     with pytest.raises(area.AreaError, match="no cell 'detector'"):
-        area.drawn(path)
+        area.drawn(path, "detector")
     assert area.drawn(path, "bandgap") == pytest.approx(1.0)
     with pytest.raises(area.AreaError, match="empty"):
-        area.drawn(gds_file(tmp_path / "bare.gds", []))
+        area.drawn(gds_file(tmp_path / "bare.gds", []), "detector")

@@ -384,15 +384,16 @@ def capture_standin(errors):
     ({"last16": -30, "first13": -2}, -15.0),
 ])
 def test_capture_centre_is_the_middle_of_the_readings(tmp_path, errors, centre):
-    from minhold import benches
-    found, readings = benches.capture_centre(capture_standin(errors), "sky130", tmp_path)
+    from minhold.blocks.detector import balance
+    found, readings = balance.capture_centre(capture_standin(errors), "sky130", tmp_path)
     assert found == pytest.approx(centre, abs=0.01)
     assert len(readings) == len(READINGS)
 
 
 def test_capture_centre_refuses_a_missing_or_broken_netlist(tmp_path):
     from minhold import benches
+    from minhold.blocks.detector import balance
     with pytest.raises(ngspice.RunError):
-        benches.capture_centre("* no detector here\n", "sky130", tmp_path)
+        balance.capture_centre("* no detector here\n", "sky130", tmp_path)
     with pytest.raises(ngspice.RunError):
         benches.read_netlist(tmp_path / "missing.spice")

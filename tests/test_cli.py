@@ -1,6 +1,7 @@
 import pytest
 
-from minhold import blocks, cli, detector, devices, kits, netlist, ngspice, sizing, slope
+from minhold import blocks, cli, devices, kits, netlist, ngspice, sizing
+from minhold.blocks.detector import equations, slope
 
 KIT = "sky130"
 
@@ -181,12 +182,12 @@ def test_temperature_split_lines():
 def test_temperature_split_of_the_committed_sizing():
     sizes = sizing.load(sizing.path_of("detector", KIT), "detector")["devices"]
     fits, resistors = devices.load_fits(KIT), devices.load_resistors(KIT)
-    terms, total, bias = detector.temperature_terms(sizes, fits, resistors)
+    terms, total, bias = equations.temperature_terms(sizes, fits, resistors)
     assert sum(terms.values()) == pytest.approx(total, abs=1e-9)
 
     # the threshold terms by hand from the fitted thresholds at -40 C and 125 C
-    cold, hot = detector.models(fits, sizes, "tt_cold"), detector.models(fits, sizes, "tt_hot")
-    span = detector.CORNERS["tt_hot"][2] - detector.CORNERS["tt_cold"][2]
+    cold, hot = equations.models(fits, sizes, "tt_cold"), equations.models(fits, sizes, "tt_hot")
+    span = equations.CORNERS["tt_hot"][2] - equations.CORNERS["tt_cold"][2]
     assert span == 165
     assert terms["follower threshold"] == pytest.approx(-1000 * (hot["MN3"].vt - cold["MN3"].vt) / span, abs=1e-9)
     assert terms["pair thresholds"] == pytest.approx(

@@ -4,7 +4,7 @@ import math
 import numpy
 import pytest
 
-from minhold import cornermap
+from minhold.blocks.detector import cornermap
 
 GRID = tuple(numpy.linspace(math.log(0.25), math.log(4.0), 41))
 LIMITS = cornermap.Limits(60.0, 1.0, 40.0, 0.15, 12.0, 2.0, 1.2816)

@@ -9,7 +9,8 @@ from string import Template
 
 import pytest
 
-from minhold import benches, detector, devices, kits, netlist, ngspice, sizing
+from minhold import benches, devices, kits, netlist, ngspice, sizing
+from minhold.blocks.detector import balance, equations
 
 ROOT = sizing.ROOT
 CASES = Path(__file__).parent / "cases"
@@ -43,7 +44,7 @@ def at_corner(sized, name):
     """Sizes, models and bias resistance of the committed sizing at one condition of the equations."""
     data, fits, resistors = sized
     sizes = data["devices"]
-    return sizes, detector.models(fits, sizes, name), detector.resistance_at(sizes, resistors, name)
+    return sizes, equations.models(fits, sizes, name), equations.resistance_at(sizes, resistors, name)
 
 
 # operating point of equations (1) to (17) against the DC balance of the schematic
@@ -54,11 +55,11 @@ PROBES = ("mn3", "mn4", "mn5", "mn6")
 def balance_pairs(sized, kit, folder):
     """{peak: (the equations' operating point, the DC balance of the schematic)} at tt and 3.3 V."""
     data, fits, resistors = sized
-    found = benches.static_balance(netlist.render("detector", data), kit, detector.PEAKS, folder=folder)
+    found = balance.static_balance(netlist.render("detector", data), kit, equations.PEAKS, folder=folder)
     sizes = data["devices"]
-    model = detector.models(fits, sizes, "tt")
-    resistance = detector.resistance_at(sizes, resistors, "tt")
-    return {peak: (detector.operating_point(sizes, model, resistance, 3.3, peak), found[peak]) for peak in detector.PEAKS}
+    model = equations.models(fits, sizes, "tt")
+    resistance = equations.resistance_at(sizes, resistors, "tt")
+    return {peak: (equations.operating_point(sizes, model, resistance, 3.3, peak), found[peak]) for peak in equations.PEAKS}
 
 
 @pytest.fixture(scope="module")
@@ -66,7 +67,7 @@ def balanced(sized, tmp_path_factory):
     return balance_pairs(sized, KIT, tmp_path_factory.mktemp("balance"))
 
 
-@pytest.mark.parametrize("peak", detector.PEAKS)
+@pytest.mark.parametrize("peak", equations.PEAKS)
 def test_operating_point_against_the_dc_balance(balanced, peak):
     point, found = balanced[peak]
 
@@ -108,24 +109,24 @@ def test_operating_point_against_op(sized, balanced, tmp_path):
 def test_equations_follow_the_bias_resistor(sized, tmp_path):
     data, fits, resistors = sized
     longer = dict(data, devices=dict(data["devices"], R=dict(data["devices"]["R"], l=data["devices"]["R"]["l"] * 1.4)))
-    found = benches.static_balance(netlist.render("detector", longer), KIT, detector.PEAKS, folder=tmp_path)
+    found = balance.static_balance(netlist.render("detector", longer), KIT, equations.PEAKS, folder=tmp_path)
     sizes = longer["devices"]
-    points = detector.readings(sizes, detector.models(fits, sizes, "tt"), detector.resistance_at(sizes, resistors, "tt"),
+    points = equations.readings(sizes, equations.models(fits, sizes, "tt"), equations.resistance_at(sizes, resistors, "tt"),
                                3.3)
 
     # a 40 % longer resistor moves the error by about 90 mV, against which 5 mV is a tight bound
     for point in points:
         assert 1000 * point.error == pytest.approx(found[point.peak]["error_mv"], abs=5)
-    assert all(found[peak]["error_mv"] < -50 for peak in detector.PEAKS)
+    assert all(found[peak]["error_mv"] < -50 for peak in equations.PEAKS)
 
 
 def test_mn1_threshold_moves_the_error(sized, balanced, tmp_path):
     sizes, model, resistance = at_corner(sized, "tt")
     shifted = dict(model, MN1=replace(model["MN1"], offset=0.010))
-    moved = detector.operating_point(sizes, shifted, resistance, 3.3, 1.3).error - balanced[1.3][0].error
+    moved = equations.operating_point(sizes, shifted, resistance, 3.3, 1.3).error - balanced[1.3][0].error
 
     # MN1's gate 10 mV lower stands for a threshold 10 mV higher, and MN1 runs in weak inversion
-    lower = benches.static_balance(netlist.render("detector", sized[0]), KIT, (1.29,), folder=tmp_path)[1.29]
+    lower = balance.static_balance(netlist.render("detector", sized[0]), KIT, (1.29,), folder=tmp_path)[1.29]
     simulated = lower["out_v"] - balanced[1.3][1]["out_v"]
     assert moved == pytest.approx(simulated, abs=0.0015)
     assert -0.012 < simulated < -0.008
@@ -133,21 +134,21 @@ def test_mn1_threshold_moves_the_error(sized, balanced, tmp_path):
 
 def test_printed_reference_solves_equation_17(sized):
     data, fits, resistors = sized
-    sizes = dict(data["devices"], MN2=dict(data["devices"]["MN2"], w=detector.equations_only(data["devices"], fits, resistors)))
-    model = detector.models(fits, sizes, "tt")
-    error, *_ = detector.printed_error(sizes, model, detector.resistance_at(sizes, resistors, "tt"), 3.3)
+    sizes = dict(data["devices"], MN2=dict(data["devices"]["MN2"], w=equations.equations_only(data["devices"], fits, resistors)))
+    model = equations.models(fits, sizes, "tt")
+    error, *_ = equations.printed_error(sizes, model, equations.resistance_at(sizes, resistors, "tt"), 3.3)
     assert abs(error) < 2e-3
 
 
 def test_sizing_file_point_is_what_the_code_gives(sized):
     data, fits, resistors = sized
     sizes, point = data["devices"], data["point"]
-    checks = detector.checks(sizes, fits, resistors)
+    checks = equations.checks(sizes, fits, resistors)
     for name, value in checks.items():
         assert point[name] == pytest.approx(value, abs=1e-3), name
     offset = point["model_offset_mv"] + point["lag_offset_mv"]
-    assert point["centre_mv"] == pytest.approx(detector.equation_centre(sizes, fits, resistors) + offset, abs=1e-3)
-    assert point["area_um2"] == pytest.approx(detector.area(sizes), abs=0.01)
+    assert point["centre_mv"] == pytest.approx(equations.equation_centre(sizes, fits, resistors) + offset, abs=1e-3)
+    assert point["area_um2"] == pytest.approx(equations.area(sizes), abs=0.01)
 
 
 # design figures against the benches, at one point each
@@ -175,11 +176,11 @@ def test_centre_and_shift_against_capture(sized, captured):
     sizes, point = data["devices"], data["point"]
 
     # the lag offset was measured on the extracted netlist, which lies within about 2 mV of the schematic
-    centre = detector.equation_centre(sizes, fits, resistors) + point["model_offset_mv"] + point["lag_offset_mv"]
+    centre = equations.equation_centre(sizes, fits, resistors) + point["model_offset_mv"] + point["lag_offset_mv"]
     assert centre_of(captured["tt"]) == pytest.approx(centre, abs=3)
-    model, low = detector.models(fits, sizes, "tt"), detector.models(fits, sizes, "tt_low")
+    model, low = equations.models(fits, sizes, "tt"), equations.models(fits, sizes, "tt_low")
     coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
-    window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients, KIT)
+    window, _ = equations.window(sizes, model, low, equations.resistance_at(sizes, resistors, "tt"), coefficients, KIT)
     assert centre_of(captured["tt"]) - centre_of(captured["tt_low"]) == pytest.approx(window.shift, abs=8)
 
 
@@ -191,15 +192,15 @@ def test_centre_and_shift_against_capture(sized, captured):
 def test_spread_against_capture(sized, captured):
     data, fits, resistors = sized
     sizes = data["devices"]
-    model, low = detector.models(fits, sizes, "tt"), detector.models(fits, sizes, "tt_low")
+    model, low = equations.models(fits, sizes, "tt"), equations.models(fits, sizes, "tt_low")
     coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
-    window, _ = detector.window(sizes, model, low, detector.resistance_at(sizes, resistors, "tt"), coefficients, KIT)
+    window, _ = equations.window(sizes, model, low, equations.resistance_at(sizes, resistors, "tt"), coefficients, KIT)
     assert max(readings_of(captured["tt"])) - min(readings_of(captured["tt"])) == pytest.approx(window.spread, abs=4)
 
 
 def test_errors_over_temperature_against_capture(sized, captured):
     data, fits, resistors = sized
-    predicted = detector.predicted_errors(data["devices"], fits, resistors)
+    predicted = equations.predicted_errors(data["devices"], fits, resistors)
     swing = captured["tt_hot"]["error_mv"] - captured["tt_cold"]["error_mv"]
     assert swing > 400
     for name, value in predicted.items():
@@ -208,7 +209,7 @@ def test_errors_over_temperature_against_capture(sized, captured):
 
 def test_temperature_terms_add_up_to_the_bench(sized, captured):
     data, fits, resistors = sized
-    terms, total, _ = detector.temperature_terms(data["devices"], fits, resistors)
+    terms, total, _ = equations.temperature_terms(data["devices"], fits, resistors)
     assert sum(terms.values()) == pytest.approx(total, abs=1e-9)
     simulated = (captured["tt_hot"]["error_1v3_mv"] - captured["tt_cold"]["error_1v3_mv"]) / 165
     assert total == pytest.approx(simulated, rel=0.1)
@@ -222,8 +223,8 @@ def test_mismatch_sigma_against_monte_carlo(sized, tmp_path):
     data, fits, resistors = sized
     sizes = data["devices"]
     coefficients = {generic: kits.get(KIT).mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
-    predicted = detector.mismatch_sigma(sizes, detector.models(fits, sizes, "tt_low"),
-                                        detector.resistance_at(sizes, resistors, "tt"), 3.0, coefficients, KIT)
+    predicted = equations.mismatch_sigma(sizes, equations.models(fits, sizes, "tt_low"),
+                                        equations.resistance_at(sizes, resistors, "tt"), 3.0, coefficients, KIT)
     net = netlist.render("detector", data)
     decks = [ngspice.Deck(f"sample{seed}", net + bench("capture"), corner("tt_low"), seed=seed) for seed in range(1, 41)]
     errors = [figures["error_1v3_mv"] for figures in ngspice.run(decks, tmp_path)]
@@ -236,8 +237,8 @@ def test_mismatch_of_mn1_counts(sized):
     data, fits, resistors = sized
     sizes = data["devices"]
     coefficients = {"nmos": 0.01, "pmos": 0.01, "hires": 0.01}
-    terms = detector.mismatch_terms(sizes, detector.models(fits, sizes, "tt_low"),
-                                    detector.resistance_at(sizes, resistors, "tt"), 3.0, coefficients, KIT)
+    terms = equations.mismatch_terms(sizes, equations.models(fits, sizes, "tt_low"),
+                                    equations.resistance_at(sizes, resistors, "tt"), 3.0, coefficients, KIT)
 
     # a threshold step of MN1 lowers the held value by about as much
     step = 1000 * coefficients["nmos"] / math.sqrt(sizes["MN1"]["w"] * sizes["MN1"]["l"])
@@ -247,8 +248,8 @@ def test_mismatch_of_mn1_counts(sized):
 def test_acquisition_estimate_against_bench(sized, tmp_path):
     data, fits, resistors = sized
     sizes = data["devices"]
-    estimate, _ = detector.settling(sizes, detector.models(fits, sizes, "ss_hot"),
-                                    detector.resistance_at(sizes, resistors, "ss_hot"), 3.0, KIT)
+    estimate, _ = equations.settling(sizes, equations.models(fits, sizes, "ss_hot"),
+                                    equations.resistance_at(sizes, resistors, "ss_hot"), 3.0, KIT)
     found = ngspice.run([ngspice.Deck("acquire", netlist.render("detector", data) + bench("acquire"), corner("ss_hot"))],
                         tmp_path)[0]
     assert 0.75 < estimate * 1e6 / found["time_us"] < 1.33
@@ -257,8 +258,8 @@ def test_acquisition_estimate_against_bench(sized, tmp_path):
 def test_supply_estimate_against_bench(sized, tmp_path):
     data, fits, resistors = sized
     sizes = data["devices"]
-    estimate, _ = detector.supply_current(sizes, detector.models(fits, sizes, "ff_cold"),
-                                          detector.resistance_at(sizes, resistors, "ff_cold"), 3.6)
+    estimate, _ = equations.supply_current(sizes, equations.models(fits, sizes, "ff_cold"),
+                                          equations.resistance_at(sizes, resistors, "ff_cold"), 3.6)
     found = ngspice.run([ngspice.Deck("supply", netlist.render("detector", data) + bench("supply"), corner("ff_cold"))],
                         tmp_path)[0]
 
@@ -270,8 +271,8 @@ def test_supply_estimate_against_bench(sized, tmp_path):
 def test_headroom_against_op(sized, tmp_path, at):
     data, fits, resistors = sized
     sizes = data["devices"]
-    model = detector.models(fits, sizes, at)
-    margin, point = detector.headroom(sizes, model, detector.resistance_at(sizes, resistors, at), detector.CORNERS[at][1])
+    model = equations.models(fits, sizes, at)
+    margin, point = equations.headroom(sizes, model, equations.resistance_at(sizes, resistors, at), equations.CORNERS[at][1])
     found = ngspice.run([operating_deck(data, point.hold, 1.0, f"headroom_{at}", at)], tmp_path)[0]
 
     # the tail at the equations' hold, and the needed term against the saturation voltage of the model card
@@ -283,13 +284,13 @@ def test_headroom_against_op(sized, tmp_path, at):
 def test_charge_budget_against_simulation(sized, tmp_path, at):
     data, fits, resistors = sized
     sizes = data["devices"]
-    model = detector.models(fits, sizes, at)
-    budget, point = detector.charge_budget(sizes, model, detector.resistance_at(sizes, resistors, at),
-                                           detector.CORNERS[at][1], KIT)
+    model = equations.models(fits, sizes, at)
+    budget, point = equations.charge_budget(sizes, model, equations.resistance_at(sizes, resistors, at),
+                                           equations.CORNERS[at][1], KIT)
 
     # hold pinned at 0 V by a source, whose current is the charge MP2 delivers while the pulse rises
-    rise = 1.0 / detector.SLOPE
-    body = case("charge_budget.sp", rise=f"{rise:g}", capacitance=f"{detector.capacitance(sizes, KIT):g}",
+    rise = 1.0 / equations.SLOPE
+    body = case("charge_budget.sp", rise=f"{rise:g}", capacitance=f"{equations.capacitance(sizes, KIT):g}",
                 hold=f"{point.hold:g}")
     deck = ngspice.Deck("budget", netlist.render("detector", data) + "\n" + body, corner=corner(at),
                         wants=("simulated",))
@@ -300,20 +301,20 @@ def test_charge_budget_against_simulation(sized, tmp_path, at):
 # the tool's own limits, a case just past each
 
 def test_window_centre_limit():
-    fits_at = detector.Window(shift=30.0, spread=10.0, sigma=9.0)
+    fits_at = equations.Window(shift=30.0, spread=10.0, sigma=9.0)
     assert fits_at.lower < fits_at.upper
-    edge = (detector.HELD_LIMIT - 5.0) - (-detector.YIELD_LIMIT + 30.0 + 5.0)
-    exact = detector.Window(shift=30.0, spread=10.0, sigma=edge / detector.YIELD_Z)
+    edge = (equations.HELD_LIMIT - 5.0) - (-equations.YIELD_LIMIT + 30.0 + 5.0)
+    exact = equations.Window(shift=30.0, spread=10.0, sigma=edge / equations.YIELD_Z)
     assert exact.centre == pytest.approx(exact.upper)
-    with pytest.raises(detector.DesignError, match="no window"):
-        _ = detector.Window(shift=30.0, spread=10.0, sigma=edge / detector.YIELD_Z + 0.01).centre
+    with pytest.raises(equations.DesignError, match="no window"):
+        _ = equations.Window(shift=30.0, spread=10.0, sigma=edge / equations.YIELD_Z + 0.01).centre
 
 
 @pytest.mark.parametrize("field", ["shift", "spread", "sigma"])
 def test_window_refuses_a_nan(field):
     values = {"shift": 30.0, "spread": 10.0, "sigma": 9.0, field: math.nan}
-    with pytest.raises(detector.DesignError, match="no window"):
-        _ = detector.Window(**values).centre
+    with pytest.raises(equations.DesignError, match="no window"):
+        _ = equations.Window(**values).centre
 
 
 GOOD = {"headroom_ff_cold_mv": 100.0, "charge_budget_ff_cold": 10.0, "headroom_ss_cold_mv": 50.0,
@@ -323,15 +324,15 @@ GOOD = {"headroom_ff_cold_mv": 100.0, "charge_budget_ff_cold": 10.0, "headroom_s
 @pytest.mark.parametrize("name, inside, outside", [
     ("headroom_ff_cold_mv", 0.0, -0.1),
     ("headroom_ss_cold_mv", 0.0, -0.1),
-    ("charge_budget_ff_cold", detector.CHARGE_MARGIN, detector.CHARGE_MARGIN - 0.01),
-    ("charge_budget_ss_cold", detector.CHARGE_MARGIN, detector.CHARGE_MARGIN - 0.01),
-    ("acquisition_ss_hot_us", detector.SETTLE_BUDGET * 1e6, detector.SETTLE_BUDGET * 1e6 + 0.01),
-    ("supply_ff_cold_ua", detector.SUPPLY_LIMIT * 1e6, detector.SUPPLY_LIMIT * 1e6 + 0.1),
+    ("charge_budget_ff_cold", equations.CHARGE_MARGIN, equations.CHARGE_MARGIN - 0.01),
+    ("charge_budget_ss_cold", equations.CHARGE_MARGIN, equations.CHARGE_MARGIN - 0.01),
+    ("acquisition_ss_hot_us", equations.SETTLE_BUDGET * 1e6, equations.SETTLE_BUDGET * 1e6 + 0.01),
+    ("supply_ff_cold_ua", equations.SUPPLY_LIMIT * 1e6, equations.SUPPLY_LIMIT * 1e6 + 0.1),
 ])
 def test_checks_just_past_each_limit(name, inside, outside):
-    detector.judge(dict(GOOD, **{name: inside}))
-    with pytest.raises(detector.DesignError):
-        detector.judge(dict(GOOD, **{name: outside}))
+    equations.judge(dict(GOOD, **{name: inside}))
+    with pytest.raises(equations.DesignError):
+        equations.judge(dict(GOOD, **{name: outside}))
 
 
 @pytest.mark.parametrize("found, named", [
@@ -341,24 +342,24 @@ def test_checks_just_past_each_limit(name, inside, outside):
     (dict(GOOD, acquisition_tt_us=0.2), "acquisition_tt_us"),
 ])
 def test_checks_refuse_a_missing_or_unknown_figure(found, named):
-    with pytest.raises(detector.DesignError, match=named):
-        detector.judge(found)
+    with pytest.raises(equations.DesignError, match=named):
+        equations.judge(found)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, "0.3", None])
 def test_checks_refuse_a_garbled_figure(value):
-    with pytest.raises(detector.DesignError, match="supply_ff_cold_ua"):
-        detector.judge(dict(GOOD, supply_ff_cold_ua=value))
+    with pytest.raises(equations.DesignError, match="supply_ff_cold_ua"):
+        equations.judge(dict(GOOD, supply_ff_cold_ua=value))
 
 
 def test_headroom_margin_sign(sized):
     sizes, model, resistance = at_corner(sized, "ss_cold")
-    margin, point = detector.headroom(sizes, model, resistance, 3.0)
+    margin, point = equations.headroom(sizes, model, resistance, 3.0)
     assert margin > 0
 
     # a threshold raised twice the margin, less the body effect it gives back, leaves MN4 short
     raised = dict(model, MN1=replace(model["MN1"], offset=2 * margin))
-    assert detector.headroom(sizes, raised, resistance, 3.0)[0] < 0
+    assert equations.headroom(sizes, raised, resistance, 3.0)[0] < 0
 
 
 @pytest.mark.parametrize("shift", [-0.3, 0.3], ids=["overdrive", "thermal"])
@@ -367,8 +368,8 @@ def test_headroom_takes_the_greater_need(sized, shift):
 
     # MN4's fitted threshold moves only the overdrive, not the measured curve, so the point stays put
     moved = dict(model, MN4=replace(model["MN4"], vt=model["MN4"].vt + shift))
-    margin, point = detector.headroom(sizes, moved, resistance, 3.3)
-    overdrive, thermal = moved["MN4"].overdrive(point.vgs5), detector.HEADROOM_UT * moved["MN4"].ut
+    margin, point = equations.headroom(sizes, moved, resistance, 3.3)
+    overdrive, thermal = moved["MN4"].overdrive(point.vgs5), equations.HEADROOM_UT * moved["MN4"].ut
     assert (overdrive > thermal) == (shift < 0)
     assert margin == pytest.approx(point.tail - max(overdrive, thermal), abs=1e-12)
 
@@ -376,37 +377,37 @@ def test_headroom_takes_the_greater_need(sized, shift):
 def test_tail_without_drain_voltage_is_refused(sized):
     data, fits, resistors = sized
     sizes = data["devices"]
-    model = detector.models(fits, sizes, "tt")
+    model = equations.models(fits, sizes, "tt")
     raised = dict(model, MN1=replace(model["MN1"], offset=0.5))
-    with pytest.raises(detector.DesignError, match="no drain voltage"):
-        detector.operating_point(sizes, raised, detector.resistance_at(sizes, resistors, "tt"), 3.3, 1.0)
+    with pytest.raises(equations.DesignError, match="no drain voltage"):
+        equations.operating_point(sizes, raised, equations.resistance_at(sizes, resistors, "tt"), 3.3, 1.0)
 
 
 def test_pull_up_above_the_tail_current_is_refused(sized):
     data, fits, resistors = sized
     sizes = dict(data["devices"], MP4=dict(data["devices"]["MP4"], w=data["devices"]["MP4"]["w"] * 20,
                                            nf=data["devices"]["MP4"]["nf"] * 20))
-    with pytest.raises(detector.DesignError, match="exceeds the tail current"):
-        detector.operating_point(sizes, detector.models(fits, sizes, "tt"),
-                                 detector.resistance_at(sizes, resistors, "tt"), 3.3, 1.3)
+    with pytest.raises(equations.DesignError, match="exceeds the tail current"):
+        equations.operating_point(sizes, equations.models(fits, sizes, "tt"),
+                                 equations.resistance_at(sizes, resistors, "tt"), 3.3, 1.3)
 
 
 def test_settling_that_never_ends_is_refused(sized):
     sizes, model, resistance = at_corner(sized, "tt")
-    time, _ = detector.settling(sizes, model, resistance, 3.3, KIT)
-    with pytest.raises(detector.DesignError, match="does not settle"):
-        detector.settling(sizes, model, resistance, 3.3, KIT, limit=0.5 * time)
+    time, _ = equations.settling(sizes, model, resistance, 3.3, KIT)
+    with pytest.raises(equations.DesignError, match="does not settle"):
+        equations.settling(sizes, model, resistance, 3.3, KIT, limit=0.5 * time)
 
     # a hold capacitor 100 times larger needs far more than the default 20 us
     large = dict(sizes, C=dict(sizes["C"], m=sizes["C"]["m"] * 100))
-    with pytest.raises(detector.DesignError, match="does not settle in 20 us"):
-        detector.settling(large, model, resistance, 3.3, KIT)
+    with pytest.raises(equations.DesignError, match="does not settle in 20 us"):
+        equations.settling(large, model, resistance, 3.3, KIT)
 
 
 def test_bisection_without_a_solution_is_refused():
-    with pytest.raises(detector.DesignError, match="no solution"):
-        detector._bisect(lambda value: value * value + 1.0, -1.0, 1.0, "a test function")
-    assert detector._bisect(lambda value: value - 0.25, -1.0, 1.0, "a test function") == pytest.approx(0.25)
+    with pytest.raises(equations.DesignError, match="no solution"):
+        equations._bisect(lambda value: value * value + 1.0, -1.0, 1.0, "a test function")
+    assert equations._bisect(lambda value: value - 0.25, -1.0, 1.0, "a test function") == pytest.approx(0.25)
 
 
 # the device model between and beyond its table
@@ -416,31 +417,31 @@ def test_bisection_without_a_solution_is_refused():
 ])
 def test_model_current_inverts_vgs(sized, current, vsb, vds):
     data, fits, _ = sized
-    model = detector.models(fits, data["devices"], "tt")["MN2"]
+    model = equations.models(fits, data["devices"], "tt")["MN2"]
     gate = model.vgs(current, 0.1425, vsb=vsb, vds=vds)
     assert model.current(gate, 0.1425, vsb=vsb, vds=vds) == pytest.approx(current, rel=1e-6)
 
 
 def test_model_refuses_no_drain_voltage(sized):
     data, fits, _ = sized
-    model = detector.models(fits, data["devices"], "tt")["MN4"]
+    model = equations.models(fits, data["devices"], "tt")["MN4"]
     assert model.current(0.85, 9.35, vds=0.0) == 0.0
-    with pytest.raises(detector.DesignError, match="drain voltage"):
+    with pytest.raises(equations.DesignError, match="drain voltage"):
         model.vgs(4e-6, 9.35, vds=0.0)
 
 
 def test_sized_transistors_have_their_own_fits(sized):
     data, fits, _ = sized
-    assert detector.unfitted(data["devices"], fits) == []
+    assert equations.unfitted(data["devices"], fits) == []
     wider = dict(data["devices"], MN2=dict(data["devices"]["MN2"], w=3.0))
-    assert detector.unfitted(wider, fits) == [("MN2", data["devices"]["MN2"]["w"])]
+    assert equations.unfitted(wider, fits) == [("MN2", data["devices"]["MN2"]["w"])]
 
 
 def test_model_needs_a_fit_at_the_length(sized):
     data, fits, _ = sized
     sizes = dict(data["devices"], MN2=dict(data["devices"]["MN2"], l=13.0))
-    with pytest.raises(detector.DesignError, match="l = 13 um"):
-        detector.models(fits, sizes, "tt")
+    with pytest.raises(equations.DesignError, match="l = 13 um"):
+        equations.models(fits, sizes, "tt")
 
 
 # refusals

@@ -3,7 +3,8 @@ from string import Template
 
 import pytest
 
-from minhold import detector, devices, kits, netlist, ngspice, sizing
+from minhold import devices, kits, netlist, ngspice, sizing
+from minhold.blocks.detector import equations
 from test_detector import balance_pairs
 
 CASES = Path(__file__).parent / "cases"
@@ -22,7 +23,7 @@ def balanced(sized, tmp_path_factory):
     return balance_pairs(sized, KIT.name, tmp_path_factory.mktemp("balance"))
 
 
-@pytest.mark.parametrize("peak", detector.PEAKS)
+@pytest.mark.parametrize("peak", equations.PEAKS)
 def test_operating_point_against_the_dc_balance(balanced, peak):
     point, found = balanced[peak]
 
@@ -59,17 +60,17 @@ def test_operating_point_against_op(sized, balanced, tmp_path):
 
 def test_sizing_checks_hold(sized):
     data, fits, resistors = sized
-    found = detector.checks(data["devices"], fits, resistors)
-    assert found["supply_ff_cold_ua"] < detector.SUPPLY_LIMIT * 1e6
+    found = equations.checks(data["devices"], fits, resistors)
+    assert found["supply_ff_cold_ua"] < equations.SUPPLY_LIMIT * 1e6
     assert found["headroom_ff_cold_mv"] > 0 and found["headroom_ss_cold_mv"] > 0
 
 
 def test_capacitor_from_the_kit_density(sized):
     data, fits, resistors = sized
     unit = data["devices"]["C"]
-    assert detector.capacitance(data["devices"], KIT.name) == pytest.approx(1.5e-15 * unit["w"] * unit["l"] * unit["m"])
+    assert equations.capacitance(data["devices"], KIT.name) == pytest.approx(1.5e-15 * unit["w"] * unit["l"] * unit["m"])
 
     # the design rules draw two units of 1 pF at the kit's own density
-    rules = detector.rule_sizes(fits, resistors)
+    rules = equations.rule_sizes(fits, resistors)
     assert rules["C"]["w"] == pytest.approx(25.8)
-    assert detector.capacitance(rules, KIT.name) == pytest.approx(2e-12, rel=0.01)
+    assert equations.capacitance(rules, KIT.name) == pytest.approx(2e-12, rel=0.01)

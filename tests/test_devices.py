@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from minhold import cli, detector, devices, kits, netlist, ngspice, sizing, spec
+from minhold import cli, devices, kits, netlist, ngspice, sizing, spec
+from minhold.blocks.detector import equations
 
 CASES = Path(__file__).parent / "cases"
 THERMAL = devices.BOLTZMANN * 300.15 / devices.CHARGE
@@ -329,6 +330,6 @@ def test_bias_resistor_fit_against_the_drawn_segments(corner, tmp_path):
     body += ["V1 top 0 1", "V2 bottom 0 0", ".control", "op", "let ohms = 1 / abs(i(v2))", "print ohms", ".endc"]
     at = {one.name: one for one in spec.sign_off_corners("detector", "sky130")}[corner]
     found = ngspice.run([ngspice.Deck(f"resistor_{corner}", "\n".join(body), at, wants=("ohms",))], tmp_path)[0]
-    expected = detector.resistance_at(data["devices"], devices.load_resistors("sky130"), corner)
+    expected = equations.resistance_at(data["devices"], devices.load_resistors("sky130"), corner)
     assert found["ohms"] == pytest.approx(expected, rel=0.005)
 

@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from minhold import detector_search, devices, kits, netlist, ngspice, sizing
+from minhold import devices, kits, netlist, ngspice, sizing
+from minhold.blocks.detector import search
 
 SG13G2 = kits.get("ihp-sg13g2")
 
@@ -142,8 +143,8 @@ def test_rule_lengths_are_cut_to_the_kit():
     assert devices.sizes("sky130") == devices.SIZES
     assert ("nmos", 10.0) in devices.sizes(SG13G2.name) and ("nmos", 20.0) not in devices.sizes(SG13G2.name)
     assert kits.within(SG13G2.name, "nmos", 10.01) == 10.0 and kits.within(SG13G2.name, "nmos", 9.99) == 9.99
-    assert detector_search.hold_side_lengths(SG13G2) == (8.0, 10.0)
-    assert detector_search.hold_side_lengths(kits.get("sky130")) == detector_search.HOLD_SIDE_LENGTHS
+    assert search.hold_side_lengths(SG13G2) == (8.0, 10.0)
+    assert search.hold_side_lengths(kits.get("sky130")) == search.HOLD_SIDE_LENGTHS
 
 
 def test_sg13g2_sizing_within_the_kit():

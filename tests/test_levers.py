@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from minhold import benches, cornermap, detector, devices, levers, netlist, ngspice, sizing, spec
+from minhold import benches, devices, netlist, ngspice, sizing, spec
+from minhold.blocks.detector import cornermap, equations, levers
 
 KIT = "sky130"
 CASES = Path(__file__).parent / "cases"
@@ -198,12 +199,12 @@ def slope_runs():
     return dict(zip((deck.name for deck in decks), ngspice.run(decks, "build/runs/test_levers/slopes")))
 
 
-@pytest.mark.parametrize("lever", detector.LEVERS)
+@pytest.mark.parametrize("lever", equations.LEVERS)
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_equations_predict_each_lever_slope(slope_runs, corner, lever):
     measured = levers.slope(*(levers.centre_of(slope_runs, f"capture_{corner}_{lever}_{step:g}")
                               for step in levers.STEPS))
-    predicted = detector.lever_slope(sizes(), devices.load_fits(KIT), devices.load_resistors(KIT), corner, lever)
+    predicted = equations.lever_slope(sizes(), devices.load_fits(KIT), devices.load_resistors(KIT), corner, lever)
     assert predicted == pytest.approx(measured, rel=SLOPE_TOLERANCE)
 
 

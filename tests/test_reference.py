@@ -6,7 +6,8 @@ from dataclasses import dataclass
 import optuna
 import pytest
 
-from minhold import blocks, detector, kits, montecarlo, optimise, reference
+from minhold import blocks, kits, montecarlo, optimise, reference
+from minhold.blocks.detector import equations
 
 KIT = kits.get("sky130")
 DETECTOR = blocks.get("detector")
@@ -225,7 +226,7 @@ def fill(studies, monkeypatch, folder):
         def candidate(base, params, fits, resistors, kit):
             current[:] = [next(queue)]
             if current[0] == "no design":
-                raise detector.DesignError("no window for a stand-in")
+                raise equations.DesignError("no window for a stand-in")
             return SIZES
 
         def evaluate(*arguments):

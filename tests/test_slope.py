@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from minhold import benches, cli, detector, devices, kits, netlist, ngspice, sizing, slope
+from minhold import benches, cli, devices, kits, netlist, ngspice, sizing
+from minhold.blocks.detector import equations, slope
 
 CASES = Path(__file__).parent / "cases"
 RESISTOR = "sky130_fd_pr__res_high_po_0p35"
@@ -128,7 +129,7 @@ def test_unknown_corner_raises():
 
 def test_command_prints_the_equations_beside_the_measurement(monkeypatch, capsys):
     path = CASES / "schematic_one_resistor.spice"
-    monkeypatch.setattr(detector, "current_slope", lambda sizes, model, resistance, supply: supply / 10)
+    monkeypatch.setattr(equations, "current_slope", lambda sizes, model, resistance, supply: supply / 10)
     monkeypatch.setattr(slope, "measure", lambda text, kit, workers, progress=None: {
         "tt": slope.Slope("tt", (9.0, 10.0, 11.0), (-20.0, 1.0, 20.0), 0.2)})
     assert cli.main(["slope", "detector", "--kit", "sky130", "--netlist", str(path)]) == 0
@@ -143,6 +144,6 @@ def test_schematic_slope_at_tt_against_the_equations(tmp_path):
 
     # the square law would give about 0.4 V; a tenth catches a factor of 2 and a swapped sense
     sizes = sizing.load(sizing.path_of("detector", "sky130"), "detector")["devices"]
-    model = detector.models(devices.load_fits("sky130"), sizes, "tt")
-    resistance = detector.resistance_at(sizes, devices.load_resistors("sky130"), "tt")
-    assert found.slope == pytest.approx(detector.current_slope(sizes, model, resistance, 3.3), rel=0.1)
+    model = equations.models(devices.load_fits("sky130"), sizes, "tt")
+    resistance = equations.resistance_at(sizes, devices.load_resistors("sky130"), "tt")
+    assert found.slope == pytest.approx(equations.current_slope(sizes, model, resistance, 3.3), rel=0.1)

@@ -4,9 +4,9 @@ from functools import lru_cache
 
 import numpy
 
-from . import devices, kits, sizing
+from ... import devices, kits, sizing
+from ...netlist import segment_length
 from .area import estimate as layout_area
-from .netlist import segment_length
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

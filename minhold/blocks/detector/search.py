@@ -1,9 +1,10 @@
 import math
 from dataclasses import dataclass
 
-from . import benches, detector, kits, montecarlo, ngspice, sizing, spec
-from .detector import YIELD_LIMIT, DesignError, area
-from .optimise import NO_VALUE, OptimiseError, past
+from ... import benches, kits, montecarlo, ngspice, sizing, spec
+from ...optimise import NO_VALUE, OptimiseError, past
+from . import equations
+from .equations import YIELD_LIMIT, DesignError, area
 
 NAME = "detector"
 
@@ -64,7 +65,7 @@ def equations_point(kit, fits, resistors):
         raise OptimiseError(f"{sizing.path_of(NAME, kit.name)}: the point has no model_offset_mv and lag_offset_mv; "
                             f"run minhold size {NAME} --kit {kit.name}")
     coefficients = {generic: kit.mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
-    found = detector.design(fits, resistors, coefficients, sum(offsets.values()))
+    found = equations.design(fits, resistors, coefficients, sum(offsets.values()))
     return Base(found.sizes, found.window.centre - sum(offsets.values()), found.reference_width, offsets)
 
 
@@ -118,8 +119,8 @@ def candidate(base, params, fits, resistors, kit):
                   "segments": base.sizes["R"]["segments"]}
 
     sizes["MN2"] = {"w": base.sizes["MN2"]["w"], "l": float(params["hold_side_length"]), "nf": 1}
-    width = detector.solve_hold_side(sizes, fits, resistors, base.target, rounds=SOLVE_ROUNDS)
-    sizes["MN2"] = detector.mos(width * params["hold_side_trim"], float(params["hold_side_length"]))
+    width = equations.solve_hold_side(sizes, fits, resistors, base.target, rounds=SOLVE_ROUNDS)
+    sizes["MN2"] = equations.mos(width * params["hold_side_trim"], float(params["hold_side_length"]))
     for name, generic in sizing.instances(NAME).items():
         sizing.check(name, sizes[name], kit.device(generic), "candidate")
     return sizes
@@ -127,7 +128,7 @@ def candidate(base, params, fits, resistors, kit):
 
 def equations_sizes(base):
     """The equations' point with MN2 at the width of equation (17) as printed."""
-    return dict(base.sizes, MN2=detector.mos(base.reference_width, base.sizes["MN2"]["l"]))
+    return dict(base.sizes, MN2=equations.mos(base.reference_width, base.sizes["MN2"]["l"]))
 
 
 def reference_sizes(base):
@@ -138,8 +139,8 @@ def reference_sizes(base):
 def point_of(sizes, fits, resistors, offsets, target):
     """The point table of an optimised sizing: the equations' centre with the offsets that the equations' point was
     aimed with, the aim, and the sizing checks unjudged."""
-    point = {"centre_mv": detector.equation_centre(sizes, fits, resistors) + sum(offsets.values()),
-             "target_mv": target, **offsets, **detector.checks(sizes, fits, resistors, judged=False),
+    point = {"centre_mv": equations.equation_centre(sizes, fits, resistors) + sum(offsets.values()),
+             "target_mv": target, **offsets, **equations.checks(sizes, fits, resistors, judged=False),
              "area_um2": area(sizes)}
     return {key: round(value, 4) for key, value in point.items()}
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import benches, kits, ngspice, spec
+from ... import benches, kits, ngspice, spec
 
 # bias resistor length factors, for about -10 %, 0 and +10 % of current
 VARIANTS = (("minus", 1 / 0.9), ("nominal", 1.0), ("plus", 1 / 1.1))

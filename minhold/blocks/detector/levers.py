@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import (benches, blocks, cornermap, detector, detector_search, devices, kits, netlist, ngspice, optimise,
-               reference, sizing, spec)
+from ... import benches, blocks, devices, kits, netlist, ngspice, optimise, reference, sizing, spec
+from . import cornermap, equations, search
 
 BLOCK = "detector"
 AROUND = sizing.ROOT / "benches" / BLOCK / "levers.sp"
@@ -32,7 +32,7 @@ class LeverError(ValueError):
 def places(kit):
     """{name: Corner} of the sign-off corners and the crossings, in that order."""
     known = spec.corners(spec.crossings(BLOCK, kit))
-    names = ("tt", "ss_hot", "ff_cold", *detector_search.CROSSINGS)
+    names = ("tt", "ss_hot", "ff_cold", *search.CROSSINGS)
     missing = [name for name in names if name not in known]
     if missing:
         raise LeverError(f"{sizing.shown(spec.crossings(BLOCK, kit))} has no corner {', '.join(missing)}")
@@ -191,8 +191,8 @@ def campaign(sizes, kit, currents, corners, rows):
 
 def trimmed_for_drop(sizes, fits, resistors, drop):
     """The sizes with MN2 narrowed until the equations' overdrive at tt and the middle peak rises by drop."""
-    model, resistance, supply = detector.condition(sizes, fits, resistors, "tt")
-    vos = detector.operating_point(sizes, model, resistance, supply, detector.PEAKS[1]).vos
+    model, resistance, supply = equations.condition(sizes, fits, resistors, "tt")
+    vos = equations.operating_point(sizes, model, resistance, supply, equations.PEAKS[1]).vos
     return widened(sizes, (vos / (vos + drop)) ** 2)
 
 
@@ -227,10 +227,10 @@ CROSS_STEP = 1.2
 def cross_terms(sizes, fits, resistors, corner):
     """{"first*second": d2(centre)/d(ln x)d(ln y) in V} of every pair of levers by the equations at a corner."""
     found = {}
-    for index, first in enumerate(detector.LEVERS):
-        for second in detector.LEVERS[index + 1:]:
+    for index, first in enumerate(equations.LEVERS):
+        for second in equations.LEVERS[index + 1:]:
             settings = [{first: CROSS_STEP ** one, second: CROSS_STEP ** other} for one in (1, -1) for other in (1, -1)]
-            plus_plus, plus_minus, minus_plus, minus_minus = detector.scaled_centres(sizes, fits, resistors, corner,
+            plus_plus, plus_minus, minus_plus, minus_minus = equations.scaled_centres(sizes, fits, resistors, corner,
                                                                                       settings)
             found[f"{first}*{second}"] = (plus_plus - plus_minus - minus_plus + minus_minus) / (
                 4 * math.log(CROSS_STEP) ** 2)
@@ -245,19 +245,19 @@ def curves(sizes, fits, resistors, places):
         corner = SHAPE_CORNERS[place]
         if corner not in done:
             done[corner] = {}
-            for lever in detector.LEVERS:
-                scale = detector.lever_slope(sizes, fits, resistors, corner, lever, STEPS)
-                centre = detector.lever_centres(sizes, fits, resistors, corner, lever, [1.0])[0]
+            for lever in equations.LEVERS:
+                scale = equations.lever_slope(sizes, fits, resistors, corner, lever, STEPS)
+                centre = equations.lever_centres(sizes, fits, resistors, corner, lever, [1.0])[0]
                 shifts = []
                 for log in GRID:
                     try:
-                        value = detector.lever_centres(sizes, fits, resistors, corner, lever, [math.exp(log)])[0]
-                    except detector.DesignError:
+                        value = equations.lever_centres(sizes, fits, resistors, corner, lever, [math.exp(log)])[0]
+                    except equations.DesignError:
                         value = math.nan
                     shifts.append((value - centre) / scale)
                 done[corner][lever] = tuple(shifts)
             done[corner]["cross"] = cross_terms(sizes, fits, resistors, corner)
-        found[place] = {lever: done[corner][lever] for lever in detector.LEVERS}
+        found[place] = {lever: done[corner][lever] for lever in equations.LEVERS}
         cross[place] = done[corner]["cross"]
     return found, cross
 
@@ -278,7 +278,7 @@ def centre_of(figures, name):
 
 def corner_of(figures, name):
     """The acquire and supply benches' Corner of cornermap at one sign-off corner."""
-    labels = ["nominal", *(f"{lever}_{step:g}" for lever in detector.LEVERS for step in STEPS),
+    labels = ["nominal", *(f"{lever}_{step:g}" for lever in equations.LEVERS for step in STEPS),
               *(f"drop_{drop:g}" for drop in DROPS)]
     times = {label: figure_of(figures, f"acquire_{name}_{label}", "time_us") for label in labels}
     gaps = {label: figure_of(figures, f"acquire_{name}_{label}", "gap_mv") for label in labels}
@@ -291,9 +291,9 @@ def corner_of(figures, name):
 
     logs = {label: math.log(value) for label, value in times.items()}
     return cornermap.Corner(
-        times["nominal"], {lever: slope(*(logs[f"{lever}_{step:g}"] for step in STEPS)) for lever in detector.LEVERS},
+        times["nominal"], {lever: slope(*(logs[f"{lever}_{step:g}"] for step in STEPS)) for lever in equations.LEVERS},
         fitted(logs), gaps["nominal"],
-        {lever: slope(*(gaps[f"{lever}_{step:g}"] for step in STEPS)) for lever in detector.LEVERS}, fitted(gaps),
+        {lever: slope(*(gaps[f"{lever}_{step:g}"] for step in STEPS)) for lever in equations.LEVERS}, fitted(gaps),
         supplies["nominal"],
         {lever: (supplies[f"{lever}_{STEPS[1]:g}"] - supplies[f"{lever}_{STEPS[0]:g}"]) / (STEPS[1] - STEPS[0])
          for lever in CURRENTS})
@@ -301,7 +301,7 @@ def corner_of(figures, name):
 
 def offset_share():
     """The sigma of ln of the PTAT part, VT ln N, that the op-amp's offset gives."""
-    return OFFSET_SIGMA / (detector.thermal(REFERENCE_TEMP) * math.log(PNP_RATIO))
+    return OFFSET_SIGMA / (equations.thermal(REFERENCE_TEMP) * math.log(PNP_RATIO))
 
 
 def mismatch_sigma(kit, path=None):
@@ -321,7 +321,7 @@ def measured(figures, corners, currents, passives, bases, shapes, cross, sigma):
         high, low = readings(figures.get(f"capture_{name}_nominal") or {}, name)
         places[name] = cornermap.Place(corner.temp, currents[name], passives[name], high, low, bases[name])
         slopes[name] = {}
-        for lever in detector.LEVERS:
+        for lever in equations.LEVERS:
             low_value, high_value = (centre_of(figures, f"capture_{name}_{lever}_{step:g}") for step in STEPS)
             slopes[name][lever] = slope(low_value, high_value)
         centres = [centre_of(figures, f"capture_{name}_nominal")]
@@ -330,7 +330,7 @@ def measured(figures, corners, currents, passives, bases, shapes, cross, sigma):
         table.append({"place": name, "current_ua": 1e6 * currents[name], "passives": passives[name],
                       **{f"{basis}_ratio": bases[name][basis] for basis in cornermap.BASES},
                       "high_mv": high, "low_mv": low,
-                      **{f"{lever}_v": slopes[name][lever] for lever in detector.LEVERS}, "drop": drops[name]})
+                      **{f"{lever}_v": slopes[name][lever] for lever in equations.LEVERS}, "drop": drops[name]})
     found = cornermap.Levers(places, slopes, drops, shapes, {name: corner_of(figures, name) for name in
                                                              cornermap.CORNERS},
                              figure_of(figures, "acquire_ss_hot_nominal", "held"), corners["ss_hot"].vdd,
@@ -358,8 +358,8 @@ def measure(kit, workers=None, folder="build/runs/levers", progress=None):
                 "error_mv": figure_of(figures, f"capture_trimmed_{drop:g}", "error_mv"),
                 "headroom_v": corners["ss_hot"].vdd - figure_of(figures, f"acquire_trimmed_{drop:g}", "held"),
                 "acquisition_us": figure_of(figures, f"acquire_trimmed_{drop:g}", "time_us")} for drop in (0.0, *DROPS)]
-    predicted = {corner: {lever: detector.lever_slope(sizes, fits, resistors, corner, lever, STEPS)
-                          for lever in detector.LEVERS} for corner in cornermap.CORNERS}
+    predicted = {corner: {lever: equations.lever_slope(sizes, fits, resistors, corner, lever, STEPS)
+                          for lever in equations.LEVERS} for corner in cornermap.CORNERS}
     droop_bases = {name: bases[name] | {"passives": passives[name]} for name in droop_places(kit)}
     return found, table, trimmed, predicted, droop_bases
 
@@ -524,7 +524,7 @@ def limits_of(kit, trimmed):
     rows = spec.rows(spec.configuration(BLOCK, kit))
     return cornermap.Limits(spec.bound(rows["corner_error"], "max"), spec.bound(rows["acquisition"], "max"),
                             spec.bound(rows["supply_current"], "max"), headroom_floor(trimmed),
-                            detector_search.GAP_LIMIT_MV, SPREAD, detector.YIELD_Z)
+                            search.GAP_LIMIT_MV, SPREAD, equations.YIELD_Z)
 
 
 def families(found, limits):
@@ -589,8 +589,8 @@ CHECK_FIELDS = ("point", "figure", "place", "map", "bench", "within", "meets")
 def slope_rows(table, predicted):
     rows = []
     for row in table:
-        equations = predicted.get(row["place"], {})
-        rows.append(row | {f"equations_{lever}_v": equations.get(lever, "") for lever in detector.LEVERS})
+        slopes = predicted.get(row["place"], {})
+        rows.append(row | {f"equations_{lever}_v": slopes.get(lever, "") for lever in equations.LEVERS})
     return rows
 
 
@@ -610,7 +610,7 @@ def shape_of(found, bias):
 
 # the margins for which the op-amp's offset budget is given: the yield row's own, and one that passes the
 # optimiser's 293 of 300 with room
-BUDGET_MARGINS = (detector.YIELD_Z, 3.0)
+BUDGET_MARGINS = (equations.YIELD_Z, 3.0)
 
 
 def point_row(name, score, bias, found, limits):

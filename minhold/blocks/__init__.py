@@ -1,6 +1,7 @@
-from . import detector_search
+from .detector import search as detector
 
-SEARCHES = {detector_search.NAME: detector_search}
+# the search module of each block, by the block's name
+SEARCHES = {detector.NAME: detector}
 
 
 class BlockError(ValueError):
