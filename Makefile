@@ -1,5 +1,9 @@
 PYTHON ?= python3
 KIT ?= sky130
+KITS = sky130 ihp-sg13g2
+ifneq ($(words $(KIT)) $(filter $(KITS),$(KIT)),1 $(KIT))
+$(error unknown kit '$(KIT)': the known kits are $(KITS))
+endif
 # the kit's word in file names, and whether minhold draws its layout
 STEM = $(subst ihp-,,$(KIT))
 LAID_OUT = $(filter sky130,$(KIT))

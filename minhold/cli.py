@@ -1,6 +1,7 @@
 import argparse
 import dataclasses
 import sys
+from pathlib import Path
 
 from . import (benches, blocks, crossings, datasheet, devices, kits, montecarlo, netlist, optimise, reference, sizing,
                spec)
@@ -414,6 +415,9 @@ def _sim(arguments):
     if arguments.vdd is not None:
         corner = dataclasses.replace(corner, vdd=arguments.vdd)
     path = arguments.netlist or f"build/netlist/{kit.stem}/{arguments.block}.spice"
+    if not arguments.netlist and not Path(path).exists():
+        raise RunError(f"no netlist at {path}: make it with `minhold netlist {arguments.block} --kit {kit.name}` "
+                       f"or `make netlist KIT={kit.name}`, or name one with --netlist")
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
     result = montecarlo.run(block, benches.read_netlist(path), arguments.bench, corner, seeds, block.YIELD_LIMIT,
                             kit=kit.name, folder="build/runs/sim", workers=arguments.jobs, progress=_flushed)

@@ -160,6 +160,23 @@ def test_sim_refuses_an_unknown_corner(capsys):
     assert "no corner 'nokit'" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("kit, stem", [("sky130", "sky130"), ("ihp-sg13g2", "sg13g2")])
+def test_sim_without_a_netlist_names_the_command_that_makes_it(kit, stem, tmp_path, monkeypatch, runs, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["sim", "detector", "capture_short", "--kit", kit, "--samples", "2"]) == 2
+    error = capsys.readouterr().err
+    assert f"no netlist at build/netlist/{stem}/detector.spice" in error
+    assert f"`minhold netlist detector --kit {kit}`" in error and f"`make netlist KIT={kit}`" in error
+    assert runs == []
+
+
+def test_sim_with_a_missing_named_netlist_fails(tmp_path, runs, capsys):
+    assert cli.main(["sim", "detector", "capture_short", "--kit", "sky130", "--samples", "2",
+                     "--netlist", str(tmp_path / "absent.spice")]) == 2
+    assert "no netlist at" in capsys.readouterr().err
+    assert runs == []
+
+
 # the temperature split that minhold size prints
 TERMS = {"follower threshold": 1.25, "follower overdrive": -0.16, "MN2 overdrive": 2.65, "pair thresholds": -0.27,
          "MN1 weak inversion": 0.04, "bias current": 0.06}
