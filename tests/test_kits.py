@@ -1,5 +1,7 @@
 import dataclasses
+import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -32,6 +34,33 @@ def test_sg13g2_resistor_segments():
     assert len(lines) == sizes["segments"]
     assert all(words[4:] == ["rhigh", "w=0.5u", f"l={netlist.segment_length(sizes):g}u"] for words in lines)
     assert lines[0][1] == "vdd" and lines[-1][2] == "bias" and all(words[3] == "vss" for words in lines)
+
+
+def model_width(kit, model):
+    """The w that a kit's resistor subcircuit fixes, from the model files that ngspice loads at tt."""
+    pending = [Path(line.split()[1]) for line in kit.models("tt") if line.startswith(".include ")]
+    while pending:
+        path = pending.pop(0)
+        text = path.read_text(errors="replace")
+        found = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends", text, re.S | re.M | re.I)
+        if found:
+            return float(re.search(r"\bw\s*=\s*([0-9.]+)", found[0])[1])
+        pending += [path.parent / name.strip("\"'") for name in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I)]
+    raise AssertionError(f"kit {kit.name}: no subcircuit {model} in its models")
+
+
+# the equations' resistor mismatch takes its width from the kit table, the netlist from the device's fields;
+# SKY130's resistor line names no w, its model's subcircuit fixes it
+@pytest.mark.parametrize("name", sorted(kits.KITS))
+def test_resistor_width_is_the_rendered_width(name):
+    kit = kits.get(name)
+    for device in (device for device in kit.devices.values() if device.kind == "res"):
+        lines = [line.split() for line in rendered(name).split("\n") if device.model in line.split()]
+        assert lines
+        for words in lines:
+            fields = dict(word.split("=", 1) for word in words if "=" in word)
+            width = float(fields["w"].removesuffix("u")) if "w" in fields else model_width(kit, device.model)
+            assert device.width == pytest.approx(width), " ".join(words)
 
 
 def test_sky130_units_have_no_suffix():
