@@ -152,6 +152,40 @@ def test_drop_lowers_hot_and_raises_cold_by_hand():
     assert found["ff_cold_mv"] == pytest.approx(-110 + 100 * 0.01 * 67)
 
 
+def test_acquisition_counts_the_series_drop_by_hand():
+    per_volt = {"tt": 1.0, "ss_hot": 2.0, "ff_cold": 3.0}
+    found = levers(corners={name: dataclasses.replace(value, acquisition_drop=per_volt[name])
+                            for name, value in levers().corners.items()})
+    mapped = cornermap.per_corner(found, bias(tail_cold=1.0, tail_hot=1.0, drop=0.05, drop_linear=0.004),
+                                  "acquisition_us")
+    # MN2's trim takes out the drop's -0.05 V at tt: -0.4 w = 0.05
+    width = -0.05 / 0.4
+    for name, temp, acquisition in (("tt", 27.0, 0.3), ("ss_hot", 125.0, 0.6), ("ff_cold", -40.0, 0.2)):
+        drop = 0.05 * (1 + 0.004 * (temp - 27.0))
+        assert float(mapped[name]) == pytest.approx(acquisition * math.exp(-0.5 * width + per_volt[name] * drop))
+
+
+def test_headroom_counts_the_cross_term_of_tail_and_pull_up_by_hand():
+    pairs = {"tail*pull_up": 0.3, "tail*follower": -0.15, "tail*hold_side": 0.05, "pull_up*follower": 0.07,
+             "pull_up*hold_side": -0.02, "follower*hold_side": 0.11}
+    found = levers(cross={place: dict(pairs) for place in levers().places})
+    # every current at 1 at tt leaves MN2 untrimmed
+    point = cornermap.Bias({"tail": 1.0, "pull_up": 1.0, "follower": 1.0},
+                           {"tail": 1.1, "pull_up": 0.9, "follower": 0.95},
+                           {"tail": 0.8, "pull_up": 1.4, "follower": 1.2})
+    tail, pull_up = math.log(0.8), math.log(1.4)
+    assert float(cornermap.headroom(found, point)) == pytest.approx(
+        3.0 - 2.6 - (0.5 * tail - 0.1 * pull_up + 0.3 * tail * pull_up))
+
+
+def test_spread_takes_every_corner_by_hand():
+    # the tail departs furthest at ff_cold, 1.1 times 0.5
+    point = cornermap.Bias({"tail": 1.1, "pull_up": 0.9, "follower": 1.05},
+                           {"tail": 0.5, "pull_up": 1.0, "follower": 0.95},
+                           {"tail": 1.3, "pull_up": 1.2, "follower": 1.1})
+    assert float(cornermap.spread(levers(), point)) == pytest.approx(1 / 0.55)
+
+
 def test_shares_of_a_basis_by_hand():
     point = cornermap.Bias({"tail": 1.0, "pull_up": 1.0, "follower": 1.0},
                            shares={"tail": -0.5, "pull_up": 1.5, "follower": 1.5}, basis="veb")
