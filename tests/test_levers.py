@@ -275,3 +275,75 @@ def test_quadratic_setting_leaves_the_shape_to_the_bench_and_a_sum_is_set_at_its
     assert setting.currents["tail"] == pytest.approx(1.2 * 5e-6 * 0.9)
     linear, square = setting.shapes["tail"]
     assert 1 + 98 * linear + 98 ** 2 * square == pytest.approx(0.6)
+
+
+# the measured levers, from a stand-in campaign
+
+PLACES = {"tt": ngspice.Corner("tt", "tt", 3.3, 27.0), "ss_hot": ngspice.Corner("ss_hot", "ss", 3.0, 125.0),
+          "ff_cold": ngspice.Corner("ff_cold", "ff", 3.6, -40.0),
+          "tt_cold": ngspice.Corner("tt_cold", "tt", 3.3, -40.0), "tt_hot": ngspice.Corner("tt_hot", "tt", 3.3, 125.0)}
+STANDIN_SLOPES = {"tail": 0.5, "pull_up": -0.1, "follower": -0.05, "hold_side": -0.4}
+
+
+def campaign_figures():
+    """Every run of the campaign, each lever's readings moved by its slope in V times ln of its step, the drop's by
+    -1 V/V, and the readings apart at each place."""
+    figures = {}
+    for index, name in enumerate(PLACES):
+        runs = {"nominal": 0.0}
+        runs |= {f"{lever}_{step:g}": slope * math.log(step) for lever, slope in STANDIN_SLOPES.items()
+                 for step in levers.STEPS}
+        runs |= {f"drop_{drop:g}": -drop for drop in levers.DROPS}
+        for label, shift in runs.items():
+            moved = 1000 * shift
+            figures[f"capture_{name}_{label}"] = {"error_first": 12.0 + index + moved,
+                                                  "error_last": -7.5 - 2 * index + moved, "error_step": 3.0 + moved}
+            if name in cornermap.CORNERS:
+                figures[f"acquire_{name}_{label}"] = {"time_us": 0.4 + 0.1 * index, "held": 2.75 - 0.1 * index,
+                                                      "gap_mv": 5.0 + index}
+                figures[f"supply_{name}_{label}"] = {"idd_ua": 20.0 + index}
+    figures["capture_tt_low_nominal"] = {"error_first": 25.0, "error_last": -4.0, "error_step": 6.0}
+    return figures
+
+
+def measured_standin():
+    currents = dict.fromkeys(PLACES, 5e-6)
+    passives = {"tt": 1.0, "ss_hot": 0.93, "ff_cold": 1.06, "tt_cold": 0.97, "tt_hot": 1.04}
+    bases = {"tt": (1.0, 1.0, 1.0), "ss_hot": (1.2, 0.85, 0.8), "ff_cold": (0.8, 1.15, 1.2),
+             "tt_cold": (0.78, 1.1, 1.3), "tt_hot": (1.25, 0.9, 0.75)}
+    shapes = {place: dict.fromkeys(equations.LEVERS, levers.GRID) for place in PLACES}
+    cross = {place: {f"{first}*{second}": 0.0 for index, first in enumerate(equations.LEVERS)
+                     for second in equations.LEVERS[index + 1:]} for place in PLACES}
+    return levers.measured(campaign_figures(), PLACES, currents, passives,
+                           {name: dict(zip(cornermap.BASES, values)) for name, values in bases.items()}, shapes, cross,
+                           5.0)
+
+
+def test_readings_are_the_highest_then_the_lowest():
+    assert levers.readings({"error_first": -7.5, "error_last": 12.0, "error_step": 3.0, "held": 2.7}, "tt") == (
+        12.0, -7.5)
+    found, _ = measured_standin()
+    assert (found.places["ff_cold"].high, found.places["ff_cold"].low) == (14.0, -11.5)
+    assert found.low_supply == (25.0, -4.0)
+
+
+def test_measured_takes_the_supply_of_ss_hot_for_the_headroom():
+    found, _ = measured_standin()
+    assert found.supply_voltage == 3.0 and found.held == pytest.approx(2.65)
+    # every current at 1 at tt leaves MN2 untrimmed; at ss_hot the passives move the tail and the pull-up
+    ones = dict.fromkeys(levers.CURRENTS, 1.0)
+    point = cornermap.Bias(ones, dict(ones), dict(ones))
+    assert float(cornermap.headroom(found, point)) == pytest.approx(3.0 - 2.65 - (0.5 - 0.1) * math.log(0.93))
+
+
+def test_shape_of_gives_the_tail_ratio_at_minus_40_c_then_at_125_c():
+    found, _ = measured_standin()
+    point = cornermap.Bias({"tail": 1.2, "pull_up": 0.8, "follower": 0.9},
+                           {"tail": 1.3, "pull_up": 0.7, "follower": 0.75},
+                           {"tail": 0.6, "pull_up": 1.4, "follower": 1.5})
+    shape = levers.shape_of(found, point)
+    assert (shape["tail_cold"], shape["tail_hot"]) == pytest.approx((1.3, 0.6))
+    assert (shape["rising_cold"], shape["rising_hot"]) == pytest.approx((0.7, 1.4))
+    # MN2's trim at tt takes out 0.5 ln 1.2 - 0.1 ln 0.8 - 0.05 ln 0.9 against -0.4 V per ln of its width
+    centre = 0.5 * math.log(1.2) - 0.1 * math.log(0.8) - 0.05 * math.log(0.9)
+    assert shape["trim"] == pytest.approx(math.exp(centre / 0.4), rel=1e-4)
