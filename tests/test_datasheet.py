@@ -157,6 +157,34 @@ def test_datasheet_holds_the_crossings_and_the_notes(tmp_path):
         datasheet.render("detector", "sky130", tmp_path, LIMITS, crossing_file(tmp_path), CONFIG, tmp_path / "no.rst")
 
 
+STANDIN_ROWS = """
+[[spec]]
+name = "standin_floor"
+about = "Stand-in row with a min only"
+figure = "capture.error_mv"
+min = 2
+unit = "mV"
+
+[[spec]]
+name = "standin_ceiling"
+about = "Stand-in row with a max only"
+figure = "acquire.time_us"
+max = 7
+unit = "us"
+"""
+
+
+def test_one_sided_limit_reads_at_least_or_at_most(tmp_path):
+    notes = signoff_run(tmp_path)
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nstandin_floor,tt,3.5,mV,layout\n"
+                                                  "standin_ceiling,ss_hot,6.25,us,layout\n")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text() + STANDIN_ROWS)
+    text = datasheet.render("detector", "sky130", tmp_path, limits, crossing_file(tmp_path), CONFIG, notes)
+    assert "   * - Stand-in row with a min only\n     - at least 2 mV\n" in text
+    assert "   * - Stand-in row with a max only\n     - at most 7 us\n" in text
+
+
 def test_datasheet_refuses_a_missing_limits_file(tmp_path):
     (tmp_path / "spec").mkdir()
     shutil.copy(CASES / "signoff_report.json", tmp_path / "report.json")
