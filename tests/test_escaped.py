@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-# each planted fault of issue 23 that the suite once missed, with the test written to catch it
+# each planted fault that the suite once missed, with the test that catches it
 CAUGHT = {
     "sg13g2_resistor_width": "tests/test_kits.py::test_resistor_width_is_the_rendered_width[ihp-sg13g2]",
     "headroom_pair_sign": "tests/test_cornermap.py::test_headroom_counts_the_cross_term_of_tail_and_pull_up_by_hand",

@@ -6,8 +6,10 @@ The tool fits the kit's 3.3 V devices from ngspice sweeps, sizes the detector fr
 
 ## Use
 
-Install the tool and sign off the committed SKY130 detector:
+Install the tool and sign off the committed SKY130 detector. The install is best made in a virtual environment, so that the packages that it fetches leave the system's Python alone:
 
+    python3 -m venv .venv
+    . .venv/bin/activate
     python3 -m pip install -e ".[test]" && make signoff
 
 This renders the netlist and the layout of the committed sizing, `designs/detector/sky130.toml`, into `build/` and runs the sign-off on them. It changes no committed file. Run the tests with `make test`.
@@ -15,6 +17,12 @@ This renders the netlist and the layout of the committed sizing, `designs/detect
 `make size` sizes the detector again from the equations. It runs `minhold characterise --kit sky130`, which rewrites `designs/fits/sky130.toml`, and `minhold size detector --kit sky130`, which rewrites `designs/detector/sky130.toml`. It runs both twice, because the second characterisation fits every transistor again at the length and finger width that the first sizing gave it. The SKY130 models are binned in width, so a device fitted at another width can be several millivolts off. Then it sizes once more with `--calibrate` on the netlist that `signoff extract` gives for that sizing's layout. The committed sizing is the optimiser's accepted point, which the datasheet describes, and `make size` refuses to replace it unless it is run as `make size REPLACE=1` (`minhold size` takes `--replace-optimised`). The refusal comes after the first characterisation, which fits the committed sizing's transistors again and leaves the fits file as committed. `make optimise` then refines the equations' sizing again. `make` alone renders both kits' netlists and the SKY130 layout from the committed sizings into `build/`.
 
 `make signoff` runs `signoff run signoff/detector_sky130.toml`, which prints its verdict as its last line and leaves its results in `build/signoff/detector_sky130/`. Every run empties that folder first.
+
+A passing run prints a line for each check and ends with `SIGNOFF PASS`. Three of its lines are expected and need no action.
+
+- The spec check prints `note: stretch row corner_error, missed` with the error at ss_hot or ff_cold. The specification sets the corner row as a stretch row, which is printed on every run and gates nothing. The resistor bias leaves the SKY130 detector far outside it, and the detector biased from the bandgap reference is the later block that aims to meet it (`signoff/pending` gives the figures).
+- The lock check (`lock`) compares the limits files in `signoff/` with the locked specification in `../shared/lock` and fails where one differs. Where the project is cloned without that folder beside it, the check reads N/A and compares nothing.
+- The faults check (`faults`) builds a copy of the design with each planted bug of the configuration's `[[fault]]` entries (the patches in `tests/faults/`) and passes only where each copy fails the row that its entry names, so `PASS faults 2 of 2` says that the held-error and acquisition benches catch a doubled tail current and a halved hold capacitor.
 
 | Path | Contents |
 |---|---|
@@ -24,7 +32,7 @@ This renders the netlist and the layout of the committed sizing, `designs/detect
 | `build/signoff/detector_sky130/CHECK/` | each tool's script, command line and log, such as `drc/magic_drc.log` |
 | `build/gds/detector.gds` | the layout |
 
-The sign-off takes about 18 min to 20 min on two cores, most of it in the spec check. In the clean-clone run of commit 173a45a in `doc/ci_time.rst`, with other work on six more cores, the detector_sky130 sign-off took about 20.2 min with its two planted faults, the spec check 1180 s of it, and the whole of `.ci/run` 27 min 23 s. On commit b4fe948 it took 7 min 16 s with `-j 4`, with a Monte Carlo run on four more cores. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
+The sign-off takes about 14 min on two cores, most of it in the spec check. In the newest clean-clone run in `doc/ci_time.rst`, of commit 306964a with other work on six more cores for part of the run, the detector_sky130 sign-off took about 14 min with its two planted faults, the detector_sg13g2 sign-off 7 min 1 s, and the whole of `.ci/run` 28 min 12 s. On a machine busy with other work it takes longer: the README's command in a fresh virtual environment signed off commit f4c80f9 in 23 min 21 s on two cores. On commit b4fe948 the detector_sky130 sign-off took 7 min 16 s with `-j 4`, with a Monte Carlo run on four more cores. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
 
 A sign-off in progress can be followed from a second shell. `signoff run` prints a line as each check ends, and the spec check, which takes most of the time, writes the deck and log of each finished simulation to `build/signoff/detector_sky130/spec/BENCH/CORNER/` (`run.sp`, `run.log`), so `find build/signoff/detector_sky130/spec -name run.log | wc -l` counts the simulations done, 118 in all (the sign-off run of commit 0de9b2e), 100 of them the 3.0 V Monte Carlo samples. The minhold commands print a line as each ngspice deck, Monte Carlo batch or study trial finishes, so their progress shows on the terminal or with `tail -f` on a log that they are piped to.
 
@@ -65,7 +73,14 @@ The same topology is rendered for SG13G2 from `designs/detector/sg13g2.toml`, wi
 
 ## Requirements
 
-Python 3.11 or later with NumPy, SciPy, Optuna and Matplotlib (which the install command fetches), ngspice with OSDI support, Magic, Netgen and KLayout on the path, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`.
+Python 3.11 or later with NumPy, SciPy, Optuna and Matplotlib (which the install command fetches), ngspice with OSDI support, Magic, Netgen and KLayout on the path, the two kits under `$PDK_ROOT`, and `signoff`. `.ci/run` installs `make`, `patch` and `rsync` from Debian's packages where they are missing.
+
+| Folder | Used for |
+|---|---|
+| `$PDK_ROOT/sky130A` | the SKY130 models (`libs.tech/combined`), the Magic rc file and device generators (`libs.tech/magic`) and the Netgen set-up for LVS |
+| `$PDK_ROOT/ihp-sg13g2` | the SG13G2 corner libraries and mismatch models (`libs.tech/ngspice/models`) and the compiled PSP and r3_cmc modules (`libs.tech/ngspice/osdi`) |
+
+`make` takes the kit as `KIT=sky130` (the default) or `KIT=ihp-sg13g2`, and stops with the list of known kits for any other name.
 
 ## Layout of the repository
 
