@@ -206,7 +206,7 @@ Unless a row says otherwise, figures are for the equations' sizing (MN2 2.85 um,
    * - E3
      - Comparisons were too loose to catch a factor of 2 or a flipped sign, and some figures had none.
      - medium
-     - Fixed. The charge budget reads 7.54 against 8.18 from the pinned-hold simulation (ss, -40 C), and the area estimate of ``minhold/area.py`` lies within 10 % of a layout built in the test, though that layout is among the 14 that its constants were fitted to.
+     - Fixed. The charge budget reads 7.54 against 8.18 from the pinned-hold simulation (ss, -40 C), and the area estimate of ``minhold/blocks/detector/area.py`` lies within 10 % of a layout built in the test, though that layout is among the 14 that its constants were fitted to.
      - ``test_charge_budget_against_simulation``, ``test_acquisition_estimate_against_bench``, ``test_headroom_against_op``, ``test_centre_and_shift_against_capture`` and ``test_estimate_meets_layout``, and patches that double the budget, halve the acquisition estimate, flip the centre or take the lesser headroom term (run on a copy).
    * - E4
      - ``supply_current`` counted the pull-up current twice, and ``mismatch_sigma`` gave MN1 no term.
