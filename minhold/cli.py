@@ -323,7 +323,7 @@ def _optimise(arguments):
     if arguments.samples < 2:
         raise optimise.OptimiseError("a normal fit needs 2 samples or more a trial")
     # the storage fails before the 20 s of the equations' point
-    optimise.open_study(block, "both", arguments.seed, arguments.samples, arguments.storage, kit.name,
+    optimise.open_study(block, kit.name, "both", arguments.seed, arguments.samples, arguments.storage,
                         create=not arguments.resume)
     fits, resistors = devices.load_fits(kit.name), devices.load_resistors(kit.name)
     base = block.equations_point(kit, fits, resistors)
@@ -348,7 +348,7 @@ def _reference(arguments):
     if arguments.samples < 2:
         raise optimise.OptimiseError("a normal fit needs 2 samples or more a trial")
     command = _study_command(arguments, "reference")
-    optimise.storage(block, arguments.storage, kit.name)
+    optimise.storage(block, kit.name, arguments.storage)
     rows, tried, path = reference.run_all(block, kit, arguments.trials, arguments.samples, arguments.seed,
                                           arguments.storage, arguments.jobs, command, datasheet.commit(), _flushed)
     _tried(tried)

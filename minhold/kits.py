@@ -36,6 +36,8 @@ class Kit:
     # a transistor's model instance inside the kit's subcircuit, and its drain current's name there
     instance: str = "@m.{path}.m{model}"
     drain: str = "id"
+    # the kit's Magic rc file under $PDK_ROOT, empty where minhold draws no layout
+    magicrc: str = ""
 
     @property
     def root(self):
@@ -156,6 +158,7 @@ SKY130 = Kit(
     options=("set ngbehavior=hsa", "set ng_nomodcheck"),
     passives={"typ": "typ", "low": "low", "high": "high"},
     layout=True,
+    magicrc="sky130A/libs.tech/magic/sky130A.magicrc",
     mismatch={generic: ("libs.tech/combined/continuous/*.spice", None, name, 1.0) for generic, name in (
         ("nmos", "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"), ("pmos", "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5"),
         ("hires", "sw_mm_sky130_fd_pr__res_high_po"))},

@@ -44,7 +44,7 @@ def default_storage(block, kit):
     return sizing.ROOT / "build" / "optimise" / f"{block.NAME}_{kits.stem(kit)}.db"
 
 
-def storage(block, url=None, kit="sky130", must_exist=False):
+def storage(block, kit, url=None, must_exist=False):
     """The study storage: an SQLite file under build/ unless a URL is given."""
     if url is None:
         path = default_storage(block, kit)
@@ -68,7 +68,7 @@ def storage(block, url=None, kit="sky130", must_exist=False):
             raise OptimiseError(f"storage {url}: {type(error).__name__}: {str(error).splitlines()[0]}") from None
 
 
-def study_name(block, objective, seed, samples, kit="sky130"):
+def study_name(block, kit, objective, seed, samples):
     return f"{block.NAME}_{kits.stem(kit)}_{objective}_seed{seed}_samples{samples}"
 
 
@@ -90,11 +90,11 @@ class TrialSeeded(optuna.samplers.TPESampler):
             raise OptimiseError(f"Optuna {optuna.__version__} keeps its sampler's random state elsewhere") from None
 
 
-def open_study(block, objective, seed, samples, url=None, kit="sky130", create=True):
+def open_study(block, kit, objective, seed, samples, url=None, create=True):
     if objective not in OBJECTIVES:
         raise OptimiseError(f"unknown objective {objective!r}: one of {', '.join(OBJECTIVES)}")
-    name = study_name(block, objective, seed, samples, kit)
-    store = storage(block, url, kit, must_exist=not create)
+    name = study_name(block, kit, objective, seed, samples)
+    store = storage(block, kit, url, must_exist=not create)
     sampler = TrialSeeded(seed, n_startup_trials=STARTUP_TRIALS, multivariate=True)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
@@ -298,12 +298,12 @@ class Refused:
             for name in self.missed)
 
 
-MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
-
-
 def extracted(block, sizes, kit, folder, workers=None, progress=print):
     """{constraint: how far past its row} of a candidate on the netlist extracted from its own layout, at the
     specification's own limits, and that netlist; Magic draws it and signoff extracts it, each in folder."""
+    magicrc = kits.get(kit).magicrc
+    if not magicrc:
+        raise OptimiseError(f"kit {kit} names no Magic rc file, so no layout of {block.NAME} can be drawn")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -315,8 +315,8 @@ def extracted(block, sizes, kit, folder, workers=None, progress=print):
     (views / f"{name}_sizes.tcl").write_text(netlist.layout_dict(name, data))
     gds = folder / "gds" / f"{name}.gds"
     gds.parent.mkdir()
-    where = kits.get(kit).root.parent
-    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(where / MAGICRC), f"layout/{kit}/{name}.tcl"],
+    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(kits.get(kit).root.parent / magicrc),
+               f"layout/{kit}/{name}.tcl"],
               dict(SIZES=str(views / f"{name}_sizes.tcl"), GDS=str(gds))),
              (["signoff", "extract", sizing.shown(spec.configuration(name, kit)), name, "-D",
                f"views={folder.resolve()}", "--to", str(folder / "extracted"), "--out", str(folder / "signoff")]
@@ -441,7 +441,7 @@ def history(study):
 def run_study(block, objective, base, fits, resistors, kit, trials, samples, seed, url=None, workers=None,
               progress=print):
     """Creates or resumes one study and runs it to trials finished ones."""
-    study = open_study(block, objective, seed, samples, url, kit.name)
+    study = open_study(block, kit.name, objective, seed, samples, url)
     drawn = json.dumps(base.sizes, sort_keys=True)
     if study.user_attrs.get("base", drawn) != drawn:
         raise OptimiseError(f"study {study.study_name} was started from another equations' point; the fits or the "
@@ -450,7 +450,7 @@ def run_study(block, objective, base, fits, resistors, kit, trials, samples, see
     if not study.user_attrs.get("started"):
         study.set_user_attr("started", True)
         study.enqueue_trial(block.start(base))
-    folder = sizing.ROOT / "build" / "runs" / "optimise" / objective
+    folder = sizing.ROOT / "build" / "runs" / "optimise" / kit.stem / objective
     session = uuid.uuid4().hex[:12]
     optimise(study, objective_of(block, objective, base, fits, resistors, kit, samples, workers, folder, progress,
                                  session), trials)
@@ -471,7 +471,7 @@ def corner_limit(block, kit):
 def accept_study(block, study, kit, workers=None, progress=print):
     """The accepted trial of a two-objective study, its confirmation and every (trial, confirmation) tried, the
     trials taken in the order of groups."""
-    folder = sizing.ROOT / "build" / "runs" / "confirm"
+    folder = sizing.ROOT / "build" / "runs" / "confirm" / kit.stem
     order = groups(finished(study), corner_limit(block, kit.name))
     group = {trial.number: number for number, trial in order}
 

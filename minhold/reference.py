@@ -254,7 +254,7 @@ def run_all(block, kit, trials, samples, seed, url, workers, command, run, progr
 
 def stored_trials(block, kit, samples, seed, url, command):
     """The trials table written again from the three stored studies of a reference run."""
-    studies = {objective: optimise.open_study(block, objective, seed, samples, url, kit.name, create=False)
+    studies = {objective: optimise.open_study(block, kit.name, objective, seed, samples, url, create=False)
                for objective in ("typical", "yield", "both")}
     drawn = studies["both"].user_attrs.get("base")
     if drawn is None:

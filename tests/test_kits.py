@@ -138,6 +138,13 @@ def test_file_names_use_the_kit_stem():
         kits.stem("nokit")
 
 
+def test_a_kit_with_a_layout_names_its_magic_rc_file():
+    for kit in kits.KITS.values():
+        assert bool(kit.magicrc) == kit.layout
+        if kit.magicrc:
+            assert (kit.root.parent / kit.magicrc).is_file()
+
+
 # lengths of the design rules within the kit's devices
 def test_rule_lengths_are_cut_to_the_kit():
     assert devices.sizes("sky130") == devices.SIZES

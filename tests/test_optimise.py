@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -329,7 +330,8 @@ def test_study_directions(objective, stand_ins, best, tmp_path, monkeypatch):
     monkeypatch.setattr(DETECTOR, "candidate", lambda base, params, fits, resistors, kit: {})
     monkeypatch.setattr(optimise, "evaluate", lambda *arguments: next(queue))
     run = optimise.objective_of(DETECTOR, objective, None, None, None, KIT, 3, 1, tmp_path, progress=None)
-    study = optimise.optimise(optimise.open_study(DETECTOR, objective, 1, 3, f"sqlite:///{tmp_path}/study.db"), run, 3)
+    study = optimise.optimise(optimise.open_study(DETECTOR, "sky130", objective, 1, 3,
+                                                  f"sqlite:///{tmp_path}/study.db"), run, 3)
     assert [trial.number for trial in study.best_trials] == best
     assert study.directions == [getattr(optuna.study.StudyDirection, direction.upper())
                                 for direction in {"both": ("maximize", "minimize"), "yield": ("maximize",),
@@ -473,10 +475,17 @@ def test_extracted_check_stops_on_a_broken_run(candidate_runs):
 
 
 def test_extracted_check_stops_when_the_layout_fails(monkeypatch):
-    monkeypatch.setattr(optimise, "MAGICRC", "nokit/libs.tech/magic/nokit.magicrc")
+    monkeypatch.setitem(kits.KITS, "sky130", dataclasses.replace(KIT, magicrc="nokit/libs.tech/magic/nokit.magicrc"))
     with pytest.raises(optimise.OptimiseError, match="magic .* exited"):
         optimise.extracted(DETECTOR, committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted",
                            workers=1, progress=None)
+
+
+def test_extracted_check_needs_the_kit_magic_rc_file(monkeypatch):
+    monkeypatch.setattr(optimise.subprocess, "run", lambda *arguments, **options: pytest.fail("ran a step"))
+    with pytest.raises(optimise.OptimiseError, match="kit ihp-sg13g2 names no Magic rc file"):
+        optimise.extracted(DETECTOR, committed_sizes(), "ihp-sg13g2",
+                           sizing.ROOT / "build" / "runs" / "test_extracted", workers=1, progress=None)
 
 
 def test_area_just_past_its_limit():
@@ -503,36 +512,46 @@ def test_a_missing_figure_counts_far_past(missing, constraint):
 
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="no folder"):
-        optimise.storage(DETECTOR, f"sqlite:///{tmp_path}/nokit/study.db")
+        optimise.storage(DETECTOR, "sky130", f"sqlite:///{tmp_path}/nokit/study.db")
 
 
 def test_garbled_study_file_fails(tmp_path):
     text = tmp_path / "text.db"
     text.write_text("not a database\n")
     with pytest.raises(optimise.OptimiseError, match="not an SQLite study file"):
-        optimise.storage(DETECTOR, f"sqlite:///{text}")
+        optimise.storage(DETECTOR, "sky130", f"sqlite:///{text}")
     broken = tmp_path / "broken.db"
     broken.write_bytes(b"SQLite format 3\x00" + b"\xff" * 200)
     with pytest.raises(optimise.OptimiseError, match=f"storage sqlite:///{broken}"):
-        optimise.storage(DETECTOR, f"sqlite:///{broken}")
+        optimise.storage(DETECTOR, "sky130", f"sqlite:///{broken}")
 
 
 def test_unreachable_storage_fails():
     with pytest.raises(optimise.OptimiseError, match="storage postgresql://127.0.0.1:9/study"):
-        optimise.storage(DETECTOR, "postgresql://127.0.0.1:9/study")
+        optimise.storage(DETECTOR, "sky130", "postgresql://127.0.0.1:9/study")
 
 
 def test_missing_study_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="no study file"):
-        optimise.open_study(DETECTOR, "both", 1, 2, f"sqlite:///{tmp_path}/absent.db", create=False)
-    optimise.open_study(DETECTOR, "yield", 1, 2, f"sqlite:///{tmp_path}/other.db")
+        optimise.open_study(DETECTOR, "sky130", "both", 1, 2, f"sqlite:///{tmp_path}/absent.db", create=False)
+    optimise.open_study(DETECTOR, "sky130", "yield", 1, 2, f"sqlite:///{tmp_path}/other.db")
     with pytest.raises(optimise.OptimiseError, match="no study detector_sky130_both_seed1_samples2"):
-        optimise.open_study(DETECTOR, "both", 1, 2, f"sqlite:///{tmp_path}/other.db", create=False)
+        optimise.open_study(DETECTOR, "sky130", "both", 1, 2, f"sqlite:///{tmp_path}/other.db", create=False)
+
+
+def test_study_file_and_name_carry_the_kit():
+    assert optimise.default_storage(DETECTOR, "ihp-sg13g2").name == "detector_sg13g2.db"
+    assert optimise.default_storage(DETECTOR, "sky130").name == "detector_sky130.db"
+    assert optimise.study_name(DETECTOR, "ihp-sg13g2", "both", 1, 32) == "detector_sg13g2_both_seed1_samples32"
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        optimise.storage(DETECTOR, "nokit")
+    with pytest.raises(TypeError):
+        optimise.open_study(DETECTOR, "both", 1, 2)
 
 
 def test_unknown_objective_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="unknown objective"):
-        optimise.open_study(DETECTOR, "nokit", 1, 2, f"sqlite:///{tmp_path}/study.db")
+        optimise.open_study(DETECTOR, "sky130", "nokit", 1, 2, f"sqlite:///{tmp_path}/study.db")
 
 
 # the sampler
@@ -606,7 +625,7 @@ def test_stopped_study_resumes_with_its_trials(fitted, tmp_path):
 def test_a_study_from_another_equations_point_is_refused(fitted, tmp_path):
     base = committed_base()
     url = f"sqlite:///{tmp_path}/study.db"
-    optimise.open_study(DETECTOR, "typical", 1, 2, url).set_user_attr("base", "{}")
+    optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url).set_user_attr("base", "{}")
     with pytest.raises(optimise.OptimiseError, match="another equations' point"):
         optimise.run_study(DETECTOR, "typical", base, *fitted, KIT, 1, 2, 1, url, workers=1, progress=None)
 
@@ -632,7 +651,7 @@ def test_two_processes_finish_one_study(tmp_path):
     for _ in range(600):
         try:
             if (first.poll() is not None
-                    or optimise.open_study(DETECTOR, "typical", 1, 2, url, create=False).get_trials()):
+                    or optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url, create=False).get_trials()):
                 break
         except optimise.OptimiseError:
             pass
@@ -640,7 +659,7 @@ def test_two_processes_finish_one_study(tmp_path):
     second = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
     assert first.wait(timeout=600) == 0 and second.wait(timeout=600) == 0
 
-    study = optimise.open_study(DETECTOR, "typical", 1, 2, url, create=False)
+    study = optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url, create=False)
     trials = optimise.finished(study)
     assert 4 <= len(trials) <= 5
     assert len({trial.user_attrs["process"] for trial in trials}) == 2

@@ -319,7 +319,7 @@ def test_write_trials(studies, outputs):
 
 def test_stored_trials(monkeypatch, tmp_path, outputs):
     url = f"sqlite:///{tmp_path}/study.db"
-    studies = {objective: optimise.open_study(DETECTOR, objective, 1, 3, url)
+    studies = {objective: optimise.open_study(DETECTOR, "sky130", objective, 1, 3, url)
                for objective in ("typical", "yield", "both")}
     fill(studies, monkeypatch, tmp_path)
     with pytest.raises(reference.ReferenceError, match="records no equations' point"):
