@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import json
 import os
 import shutil
@@ -44,22 +46,42 @@ def default_storage(block, kit):
     return sizing.ROOT / "build" / "optimise" / f"{block.NAME}_{kits.stem(kit)}.db"
 
 
+def sqlite_file(url):
+    return Path(url[len("sqlite:///"):]) if url.startswith("sqlite:///") else None
+
+
+@contextlib.contextmanager
+def one_at_a_time(url):
+    """Holds an exclusive lock on a side file of an SQLite storage. Optuna creates the tables of a new file without
+    a lock, and a new study's first trial is put in by whichever process finds none, so several processes that
+    start on one file at once collide. Other storages are not locked."""
+    path = sqlite_file(url)
+    if path is None:
+        yield
+        return
+    with open(f"{path}.lock", "a") as side:
+        fcntl.flock(side, fcntl.LOCK_EX)
+        yield
+
+
+def storage_url(block, kit, url):
+    return url or f"sqlite:///{default_storage(block, kit)}"
+
+
 def storage(block, kit, url=None, must_exist=False):
     """The study storage: an SQLite file under build/ unless a URL is given."""
-    if url is None:
-        path = default_storage(block, kit)
-        if not must_exist:
-            path.parent.mkdir(parents=True, exist_ok=True)
-        url = f"sqlite:///{path}"
-    if url.startswith("sqlite:///"):
-        path = Path(url[len("sqlite:///"):])
+    if url is None and not must_exist:
+        default_storage(block, kit).parent.mkdir(parents=True, exist_ok=True)
+    url = storage_url(block, kit, url)
+    path = sqlite_file(url)
+    if path:
         if must_exist and not path.exists():
             raise OptimiseError(f"storage {url}: no study file {path}")
         if not path.parent.is_dir():
             raise OptimiseError(f"storage {url}: no folder {path.parent} for the study file")
         if path.exists() and path.stat().st_size and not path.read_bytes()[:16] == b"SQLite format 3\x00":
             raise OptimiseError(f"storage {url}: {path} is not an SQLite study file")
-    with warnings.catch_warnings():
+    with warnings.catch_warnings(), one_at_a_time(url):
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
         try:
             return optuna.storages.RDBStorage(url, heartbeat_interval=HEARTBEAT, grace_period=3 * HEARTBEAT)
@@ -443,15 +465,17 @@ def run_study(block, objective, base, fits, resistors, kit, trials, samples, see
     """Creates or resumes one study and runs it to trials finished ones."""
     study = open_study(block, kit.name, objective, seed, samples, url)
     drawn = json.dumps(base.sizes, sort_keys=True)
-    if study.user_attrs.get("base", drawn) != drawn:
-        raise OptimiseError(f"study {study.study_name} was started from another equations' point; the fits or the "
-                            "sizing changed since, so give it another seed or storage")
-    study.set_user_attr("base", drawn)
-    if not study.user_attrs.get("started"):
-        study.set_user_attr("started", True)
-        study.enqueue_trial(block.start(base))
-    folder = sizing.ROOT / "build" / "runs" / "optimise" / kit.stem / objective
+    with one_at_a_time(storage_url(block, kit.name, url)):
+        if study.user_attrs.get("base", drawn) != drawn:
+            raise OptimiseError(f"study {study.study_name} was started from another equations' point; the fits or "
+                                "the sizing changed since, so give it another seed or storage")
+        study.set_user_attr("base", drawn)
+        if not study.user_attrs.get("started"):
+            study.set_user_attr("started", True)
+            study.enqueue_trial(block.start(base))
+    # each run has a folder of its own, as the processes that share a study would remove each other's decks
     session = uuid.uuid4().hex[:12]
+    folder = sizing.ROOT / "build" / "runs" / "optimise" / kit.stem / objective / session
     optimise(study, objective_of(block, objective, base, fits, resistors, kit, samples, workers, folder, progress,
                                  session), trials)
     return study

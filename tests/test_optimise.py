@@ -1,4 +1,5 @@
 import dataclasses
+import fcntl
 import json
 import math
 import os
@@ -7,6 +8,7 @@ import sys
 import textwrap
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import optuna
 import pytest
@@ -631,39 +633,67 @@ def test_a_study_from_another_equations_point_is_refused(fitted, tmp_path):
 
 
 WORKER = textwrap.dedent("""
+    import fcntl
+    import os
     import sys
+    from pathlib import Path
     from minhold import devices, kits, optimise
     from test_optimise import DETECTOR, committed_base
-    optimise.run_study(DETECTOR, "typical", committed_base(), devices.load_fits("sky130"),
-                       devices.load_resistors("sky130"), kits.get("sky130"), 4, 2, 1, sys.argv[1], workers=1,
-                       progress=None)
+    fits, resistors, base = devices.load_fits("sky130"), devices.load_resistors("sky130"), committed_base()
+    Path(f"{sys.argv[2]}.{os.getpid()}").touch()
+    with open(sys.argv[2]) as gate:
+        fcntl.flock(gate, fcntl.LOCK_SH)
+    optimise.run_study(DETECTOR, "typical", base, fits, resistors, kits.get("sky130"), 4, 2, 1, sys.argv[1],
+                       workers=1, progress=None)
 """)
+
+
+def together(url, count, tmp_path):
+    """count workers on one study, started at the same moment: each waits for a shared lock on a gate that the test
+    holds until all of them are ready."""
+    script, gate = tmp_path / "worker.py", tmp_path / "gate"
+    script.write_text(WORKER)
+    environment = dict(os.environ, PYTHONPATH=f"{sizing.ROOT}{os.pathsep}{sizing.ROOT / 'tests'}")
+    with open(gate, "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        workers = [subprocess.Popen([sys.executable, str(script), url, str(gate)], cwd=sizing.ROOT, env=environment)
+                   for _ in range(count)]
+        for _ in range(3000):
+            if all(Path(f"{gate}.{worker.pid}").exists() or worker.poll() is not None for worker in workers):
+                break
+            time.sleep(0.1)
+        else:
+            for worker in workers:
+                worker.kill()
+            pytest.fail(f"{count} workers were not ready after 3000 looks")
+    return [worker.wait(timeout=900) for worker in workers]
+
+
+def shared_trials(url, processes, count, most):
+    study = optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url, create=False)
+    trials = study.get_trials(deepcopy=False)
+    assert all(trial.state == optuna.trial.TrialState.COMPLETE for trial in trials)
+    assert count <= len(trials) <= most
+    assert sorted(trial.number for trial in trials) == list(range(len(trials)))
+    assert len({trial.user_attrs["process"] for trial in trials}) == processes
+    assert len({tuple(sorted(trial.params.items())) for trial in trials}) == len(trials)
+    return trials
 
 
 def test_two_processes_finish_one_study(tmp_path):
     url = f"sqlite:///{tmp_path}/study.db"
-    script = tmp_path / "worker.py"
-    script.write_text(WORKER)
-    environment = dict(os.environ, PYTHONPATH=f"{sizing.ROOT}{os.pathsep}{sizing.ROOT / 'tests'}")
-    first = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
 
-    # the second joins once the first has started the study, as a worker on another machine would
-    for _ in range(600):
-        try:
-            if (first.poll() is not None
-                    or optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url, create=False).get_trials()):
-                break
-        except optimise.OptimiseError:
-            pass
-        time.sleep(0.1)
-    second = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
-    assert first.wait(timeout=600) == 0 and second.wait(timeout=600) == 0
+    # the study exists before either joins, as one that a worker on another machine joins
+    optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url)
+    assert together(url, 2, tmp_path) == [0, 0]
+    shared_trials(url, 2, 4, 5)
 
-    study = optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url, create=False)
-    trials = optimise.finished(study)
-    assert 4 <= len(trials) <= 5
-    assert len({trial.user_attrs["process"] for trial in trials}) == 2
-    assert len({tuple(sorted(trial.params.items())) for trial in trials}) == len(trials)
+
+def test_four_processes_open_a_new_study_file_at_once(tmp_path):
+    url = f"sqlite:///{tmp_path}/study.db"
+    assert together(url, 4, tmp_path) == [0, 0, 0, 0]
+    trials = shared_trials(url, 4, 4, 7)
+    assert sum(trial.params == DETECTOR.start(committed_base()) for trial in trials) == 1
 
 
 # the point of an optimised sizing, refreshed after the fits
