@@ -427,8 +427,8 @@ The first reference run on the high poly (commit 2e85a76) accepted trial 65, who
    * - X5
      - Where every candidate is refused, acceptance must say so, and a long study could extract most of its trials.
      - low
-     - Fixed in part. ``minhold optimise`` prints every refusal and exits 1, and ``minhold reference`` stops with all of them in its message. Acceptance takes at most 20 candidates. The refusals are not stored in the study, so a resumed acceptance extracts them again.
-     - ``test_acceptance_takes_at_most_its_count_of_candidates``.
+     - Fixed. ``minhold optimise`` prints every refusal and exits 1, and ``minhold reference`` stops with all of them in its message. Acceptance takes at most 20 candidates. Each refusal is stored in the study under its trial's number, so a resumed acceptance takes it from there and does not extract the candidate again.
+     - ``test_acceptance_takes_at_most_its_count_of_candidates``, ``test_a_resumed_acceptance_skips_a_stored_refusal`` and ``test_a_garbled_stored_refusal_fails``.
 
 Findings L1 to L7
 -----------------

@@ -114,7 +114,7 @@ Every feasible trial of the two-objective study is a candidate, and the candidat
 
 Ties go to the lower trial number. The study's margin from 32 samples has a standard error of about 0.5, so margins above 5 sigma are not told apart, and a trial that meets the corner row is tried first without blocking a better-yielding fallback.
 
-Each candidate is then checked on the netlist extracted from its own layout, as sign-off judges it. Magic draws the candidate's layout into a folder of its own under build/runs/confirm, ``signoff extract`` extracts it there (the configuration names its views through the [vars] entry ``views``), and the full capture bench at 3.3 V, the acquire, droop and supply benches run at tt, ss_hot and ff_cold on the extracted netlist. They are judged at the specification's own limits and the acquire bench's own 20 mV band, without the study's margins, and the area row on the drawn box. A candidate past a row, or whose bench finds no value for it, is refused with the rows that it missed. A run that breaks, or a failure of Magic or of the extraction, stops the acceptance with an error. A candidate that passes is confirmed by 300 samples of the full capture bench on its extracted netlist at tt and 3.0 V, on seeds that no study uses. The first to give at least 293 passes replaces the sizing file, whose header and optimiser table name the study, its seed, the Optuna version, the trial chosen, its group and margin, and the confirmation. A confirmation stops as soon as 8 samples have failed, because it can no longer pass. Acceptance takes at most 20 candidates, and where none passes the sizing file is left as it was.
+Each candidate is then checked on the netlist extracted from its own layout, as sign-off judges it. Magic draws the candidate's layout into a folder of its own under build/runs/confirm, ``signoff extract`` extracts it there (the configuration names its views through the [vars] entry ``views``), and the full capture bench at 3.3 V, the acquire, droop and supply benches run at tt, ss_hot and ff_cold on the extracted netlist. They are judged at the specification's own limits and the acquire bench's own 20 mV band, without the study's margins, and the area row on the drawn box. A candidate past a row, or whose bench finds no value for it, is refused with the rows that it missed. The refusal is stored in the study, so an acceptance that is run again on the same storage takes it from there and does not extract the candidate again. A stored refusal stands even where the layout, the extraction or the specification has changed since. A run that breaks, or a failure of Magic or of the extraction, stops the acceptance with an error. A candidate that passes is confirmed by 300 samples of the full capture bench on its extracted netlist at tt and 3.0 V, on seeds that no study uses. The first to give at least 293 passes replaces the sizing file, whose header and optimiser table name the study, its seed, the Optuna version, the trial chosen, its group and margin, and the confirmation. A confirmation stops as soon as 8 samples have failed, because it can no longer pass. Acceptance takes at most 20 candidates, and where none passes the sizing file is left as it was.
 
 The extracted check came after the first run on the high poly (commit 2e85a76). Its accepted trial 65 read a gap of 9.1 mV between the captured and the settled out of the acquire bench at ff_cold on the schematic, inside the study's 12 mV, but 30.8 mV on its extracted netlist, so the acquisition row gave no value in sign-off. In acquire runs at ff_cold on that extracted netlist (sign-off run of commit 0de9b2e), removing all its wiring capacitance gave 13.4 mV, removing only that of node a, of tail or of out gave 19.7, 19.0 and 17.6 mV, and removing the junction areas of its transistors gave 19.6 mV, so no one parasitic explains it and no fixed margin on the schematic covers it.
 

@@ -320,6 +320,23 @@ class Refused:
             for name in self.missed)
 
 
+# a refusal is recorded on the study under its trial's number, because Optuna writes nothing to a finished trial
+REFUSED = "refused_trial_{}"
+
+
+def stored_refusal(block, study, trial):
+    """The refusal that an earlier acceptance stored for trial, or None."""
+    key = REFUSED.format(trial.number)
+    if key not in study.user_attrs:
+        return None
+    found = study.user_attrs[key]
+    if (not isinstance(found, dict) or sorted(found) != sorted(block.CONSTRAINTS)
+            or not all(sizing.is_number(value) for value in found.values())
+            or not any(value > 0 for value in found.values())):
+        raise OptimiseError(f"study {study.study_name}: the stored refusal {key} is garbled: {found!r}")
+    return Refused(found)
+
+
 def extracted(block, sizes, kit, folder, workers=None, progress=print):
     """{constraint: how far past its row} of a candidate on the netlist extracted from its own layout, at the
     specification's own limits, and that netlist; Magic draws it and signoff extracts it, each in folder."""
@@ -504,9 +521,15 @@ def accept_study(block, study, kit, workers=None, progress=print):
         label = f"confirmation of trial {trial.number} (group {group[trial.number]})"
         if not kit.layout:
             return confirm(block, sizes_of(trial), kit.name, workers, folder, progress, label)
+        earlier = stored_refusal(block, study, trial)
+        if earlier:
+            if progress:
+                progress(f"trial {trial.number}: {earlier}, as an earlier acceptance stored it")
+            return earlier
         found, circuit = extracted(block, sizes_of(trial), kit.name, folder / f"trial_{trial.number}", workers,
                                    progress)
         if any(value > 0 for value in found.values()):
+            study.set_user_attr(REFUSED.format(trial.number), {name: float(value) for name, value in found.items()})
             return Refused(found)
         return confirm(block, sizes_of(trial), kit.name, workers, folder, progress, label, circuit=circuit)
 

@@ -179,9 +179,10 @@ def test_corner_limit_refuses_a_missing_row(monkeypatch):
 
 # a stored study, accepted without ngspice
 
-def stored(values, objective="both"):
-    """An in-memory study of finished trials, one for each (margin, corner error, feasible)."""
-    study = optuna.create_study(directions=list(optimise.OBJECTIVES[objective]))
+def stored(values, objective="both", url=None):
+    """A study of finished trials, one for each (margin, corner error, feasible), in memory unless a storage URL is
+    given."""
+    study = optuna.create_study(directions=list(optimise.OBJECTIVES[objective]), storage=url, study_name="stored")
     for number, (margin, corner, feasible) in enumerate(values):
         study.add_trial(optuna.trial.create_trial(
             values=[margin, corner], user_attrs={"constraints": [0.0 if feasible else 1.0],
@@ -235,6 +236,50 @@ def test_accept_study_refuses_a_candidate_past_a_row_on_its_extracted_layout(mon
     assert isinstance(refused, optimise.Refused) and refused.missed == [row]
     assert not optimise.passes_confirmation(refused)
     assert str(refused).startswith("refused on its extracted layout: " + row)
+    assert study.user_attrs["refused_trial_0"] == refused.constraints and "refused_trial_1" not in study.user_attrs
+
+
+def test_a_resumed_acceptance_skips_a_stored_refusal(monkeypatch, tmp_path):
+    url = f"sqlite:///{tmp_path}/study.db"
+    stored([(8.0, 50.0, True), (6.0, 58.0, True), (4.0, 70.0, True)], url=url)
+    extractions = []
+
+    def extracted(block, sizes, kit, folder, workers=None, progress=None):
+        extractions.append(sizes["trial"])
+        if extractions == [0, 1]:
+            raise optimise.OptimiseError("magic for trial_1 exited 1: a stand-in for a stopped acceptance")
+        found, circuit = passing(block, sizes, kit, folder)
+        if sizes["trial"] == 0:
+            found["acquisition"] = optimise.NO_VALUE
+        return found, circuit
+
+    monkeypatch.setattr(optimise, "extracted", extracted)
+    monkeypatch.setattr(optimise, "confirm", lambda *arguments, **options: result(300))
+    with pytest.raises(optimise.OptimiseError, match="a stand-in for a stopped acceptance"):
+        optimise.accept_study(DETECTOR, optuna.load_study(study_name="stored", storage=url), KIT, progress=None)
+    assert extractions == [0, 1]
+
+    chosen, found, tried = optimise.accept_study(DETECTOR, optuna.load_study(study_name="stored", storage=url), KIT,
+                                                 progress=None)
+    assert extractions == [0, 1, 1]
+    assert chosen.number == 1 and found.passes == 300 and [one.number for one, _ in tried] == [0, 1]
+    assert isinstance(tried[0][1], optimise.Refused) and tried[0][1].missed == ["acquisition"]
+    assert str(tried[0][1]) == "refused on its extracted layout: acquisition gave no value"
+
+
+@pytest.mark.parametrize("record", [
+    "acquisition",
+    dict.fromkeys(DETECTOR.CONSTRAINTS, -1.0),
+    dict.fromkeys(DETECTOR.CONSTRAINTS[1:], 1.0),
+    dict.fromkeys(DETECTOR.CONSTRAINTS, 1.0) | {"nokit": 1.0},
+    dict.fromkeys(DETECTOR.CONSTRAINTS, 1.0) | {"area": "past"},
+])
+def test_a_garbled_stored_refusal_fails(monkeypatch, record):
+    study = stored([(8.0, 50.0, True)])
+    study.set_user_attr("refused_trial_0", record)
+    monkeypatch.setattr(optimise, "extracted", lambda *arguments, **options: pytest.fail("extracted again"))
+    with pytest.raises(optimise.OptimiseError, match="stored refusal refused_trial_0 is garbled"):
+        optimise.accept_study(DETECTOR, study, KIT, progress=None)
 
 
 def test_accept_study_on_a_row_just_inside_on_the_extracted_layout(monkeypatch):
