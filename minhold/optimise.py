@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import json
 import os
 import shutil
@@ -44,22 +46,42 @@ def default_storage(block, kit):
     return sizing.ROOT / "build" / "optimise" / f"{block.NAME}_{kits.stem(kit)}.db"
 
 
-def storage(block, url=None, kit="sky130", must_exist=False):
+def sqlite_file(url):
+    return Path(url[len("sqlite:///"):]) if url.startswith("sqlite:///") else None
+
+
+@contextlib.contextmanager
+def one_at_a_time(url):
+    """Holds an exclusive lock on a side file of an SQLite storage. Optuna creates the tables of a new file without
+    a lock, and a new study's first trial is put in by whichever process finds none, so several processes that
+    start on one file at once collide. Other storages are not locked."""
+    path = sqlite_file(url)
+    if path is None:
+        yield
+        return
+    with open(f"{path}.lock", "a") as side:
+        fcntl.flock(side, fcntl.LOCK_EX)
+        yield
+
+
+def storage_url(block, kit, url):
+    return url or f"sqlite:///{default_storage(block, kit)}"
+
+
+def storage(block, kit, url=None, must_exist=False):
     """The study storage: an SQLite file under build/ unless a URL is given."""
-    if url is None:
-        path = default_storage(block, kit)
-        if not must_exist:
-            path.parent.mkdir(parents=True, exist_ok=True)
-        url = f"sqlite:///{path}"
-    if url.startswith("sqlite:///"):
-        path = Path(url[len("sqlite:///"):])
+    if url is None and not must_exist:
+        default_storage(block, kit).parent.mkdir(parents=True, exist_ok=True)
+    url = storage_url(block, kit, url)
+    path = sqlite_file(url)
+    if path:
         if must_exist and not path.exists():
             raise OptimiseError(f"storage {url}: no study file {path}")
         if not path.parent.is_dir():
             raise OptimiseError(f"storage {url}: no folder {path.parent} for the study file")
         if path.exists() and path.stat().st_size and not path.read_bytes()[:16] == b"SQLite format 3\x00":
             raise OptimiseError(f"storage {url}: {path} is not an SQLite study file")
-    with warnings.catch_warnings():
+    with warnings.catch_warnings(), one_at_a_time(url):
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
         try:
             return optuna.storages.RDBStorage(url, heartbeat_interval=HEARTBEAT, grace_period=3 * HEARTBEAT)
@@ -68,7 +90,7 @@ def storage(block, url=None, kit="sky130", must_exist=False):
             raise OptimiseError(f"storage {url}: {type(error).__name__}: {str(error).splitlines()[0]}") from None
 
 
-def study_name(block, objective, seed, samples, kit="sky130"):
+def study_name(block, kit, objective, seed, samples):
     return f"{block.NAME}_{kits.stem(kit)}_{objective}_seed{seed}_samples{samples}"
 
 
@@ -90,11 +112,11 @@ class TrialSeeded(optuna.samplers.TPESampler):
             raise OptimiseError(f"Optuna {optuna.__version__} keeps its sampler's random state elsewhere") from None
 
 
-def open_study(block, objective, seed, samples, url=None, kit="sky130", create=True):
+def open_study(block, kit, objective, seed, samples, url=None, create=True):
     if objective not in OBJECTIVES:
         raise OptimiseError(f"unknown objective {objective!r}: one of {', '.join(OBJECTIVES)}")
-    name = study_name(block, objective, seed, samples, kit)
-    store = storage(block, url, kit, must_exist=not create)
+    name = study_name(block, kit, objective, seed, samples)
+    store = storage(block, kit, url, must_exist=not create)
     sampler = TrialSeeded(seed, n_startup_trials=STARTUP_TRIALS, multivariate=True)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
@@ -298,12 +320,29 @@ class Refused:
             for name in self.missed)
 
 
-MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+# a refusal is recorded on the study under its trial's number, because Optuna writes nothing to a finished trial
+REFUSED = "refused_trial_{}"
+
+
+def stored_refusal(block, study, trial):
+    """The refusal that an earlier acceptance stored for trial, or None."""
+    key = REFUSED.format(trial.number)
+    if key not in study.user_attrs:
+        return None
+    found = study.user_attrs[key]
+    if (not isinstance(found, dict) or sorted(found) != sorted(block.CONSTRAINTS)
+            or not all(sizing.is_number(value) for value in found.values())
+            or not any(value > 0 for value in found.values())):
+        raise OptimiseError(f"study {study.study_name}: the stored refusal {key} is garbled: {found!r}")
+    return Refused(found)
 
 
 def extracted(block, sizes, kit, folder, workers=None, progress=print):
     """{constraint: how far past its row} of a candidate on the netlist extracted from its own layout, at the
     specification's own limits, and that netlist; Magic draws it and signoff extracts it, each in folder."""
+    magicrc = kits.get(kit).magicrc
+    if not magicrc:
+        raise OptimiseError(f"kit {kit} names no Magic rc file, so no layout of {block.NAME} can be drawn")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -315,8 +354,8 @@ def extracted(block, sizes, kit, folder, workers=None, progress=print):
     (views / f"{name}_sizes.tcl").write_text(netlist.layout_dict(name, data))
     gds = folder / "gds" / f"{name}.gds"
     gds.parent.mkdir()
-    where = kits.get(kit).root.parent
-    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(where / MAGICRC), f"layout/{kit}/{name}.tcl"],
+    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(kits.get(kit).root.parent / magicrc),
+               f"layout/{kit}/{name}.tcl"],
               dict(SIZES=str(views / f"{name}_sizes.tcl"), GDS=str(gds))),
              (["signoff", "extract", sizing.shown(spec.configuration(name, kit)), name, "-D",
                f"views={folder.resolve()}", "--to", str(folder / "extracted"), "--out", str(folder / "signoff")]
@@ -441,17 +480,19 @@ def history(study):
 def run_study(block, objective, base, fits, resistors, kit, trials, samples, seed, url=None, workers=None,
               progress=print):
     """Creates or resumes one study and runs it to trials finished ones."""
-    study = open_study(block, objective, seed, samples, url, kit.name)
+    study = open_study(block, kit.name, objective, seed, samples, url)
     drawn = json.dumps(base.sizes, sort_keys=True)
-    if study.user_attrs.get("base", drawn) != drawn:
-        raise OptimiseError(f"study {study.study_name} was started from another equations' point; the fits or the "
-                            "sizing changed since, so give it another seed or storage")
-    study.set_user_attr("base", drawn)
-    if not study.user_attrs.get("started"):
-        study.set_user_attr("started", True)
-        study.enqueue_trial(block.start(base))
-    folder = sizing.ROOT / "build" / "runs" / "optimise" / objective
+    with one_at_a_time(storage_url(block, kit.name, url)):
+        if study.user_attrs.get("base", drawn) != drawn:
+            raise OptimiseError(f"study {study.study_name} was started from another equations' point; the fits or "
+                                "the sizing changed since, so give it another seed or storage")
+        study.set_user_attr("base", drawn)
+        if not study.user_attrs.get("started"):
+            study.set_user_attr("started", True)
+            study.enqueue_trial(block.start(base))
+    # each run has a folder of its own, as the processes that share a study would remove each other's decks
     session = uuid.uuid4().hex[:12]
+    folder = sizing.ROOT / "build" / "runs" / "optimise" / kit.stem / objective / session
     optimise(study, objective_of(block, objective, base, fits, resistors, kit, samples, workers, folder, progress,
                                  session), trials)
     return study
@@ -471,7 +512,7 @@ def corner_limit(block, kit):
 def accept_study(block, study, kit, workers=None, progress=print):
     """The accepted trial of a two-objective study, its confirmation and every (trial, confirmation) tried, the
     trials taken in the order of groups."""
-    folder = sizing.ROOT / "build" / "runs" / "confirm"
+    folder = sizing.ROOT / "build" / "runs" / "confirm" / kit.stem
     order = groups(finished(study), corner_limit(block, kit.name))
     group = {trial.number: number for number, trial in order}
 
@@ -480,9 +521,15 @@ def accept_study(block, study, kit, workers=None, progress=print):
         label = f"confirmation of trial {trial.number} (group {group[trial.number]})"
         if not kit.layout:
             return confirm(block, sizes_of(trial), kit.name, workers, folder, progress, label)
+        earlier = stored_refusal(block, study, trial)
+        if earlier:
+            if progress:
+                progress(f"trial {trial.number}: {earlier}, as an earlier acceptance stored it")
+            return earlier
         found, circuit = extracted(block, sizes_of(trial), kit.name, folder / f"trial_{trial.number}", workers,
                                    progress)
         if any(value > 0 for value in found.values()):
+            study.set_user_attr(REFUSED.format(trial.number), {name: float(value) for name, value in found.items()})
             return Refused(found)
         return confirm(block, sizes_of(trial), kit.name, workers, folder, progress, label, circuit=circuit)
 

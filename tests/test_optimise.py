@@ -1,3 +1,5 @@
+import dataclasses
+import fcntl
 import json
 import math
 import os
@@ -6,6 +8,7 @@ import sys
 import textwrap
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import optuna
 import pytest
@@ -176,9 +179,10 @@ def test_corner_limit_refuses_a_missing_row(monkeypatch):
 
 # a stored study, accepted without ngspice
 
-def stored(values, objective="both"):
-    """An in-memory study of finished trials, one for each (margin, corner error, feasible)."""
-    study = optuna.create_study(directions=list(optimise.OBJECTIVES[objective]))
+def stored(values, objective="both", url=None):
+    """A study of finished trials, one for each (margin, corner error, feasible), in memory unless a storage URL is
+    given."""
+    study = optuna.create_study(directions=list(optimise.OBJECTIVES[objective]), storage=url, study_name="stored")
     for number, (margin, corner, feasible) in enumerate(values):
         study.add_trial(optuna.trial.create_trial(
             values=[margin, corner], user_attrs={"constraints": [0.0 if feasible else 1.0],
@@ -232,6 +236,50 @@ def test_accept_study_refuses_a_candidate_past_a_row_on_its_extracted_layout(mon
     assert isinstance(refused, optimise.Refused) and refused.missed == [row]
     assert not optimise.passes_confirmation(refused)
     assert str(refused).startswith("refused on its extracted layout: " + row)
+    assert study.user_attrs["refused_trial_0"] == refused.constraints and "refused_trial_1" not in study.user_attrs
+
+
+def test_a_resumed_acceptance_skips_a_stored_refusal(monkeypatch, tmp_path):
+    url = f"sqlite:///{tmp_path}/study.db"
+    stored([(8.0, 50.0, True), (6.0, 58.0, True), (4.0, 70.0, True)], url=url)
+    extractions = []
+
+    def extracted(block, sizes, kit, folder, workers=None, progress=None):
+        extractions.append(sizes["trial"])
+        if extractions == [0, 1]:
+            raise optimise.OptimiseError("magic for trial_1 exited 1: a stand-in for a stopped acceptance")
+        found, circuit = passing(block, sizes, kit, folder)
+        if sizes["trial"] == 0:
+            found["acquisition"] = optimise.NO_VALUE
+        return found, circuit
+
+    monkeypatch.setattr(optimise, "extracted", extracted)
+    monkeypatch.setattr(optimise, "confirm", lambda *arguments, **options: result(300))
+    with pytest.raises(optimise.OptimiseError, match="a stand-in for a stopped acceptance"):
+        optimise.accept_study(DETECTOR, optuna.load_study(study_name="stored", storage=url), KIT, progress=None)
+    assert extractions == [0, 1]
+
+    chosen, found, tried = optimise.accept_study(DETECTOR, optuna.load_study(study_name="stored", storage=url), KIT,
+                                                 progress=None)
+    assert extractions == [0, 1, 1]
+    assert chosen.number == 1 and found.passes == 300 and [one.number for one, _ in tried] == [0, 1]
+    assert isinstance(tried[0][1], optimise.Refused) and tried[0][1].missed == ["acquisition"]
+    assert str(tried[0][1]) == "refused on its extracted layout: acquisition gave no value"
+
+
+@pytest.mark.parametrize("record", [
+    "acquisition",
+    dict.fromkeys(DETECTOR.CONSTRAINTS, -1.0),
+    dict.fromkeys(DETECTOR.CONSTRAINTS[1:], 1.0),
+    dict.fromkeys(DETECTOR.CONSTRAINTS, 1.0) | {"nokit": 1.0},
+    dict.fromkeys(DETECTOR.CONSTRAINTS, 1.0) | {"area": "past"},
+])
+def test_a_garbled_stored_refusal_fails(monkeypatch, record):
+    study = stored([(8.0, 50.0, True)])
+    study.set_user_attr("refused_trial_0", record)
+    monkeypatch.setattr(optimise, "extracted", lambda *arguments, **options: pytest.fail("extracted again"))
+    with pytest.raises(optimise.OptimiseError, match="stored refusal refused_trial_0 is garbled"):
+        optimise.accept_study(DETECTOR, study, KIT, progress=None)
 
 
 def test_accept_study_on_a_row_just_inside_on_the_extracted_layout(monkeypatch):
@@ -329,7 +377,8 @@ def test_study_directions(objective, stand_ins, best, tmp_path, monkeypatch):
     monkeypatch.setattr(DETECTOR, "candidate", lambda base, params, fits, resistors, kit: {})
     monkeypatch.setattr(optimise, "evaluate", lambda *arguments: next(queue))
     run = optimise.objective_of(DETECTOR, objective, None, None, None, KIT, 3, 1, tmp_path, progress=None)
-    study = optimise.optimise(optimise.open_study(DETECTOR, objective, 1, 3, f"sqlite:///{tmp_path}/study.db"), run, 3)
+    study = optimise.optimise(optimise.open_study(DETECTOR, "sky130", objective, 1, 3,
+                                                  f"sqlite:///{tmp_path}/study.db"), run, 3)
     assert [trial.number for trial in study.best_trials] == best
     assert study.directions == [getattr(optuna.study.StudyDirection, direction.upper())
                                 for direction in {"both": ("maximize", "minimize"), "yield": ("maximize",),
@@ -473,10 +522,17 @@ def test_extracted_check_stops_on_a_broken_run(candidate_runs):
 
 
 def test_extracted_check_stops_when_the_layout_fails(monkeypatch):
-    monkeypatch.setattr(optimise, "MAGICRC", "nokit/libs.tech/magic/nokit.magicrc")
+    monkeypatch.setitem(kits.KITS, "sky130", dataclasses.replace(KIT, magicrc="nokit/libs.tech/magic/nokit.magicrc"))
     with pytest.raises(optimise.OptimiseError, match="magic .* exited"):
         optimise.extracted(DETECTOR, committed_sizes(), "sky130", sizing.ROOT / "build" / "runs" / "test_extracted",
                            workers=1, progress=None)
+
+
+def test_extracted_check_needs_the_kit_magic_rc_file(monkeypatch):
+    monkeypatch.setattr(optimise.subprocess, "run", lambda *arguments, **options: pytest.fail("ran a step"))
+    with pytest.raises(optimise.OptimiseError, match="kit ihp-sg13g2 names no Magic rc file"):
+        optimise.extracted(DETECTOR, committed_sizes(), "ihp-sg13g2",
+                           sizing.ROOT / "build" / "runs" / "test_extracted", workers=1, progress=None)
 
 
 def test_area_just_past_its_limit():
@@ -503,36 +559,46 @@ def test_a_missing_figure_counts_far_past(missing, constraint):
 
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="no folder"):
-        optimise.storage(DETECTOR, f"sqlite:///{tmp_path}/nokit/study.db")
+        optimise.storage(DETECTOR, "sky130", f"sqlite:///{tmp_path}/nokit/study.db")
 
 
 def test_garbled_study_file_fails(tmp_path):
     text = tmp_path / "text.db"
     text.write_text("not a database\n")
     with pytest.raises(optimise.OptimiseError, match="not an SQLite study file"):
-        optimise.storage(DETECTOR, f"sqlite:///{text}")
+        optimise.storage(DETECTOR, "sky130", f"sqlite:///{text}")
     broken = tmp_path / "broken.db"
     broken.write_bytes(b"SQLite format 3\x00" + b"\xff" * 200)
     with pytest.raises(optimise.OptimiseError, match=f"storage sqlite:///{broken}"):
-        optimise.storage(DETECTOR, f"sqlite:///{broken}")
+        optimise.storage(DETECTOR, "sky130", f"sqlite:///{broken}")
 
 
 def test_unreachable_storage_fails():
     with pytest.raises(optimise.OptimiseError, match="storage postgresql://127.0.0.1:9/study"):
-        optimise.storage(DETECTOR, "postgresql://127.0.0.1:9/study")
+        optimise.storage(DETECTOR, "sky130", "postgresql://127.0.0.1:9/study")
 
 
 def test_missing_study_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="no study file"):
-        optimise.open_study(DETECTOR, "both", 1, 2, f"sqlite:///{tmp_path}/absent.db", create=False)
-    optimise.open_study(DETECTOR, "yield", 1, 2, f"sqlite:///{tmp_path}/other.db")
+        optimise.open_study(DETECTOR, "sky130", "both", 1, 2, f"sqlite:///{tmp_path}/absent.db", create=False)
+    optimise.open_study(DETECTOR, "sky130", "yield", 1, 2, f"sqlite:///{tmp_path}/other.db")
     with pytest.raises(optimise.OptimiseError, match="no study detector_sky130_both_seed1_samples2"):
-        optimise.open_study(DETECTOR, "both", 1, 2, f"sqlite:///{tmp_path}/other.db", create=False)
+        optimise.open_study(DETECTOR, "sky130", "both", 1, 2, f"sqlite:///{tmp_path}/other.db", create=False)
+
+
+def test_study_file_and_name_carry_the_kit():
+    assert optimise.default_storage(DETECTOR, "ihp-sg13g2").name == "detector_sg13g2.db"
+    assert optimise.default_storage(DETECTOR, "sky130").name == "detector_sky130.db"
+    assert optimise.study_name(DETECTOR, "ihp-sg13g2", "both", 1, 32) == "detector_sg13g2_both_seed1_samples32"
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        optimise.storage(DETECTOR, "nokit")
+    with pytest.raises(TypeError):
+        optimise.open_study(DETECTOR, "both", 1, 2)
 
 
 def test_unknown_objective_fails(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="unknown objective"):
-        optimise.open_study(DETECTOR, "nokit", 1, 2, f"sqlite:///{tmp_path}/study.db")
+        optimise.open_study(DETECTOR, "sky130", "nokit", 1, 2, f"sqlite:///{tmp_path}/study.db")
 
 
 # the sampler
@@ -606,45 +672,73 @@ def test_stopped_study_resumes_with_its_trials(fitted, tmp_path):
 def test_a_study_from_another_equations_point_is_refused(fitted, tmp_path):
     base = committed_base()
     url = f"sqlite:///{tmp_path}/study.db"
-    optimise.open_study(DETECTOR, "typical", 1, 2, url).set_user_attr("base", "{}")
+    optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url).set_user_attr("base", "{}")
     with pytest.raises(optimise.OptimiseError, match="another equations' point"):
         optimise.run_study(DETECTOR, "typical", base, *fitted, KIT, 1, 2, 1, url, workers=1, progress=None)
 
 
 WORKER = textwrap.dedent("""
+    import fcntl
+    import os
     import sys
+    from pathlib import Path
     from minhold import devices, kits, optimise
     from test_optimise import DETECTOR, committed_base
-    optimise.run_study(DETECTOR, "typical", committed_base(), devices.load_fits("sky130"),
-                       devices.load_resistors("sky130"), kits.get("sky130"), 4, 2, 1, sys.argv[1], workers=1,
-                       progress=None)
+    fits, resistors, base = devices.load_fits("sky130"), devices.load_resistors("sky130"), committed_base()
+    Path(f"{sys.argv[2]}.{os.getpid()}").touch()
+    with open(sys.argv[2]) as gate:
+        fcntl.flock(gate, fcntl.LOCK_SH)
+    optimise.run_study(DETECTOR, "typical", base, fits, resistors, kits.get("sky130"), 4, 2, 1, sys.argv[1],
+                       workers=1, progress=None)
 """)
+
+
+def together(url, count, tmp_path):
+    """count workers on one study, started at the same moment: each waits for a shared lock on a gate that the test
+    holds until all of them are ready."""
+    script, gate = tmp_path / "worker.py", tmp_path / "gate"
+    script.write_text(WORKER)
+    environment = dict(os.environ, PYTHONPATH=f"{sizing.ROOT}{os.pathsep}{sizing.ROOT / 'tests'}")
+    with open(gate, "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        workers = [subprocess.Popen([sys.executable, str(script), url, str(gate)], cwd=sizing.ROOT, env=environment)
+                   for _ in range(count)]
+        for _ in range(3000):
+            if all(Path(f"{gate}.{worker.pid}").exists() or worker.poll() is not None for worker in workers):
+                break
+            time.sleep(0.1)
+        else:
+            for worker in workers:
+                worker.kill()
+            pytest.fail(f"{count} workers were not ready after 3000 looks")
+    return [worker.wait(timeout=900) for worker in workers]
+
+
+def shared_trials(url, processes, count, most):
+    study = optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url, create=False)
+    trials = study.get_trials(deepcopy=False)
+    assert all(trial.state == optuna.trial.TrialState.COMPLETE for trial in trials)
+    assert count <= len(trials) <= most
+    assert sorted(trial.number for trial in trials) == list(range(len(trials)))
+    assert len({trial.user_attrs["process"] for trial in trials}) == processes
+    assert len({tuple(sorted(trial.params.items())) for trial in trials}) == len(trials)
+    return trials
 
 
 def test_two_processes_finish_one_study(tmp_path):
     url = f"sqlite:///{tmp_path}/study.db"
-    script = tmp_path / "worker.py"
-    script.write_text(WORKER)
-    environment = dict(os.environ, PYTHONPATH=f"{sizing.ROOT}{os.pathsep}{sizing.ROOT / 'tests'}")
-    first = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
 
-    # the second joins once the first has started the study, as a worker on another machine would
-    for _ in range(600):
-        try:
-            if (first.poll() is not None
-                    or optimise.open_study(DETECTOR, "typical", 1, 2, url, create=False).get_trials()):
-                break
-        except optimise.OptimiseError:
-            pass
-        time.sleep(0.1)
-    second = subprocess.Popen([sys.executable, str(script), url], cwd=sizing.ROOT, env=environment)
-    assert first.wait(timeout=600) == 0 and second.wait(timeout=600) == 0
+    # the study exists before either joins, as one that a worker on another machine joins
+    optimise.open_study(DETECTOR, "sky130", "typical", 1, 2, url)
+    assert together(url, 2, tmp_path) == [0, 0]
+    shared_trials(url, 2, 4, 5)
 
-    study = optimise.open_study(DETECTOR, "typical", 1, 2, url, create=False)
-    trials = optimise.finished(study)
-    assert 4 <= len(trials) <= 5
-    assert len({trial.user_attrs["process"] for trial in trials}) == 2
-    assert len({tuple(sorted(trial.params.items())) for trial in trials}) == len(trials)
+
+def test_four_processes_open_a_new_study_file_at_once(tmp_path):
+    url = f"sqlite:///{tmp_path}/study.db"
+    assert together(url, 4, tmp_path) == [0, 0, 0, 0]
+    trials = shared_trials(url, 4, 4, 7)
+    assert sum(trial.params == DETECTOR.start(committed_base()) for trial in trials) == 1
 
 
 # the point of an optimised sizing, refreshed after the fits
