@@ -282,7 +282,7 @@ def _slope(arguments):
     # the equations' slope beside the measured one
     sizes = sizing.load(sizing.path_of(arguments.block, kit.name), arguments.block)["devices"]
     predicted = equations.current_slopes(sizes, devices.load_fits(kit.name), devices.load_resistors(kit.name),
-                                         [corner.name for corner in slope.corners()])
+                                         [corner.name for corner in slope.corners(kit.name)])
 
     found = slope.measure(circuit, kit.name, workers=arguments.jobs, progress=_flushed)
     print(f"{'corner':8} {'idd uA':>26} {'centre mV':>26} {'slope V':>8} {'equations V':>11}")

@@ -98,7 +98,7 @@ class Fit:
         return getattr(self, "lambda_" if name == "lambda" else name)
 
 
-def deck(device, length, width=WIDTH, at=CORNERS[0], kit="sky130"):
+def deck(device, length, kit, width=WIDTH, at=CORNERS[0]):
     if device not in POLARITY:
         raise FitError(f"no fit for device {device!r}: only {', '.join(POLARITY)}")
     part = kits.get(kit).device(device)
@@ -278,10 +278,10 @@ def gate_table(vgs, current, squares, name):
     return table
 
 
-def characterise(requests, kit="sky130", folder="build/runs/characterise", workers=None, progress=None):
+def characterise(requests, kit, folder="build/runs/characterise", workers=None, progress=None):
     """Fits of (device, length, width, corner) requests, all decks in one batch."""
     requests = list(requests)
-    decks = [deck(device, length, width, at, kit) for device, length, width, at in requests]
+    decks = [deck(device, length, kit, width, at) for device, length, width, at in requests]
     results = ngspice.run(decks, folder, workers, progress=progress)
     fits = []
     for (device, length, width, at), figures, run in zip(requests, results, decks):
@@ -315,7 +315,7 @@ PASSIVES = {"tt": "typ", "ss": "high", "ff": "low"}
 RESISTOR_LENGTHS = (20.0, 100.0)
 
 
-def resistor_deck(length, at, kit="sky130"):
+def resistor_deck(length, at, kit):
     # the process corner stays, because it sets the poly's drawn width (sw_polycd), which moves the high poly 3 %
     part = kits.get(kit).device("hires")
     passive = PASSIVES[at.process]
@@ -325,7 +325,7 @@ def resistor_deck(length, at, kit="sky130"):
     return ngspice.Deck(f"hires_l{length:g}_{at.name}", body, corner=corner, kit=kit, wants=("ohms",))
 
 
-def resistor_fits(kit="sky130", folder="build/runs/characterise", workers=None, progress=None):
+def resistor_fits(kit, folder="build/runs/characterise", workers=None, progress=None):
     """{corner: (ohms per um, fixed ohms)} of the bias resistor, from two lengths at each fit corner."""
     requests = [(length, at) for at in CORNERS for length in RESISTOR_LENGTHS]
     results = ngspice.run([resistor_deck(length, at, kit) for length, at in requests], folder, workers,

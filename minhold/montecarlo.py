@@ -172,7 +172,7 @@ class Result:
         return found
 
 
-def run(block, circuit, bench, corner, seeds, limit, kit="sky130", folder="build/runs/montecarlo", workers=None,
+def run(block, circuit, bench, corner, seeds, limit, kit, folder="build/runs/montecarlo", workers=None,
         batch=None, fails_allowed=None, label=None, progress=print):
     """Monte Carlo of one of the block's capture benches at one corner, a deck a seed, in batches with a progress
     line each.

@@ -232,7 +232,7 @@ def run_all(block, kit, trials, samples, seed, url, workers, command, run, progr
 
     # every method is scored on the schematic, the accepted point too, whose confirmation stands in the tried list
     rows, results = [], {}
-    folder = sizing.ROOT / "build" / "runs" / "reference"
+    folder = sizing.ROOT / "build" / "runs" / "reference" / kit.stem
     for method, (trial, sizes) in points.items():
         result = optimise.confirm(block, sizes, kit.name, workers, folder / method, progress, f"score of {method}",
                                   stop=False)

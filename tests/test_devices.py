@@ -35,7 +35,7 @@ RANGES = {"sky130": {"vt": (0.6, 0.85), "kp": (60, 100), "swing": (120, 145)},
 
 @pytest.fixture(scope="module", params=sorted(RANGES))
 def measured(request, tmp_path_factory):
-    deck = devices.deck("nmos", 2.0, devices.WIDTH, kit=request.param)
+    deck = devices.deck("nmos", 2.0, request.param, devices.WIDTH)
     figures = ngspice.run([deck], tmp_path_factory.mktemp("runs"))[0]
     return figures, devices.fit(figures, "nmos", 2.0), RANGES[request.param]
 
@@ -203,7 +203,7 @@ def test_vt_falling_with_body_bias_is_refused():
 
 def test_unknown_device_is_refused():
     with pytest.raises(devices.FitError, match="mim"):
-        devices.deck("mim", 2.0)
+        devices.deck("mim", 2.0, "sky130")
 
 
 # fits file

@@ -256,7 +256,7 @@ def circuit():
 def test_batch_gives_progress_and_keeps_seed_order(circuit, tmp_path):
     lines = []
     corner = ngspice.Corner("tt_low", "tt", 3.0, 27.0)
-    result = montecarlo.run(DETECTOR, circuit, "capture_short", corner, [5, 6, 7], 60.0, folder=tmp_path, workers=2,
+    result = montecarlo.run(DETECTOR, circuit, "capture_short", corner, [5, 6, 7], 60.0, "sky130", folder=tmp_path, workers=2,
                             batch=2, progress=lines.append)
     assert result.seeds == (5, 6, 7) and result.passes == 3 and not result.failed
     assert lines == ["capture_short tt_low 3 V: 2 of 3 samples, 2 pass", "capture_short tt_low 3 V: 3 of 3 samples, 3 pass"]
@@ -264,7 +264,7 @@ def test_batch_gives_progress_and_keeps_seed_order(circuit, tmp_path):
     assert all(high > low for high, low in zip(result.highs, result.lows))
 
     # the same seed reads the same, and another seed reads otherwise
-    again = montecarlo.run(DETECTOR, circuit, "capture_short", corner, [6, 5], 60.0, folder=tmp_path, workers=2,
+    again = montecarlo.run(DETECTOR, circuit, "capture_short", corner, [6, 5], 60.0, "sky130", folder=tmp_path, workers=2,
                            progress=None)
     assert again.highs == (result.highs[1], result.highs[0]) and again.lows == (result.lows[1], result.lows[0])
     assert again.worsts == (result.worsts[1], result.worsts[0])
@@ -273,7 +273,7 @@ def test_batch_gives_progress_and_keeps_seed_order(circuit, tmp_path):
 
 def test_batch_stops_once_it_cannot_pass(circuit, tmp_path):
     corner = ngspice.Corner("tt_low", "tt", 3.0, 27.0)
-    result = montecarlo.run(DETECTOR, circuit, "capture_short", corner, [1, 2, 3, 4], 1.0, folder=tmp_path, workers=1,
+    result = montecarlo.run(DETECTOR, circuit, "capture_short", corner, [1, 2, 3, 4], 1.0, "sky130", folder=tmp_path, workers=1,
                             batch=1, fails_allowed=1, progress=None)
     assert result.stopped and result.count == 2 and result.passes == 0
 
@@ -281,6 +281,6 @@ def test_batch_stops_once_it_cannot_pass(circuit, tmp_path):
 def test_batch_counts_a_broken_deck_as_failed(circuit, tmp_path):
     corner = ngspice.Corner("tt_low", "tt", 3.0, 27.0)
     broken = circuit.replace("XMN1 a in tail vss", "XMN1 a in tail")
-    result = montecarlo.run(DETECTOR, broken, "capture_short", corner, [1, 2], 60.0, folder=tmp_path, workers=2,
+    result = montecarlo.run(DETECTOR, broken, "capture_short", corner, [1, 2], 60.0, "sky130", folder=tmp_path, workers=2,
                             progress=None)
     assert result.failed == (1, 2) and result.passes == 0

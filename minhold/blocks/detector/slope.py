@@ -29,15 +29,18 @@ class Slope:
         return log_points(self.currents, self.centres)
 
 
-def corners(kit="sky130"):
+def corners(kit):
     return tuple(spec.sign_off_corners("detector", kit))
 
 
-def scaled(netlist_text, factor, kit="sky130"):
+def scaled(netlist_text, factor, kit):
     """The netlist with the length of every bias resistor segment multiplied by factor, and nothing else changed."""
     if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
         raise SlopeError(f"length factor {factor!r} is not a positive number")
-    model = kits.get(kit).device("hires").model.lower()
+    device = kits.get(kit).device("hires")
+    model = device.model.lower()
+    # the kit's unit after each length, such as SG13G2's u
+    unit = re.search(r"l=\{l:g\}(\S*)", device.fields)[1]
     lines = netlist_text.split("\n")
     found = 0
 
@@ -50,9 +53,10 @@ def scaled(netlist_text, factor, kit="sky130"):
         if len(lengths) != 1:
             raise SlopeError(f"resistor {words[0]}: {len(lengths)} l= fields on its line, not one")
         value = lengths[0][1]
-        if not NUMBER.match(value) or not float(value) > 0:
+        number = value.removesuffix(unit) if unit else value
+        if not value.endswith(unit) or not NUMBER.match(number) or not float(number) > 0:
             raise SlopeError(f"resistor {words[0]}: l={value} is not a positive number")
-        lines[index] = LENGTH.sub(lambda match: f"{match[1]}{float(match[2]) * factor:.9g}", line)
+        lines[index] = LENGTH.sub(lambda match: f"{match[1]}{float(number) * factor:.9g}{unit}", line)
 
     if not found:
         raise SlopeError(f"no {model} in the netlist")
@@ -95,21 +99,21 @@ def judge(corner, currents, centres):
     return Slope(corner, tuple(currents), tuple(centres), least_squares(log_points(currents, centres)))
 
 
-def chosen(at=None):
-    """The sign-off corners named in at, or all of them."""
-    known = {corner.name: corner for corner in corners()}
+def chosen(kit, at=None):
+    """The kit's sign-off corners named in at, or all of them."""
+    known = {corner.name: corner for corner in corners(kit)}
     unknown = [name for name in at or () if name not in known]
     if unknown:
         raise SlopeError(f"no sign-off corner {unknown[0]!r}: the corners are {', '.join(known)}")
     return [corner for name, corner in known.items() if not at or name in at]
 
 
-def decks(netlist_text, kit="sky130", at=None):
+def decks(netlist_text, kit, at=None):
     """Capture and supply decks of every corner and variant, each named by both."""
     found = []
     for variant, factor in VARIANTS:
         circuit = scaled(netlist_text, factor, kit)
-        for corner in chosen(at):
+        for corner in chosen(kit, at):
             name = f"{corner.name}_{variant}"
             found.append(ngspice.Deck(f"{name}_capture", benches.body("detector", "capture", circuit), corner, kit=kit,
                                       wants=("error_mv",)))
@@ -118,14 +122,14 @@ def decks(netlist_text, kit="sky130", at=None):
     return found
 
 
-def measure(netlist_text, kit="sky130", folder="build/runs/slope", workers=None, at=None, progress=None):
+def measure(netlist_text, kit, folder="build/runs/slope", workers=None, at=None, progress=None):
     """{corner: Slope} of the held error against ln of the bias current, from a sweep of the bias resistor."""
     runs = decks(netlist_text, kit, at)
     figures = dict(zip((deck.name for deck in runs), ngspice.run(runs, folder, workers or JOBS, progress=progress)))
 
     # every current of the block is mirrored from the resistor's, so the supply current stands for it
     found = {}
-    for corner in chosen(at):
+    for corner in chosen(kit, at):
         currents, centres = [], []
         for variant, _ in VARIANTS:
             name = f"{corner.name}_{variant}"
