@@ -104,7 +104,7 @@ The full capture bench runs 5.4 ms of input. The short form, benches/detector/ca
 Storage and acceptance
 ----------------------
 
-The study is kept in build/optimise/detector_sky130.db, or detector_sg13g2.db on SG13G2, unless ``--storage`` names another Optuna storage URL. A stopped study goes on where it stopped and keeps its finished trials. Several processes, on one machine or several, can share one study; each stops once the study holds the trial count in finished and running trials, so each process beyond the first can pass the count by one trial. A resumed or shared study does not repeat the sampler's sequence of an unbroken one, and the sizing file says which it was. Processes that start on a new SQLite file at the same moment take turns, through a lock on a file beside it, to create its tables and the study's first trial, and each run keeps its decks in a folder of its own under build/runs/optimise.
+The study is kept in build/optimise/detector_sky130.db, or detector_sg13g2.db on SG13G2, unless ``--storage`` names another Optuna storage URL. A stopped study goes on where it stopped and keeps its finished trials. Several processes, on one machine or several, can share one study; each stops once the study holds the trial count in finished and running trials, so each process beyond the first can pass the count by one trial. A resumed or shared study does not repeat the sampler's sequence of an unbroken one, and the sizing file says which it was. Processes that start on a new SQLite file at the same moment take turns, through a lock on a file beside it, to create its tables and the study's first trial, and each run keeps its decks in a folder of its own under build/runs/optimise. The lock serves processes on one machine, and other storages have none, so on a storage that several machines share, one process must create the study before the others start.
 
 Every feasible trial of the two-objective study is a candidate, and the candidates are confirmed in three groups, in this order:
 
