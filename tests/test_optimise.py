@@ -271,7 +271,7 @@ def test_a_resumed_acceptance_skips_a_stored_refusal(monkeypatch, tmp_path):
     "acquisition",
     dict.fromkeys(DETECTOR.CONSTRAINTS, -1.0),
     dict.fromkeys(DETECTOR.CONSTRAINTS[1:], 1.0),
-    dict.fromkeys(DETECTOR.CONSTRAINTS, 1.0) | {"nokit": 1.0},
+    dict.fromkeys(DETECTOR.CONSTRAINTS, 1.0) | {"norow": 1.0},
     dict.fromkeys(DETECTOR.CONSTRAINTS, 1.0) | {"area": "past"},
 ])
 def test_a_garbled_stored_refusal_fails(monkeypatch, record):
