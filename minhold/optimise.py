@@ -340,8 +340,8 @@ def stored_refusal(block, study, trial):
 def extracted(block, sizes, kit, folder, workers=None, progress=print):
     """{constraint: how far past its row} of a candidate on the netlist extracted from its own layout, at the
     specification's own limits, and that netlist; Magic draws it and signoff extracts it, each in folder."""
-    magicrc = kits.get(kit).magicrc
-    if not magicrc:
+    table = kits.get(kit)
+    if not table.magicrc:
         raise OptimiseError(f"kit {kit} names no Magic rc file, so no layout of {block.NAME} can be drawn")
     folder = Path(folder)
     if folder.exists():
@@ -354,7 +354,7 @@ def extracted(block, sizes, kit, folder, workers=None, progress=print):
     (views / f"{name}_sizes.tcl").write_text(netlist.layout_dict(name, data))
     gds = folder / "gds" / f"{name}.gds"
     gds.parent.mkdir()
-    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(kits.get(kit).root.parent / magicrc),
+    steps = [(["magic", "-dnull", "-noconsole", "-rcfile", str(table.root.parent / table.magicrc),
                f"layout/{kit}/{name}.tcl"],
               dict(SIZES=str(views / f"{name}_sizes.tcl"), GDS=str(gds))),
              (["signoff", "extract", sizing.shown(spec.configuration(name, kit)), name, "-D",

@@ -3,8 +3,8 @@ from ... import benches, kits, ngspice
 
 def capture_centre(circuit, kit, folder="build/runs/size", workers=None, progress=None):
     """Centre of the capture bench's readings at tt and 3.3 V (mV), and the readings."""
-    deck = ngspice.Deck("capture_centre", benches.body("detector", "capture", circuit), ngspice.Corner("tt", "tt", 3.3, 27.0),
-                        kit=kit, wants=("error_mv",))
+    deck = ngspice.Deck("capture_centre", benches.body("detector", "capture", circuit),
+                        ngspice.Corner("tt", "tt", 3.3, 27.0), kit=kit, wants=("error_mv",))
     return benches.readings_centre(ngspice.run([deck], folder, workers, progress=progress)[0], deck.name)
 
 

@@ -53,7 +53,7 @@ def scaled(netlist_text, factor, kit):
         if len(lengths) != 1:
             raise SlopeError(f"resistor {words[0]}: {len(lengths)} l= fields on its line, not one")
         value = lengths[0][1]
-        number = value.removesuffix(unit) if unit else value
+        number = value.removesuffix(unit)
         if not value.endswith(unit) or not NUMBER.match(number) or not float(number) > 0:
             raise SlopeError(f"resistor {words[0]}: l={value} is not a positive number")
         lines[index] = LENGTH.sub(lambda match: f"{match[1]}{float(number) * factor:.9g}{unit}", line)
