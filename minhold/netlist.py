@@ -105,6 +105,9 @@ def render(block, data, cell=None, around=None):
             if device.kind == "res":
                 lines += segments(words, device, sizes)
                 continue
+            if device.kind == "bjt":
+                lines += repeated(words, device, int(sizes["count"]))
+                continue
             fields = device.fields.format(**{name: int(value) if name in sizing.WHOLE else value
                                              for name, value in sizes.items()})
             words = [*words[:-2], device.model, fields]
@@ -130,17 +133,34 @@ def segments(words, device, sizes):
             for index in range(count)]
 
 
+def repeated(words, device, count):
+    """A bipolar device as count instances of the kit's unit in parallel, drawn apart as the layout places them."""
+    name, nets = words[0], words[1:-2]
+    suffix = (lambda index: f"_{index + 1}") if count > 1 else (lambda index: "")
+    return [" ".join([f"{name}{suffix(index)}", *nets, device.model, device.fields]).rstrip() for index in range(count)]
+
+
 def layout_dict(block, data):
     """The sizing as a Tcl dictionary for the Magic generator."""
     kit = kits.get(data["kit"])
     lines = [f"# {block} sizes for {kit.name}, written by minhold netlist from designs/{block}/{kit.stem}.toml",
              "set sizes [dict create]"]
     nets = connections(block)
+    # a companion cell, such as the benches' load, is not part of the layout
     for name, generic in sizing.instances(block).items():
+        if name not in nets:
+            continue
         pairs = " ".join(f"{key} {value:g}" for key, value in data["devices"][name].items())
         lines.append(f"dict set sizes {name} [dict create device {kit.device(generic).model} {pairs} "
                      f"nets {{{' '.join(nets[name])}}}]")
     return "\n".join(lines) + "\n"
+
+
+def companions(block):
+    """Cells of the topology that no other cell holds, besides the block's own, such as a bench's load."""
+    pool = cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+    held = {words[-1] for _, lines in pool.values() for words in lines if words[0][0] in "Xx" and words[-1] in pool}
+    return [cell for cell in pool if cell != block and cell not in held]
 
 
 def write(block, kit_name, out="build/netlist"):
@@ -148,7 +168,7 @@ def write(block, kit_name, out="build/netlist"):
     folder = Path(out) / kits.stem(kit_name)
     folder.mkdir(parents=True, exist_ok=True)
     spice = folder / f"{block}.spice"
-    spice.write_text(render(block, data))
+    spice.write_text("\n".join(render(block, data, cell) for cell in [block, *companions(block)]))
     tcl = folder / f"{block}_sizes.tcl"
     tcl.write_text(layout_dict(block, data))
     return spice, tcl

@@ -7,8 +7,8 @@ from pathlib import Path
 from . import kits
 
 ROOT = Path(__file__).resolve().parent.parent
-FIELDS = {"mos": ("w", "l", "nf"), "cap": ("w", "l", "m"), "res": ("l", "segments")}
-WHOLE = ("nf", "m", "segments")
+FIELDS = {"mos": ("w", "l", "nf"), "cap": ("w", "l", "m"), "res": ("l", "segments"), "bjt": ("count",)}
+WHOLE = ("nf", "m", "segments", "count")
 
 
 class SizingError(ValueError):
@@ -120,12 +120,16 @@ def check(name, sizes, device, where="sizing"):
         spans = {"l": sizes["l"], "finger": sizes["w"] / sizes["nf"]}
     elif device.kind == "cap":
         spans = {"l": sizes["l"], "w": sizes["w"]}
+    elif device.kind == "bjt":
+        spans = {"count": sizes["count"]}
     else:
         spans = {"segment": sizes["l"] / sizes["segments"]}
     for key, value in spans.items():
         low, high = device.limits[key]
         if not low <= value <= high:
-            raise SizingError(f"{where}: {name} {key} {value:g} um lies outside {low:g} to {high:g} um of {device.model}")
+            unit = "" if key == "count" else " um"
+            raise SizingError(f"{where}: {name} {key} {value:g}{unit} lies outside {low:g} to {high:g}{unit} of "
+                              f"{device.model}")
 
 
 def dump(data):
