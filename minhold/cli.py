@@ -172,7 +172,13 @@ def _characterise(arguments):
     resistors = devices.resistor_fits(arguments.kit, workers=arguments.jobs, progress=_flushed)
     for name, (per_um, fixed) in resistors.items():
         print(f"hires  {name:7} {per_um / 1e3:8.2f} kohm/um {fixed / 1e3:8.2f} kohm")
-    print(f"wrote {devices.write_fits(arguments.kit, fits, command, resistors=resistors)}")
+    junctions = devices.pnp_fits(arguments.kit, workers=arguments.jobs, progress=_flushed)
+    print(f"{'pnp':6} {'ie uA':7} " + " ".join(f"{current * 1e6:6.3g}" for current in devices.EMITTER_CURRENTS)
+          + f" {'is A':>10}")
+    for name, one in junctions.items():
+        print(f"{'pnp':6} {name:7} " + " ".join(f"{value:6.4f}" for value in one.veb) + f" {one.saturation:10.4g}")
+    path = devices.write_fits(arguments.kit, fits, command, resistors=resistors, junctions=junctions)
+    print(f"wrote {path}")
     return 0
 
 

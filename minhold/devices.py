@@ -340,6 +340,109 @@ def resistor_fits(kit, folder="build/runs/characterise", workers=None, progress=
     return found
 
 
+# emitter currents of the PNP table, four a decade, and the one that its saturation current is read at
+EMITTER_CURRENTS = tuple(float(f"{1e-8 * 10 ** (step / 4):.6g}") for step in range(13))
+EMITTER_REFERENCE = 1e-6
+
+
+@dataclass(frozen=True)
+class Junction:
+    """VEB (V) of the diode-connected PNP at each emitter current (A) of one corner, and its saturation current (A)
+    at EMITTER_REFERENCE."""
+
+    corner: str
+    process: str
+    temp: float
+    currents: tuple
+    veb: tuple
+    saturation: float
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def junction(corner, process, temp, currents, vebs, saturation, where="pnp"):
+    """A Junction from a table's values, which must be numbers with the current and VEB rising together."""
+    where = f"{where} {corner}"
+    if not isinstance(process, str):
+        raise FitError(f"{where}: process is missing")
+    for key, values in (("currents", currents), ("veb", vebs)):
+        if (not isinstance(values, (list, tuple)) or len(values) < 2
+                or not all(sizing.is_number(value) for value in values)):
+            raise FitError(f"{where}: {key} is missing or not a list of two numbers or more")
+    if len(currents) != len(vebs):
+        raise FitError(f"{where}: {len(currents)} currents but {len(vebs)} veb")
+    if currents[0] <= 0 or any(high <= low for low, high in zip(currents, currents[1:])):
+        raise FitError(f"{where}: currents must be positive and rise")
+    if vebs[0] <= 0 or any(high <= low for low, high in zip(vebs, vebs[1:])):
+        raise FitError(f"{where}: veb does not rise with the emitter current")
+    for key, value in (("temp", temp), ("is", saturation)):
+        if not sizing.is_number(value):
+            raise FitError(f"{where}: {key} is missing or not a number")
+    if not saturation > 0:
+        raise FitError(f"{where}: is must be positive")
+    return Junction(corner, process, float(temp), tuple(float(value) for value in currents),
+                    tuple(float(value) for value in vebs), float(saturation))
+
+
+def pnp_deck(at, kit):
+    part = kits.get(kit).device("pnp")
+    lines = ["I1 0 e 0", f"X1 0 0 e {part.model} {part.fields}".rstrip(), ".control"]
+    for index, current in enumerate(EMITTER_CURRENTS):
+        lines += [f"alter i1 dc = {current:g}", "op", f"let veb_{index} = v(e)", f"print veb_{index}"]
+    lines.append(".endc")
+    wants = tuple(f"veb_{index}" for index in range(len(EMITTER_CURRENTS)))
+    return ngspice.Deck(f"pnp_{at.name}", "\n".join(lines), corner=at, kit=kit, wants=wants)
+
+
+def pnp_fits(kit, folder="build/runs/characterise", workers=None, progress=None):
+    """{corner: Junction} of the kit's PNP, diode-connected with its collector and base at 0 V, at each fit corner."""
+    results = ngspice.run([pnp_deck(at, kit) for at in CORNERS], folder, workers, progress=progress)
+    found = {}
+    for at, figures in zip(CORNERS, results):
+        vebs = [figures[f"veb_{index}"] for index in range(len(EMITTER_CURRENTS))]
+        point = vebs[EMITTER_CURRENTS.index(EMITTER_REFERENCE)]
+        saturation = EMITTER_REFERENCE / math.expm1(point / thermal_voltage(at.temp))
+        try:
+            found[at.name] = junction(at.name, at.process, at.temp, EMITTER_CURRENTS, vebs, saturation)
+        except FitError as error:
+            raise FitError(f"deck pnp_{at.name}: {error}") from None
+    return found
+
+
+def veb(table, corner, current):
+    """VEB (V) at an emitter current (A), read between the points of a corner's table linearly in ln(current)."""
+    if not isinstance(table, dict) or not table:
+        raise FitError("no PNP table: run minhold characterise for the kit")
+    if corner not in table:
+        raise FitError(f"no PNP table at corner {corner!r}: only {', '.join(map(str, table))}")
+    one = table[corner]
+    if not isinstance(one, Junction):
+        raise FitError(f"PNP table at corner {corner!r} is garbled")
+    one = junction(corner, one.process, one.temp, one.currents, one.veb, one.saturation, "PNP table")
+    if not sizing.is_number(current) or not one.currents[0] <= current <= one.currents[-1]:
+        raise FitError(f"emitter current {current!r} A at {corner} lies outside the PNP table, "
+                       f"{one.currents[0]:g} A to {one.currents[-1]:g} A")
+    return float(numpy.interp(math.log(current), numpy.log(one.currents), one.veb))
+
+
+def load_pnp(kit, path=None):
+    """{corner: Junction} of the kit's PNP, from the fits file."""
+    path = Path(path or path_of(kit))
+    load_fits(kit, path)
+    tables = tomllib.loads(path.read_text()).get("pnp")
+    if not isinstance(tables, dict) or not tables:
+        raise FitError(f"{path}: no PNP fits, run minhold characterise --kit {kit}")
+    found = {}
+    for name, table in tables.items():
+        if not isinstance(table, dict):
+            raise FitError(f"{path}: pnp {name} is not a table")
+        found[name] = junction(name, table.get("process"), table.get("temp"), table.get("currents"),
+                               table.get("veb"), table.get("is"), f"{path}: pnp")
+    return found
+
+
 def path_of(kit):
     return ROOT / "designs" / "fits" / f"{kits.stem(kit)}.toml"
 
@@ -349,7 +452,7 @@ def _number(value):
     return text if any(mark in text for mark in ".e") else text + ".0"
 
 
-def write_fits(kit, fits, command, path=None, resistors=None):
+def write_fits(kit, fits, command, path=None, resistors=None, junctions=None):
     path = Path(path or path_of(kit))
     lines = [f"# written by `{command}`",
              "# generated file, not to be edited by hand: run the command again instead",
@@ -366,6 +469,8 @@ def write_fits(kit, fits, command, path=None, resistors=None):
              + ", ".join(f"|VDS| {SWEEPS[name][0]:g} V and VSB {SWEEPS[name][1]:g} V" for name in TABLES.values()),
              "# fraction: drain current at the gate voltage of each density over the saturated current, at |VDS| "
              + ", ".join(f"{SWEEPS[name][0]:g}" for name in DRAINS) + " V",
+             "# pnp: veb (V) of the diode-connected PNP at each emitter current (A), is (A) from veb at "
+             f"{EMITTER_REFERENCE:g} A",
              "",
              f'kit = "{kit}"',
              f'command = "{command}"',
@@ -380,6 +485,10 @@ def write_fits(kit, fits, command, path=None, resistors=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     for name, (per_um, fixed) in (resistors or {}).items():
         lines += ["", f"[hires.{name}]", f"per_um = {_number(per_um)}", f"fixed = {_number(fixed)}"]
+    for name, one in (junctions or {}).items():
+        lines += ["", f"[pnp.{name}]", f'process = "{one.process}"', f"temp = {_number(one.temp)}",
+                  "currents = [" + ", ".join(_number(value) for value in one.currents) + "]",
+                  "veb = [" + ", ".join(_number(value) for value in one.veb) + "]", f"is = {_number(one.saturation)}"]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -403,7 +512,7 @@ def load_fits(kit, path=None):
                 for name, table in corners.items():
                     fit = _fit_table(path, device, length, width, name, table)
                     fits[device, fit.length, fit.width, name] = fit
-    extra = [key for key in data if key not in ("kit", "command", "densities", "hires", *POLARITY)]
+    extra = [key for key in data if key not in ("kit", "command", "densities", "hires", "pnp", *POLARITY)]
     if extra or not fits:
         raise FitError(f"{path}: no fits" if not fits else f"{path}: unknown tables {extra}")
     return fits
