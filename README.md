@@ -54,7 +54,7 @@ The equations take every transistor from its measured gate voltage at 19 drain c
 
 | Command | Result |
 |---|---|
-| `minhold characterise --kit sky130` | VT, KP, lambda, swing, body effect and gate-voltage tables of the NMOS and PMOS at the lengths of the design rules and at every sized transistor's own length and width, and the bias resistor, at six corners |
+| `minhold characterise --kit sky130` | VT, KP, lambda, swing, body effect and gate-voltage tables of the NMOS and PMOS at the lengths of the design rules and at every sized transistor's own length and width, the bias resistor, and VEB of the diode-connected PNP from 10 nA to 10 uA with its saturation current at 1 uA, at six corners |
 | `minhold size detector --kit sky130` | the sizing file, with the figures that the equations predict, and the held error's temperature coefficient split into its terms; an optimised sizing is replaced only with `--replace-optimised` |
 | `minhold size detector --kit sky130 --refresh` | the point of the committed optimised sizing written again from the current fits, sizes and record unchanged |
 | `minhold slope detector --kit sky130 --netlist NETLIST` | the held error against ln of the bias current at tt, ss_hot and ff_cold, with the bias resistor 10 % shorter and longer, beside the equations' slope |
