@@ -5,10 +5,13 @@ from pathlib import Path
 
 from . import (benches, blocks, crossings, datasheet, devices, kits, montecarlo, netlist, optimise, reference, sizing,
                spec)
+from .blocks.bandgap import equations as bandgap_equations
 from .blocks.detector import balance, cornermap, equations, levers, slope
 from .ngspice import RunError
 
-BLOCKS = ("detector",)
+BLOCKS = ("detector", "bandgap")
+# the detector's own studies and benches
+STUDIED = ("detector",)
 JOBS_HELP = "parallel ngspice runs, one a core by default"
 
 
@@ -33,7 +36,7 @@ def count(text):
 
 
 def study_options(command, kit_help):
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=STUDIED)
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--trials", type=count, required=True, metavar="N", help="trials of each study")
     command.add_argument("--samples", type=count, required=True, metavar="N",
@@ -78,11 +81,11 @@ def main(argv=None):
 
     command = commands.add_parser("crossings", help="gather the runs of make crossings into the file that the "
                                                     "datasheet reads")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=STUDIED)
     command.add_argument("--kit", required=True, help=kit_help)
 
     command = commands.add_parser("slope", help="measure the held error's slope against ln of the bias current")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=STUDIED)
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--netlist", required=True, help="netlist to measure, such as build/extracted/detector.spice")
     command.add_argument("--jobs", type=jobs, default=slope.JOBS, metavar="N",
@@ -90,12 +93,12 @@ def main(argv=None):
 
     command = commands.add_parser("levers", help="measure the held error against each bias current alone on the lever "
                                                  "bench, map where the corner row holds and check three points")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=STUDIED)
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
 
     command = commands.add_parser("sim", help="a Monte Carlo batch of a capture bench, with its yield and Wilson interval")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=STUDIED)
     command.add_argument("bench", choices=("capture", "capture_short"))
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--samples", type=jobs, required=True, metavar="N", help="samples, a seed each")
@@ -117,7 +120,7 @@ def main(argv=None):
 
     command = commands.add_parser("trials", help="write doc/optimiser_KIT_trials.csv again from the stored studies of a "
                                                  "reference run")
-    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("block", choices=STUDIED)
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--samples", type=count, required=True, metavar="N", help="the studies' sample count")
     command.add_argument("--seed", type=count, required=True, metavar="N", help="the studies' sampler seed")
@@ -130,7 +133,7 @@ def main(argv=None):
     except (kits.KitError, blocks.BlockError, sizing.SizingError, devices.FitError, equations.DesignError,
             datasheet.DatasheetError, slope.SlopeError, crossings.CrossingsError, optimise.OptimiseError,
             montecarlo.MonteCarloError, reference.ReferenceError, spec.SpecError, levers.LeverError,
-            cornermap.MapError, netlist.NetlistError, RunError) as error:
+            cornermap.MapError, netlist.NetlistError, bandgap_equations.DesignError, RunError) as error:
         print(f"minhold: {error}", file=sys.stderr)
         return 2
 
@@ -202,6 +205,8 @@ def temperature_split(terms, coefficient, bias_coefficient):
 
 
 def _size(arguments):
+    if arguments.block == "bandgap":
+        return _size_bandgap(arguments)
     kit = kits.get(arguments.kit)
     fits = devices.load_fits(kit.name)
     resistors = devices.load_resistors(kit.name)
@@ -265,6 +270,23 @@ def _size(arguments):
     print("error predicted, mV: " + ", ".join(f"{corner} {value:+.1f}" for corner, value in predicted.items()))
     for name, width in equations.unfitted(found.sizes, fits):
         print(f"note: {name} is taken from the fit at {width:g} um, not at its own finger width; characterise and size again")
+    print(f"wrote {path}")
+    return 0
+
+
+def _size_bandgap(arguments):
+    kit = kits.get(arguments.kit)
+    if arguments.calibrate or arguments.refresh:
+        raise sizing.SizingError("the bandgap is sized from its equations alone, without --calibrate or --refresh")
+    command = f"minhold size bandgap --kit {kit.name}"
+    block = blocks.get("bandgap")
+    found = block.equations_point(kit)
+    data = {"header": [f"written by `{command}` from designs/fits/{kit.stem}.toml; the netlist reads it",
+                       *block.POINT_NOTES],
+            "block": "bandgap", "kit": kit.name, "command": command, "point": found.point, "devices": found.sizes}
+    path = sizing.replace(sizing.path_of("bandgap", kit.name), data)
+    for key, value in found.point.items():
+        print(f"{key:36} {value:10.4g}")
     print(f"wrote {path}")
     return 0
 

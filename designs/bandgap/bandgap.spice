@@ -21,13 +21,17 @@ XR2T t vss vss hires {R2T}
 XR2B b vss vss hires {R2B}
 XR3 vref vss vss hires {R3}
 
-* op-amp: PMOS pair into an NMOS mirror, then MN3 sinks the reference of pg; C sets the dominant pole and RC
-* puts a zero near the pole of pg
+* op-amp: PMOS pair into an NMOS mirror, then MN3 sinks the reference of pg at the mirror's own current density; the
+* NMOS devices are two in series, longer than the kit draws one, because their mismatch sets the offset; C sets the
+* dominant pole and RC puts a zero near the pole of pg
 XMP8 d a tail vdd pmos {MP8}
 XMP9 v b tail vdd pmos {MP9}
-XMN1 d d vss vss nmos {MN1}
-XMN2 v d vss vss nmos {MN2}
-XMN3 pg v vss vss nmos {MN3}
+XMN1 d d d1 vss nmos {MN1}
+XMN1B d1 d vss vss nmos {MN1B}
+XMN2 v d d2 vss nmos {MN2}
+XMN2B d2 d vss vss nmos {MN2B}
+XMN3 pg v d3 vss nmos {MN3}
+XMN3B d3 v vss vss nmos {MN3B}
 XC v z mim {C}
 XRC z vss vss hires {RC}
 

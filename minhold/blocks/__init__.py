@@ -1,7 +1,8 @@
+from .bandgap import search as bandgap
 from .detector import search as detector
 
 # the search module of each block, by the block's name
-SEARCHES = {detector.NAME: detector}
+SEARCHES = {detector.NAME: detector, bandgap.NAME: bandgap}
 
 
 class BlockError(ValueError):
