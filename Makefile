@@ -30,6 +30,9 @@ build/gds/detector.gds: layout/sky130/detector.tcl build/netlist/sky130/detector
 	mkdir -p build/gds
 	SIZES=build/netlist/sky130/detector_sizes.tcl GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/detector.tcl </dev/null
 
+# the kits whose bandgap is designed
+BANDGAP_KITS = sky130
+
 # sizing from the equations, with the devices fitted again at the sized widths, then aimed again on the netlist
 # extracted from its own layout, or on its schematic on a kit without one; an optimised sizing is replaced only
 # with REPLACE=1
@@ -38,6 +41,7 @@ SIZE = $(PYTHON) -m minhold size detector --kit $(KIT) $(if $(REPLACE),--replace
 
 size:
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
+	$(if $(filter $(KIT),$(BANDGAP_KITS)),$(PYTHON) -m minhold size bandgap --kit $(KIT))
 	$(SIZE)
 	$(PYTHON) -m minhold characterise --kit $(KIT) $(JOBS_OPTION)
 	$(SIZE)
