@@ -2,10 +2,7 @@ import json
 import subprocess
 from pathlib import Path
 
-from . import crossings, kits, sizing
-
-PORTS = (("vdd", "supply", "3.0 V to 3.6 V"), ("vss", "ground", "substrate"),
-         ("in", "input", "signal whose peak is held, peaks of 1.0 V to 1.6 V"), ("out", "output", "held peak"))
+from . import blocks, crossings, kits, sizing
 
 
 # the columns of signoff's spec/values.csv
@@ -37,37 +34,20 @@ def commit():
     return f"commit {head.stdout.strip()}"
 
 
-def origin(data):
-    """How the sizing was made, from the sizing file's own record."""
-    record = data.get("optimiser")
-    if not record:
-        return ("Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device "
-                "figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.")
-    try:
-        return (f"Its sizing is trial {record['trial']} of the optimiser's study {record['study']} (sampler seed "
-                f"{record['seed']}, {record['trials']} trials of {record['samples']} samples), which refined the "
-                "sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at "
-                f"the extreme corners. It came from group {record['group']} of the acceptance order, with a margin of "
-                f"{record['margin_z']:.2f} sigma in the study, and was the first to pass "
-                f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples on "
-                f"{'its extracted netlist' if 'extracted' in record['confirmation_bench'] else 'the schematic'} at tt "
-                "and 3.0 V (Wilson "
-                f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}). The reference run of the *Optimiser* "
-                "document compares it with the methods that it replaces.")
-    except (KeyError, TypeError, ValueError) as problem:
-        raise DatasheetError(f"the sizing file's optimiser table is garbled ({problem})") from None
-
-
 def render(block, kit, folder, limits, crossing_values=None, crossing_config=None, notes_file=None, sized=None):
     report, values = _read(folder)
     sized = sized or sizing.load(sizing.path_of(block, kit), block)
     rows = {row["name"]: row for row in sizing.read_toml(limits, DatasheetError, "limits file")["spec"]}
     notes_file = notes_file or sizing.ROOT / "doc" / f"{block}_{kits.stem(kit)}_notes.rst"
+    described = blocks.get(block)
+    title = f"{described.TITLE} on {kit}"
+    try:
+        origin = described.origin(sized)
+    except ValueError as problem:
+        raise DatasheetError(str(problem)) from None
     lines = [f".. written by `minhold datasheet {block} --kit {kit}` from {sizing.shown(folder)}; "
              "run it again rather than edit this file", "",
-             f"Detector on {kit}", "=" * len(f"Detector on {kit}"), "",
-             "The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body "
-             f"is tied to its source. {origin(sized)}", "",
+             title, "=" * len(title), "", f"{described.SUMMARY} {origin}", "",
              f"The figures below were measured by ``signoff run signoff/{block}_{kits.stem(kit)}.toml`` (signoff "
              f"{report.get('version', 'of unknown version')}, verdict {report['verdict']}) on the sources of "
              f"{commit()}, " + ("on the netlist extracted from the layout unless a row says schematic."
@@ -75,7 +55,7 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
              "",
              "Ports", "-----", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Port", "     - Direction", "     - Function"]
-    for port, direction, function in PORTS:
+    for port, direction, function in described.PORTS:
         lines += [f"   * - {port}", f"     - {direction}", f"     - {function}"]
     lines += ["", "Specification", "-------------", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - Row", "     - Limit", "     - Condition", "     - Value", "     - Netlist"]
@@ -92,7 +72,8 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
     stretch = [note for note in report["checks"]["spec"].get("notes", []) if note.startswith("stretch row")]
     if stretch:
         lines += ["", "Stretch rows gate nothing. The run printed:", ""] + [f"- {note}" for note in stretch]
-    lines += [""] + crossings.section(block, kit, crossing_values, crossing_config, limits)
+    if described.CROSSINGS:
+        lines += [""] + crossings.section(block, kit, crossing_values, crossing_config, limits)
     try:
         notes = Path(notes_file).read_text().strip().split("\n")
     except FileNotFoundError:

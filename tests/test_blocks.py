@@ -12,7 +12,7 @@ def test_the_detector_has_its_search():
 
 
 def test_an_unknown_block_is_refused_by_name():
-    with pytest.raises(blocks.BlockError, match="unknown block 'noblock': the optimiser knows detector"):
+    with pytest.raises(blocks.BlockError, match="unknown block 'noblock': minhold knows bandgap, detector"):
         blocks.get("noblock")
 
 
@@ -32,7 +32,6 @@ GENERIC = Path(blocks.__file__).resolve().parent.parent
 # the command line and the datasheet writer still hold the detector's own steps and words
 HOLDING = {
     "cli.py": "the command line runs the detector's sizing, slope and lever steps itself",
-    "datasheet.py": "the datasheet writer holds the detector's description and the equations' title",
 }
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from minhold import crossings, datasheet
+from minhold import blocks, crossings, datasheet
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -199,8 +199,9 @@ RECORD = {"study": "detector_sky130_both_seed1_samples32", "seed": 1, "trials": 
 
 
 def test_origin_names_the_equations_or_the_study():
-    assert datasheet.origin({}).startswith("Its sizing comes from equations (1) to (17)")
-    text = datasheet.origin({"optimiser": RECORD})
+    origin = blocks.get("detector").origin
+    assert origin({}).startswith("Its sizing comes from equations (1) to (17)")
+    text = origin({"optimiser": RECORD})
     assert "trial 41 of the optimiser's study detector_sky130_both_seed1_samples32" in text
     assert "297 of 300 fresh samples on its extracted netlist" in text and "Wilson 0.971 to 0.997" in text
     assert "group 2 of the acceptance order, with a margin of 6.21 sigma" in text
@@ -212,8 +213,8 @@ def test_origin_refuses_a_garbled_record(change):
     record = {**RECORD, **change}
     if change.get("trial", 0) is None:
         record.pop("trial")
-    with pytest.raises(datasheet.DatasheetError, match="optimiser table is garbled"):
-        datasheet.origin({"optimiser": record})
+    with pytest.raises(ValueError, match="optimiser table is garbled"):
+        blocks.get("detector").origin({"optimiser": record})
 
 
 def test_sg13g2_crossings_read_their_own_passive_corners(tmp_path):

@@ -10,7 +10,7 @@ class BlockError(ValueError):
 
 
 def get(name):
-    """The search module of a block: its search space, constraints, benches and yield limit."""
+    """The package module of a block that the runner, the datasheet and the optimiser take it by."""
     if name not in SEARCHES:
-        raise BlockError(f"unknown block {name!r}: the optimiser knows {', '.join(sorted(SEARCHES))}")
+        raise BlockError(f"unknown block {name!r}: minhold knows {', '.join(sorted(SEARCHES))}")
     return SEARCHES[name]

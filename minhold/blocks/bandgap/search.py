@@ -4,6 +4,8 @@ from . import equations
 NAME = "bandgap"
 
 BENCHES = ("dc", "tempco", "line", "startup", "supply")
+# the bandgap's benches have no run at the crossings yet
+CROSSINGS = ()
 
 TITLE = "Bandgap reference"
 SUMMARY = ("The bandgap is a current-mode reference of the Banba type. Two PNP sides at an emitter ratio of N, an "

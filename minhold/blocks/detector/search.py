@@ -45,6 +45,36 @@ POINT_NOTES = ("point: what equations (1) to (17) and the sizing checks give for
                "reference: equation (17) as printed, error = 0 at 3.3 V, for the optimiser's reference runs")
 
 
+# the datasheet's words
+TITLE = "Detector"
+SUMMARY = ("The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is "
+           "tied to its source.")
+PORTS = (("vdd", "supply", "3.0 V to 3.6 V"), ("vss", "ground", "substrate"),
+         ("in", "input", "signal whose peak is held, peaks of 1.0 V to 1.6 V"), ("out", "output", "held peak"))
+
+
+def origin(data):
+    """How the sizing was made, from the sizing file's own record."""
+    record = data.get("optimiser")
+    if not record:
+        return ("Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device "
+                "figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.")
+    try:
+        return (f"Its sizing is trial {record['trial']} of the optimiser's study {record['study']} (sampler seed "
+                f"{record['seed']}, {record['trials']} trials of {record['samples']} samples), which refined the "
+                "sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at "
+                f"the extreme corners. It came from group {record['group']} of the acceptance order, with a margin of "
+                f"{record['margin_z']:.2f} sigma in the study, and was the first to pass "
+                f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples on "
+                f"{'its extracted netlist' if 'extracted' in record['confirmation_bench'] else 'the schematic'} at tt "
+                "and 3.0 V (Wilson "
+                f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}). The reference run of the *Optimiser* "
+                "document compares it with the methods that it replaces.")
+    except (KeyError, TypeError, ValueError) as problem:
+        raise ValueError(f"the sizing file's optimiser table is garbled ({problem})") from None
+
+
+
 # candidates
 
 @dataclass(frozen=True)
