@@ -97,9 +97,10 @@ def main(argv=None):
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
 
-    command = commands.add_parser("sim", help="a Monte Carlo batch of a capture bench, with its yield and Wilson interval")
-    command.add_argument("block", choices=STUDIED)
-    command.add_argument("bench", choices=("capture", "capture_short"))
+    command = commands.add_parser("sim", help="a Monte Carlo batch of a capture bench, with its yield and Wilson "
+                                              "interval, or of the bandgap's vref, with its sigma over mean")
+    command.add_argument("block", choices=BLOCKS)
+    command.add_argument("bench", choices=("capture", "capture_short", "dc"))
     command.add_argument("--kit", required=True, help=kit_help)
     command.add_argument("--samples", type=jobs, required=True, metavar="N", help="samples, a seed each")
     command.add_argument("--corner", default="tt", help="sign-off corner (default %(default)s)")
@@ -436,7 +437,10 @@ def _levers(arguments):
 def _sim(arguments):
     kit = kits.get(arguments.kit)
     block = blocks.get(arguments.block)
-    corners = spec.corners(spec.crossings(arguments.block, kit.name))
+    config = spec.crossings(arguments.block, kit.name)
+    if not config.exists():
+        config = sizing.ROOT / "signoff" / f"{arguments.block}_{kit.stem}.toml"
+    corners = spec.corners(config)
     if arguments.corner not in corners:
         raise spec.SpecError(f"no corner {arguments.corner!r}: the corners are {', '.join(corners)}")
     corner = corners[arguments.corner]
@@ -447,6 +451,15 @@ def _sim(arguments):
         raise RunError(f"no netlist at {path}: make it with `minhold netlist {arguments.block} --kit {kit.name}` "
                        f"or `make netlist KIT={kit.name}`, or name one with --netlist")
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
+    if (arguments.block == "bandgap") != (arguments.bench == "dc"):
+        raise RunError(f"the {arguments.block} has no {arguments.bench} bench to run over mismatch")
+    if arguments.block == "bandgap":
+        found = montecarlo.spread(block, benches.read_netlist(path), "dc", "vref_v", corner, seeds, kit.name,
+                                  folder="build/runs/sim", workers=arguments.jobs)
+        print(f"vref over {len(found.values)} of {arguments.samples} samples at {corner.name} and {corner.vdd:g} V: "
+              f"mean {found.mean:.5f} V, sigma over mean {100 * found.relative:.3f} %, "
+              f"{len(found.failed)} without a value")
+        return 0 if not found.failed else 1
     result = montecarlo.run(block, benches.read_netlist(path), arguments.bench, corner, seeds, block.YIELD_LIMIT,
                             kit=kit.name, folder="build/runs/sim", workers=arguments.jobs, progress=_flushed)
     low, high = result.interval

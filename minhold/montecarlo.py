@@ -206,3 +206,45 @@ def run(block, circuit, bench, corner, seeds, limit, kit, folder="build/runs/mon
         if fails_allowed is not None and result.count - result.passes > fails_allowed:
             return Result(tuple(done), tuple(highs), tuple(lows), tuple(failed), limit, stopped=len(done) < len(seeds))
     return Result(tuple(done), tuple(highs), tuple(lows), tuple(failed), limit)
+
+
+@dataclass(frozen=True)
+class Spread:
+    """One figure of a bench over mismatch samples: the values of the samples that ran, and the seeds that failed."""
+
+    values: tuple
+    failed: tuple
+
+    @property
+    def mean(self):
+        return statistics.fmean(self.values)
+
+    @property
+    def sigma(self):
+        if len(self.values) < 2:
+            raise MonteCarloError(f"a sigma needs 2 samples or more, not {len(self.values)}")
+        return statistics.stdev(self.values)
+
+    @property
+    def relative(self):
+        """Sigma over the mean's magnitude."""
+        if self.mean == 0:
+            raise MonteCarloError("the mean is zero, so sigma over mean has no value")
+        return self.sigma / abs(self.mean)
+
+
+def spread(block, circuit, bench, figure, corner, seeds, kit, folder="build/runs/montecarlo", workers=None):
+    """Monte Carlo of one figure of any bench of a block at one corner, a deck a seed."""
+    seeds = list(seeds)
+    if not seeds:
+        raise MonteCarloError("no seeds to run")
+    body = benches.body(block.NAME, bench, circuit)
+    decks = [ngspice.Deck(f"{bench}_{corner.name}_{seed}", body, corner, kit=kit, seed=seed, wants=(figure,),
+                          timeout=600) for seed in seeds]
+    values, failed = [], []
+    for seed, figures in zip(seeds, ngspice.run(decks, folder, workers, keep_errors=True)):
+        if isinstance(figures, ngspice.RunError):
+            failed.append(seed)
+        else:
+            values.append(figures[figure])
+    return Spread(tuple(values), tuple(failed))

@@ -130,3 +130,28 @@ def test_missing_bandgap_device_is_refused_by_name(tmp_path):
 def test_missing_bandgap_sizing_is_refused_by_name(tmp_path):
     with pytest.raises(sizing.SizingError, match="no sizing file"):
         sizing.load(tmp_path / "sky130.toml", "bandgap")
+
+
+# start-up with the op-amp's offset, in a copy of the netlist
+
+OFFSET_CASES = [(corner, sign) for corner in ("ss_cold_low", "ss_hot") for sign in (-1, 1)]
+
+
+@pytest.mark.parametrize("corner, sign", OFFSET_CASES)
+def test_starts_with_five_sigma_of_offset(tmp_path, committed, corner, sign):
+    offset = sign * equations.OFFSET_SIGMAS * committed["point"]["offset_sigma_mv"] * 1e-3
+    circuit = netlist.render("bandgap", committed) + netlist.render("bandgap", committed, "bandgap_load")
+    line = next(line for line in circuit.split("\n") if line.startswith("XMP8 "))
+    assert line.split()[2] == "a"
+    # the offset lies in series with the pair's input at a
+    words = line.split()
+    circuit = circuit.replace(line, " ".join([words[0], words[1], "a_offset", *words[3:]]) + f"\nvoffset a_offset a {offset:g}")
+    text = (sizing.ROOT / "benches" / "bandgap" / "startup.sp").read_text()
+    body = circuit + "\n".join(text.split("\n")[1:])
+    at = {"ss_cold_low": ngspice.Corner("ss_cold_low", "ss", 3.0, -40.0, "high", "high"),
+          "ss_hot": ngspice.Corner("ss_hot", "ss", 3.0, 125.0, "high", "high")}[corner]
+    found = ngspice.run([ngspice.Deck(f"startup_{corner}_{sign}", body, at, kit=KIT.name,
+                                      wants=("vref_v", "time_us", "startup_v"))], tmp_path)[0]
+    assert 0.5 <= found["vref_v"] <= 0.95
+    assert found["time_us"] <= 50
+    assert found["startup_v"] < 0.1
