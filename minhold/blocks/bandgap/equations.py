@@ -35,12 +35,12 @@ PAIR = {"w": 60.0, "l": 20.0, "nf": 6}
 LOAD = {"w": 4.0, "l": 20.0, "nf": 1}
 STACK = 2
 COMPENSATION = {"w": 22.0, "l": 22.0, "m": 6}
-ZERO_RESISTOR = 300.0
+ZERO_RESISTOR = 150.0
 
 # start-up: the comparator's pair is four to one, the chain four devices of the kit's least width
 COMPARATOR = {"w": 2.0, "l": 4.0, "nf": 1}
 COMPARATOR_RATIO = 4
-INJECTOR = {"w": 1.0, "l": 4.0, "nf": 1}
+INJECTOR = {"w": 0.42, "l": 8.0, "nf": 1}
 INJECTOR_MIRROR = {"w": 1.0, "l": 2.0, "nf": 1}
 CHAIN = {"w": 0.42, "l": 20.0, "nf": 1}
 CHAIN_COUNT = 4
