@@ -19,10 +19,16 @@ all:
 	$(MAKE) netlist layout KIT=sky130
 	$(MAKE) netlist KIT=ihp-sg13g2
 
-netlist: build/netlist/$(STEM)/detector.spice
+# the bandgap on the kits that have its sizing
+BANDGAP = $(if $(wildcard designs/bandgap/$(STEM).toml),build/netlist/$(STEM)/bandgap.spice)
+
+netlist: build/netlist/$(STEM)/detector.spice $(BANDGAP)
 
 build/netlist/$(STEM)/detector.spice build/netlist/$(STEM)/detector_sizes.tcl &: designs/detector/$(STEM).toml designs/detector/detector.spice $(SOURCES)
 	$(PYTHON) -m minhold netlist detector --kit $(KIT)
+
+build/netlist/$(STEM)/bandgap.spice build/netlist/$(STEM)/bandgap_sizes.tcl &: designs/bandgap/$(STEM).toml designs/bandgap/bandgap.spice $(SOURCES)
+	$(PYTHON) -m minhold netlist bandgap --kit $(KIT)
 
 layout: build/gds/detector.gds
 

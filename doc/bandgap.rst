@@ -62,13 +62,15 @@ When the current rises, b rises more than a, because R1 lies in series with Q2. 
 pg rises, so the loop is negative. Swapping the pair's inputs makes it positive, and the core then leaves its
 operating point for a rail (the planted fault that must fail the vref row).
 
-The dominant pole is at v, where the compensation capacitor C (MIM) sits, and the second pole at pg, where the
-gate capacitance of the mirror meets the conductance of MP7. The first stage runs at a small tail current so that
-C stays small. With a 125 nA tail, C of about 4 pF and MN3 at a quarter of MN1's width per length, a probe of the
-loop broken at MN3's gate gave a loop gain of 47.5 to 49.4 dB, a unity-gain frequency of 61 to 112 kHz and a
-phase margin of 59 to 67 degrees at tt 3.3 V, ss 3.0 V -40 C and ff 3.6 V -40 C (schematic, SKY130, the hand
-sizes of the first probe, before ``minhold size``). With C at 1 pF and a four times larger tail the same loop
-oscillated near 50 kHz.
+The dominant pole is at v, where the compensation capacitor C (six MIM units of 22 um by 22 um) sits in series
+with RC (150 um of high poly), and the second pole at pg, where the gate capacitance of the mirror meets the
+conductance of MP7. The first stage runs at a tail of a sixteenth of the core current so that C stays small, and
+MN3 runs at the load's current density, so that the pair balances with v at the load's own gate voltage and the
+op-amp adds no systematic offset (0.08 mV to 0.1 mV at five corners). Each load device is two devices in series,
+longer than the kit draws one, because the load's threshold mismatch sets most of the offset. With the loop broken
+at MN3's gate, the equations' sizing gave a loop gain of 51 to 56 dB and a phase margin of 49 degrees at ff, 3.6 V,
+-40 C and 59 to 68 degrees at tt, ss at both temperatures and ff at 125 C (schematic, commit bc145ac). Review
+finding K2 records the lower margins of the first hand sizes.
 
 Start-up
 --------
@@ -85,14 +87,17 @@ which is zero, up to the mirror's mismatch, when no PNP conducts, and R3 VT ln(N
 at 27 C) at the operating point, whatever the absolute value of the resistors. A comparator (the PMOS pair MP10 at
 vref and MP11 at t, MP10 four times wider, into the NMOS mirror MN4 and MN5) compares the two. While vref - t lies
 below its threshold, n VT ln 4 or about 50 mV, MP10 carries more than the mirror sinks, o rises, MN6 turns on and
-its current, mirrored by MP12 and MP13, charges v. MN3 then pulls pg down and the core comes up. The start-up
+its current, mirrored by MP12 and MP13, charges v. MN6 is 0.42 um by 8 um, so that this current stays near the
+op-amp's own; a start-up that pushed a hundred times more into v locked the loop into a relaxation oscillation
+(review finding K1). MN3 then pulls pg down and the core comes up. The start-up
 charges v rather than pulling pg, so that v is near its operating level when the start-up lets go. A first probe
 that pulled pg directly left v to slew up on the first stage's 125 nA and took 120 us to settle, with the start-up
 firing again and again on the way.
 
-The release therefore lies where Q1 carries about 50 mV/R3, about 20 % of its operating current at -40 C. The
-unstable point of the false state lies at Vos/((N-1) R2) (finding T3), below 0.2 % of the operating current for a
-15 mV offset with N = 24, so the release is far above it, and far below the operating point at every temperature.
+The release therefore lies where Q1 carries about 50 mV/R3, about 20 % of its operating current at ss and -40 C.
+The unstable point of the false state lies at Vos/((N-1) R2) (finding T3), 0.04 % of the operating current for five
+sigma of offset with N = 24, so the release is far above it, and far below the operating point at every
+temperature.
 The comparator's tail is MP6, a copy of the core current, in parallel with the chain MP14 to MP17 of four 20 um
 long PMOS devices, which biases the comparator while the core is off and draws a fraction of a microampere after
 release (counted in the supply budget). After release o rests within a few millivolts of vss, and MN6 then leaks
@@ -105,25 +110,28 @@ shift of vref.
 Budgets
 -------
 
-Supply current at 3.6 V: the four mirror branches at I, MP7 at about I/2, the op-amp's tail at I/16, the
-comparator's tail at I/16 and the chain. With I near 2 uA at 27 C the probe drew 9.1 uA at tt and 10.8 uA at ff,
--40 C, 3.6 V, against 20 uA.
+The equations report each budget in the point of ``designs/bandgap/sky130.toml``, and the sign-off run of commit
+bc145ac's sizing measured the rows (schematic).
+
+Supply current at 3.6 V: the four mirror branches at I, MP7 at I/4, the op-amp's tail and the comparator's tail at
+I/16 each, and the chain. The equations give 10.9 uA at ff_cold with the chain taken at the full supply, and the
+sign-off read 10.97 uA there, against 20 uA.
 
 Spread of vref at tt and 3.0 V, sigma over mean: the op-amp's offset moves I by Vos/(I R1), and I R1 = VT ln(N) +
-VEB1 R1/R2 is about 180 mV at N = 24. A probe with an added offset of 5 mV moved vref by 3.5 %, so the pair and its
-load are sized for an offset sigma of at most 0.8 mV from the kit's coefficients (12 mV um for the 3.3 V PMOS,
-8.2 mV um for the NMOS). MP3's mismatch against the core branches moves vref directly, at gm/I times its threshold
-sigma. The PNPs' saturation current mismatch and the resistors' mismatch (2.06 % um for the high poly) add less.
-The equations name each term, and a 40-sample run of the tool's own runner checks their sum within a factor of 1.5.
+VEB1 R1/R2 is about 180 mV at N = 24. MP3's mismatch against the core branches moves vref directly, at gm/I times
+its threshold sigma, and a mismatch of MP1 against MP2 moves the PNPs' current ratio, which acts as an offset. The
+resistors' mismatch (2.06 % um for the high poly) adds less. The equations give 0.55 % (offset 0.41 %, MP3 0.24 %,
+resistors 0.25 %, MP1 against MP2 0.11 %) from an offset sigma of 0.72 mV, and the sign-off read 0.78 % over 100
+samples.
 
 Offset budget for the biased detector: the PTAT part moves by Vos/(VT ln N), and the plan allows 3 % for one sigma,
-2.5 mV at N = 24, which the spread row's 0.8 mV meets.
+1.9 mV at -40 C with N = 24, which the offset's 0.72 mV meets (0.9 % at 27 C).
 
-Line: the mirror's drains all sit between 0.5 V and 0.95 V, so a supply step moves them together and the probe's
-ibias changed 0.01 % to 0.03 % from 3.0 V to 3.6 V at five corners, against 1 %.
+Line: the mirror's drains all sit between 0.5 V and 0.95 V, so a supply step moves them together, and the sign-off
+read at most 0.014 % for vref and for ibias from 3.0 V to 3.6 V, against 0.25 % and 1 %.
 
 Headroom at 3.0 V: at ss and -40 C the pair's inputs sit near 0.8 V and its sources near 1.9 V, and pg near 1.55 V,
-which leaves the tail MP5 and the mirror's outputs more than 0.4 V.
+which leaves the tail MP5 0.37 V (review finding K8) and the mirror's outputs more.
 
 Benches
 -------
@@ -150,12 +158,11 @@ zero or in the false state fails every row.
    * - startup
      - vdd ramps from 0 V in 10 us
      - vref_v 200 us after the ramp, time_us from the start of the ramp until vref stays within 1 % of that value,
-       startup_v, the comparator's output o at the same time
+       startup_v, the comparator's output o at the same time; the measure fails while vref still moves
    * - supply
      - operating point at 3.6 V
      - idd_ua
 
 The startup row over 30 mismatch samples at ss, -40 C and 3.0 V comes from the sign-off. A test in a copy of the
 netlist puts an offset of 5 sigma of either sign in series with the op-amp's input, and the reference must start at
-ss, -40 C, 3.0 V and at ss_hot. The probe started with offsets of -15, -5, +5 and +15 mV at ss -40 C 3.0 V, ss 125 C
-3.0 V and ff -40 C 3.6 V, and settled within 1 % by 18 us from the start of the ramp.
+ss, -40 C, 3.0 V and at ss_hot. The sign-off read a start-up time of 19.1 us at ff_cold to 36.8 us at ss_hot.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6, X1 to X5 and L1 to L7. The last section records what the SG13G2 kit's LVS extracts for MN3 in an isolated p-well. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
+*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6, X1 to X5, L1 to L7 and, for the bandgap's plan, K1 to K8. The last section records what the SG13G2 kit's LVS extracts for MN3 in an isolated p-well. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
 
 Findings R1 to R9
 -----------------
@@ -81,8 +81,8 @@ Cases S1 to S4
    * - S2
      - The bandgap can stick in a state where only the R2 resistors conduct.
      - high
-     - Not built yet. The start-up stays active until a PNP conducts, and the startup bench checks the vref bounds over mismatch samples, including at ss, -40 C and 3.0 V.
-     - ``bandgap_sky130:*`` and ``bandgap_sg13g2:*`` on ``signoff/pending``, whose reasons name S2.
+     - Held on SKY130. The start-up compares vref with the tap of the unit side's R2 at R3 above vss, whose difference is R3 times Q1's current, so it stays active until a PNP conducts. The SG13G2 bandgap is not built yet.
+     - The startup_vref and startup_mismatch rows and the fault ``tests/faults/bandgap_no_startup.patch`` of ``signoff/bandgap_sky130.toml``, ``test_starts_with_five_sigma_of_offset``, and ``bandgap_sg13g2:*`` on ``signoff/pending``.
    * - S3
      - The acquisition bench cut off the slow settling and reported 0.39 us at ss_hot where a held input gives 0.48 us (schematic, first sizing).
      - high
@@ -279,8 +279,8 @@ Findings T1 to T5
    * - T1
      - A sum of the PTAT and CTAT parts cannot fall with temperature, since the CTAT part falls only 0.14 %/K where the bias needs 1 %/K or more.
      - medium
-     - Not built yet. The bias branch is a CTAT copy less a weighted PTAT copy, and line_bias budgets each copy to about 0.3 % because the subtraction multiplies mismatch and line sensitivity by 2 to 3.
-     - ``bandgap_sky130:*`` and ``bandgap_sg13g2:*`` on ``signoff/pending``, and ``minhold:bandgap_bias:*`` for the difference branch.
+     - Held for the bandgap, open for the bias. The bandgap delivers ibias as a copy of the core current, and its sizing reports the PTAT and CTAT parts at each sign-off corner and their coefficients at tt (``ptat_tc_pct_per_k`` +0.27 %/K, ``ctat_tc_pct_per_k`` -0.32 %/K, the current -0.05 %/K, ``designs/bandgap/sky130.toml``). The falling branch, a CTAT copy less a weighted PTAT copy, comes with the biased detector, a later issue.
+     - ``minhold:bandgap_bias:*`` on ``signoff/pending``, and the point of ``designs/bandgap/sky130.toml``.
    * - T2
      - The plan's d(error)/d(ln I) of 0.4 V is the square-law value, not this design's.
      - medium
@@ -289,8 +289,8 @@ Findings T1 to T5
    * - T3
      - A start-up release at 0.4 % of the operating PNP current falls back for 0.9 % of chips (N = 8, 5 mV sigma), which 30 samples catch with a probability of 25 %.
      - high
-     - Not built yet. The start-up releases above Vos_max/((N-1) R2) with margin, about 2 % of the operating current at -40 C, and a test applies a 5-sigma op-amp offset of either sign at ss, -40 C, 3.0 V and at ss_hot.
-     - ``bandgap_sky130:*`` and ``bandgap_sg13g2:*`` on ``signoff/pending``.
+     - Held on SKY130. A comparator releases when vref lies about 51 mV above the tap of R2 at R3, that is when Q1 carries about 20 % of its operating current at ss and -40 C, against 0.04 % for Vos_max/((N-1) R2) at five sigma of offset with N = 24 (the sizing's ``release_share`` and ``unstable_share``). The startup bench prints the comparator's output 200 us after the ramp.
+     - ``test_starts_with_five_sigma_of_offset`` in ``tests/test_bandgap.py`` (either sign, ss at -40 C and 3.0 V, and ss_hot), the startup_mismatch row and the project's startup_release row of ``signoff/bandgap_sky130.toml``.
    * - T4
      - Timing to the first pass's value alone misses the slow end of the step, because out settles 7, 10 and 14 mV above it at tt, ss_hot and ff_cold.
      - high
@@ -480,6 +480,61 @@ The corner study split the topology into a core with three gate nets and the res
      - Not fixed here. The plan is not the project's to edit. The *Corner study* document gives the crossings of the best point beside the corner row, and the datasheet prints the crossings of the signed-off design.
      - None.
 
+
+Findings K1 to K8
+-----------------
+
+Before the bandgap was sized, one fresh reviewer was given only the specification and the block's plan (the *Bandgap reference* document, the topology and its first hand sizes), ran ngspice decks on the rendered SKY130 netlist and gave K1 to K8. Figures are for those hand sizes unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 34 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - The start-up and the loop fell into a relaxation oscillation at tt, ss at -40 C and 3.0 V, and ff_cold (vref swinging 0.3 V to 3.0 V, 76 to 111 firings in 210 us), because the start-up pushed 11 to 23 uA into v, about a hundred times the op-amp's tail. The first probe's 0.1 us time step had hidden it.
+     - high
+     - MN6 is now 0.42 um by 8 um, so that the start-up's current stays near the op-amp's. The equations' sizing settled at tt, both ss temperatures and ff at both temperatures with steps of 50 ns (within 1 % by 19 us to 37 us), where MN6 at 0.42 um by 4 um still oscillated at ff, -40 C.
+     - The startup bench, which fails when vref still moves by 0.1 % over its last 20 us, and the startup, startup_vref and startup_mismatch rows.
+   * - K2
+     - The phase margin was 37.6 degrees at ff, 3.6 V, -40 C and 42.3 degrees at ss, 3.0 V, -40 C, because above the zero RC rather than C sets the gain.
+     - medium
+     - RC halved to 150 um of high poly. The loop broken at MN3's gate gave 49 to 68 degrees at tt, ss and ff at both temperatures (schematic, commit bc145ac's sizing).
+     - The startup bench at every corner. No bench measures the phase margin.
+   * - K3
+     - A single sample of vref and of the comparator's output 200 us after the ramp cannot see an oscillation: of 30 oscillating samples, 6 read vref inside its bounds and 29 read the output under 80 mV.
+     - high
+     - The startup and dc benches fail their measure when vref moves by more than 0.1 % over their last 20 us.
+     - ``tests/test_bandgap_benches.py``.
+   * - K4
+     - Only dc.vref_v and startup.vref_v are bounded, so the supply row alone passes a reference stuck at zero (0.27 to 0.61 uA in the chain).
+     - medium
+     - Not changed. With the start-up in place the zero-current state is no DC solution, and a broken start-up fails the startup_vref row and the dc row, whose benches start from a ramp.
+     - The fault ``tests/faults/bandgap_no_startup.patch``.
+   * - K5
+     - The op-amp's offset sigma was 1.14 mV against the plan's 0.8 mV, set by the NMOS load at 4 um by 20 um.
+     - medium
+     - Each load device is now two 4 um by 20 um devices in series, and MN3 follows at its density. The equations give 0.72 mV (pair 0.49 mV, load 0.53 mV), and 80 samples of the probe read 0.71 mV between a and b.
+     - The vref_spread row, and the spread terms of the sizing's point.
+   * - K6
+     - The vref_spread row passed by a thin margin, 0.90 % against 1 %.
+     - medium
+     - With K5 the probe read 0.76 % over 72 samples. The rest is mostly MP1 against MP2, whose mismatch acts as an offset.
+     - The vref_spread row, and the 40-sample run of the *Bandgap reference on sky130* datasheet.
+   * - K7
+     - R2 was not centred: 31.7 ppm/C with vref 2.5 mV higher at 125 C than at -40 C, and about 10 ppm/C for each 1 % of R2/R1.
+     - medium
+     - ``minhold size bandgap`` chooses R2 so that vref is equal at -40 C and 125 C with the fitted PNP. It predicts 23.4 ppm/C, and the netlist read 23.2 to 23.4 ppm/C at tt, ss_hot and ff_cold.
+     - ``test_vref_is_equal_at_both_ends_of_the_box``, and the tempco row.
+   * - K8
+     - MP5 keeps 0.37 V at ss, -40 C, 3.0 V, not more than 0.4 V, and the 3 % PTAT budget is 1.9 mV at -40 C, not 2.5 mV.
+     - low
+     - The *Bandgap reference* document is corrected.
+     - This file.
 
 Isolated p-well on SG13G2
 -------------------------

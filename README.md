@@ -69,6 +69,8 @@ The equations take every transistor from its measured gate voltage at 19 drain c
 
 ## SG13G2
 
+The second block is a current-mode bandgap reference (the *Bandgap reference* document, `doc/bandgap.rst`), drawn in `designs/bandgap/bandgap.spice` and sized on SKY130 by `minhold size bandgap --kit sky130` from the PNP, resistor and transistor fits, which writes `designs/bandgap/sky130.toml` with the figures that its equations predict; `make size` runs it too. `make netlist` renders it with the detector, and `signoff run signoff/bandgap_sky130.toml` holds its rows on the schematic until its layout release, with the rows that need the layout on `signoff/pending`. That run took 21 s for its spec check with `-j 6` on commit bc145ac's sizing. `minhold sim bandgap dc --kit sky130 --samples 40 --vdd 3.0` gives vref's sigma over mean from the project's own runner, and `python3 -m minhold datasheet bandgap --kit sky130` writes `doc/bandgap_sky130.rst` from the last whole sign-off run and `doc/bandgap_sky130_notes.rst`.
+
 The same topology is rendered for SG13G2 from `designs/detector/sg13g2.toml`, with sg13_hv_nmos and sg13_hv_pmos, cap_cmim and rhigh, and sized by the same commands with `--kit ihp-sg13g2` (`KIT=ihp-sg13g2` for make). Its layout is a later release, so `make size KIT=ihp-sg13g2` aims the last sizing on the schematic of the committed sizing rather than on an extracted netlist, and `signoff run signoff/detector_sg13g2.toml` holds every row on the schematic through its ROW/schematic item, with the rows that need the layout on `signoff/pending`. The file names carry the kit's stem, so its fits are `designs/fits/sg13g2.toml`, its netlist `build/netlist/sg13g2/detector.spice`, its studies `build/optimise/detector_sg13g2.db` and its reference run `doc/optimiser_sg13g2_reference.rst`. The models are loaded as signoff loads them, from the kit's corner libraries with its PSP and r3_cmc OSDI modules, and the passive corners low and high are the kit's bcs and wcs. `make reference KIT=ihp-sg13g2` took 99 min on seven cores (commit b389507), while the test suite shared the cores for part of it. The SG13G2 sign-off took 3 min 43 s with `-j 4` on commit ed3f08b, while `make crossings KIT=ihp-sg13g2` ran the crossings on the schematic on three other cores in 52 s. `python3 -m minhold datasheet detector --kit ihp-sg13g2` writes `doc/detector_sg13g2.rst` from that sign-off run, `doc/detector_sg13g2_crossings.csv` and `doc/detector_sg13g2_notes.rst`.
 
 ## Requirements
