@@ -155,3 +155,18 @@ def test_starts_with_five_sigma_of_offset(tmp_path, committed, corner, sign):
     assert 0.5 <= found["vref_v"] <= 0.95
     assert found["time_us"] <= 50
     assert found["startup_v"] < 0.1
+
+
+# the spread that the equations predict against the project's own Monte Carlo runner
+
+@pytest.mark.xfail(strict=True, reason="the equations give 0.60 % and 40 samples read 0.91 % (ratio 1.51); an offset "
+                                       "moved vref 0.68 %/mV in a probe against the equations' 0.58 %/mV")
+def test_spread_prediction_within_a_factor_of_one_and_a_half(tmp_path, committed):
+    from minhold import blocks, montecarlo
+    circuit = netlist.render("bandgap", committed) + netlist.render("bandgap", committed, "bandgap_load")
+    corner = ngspice.Corner("tt", "tt", 3.0, 27.0)
+    found = montecarlo.spread(blocks.get("bandgap"), circuit, "dc", "vref_v", corner,
+                              range(montecarlo.CONFIRM_SEEDS, montecarlo.CONFIRM_SEEDS + 40), KIT.name, tmp_path)
+    assert not found.failed
+    ratio = found.relative / (committed["point"]["spread_pct"] / 100)
+    assert 1 / 1.5 <= ratio <= 1.5

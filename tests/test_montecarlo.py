@@ -284,3 +284,23 @@ def test_batch_counts_a_broken_deck_as_failed(circuit, tmp_path):
     result = montecarlo.run(DETECTOR, broken, "capture_short", corner, [1, 2], 60.0, "sky130", folder=tmp_path, workers=2,
                             progress=None)
     assert result.failed == (1, 2) and result.passes == 0
+
+
+# spread of one figure
+
+def test_spread_gives_sigma_over_mean_by_hand():
+    found = montecarlo.Spread((0.70, 0.72, 0.74), ())
+    assert found.mean == pytest.approx(0.72)
+    assert found.relative == pytest.approx(0.02 / 0.72)
+    assert montecarlo.Spread((0.74, 0.70, 0.72), ()).relative == pytest.approx(found.relative)
+
+
+@pytest.mark.parametrize("values, message", [((0.7,), "2 samples or more"), ((-0.1, 0.1), "mean is zero")])
+def test_spread_without_a_value_fails(values, message):
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        montecarlo.Spread(values, ()).relative
+
+
+def test_spread_without_seeds_fails():
+    with pytest.raises(montecarlo.MonteCarloError, match="no seeds"):
+        montecarlo.spread(None, "", "dc", "vref_v", None, [], "sky130")

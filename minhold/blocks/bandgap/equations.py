@@ -209,14 +209,15 @@ def spread_terms(kit, sizes, fits, resistors, pnp):
     sensitivity = (core(sizes, resistors, pnp, "tt_27", step).vref - typical.vref) / step / typical.vref
     mirror = threshold_sigma(coefficients["pmos"], sizes["MP1"]) * transconductance(mirror_fit, current, sizes["MP1"])
     ut = thermal(27.0)
-    # a mismatch of MP1 and MP2 moves the PNPs' current ratio, which acts as an offset of VT I/I(Q1) times it
+    # the loop sets MP2's current, so MP3 copies it with the mismatch of two devices; MP1 against MP2 moves the
+    # PNPs' current ratio, which acts as an offset of VT I/I(Q1) times it
     branches = math.sqrt(2) * mirror * ut * current / typical.ptat
     width = kit.device("hires").width
     resistor = {name: coefficients["hires"] / math.sqrt(width * sizes[name]["l"]) for name in ("R1", "R2B", "R3")}
     share = typical.ptat / current
     terms = {"op-amp offset": abs(sensitivity) * offset,
              "MP1 against MP2": abs(sensitivity) * branches,
-             "MP3 against the core": mirror,
+             "MP3 against the core": math.sqrt(2) * mirror,
              "R1, R2 and R3": math.sqrt(resistor["R3"] ** 2 + (share * resistor["R1"]) ** 2
                                         + ((1 - share) * resistor["R2B"] / math.sqrt(2)) ** 2)}
     return terms, offset, {"pair": pair, "load": load}, sensitivity

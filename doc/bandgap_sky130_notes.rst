@@ -1,0 +1,35 @@
+.. notes that minhold datasheet bandgap --kit sky130 appends to the datasheet
+
+Sizing and prediction
+---------------------
+
+``minhold size bandgap --kit sky130`` sets N = 24, a core current of 2 uA at tt and 27 C and vref of 0.72 V, and
+chooses R2 so that vref is equal at -40 C and 125 C with the fitted PNP. Its point in ``designs/bandgap/sky130.toml``
+predicts 0.720 V at tt, 23.4 ppm/C, an op-amp offset sigma of 0.72 mV and a spread of vref of 0.60 % at tt (offset
+0.41 %, MP3 against MP2 0.34 %, resistors 0.25 %, MP1 against MP2 0.11 %), with the start-up releasing at 20 % of
+Q1's operating current at ss and -40 C.
+
+The equations' core current and vref lie within 2 % of an operating point of the netlist at tt and 3.3 V, and its
+emitter and tap voltages within 5 mV (``tests/test_bandgap.py``).
+
+Monte Carlo at 3.0 V
+--------------------
+
+The sign-off's 100 samples at tt and 3.0 V read 0.78 % sigma over mean. ``minhold sim bandgap dc --kit sky130
+--samples 40 --vdd 3.0`` read 0.912 % on seeds 1000001 to 1000040 (commit 4b2ff2b's sizing), 1.51 times the
+equations' 0.60 %, just outside the factor of 1.5 that the plan asks. A probe moved vref by 0.68 %/mV of offset
+against the equations' 0.58 %/mV, so the offset term is low, and the comparison is a listed miss of the tests.
+
+Start-up
+--------
+
+The start-up row over 30 mismatch samples at ss, -40 C and 3.0 V read 0.711 V to 0.738 V. A test puts five sigma of
+op-amp offset (3.6 mV) of either sign in series with the pair's input in a copy of the netlist, and the reference
+starts within 50 us with the comparator released at ss, -40 C, 3.0 V and at ss_hot. The supply ramp carries vref up
+to about 1.1 V to 2.9 V for a few microseconds before the loop takes hold, which no row bounds.
+
+Not yet measured
+----------------
+
+The layout is a later release, so every row holds the schematic, the area row has no figure, and the bandgap's
+benches have no run at the crossings.
