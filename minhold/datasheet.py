@@ -38,6 +38,11 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
     report, values = _read(folder)
     sized = sized or sizing.load(sizing.path_of(block, kit), block)
     rows = {row["name"]: row for row in sizing.read_toml(limits, DatasheetError, "limits file")["spec"]}
+    # the project's own rows stand in its configuration beside the included limits
+    config = Path(limits).with_name(Path(limits).name.replace(".limits.toml", ".toml"))
+    if config.exists():
+        rows.update({row["name"]: row for row in sizing.read_toml(config, DatasheetError, "sign-off configuration")
+                     .get("spec", [])})
     notes_file = notes_file or sizing.ROOT / "doc" / f"{block}_{kits.stem(kit)}_notes.rst"
     described = blocks.get(block)
     title = f"{described.TITLE} on {kit}"
