@@ -20,8 +20,8 @@ def committed():
     return sizing.load(SIZING, "bandgap")
 
 
-def operating_point(tmp_path, data):
-    circuit = netlist.render("bandgap", data) + netlist.render("bandgap", data, "bandgap_load")
+def operating_point(tmp_path, data, circuit=None):
+    circuit = circuit or netlist.render("bandgap", data) + netlist.render("bandgap", data, "bandgap_load")
     body = "\n".join([circuit, "v1 vdd 0 {vdd}", "x1 vdd 0 vref ibias bandgap", "vsense ibias load 0",
                       "x2 load 0 bandgap_load",
                       # the core also balances at zero current, so the solver starts near the operating point
@@ -101,14 +101,26 @@ def test_folded_keeps_segments_within_their_length():
         equations.folded(resistors, "tt_27", 100.0)
 
 
-def test_offset_moves_vref_by_the_ptat_share(fitted, committed):
+def with_offset(data, offset):
+    """The netlist of a sizing with an offset in series with the op-amp's input at a."""
+    circuit = netlist.render("bandgap", data) + netlist.render("bandgap", data, "bandgap_load")
+    line = next(line for line in circuit.split("\n") if line.startswith("XMP8 "))
+    words = line.split()
+    assert words[2] == "a"
+    return circuit.replace(line, " ".join([words[0], words[1], "a_offset", *words[3:]])
+                           + f"\nvoffset a_offset a {offset:g}")
+
+
+def test_offset_moves_vref_as_the_netlist_does(tmp_path, fitted, committed):
     _, resistors, pnp = fitted
     sizes = committed["devices"]
-    typical = equations.core(sizes, resistors, pnp, "tt_27")
-    shifted = equations.core(sizes, resistors, pnp, "tt_27", 1e-3)
-    r1 = equations.resistance(resistors, "tt_27", sizes["R1"])
-    # an offset adds to the PTAT voltage across R1 and to nothing else, up to the PNP's log
-    assert shifted.ptat - typical.ptat == pytest.approx(1e-3 / r1, rel=0.01)
+    step = 1e-3
+    predicted = [equations.core(sizes, resistors, pnp, "tt_27", sign * step).vref for sign in (1, -1)]
+    found = [operating_point(tmp_path / f"offset{sign}", committed, with_offset(committed, sign * step))["vref_v"]
+             for sign in (1, -1)]
+    # the PTAT part alone would give about 15 % less, and an offset of the other sign the opposite slope
+    slope = (predicted[0] - predicted[1]) / (2 * step)
+    assert slope == pytest.approx((found[0] - found[1]) / (2 * step), rel=0.05)
 
 
 # the sizing file
@@ -140,12 +152,7 @@ OFFSET_CASES = [(corner, sign) for corner in ("ss_cold_low", "ss_hot") for sign 
 @pytest.mark.parametrize("corner, sign", OFFSET_CASES)
 def test_starts_with_five_sigma_of_offset(tmp_path, committed, corner, sign):
     offset = sign * equations.OFFSET_SIGMAS * committed["point"]["offset_sigma_mv"] * 1e-3
-    circuit = netlist.render("bandgap", committed) + netlist.render("bandgap", committed, "bandgap_load")
-    line = next(line for line in circuit.split("\n") if line.startswith("XMP8 "))
-    assert line.split()[2] == "a"
-    # the offset lies in series with the pair's input at a
-    words = line.split()
-    circuit = circuit.replace(line, " ".join([words[0], words[1], "a_offset", *words[3:]]) + f"\nvoffset a_offset a {offset:g}")
+    circuit = with_offset(committed, offset)
     text = (sizing.ROOT / "benches" / "bandgap" / "startup.sp").read_text()
     body = circuit + "\n".join(text.split("\n")[1:])
     at = {"ss_cold_low": ngspice.Corner("ss_cold_low", "ss", 3.0, -40.0, "high", "high"),
@@ -159,8 +166,6 @@ def test_starts_with_five_sigma_of_offset(tmp_path, committed, corner, sign):
 
 # the spread that the equations predict against the project's own Monte Carlo runner
 
-@pytest.mark.xfail(strict=True, reason="the equations give 0.60 % and 40 samples read 0.91 % (ratio 1.51); an offset "
-                                       "moved vref 0.68 %/mV in a probe against the equations' 0.58 %/mV")
 def test_spread_prediction_within_a_factor_of_one_and_a_half(tmp_path, committed):
     from minhold import blocks, montecarlo
     circuit = netlist.render("bandgap", committed) + netlist.render("bandgap", committed, "bandgap_load")

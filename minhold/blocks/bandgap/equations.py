@@ -91,19 +91,30 @@ class Core:
 
 
 def core(sizes, resistors, pnp, corner, offset=0.0):
-    """The core solved at a fit corner; offset is the op-amp's, in series with its input at a."""
+    """The core solved at a fit corner; offset is the op-amp's, in series with its input at a, so that b sits that
+    much above a and R2 of b carries offset/R2 more than R2 of a."""
     temp = pnp[corner].temp
     r1 = resistance(resistors, corner, sizes["R1"])
     r2 = 0.5 * (resistance(resistors, corner, sizes["R2A"]) + resistance(resistors, corner, sizes["R2T"])
                 + resistance(resistors, corner, sizes["R2B"]))
     r3 = resistance(resistors, corner, sizes["R3"])
     count = sizes["Q2"]["count"] / sizes["Q1"]["count"]
-    ptat = (thermal(temp) * math.log(count) + offset) / r1
-    if ptat <= 0:
-        raise DesignError(f"no PTAT current at {corner} with an offset of {offset * 1e3:g} mV")
-    emitter = devices.veb(pnp, corner, ptat / sizes["Q1"]["count"])
+
+    # both sides carry the mirror's current, so Q1 takes what R2 of b takes more, and R1 sees the PNPs' difference
+    lower = (thermal(temp) * math.log(count) + offset) / r1
+    for _ in range(SOLVE_ROUNDS):
+        unit = lower + offset / r2
+        if lower <= 0 or unit <= 0:
+            raise DesignError(f"no PTAT current at {corner} with an offset of {offset * 1e3:g} mV")
+        settled, lower = lower, (thermal(temp) * math.log(count * unit / lower) + offset) / r1
+        if abs(lower - settled) < 1e-12 * settled:
+            break
+    else:
+        raise DesignError(f"the core at {corner} did not settle with an offset of {offset * 1e3:g} mV")
+    unit = lower + offset / r2
+    emitter = devices.veb(pnp, corner, unit / sizes["Q1"]["count"])
     ctat = emitter / r2
-    return Core(ptat, ctat, emitter, r3 * (ptat + ctat))
+    return Core(unit, ctat, emitter, r3 * (unit + ctat))
 
 
 @dataclass(frozen=True)
@@ -208,16 +219,15 @@ def spread_terms(kit, sizes, fits, resistors, pnp):
     step = 1e-3
     sensitivity = (core(sizes, resistors, pnp, "tt_27", step).vref - typical.vref) / step / typical.vref
     mirror = threshold_sigma(coefficients["pmos"], sizes["MP1"]) * transconductance(mirror_fit, current, sizes["MP1"])
-    ut = thermal(27.0)
-    # the loop sets MP2's current, so MP3 copies it with the mismatch of two devices; MP1 against MP2 moves the
-    # PNPs' current ratio, which acts as an offset of VT I/I(Q1) times it
-    branches = math.sqrt(2) * mirror * ut * current / typical.ptat
+    # a share d more current in MP1 raises Q1's VEB by VT d I/I(Q1), which acts as that much offset; the loop holds
+    # MP2's current, so d more in MP2 takes d from every copy as well, and MP3 copies it with its own mismatch
+    equivalent = abs(sensitivity) * thermal(27.0) * current / typical.ptat
+    branches = mirror * math.sqrt(1 + (1 + equivalent) ** 2 + equivalent ** 2)
     width = kit.device("hires").width
     resistor = {name: coefficients["hires"] / math.sqrt(width * sizes[name]["l"]) for name in ("R1", "R2B", "R3")}
     share = typical.ptat / current
     terms = {"op-amp offset": abs(sensitivity) * offset,
-             "MP1 against MP2": abs(sensitivity) * branches,
-             "MP3 against the core": math.sqrt(2) * mirror,
+             "mirror": branches,
              "R1, R2 and R3": math.sqrt(resistor["R3"] ** 2 + (share * resistor["R1"]) ** 2
                                         + ((1 - share) * resistor["R2B"] / math.sqrt(2)) ** 2)}
     return terms, offset, {"pair": pair, "load": load}, sensitivity
