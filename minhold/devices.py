@@ -28,6 +28,8 @@ CORNERS = (
     ngspice.Corner("tt_m40", "tt", temp=-40.0),
     ngspice.Corner("tt_125", "tt", temp=125.0),
 )
+# the resistor and PNP fits add ff at 125 C, so that each process has both ends of the temperature range
+JUNCTION_CORNERS = (*CORNERS, ngspice.Corner("ff_125", "ff", temp=125.0))
 POLARITY = {"nmos": 1, "pmos": -1}
 
 # sweep set, magnitudes in volts
@@ -327,11 +329,11 @@ def resistor_deck(length, at, kit):
 
 def resistor_fits(kit, folder="build/runs/characterise", workers=None, progress=None):
     """{corner: (ohms per um, fixed ohms)} of the bias resistor, from two lengths at each fit corner."""
-    requests = [(length, at) for at in CORNERS for length in RESISTOR_LENGTHS]
+    requests = [(length, at) for at in JUNCTION_CORNERS for length in RESISTOR_LENGTHS]
     results = ngspice.run([resistor_deck(length, at, kit) for length, at in requests], folder, workers,
                           progress=progress)
     found = {}
-    for at in CORNERS:
+    for at in JUNCTION_CORNERS:
         (short, long_), = [[figures["ohms"] for (length, where), figures in zip(requests, results) if where is at]]
         per_um = (long_ - short) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
         if not per_um > 0:
@@ -398,9 +400,9 @@ def pnp_deck(at, kit):
 
 def pnp_fits(kit, folder="build/runs/characterise", workers=None, progress=None):
     """{corner: Junction} of the kit's PNP, diode-connected with its collector and base at 0 V, at each fit corner."""
-    results = ngspice.run([pnp_deck(at, kit) for at in CORNERS], folder, workers, progress=progress)
+    results = ngspice.run([pnp_deck(at, kit) for at in JUNCTION_CORNERS], folder, workers, progress=progress)
     found = {}
-    for at, figures in zip(CORNERS, results):
+    for at, figures in zip(JUNCTION_CORNERS, results):
         vebs = [figures[f"veb_{index}"] for index in range(len(EMITTER_CURRENTS))]
         point = vebs[EMITTER_CURRENTS.index(EMITTER_REFERENCE)]
         saturation = EMITTER_REFERENCE / math.expm1(point / thermal_voltage(at.temp))

@@ -121,7 +121,7 @@ def test_kept_veb_falls_as_a_silicon_junction(kit):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_kept_tables_cover_every_fit_corner(kit):
-    assert sorted(devices.load_pnp(kit)) == sorted(corner.name for corner in devices.CORNERS)
+    assert sorted(devices.load_pnp(kit)) == sorted(corner.name for corner in devices.JUNCTION_CORNERS)
 
 
 # bipolar rendering

@@ -23,6 +23,7 @@ PTAT_BUDGET = 0.03
 # sign-off corners and the fit corner that stands for each
 CORNERS = {"tt": ("tt_27", 3.3), "ss_hot": ("ss_125", 3.0), "ff_cold": ("ff_m40", 3.6)}
 COLD, HOT = "tt_m40", "tt_125"
+PROCESSES = ("tt", "ss", "ff")
 RELEASE_CORNER = "ss_m40"
 
 # mirror: MP1 to MP4 one size, the tails a sixteenth and the reference of pg a quarter of it
@@ -177,10 +178,11 @@ def design(kit, fits, resistors, pnp, detector_load):
     return Design(ordered, predicted(kit, ordered, fits, resistors, pnp))
 
 
-def nearest(fits, device, length, corner):
-    """The fit of a device at the length nearest in ratio, at its width nearest 4 um."""
-    found = [(abs(math.log(at / length)), abs(math.log(width / devices.WIDTH)), key)
-             for key in fits if key[0] == device and key[3] == corner for at, width in [(key[1], key[2])]]
+def nearest(fits, device, sizes, corner):
+    """The fit of a transistor at the length nearest its own, and there at the finger width nearest its own."""
+    length, finger = sizes["l"], sizes["w"] / sizes["nf"]
+    found = [(abs(math.log(key[1] / length)), abs(math.log(key[2] / finger)), key)
+             for key in fits if key[0] == device and key[3] == corner]
     if not found:
         raise DesignError(f"no {device} fit at {corner}: run minhold characterise")
     return fits[min(found)[2]]
@@ -206,9 +208,9 @@ def spread_terms(kit, sizes, fits, resistors, pnp):
     typical = core(sizes, resistors, pnp, "tt_27")
     current = typical.current
     tail = current * TAIL_SHARE
-    pair_fit, load_fit, mirror_fit = (nearest(fits, "pmos", sizes["MP8"]["l"], "tt_27"),
-                                      nearest(fits, "nmos", sizes["MN1"]["l"], "tt_27"),
-                                      nearest(fits, "pmos", sizes["MP1"]["l"], "tt_27"))
+    pair_fit, load_fit, mirror_fit = (nearest(fits, "pmos", sizes["MP8"], "tt_27"),
+                                      nearest(fits, "nmos", sizes["MN1"], "tt_27"),
+                                      nearest(fits, "pmos", sizes["MP1"], "tt_27"))
     pair_gm = transconductance(pair_fit, tail / 2, sizes["MP8"])
     load_gm = transconductance(load_fit, tail / 2, sizes["MN1"], STACK)
     pair = math.sqrt(2) * threshold_sigma(coefficients["pmos"], sizes["MP8"])
@@ -242,13 +244,28 @@ def predicted(kit, sizes, fits, resistors, pnp):
                       f"ptat_{name}_ua": found.ptat * 1e6, f"ctat_{name}_ua": found.ctat * 1e6,
                       f"emitter_{name}_v": found.emitter})
 
-    # temperature at tt, from the three fit temperatures
+    # temperature at tt, from the three fit temperatures, and each part's coefficient at each process
     ends = [core(sizes, resistors, pnp, name) for name in (COLD, "tt_27", HOT)]
     values = [one.vref for one in ends]
     point["tc_ppm"] = (max(values) - min(values)) / (values[1] * BOX) * 1e6
-    for part in ("current", "ptat", "ctat"):
-        cold, typical, hot = (getattr(one, part) for one in ends)
-        point[f"{part}_tc_pct_per_k"] = (hot - cold) / (typical * BOX) * 100
+    for process in PROCESSES:
+        # the fits hold no ss or ff at 27 C, so each coefficient is taken over the mean of its two ends
+        cold, hot = (core(sizes, resistors, pnp, f"{process}_{end}") for end in ("m40", "125"))
+        for part in ("current", "ptat", "ctat"):
+            low, high = getattr(cold, part), getattr(hot, part)
+            point[f"{part}_tc_{process}_pct_per_k"] = (high - low) / ((high + low) / 2 * BOX) * 100
+
+    # the fitted devices at the core's own current: the PNP's VEB slope and saturation current, the high poly's
+    # coefficient, and the op-amp's first-stage gain from the fitted lambdas
+    unit = ends[1].ptat / sizes["Q1"]["count"]
+    point["veb_slope_mv_per_k"] = (devices.veb(pnp, HOT, unit) - devices.veb(pnp, COLD, unit)) / BOX * 1e3
+    point["pnp_saturation_a"] = unit / math.expm1(ends[1].emitter / thermal(pnp["tt_27"].temp))
+    point["resistor_tc_pct_per_k"] = (resistance(resistors, HOT, sizes["R1"]) - resistance(resistors, COLD, sizes["R1"])) / (
+        resistance(resistors, "tt_27", sizes["R1"]) * BOX) * 100
+    pair_fit, load_fit = nearest(fits, "pmos", sizes["MP9"], "tt_27"), nearest(fits, "nmos", sizes["MN2"], "tt_27")
+    tail = ends[1].current * TAIL_SHARE
+    gain = transconductance(pair_fit, tail / 2, sizes["MP9"]) / (pair_fit.lambda_ + load_fit.lambda_ / STACK)
+    point["opamp_gain_db"] = 20 * math.log10(gain)
 
     # mismatch and the start-up's release
     terms, offset, parts, sensitivity = spread_terms(kit, sizes, fits, resistors, pnp)
@@ -261,7 +278,7 @@ def predicted(kit, sizes, fits, resistors, pnp):
     point["spread_pct"] = math.sqrt(sum(value ** 2 for value in terms.values())) * 100
 
     cold = core(sizes, resistors, pnp, RELEASE_CORNER)
-    comparator = nearest(fits, "pmos", sizes["MP11"]["l"], RELEASE_CORNER)
+    comparator = nearest(fits, "pmos", sizes["MP11"], RELEASE_CORNER)
     threshold = comparator.n * thermal(comparator.temp) * math.log(sizes["MP10"]["w"] / sizes["MP11"]["w"])
     release = threshold / resistance(resistors, RELEASE_CORNER, sizes["R3"])
     unstable = OFFSET_SIGMAS * offset / ((sizes["Q2"]["count"] - 1)
@@ -273,9 +290,9 @@ def predicted(kit, sizes, fits, resistors, pnp):
     # supply at ff_cold and 3.6 V, the chain taken as one device at the full supply, an upper bound
     fast = core(sizes, resistors, pnp, CORNERS["ff_cold"][0])
     shares = 4 + REFERENCE_SHARE + 2 * TAIL_SHARE
-    chain = nearest(fits, "pmos", sizes["MP14"]["l"], CORNERS["ff_cold"][0])
+    chain = nearest(fits, "pmos", sizes["MP14"], CORNERS["ff_cold"][0])
     leak = 0.5 * chain.kp * 1e-6 * sizes["MP14"]["w"] / (sizes["MP14"]["l"] * CHAIN_COUNT) * (
         CORNERS["ff_cold"][1] - chain.vt) ** 2
     point["chain_ua"] = leak * 1e6
     point["supply_ff_cold_ua"] = (fast.current * shares + leak) * 1e6
-    return {key: round(value, 6) for key, value in point.items()}
+    return {key: float(f"{value:.6g}") for key, value in point.items()}
