@@ -117,12 +117,13 @@ Supply current at 3.6 V: the four mirror branches at I, MP7 at I/4, the op-amp's
 I/16 each, and the chain. The equations give 10.9 uA at ff_cold with the chain taken at the full supply, and the
 sign-off read 10.97 uA there, against 20 uA.
 
-Spread of vref at tt and 3.0 V, sigma over mean: the op-amp's offset moves I by Vos/(I R1), and I R1 = VT ln(N) +
-VEB1 R1/R2 is about 180 mV at N = 24. MP3's mismatch against the core branches moves vref directly, at gm/I times
-its threshold sigma, and a mismatch of MP1 against MP2 moves the PNPs' current ratio, which acts as an offset. The
-resistors' mismatch (2.06 % um for the high poly) adds less. The equations give 0.55 % (offset 0.41 %, MP3 0.24 %,
-resistors 0.25 %, MP1 against MP2 0.11 %) from an offset sigma of 0.72 mV, and the sign-off read 0.78 % over 100
-samples.
+Spread of vref at tt and 3.0 V, sigma over mean: an offset in series with the op-amp's input moves I by about
+Vos/(I R1), with I R1 = VT ln(N) + VEB1 R1/R2 about 180 mV at N = 24, and R2 of b carries Vos/R2 more on top. The
+loop holds MP2's current, so a mismatch of MP2 moves every copy, MP3's own mismatch moves vref directly, and MP1's
+moves the PNPs' current ratio, which acts as an offset. The resistors' mismatch (2.06 % um for the high poly) adds
+less. The equations give 0.69 % (offset 0.50 %, mirror 0.41 %, resistors 0.25 %) from an offset sigma of 0.72 mV
+and a slope of 0.69 % of vref per millivolt of offset, which the netlist's operating point matched within 2 %. The
+sign-off read 0.78 % over 100 samples.
 
 Offset budget for the biased detector: the PTAT part moves by Vos/(VT ln N), and the plan allows 3 % for one sigma,
 1.9 mV at -40 C with N = 24, which the offset's 0.72 mV meets (0.9 % at 27 C).

@@ -499,7 +499,7 @@ Before the bandgap was sized, one fresh reviewer was given only the specificatio
      - The start-up and the loop fell into a relaxation oscillation at tt, ss at -40 C and 3.0 V, and ff_cold (vref swinging 0.3 V to 3.0 V, 76 to 111 firings in 210 us), because the start-up pushed 11 to 23 uA into v, about a hundred times the op-amp's tail. The first probe's 0.1 us time step had hidden it.
      - high
      - MN6 is now 0.42 um by 8 um, so that the start-up's current stays near the op-amp's. The equations' sizing settled at tt, both ss temperatures and ff at both temperatures with steps of 50 ns (within 1 % by 19 us to 37 us), where MN6 at 0.42 um by 4 um still oscillated at ff, -40 C.
-     - The startup bench, which fails when vref still moves by 0.1 % over its last 20 us, and the startup, startup_vref and startup_mismatch rows.
+     - The startup bench, which fails when vref still moves by 0.5 mV over its last 20 us, and the startup, startup_vref and startup_mismatch rows.
    * - K2
      - The phase margin was 37.6 degrees at ff, 3.6 V, -40 C and 42.3 degrees at ss, 3.0 V, -40 C, because above the zero RC rather than C sets the gain.
      - medium
@@ -508,7 +508,7 @@ Before the bandgap was sized, one fresh reviewer was given only the specificatio
    * - K3
      - A single sample of vref and of the comparator's output 200 us after the ramp cannot see an oscillation: of 30 oscillating samples, 6 read vref inside its bounds and 29 read the output under 80 mV.
      - high
-     - The startup and dc benches fail their measure when vref moves by more than 0.1 % over their last 20 us.
+     - The dc, startup and supply benches fail their measures when vref moves by more than 0.5 mV over their last 20 us.
      - ``tests/test_bandgap_benches.py``.
    * - K4
      - Only dc.vref_v and startup.vref_v are bounded, so the supply row alone passes a reference stuck at zero (0.27 to 0.61 uA in the chain).
@@ -523,7 +523,7 @@ Before the bandgap was sized, one fresh reviewer was given only the specificatio
    * - K6
      - The vref_spread row passed by a thin margin, 0.90 % against 1 %.
      - medium
-     - With K5 the probe read 0.76 % over 72 samples. The rest is mostly MP1 against MP2, whose mismatch acts as an offset.
+     - With K5 the probe read 0.76 % over 72 samples and the sign-off 0.78 % over 100. The equations give 0.69 % (offset 0.50 %, mirror 0.41 %, resistors 0.25 %). MP2 weighs most in the mirror's term: 1 % more current in it moved vref by -1.34 %, in MP3 by +0.99 % and in MP1 by +0.37 % (operating points of the netlist at tt and 3.0 V), because the loop holds MP2's current.
      - The vref_spread row, and the 40-sample run of the *Bandgap reference on sky130* datasheet.
    * - K7
      - R2 was not centred: 31.7 ppm/C with vref 2.5 mV higher at 125 C than at -40 C, and about 10 ppm/C for each 1 % of R2/R1.

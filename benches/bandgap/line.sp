@@ -21,9 +21,6 @@ let vref_low = v(vref)[0]
 let vref_high = v(vref)[last]
 let ibias_low = i(vsense)[0]
 let ibias_high = i(vsense)[last]
-let supply_low = v(vdd)[0]
-let supply_high = v(vdd)[last]
-print supply_low supply_high vref_low vref_high
 * a reference under 0.1 V at 3.0 V has lost its operating point, and its change would divide by nearly zero
 if vref_low lt 0.1
   echo "vref_change_pct = failed"

@@ -6,8 +6,8 @@ vsense ibias load 0
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 
-* steps of 50 ns, because trapezoidal steps of 0.25 us and more damp the loop's relaxation oscillation, and then
-* settle a reference that does not
+* steps are held to 50 ns, because trapezoidal steps of 0.25 us and more can damp a relaxation oscillation of the
+* loop away and read a settled reference
 .control
 tran 10n 311u 0 50n
 meas tran supply avg i(vdd) from=210u to=310u
