@@ -3,8 +3,6 @@ from dataclasses import dataclass
 
 from ... import devices, sizing
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
 # aims
 CURRENT = 2.0e-6
@@ -55,8 +53,8 @@ class DesignError(ValueError):
     pass
 
 
-def thermal(temp):
-    return BOLTZMANN * (temp + 273.15) / CHARGE
+# the thermal voltage at a temperature in C
+thermal = devices.thermal_voltage
 
 
 def resistance(resistors, corner, sizes):

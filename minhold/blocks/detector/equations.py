@@ -8,8 +8,6 @@ from ... import devices, kits, sizing
 from ...netlist import segment_length
 from .area import estimate as layout_area
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
 # block
 SUPPLY = 3.3
@@ -86,8 +84,8 @@ class DesignError(ValueError):
     pass
 
 
-def thermal(temp):
-    return BOLTZMANN * (temp + 273.15) / CHARGE
+# the thermal voltage at a temperature in C
+thermal = devices.thermal_voltage
 
 
 @dataclass(frozen=True)
