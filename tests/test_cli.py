@@ -1,6 +1,6 @@
 import pytest
 
-from minhold import blocks, cli, devices, kits, netlist, ngspice, sizing
+from minhold import blocks, cli, devices, kits, montecarlo, netlist, ngspice, sizing
 from minhold.blocks.detector import equations, slope
 
 KIT = "sky130"
@@ -248,3 +248,32 @@ def test_keep_optimised_passes_an_equations_sizing(optimised, tmp_path):
     assert cli.keep_optimised(tmp_path / "absent.toml", "detector", KIT) is None
     with pytest.raises(sizing.SizingError, match="trial 83"):
         cli.keep_optimised(optimised, "detector", KIT)
+
+
+# the bandgap's commands
+
+@pytest.mark.parametrize("arguments, message", [
+    (["sim", "bandgap", "capture", "--kit", KIT, "--samples", "2"], "the bandgap has no capture bench"),
+    (["sim", "detector", "dc", "--kit", KIT, "--samples", "2"], "the detector has no dc bench"),
+    (["size", "bandgap", "--kit", KIT, "--refresh"], "sized from its equations alone")])
+def test_bandgap_commands_refuse_what_it_lacks(arguments, message, capsys):
+    assert cli.main(arguments) == 2
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["optimise", "levers", "slope", "trials"])
+def test_studies_take_the_detector_only(command, capsys):
+    with pytest.raises(SystemExit):
+        cli.main([command, "bandgap", "--kit", KIT])
+    assert "invalid choice: 'bandgap'" in capsys.readouterr().err
+
+
+def test_bandgap_sim_prints_sigma_over_mean(monkeypatch, capsys):
+    def spread(block, circuit, bench, figure, corner, seeds, kit, folder, workers):
+        assert (block.NAME, bench, figure, corner.vdd) == ("bandgap", "dc", "vref_v", 3.0)
+        return montecarlo.Spread((0.70, 0.72, 0.74), ())
+
+    monkeypatch.setattr(montecarlo, "spread", spread)
+    assert cli.main(["sim", "bandgap", "dc", "--kit", KIT, "--samples", "3", "--vdd", "3.0",
+                     "--netlist", str(sizing.ROOT / "designs" / "bandgap" / "bandgap.spice")]) == 0
+    assert "sigma over mean 2.778 %" in capsys.readouterr().out
