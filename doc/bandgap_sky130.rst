@@ -5,7 +5,7 @@ Bandgap reference on sky130
 
 The bandgap is a current-mode reference of the Banba type. Two PNP sides at an emitter ratio of N, an op-amp that holds their nodes equal and equal resistors R2 to vss make a branch current of a PTAT and a CTAT part, which a PMOS mirror copies into R3 for vref and into the ibias branch. Its sizing comes from the bandgap's equations with the fitted PNP, resistor and transistor figures of the kit, written by `minhold size bandgap --kit sky130`.
 
-The figures below were measured by ``signoff run signoff/bandgap_sky130.toml`` (signoff 1.6c, verdict OPEN) on the sources of commit 762fad6, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/bandgap_sky130.toml`` (signoff 1.6c, verdict OPEN) on the sources of commit c9ba528, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -321,9 +321,11 @@ Sizing and prediction
 
 ``minhold size bandgap --kit sky130`` sets N = 24, a core current of 2 uA at tt and 27 C and vref of 0.72 V, and
 chooses R2 so that vref is equal at -40 C and 125 C with the fitted PNP. Its point in ``designs/bandgap/sky130.toml``
-predicts 0.720 V at tt, 23.4 ppm/C, an op-amp offset sigma of 0.72 mV and a spread of vref of 0.60 % at tt (offset
-0.41 %, MP3 against MP2 0.34 %, resistors 0.25 %, MP1 against MP2 0.11 %), with the start-up releasing at 20 % of
-Q1's operating current at ss and -40 C.
+predicts 0.720 V at tt, 23.4 ppm/C, an op-amp offset sigma of 0.72 mV and a spread of vref of 0.69 % at tt (offset
+0.50 %, mirror 0.41 %, resistors 0.25 %), with the start-up releasing at 20 % of Q1's operating current at ss and
+-40 C. It also gives the parts of the core current for a later bias: at tt and 27 C the PTAT part is 0.91 uA and
+the CTAT part 1.09 uA, and from -40 C to 125 C the PTAT part rises 0.27 %/K, the CTAT part falls 0.34 %/K and ibias
+falls 0.05 %/K at each of tt, ss and ff.
 
 The equations' core current and vref lie within 2 % of an operating point of the netlist at tt and 3.3 V, and its
 emitter and tap voltages within 5 mV (``tests/test_bandgap.py``).
@@ -332,9 +334,9 @@ Monte Carlo at 3.0 V
 --------------------
 
 The sign-off's 100 samples at tt and 3.0 V read 0.78 % sigma over mean. ``minhold sim bandgap dc --kit sky130
---samples 40 --vdd 3.0`` read 0.912 % on seeds 1000001 to 1000040 (commit 4b2ff2b's sizing), 1.51 times the
-equations' 0.60 %, just outside the factor of 1.5 that the plan asks. A probe moved vref by 0.68 %/mV of offset
-against the equations' 0.58 %/mV, so the offset term is low, and the comparison is a listed miss of the tests.
+--samples 40 --vdd 3.0`` read 0.912 % on seeds 1000001 to 1000040 (commit 4b2ff2b's sizing, whose devices are those
+of the committed sizing), 1.31 times the equations' 0.69 %, within the factor of 1.5 that the plan asks
+(``test_spread_prediction_within_a_factor_of_one_and_a_half``).
 
 Start-up
 --------
