@@ -282,6 +282,9 @@ def _size_bandgap(arguments):
     command = f"minhold size bandgap --kit {kit.name}"
     block = blocks.get("bandgap")
     found = block.equations_point(kit)
+    missed = bandgap_equations.misses(found.point)
+    if missed:
+        raise bandgap_equations.DesignError("the equations' sizing misses: " + "; ".join(missed))
     data = {"header": [f"written by `{command}` from designs/fits/{kit.stem}.toml; the netlist reads it",
                        *block.POINT_NOTES],
             "block": "bandgap", "kit": kit.name, "command": command, "point": found.point, "devices": found.sizes}

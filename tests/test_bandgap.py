@@ -175,3 +175,31 @@ def test_spread_prediction_within_a_factor_of_one_and_a_half(tmp_path, committed
     assert not found.failed
     ratio = found.relative / (committed["point"]["spread_pct"] / 100)
     assert 1 / 1.5 <= ratio <= 1.5
+
+
+# what the sizing refuses
+
+@pytest.mark.parametrize("change, message", [
+    ({"vref_ss_hot_v": 0.4999}, "vref at ss_hot"), ({"vref_ff_cold_v": 0.9501}, "vref at ff_cold"),
+    ({"spread_pct": 1.0001}, "spread of vref"), ({"supply_ff_cold_ua": 20.001}, "supply current"),
+    ({"ptat_per_offset_sigma": 0.0301}, "PTAT part"), ({"release_share": 0.00359, "unstable_share": 0.000359001},
+                                                        "unstable point"),
+    ({"release_share": 1.0}, "never lets go")])
+def test_a_point_just_past_a_limit_is_missed(committed, change, message):
+    point = {**committed["point"], **change}
+    assert any(message in miss for miss in equations.misses(point))
+
+
+@pytest.mark.parametrize("change", [{"vref_tt_v": 0.5}, {"vref_tt_v": 0.95}, {"spread_pct": 1.0},
+                                    {"supply_ff_cold_ua": 20.0}, {"ptat_per_offset_sigma": 0.03},
+                                    {"release_share": 0.00359, "unstable_share": 0.000359}])
+def test_a_point_at_its_limit_is_met(committed, change):
+    assert equations.misses({**committed["point"], **change}) == []
+
+
+def test_a_point_without_a_figure_fails(committed):
+    point = dict(committed["point"])
+    point.pop("spread_pct")
+    point["release_share"] = "most"
+    with pytest.raises(equations.DesignError, match="no spread_pct, release_share"):
+        equations.misses(point)

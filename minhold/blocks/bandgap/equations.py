@@ -11,12 +11,14 @@ RATIO = 24
 TEMPS = (-40.0, 125.0)
 BOX = TEMPS[1] - TEMPS[0]
 
-# rows
+# rows, and the plan's budgets: the PTAT part may move 3 % for one sigma of offset, and the start-up lets go at
+# ten times the unstable point of the false state or more
 VREF_LIMITS = (0.5, 0.95)
-SPREAD_LIMIT = 0.01
-SUPPLY_LIMIT = 20e-6
+SPREAD_LIMIT = 1.0
+SUPPLY_LIMIT = 20.0
 OFFSET_SIGMAS = 5.0
 PTAT_BUDGET = 0.03
+RELEASE_MARGIN = 10.0
 
 # sign-off corners and the fit corner that stands for each
 CORNERS = {"tt": ("tt_27", 3.3), "ss_hot": ("ss_125", 3.0), "ff_cold": ("ff_m40", 3.6)}
@@ -294,3 +296,30 @@ def predicted(kit, sizes, fits, resistors, pnp):
     point["chain_ua"] = leak * 1e6
     point["supply_ff_cold_ua"] = (fast.current * shares + leak) * 1e6
     return {key: float(f"{value:.6g}") for key, value in point.items()}
+
+
+def misses(point):
+    """What a predicted point misses of the rows and budgets that the equations can judge, as sentences."""
+    wanted = [*(f"vref_{name}_v" for name in CORNERS), "spread_pct", "supply_ff_cold_ua", "ptat_per_offset_sigma",
+              "release_share", "unstable_share"]
+    absent = [name for name in wanted if not sizing.is_number(point.get(name))]
+    if absent:
+        raise DesignError(f"the point has no {', '.join(absent)}")
+    found = []
+    for name in CORNERS:
+        value = point[f"vref_{name}_v"]
+        if not VREF_LIMITS[0] <= value <= VREF_LIMITS[1]:
+            found.append(f"vref at {name} is {value:.4g} V, outside {VREF_LIMITS[0]:g} V to {VREF_LIMITS[1]:g} V")
+    if point["spread_pct"] > SPREAD_LIMIT:
+        found.append(f"the spread of vref is {point['spread_pct']:.3g} %, over {SPREAD_LIMIT:g} %")
+    if point["supply_ff_cold_ua"] > SUPPLY_LIMIT:
+        found.append(f"the supply current at ff_cold is {point['supply_ff_cold_ua']:.3g} uA, over {SUPPLY_LIMIT:g} uA")
+    if point["ptat_per_offset_sigma"] > PTAT_BUDGET:
+        found.append(f"one sigma of offset moves the PTAT part {100 * point['ptat_per_offset_sigma']:.3g} %, over "
+                     f"{100 * PTAT_BUDGET:g} %")
+    if point["release_share"] < RELEASE_MARGIN * point["unstable_share"]:
+        found.append(f"the start-up lets go at {100 * point['release_share']:.3g} % of Q1's current, under "
+                     f"{RELEASE_MARGIN:g} times the unstable point at {100 * point['unstable_share']:.3g} %")
+    if point["release_share"] >= 1:
+        found.append("the start-up never lets go, because its release lies above Q1's operating current")
+    return found
