@@ -44,8 +44,9 @@ centres the curvature in the box of the tempco row. The current itself follows 1
 the high poly's coefficient, about 0.06 %/K.
 
 The bias branch MP4 sources I into the load, an NMOS diode of the detector's MN5 size that the benches place
-outside the cell, as a detector would. The sizing reports the PTAT part, the CTAT part, ibias and the coefficient
-of each at every corner. A bias that falls with temperature is a difference of copies and comes with the biased
+outside the cell, as a detector would. The load is the cell ``bandgap_load`` of the same topology, which the
+sign-off lists as a cell of its own. The sizing reports the PTAT part, the CTAT part and ibias at each sign-off
+corner and the coefficient of each from -40 C to 125 C at tt, ss and ff. A bias that falls with temperature is a difference of copies and comes with the biased
 detector.
 
 Op-amp and loop
@@ -89,15 +90,17 @@ vref and MP11 at t, MP10 four times wider, into the NMOS mirror MN4 and MN5) com
 below its threshold, n VT ln 4 or about 50 mV, MP10 carries more than the mirror sinks, o rises, MN6 turns on and
 its current, mirrored by MP12 and MP13, charges v. MN6 is 0.42 um by 8 um, so that this current stays near the
 op-amp's own; a start-up that pushed a hundred times more into v locked the loop into a relaxation oscillation
-(review finding K1). MN3 then pulls pg down and the core comes up. The start-up
-charges v rather than pulling pg, so that v is near its operating level when the start-up lets go. A first probe
-that pulled pg directly left v to slew up on the first stage's 125 nA and took 120 us to settle, with the start-up
-firing again and again on the way.
+(review finding K1). MN3 then pulls pg down and the core comes up. The start-up charges v rather than pulling
+pg, so that v is near its operating level when the start-up lets go. A first probe that pulled pg directly left v
+to slew up on the first stage's 125 nA and took 120 us to settle, with the start-up firing again and again on the
+way. The start-up also leaves v a little above its operating level, so vref rises to 1.1 V to 2.9 V for a few
+microseconds at the end of the ramp before the loop pulls it down, which no row bounds.
 
 The release therefore lies where Q1 carries about 50 mV/R3, about 20 % of its operating current at ss and -40 C.
 The unstable point of the false state lies at Vos/((N-1) R2) (finding T3), 0.04 % of the operating current for five
 sigma of offset with N = 24, so the release is far above it, and far below the operating point at every
-temperature.
+temperature. ``minhold size`` refuses a sizing whose release lies under ten times the unstable point.
+
 The comparator's tail is MP6, a copy of the core current, in parallel with the chain MP14 to MP17 of four 20 um
 long PMOS devices, which biases the comparator while the core is off and draws a fraction of a microampere after
 release (counted in the supply budget). After release o rests within a few millivolts of vss, and MN6 then leaks
@@ -114,7 +117,7 @@ The equations report each budget in the point of ``designs/bandgap/sky130.toml``
 bc145ac's sizing measured the rows (schematic).
 
 Supply current at 3.6 V: the four mirror branches at I, MP7 at I/4, the op-amp's tail and the comparator's tail at
-I/16 each, and the chain. The equations give 10.9 uA at ff_cold with the chain taken at the full supply, and the
+I/16 each, and the chain. The equations give 11.0 uA at ff_cold with the chain taken at the full supply, and the
 sign-off read 10.97 uA there, against 20 uA.
 
 Spread of vref at tt and 3.0 V, sigma over mean: an offset in series with the op-amp's input moves I by about
