@@ -294,13 +294,19 @@ def characterise(requests, kit, folder="build/runs/characterise", workers=None, 
     return fits
 
 
-def load_resistors(kit, path=None):
-    """{corner: (ohms per um, fixed ohms)} of the bias resistor, from the fits file."""
+def _kept_tables(kit, path, key, what):
+    """The path of a kit's fits file, checked whole, and its tables under key, which must hold one or more."""
     path = Path(path or path_of(kit))
     load_fits(kit, path)
-    tables = tomllib.loads(path.read_text()).get("hires")
+    tables = tomllib.loads(path.read_text()).get(key)
     if not isinstance(tables, dict) or not tables:
-        raise FitError(f"{path}: no resistor fits, run minhold characterise --kit {kit}")
+        raise FitError(f"{path}: no {what} fits, run minhold characterise --kit {kit}")
+    return path, tables
+
+
+def load_resistors(kit, path=None):
+    """{corner: (ohms per um, fixed ohms)} of the bias resistor, from the fits file."""
+    path, tables = _kept_tables(kit, path, "hires", "resistor")
     found = {}
     for name, table in tables.items():
         values = [table.get(key) if isinstance(table, dict) else None for key in ("per_um", "fixed")]
@@ -431,11 +437,7 @@ def veb(table, corner, current):
 
 def load_pnp(kit, path=None):
     """{corner: Junction} of the kit's PNP, from the fits file."""
-    path = Path(path or path_of(kit))
-    load_fits(kit, path)
-    tables = tomllib.loads(path.read_text()).get("pnp")
-    if not isinstance(tables, dict) or not tables:
-        raise FitError(f"{path}: no PNP fits, run minhold characterise --kit {kit}")
+    path, tables = _kept_tables(kit, path, "pnp", "PNP")
     found = {}
     for name, table in tables.items():
         if not isinstance(table, dict):
