@@ -5,7 +5,7 @@ Bandgap reference on sky130
 
 The bandgap is a current-mode reference of the Banba type. Two PNP sides at an emitter ratio of N, an op-amp that holds their nodes equal and equal resistors R2 to vss make a branch current of a PTAT and a CTAT part, which a PMOS mirror copies into R3 for vref and into the ibias branch. Its sizing comes from the bandgap's equations with the fitted PNP, resistor and transistor figures of the kit, written by `minhold size bandgap --kit sky130`.
 
-The figures below were measured by ``signoff run signoff/bandgap_sky130.toml`` (signoff 1.6c, verdict OPEN) on the sources of commit c9ba528, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/bandgap_sky130.toml`` (signoff 1.6c, verdict OPEN) on the sources of commit 36c0fe2, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -341,7 +341,39 @@ of the committed sizing), 1.31 times the equations' 0.69 %, within the factor of
 Start-up
 --------
 
-The start-up row over 30 mismatch samples at ss, -40 C and 3.0 V read 0.711 V to 0.738 V. A test puts five sigma of
+The start-up row over 30 mismatch samples at ss, -40 C and 3.0 V read 0.711 V to 0.738 V. The same 30 samples
+started at five more conditions, each from ``signoff sim signoff/bandgap_sky130.toml startup --samples 30`` with
+the corner and ``--at`` shown (commit 276fd58's sizing, whose devices are those of the committed sizing). These are
+figures for the design and not rows, except that the startup row's 50 us holds at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - vref 200 us after the ramp
+     - Start-up time
+     - Comparator output
+   * - ff, -40 C, 3.6 V
+     - 0.7097 V to 0.7343 V
+     - 18.7 us to 20.0 us
+     - 2.7 mV to 5.3 mV
+   * - tt, -40 C, 3.3 V
+     - 0.7102 V to 0.7361 V
+     - 17.8 us to 20.0 us
+     - 1.3 mV to 2.8 mV
+   * - tt, 27 C, 3.3 V
+     - 0.7129 V to 0.7373 V
+     - 23.0 us to 26.1 us
+     - 0.6 mV to 1.1 mV
+   * - ss, 125 C, 3.0 V
+     - 0.7107 V to 0.7372 V
+     - 34.2 us to 41.8 us
+     - 0.2 mV to 0.3 mV
+   * - ff, 125 C, 3.6 V
+     - 0.7094 V to 0.7341 V
+     - 27.0 us to 29.6 us
+     - 0.5 mV to 0.8 mV
+ A test puts five sigma of
 op-amp offset (3.6 mV) of either sign in series with the pair's input in a copy of the netlist, and the reference
 starts within 50 us with the comparator released at ss, -40 C, 3.0 V and at ss_hot. The supply ramp carries vref up
 to about 1.1 V to 2.9 V for a few microseconds before the loop takes hold, which no row bounds.
