@@ -10,7 +10,7 @@ The whole of ``.ci/run`` is timed on two cores, because the 2-core budget of the
      - Wall time
      - Budget
    * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit 2809f27, with the SKY130 bandgap signed off from its schematic with its two faults, and the other cores nearly idle
-     - 30 min 21 s (pytest 486 s; detector_sky130 its spec check 800 s and its faults 23 s; detector_sg13g2 its spec check 426 s and its fault 11 s; bandgap_sky130 its spec check 58 s and its faults 5 s)
+     - 30 min 21 s (pytest 486 s; the spec check of detector_sky130 800 s and its faults 23 s; that of detector_sg13g2 426 s and its fault 11 s; that of bandgap_sky130 58 s and its faults 5 s)
      - 55 min in all, 15 min for detector_sky130 and 8 min each for detector_sg13g2 and bandgap_sky130
    * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit 3dd2479, with the detector's modules in their block package, the storage test of four processes and the eight tests of planted figure changes, while the storage test ran ten times beside four busy processes on four other cores for the first 5 min
      - 30 min 33 s (pytest 509 s; detector_sky130 about 14.5 min, its spec check 841 s and its faults 22 s; detector_sg13g2 about 7.5 min, its spec check 439 s and its fault 10 s)
