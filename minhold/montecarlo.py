@@ -217,6 +217,8 @@ class Spread:
 
     @property
     def mean(self):
+        if not self.values:
+            raise MonteCarloError(f"no sample gave a value, {len(self.failed)} failed")
         return statistics.fmean(self.values)
 
     @property

@@ -80,6 +80,11 @@ def flat(pool, cell, where):
     return found
 
 
+def topology_cells(block):
+    """{cell: (ports, lines as words)} of a block's topology."""
+    return cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+
+
 def render(block, data, cell=None, around=None):
     """The block's cell, or another, with the kit's devices and the sizing's values in place of the generic names and
     with the topology's own cells drawn flat; around, a file of cells that wrap the topology's, replaces any of the
@@ -87,7 +92,7 @@ def render(block, data, cell=None, around=None):
     kit = kits.get(data["kit"])
     devices = data["devices"]
     cell = cell or block
-    pool = cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+    pool = topology_cells(block)
     source = f"designs/{block}/{block}.spice"
     if around:
         pool.update(cells(Path(around).read_text(), sizing.shown(around)))
@@ -114,6 +119,24 @@ def render(block, data, cell=None, around=None):
         lines.append(" ".join(words))
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
+
+
+def resistance(sizes, fit):
+    """A resistor's value from its fit (ohms per um, fixed ohms of each segment's heads), as the netlist draws it."""
+    per_um, fixed = fit
+    return sizes["segments"] * (per_um * segment_length(sizes) + fixed)
+
+
+def folded(ohms, fit, longest):
+    """{l, segments} of a resistor of ohms with the least segment count whose segments stay within longest um."""
+    per_um, fixed = fit
+    for count in range(1, 1000):
+        length = (ohms - count * fixed) / per_um
+        if length <= 0:
+            break
+        if length <= count * longest:
+            return {"l": round(length, 2), "segments": count}
+    raise NetlistError(f"no resistor of {ohms:.4g} ohm has segments of at most {longest:g} um")
 
 
 def segment_length(sizes):
@@ -158,9 +181,14 @@ def layout_dict(block, data):
 
 def companions(block):
     """Cells of the topology that no other cell holds, besides the block's own, such as a bench's load."""
-    pool = cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+    pool = topology_cells(block)
     held = {words[-1] for _, lines in pool.values() for words in lines if words[0][0] in "Xx" and words[-1] in pool}
     return [cell for cell in pool if cell != block and cell not in held]
+
+
+def text(block, data):
+    """The block's cell and its companion cells, as the netlist file holds them."""
+    return "\n".join(render(block, data, cell) for cell in [block, *companions(block)])
 
 
 def write(block, kit_name, out="build/netlist"):
@@ -168,7 +196,7 @@ def write(block, kit_name, out="build/netlist"):
     folder = Path(out) / kits.stem(kit_name)
     folder.mkdir(parents=True, exist_ok=True)
     spice = folder / f"{block}.spice"
-    spice.write_text("\n".join(render(block, data, cell) for cell in [block, *companions(block)]))
+    spice.write_text(text(block, data))
     tcl = folder / f"{block}_sizes.tcl"
     tcl.write_text(layout_dict(block, data))
     return spice, tcl
@@ -176,12 +204,12 @@ def write(block, kit_name, out="build/netlist"):
 
 def connections(block):
     """{device name: its nets in the block's cell, drawn flat}, as the layout has them."""
-    pool = cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+    pool = topology_cells(block)
     return {words[0][1:]: terminals(words) for words in flat(pool, block, block) if is_device(words)}
 
 
 def ports(block):
-    pool = cells(sizing.topology(block).read_text(), sizing.shown(sizing.topology(block)))
+    pool = topology_cells(block)
     if block not in pool:
         raise NetlistError(f"{sizing.shown(sizing.topology(block))}: no subcircuit {block}")
     return pool[block][0]

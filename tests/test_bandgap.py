@@ -21,7 +21,7 @@ def committed():
 
 
 def operating_point(tmp_path, data, circuit=None):
-    circuit = circuit or netlist.render("bandgap", data) + netlist.render("bandgap", data, "bandgap_load")
+    circuit = circuit or netlist.text("bandgap", data)
     body = "\n".join([circuit, "v1 vdd 0 {vdd}", "x1 vdd 0 vref ibias bandgap", "vsense ibias load 0",
                       "x2 load 0 bandgap_load",
                       # the core also balances at zero current, so the solver starts near the operating point
@@ -76,8 +76,11 @@ def test_committed_sizing_is_the_equations_own(fitted, committed):
 
 # rules
 
-def test_vref_is_equal_at_both_ends_of_the_box(fitted):
+def test_vref_is_equal_at_both_ends_of_the_box(fitted, monkeypatch):
     _, resistors, pnp = fitted
+    # the solve works in ohms, so the lengths below are taken exactly rather than on the layout's grid
+    monkeypatch.setattr(equations, "resistance", lambda resistors, corner, sizes: resistors[corner][0] * sizes["l"]
+                        + sizes["segments"] * resistors[corner][1])
     r1, r2, r3 = equations.resistors_for(resistors, pnp)
     sizes = {"R1": {"l": (r1 - resistors["tt_27"][1]) / resistors["tt_27"][0], "segments": 1},
              "R2A": {"l": (r2 - r3 - resistors["tt_27"][1]) / resistors["tt_27"][0], "segments": 1},
@@ -97,13 +100,13 @@ def test_folded_keeps_segments_within_their_length():
     # 150 um and its heads fit one segment; a micrometre more takes two
     assert equations.folded(resistors, "tt_27", 1000.0 * 150 + 500.0) == {"l": 150.0, "segments": 1}
     assert equations.folded(resistors, "tt_27", 1000.0 * 151 + 500.0)["segments"] == 2
-    with pytest.raises(equations.DesignError, match="no resistor"):
+    with pytest.raises(netlist.NetlistError, match="no resistor"):
         equations.folded(resistors, "tt_27", 100.0)
 
 
 def with_offset(data, offset):
     """The netlist of a sizing with an offset in series with the op-amp's input at a."""
-    circuit = netlist.render("bandgap", data) + netlist.render("bandgap", data, "bandgap_load")
+    circuit = netlist.text("bandgap", data)
     line = next(line for line in circuit.split("\n") if line.startswith("XMP8 "))
     words = line.split()
     assert words[2] == "a"
@@ -168,7 +171,7 @@ def test_starts_with_five_sigma_of_offset(tmp_path, committed, corner, sign):
 
 def test_spread_prediction_within_a_factor_of_one_and_a_half(tmp_path, committed):
     from minhold import blocks, montecarlo
-    circuit = netlist.render("bandgap", committed) + netlist.render("bandgap", committed, "bandgap_load")
+    circuit = netlist.text("bandgap", committed)
     corner = ngspice.Corner("tt", "tt", 3.0, 27.0)
     found = montecarlo.spread(blocks.get("bandgap"), circuit, "dc", "vref_v", corner,
                               range(montecarlo.CONFIRM_SEEDS, montecarlo.CONFIRM_SEEDS + 40), KIT.name, tmp_path)

@@ -295,7 +295,8 @@ def test_spread_gives_sigma_over_mean_by_hand():
     assert montecarlo.Spread((0.74, 0.70, 0.72), ()).relative == pytest.approx(found.relative)
 
 
-@pytest.mark.parametrize("values, message", [((0.7,), "2 samples or more"), ((-0.1, 0.1), "mean is zero")])
+@pytest.mark.parametrize("values, message", [((0.7,), "2 samples or more"), ((-0.1, 0.1), "mean is zero"),
+                                            ((), "no sample gave a value")])
 def test_spread_without_a_value_fails(values, message):
     with pytest.raises(montecarlo.MonteCarloError, match=message):
         montecarlo.Spread(values, ()).relative

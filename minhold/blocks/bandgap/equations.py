@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from ... import devices, sizing
+from ... import devices, netlist, sizing
 
 
 # aims
@@ -60,21 +60,12 @@ thermal = devices.thermal_voltage
 
 
 def resistance(resistors, corner, sizes):
-    """A resistor's value at a fit corner, every segment with its own heads."""
-    per_um, fixed = resistors[corner]
-    return per_um * sizes["l"] + sizes["segments"] * fixed
+    """A resistor's value at a fit corner, as the netlist draws it."""
+    return netlist.resistance(sizes, resistors[corner])
 
 
 def folded(resistors, corner, ohms):
-    """{l, segments} of the least segment count whose segments stay within SEGMENT_LENGTH, at a fit corner."""
-    per_um, fixed = resistors[corner]
-    for count in range(1, 1000):
-        length = (ohms - count * fixed) / per_um
-        if length <= 0:
-            break
-        if length <= count * SEGMENT_LENGTH:
-            return {"l": round(length, 2), "segments": count}
-    raise DesignError(f"no resistor of {ohms:.4g} ohm at {corner}")
+    return netlist.folded(ohms, resistors[corner], SEGMENT_LENGTH)
 
 
 @dataclass(frozen=True)

@@ -4,8 +4,7 @@ from functools import lru_cache
 
 import numpy
 
-from ... import devices, kits, sizing
-from ...netlist import segment_length
+from ... import devices, kits, netlist, sizing
 from .area import estimate as layout_area
 
 
@@ -616,9 +615,7 @@ def mos(width, length, finger=FINGER):
 
 def resistance_at(sizes, resistors, corner):
     """The bias resistor at one corner, each of its segments with its own heads."""
-    per_um, fixed = resistors[CORNERS[corner][0]]
-    count = sizes["R"]["segments"]
-    return count * (per_um * segment_length(sizes["R"]) + fixed)
+    return netlist.resistance(sizes["R"], resistors[CORNERS[corner][0]])
 
 
 def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0):
@@ -649,10 +646,7 @@ def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0)
     model = models(fits, sizes, "tt")
     vgs5 = model["MN5"].vgs(REFERENCE_CURRENT, ratio(sizes, "MN5"), vds=None)
     # every segment brings its own heads, so the length is found with the least count that keeps segments short
-    per_um, fixed = resistors[fit_corner]
-    wanted = (SUPPLY - vgs5) / REFERENCE_CURRENT
-    count = next(count for count in range(1, 1000) if (wanted - count * fixed) / per_um <= count * SEGMENT_LENGTH)
-    sizes["R"] = {"l": round((wanted - count * fixed) / per_um, 2), "segments": count}
+    sizes["R"] = netlist.folded((SUPPLY - vgs5) / REFERENCE_CURRENT, resistors[fit_corner], SEGMENT_LENGTH)
     return sizes
 
 
