@@ -3,7 +3,7 @@ from pathlib import Path
 
 from . import kits, ngspice, sizing
 
-READINGS = ("error_first", "error_last", "error_step")
+READINGS = ("error_first", "error_last", "error_step", "error_edge")
 
 
 def body(block, name, circuit):

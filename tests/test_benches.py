@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from string import Template
 
@@ -14,7 +15,9 @@ READINGS = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "step101": (1070.4
             "last13": (2393.2e-6, 1.3), "step131": (2505.6e-6, 1.31), "step1325": (2618.6e-6, 1.325),
             "step1345": (2732.4e-6, 1.345), "step1555": (2854.6e-6, 1.555), "step1565": (2977.2e-6, 1.565),
             "step158": (3100.4e-6, 1.58), "first16": (3224.4e-6, 1.6), "last16": (4340.4e-6, 1.6),
-            "first12": (4448.4e-6, 1.6), "last12": (5420.4e-6, 1.6)}
+            "first12": (4448.4e-6, 1.6), "last12": (5420.4e-6, 1.6),
+            "edge1n": (40.002e-6, 1.0), "edge1u": (54e-6, 1.0), "edge1n13": (150.002e-6, 1.3),
+            "edge1n16": (220.002e-6, 1.6)}
 DROOP = {"vpeak": 1.0, "vrest": 0}
 STEP = 10e-6
 
@@ -45,15 +48,22 @@ def run(tmp_path, *arguments, **options):
 def capture(tmp_path, errors=None, levels=None, name="capture", readings=READINGS):
     """Capture figures of a stand-in that reads each peak so far plus an error in mV, and 0 V between readings."""
     points = [(0, 0)]
-    for reading, (time, peak) in readings.items():
+    for reading, (time, peak) in sorted(readings.items(), key=lambda item: item[1][0]):
         value = (levels or {}).get(reading, peak + (errors or {}).get(reading, 0) / 1000)
         points += [(time - 3e-6, 0), (time - 2e-6, value), (time + 2e-6, value), (time + 3e-6, 0)]
     return run(tmp_path, name, standin(points))
 
 
+def stepped_hold(start=0.0):
+    """A hold at 0.9 V plus start until the step, then 1 V above 0.9 V from 0.7 us after it, as a 1 V step into the
+    hold capacitor leaves it."""
+    return [(0, 0.9 + start), (STEP, 0.9 + start), (STEP + 0.7e-6, 1.9)]
+
+
 def settling(*tail, start=0.0):
-    """out at start until the step, on a ramp to 0.97 V at 0.7 us, then the given points."""
-    return standin([(0, start), (STEP, start), (STEP + 0.7e-6, 0.97), *tail])
+    """out at 0 V until the step, on a ramp to 0.97 V at 0.7 us, then the given points; hold starts start above its
+    1 V step."""
+    return standin([(0, 0.0), (STEP, 0.0), (STEP + 0.7e-6, 0.97), *tail], hold=stepped_hold(start))
 
 
 # capture
@@ -63,9 +73,47 @@ def settling(*tail, start=0.0):
     ({"first10": -30, "last12": 20}, -30),
     ({"last10": -20, "first12": 30}, 30),
     ({"first13": 20, "last16": -30}, -30),
+    ({"edge1n": 30, "first16": -20}, 30),
+    ({"edge1n": -20, "first16": 30}, 30),
+    ({"edge1u": -30, "last10": 20}, -30),
+    ({"edge1u": 20, "last10": -30}, -30),
+    ({"edge1n13": 30, "edge1n16": -20}, 30),
+    ({"edge1n13": -20, "edge1n16": 30}, 30),
 ])
 def test_capture_error_is_the_largest_with_its_sign(tmp_path, errors, worst):
     assert capture(tmp_path, errors)["error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"edge1n": 12, "edge1u": -8}, 12),
+    ({"edge1n": -8, "edge1u": 12}, 12),
+    ({"edge1n": -12, "edge1u": 8}, -12),
+    ({"edge1n": 8, "edge1u": -12}, -12),
+    ({"edge1n13": 12, "edge1n16": -8}, 12),
+    ({"edge1n13": -8, "edge1n16": 12}, 12),
+    ({"edge1n16": -12, "edge1n": 8}, -12),
+])
+def test_capture_edge_is_the_larger_fast_edge_with_its_sign(tmp_path, errors, worst):
+    figures = capture(tmp_path, dict(errors, first10=30))
+    assert figures["edge_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["error_mv"] == pytest.approx(30, abs=0.01)
+
+
+@pytest.mark.parametrize("reading", ["edge1n", "edge1u", "edge1n13", "edge1n16"])
+@pytest.mark.parametrize("worst, within", [(59.5, 1), (60.5, 0), (-59.5, 1), (-60.5, 0)])
+def test_capture_fast_edges_count_in_the_window(tmp_path, reading, worst, within):
+    figures = capture(tmp_path, {reading: worst, "first10": 10})
+    assert figures["error_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["within_60mv"] == within
+
+
+def test_capture_fast_edges_drive_their_own_detectors():
+    # x1 never sees a fast edge, and each fast edge reaches only its own detector, each edge as steep as named
+    text = (BENCHES / "capture.sp").read_text()
+    assert "x2 vdd vss in1n out1n detector" in text and "x3 vdd vss in1u out1u detector" in text
+    assert ("v1n in1n 0 pwl(0 0 {t1n} 0 {t1n+1n} 1 {t1n+10u+1n} 1 {t1n+10u+2n} 0 {t1n13} 0 {t1n13+1n} 1.3 "
+            "{t1n13+10u+1n} 1.3\n+ {t1n13+10u+2n} 0 {t1n16} 0 {t1n16+1n} 1.6 {t1n16+10u+1n} 1.6 {t1n16+10u+2n} 0)") in text
+    assert "v1u in1u 0 pwl(0 0 {t1u} 0 {t1u+1u} 1 {t1u+11u} 1 {t1u+12u} 0)" in text
 
 
 @pytest.mark.parametrize("worst, within", [(59.5, 1), (60.5, 0), (-59.5, 1), (-60.5, 0)])
@@ -265,11 +313,20 @@ def test_droop_steep_pulse_fails(tmp_path):
         run(tmp_path, "droop", spice.read_text(), replace=[("slope=50k", "slope=500k")], params=DROOP)
 
 
+def acquire_fails(tmp_path, circuit, **options):
+    """The acquire bench on circuit fails, and time_us, the figure that the row reads, is among its failed figures."""
+    with pytest.raises(ngspice.RunError):
+        run(tmp_path, "acquire", circuit, **options)
+    _, failed = ngspice.values((tmp_path / "acquire" / "acquire.log").read_text())
+    assert "time_us" in failed
+
+
 # acquire
 
 @pytest.mark.parametrize("circuit", [
     settling((STEP + 0.701e-6, 1.0)),
-    standin([(0, 0.0), (STEP, 0.0), (STEP + 0.3e-6, 1.05), (STEP + 0.7e-6, 1.021), (STEP + 0.701e-6, 1.0)]),
+    standin([(0, 0.0), (STEP, 0.0), (STEP + 0.3e-6, 1.05), (STEP + 0.7e-6, 1.021), (STEP + 0.701e-6, 1.0)],
+            hold=stepped_hold()),
     settling((STEP + 0.701e-6, 1.019), (STEP + 1.5e-6, 1.019), (STEP + 1.501e-6, 1.0)),
 ], ids=["ramp", "overshoot", "inside"])
 def test_acquire_time_is_last_exit(tmp_path, circuit):
@@ -285,32 +342,33 @@ def test_acquire_just_outside_band(tmp_path):
 def test_acquire_drift_inside_limit(tmp_path, drift):
     circuit = settling((STEP + 0.701e-6, 1.0), (20e-6, 1.0), (29.9e-6, 1.0 + drift / 1000))
     figures = run(tmp_path, "acquire", circuit, wants=("time_us",))
-    assert figures["drift_mv"] == pytest.approx(drift, abs=0.01)
+    for tenths in (10, 13, 16):
+        assert figures[f"drift{tenths}_mv"] == pytest.approx(drift, abs=0.01)
     assert figures["time_us"] == pytest.approx(0.7, abs=0.02)
 
 
 @pytest.mark.parametrize("drift", [5.1, -5.1])
 def test_acquire_drift_past_limit_fails(tmp_path, drift):
     circuit = settling((STEP + 0.701e-6, 1.0), (20e-6, 1.0), (29.9e-6, 1.0 + drift / 1000))
-    with pytest.raises(ngspice.RunError, match="time_us"):
-        run(tmp_path, "acquire", circuit)
+    acquire_fails(tmp_path, circuit)
 
 
 @pytest.mark.parametrize("start", [0.09, -0.09])
 def test_acquire_step_inside_limit(tmp_path, start):
     circuit = settling((STEP + 0.701e-6, 1.0), start=start)
-    assert run(tmp_path, "acquire", circuit, wants=("time_us",))["step_v"] == pytest.approx(1.0 - start, abs=1e-3)
+    figures = run(tmp_path, "acquire", circuit, wants=("time_us",))
+    for tenths in (10, 13, 16):
+        assert figures[f"step{tenths}_v"] == pytest.approx(1.0 - start, abs=1e-3)
 
 
 @pytest.mark.parametrize("start", [0.11, -0.11])
 def test_acquire_step_past_limit_fails(tmp_path, start):
-    with pytest.raises(ngspice.RunError, match="time_us"):
-        run(tmp_path, "acquire", settling((STEP + 0.701e-6, 1.0), start=start))
+    acquire_fails(tmp_path, settling((STEP + 0.701e-6, 1.0), start=start))
 
 
 def captured_at(level, *points):
     """A stand-in that follows points in the second pass and reads level from 40 us, where the first pass reads."""
-    return standin([(0, 0.0), (STEP, 0.0), *points, (35e-6, points[-1][1]), (40e-6, level)])
+    return standin([(0, 0.0), (STEP, 0.0), *points, (35e-6, points[-1][1]), (40e-6, level)], hold=stepped_hold())
 
 
 @pytest.mark.parametrize("gap", [19, -19])
@@ -324,8 +382,7 @@ def test_acquire_captured_inside_limit(tmp_path, gap):
 @pytest.mark.parametrize("gap", [21, -21])
 def test_acquire_captured_past_limit_fails(tmp_path, gap):
     circuit = captured_at(1.0 - gap / 1000, (STEP + 0.7e-6, 0.97), (STEP + 0.701e-6, 1.0))
-    with pytest.raises(ngspice.RunError, match="time_us"):
-        run(tmp_path, "acquire", circuit)
+    acquire_fails(tmp_path, circuit)
 
 
 def test_acquire_times_the_slow_end_below_the_settled_value(tmp_path):
@@ -342,7 +399,72 @@ def test_acquire_times_an_overshoot_above_the_captured_value(tmp_path):
 
 def test_acquire_out_that_never_moves_fails(tmp_path):
     with pytest.raises(ngspice.RunError):
-        run(tmp_path, "acquire", standin([(0, 1.0)]), wants=("time_us",))
+        run(tmp_path, "acquire", standin([(0, 1.0)], hold=stepped_hold()), wants=("time_us",))
+
+
+def test_acquire_hold_that_never_steps_fails(tmp_path):
+    # out settles as a good step would, but the hold capacitor stays where it started
+    acquire_fails(tmp_path, standin([(0, 0.0), (STEP, 0.0), (STEP + 0.7e-6, 0.97), (STEP + 0.701e-6, 1.0)],
+                                    hold=[(0, 0.9)]))
+
+
+# a stand-in whose out follows one waveform at each level, chosen by the bench's level parameter
+LEVELLED = Template("""\
+.subckt detector vdd vss in out
+v10 w10 vss $w10
+v13 w13 vss $w13
+v16 w16 vss $w16
+bout out vss v = {level} < 1.15 ? v(w10) : ({level} < 1.45 ? v(w13) : v(w16))
+vhold drive vss $hold
+rhold drive hold 1
+chold hold vss 1p
+.ends detector
+""")
+
+
+def levelled(times, gaps=None):
+    """{tenths: settling time} to a stand-in that settles at that time after the step at each level, and reads gaps,
+    {tenths: mV}, below its settled value from 40 us, where the first pass reads."""
+    waves = {}
+    for tenths, time in times.items():
+        captured = 1.0 - (gaps or {}).get(tenths, 0.0) / 1000
+        waves[f"w{tenths}"] = pwl([(0, 0.0), (STEP, 0.0), (STEP + 0.3e-6, 0.97), (STEP + time, 0.97),
+                                   (STEP + time + 1e-9, 1.0), (35e-6, 1.0), (40e-6, captured)])
+    return LEVELLED.substitute(hold=pwl(stepped_hold()), **waves)
+
+
+@pytest.mark.parametrize("gaps, worst", [
+    ({10: 15, 13: -18, 16: 5}, -18),
+    ({10: -15, 13: 18, 16: 5}, 18),
+    ({10: 5, 13: -3, 16: 12}, 12),
+    ({10: -12, 13: 3, 16: -5}, -12),
+])
+def test_acquire_gap_is_the_largest_level_with_its_sign(tmp_path, gaps, worst):
+    figures = run(tmp_path, "acquire", levelled({10: 0.5e-6, 13: 0.6e-6, 16: 0.7e-6}, gaps), wants=("time_us",))
+    assert figures["gap_mv"] == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("times, worst", [
+    ({10: 0.5e-6, 13: 0.8e-6, 16: 0.7e-6}, 0.8),
+    ({10: 0.8e-6, 13: 0.5e-6, 16: 0.7e-6}, 0.8),
+    ({10: 0.5e-6, 13: 0.7e-6, 16: 0.9e-6}, 0.9),
+    ({10: 0.9e-6, 13: 0.7e-6, 16: 0.5e-6}, 0.9),
+])
+def test_acquire_time_is_the_longest_level(tmp_path, times, worst):
+    figures = run(tmp_path, "acquire", levelled(times), wants=("time_us",))
+    assert figures["time_us"] == pytest.approx(worst, abs=0.02)
+    for tenths, time in times.items():
+        assert figures[f"time{tenths}_us"] == pytest.approx(time * 1e6, abs=0.02)
+
+
+@pytest.mark.parametrize("failing", [10, 13, 16])
+def test_acquire_level_that_never_settles_fails(tmp_path, failing):
+    # the failing level's out still moves by 6 mV over the last 10 us of its step, so it has no settled value
+    times = {10: 0.5e-6, 13: 0.6e-6, 16: 0.7e-6}
+    circuit = levelled(times)
+    drifting = pwl([(0, 0.0), (STEP, 0.0), (STEP + 0.7e-6, 1.0), (20e-6, 1.0), (29.9e-6, 1.006)])
+    circuit = re.sub(rf"^v{failing} w{failing} vss .*$", f"v{failing} w{failing} vss {drifting}", circuit, flags=re.M)
+    acquire_fails(tmp_path, circuit)
 
 
 def test_acquire_short_run_fails(tmp_path):
@@ -372,7 +494,7 @@ def test_bench_without_detector_fails(tmp_path, name):
 
 def capture_standin(errors):
     points = [(0, 0)]
-    for name, (time, peak) in READINGS.items():
+    for name, (time, peak) in sorted(READINGS.items(), key=lambda item: item[1][0]):
         value = peak + errors.get(name, 0) / 1000
         points += [(time - 3e-6, 0), (time - 2e-6, value), (time + 2e-6, value), (time + 3e-6, 0)]
     return standin(points)
