@@ -1,7 +1,7 @@
 Design review
 =============
 
-*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6, X1 to X5, L1 to L7 and, for the bandgap's plan, K1 to K8. The last section records what the SG13G2 kit's LVS extracts for MN3 in an isolated p-well. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
+*Design review of the plan* gave R1 to R9 before the detector was built, T1 to T5 after it landed and C1 to C4 after the optimiser landed, and the project's later reviews gave S1 to S4, F1 to F5, G1 to G6, X1 to X5, L1 to L7, for the bandgap's plan K1 to K8 and, for the detector's damping resistor, Z1 to Z8. The last section records what the SG13G2 kit's LVS extracts for MN3 in an isolated p-well. E1 to E8 repair the equations and their tests, and T2 was measured with them. Severity is high where a design that misses a row of the specification could be signed off or a signed-off figure is wrong, medium where a figure, check or estimate misleads the sizing or the datasheet but passes no row wrongly, and low for records, documents and use.
 
 Findings R1 to R9
 -----------------
@@ -535,6 +535,63 @@ Before the bandgap was sized, one fresh reviewer was given only the specificatio
      - low
      - The *Bandgap reference* document is corrected.
      - This file.
+
+Findings Z1 to Z8
+-----------------
+
+A 1 ns step or 1 us edges to 1.0 V left the SKY130 hold 42 to 47 mV above a slow capture, as node a recovers slowly; RZ, MP2 at eight fingers and fast-edge benches repaired it.
+
+One fresh reviewer was given only the specification, the plan and a description of that change (the damping equation, its constants, the benches' new cases and the figures of the changed layout), worked hand calculations, ran small ngspice decks of the kit's resistor and a reduced detector of its own, and gave Z1 to Z8. Figures are for the netlist extracted from the changed SKY130 layout at 3.3 V unless a row says otherwise; the edge sweep ran the project's runner with 5 ns steps, rises equal to falls and a 10 us top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 34 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Z1
+     - The capture bench gave fast edges to a 1.0 V peak only, while a 1 ns step to 1.3 V read 17.1 mV at tt, 2.9 mV inside the row, and edges of 30 ns to 3 us were never run.
+     - high
+     - x2 of the capture bench steps to 1.0, 1.3 and 1.6 V in turn. An edge sweep (1 ns, 30 ns, 100 ns, 300 ns, 1 us, 3 us and 20 us at each level and corner) read at most 2.8 mV above the 20 us edges, at 1.0 V and tt with 1 us edges (15.7 against 12.9 mV); at 1.3 V and 1.6 V every edge read within 0.4 mV of the 20 us one, and the highest reading at tt was 17.1 mV at 1.3 V for every edge of 1 us or faster.
+     - The held_error and yield_3v0 rows, and ``test_capture_fast_edges_drive_their_own_detectors``.
+   * - Z2
+     - A 1 ns fall from 1.6 V pulls node a down through MN1's gate-drain capacitance, and read +6.5 mV above a slow fall on the schematic at tt.
+     - high
+     - x2's 1.6 V step falls in 1 ns. On the extracted netlist the 1 ns fall added 0.1 to 0.2 mV at every corner (the sweep above), because the layout's node a is twice the schematic's capacitance. The SG13G2 schematic reads its fast falls in its own sign-off.
+     - The held_error row on both kits.
+   * - Z3
+     - Each of the capture bench's three detectors draws its own mismatch, so within_60mv counts three detectors a sample and the highest and lowest readings of a sample mix them.
+     - medium
+     - Kept: a sample passes only when all three do, which can only lower the count. Passes of one instance with alterparam and reset would keep the sample in sign-off but not in the project's runner, which draws anew on reset (T5). The study's short bench has no fast edge, so the study's margin is that of x1 alone; acceptance runs the full bench.
+     - The yield_3v0 row.
+   * - Z4
+     - MP2 and RZ were set after the study, so the study's margin and the 300-sample confirmation describe the trial without them, and eight fingers is the top of the study's range.
+     - medium
+     - The sizing file records the change in its repair table and the datasheet says that the confirmation ran before it. 300 fresh samples on the changed extracted netlist were run with ``minhold sim`` (see the datasheet's notes). The study's range of MP2 is left at two to eight fingers.
+     - ``test_refresh_draws_fingers_and_records_the_trial`` and ``test_origin_names_a_repair_after_the_study``.
+   * - Z5
+     - DAMPING and the 24 fF of node a's drains and wiring are constants that the study cannot trade.
+     - medium
+     - Kept: DAMPING 1.5 left 2.5 mV above the slow capture at tt and 0.79 us at ss_hot where 2.0 left 0.2 mV and 0.93 us, and every candidate's acquisition and fast edges are simulated by the study and the sign-off. The 24 fF is taken on the five-finger layout; the eight-finger layout extracts 13.3 fF of wiring on node a against 11.4 fF.
+     - ``test_recovery_against_op`` and ``test_damping_resistor_by_hand``.
+   * - Z6
+     - SG13G2 takes the 24 fF of the SKY130 layout, which its schematic does not have.
+     - medium
+     - Kept until its layout: the allowance makes its RZ larger than its schematic needs, which costs acquisition rather than overshoot. Its schematic acquires in 0.972 us at ss_hot with RZ against 0.792 us without, and its fast edges read within 0.1 mV of each other at 1.0 V (-8.8 and -8.9 mV at tt) with or without RZ, in its sign-off runs of the two sizings with the new benches.
+     - The SG13G2 rows on ``signoff/pending``.
+   * - Z7
+     - The acquire bench's 1 V check, read on the hold capacitor, compares the hold with the start that the bench itself sets.
+     - low
+     - The check reads the hold 20 us after the step against 0.1 us before it, so a hold that does not end 1 V above its start fails; out's own approach is what time_us times. No current flows in RZ before the step, so charge starts at the hold's value. Each level's overshoot is printed by its tenths of a volt.
+     - ``test_acquire_hold_that_never_steps_fails`` and ``test_acquire_step_past_limit_fails``.
+   * - Z8
+     - The plan's device table and its rule that every bench pulse rises at 50 mV/us no longer describe the detector.
+     - low
+     - The project's records say what is built: the topology, the *SKY130 layout* document, the datasheets' list of each row's inputs and this file. The CI time was measured again with the new benches.
+     - ``doc/ci_time.rst``.
 
 Isolated p-well on SG13G2
 -------------------------

@@ -20,11 +20,16 @@ The netlist is rendered from the same topology as on SKY130, with the kit's devi
    * - hold capacitor
      - cap_cmim, 1.5 fF/um^2
      - w, l, m
-   * - bias resistor
+   * - bias resistor and RZ
      - rhigh, 0.5 um wide, in segments
      - w, l
 
 Every transistor keeps within the bounds of the kit's device generators, 10 um of length and 10 um a finger, so MN2 is at most 10 um long where the SKY130 rules draw it at 20 um. MN3 has its body on its own source. In the layout release it needs an isolated p-well, nBuLay under a closed n-well ring, which the kit's LVS extracts with a body of its own (the isolated p-well probe of the *Design review* document).
+
+Damping resistor
+----------------
+
+RZ, in series with the hold capacitor, is set by the same equation as on SKY130 (see the *Detector on sky130* datasheet): 1.5 times node a's recovery at tt, 28.3 ns, over the hold capacitance, so 12.9 kOhm, 3.88 um of rhigh. The equation takes 24 fF of drains and wiring on node a from the SKY130 layout, which the SG13G2 schematic does not have, so RZ is larger than the schematic needs until the layout release measures its own. The sizing keeps MP2 at the trial's two fingers, whose fast edges left no overshoot on the schematic before RZ (a 1 ns step and 1 us edges to 1.0 V read -8.8 mV at tt, where the slow captures read down to -14.8 mV); RZ lengthens acquisition at ss_hot from 0.792 us to 0.972 us. Both figures come from sign-off runs with the fast-edge benches, on the sizing before and after RZ.
 
 Bias resistor
 -------------

@@ -34,7 +34,100 @@ At 125 C the hold node is charged by MP2, the charge transistor, through its own
      - 5.8 fA
      - 17.7 fA
 
-A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the equations' sizing, which was committed from commit f0c49e9 to commit 96cae27 and which the optimiser's sizing then replaced, run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C. The probes were not repeated on the current sizing, trial 81 of the reference run with the bias resistor on high poly, whose MP2 has five fingers in place of four and whose hold capacitor is 17 % larger. Its droop at 125 C is in the crossings above.
+A lone MP2 with its gate tied to its source and its drain at the held voltage carries the same 44.4, 5.3 and 16.0 pA. MN2 and MN3 draw no static gate current in the models, and the MIM capacitor does not leak. A 1.6 V peak droops about 30 % less than a 1.0 V one, because MP2 then has 0.24 V across it in place of 0.83 V. At 27 C and ss, 3.0 V, the current that gmin adds (5.0 fA) exceeds MP2's channel current (2.4 fA). The figures come from probe decks on the netlist extracted from the layout of the equations' sizing, which was committed from commit f0c49e9 to commit 96cae27 and which the optimiser's sizing then replaced, run by the project's runner with a 0 V source in series with every terminal on hold and MP2's currents averaged from 1 ms to 5 ms after the second pulse. The schematic names the same device, within 14 % at 125 C. The probes were not repeated on the current sizing, trial 81 of the reference run with the bias resistor on high poly and MP2 drawn again, whose MP2 has eight fingers in place of four, so about twice the off-state current, and whose hold capacitor is 17 % larger. Its droop at 125 C is in the crossings above.
+
+Fast edges and the damping resistor
+-----------------------------------
+
+MP2 charges the hold capacitor through RZ, and the pair's hold side (MN2's gate, net charge) sees the capacitor plus RZ's drop at the charging current. After a fast edge the pair therefore turns MN1 back to the pull-up current while the capacitor is still short of its value by that drop, and node a, which must rise about 0.65 V from where MP1 carries the slewing current, recovers meanwhile. The follower reads the capacitor itself. In hold no current flows in RZ, so the held value and droop do not depend on it. ``minhold size`` sets RZ so that RZ times the hold capacitance is 1.5 times node a's recovery at tt, the gates of MP1 and MP2 at the oxide's capacitance and 24 fF of drains and wiring lifted by MP4's current alone: 46.2 ns, so 29.5 kOhm, 27.69 um of high poly in two segments. With RZ, eight fingers of MP2 in place of the trial's five shorten acquisition at no cost in overshoot.
+
+The held-error row reads fast edges only at tt. Once, outside CI, the project's runner swept the edge of one pulse (rise equal to fall, a 10 us top, 5 ns time steps, out read 20 us after the fall) on the netlist extracted from this layout, at 3.3 V (3.0 V at ss_hot), in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, peak
+     - 1 ns
+     - 30 ns
+     - 100 ns
+     - 300 ns
+     - 1 us
+     - 3 us
+     - 20 us
+   * - tt, 1.0 V
+     - +15.4
+     - +15.3
+     - +15.3
+     - +15.3
+     - +15.7
+     - +14.3
+     - +12.9
+   * - tt, 1.3 V
+     - +17.1
+     - +17.1
+     - +17.1
+     - +17.1
+     - +17.1
+     - +17.0
+     - +16.7
+   * - tt, 1.6 V
+     - +14.8
+     - +14.8
+     - +14.8
+     - +14.8
+     - +14.8
+     - +14.8
+     - +14.7
+   * - ss_hot, 1.0 V
+     - +261.9
+     - +261.9
+     - +261.9
+     - +261.9
+     - +261.9
+     - +261.7
+     - +261.4
+   * - ss_hot, 1.3 V
+     - +260.4
+     - +260.4
+     - +260.4
+     - +260.4
+     - +260.4
+     - +260.4
+     - +260.3
+   * - ss_hot, 1.6 V
+     - +257.5
+     - +257.4
+     - +257.4
+     - +257.4
+     - +257.4
+     - +257.4
+     - +257.5
+   * - ff_cold, 1.0 V
+     - -137.0
+     - -137.2
+     - -137.1
+     - -137.1
+     - -136.7
+     - -139.6
+     - -141.7
+   * - ff_cold, 1.3 V
+     - -128.8
+     - -128.8
+     - -128.8
+     - -128.7
+     - -129.0
+     - -129.1
+     - -129.5
+   * - ff_cold, 1.6 V
+     - -130.6
+     - -130.6
+     - -130.6
+     - -130.6
+     - -130.6
+     - -130.7
+     - -130.8
+
+No edge reads more than 2.8 mV above the 20 us edge at any corner (1.0 V at tt, 1 us), and the highest reading at tt is +17.1 mV, a 1.3 V peak with any edge of 1 us or faster, which the capture bench's 1.3 V step holds. The 20 us edges here read higher than the capture bench's triangular pulses of the same level, because the 10 us top lets the hold creep on toward its balance. Before RZ, the extracted layout of commit c4017c2 read +53.6 mV for a 1 ns step to 1.0 V at tt.
 
 Bias resistor
 -------------

@@ -56,7 +56,7 @@ Every trial draws a point of the search space, turns it into a sizing, renders t
      - 0.6 to 1.6 times the length
      - ratio
 
-The transistors change by whole fingers of their own width, so that every one keeps a finger width that the device fits hold and the NMOS mirror keeps unit devices. MN2's width is solved by the equations for each trial, aimed at the same centre as the equations' point, and then trimmed. The trim moves the 3.3 V error by about 20 mV at either end, the width of the held-error row. A point for which the equations find no operating point is infeasible without a simulation.
+The transistors change by whole fingers of their own width, so that every one keeps a finger width that the device fits hold and the NMOS mirror keeps unit devices. MN2's width is solved by the equations for each trial, aimed at the same centre as the equations' point, and then trimmed, and RZ, the damping resistor in series with the hold capacitor, is set by its own equation from the trial's other sizes. The reference runs below searched the detector before RZ was drawn. The trim moves the 3.3 V error by about 20 mV at either end, the width of the held-error row. A point for which the equations find no operating point is infeasible without a simulation.
 
 The two objectives are the margin of the 3.0 V readings to the 60 mV limit of the yield row, in sigmas, and the larger |error| of ss_hot and ff_cold. Each Monte Carlo sample at tt and 3.0 V records its highest and its lowest reading over the peaks, and the margin is
 
@@ -133,7 +133,7 @@ The two-objective study found no trial at 5 sigma. Its best margin was 4.92 sigm
 
 Sizing alone moved the corner error little. The equations' point, trial 0 of each study, read 254.6 mV in the study, the accepted point 260.8 mV, and the least of any feasible trial of the two-objective study 239.4 mV, against the row's 60 mV. To first order the coefficient does not move with the sizes. At the balance MN2's overdrive equals MN3's VGS, so the two overdrives differ by VTN3 at any size, and the error rises with falling mobility in proportion to VTN3 and with VTN3's own fall. The levers of the Temperature section of the plan, bias currents of chosen temperature coefficient and a drop in series with the follower, remain, and the *Corner study* document measures and maps them.
 
-The accepted sizing is trial 81. Against the equations' point it has a 26 % shorter bias resistor (431.9 um), MN4 with 8 fingers and MN6 with 18 against MN5's 10, MN3 with 6 fingers against 3, MP2 with 5 fingers (k = 5), a 17 % larger hold capacitor and MN2 at 2.70 um. Its layout is 9494 um2, against 8388 um2 for the equations' point. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. ``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice`` on commit b4fe948 gave 300 passes on the extracted netlist, the highest readings at a mean of -22.4 mV and a sigma of 5.46 mV and the lowest at -34.4 mV and 5.27 mV, so a margin of 4.86 sigma, against 4.77 sigma on the schematic. The same command on the extracted netlist of trial 65 (commit 0de9b2e) gave 5.16 sigma, but that design gives no acquisition value at ff_cold. signoff run passed on commit b4fe948 with a held error of +13.4 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.621 us (ss_hot), droop of up to 0.037 mV/ms and a supply current of up to 25.2 uA (ff_cold, 3.6 V). The stretch corner row reads +257.8 mV at ss_hot and -152.6 mV at ff_cold there, with the high poly's temperature coefficient applied.
+The accepted sizing is trial 81. Against the equations' point it has a 26 % shorter bias resistor (431.9 um), MN4 with 8 fingers and MN6 with 18 against MN5's 10, MN3 with 6 fingers against 3, MP2 with 5 fingers (k = 5), a 17 % larger hold capacitor and MN2 at 2.70 um. Its layout is 9494 um2, against 8388 um2 for the equations' point. After acceptance, ``minhold characterise`` fitted the new transistor widths and ``minhold size detector --kit sky130 --refresh`` wrote the sizing's point again from those fits, as ``make reference`` does. ``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice`` on commit b4fe948 gave 300 passes on the extracted netlist, the highest readings at a mean of -22.4 mV and a sigma of 5.46 mV and the lowest at -34.4 mV and 5.27 mV, so a margin of 4.86 sigma, against 4.77 sigma on the schematic. The same command on the extracted netlist of trial 65 (commit 0de9b2e) gave 5.16 sigma, but that design gives no acquisition value at ff_cold. signoff run passed on commit b4fe948 with a held error of +13.4 mV, a 3.0 V yield of 100 of 100, acquisition of up to 0.621 us (ss_hot), droop of up to 0.037 mV/ms and a supply current of up to 25.2 uA (ff_cold, 3.6 V). The stretch corner row reads +257.8 mV at ss_hot and -152.6 mV at ff_cold there, with the high poly's temperature coefficient applied. The committed sizing has since drawn MP2 with 8 fingers and added RZ, and the *Detector on sky130* datasheet gives its figures.
 
 SG13G2
 ------

@@ -3,7 +3,9 @@ from pathlib import Path
 
 from . import kits, ngspice, sizing
 
-READINGS = ("error_first", "error_last", "error_step", "error_edge")
+# the capture bench's readings of pulses at the slope, whose centre the sizing aims, and of its fast edges
+READINGS = ("error_first", "error_last", "error_step")
+EDGES = ("error_edge",)
 
 
 def body(block, name, circuit):
@@ -22,6 +24,15 @@ def readings_centre(figures, where):
     if not all(math.isfinite(value) for value in found.values()):
         raise ngspice.RunError(f"deck {where}: a capture reading is not a finite number")
     return (max(found.values()) + min(found.values())) / 2, found
+
+
+def every_reading(figures, where):
+    """{name: value} of every capture reading (mV), the fast edges' with those of the pulses at the slope."""
+    _, found = readings_centre(figures, where)
+    edges = {name: value for name, value in figures.items() if name.startswith(EDGES)}
+    if not all(math.isfinite(value) for value in edges.values()):
+        raise ngspice.RunError(f"deck {where}: a capture reading is not a finite number")
+    return dict(found, **edges)
 
 
 def read_netlist(path):

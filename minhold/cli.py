@@ -70,7 +70,11 @@ def main(argv=None):
     command.add_argument("--calibrate", metavar="NETLIST",
                          help="netlist of the committed sizing, such as the extracted one, to measure the lag of node a on")
     command.add_argument("--refresh", action="store_true",
-                         help="keep the committed optimised sizes and rewrite their point from the current fits")
+                         help="keep the committed optimised sizes, set the ones that the equations derive from them, "
+                              "such as RZ, and rewrite their point from the current fits")
+    command.add_argument("--fingers", action="append", metavar="NAME=COUNT",
+                         help="with --refresh, draw a transistor with COUNT fingers of its own width, recorded beside "
+                              "the trial's count")
     command.add_argument("--replace-optimised", action="store_true",
                          help="replace an optimised sizing by the equations' own, which is refused without it")
     command.add_argument("--jobs", type=jobs, metavar="N", help=JOBS_HELP)
@@ -205,6 +209,17 @@ def temperature_split(terms, coefficient, bias_coefficient):
     return lines + [f"  {name:24} {value:+.3f} mV/K" for name, value in terms.items()]
 
 
+def fingers_of(settings):
+    """{transistor: finger count} of --fingers NAME=COUNT settings; a garbled one raises SizingError."""
+    found = {}
+    for setting in settings or ():
+        name, _, count = setting.partition("=")
+        if not name or not count.isdigit() or int(count) < 1:
+            raise sizing.SizingError(f"--fingers {setting!r}: give a transistor and a finger count, such as MP2=8")
+        found[name] = int(count)
+    return found
+
+
 def _size(arguments):
     if arguments.block == "bandgap":
         return _size_bandgap(arguments)
@@ -214,9 +229,13 @@ def _size(arguments):
     if arguments.refresh:
         if arguments.calibrate:
             raise sizing.SizingError("--refresh keeps the sizes, so --calibrate has nothing to aim")
-        command = f"minhold size {arguments.block} --kit {kit.name} --refresh"
-        print(f"wrote {optimise.refresh(blocks.get(arguments.block), kit, fits, resistors, command)}")
+        fingers = fingers_of(arguments.fingers)
+        command = f"minhold size {arguments.block} --kit {kit.name} --refresh" + "".join(
+            f" --fingers {name}={count}" for name, count in fingers.items())
+        print(f"wrote {optimise.refresh(blocks.get(arguments.block), kit, fits, resistors, command, fingers)}")
         return 0
+    if arguments.fingers:
+        raise sizing.SizingError("--fingers changes an optimised sizing, so it goes with --refresh")
     coefficients = {generic: kit.mismatch_coefficient(generic) for generic in ("nmos", "pmos", "hires")}
     command = f"minhold size {arguments.block} --kit {kit.name}"
     path = sizing.path_of(arguments.block, kit.name)
@@ -277,8 +296,9 @@ def _size(arguments):
 
 def _size_bandgap(arguments):
     kit = kits.get(arguments.kit)
-    if arguments.calibrate or arguments.refresh:
-        raise sizing.SizingError("the bandgap is sized from its equations alone, without --calibrate or --refresh")
+    if arguments.calibrate or arguments.refresh or arguments.fingers:
+        raise sizing.SizingError("the bandgap is sized from its equations alone, without --calibrate, --refresh or "
+                                 "--fingers")
     command = f"minhold size bandgap --kit {kit.name}"
     block = blocks.get("bandgap")
     found = block.equations_point(kit)

@@ -74,6 +74,11 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
         lines += [f"   * - {row.get('about', row['name'])}", f"     - {limit} {value['unit']}".rstrip(),
                   f"     - {value['where']}", f"     - {float(value['value']):.4g} {value['unit']}".rstrip(),
                   f"     - {value['netlist']}"]
+    inputs = getattr(described, "INPUTS", {})
+    named = [row for row in dict.fromkeys(value["row"] for value in values) if row in inputs]
+    if named:
+        lines += ["", "The rows' benches apply these inputs, with 2 pF on out:", ""]
+        lines += [f"- {rows[row].get('about', row)}: {inputs[row]}." for row in named]
     stretch = [note for note in report["checks"]["spec"].get("notes", []) if note.startswith("stretch row")]
     if stretch:
         lines += ["", "Stretch rows gate nothing. The run printed:", ""] + [f"- {note}" for note in stretch]

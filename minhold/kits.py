@@ -11,7 +11,7 @@ class KitError(ValueError):
 @dataclass(frozen=True)
 class Device:
     """A kit device: its model, its instance fields with the sizing's values in um, and its size limits; a resistor
-    has its drawn width (um) and a capacitor its density (F/um^2)."""
+    has its drawn width (um), a capacitor its density (F/um^2) and a PMOS its gate oxide's capacitance (F/um^2)."""
 
     model: str
     fields: str
@@ -147,8 +147,9 @@ SKY130 = Kit(
     devices={
         "nmos": Device("sky130_fd_pr__nfet_g5v0d10v5", "w={w:g} l={l:g} nf={nf:d}", "mos",
                        {"l": (0.5, 20.0), "finger": (0.42, 100.0)}),
+        # 3.9 epsilon0 over the card's toxe of 11.75 nm
         "pmos": Device("sky130_fd_pr__pfet_g5v0d10v5", "w={w:g} l={l:g} nf={nf:d}", "mos",
-                       {"l": (0.5, 20.0), "finger": (0.42, 100.0)}),
+                       {"l": (0.5, 20.0), "finger": (0.42, 100.0)}, density=2.939e-15),
         "mim": Device("sky130_fd_pr__cap_mim_m3_1", "w={w:g} l={l:g} m={m:d}", "cap",
                       {"l": (2.0, 30.0), "w": (2.0, 30.0)}, density=2e-15),
         "hires": Device("sky130_fd_pr__res_high_po_0p35", "l={l:g}", "res",
@@ -174,8 +175,9 @@ SG13G2 = Kit(
         # the bounds of the kit's own device generators (sg13g2_tech.json)
         "nmos": Device("sg13_hv_nmos", "w={w:g}u l={l:g}u ng={nf:d}", "mos",
                        {"l": (0.45, 10.0), "finger": (0.3, 10.0)}),
+        # 3.9 epsilon0 over the card's toxo of 6.945 nm
         "pmos": Device("sg13_hv_pmos", "w={w:g}u l={l:g}u ng={nf:d}", "mos",
-                       {"l": (0.4, 10.0), "finger": (0.3, 10.0)}),
+                       {"l": (0.4, 10.0), "finger": (0.3, 10.0)}, density=4.972e-15),
         "mim": Device("cap_cmim", "w={w:g}u l={l:g}u m={m:d}", "cap",
                       {"l": (1.14, 30.0), "w": (1.14, 30.0)}, density=1.5e-15),
         "hires": Device("rhigh", "w=0.5u l={l:g}u", "res", {"segment": (0.96, 200.0)}, width=0.5),

@@ -70,13 +70,13 @@ def normal_yield(values, limit):
 
 def sample_worst(figures, where):
     """Worst capture reading of one sample (mV), from every reading that the bench prints."""
-    _, found = benches.readings_centre(figures, where)
+    found = benches.every_reading(figures, where)
     return worst(found.values())
 
 
 def sample_extremes(figures, where):
     """(highest, lowest) capture reading of one sample (mV), from every reading that the bench prints."""
-    _, found = benches.readings_centre(figures, where)
+    found = benches.every_reading(figures, where)
     return max(found.values()), min(found.values())
 
 

@@ -433,11 +433,13 @@ class Study:
     kit: str
 
 
-def refresh(block, kit, fits, resistors, command):
-    """Rewrites the point of the committed optimised sizing from the current fits and area estimate, sizes and
-    record unchanged, as after minhold characterise has fitted its transistors at their own widths."""
+def refresh(block, kit, fits, resistors, command, fingers=None):
+    """Rewrites the point of the committed optimised sizing from the current fits and area estimate, and the sizes
+    that the block derives from the others, record unchanged, as after minhold characterise has fitted its
+    transistors at their own widths; fingers, a {transistor: count} table, first draws those transistors with that
+    many fingers of their own width, and the sizing file records the change beside the trial's own count."""
     path = sizing.path_of(block.NAME, kit.name)
-    data = sizing.load(path, block.NAME)
+    data = sizing.load(path, block.NAME, getattr(block, "DERIVED", ()))
     if not data.get("optimiser"):
         raise OptimiseError(f"{sizing.shown(path)} holds no optimised sizing; run minhold size {block.NAME} --kit "
                             f"{kit.name} to size it again")
@@ -445,8 +447,26 @@ def refresh(block, kit, fits, resistors, command):
     offsets = {name: old.get(name) for name in block.OFFSETS}
     if not all(sizing.is_number(value) for value in [*offsets.values(), old.get("target_mv")]):
         raise OptimiseError(f"{sizing.shown(path)}: the point has no offsets or aim to keep")
-    data["point"] = block.point_of(data["devices"], fits, resistors, offsets, old["target_mv"])
+    sizes = {name: dict(size) for name, size in data["devices"].items()}
     header = [line for line in sizing.header(path) if not line.startswith("point refreshed by")]
+    repair = dict(data.get("repair", {}))
+    if fingers:
+        for name, count in fingers.items():
+            if "nf" not in sizes.get(name, {}):
+                raise OptimiseError(f"{sizing.shown(path)}: {name} is no transistor of the sizing")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise OptimiseError(f"{name}: {count!r} is not a finger count")
+            repair.setdefault(f"{name}_trial_fingers", sizes[name]["nf"])
+            finger = sizes[name]["w"] / sizes[name]["nf"]
+            sizes[name] = {"w": round(finger * count, 4), "l": sizes[name]["l"], "nf": count}
+            repair[f"{name}_fingers"] = count
+    derived = block.derived(sizes, fits, resistors) if hasattr(block, "derived") else sizes
+    changed = [name for name in derived if derived[name] != sizes.get(name)]
+    if fingers or changed:
+        data["repair"] = dict(repair, derived=", ".join(getattr(block, "DERIVED", ())), command=command)
+    sizes = derived
+    data["devices"] = sizes
+    data["point"] = block.point_of(sizes, fits, resistors, offsets, old["target_mv"])
     data["header"] = header + [f"point refreshed by `{command}` from designs/fits/{kit.stem}.toml"]
     return sizing.replace(path, data)
 
@@ -551,6 +571,7 @@ def summary(run, chosen, result):
             "confirmed_passes": result.passes, "confirmed_samples": result.count, "wilson_low": round(low, 4),
             "wilson_high": round(high, 4), "confirmation_seeds": f"{seeds[0]} to {seeds[-1]}",
             "confirmation_bench": f"{run.block.CONFIRM_BENCH}, {confirmed_on(run.kit)}, tt, 3.0 V",
+            **({"derived": ", ".join(run.block.DERIVED)} if getattr(run.block, "DERIVED", ()) else {}),
             **({} if result.margin_or_none is None else {"confirmed_margin_z": round(result.margin, 4)})}
 
 

@@ -81,8 +81,9 @@ def header(path):
     return found
 
 
-def load(path, block=None):
-    """Read a sizing file and check it against the topology and the kit's device limits."""
+def load(path, block=None, derived=()):
+    """Read a sizing file and check it against the topology and the kit's device limits; the devices named in derived,
+    which the equations set from the others, may be missing."""
     path = Path(path)
     hint = ""
     known = kits.named(path.stem)
@@ -96,7 +97,8 @@ def load(path, block=None):
         raise SizingError(f"{path}: sizes block {data['block']!r}, not {block!r}")
     kit = kits.get(data["kit"])
     devices = data["devices"]
-    wanted = instances(data["block"])
+    wanted = {name: generic for name, generic in instances(data["block"]).items()
+              if name in devices or name not in derived}
     missing = [name for name in wanted if name not in devices]
     extra = [name for name in devices if name not in wanted]
     if missing or extra:
@@ -137,7 +139,7 @@ def dump(data):
     lines = [f"# {line}" for line in data.get("header", [])]
     for key in ("block", "kit", "command"):
         lines.append(f"{key} = {_value(data[key])}")
-    for table in ("point", "reference", "optimiser"):
+    for table in ("point", "reference", "optimiser", "repair"):
         if data.get(table):
             lines += ["", f"[{table}]"] + [f"{key} = {_value(value)}" for key, value in data[table].items()]
     lines += ["", "[devices]"]

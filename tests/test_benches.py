@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 from string import Template
@@ -504,12 +505,31 @@ def capture_standin(errors):
     ({"first10": 12, "step1325": -4}, 4.0),
     ({"first10": -4, "step1325": 12}, 4.0),
     ({"last16": -30, "first13": -2}, -15.0),
+    ({"first10": 12, "step1325": -4, "edge1n": 30, "edge1u": -30}, 4.0),
 ])
 def test_capture_centre_is_the_middle_of_the_readings(tmp_path, errors, centre):
+    # the sizing aims the pulses at the slope, so the fast edges stay out of the centre
     from minhold.blocks.detector import balance
     found, readings = balance.capture_centre(capture_standin(errors), "sky130", tmp_path)
     assert found == pytest.approx(centre, abs=0.01)
-    assert len(readings) == len(READINGS)
+    assert len(readings) == len([name for name in READINGS if not name.startswith("edge")])
+
+
+@pytest.mark.parametrize("edges, extremes", [({"edge1n": 30, "edge1n16": -25}, (30, -25)),
+                                             ({"edge1n": -25, "edge1n16": 30}, (30, -25)),
+                                             ({}, (12, -4))])
+def test_every_reading_takes_the_fast_edges(tmp_path, edges, extremes):
+    from minhold import benches, montecarlo
+    figures = capture(tmp_path, dict(edges, first10=12, step1325=-4))
+    found = benches.every_reading(figures, "capture")
+    assert len(found) == len(READINGS)
+    assert montecarlo.sample_extremes(figures, "capture") == pytest.approx(extremes, abs=0.01)
+
+
+def test_every_reading_refuses_a_garbled_edge():
+    from minhold import benches
+    with pytest.raises(ngspice.RunError, match="not a finite number"):
+        benches.every_reading({"error_first10": 1.0, "error_last10": 2.0, "error_edge1n": math.nan}, "capture")
 
 
 def test_capture_centre_refuses_a_missing_or_broken_netlist(tmp_path):

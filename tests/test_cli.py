@@ -139,6 +139,17 @@ def test_one_sample_gives_no_normal_fit(tmp_path, capsys):
     assert "2 samples or more" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("setting", ["MP2", "MP2=", "=8", "MP2=x", "MP2=0", "MP2=-1"])
+def test_refresh_refuses_a_garbled_finger_setting(setting, capsys):
+    assert cli.main(["size", "detector", "--kit", "sky130", "--refresh", "--fingers", setting]) == 2
+    assert "--fingers" in capsys.readouterr().err
+
+
+def test_fingers_go_with_refresh(capsys):
+    assert cli.main(["size", "detector", "--kit", "sky130", "--fingers", "MP2=8"]) == 2
+    assert "goes with --refresh" in capsys.readouterr().err
+
+
 def test_refresh_has_nothing_to_calibrate(capsys):
     assert cli.main(["size", "detector", "--kit", "sky130", "--refresh", "--calibrate", "build/extracted/detector.spice"]) == 2
     assert "--refresh keeps the sizes" in capsys.readouterr().err

@@ -157,6 +157,23 @@ def test_datasheet_holds_the_crossings_and_the_notes(tmp_path):
         datasheet.render("detector", "sky130", tmp_path, LIMITS, crossing_file(tmp_path), CONFIG, tmp_path / "no.rst")
 
 
+def test_datasheet_names_the_inputs_of_its_rows(tmp_path):
+    notes = signoff_run(tmp_path)
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nheld_error,tt,13.4,mV,layout\nyield_3v0,tt vdd=3.0,1,,layout\n"
+        "acquisition,tt,0.29,us,layout\nacquisition,ss_hot,0.62,us,layout\n"
+        "droop,tt temp=27 vpeak=1.0 vrest=0,0.008,mV/ms,layout\n")
+    text = datasheet.render("detector", "sky130", tmp_path, LIMITS, crossing_file(tmp_path), CONFIG, notes)
+    inputs = blocks.get("detector").INPUTS
+    # each row of the run that the block describes, once, in the order of the table, after the table
+    lines = [line for line in text.split("\n") if line.startswith("- ") and ": " in line and "stretch row" not in line]
+    assert lines == [f"- Held-output error, Vout minus peak, peaks 1.0 to 1.6 V: {inputs['held_error']}.",
+                     f"- Monte Carlo yield, error within 60 mV, typical, 3.0 V: {inputs['yield_3v0']}.",
+                     f"- Acquisition to within 20 mV, 1 V step into the hold capacitor: {inputs['acquisition']}."]
+    assert text.index("with 2 pF on out") > text.index("Specification\n-------------")
+    assert "1 ns step" in inputs["held_error"] and "1.0, 1.3 and 1.6 V" in inputs["acquisition"]
+
+
 STANDIN_ROWS = """
 [[spec]]
 name = "standin_floor"
@@ -205,6 +222,33 @@ def test_origin_names_the_equations_or_the_study():
     assert "trial 41 of the optimiser's study detector_sky130_both_seed1_samples32" in text
     assert "297 of 300 fresh samples on its extracted netlist" in text and "Wilson 0.971 to 0.997" in text
     assert "group 2 of the acceptance order, with a margin of 6.21 sigma" in text
+
+
+REPAIR = {"MP2_trial_fingers": 5, "MP2_fingers": 8, "derived": "RZ",
+          "command": "minhold size detector --kit sky130 --refresh --fingers MP2=8"}
+
+
+def test_origin_names_a_repair_after_the_study():
+    origin = blocks.get("detector").origin
+    text = origin({"optimiser": RECORD, "repair": REPAIR})
+    assert "drew MP2 with 8 fingers in place of the trial's 5" in text
+    assert "set RZ, which the study did not have, from the equations" in text
+    assert "confirmation above ran on the trial before that change" in text
+    # a study whose candidates had RZ already leaves only the finger change
+    text = origin({"optimiser": dict(RECORD, derived="RZ"), "repair": REPAIR})
+    assert "MP2 with 8 fingers" in text and "which the study did not have" not in text
+    # and one whose fingers came back to the trial's says nothing
+    assert "After the study" not in origin({"optimiser": dict(RECORD, derived="RZ"),
+                                            "repair": dict(REPAIR, MP2_trial_fingers=8)})
+    assert "After the study" not in origin({"optimiser": RECORD})
+
+
+@pytest.mark.parametrize("change", [{"MP2_fingers": None}, {"MP2_fingers": "eight"}, {"derived": None},
+                                    {"command": None}])
+def test_origin_refuses_a_garbled_repair(change):
+    repair = {key: value for key, value in {**REPAIR, **change}.items() if value is not None}
+    with pytest.raises(ValueError, match="repair table is garbled"):
+        blocks.get("detector").origin({"optimiser": RECORD, "repair": repair})
 
 
 @pytest.mark.parametrize("change", [{"trial": None}, {"wilson_low": "low"}, {"margin_z": "six"},

@@ -249,7 +249,8 @@ def test_acquisition_estimate_against_bench(sized, tmp_path):
     data, fits, resistors = sized
     sizes = data["devices"]
     estimate, _ = equations.settling(sizes, equations.models(fits, sizes, "ss_hot"),
-                                    equations.resistance_at(sizes, resistors, "ss_hot"), 3.0, KIT)
+                                    equations.resistance_at(sizes, resistors, "ss_hot"), 3.0, KIT,
+                                    equations.damping_at(sizes, resistors, "ss_hot"))
     found = ngspice.run([ngspice.Deck("acquire", netlist.render("detector", data) + bench("acquire"), corner("ss_hot"))],
                         tmp_path)[0]
     assert 0.75 < estimate * 1e6 / found["time_us"] < 1.33
@@ -265,6 +266,84 @@ def test_supply_estimate_against_bench(sized, tmp_path):
 
     # the pull-up branch adds 2.5 %, so 1.5 % tells a current counted twice
     assert estimate * 1e6 == pytest.approx(found["idd_ua"], rel=0.015)
+
+
+def test_settling_slows_with_damping(sized):
+    # RZ's drop turns the pair over early, so the hold comes in later, and more so for a larger RZ
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    model, resistance = equations.models(fits, sizes, "ss_hot"), equations.resistance_at(sizes, resistors, "ss_hot")
+    times = [equations.settling(sizes, model, resistance, 3.0, KIT, ohms)[0] for ohms in (0.0, 20e3, 40e3)]
+    assert times[0] < times[1] < times[2]
+
+
+# node a's recovery and the damping resistor
+
+def slewing_deck(data, name):
+    """The schematic at tt with the input at 1.0 V and MN2's gate pinned at 0.3 V, so that MN1 takes the whole tail
+    and MP1 carries it less the pull-up, as while the hold slews; prints node a and the gate capacitance of MP1 and
+    MP2."""
+    device = "@m.x1.x{0}.msky130_fd_pr__pfet_g5v0d10v5"
+    prints = "\n".join(f"let c_{probe} = {device.format(probe)}[cgg]\nlet i_{probe} = {device.format(probe)}[id]\n"
+                       f"print c_{probe} i_{probe}" for probe in ("mp1", "mp2"))
+    body = f"""
+vdd vdd 0 3.3
+vin in 0 1.0
+x1 vdd 0 in out detector
+vcharge x1.charge 0 0.3
+.control
+op
+let node_a = v(x1.a)
+print node_a
+{prints}
+.endc
+"""
+    return ngspice.Deck(name, netlist.render("detector", data) + body, corner=corner("tt"),
+                        wants=("node_a", "c_mp1", "c_mp2", "i_mp1"))
+
+
+def test_recovery_against_op(sized, tmp_path):
+    data, fits, resistors = sized
+    sizes, model, resistance = at_corner(sized, "tt")
+    found = equations.recovery(sizes, model, resistance, 3.3, KIT)
+    point = equations.operating_point(sizes, model, resistance, 3.3, equations.PEAKS[0])
+    figures = ngspice.run([slewing_deck(data, "slewing")], tmp_path)[0]
+
+    # MP1 carries the tail less the pull-up, within 10 %, because MN4 has less drain voltage while MN1 takes the
+    # whole tail than at the balance, and node a starts its rise where MP1 carries it, within 15 mV
+    assert abs(figures["i_mp1"]) == pytest.approx(point.ib - point.ipu, rel=0.1)
+    assert found.rise == pytest.approx(point.node_a - figures["node_a"], abs=0.015)
+
+    # the oxide's capacitance over the gates against the model card's: in saturation a gate carries between 0.4 and
+    # 1.0 of it, so a density off by 2 lies outside
+    gates = kits.get(KIT).device("pmos").density * sum(sizes[name]["w"] * sizes[name]["l"] for name in ("MP1", "MP2"))
+    assert 0.4 < (figures["c_mp1"] + figures["c_mp2"]) / gates < 1.0
+    assert found.capacitance == pytest.approx(gates + equations.NODE_A_OTHER)
+    assert found.current == pytest.approx(point.ipu)
+
+
+def test_damping_resistor_by_hand(sized):
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    found = equations.recovery(*at_corner(sized, "tt"), 3.3, KIT)
+    capacitance = 2e-15 * sizes["C"]["w"] * sizes["C"]["l"] * sizes["C"]["m"]
+    wanted = equations.DAMPING * found.capacitance * found.rise / found.current / capacitance
+
+    # the drawn RZ at tt, its segments folded on the 5 nm grid, within 0.1 %
+    drawn = equations.resistance_at(dict(sizes, R=sizes["RZ"]), resistors, "tt")
+    assert drawn == pytest.approx(wanted, rel=1e-3)
+    assert equations.damping_resistor(sizes, fits, resistors) == sizes["RZ"]
+
+
+@pytest.mark.parametrize("name, scale", [("MP2", 2.0), ("C", 0.5)])
+def test_damping_follows_node_a_and_the_hold(sized, name, scale):
+    # a wider MP2 loads node a, and a smaller hold capacitor needs a larger RZ for the same lead
+    data, fits, resistors = sized
+    sizes = data["devices"]
+    base = equations.damping_ohms(sizes, fits, resistors)
+    key = "w" if name == "MP2" else "m"
+    changed = dict(sizes, **{name: dict(sizes[name], **{key: sizes[name][key] * scale})})
+    assert equations.damping_ohms(changed, fits, resistors) > base
 
 
 @pytest.mark.parametrize("at", ["tt", "ff_cold", "ss_cold"])
@@ -286,7 +365,7 @@ def test_charge_budget_against_simulation(sized, tmp_path, at):
     sizes = data["devices"]
     model = equations.models(fits, sizes, at)
     budget, point = equations.charge_budget(sizes, model, equations.resistance_at(sizes, resistors, at),
-                                           equations.CORNERS[at][1], KIT)
+                                           equations.CORNERS[at][1], KIT, equations.damping_at(sizes, resistors, at))
 
     # hold pinned at 0 V by a source, whose current is the charge MP2 delivers while the pulse rises
     rise = 1.0 / equations.SLOPE
@@ -318,7 +397,7 @@ def test_window_refuses_a_nan(field):
 
 
 GOOD = {"headroom_ff_cold_mv": 100.0, "charge_budget_ff_cold": 10.0, "headroom_ss_cold_mv": 50.0,
-        "charge_budget_ss_cold": 5.0, "acquisition_ss_hot_us": 0.3, "supply_ff_cold_ua": 16.0}
+        "charge_budget_ss_cold": 5.0, "acquisition_ss_hot_us": 0.3, "supply_ff_cold_ua": 16.0, "recovery_tt_ns": 40.0}
 
 
 @pytest.mark.parametrize("name, inside, outside", [
@@ -398,10 +477,10 @@ def test_settling_that_never_ends_is_refused(sized):
     with pytest.raises(equations.DesignError, match="does not settle"):
         equations.settling(sizes, model, resistance, 3.3, KIT, limit=0.5 * time)
 
-    # a hold capacitor 100 times larger needs far more than the default 20 us
-    large = dict(sizes, C=dict(sizes["C"], m=sizes["C"]["m"] * 100))
+    # a hold capacitor 400 times larger needs far more than the default 20 us, in steps of 20 ns to keep the test short
+    large = dict(sizes, C=dict(sizes["C"], m=sizes["C"]["m"] * 400))
     with pytest.raises(equations.DesignError, match="does not settle in 20 us"):
-        equations.settling(large, model, resistance, 3.3, KIT)
+        equations.settling(large, model, resistance, 3.3, KIT, step=20e-9)
 
 
 def test_bisection_without_a_solution_is_refused():

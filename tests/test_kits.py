@@ -18,7 +18,7 @@ def rendered(kit):
 # units of one device of each kind, as the kit's models read them
 @pytest.mark.parametrize("name, line", [
     ("XMN4", "XMN4 tail bias vss vss sg13_hv_nmos w={w:g}u l={l:g}u ng={nf:d}"),
-    ("XMP2", "XMP2 hold a vdd vdd sg13_hv_pmos w={w:g}u l={l:g}u ng={nf:d}"),
+    ("XMP2", "XMP2 charge a vdd vdd sg13_hv_pmos w={w:g}u l={l:g}u ng={nf:d}"),
     ("XC", "XC hold vss cap_cmim w={w:g}u l={l:g}u m={m:d}"),
 ])
 def test_sg13g2_units(name, line):
@@ -30,7 +30,7 @@ def test_sg13g2_units(name, line):
 
 def test_sg13g2_resistor_segments():
     sizes = sizing.load(sizing.path_of("detector", SG13G2.name), "detector")["devices"]["R"]
-    lines = [line.split() for line in rendered(SG13G2.name).split("\n") if line.startswith("XR")]
+    lines = [line.split() for line in rendered(SG13G2.name).split("\n") if line.startswith("XR_") or line.startswith("XR ")]
     assert len(lines) == sizes["segments"]
     assert all(words[4:] == ["rhigh", "w=0.5u", f"l={netlist.segment_length(sizes):g}u"] for words in lines)
     assert lines[0][1] == "vdd" and lines[-1][2] == "bias" and all(words[3] == "vss" for words in lines)

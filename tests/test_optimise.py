@@ -14,6 +14,7 @@ import optuna
 import pytest
 
 from minhold import blocks, devices, kits, montecarlo, optimise, sizing, spec
+from minhold.blocks.detector import equations
 
 KIT = kits.get("sky130")
 DETECTOR = blocks.get("detector")
@@ -504,7 +505,8 @@ def test_extracted_check_draws_and_extracts_the_candidate(candidate_runs, tmp_pa
     found, circuit = optimise.extracted(DETECTOR, committed_sizes(), "sky130", folder, workers=1, progress=None)
     assert all(value <= 0 for value in found.values())
     assert (folder / "gds" / "detector.gds").exists() and circuit == (folder / "extracted" / "detector.spice").read_text()
-    assert circuit.count("sky130_fd_pr__res_high_po_0p35") == committed_sizes()["R"]["segments"]
+    assert circuit.count("sky130_fd_pr__res_high_po_0p35") == sum(committed_sizes()[name]["segments"]
+                                                                  for name in ("R", "RZ"))
 
 
 def test_extracted_check_refuses_a_measure_without_a_value(candidate_runs):
@@ -768,6 +770,33 @@ def test_refresh_keeps_sizes_and_record(sizing_copy, fitted):
     lines = sizing.header(sizing_copy)
     assert lines[0].startswith("written by `minhold reference detector")
     assert sum(line.startswith("point refreshed by") for line in lines) == 1
+
+
+def test_refresh_draws_fingers_and_records_the_trial(sizing_copy, fitted):
+    before = sizing.load(sizing_copy, "detector")
+    trial = before["devices"]["MP2"]["nf"]
+    for count in (trial + 1, trial - 1):
+        optimise.refresh(DETECTOR, KIT, *fitted, f"minhold size detector --kit sky130 --refresh --fingers MP2={count}",
+                         {"MP2": count})
+    after = sizing.load(sizing_copy, "detector")
+    finger = before["devices"]["MP2"]["w"] / trial
+    assert after["devices"]["MP2"] == {"w": pytest.approx(finger * (trial - 1)), "l": before["devices"]["MP2"]["l"],
+                                       "nf": trial - 1}
+    # the trial's own count is kept from the first change, and RZ follows the new MP2
+    assert after["repair"]["MP2_trial_fingers"] == before.get("repair", {}).get("MP2_trial_fingers", trial)
+    assert after["repair"]["MP2_fingers"] == trial - 1
+    assert after["repair"]["command"].endswith(f"--fingers MP2={trial - 1}")
+    assert after["devices"]["RZ"] == equations.damping_resistor(after["devices"], *fitted)
+    assert after["optimiser"] == before["optimiser"]
+
+
+@pytest.mark.parametrize("fingers, message", [({"C": 2}, "no transistor"), ({"MP2": 0}, "not a finger count"),
+                                              ({"MP2": 2.5}, "not a finger count"), ({"nokit": 2}, "no transistor")])
+def test_refresh_refuses_a_garbled_finger_count(sizing_copy, fitted, fingers, message):
+    text = sizing_copy.read_text()
+    with pytest.raises(optimise.OptimiseError, match=message):
+        optimise.refresh(DETECTOR, KIT, *fitted, "minhold size detector --kit sky130 --refresh", fingers)
+    assert sizing_copy.read_text() == text
 
 
 def test_refresh_refuses_an_equations_sizing(sizing_copy, fitted):

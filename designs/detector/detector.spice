@@ -4,11 +4,14 @@
 * core: the pair, the charge mirror, the hold capacitor, the follower and the pull-up of node a, with the gates of
 * the tail, the pull-up's mirror and the follower's sink as ports; src is the follower's source, which a series
 * drop may separate from out
+* MP2 charges the hold capacitor through RZ, and the pair's hold side sees the capacitor plus RZ's drop, so the pair
+* turns MN1 off while node a still recovers; the follower reads the capacitor itself
 .subckt detector_core vdd vss in out src tail_bias pull_up_bias follower_bias
 XMN1 a in tail vss nmos {MN1}
-XMN2 vdd hold tail vss nmos {MN2}
+XMN2 vdd charge tail vss nmos {MN2}
 XMP1 a a vdd vdd pmos {MP1}
-XMP2 hold a vdd vdd pmos {MP2}
+XMP2 charge a vdd vdd pmos {MP2}
+XRZ charge hold vss hires {RZ}
 XC hold vss mim {C}
 XMN3 vdd hold src src nmos {MN3}
 XMN4 tail tail_bias vss vss nmos {MN4}

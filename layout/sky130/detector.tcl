@@ -2,18 +2,19 @@ set generated 0
 set grid 0.005
 set pitch 0.7
 set wide {vdd 0.6 vss 0.6}
-set order {vss hold in a tail bias pb out vdd}
+set order {vss hold in a charge tail bias pb out vdd}
 set ports {vdd vss in out}
 # nets kept short and spaced, and the widest fold of a device on one
-set quiet {a tail}
+set quiet {a tail charge}
 set reach 10.0
 
 # blocks on a quiet net, placed side by side in this order
-set joined {{pmos pair}}
+set joined {{pmos pair damping}}
 
 # placement blocks, matched devices side by side in one
 set blocks {
-    resistor {kind psub devices R}
+    bias {kind res devices R}
+    damping {kind res devices RZ}
     pmos {kind nwell devices {MP3 MP4 MP1 MP2}}
     mirror {kind psub devices {MN6 MN5 MN4}}
     pullup {kind psub devices MN7}
@@ -250,22 +251,23 @@ proc fold {name height} {
 
 # outer size of a block when folded to the height
 proc outline {block height} {
-    global blocks edges well outer gap sizes resistor capacitor
+    global blocks edges well outer gap sizes resistors capacitor
     set kind [dict get $blocks $block kind]
     set names [dict get $blocks $block devices]
-    switch $block {
-        resistor {
-            lassign [fixed [dict get $resistor cell]] x1 y1 x2 y2
-            return [dict create width [expr {$x2 - $x1 + 1.2 + 0.145}] \
+    switch $kind {
+        res {
+            lassign [fixed [dict get $resistors $names cell]] x1 y1 x2 y2
+            set margin [expr {[dict get $sizes $names segments] % 2 ? 1.2 : 0.145}]
+            return [dict create width [expr {$x2 - $x1 + 0.145 + $margin}] \
                 height [expr {$y2 - $y1 + 0.29}] choice {}]
         }
-        follower {
+        dnwell {
             set margin [expr {2 * ($well + $outer)}]
             set variant [fold $names [expr {$height - $margin}]]
             return [dict create width [expr {[dict get $variant width] + $margin}] \
                 height [expr {[dict get $variant height] + $margin}] choice [list $names $variant]]
         }
-        capacitor {
+        cap {
             lassign [dict get $capacitor plate] x1 y1 x2 y2
             set units [dict get $sizes C m]
             set rows 1
@@ -306,14 +308,10 @@ proc clearance {left right} {
 
 # nets reaching each block's channel
 proc block_nets {block} {
-    global blocks connections
+    global blocks sizes
     set nets {}
     foreach name [dict get $blocks $block devices] {
-        switch $name {
-            R {lappend nets vdd bias vss}
-            C {lappend nets hold vss}
-            default {lappend nets {*}[dict get $connections $name]}
-        }
+        lappend nets {*}[dict get $sizes $name nets]
     }
     return [lsort -unique $nets]
 }
@@ -426,24 +424,24 @@ proc estimate {shelves} {
 
 # the folding height and shelf width of least area
 proc plan {} {
-    global blocks sizes edges well outer gap capacitor resistor
+    global blocks sizes edges well outer gap capacitor resistors
     set heights {}
     dict for {block spec} $blocks {
         set kind [dict get $spec kind]
         foreach name [dict get $spec devices] {
-            switch $block {
-                resistor {
-                    lassign [fixed [dict get $resistor cell]] x1 y1 x2 y2
+            switch $kind {
+                res {
+                    lassign [fixed [dict get $resistors $name cell]] x1 y1 x2 y2
                     lappend heights [expr {$y2 - $y1 + 0.29}]
                 }
-                capacitor {
+                cap {
                     lassign [dict get $capacitor plate] x1 y1 x2 y2
                     for {set k 1} {$k <= [dict get $sizes C m]} {incr k} {
                         lappend heights [expr {$k * ($y2 - $y1) + ($k - 1) * $gap}]
                     }
                 }
                 default {
-                    set margin [expr {$block eq "follower" ? 2 * ($well + $outer) : 2 * [dict get $edges $kind]}]
+                    set margin [expr {$kind eq "dnwell" ? 2 * ($well + $outer) : 2 * [dict get $edges $kind]}]
                     foreach rows [divisors [dict get $sizes $name nf]] {
                         lappend heights [expr {[dict get [mos_variant $name $rows] height] + $margin}]
                     }
@@ -622,32 +620,39 @@ proc draw_follower {choice x y} {
     wire_ring $name out
 }
 
-# segments in series, the lower end taken out to the left
-proc draw_resistor {x y} {
-    global resistor devices
-    set cell [dict get $resistor cell]
+# segments in series, ends at the top next to the channel
+proc draw_resistor {name x y} {
+    global resistors devices sizes
+    lassign [dict get $sizes $name nets] first last body
+    set cell [dict get $resistors $name cell]
     lassign [fixed $cell] x1 y1 x2 y2
-    set jog [expr {$x + 0.3}]
-    place R $cell [expr {$x + 1.2 - $x1}] [expr {$y + 0.145 - $y1}]
-    set x [dict get $devices R x]
-    set y [dict get $devices R y]
-    set ends [dict get $resistor pins]
+    set jog [expr {$x + $x2 - $x1 + 1.045}]
+    place $name $cell [expr {$x + 0.145 - $x1}] [expr {$y + 0.145 - $y1}]
+    set x [dict get $devices $name x]
+    set y [dict get $devices $name y]
+    set ends [dict get $resistors $name pins]
     set segments [llength $ends]
     for {set k 0} {$k < $segments - 1} {incr k} {
         lassign [lindex $ends $k] xa bottom top
         set xb [lindex $ends [expr {$k + 1}] 0]
-        set end [expr {$k % 2 ? $bottom : $top}]
+        set end [expr {$k % 2 ? $top : $bottom}]
         rect m1 [expr {$x + $xa - 0.125}] [expr {$y + $end - 0.15}] [expr {$x + $xb + 0.125}] [expr {$y + $end + 0.15}]
     }
     lassign [lindex $ends 0] xa bottom top
-    via1 [expr {$x + $xa}] [expr {$y + $bottom}]
-    rect m2 $jog [expr {$y + $bottom - 0.1}] [expr {$x + $xa}] [expr {$y + $bottom + 0.1}]
-    terminal vdd $jog [expr {$y + $bottom}]
+    via1 [expr {$x + $xa}] [expr {$y + $top}]
+    terminal $first [expr {$x + $xa}] [expr {$y + $top}]
     lassign [lindex $ends end] xb bottom top
-    set end [expr {$segments % 2 ? $top : $bottom}]
-    via1 [expr {$x + $xb}] [expr {$y + $end}]
-    terminal bias [expr {$x + $xb}] [expr {$y + $end}]
-    wire_ring R vss
+    # an odd count leaves the last end at the bottom, taken out to the right because
+    # the stub of a single segment would otherwise run over its top end
+    if {$segments % 2} {
+        via1 [expr {$x + $xb}] [expr {$y + $bottom}]
+        rect m2 [expr {$x + $xb}] [expr {$y + $bottom - 0.1}] $jog [expr {$y + $bottom + 0.1}]
+        terminal $last $jog [expr {$y + $bottom}]
+    } else {
+        via1 [expr {$x + $xb}] [expr {$y + $top}]
+        terminal $last [expr {$x + $xb}] [expr {$y + $top}]
+    }
+    wire_ring $name $body
 }
 
 # hold capacitor units, bottom plates joined in third metal and top plates in fourth
@@ -684,15 +689,18 @@ proc draw_capacitor {choice x y} {
 }
 
 proc build {} {
-    global sizes blocks devices terminals variants measures resistor capacitor order ports quiet env
+    global sizes blocks devices terminals variants measures resistors capacitor order ports quiet env
 
     # kit cells
     set variants [dict create]
-    set resistance [dict get $sizes R]
-    set segments [dict get $resistance segments]
-    set cell [generate [dict get $resistance device] \
-        l [ongrid [expr {[dict get $resistance l] / double($segments)}]] nx $segments viagl 100]
-    set resistor [dict create cell $cell pins [resistor_pins $cell]]
+    set resistors [dict create]
+    dict for {name size} $sizes {
+        if {![dict exists $size segments]} continue
+        set segments [dict get $size segments]
+        set cell [generate [dict get $size device] \
+            l [ongrid [expr {[dict get $size l] / double($segments)}]] nx $segments viagl 100]
+        dict set resistors $name [dict create cell $cell pins [resistor_pins $cell]]
+    }
     set size [dict get $sizes C]
     set cell [generate [dict get $size device] w [dict get $size w] l [dict get $size l]]
     set capacitor [dict create cell $cell plate [extent $cell]]
@@ -700,7 +708,7 @@ proc build {} {
     set shelves [lmap shelf [plan] {
         lassign $shelf members used kind tall
         dict for {block size} $members {
-            if {$block ni {resistor follower capacitor}} {
+            if {[dict get $blocks $block kind] ni {res dnwell cap}} {
                 dict set members $block choice [contact_sides [dict get $size choice]]
             }
         }
@@ -729,10 +737,10 @@ proc build {} {
             }
             set choice [dict get $size choice]
             set base [expr {$y + $tall - [dict get $size height]}]
-            switch $block {
-                resistor {draw_resistor $x $base}
-                follower {draw_follower $choice $x $base}
-                capacitor {draw_capacitor $choice $x $base}
+            switch $kind {
+                res {draw_resistor [dict get $blocks $block devices] $x $base}
+                dnwell {draw_follower $choice $x $base}
+                cap {draw_capacitor $choice $x $base}
                 default {draw_row $kind $choice $x [expr {$y + $tall}]}
             }
             set x [expr {$x + [dict get $size width]}]

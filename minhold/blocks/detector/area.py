@@ -64,10 +64,11 @@ def outlines(sizes):
     width, height = folded(_fields(sizes, "MN3", ("w", "l", "nf"), ("nf",)))
     found["follower"] = (width + WELL_MARGIN + CLEARANCE, height + WELL_MARGIN)
 
-    # resistor segments
-    resistor = _fields(sizes, "R", ("l", "segments"), ("segments",))
-    width = 0.65 + 0.83 * resistor["segments"] + 1.2 + 0.145
-    found["resistor"] = (width + CLEARANCE, resistor["l"] / resistor["segments"] + 5.29 + 0.29)
+    # resistor segments: the bias resistor and RZ, each a block of its own
+    for name, block in (("R", "bias"), ("RZ", "damping")):
+        resistor = _fields(sizes, name, ("l", "segments"), ("segments",))
+        width = 0.65 + 0.83 * resistor["segments"] + 1.2 + 0.145
+        found[block] = (width + CLEARANCE, resistor["l"] / resistor["segments"] + 5.29 + 0.29)
 
     # mim units with their gaps
     capacitor = _fields(sizes, "C", ("w", "l", "m"), ("m",))

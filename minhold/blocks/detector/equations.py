@@ -32,7 +32,9 @@ FOLLOWER_LENGTH = 2.0
 FOLLOWER_OVERDRIVE = 0.10
 LOAD_WIDTH = 1.0
 LOAD_LENGTH = 0.5
-CHARGE_RATIO = 4
+# k: with RZ damping the overshoot, a larger mirror ratio shortens acquisition, and 4 left the acquisition estimate at
+# ss_hot above its budget once RZ was drawn
+CHARGE_RATIO = 8
 PULL_UP_LENGTH = 4.0
 PULL_UP_FINGER = 4.0
 PULL_UP_LEG = 8
@@ -46,6 +48,15 @@ CAP_UNITS = 2
 CAP_UNIT_VALUE = 1e-12
 # the resistor is folded into segments of at most this length (um), near the height of the mirror's rows
 SEGMENT_LENGTH = 20.0
+# RZ's drop at the charging current turns the pair over before the hold capacitor reaches its value, and that lead,
+# RZ times the hold capacitance, is this many times node a's recovery, pulled up by MP4 alone; with 8 fingers of MP2,
+# 1.5 left a 1 ns step to 1.0 V 2.5 mV above a capture at the slope at tt and acquired in 0.79 us at ss_hot, and 2.0
+# left 0.2 mV but took 0.93 us (the extracted layout of commit c4017c2 with MP2 and RZ edited into its netlist)
+DAMPING = 1.5
+# node a's capacitance besides the gates of MP1 and MP2: the drains of MN1, MP1 and MP4 and the wiring, from an AC
+# probe of node a on the extracted layout of commit c4017c2 at tt, hold 1.84 V and in 1.0 V (33.0 fF in all, of which
+# the two gates take 8.8 fF at the oxide's capacitance)
+NODE_A_OTHER = 24e-15
 
 # allowances and budgets; the re-arm allowance is what the capture bench's 20 mV steps read
 # below the repeated peaks with a pull-up of IR/10 (schematic, tt)
@@ -220,6 +231,33 @@ def _bisect(function, low, high, what, rounds=200):
         else:
             high = middle
     return (low + high) / 2
+
+
+def _false_position(function, low, high, what, tolerance, rounds=60):
+    """The root of an increasing function between low and high, by the Illinois form of false position, to within
+    tolerance of the argument."""
+    f_low, f_high = function(low), function(high)
+    if f_low * f_high > 0:
+        raise DesignError(f"{what}: no solution between {low:g} and {high:g}")
+    side = 0
+    for _ in range(rounds):
+        if f_high == f_low:
+            return (low + high) / 2
+        middle = high - f_high * (high - low) / (f_high - f_low)
+        value = function(middle)
+        if value * f_high > 0:
+            high, f_high = middle, value
+            if side == 1:
+                f_low /= 2
+            side = 1
+        else:
+            low, f_low = middle, value
+            if side == -1:
+                f_high /= 2
+            side = -1
+        if high - low < tolerance or value == 0:
+            return middle
+    raise DesignError(f"{what} did not settle")
 
 
 def models(fits, sizes, corner):
@@ -540,25 +578,37 @@ def headroom(sizes, model, resistance, supply):
     return point.tail - needed, point
 
 
-def charge_budget(sizes, model, resistance, supply, kit, step=20e-9):
-    """Charge that MP2 can deliver while a 1.0 V pulse rises at the capture slope, with hold still at 0 V and MN2 off,
-    over the charge that the hold capacitor needs to reach its settled value."""
+def charge_budget(sizes, model, resistance, supply, kit, damping=0.0, step=20e-9):
+    """Charge that MP2 can deliver while a 1.0 V pulse rises at the capture slope, with the hold capacitor still at
+    0 V, over the charge that the hold capacitor needs to reach its settled value; the charging current's drop across
+    damping (ohms) lifts MN2's gate and takes drain voltage from MP2."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[0])
-    mn1, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN4", "MP1", "MP2"))
-    s1, s4, sp1, sp2 = (ratio(sizes, name) for name in ("MN1", "MN4", "MP1", "MP2"))
+    mn1, mn2, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
+    s1, s2, s4, sp1, sp2 = (ratio(sizes, name) for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
+
+    def charging(vin, drop):
+        """MP2's current with the input at vin and the charge net drop above the capacitor at 0 V."""
+        def side(tail):
+            return mn2.current(drop - tail, s2, vsb=tail, vds=supply - tail) if drop > tail else 0.0
+
+        def balance(tail):
+            return mn1.current(vin - tail, s1, vsb=tail) + side(tail) - mn4.current(point.vgs5, s4, vds=tail)
+
+        tail = _bisect(balance, 0.0, max(vin, drop) + 0.5, "tail voltage", rounds=40)
+        mirror = mn1.current(vin - tail, s1, vsb=tail) - point.ipu
+        if mirror <= 0:
+            return 0.0
+        gate = _diode(mp1, mirror, sp1, "the MP1 diode")
+        return mp2.current(gate, sp2, vds=supply - drop)
+
     delivered, time = 0.0, 0.0
     while time < PEAKS[0] / SLOPE:
         vin = SLOPE * time
-
-        def balance(tail):
-            return mn1.current(vin - tail, s1, vsb=tail) - mn4.current(point.vgs5, s4, vds=tail)
-
-        tail = _bisect(balance, 0.0, vin + 0.5, "tail voltage", rounds=40)
-        mirror = mn1.current(vin - tail, s1, vsb=tail) - point.ipu
-        if mirror > 0:
-            # MP2 works into the hold at 0 V, the full supply across it
-            gate = _diode(mp1, mirror, sp1, "the MP1 diode")
-            delivered += mp2.current(gate, sp2, vds=supply) * step
+        charge = charging(vin, 0.0)
+        if charge > 0 and damping > 0:
+            charge = _false_position(lambda current: current - charging(vin, current * damping), 0.0, charge,
+                                     "the first capture's current through RZ", tolerance=1e-4 * charge)
+        delivered += charge * step
         time += step
     return delivered / (capacitance(sizes, kit) * point.hold), point
 
@@ -568,28 +618,72 @@ def capacitance(sizes, kit):
     return kits.get(kit).device("mim").density * unit["w"] * unit["l"] * unit["m"]
 
 
-def settling(sizes, model, resistance, supply, kit, step=2e-9, limit=20e-6):
+@dataclass(frozen=True)
+class Recovery:
+    """Node a's rise after a fast edge, from where MP1 carries the slewing current to the balance, pulled up by MP4's
+    current alone: its capacitance (F), the rise (V), the current (A) and the time (s)."""
+
+    capacitance: float
+    rise: float
+    current: float
+
+    @property
+    def time(self):
+        return self.capacitance * self.rise / self.current
+
+
+def recovery(sizes, model, resistance, supply, kit):
+    """Node a's recovery at the 1.0 V peak, where MP2 has the most drain voltage and the pair the least tail."""
+    point = operating_point(sizes, model, resistance, supply, PEAKS[0])
+    slewing = _diode(model["MP1"], point.ib - point.ipu, ratio(sizes, "MP1"), "the MP1 diode")
+    gates = kits.get(kit).device("pmos").density * sum(sizes[name]["w"] * sizes[name]["l"] for name in ("MP1", "MP2"))
+    return Recovery(gates + NODE_A_OTHER, slewing - (supply - point.node_a), point.ipu)
+
+
+def damping_ohms(sizes, fits, resistors, corner="tt"):
+    """RZ that one corner needs (ohms): DAMPING times node a's recovery there, over the hold capacitance."""
+    model, resistance, supply = condition(sizes, fits, resistors, corner)
+    return DAMPING * recovery(sizes, model, resistance, supply, fits.kit).time / capacitance(sizes, fits.kit)
+
+
+def damping_resistor(sizes, fits, resistors):
+    """{l, segments} of RZ, sized at tt, where the held-error row reads the fast edges: node a's recovery is longest at
+    ss_hot by this estimate, but there the slow charging leaves the least overshoot, so the acquisition row at every
+    corner is left to check the other corners."""
+    return netlist.folded(damping_ohms(sizes, fits, resistors), resistors[CORNERS["tt"][0]], SEGMENT_LENGTH)
+
+
+def settling(sizes, model, resistance, supply, kit, damping=0.0, step=2e-9, limit=20e-6):
     """Time for a hold 1 V below its settled value to come within 20 mV of it with the input at 1.6 V, the pair
-    handing IB over from MN1 to MN2 on the way and MP2 leaving saturation near vdd, then the follower's own
-    approach into the load."""
+    handing IB over from MN1 to MN2 on the way, MN2 seeing the hold plus the drop of the charging current across
+    damping (ohms), and MP2 leaving saturation near vdd, then the follower's own approach into the load."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[-1])
     mn1, mn2, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
     s1, s2, s4 = ratio(sizes, "MN1"), ratio(sizes, "MN2"), ratio(sizes, "MN4")
+
+    def charging(hold, gate2):
+        """MP2's current with the hold capacitor at hold and MN2's gate at gate2."""
+        def balance(tail):
+            return (mn1.current(PEAKS[-1] - tail, s1, vsb=tail)
+                    + mn2.current(gate2 - tail, s2, vsb=tail, vds=supply - tail) - mn4.current(point.vgs5, s4, vds=tail))
+
+        tail = _bisect(balance, 0.0, PEAKS[-1] + 0.5, "tail voltage", rounds=40)
+        mirror = mn1.current(PEAKS[-1] - tail, s1, vsb=tail) - point.ipu
+        if mirror <= 0:
+            return 0.0
+        gate = _diode(mp1, mirror, ratio(sizes, "MP1"), "the MP1 diode")
+        return mp2.current(gate, ratio(sizes, "MP2"), vds=supply - hold)
+
     hold, time = point.hold - 1.0, 0.0
     while hold < point.hold - 0.02:
         if time > limit:
             raise DesignError(f"an acquisition step at {supply:g} V does not settle in {limit * 1e6:g} us")
-
-        def balance(tail):
-            return (mn1.current(PEAKS[-1] - tail, s1, vsb=tail)
-                    + mn2.current(hold - tail, s2, vsb=tail, vds=supply - tail) - mn4.current(point.vgs5, s4, vds=tail))
-
-        tail = _bisect(balance, 0.0, PEAKS[-1] + 0.5, "tail voltage", rounds=40)
-        mirror = mn1.current(PEAKS[-1] - tail, s1, vsb=tail) - point.ipu
-        if mirror > 0:
-            gate = _diode(mp1, mirror, ratio(sizes, "MP1"), "the MP1 diode")
-            charge = mp2.current(gate, ratio(sizes, "MP2"), vds=supply - hold)
-            hold += charge * step / capacitance(sizes, kit)
+        charge = charging(hold, hold)
+        if charge > 0 and damping > 0:
+            # the current that MN2 sees through its own drop: more current, a higher gate, less current
+            charge = _false_position(lambda current: current - charging(hold, hold + current * damping), 0.0, charge,
+                                     "the charging current through RZ", tolerance=1e-4 * charge)
+        hold += charge * step / capacitance(sizes, kit)
         time += step
 
     slope = model["MN3"].n * model["MN3"].ut
@@ -616,6 +710,11 @@ def mos(width, length, finger=FINGER):
 def resistance_at(sizes, resistors, corner):
     """The bias resistor at one corner, each of its segments with its own heads."""
     return netlist.resistance(sizes["R"], resistors[CORNERS[corner][0]])
+
+
+def damping_at(sizes, resistors, corner):
+    """RZ at one corner (ohms), or 0 for sizes drawn without it."""
+    return netlist.resistance(sizes["RZ"], resistors[CORNERS[corner][0]]) if "RZ" in sizes else 0.0
 
 
 def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0):
@@ -705,12 +804,13 @@ def design(fits, resistors, coefficients, offset=0.0):
     found, centre = window(sizes, models(fits, sizes, "tt"), models(fits, sizes, "tt_low"),
                            resistance_at(sizes, resistors, "tt"), coefficients, fits.kit)
     sizes["MN2"] = mos(sizes["MN2"]["w"], sizes["MN2"]["l"])
+    sizes["RZ"] = damping_resistor(sizes, fits, resistors)
     return Design(sizes, found, centre, checks(sizes, fits, resistors), equations_only(sizes, fits, resistors))
 
 
 def checks(sizes, fits, resistors, judged=True):
     """Headroom, first capture, acquisition and supply figures, each at its corner, judged against their budgets
-    unless judged is false."""
+    unless judged is false, and node a's recovery at tt, which RZ serves and no budget judges."""
     found = {}
     for corner in ("ff_cold", "ss_cold"):
         model = models(fits, sizes, corner)
@@ -718,21 +818,23 @@ def checks(sizes, fits, resistors, judged=True):
         supply = CORNERS[corner][1]
         margin, _ = headroom(sizes, model, resistance, supply)
         found[f"headroom_{corner}_mv"] = 1000 * margin
-        budget, _ = charge_budget(sizes, model, resistance, supply, fits.kit)
+        budget, _ = charge_budget(sizes, model, resistance, supply, fits.kit, damping_at(sizes, resistors, corner))
         found[f"charge_budget_{corner}"] = budget
     slow, _ = settling(sizes, models(fits, sizes, "ss_hot"), resistance_at(sizes, resistors, "ss_hot"),
-                       CORNERS["ss_hot"][1], fits.kit)
+                       CORNERS["ss_hot"][1], fits.kit, damping_at(sizes, resistors, "ss_hot"))
     found["acquisition_ss_hot_us"] = slow * 1e6
     current, _ = supply_current(sizes, models(fits, sizes, "ff_cold"), resistance_at(sizes, resistors, "ff_cold"),
                                 CORNERS["ff_cold"][1])
     found["supply_ff_cold_ua"] = current * 1e6
+    model, resistance, supply = condition(sizes, fits, resistors, "tt")
+    found["recovery_tt_ns"] = recovery(sizes, model, resistance, supply, fits.kit).time * 1e9
     if judged:
         judge(found)
     return found
 
 
 CHECKS = ("headroom_ff_cold_mv", "charge_budget_ff_cold", "headroom_ss_cold_mv", "charge_budget_ss_cold",
-          "acquisition_ss_hot_us", "supply_ff_cold_ua")
+          "acquisition_ss_hot_us", "supply_ff_cold_ua", "recovery_tt_ns")
 
 
 def judge(found):

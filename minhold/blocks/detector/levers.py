@@ -151,8 +151,8 @@ def basis_currents(sizes, kit, corners, current, folder, workers=None):
 # the decks of one setting
 
 def readings(figures, where):
-    """(highest, lowest) capture reading (mV)."""
-    _, found = benches.readings_centre(figures, where)
+    """(highest, lowest) capture reading (mV), the fast edges' among them."""
+    found = benches.every_reading(figures, where)
     return max(found.values()), min(found.values())
 
 

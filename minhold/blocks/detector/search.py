@@ -51,6 +51,19 @@ SUMMARY = ("The detector holds the highest input voltage on a MIM capacitor and 
            "tied to its source.")
 PORTS = (("vdd", "supply", "3.0 V to 3.6 V"), ("vss", "ground", "substrate"),
          ("in", "input", "signal whose peak is held, peaks of 1.0 V to 1.6 V"), ("out", "output", "held peak"))
+# the inputs that each row's bench applies, as benches/detector/*.sp apply them
+INPUTS = {
+    "held_error": "out read 20 us after each pulse ends: pulses to 1.0, 1.3, 1.6 and 1.2 V, each ten times, and "
+                  "pulses 10, 15 and 20 mV above a held peak, all rising and falling at 50 mV/us, and, on two more "
+                  "detectors from rest, peaks of 1.0, 1.3 and 1.6 V in turn, each reached by a 1 ns step and left by a "
+                  "1 ns fall, and a 1.0 V peak with a rise and a fall of 1 us, each with a 10 us top",
+    "yield_3v0": "the held-error row's inputs; each sample's three detectors draw their own mismatch, and the sample "
+                 "counts only when every reading of all three lies within 60 mV",
+    "acquisition": "at peaks of 1.0, 1.3 and 1.6 V, the hold set 1 V below the value that a pulse to the peak at "
+                   "50 mV/us leaves, then the input stepped to the peak in 1 ns and held there for 20 us; the time "
+                   "runs from the step until out stays within 20 mV of both its settled value and the out that the "
+                   "pulse left, and the row reads the longest of the three",
+}
 
 
 def origin(data):
@@ -60,19 +73,43 @@ def origin(data):
         return ("Its sizing comes from equations (1) to (17) of *CMOS Voltage Peak Detector* with the fitted device "
                 "figures, aimed so that the 3.3 V error leaves the 3.0 V yield its margin.")
     try:
-        return (f"Its sizing is trial {record['trial']} of the optimiser's study {record['study']} (sampler seed "
-                f"{record['seed']}, {record['trials']} trials of {record['samples']} samples), which refined the "
-                "sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at "
-                f"the extreme corners. It came from group {record['group']} of the acceptance order, with a margin of "
-                f"{record['margin_z']:.2f} sigma in the study, and was the first to pass "
-                f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples on "
-                f"{'its extracted netlist' if 'extracted' in record['confirmation_bench'] else 'the schematic'} at tt "
-                "and 3.0 V (Wilson "
-                f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}). The reference run of the *Optimiser* "
-                "document compares it with the methods that it replaces.")
+        trial = _trial(record)
     except (KeyError, TypeError, ValueError) as problem:
         raise ValueError(f"the sizing file's optimiser table is garbled ({problem})") from None
+    try:
+        return trial + _repair(data.get("repair"), record)
+    except (KeyError, TypeError, ValueError, AttributeError) as problem:
+        raise ValueError(f"the sizing file's repair table is garbled ({problem})") from None
 
+
+def _repair(repair, record):
+    """What was changed after the trial, from the sizing file's repair table and the study's record."""
+    if not repair:
+        return ""
+    names = sorted(key[:-len("_trial_fingers")] for key in repair
+                   if key.endswith("_trial_fingers") and repair[key] != repair[f"{key[:-len('_trial_fingers')]}_fingers"])
+    changes = [f"drew {name} with {repair[f'{name}_fingers']:d} fingers in place of the trial's "
+               f"{repair[f'{name}_trial_fingers']:d}" for name in names]
+    new = [name for name in repair["derived"].split(", ") if name and name not in record.get("derived", "").split(", ")]
+    changes += [f"set {name}, which the study did not have, from the equations" for name in new]
+    if not changes:
+        return ""
+    return (f" After the study, `{repair['command']}` {' and '.join(changes)}, so the confirmation above ran on the "
+            "trial before that change.")
+
+
+def _trial(record):
+    """How the trial was chosen, from the sizing file's optimiser table."""
+    return (f"Its sizing is trial {record['trial']} of the optimiser's study {record['study']} (sampler seed "
+            f"{record['seed']}, {record['trials']} trials of {record['samples']} samples), which refined the "
+            "sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at "
+            f"the extreme corners. It came from group {record['group']} of the acceptance order, with a margin of "
+            f"{record['margin_z']:.2f} sigma in the study, and was the first to pass "
+            f"{record['confirmed_passes']} of {record['confirmed_samples']} fresh samples on "
+            f"{'its extracted netlist' if 'extracted' in record['confirmation_bench'] else 'the schematic'} at tt "
+            "and 3.0 V (Wilson "
+            f"{record['wilson_low']:.3f} to {record['wilson_high']:.3f}). The reference run of the *Optimiser* "
+            "document compares it with the methods that it replaces.")
 
 
 # candidates
@@ -151,9 +188,19 @@ def candidate(base, params, fits, resistors, kit):
     sizes["MN2"] = {"w": base.sizes["MN2"]["w"], "l": float(params["hold_side_length"]), "nf": 1}
     width = equations.solve_hold_side(sizes, fits, resistors, base.target, rounds=SOLVE_ROUNDS)
     sizes["MN2"] = equations.mos(width * params["hold_side_trim"], float(params["hold_side_length"]))
+    sizes = derived(sizes, fits, resistors)
     for name, generic in sizing.instances(NAME).items():
         sizing.check(name, sizes[name], kit.device(generic), "candidate")
     return sizes
+
+
+# sizes that the equations set from the others in every candidate, named in the optimiser's record
+DERIVED = ("RZ",)
+
+
+def derived(sizes, fits, resistors):
+    """The sizes with RZ set by the damping equation for the rest of them."""
+    return dict(sizes, RZ=equations.damping_resistor(sizes, fits, resistors))
 
 
 def equations_sizes(base):

@@ -56,7 +56,8 @@ The equations take every transistor from its measured gate voltage at 19 drain c
 |---|---|
 | `minhold characterise --kit sky130` | VT, KP, lambda, swing, body effect and gate-voltage tables of the NMOS and PMOS at the lengths of the design rules and at every sized transistor's own length and width, the bias resistor, and VEB of the diode-connected PNP from 10 nA to 10 uA with its saturation current at 1 uA, at six corners |
 | `minhold size detector --kit sky130` | the sizing file, with the figures that the equations predict, and the held error's temperature coefficient split into its terms; an optimised sizing is replaced only with `--replace-optimised` |
-| `minhold size detector --kit sky130 --refresh` | the point of the committed optimised sizing written again from the current fits, sizes and record unchanged |
+| `minhold size detector --kit sky130 --refresh` | the point of the committed optimised sizing written again from the current fits, with RZ set again by the damping equation and the other sizes and the record unchanged |
+| `minhold size detector --kit sky130 --refresh --fingers MP2=8` | the same with MP2 drawn with 8 fingers of its own width, the trial's count kept beside it in the sizing file's repair table |
 | `minhold slope detector --kit sky130 --netlist NETLIST` | the held error against ln of the bias current at tt, ss_hot and ff_cold, with the bias resistor 10 % shorter and longer, beside the equations' slope |
 | `minhold netlist detector --kit sky130` | `build/netlist/sky130/detector.spice` and the Tcl dictionary of sizes for the layout |
 | `minhold sim detector capture --kit sky130 --samples 100` | a Monte Carlo batch of the capture bench at a sign-off corner or crossing (`--corner`, `--vdd`), with its count, Wilson interval and normal-fit yield |
