@@ -31,6 +31,11 @@ Damping resistor
 
 RZ, in series with the hold capacitor, is set by the same equation as on SKY130 (see the *Detector on sky130* datasheet): 1.5 times node a's recovery at tt, 28.3 ns, over the hold capacitance, so 12.9 kOhm, 3.88 um of rhigh. The equation takes 24 fF of drains and wiring on node a from the SKY130 layout, which the SG13G2 schematic does not have, so RZ is larger than the schematic needs until the layout release measures its own. The sizing keeps MP2 at the trial's two fingers, whose fast edges left no overshoot on the schematic before RZ (a 1 ns step and 1 us edges to 1.0 V read -8.8 mV at tt, where the slow captures read down to -14.8 mV); RZ lengthens acquisition at ss_hot from 0.792 us to 0.972 us. Both figures come from sign-off runs with the fast-edge benches, on the sizing before and after RZ.
 
+Load on out
+-----------
+
+The follower's output is meant for a capacitive load. With the hold held at 1.633 V, where a 1.0 V peak leaves it, out falls by 18.9 mV when 1 uA is drawn from it and by 121.4 mV for 10 uA (operating points at tt of the schematic of commit b10c4c8).
+
 Bias resistor
 -------------
 

@@ -129,6 +129,11 @@ The held-error row reads fast edges only at tt. Once, outside CI, the project's 
 
 No edge reads more than 2.8 mV above the 20 us edge at any corner (1.0 V at tt, 1 us), and the highest reading at tt is +17.1 mV, a 1.3 V peak with any edge of 1 us or faster, which the capture bench's 1.3 V step holds. The 20 us edges here read higher than the capture bench's triangular pulses of the same level, because the 10 us top lets the hold creep on toward its balance. Before RZ, the extracted layout of commit c4017c2 read +53.6 mV for a 1 ns step to 1.0 V at tt.
 
+Load on out
+-----------
+
+The follower's output is meant for a capacitive load, such as the input of a sampling converter. With the hold held at 1.87 V, where a 1.0 V peak leaves it, out falls by 6.8 mV when 1 uA is drawn from it and by 53.5 mV for 10 uA (operating points at tt of the netlist extracted from the layout of commit b10c4c8), so a load of a few microamperes takes the held-error row's whole 20 mV.
+
 Bias resistor
 -------------
 

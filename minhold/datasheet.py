@@ -77,7 +77,7 @@ def render(block, kit, folder, limits, crossing_values=None, crossing_config=Non
     inputs = getattr(described, "INPUTS", {})
     named = [row for row in dict.fromkeys(value["row"] for value in values) if row in inputs]
     if named:
-        lines += ["", "The rows' benches apply these inputs, with 2 pF on out:", ""]
+        lines += ["", described.INPUTS_LEAD, ""]
         lines += [f"- {rows[row].get('about', row)}: {inputs[row]}." for row in named]
     stretch = [note for note in report["checks"]["spec"].get("notes", []) if note.startswith("stretch row")]
     if stretch:

@@ -170,7 +170,8 @@ def test_datasheet_names_the_inputs_of_its_rows(tmp_path):
     assert lines == [f"- Held-output error, Vout minus peak, peaks 1.0 to 1.6 V: {inputs['held_error']}.",
                      f"- Monte Carlo yield, error within 60 mV, typical, 3.0 V: {inputs['yield_3v0']}.",
                      f"- Acquisition to within 20 mV, 1 V step into the hold capacitor: {inputs['acquisition']}."]
-    assert text.index("with 2 pF on out") > text.index("Specification\n-------------")
+    assert text.index(blocks.get("detector").INPUTS_LEAD) > text.index("Specification\n-------------")
+    assert "2 pF and draws no DC current" in blocks.get("detector").INPUTS_LEAD
     assert "1 ns step" in inputs["held_error"] and "1.0, 1.3 and 1.6 V" in inputs["acquisition"]
 
 
