@@ -174,7 +174,9 @@ def test_capture_short_run_fails(tmp_path):
 # reading time and highest peak so far, worked out by hand from the short capture deck
 SHORT = {"first10": (70e-6, 1.0), "last10": (970e-6, 1.0), "step101": (1070.4e-6, 1.01),
          "step1025": (1171.4e-6, 1.025), "first13": (1283.4e-6, 1.3), "step131": (1395.8e-6, 1.31),
-         "step1555": (1518.0e-6, 1.555), "step1565": (1640.6e-6, 1.565), "first16": (1764.6e-6, 1.6)}
+         "step1555": (1518.0e-6, 1.555), "step1565": (1640.6e-6, 1.565), "first16": (1764.6e-6, 1.6),
+         "edge1n": (40.002e-6, 1.0), "edge1u": (54e-6, 1.0), "edge1n13": (150.002e-6, 1.3),
+         "edge1n16": (220.002e-6, 1.6)}
 
 
 def short_capture(tmp_path, errors=None):
@@ -193,6 +195,9 @@ def test_short_capture_reads_at_the_hand_times(tmp_path):
     ({"first10": -30, "step1565": 20}, -30),
     ({"step101": -25, "first16": 15}, -25),
     ({"step101": 15, "first16": -25}, -25),
+    ({"edge1n13": 30, "first10": -20}, 30),
+    ({"edge1n13": -20, "first10": 30}, 30),
+    ({"edge1u": -30, "edge1n16": 20}, -30),
 ])
 def test_short_capture_error_is_the_largest_with_its_sign(tmp_path, errors, worst):
     assert short_capture(tmp_path, errors)["error_mv"] == pytest.approx(worst, abs=0.01)
