@@ -565,8 +565,8 @@ One fresh reviewer was given only the specification, the plan and a description 
    * - Z3
      - Each of the capture bench's three detectors draws its own mismatch, so within_60mv counts three detectors a sample and the highest and lowest readings of a sample mix them.
      - medium
-     - Kept: a sample passes only when all three do, which can only lower the count. Passes of one instance with alterparam and reset would keep the sample in sign-off but not in the project's runner, which draws anew on reset (T5). The study's short bench has no fast edge, so the study's margin is that of x1 alone; acceptance runs the full bench.
-     - The yield_3v0 row.
+     - Kept: a sample passes only when all three do, which can only lower the count. Passes of one instance with alterparam and reset would keep the sample in sign-off but not in the project's runner, which draws anew on reset (T5). The study's short bench holds the same fast edges, so its margin mixes the three detectors as the sign-off's count does.
+     - The yield_3v0 row, and ``test_short_form_reads_the_full_bench_error``.
    * - Z4
      - MP2 and RZ were set after the study, so the study's margin and the 300-sample confirmation describe the trial without them, and eight fingers is the top of the study's range.
      - medium
