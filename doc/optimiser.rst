@@ -99,7 +99,7 @@ A trial runs the corner benches first, 15 runs, and the Monte Carlo batch only w
 Short capture bench
 -------------------
 
-The full capture bench runs 5.4 ms of input. The short form, benches/detector/capture_short.sp, keeps the readings that set error_mv on the landed design at tt, 3.0 V, ss_hot and ff_cold: the first and the tenth capture of a 1.0 V peak, the steps 10 mV above a held 1.0 V, 1.3 V and 1.555 V peak, and the first capture of 1.3 V and 1.6 V. It runs 1.77 ms, and one sample took 1.4 s on one core against 3.8 s for the full bench, on the schematic of the equations' sizing. On the landed design its error_mv equals the full bench's to 0.01 mV at tt, tt at 3.0 V, ss_hot and ff_cold, on both the schematic and the extracted netlist, and a test compares the two at tt, ss_hot and ff_cold within 2 mV. The full bench decides the confirmation and the sign-off.
+The full capture bench runs 5.4 ms of input. The short form, benches/detector/capture_short.sp, keeps the readings that set error_mv on the landed design at tt, 3.0 V, ss_hot and ff_cold: the first and the tenth capture of a 1.0 V peak, the steps 10 mV above a held 1.0 V, 1.3 V and 1.555 V peak, and the first capture of 1.3 V and 1.6 V, and it holds the full bench's two detectors of fast edges. It runs 1.77 ms, and before the fast edges were added to both benches one sample took 1.4 s on one core against 3.8 s for the full bench, on the schematic of the equations' sizing. On the landed design its error_mv equals the full bench's to 0.01 mV at tt, tt at 3.0 V, ss_hot and ff_cold, on both the schematic and the extracted netlist, and a test compares the two at tt, ss_hot and ff_cold within 2 mV. The full bench decides the confirmation and the sign-off.
 
 Storage and acceptance
 ----------------------
