@@ -129,6 +129,8 @@ The held-error row reads fast edges only at tt. Once, outside CI, the project's 
 
 No edge reads more than 2.8 mV above the 20 us edge at any corner (1.0 V at tt, 1 us), and the highest reading at tt is +17.1 mV, a 1.3 V peak with any edge of 1 us or faster, which the capture bench's 1.3 V step holds. The 20 us edges here read higher than the capture bench's triangular pulses of the same level, because the 10 us top lets the hold creep on toward its balance. Before RZ, the extracted layout of commit c4017c2 read +53.6 mV for a 1 ns step to 1.0 V at tt.
 
+The optimiser's confirmation ran on the trial before RZ and MP2's new fingers. The same 300 seeds (1000001 to 1000300) on the netlist extracted from the layout of commit b10c4c8, with the fast edges in the capture bench, gave 300 of 300 within 60 mV at tt and 3.0 V (Wilson 0.987 to 1.000), the highest readings at a mean of -13.46 mV with a sigma of 4.90 mV and the lowest at -34.36 mV and 5.03 mV, so a margin of 5.10 sigma, against 4.86 sigma for the trial (``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice --jobs 4``).
+
 Load on out
 -----------
 
