@@ -5,7 +5,7 @@ Detector on sky130
 
 The detector holds the highest input voltage on a MIM capacitor and buffers it with a follower whose body is tied to its source. Its sizing is trial 81 of the optimiser's study detector_sky130_both_seed1_samples32 (sampler seed 1, 100 trials of 32 samples), which refined the sizing of equations (1) to (17) of *CMOS Voltage Peak Detector* for the 3.0 V yield and the error at the extreme corners. It came from group 3 of the acceptance order, with a margin of 4.54 sigma in the study, and was the first to pass 300 of 300 fresh samples on its extracted netlist at tt and 3.0 V (Wilson 0.987 to 1.000). The reference run of the *Optimiser* document compares it with the methods that it replaces. After the study, `minhold size detector --kit sky130 --refresh --fingers MP2=8` drew MP2 with 8 fingers in place of the trial's 5 and set RZ, which the study did not have, from the equations, so the confirmation above ran on the trial before that change.
 
-The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 533292c, on the netlist extracted from the layout unless a row says schematic.
+The figures below were measured by ``signoff run signoff/detector_sky130.toml`` (signoff 1.6c, verdict PASS) on the sources of commit 88b077d, on the netlist extracted from the layout unless a row says schematic.
 
 Ports
 -----
@@ -371,6 +371,8 @@ The held-error row reads fast edges only at tt. Once, outside CI, the project's 
      - -130.8
 
 No edge reads more than 2.8 mV above the 20 us edge at any corner (1.0 V at tt, 1 us), and the highest reading at tt is +17.1 mV, a 1.3 V peak with any edge of 1 us or faster, which the capture bench's 1.3 V step holds. The 20 us edges here read higher than the capture bench's triangular pulses of the same level, because the 10 us top lets the hold creep on toward its balance. Before RZ, the extracted layout of commit c4017c2 read +53.6 mV for a 1 ns step to 1.0 V at tt.
+
+The optimiser's confirmation ran on the trial before RZ and MP2's new fingers. The same 300 seeds (1000001 to 1000300) on the netlist extracted from the layout of commit b10c4c8, with the fast edges in the capture bench, gave 300 of 300 within 60 mV at tt and 3.0 V (Wilson 0.987 to 1.000), the highest readings at a mean of -13.46 mV with a sigma of 4.90 mV and the lowest at -34.36 mV and 5.03 mV, so a margin of 5.10 sigma, against 4.86 sigma for the trial (``minhold sim detector capture --kit sky130 --samples 300 --vdd 3.0 --netlist build/extracted/detector.spice --jobs 4``).
 
 Load on out
 -----------
