@@ -32,7 +32,7 @@ A passing run prints a line for each check and ends with `SIGNOFF PASS`. Three o
 | `build/signoff/detector_sky130/CHECK/` | each tool's script, command line and log, such as `drc/magic_drc.log` |
 | `build/gds/detector.gds` | the layout |
 
-The sign-off takes about 14.5 min on two cores, most of it in the spec check. In the newest clean-clone run in `doc/ci_time.rst`, of commit 2809f27, the detector_sky130 sign-off's spec check took 800 s and its two planted faults 23 s, the detector_sg13g2 sign-off's spec check 426 s, the bandgap_sky130 sign-off's spec check 58 s and its two faults 5 s, and the whole of `.ci/run` 30 min 21 s. On a machine busy with other work it takes longer: the README's command in a fresh virtual environment signed off commit f4c80f9 in 23 min 21 s on two cores. On commit b4fe948 the detector_sky130 sign-off took 7 min 16 s with `-j 4`, with a Monte Carlo run on four more cores. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
+The detector_sky130 sign-off of commit 1863e14, whose capture bench simulates three detectors with fast edges, was on course for about 60 min on two cores, most of it in the spec check, and that clean-clone run of `.ci/run` did not finish while its row in `doc/ci_time.rst` was written, so the 55 min budget is missed. In the last whole clean-clone run in `doc/ci_time.rst`, of commit 2809f27, the detector_sky130 sign-off's spec check took 800 s and its two planted faults 23 s, the detector_sg13g2 sign-off's spec check 426 s, the bandgap_sky130 sign-off's spec check 58 s and its two faults 5 s, and the whole of `.ci/run` 30 min 21 s. On a machine busy with other work it takes longer: the README's command in a fresh virtual environment signed off commit f4c80f9 in 23 min 21 s on two cores. On commit b4fe948 the detector_sky130 sign-off took 7 min 16 s with `-j 4`, with a Monte Carlo run on four more cores. `make size` took 4 min 42 s on two cores (`taskset -c 4,5`, commit f0c49e9). Both are best started in the background.
 
 A sign-off in progress can be followed from a second shell. `signoff run` prints a line as each check ends, and the spec check, which takes most of the time, writes the deck and log of each finished simulation to `build/signoff/detector_sky130/spec/BENCH/CORNER/` (`run.sp`, `run.log`), so `find build/signoff/detector_sky130/spec -name run.log | wc -l` counts the simulations done, 118 in all (the sign-off run of commit 0de9b2e), 100 of them the 3.0 V Monte Carlo samples. The minhold commands print a line as each ngspice deck, Monte Carlo batch or study trial finishes, so their progress shows on the terminal or with `tail -f` on a log that they are piped to.
 
