@@ -457,8 +457,7 @@ def refresh(block, kit, fits, resistors, command, fingers=None):
             if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                 raise OptimiseError(f"{name}: {count!r} is not a finger count")
             repair.setdefault(f"{name}_trial_fingers", sizes[name]["nf"])
-            finger = sizes[name]["w"] / sizes[name]["nf"]
-            sizes[name] = {"w": round(finger * count, 4), "l": sizes[name]["l"], "nf": count}
+            sizes[name] = sizing.fingers(sizes[name], count)
             repair[f"{name}_fingers"] = count
     derived = block.derived(sizes, fits, resistors) if hasattr(block, "derived") else sizes
     changed = [name for name in derived if derived[name] != sizes.get(name)]

@@ -108,6 +108,11 @@ def load(path, block=None, derived=()):
     return data
 
 
+def fingers(size, count):
+    """A transistor drawn with count fingers of its own finger width."""
+    return {"w": round(size["w"] / size["nf"] * count, 4), "l": size["l"], "nf": count}
+
+
 def check(name, sizes, device, where="sizing"):
     fields = FIELDS[device.kind]
     if not isinstance(sizes, dict) or sorted(sizes) != sorted(fields):

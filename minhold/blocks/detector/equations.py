@@ -578,37 +578,45 @@ def headroom(sizes, model, resistance, supply):
     return point.tail - needed, point
 
 
+def _charging(sizes, model, point, supply, vin, hold, damping):
+    """MP2's current with the input at vin and the hold capacitor at hold, the pair handing IB over from MN1 to MN2;
+    MN2's gate and MP2's drain sit on the charge net, which the current's own drop across damping (ohms) lifts above
+    the hold."""
+    mn1, mn2, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
+    s1, s2, s4 = ratio(sizes, "MN1"), ratio(sizes, "MN2"), ratio(sizes, "MN4")
+
+    def current(drop):
+        charge_net = hold + drop
+
+        def side(tail):
+            return mn2.current(charge_net - tail, s2, vsb=tail, vds=supply - tail) if charge_net > tail else 0.0
+
+        def balance(tail):
+            return mn1.current(vin - tail, s1, vsb=tail) + side(tail) - mn4.current(point.vgs5, s4, vds=tail)
+
+        tail = _bisect(balance, 0.0, max(vin, charge_net) + 0.5, "tail voltage", rounds=40)
+        mirror = mn1.current(vin - tail, s1, vsb=tail) - point.ipu
+        if mirror <= 0:
+            return 0.0
+        gate = _diode(mp1, mirror, ratio(sizes, "MP1"), "the MP1 diode")
+        return mp2.current(gate, ratio(sizes, "MP2"), vds=supply - charge_net)
+
+    found = current(0.0)
+    if found > 0 and damping > 0:
+        # more current, a higher gate of MN2 and less drain voltage for MP2, so less current
+        found = _false_position(lambda amps: amps - current(amps * damping), 0.0, found,
+                                "the charging current through RZ", tolerance=1e-4 * found)
+    return found
+
+
 def charge_budget(sizes, model, resistance, supply, kit, damping=0.0, step=20e-9):
     """Charge that MP2 can deliver while a 1.0 V pulse rises at the capture slope, with the hold capacitor still at
     0 V, over the charge that the hold capacitor needs to reach its settled value; the charging current's drop across
     damping (ohms) lifts MN2's gate and takes drain voltage from MP2."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[0])
-    mn1, mn2, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
-    s1, s2, s4, sp1, sp2 = (ratio(sizes, name) for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
-
-    def charging(vin, drop):
-        """MP2's current with the input at vin and the charge net drop above the capacitor at 0 V."""
-        def side(tail):
-            return mn2.current(drop - tail, s2, vsb=tail, vds=supply - tail) if drop > tail else 0.0
-
-        def balance(tail):
-            return mn1.current(vin - tail, s1, vsb=tail) + side(tail) - mn4.current(point.vgs5, s4, vds=tail)
-
-        tail = _bisect(balance, 0.0, max(vin, drop) + 0.5, "tail voltage", rounds=40)
-        mirror = mn1.current(vin - tail, s1, vsb=tail) - point.ipu
-        if mirror <= 0:
-            return 0.0
-        gate = _diode(mp1, mirror, sp1, "the MP1 diode")
-        return mp2.current(gate, sp2, vds=supply - drop)
-
     delivered, time = 0.0, 0.0
     while time < PEAKS[0] / SLOPE:
-        vin = SLOPE * time
-        charge = charging(vin, 0.0)
-        if charge > 0 and damping > 0:
-            charge = _false_position(lambda current: current - charging(vin, current * damping), 0.0, charge,
-                                     "the first capture's current through RZ", tolerance=1e-4 * charge)
-        delivered += charge * step
+        delivered += _charging(sizes, model, point, supply, SLOPE * time, 0.0, damping) * step
         time += step
     return delivered / (capacitance(sizes, kit) * point.hold), point
 
@@ -658,32 +666,11 @@ def settling(sizes, model, resistance, supply, kit, damping=0.0, step=2e-9, limi
     handing IB over from MN1 to MN2 on the way, MN2 seeing the hold plus the drop of the charging current across
     damping (ohms), and MP2 leaving saturation near vdd, then the follower's own approach into the load."""
     point = operating_point(sizes, model, resistance, supply, PEAKS[-1])
-    mn1, mn2, mn4, mp1, mp2 = (model[name] for name in ("MN1", "MN2", "MN4", "MP1", "MP2"))
-    s1, s2, s4 = ratio(sizes, "MN1"), ratio(sizes, "MN2"), ratio(sizes, "MN4")
-
-    def charging(hold, gate2):
-        """MP2's current with the hold capacitor at hold and MN2's gate at gate2."""
-        def balance(tail):
-            return (mn1.current(PEAKS[-1] - tail, s1, vsb=tail)
-                    + mn2.current(gate2 - tail, s2, vsb=tail, vds=supply - tail) - mn4.current(point.vgs5, s4, vds=tail))
-
-        tail = _bisect(balance, 0.0, PEAKS[-1] + 0.5, "tail voltage", rounds=40)
-        mirror = mn1.current(PEAKS[-1] - tail, s1, vsb=tail) - point.ipu
-        if mirror <= 0:
-            return 0.0
-        gate = _diode(mp1, mirror, ratio(sizes, "MP1"), "the MP1 diode")
-        return mp2.current(gate, ratio(sizes, "MP2"), vds=supply - hold)
-
     hold, time = point.hold - 1.0, 0.0
     while hold < point.hold - 0.02:
         if time > limit:
             raise DesignError(f"an acquisition step at {supply:g} V does not settle in {limit * 1e6:g} us")
-        charge = charging(hold, hold)
-        if charge > 0 and damping > 0:
-            # the current that MN2 sees through its own drop: more current, a higher gate, less current
-            charge = _false_position(lambda current: current - charging(hold, hold + current * damping), 0.0, charge,
-                                     "the charging current through RZ", tolerance=1e-4 * charge)
-        hold += charge * step / capacitance(sizes, kit)
+        hold += _charging(sizes, model, point, supply, PEAKS[-1], hold, damping) * step / capacitance(sizes, kit)
         time += step
 
     slope = model["MN3"].n * model["MN3"].ut
@@ -713,8 +700,10 @@ def resistance_at(sizes, resistors, corner):
 
 
 def damping_at(sizes, resistors, corner):
-    """RZ at one corner (ohms), or 0 for sizes drawn without it."""
-    return netlist.resistance(sizes["RZ"], resistors[CORNERS[corner][0]]) if "RZ" in sizes else 0.0
+    """RZ at one corner (ohms)."""
+    if "RZ" not in sizes:
+        raise DesignError("the sizes have no RZ, which the equations set with damping_resistor")
+    return netlist.resistance(sizes["RZ"], resistors[CORNERS[corner][0]])
 
 
 def rule_sizes(fits, resistors, pull_up_fingers=PULL_UP_FINGERS, hold_width=2.0):

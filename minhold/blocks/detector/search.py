@@ -90,10 +90,12 @@ def _repair(repair, record):
     """What was changed after the trial, from the sizing file's repair table and the study's record."""
     if not repair:
         return ""
-    names = sorted(key[:-len("_trial_fingers")] for key in repair
-                   if key.endswith("_trial_fingers") and repair[key] != repair[f"{key[:-len('_trial_fingers')]}_fingers"])
-    changes = [f"drew {name} with {repair[f'{name}_fingers']:d} fingers in place of the trial's "
-               f"{repair[f'{name}_trial_fingers']:d}" for name in names]
+    changes = []
+    for key in sorted(repair):
+        name = key.removesuffix("_trial_fingers")
+        if name != key and repair[key] != repair[f"{name}_fingers"]:
+            changes.append(f"drew {name} with {repair[f'{name}_fingers']:d} fingers in place of the trial's "
+                           f"{repair[key]:d}")
     new = [name for name in repair["derived"].split(", ") if name and name not in record.get("derived", "").split(", ")]
     changes += [f"set {name}, which the study did not have, from the equations" for name in new]
     if not changes:
@@ -165,17 +167,12 @@ def suggest(trial, kit):
     return params
 
 
-def _fingers(size, count):
-    finger = size["w"] / size["nf"]
-    return {"w": round(finger * count, 4), "l": size["l"], "nf": count}
-
-
 def candidate(base, params, fits, resistors, kit):
     """Sizes of one point: the ratios and finger counts applied to the equations' point, and MN2 solved by the
     equations to the same aim at its drawn length, then trimmed."""
     sizes = {name: dict(size) for name, size in base.sizes.items()}
     for name in FINGERS:
-        sizes[name] = _fingers(base.sizes[name], params[f"{name}_fingers"])
+        sizes[name] = sizing.fingers(base.sizes[name], params[f"{name}_fingers"])
 
     # hold capacitor: the units grow until one would pass the kit's largest side
     unit = base.sizes["C"]
