@@ -34,7 +34,7 @@ RZ, in series with the hold capacitor, is set by the same equation as on SKY130 
 Load on out
 -----------
 
-The follower's output is meant for a capacitive load. With the hold held at 1.633 V, where a 1.0 V peak leaves it, out falls by 18.9 mV when 1 uA is drawn from it and by 121.4 mV for 10 uA (operating points at tt of the schematic of commit b10c4c8).
+Every figure of this datasheet was measured with 2 pF on out and no DC current drawn from it, and no bench reads a larger capacitance. With the hold held at 1.633 V, where a 1.0 V peak leaves it, out falls by 18.9 mV when 1 uA is drawn from it and by 121.4 mV for 10 uA (operating points at tt of the schematic of commit b10c4c8).
 
 Bias resistor
 -------------

@@ -27,7 +27,7 @@ Ports
      - signal whose peak is held, peaks of 1.0 V to 1.6 V
    * - out
      - output
-     - held peak, for a capacitive load: 2 pF and no DC current in every figure below
+     - held peak, measured with 2 pF and no DC current in every figure below
 
 Specification
 -------------
@@ -141,7 +141,7 @@ Specification
      - 0.05858 mV/ms
      - layout
 
-Every bench loads out with 2 pF and draws no DC current from it, so the figures hold for a capacitive load on out; the follower's output falls with a DC current drawn from it (see the notes). The rows' benches apply these inputs:
+Every bench loads out with 2 pF and draws no DC current from it, so the figures hold for that load only. No bench reads a larger capacitance, and the follower's output falls with a DC current drawn from it (see the notes). The rows' benches apply these inputs:
 
 - Held-output error, Vout minus peak, peaks 1.0 to 1.6 V: out read 20 us after each pulse ends: pulses to 1.0, 1.3, 1.6 and 1.2 V, each ten times, and pulses 10, 15 and 20 mV above a held peak, all rising and falling at 50 mV/us, and, on two more detectors from rest, peaks of 1.0, 1.3 and 1.6 V in turn, each reached by a 1 ns step and left by a 1 ns fall, and a 1.0 V peak with a rise and a fall of 1 us, each with a 10 us top.
 - Monte Carlo yield, error within 60 mV, typical, 3.0 V: the held-error row's inputs; each sample's three detectors draw their own mismatch, and the sample counts only when every reading of all three lies within 60 mV.
@@ -377,7 +377,7 @@ The optimiser's confirmation ran on the trial before RZ and MP2's new fingers. T
 Load on out
 -----------
 
-The follower's output is meant for a capacitive load, such as the input of a sampling converter. With the hold held at 1.87 V, where a 1.0 V peak leaves it, out falls by 6.8 mV when 1 uA is drawn from it and by 53.5 mV for 10 uA (operating points at tt of the netlist extracted from the layout of commit b10c4c8), so a load of a few microamperes takes the held-error row's whole 20 mV.
+Every figure of this datasheet was measured with 2 pF on out and no DC current drawn from it, and no bench reads a larger capacitance. With the hold held at 1.87 V, where a 1.0 V peak leaves it, out falls by 6.8 mV when 1 uA is drawn from it and by 53.5 mV for 10 uA (operating points at tt of the netlist extracted from the layout of commit b10c4c8), so a load of a few microamperes takes the held-error row's whole 20 mV.
 
 Bias resistor
 -------------

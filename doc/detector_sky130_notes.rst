@@ -134,7 +134,7 @@ The optimiser's confirmation ran on the trial before RZ and MP2's new fingers. T
 Load on out
 -----------
 
-The follower's output is meant for a capacitive load, such as the input of a sampling converter. With the hold held at 1.87 V, where a 1.0 V peak leaves it, out falls by 6.8 mV when 1 uA is drawn from it and by 53.5 mV for 10 uA (operating points at tt of the netlist extracted from the layout of commit b10c4c8), so a load of a few microamperes takes the held-error row's whole 20 mV.
+Every figure of this datasheet was measured with 2 pF on out and no DC current drawn from it, and no bench reads a larger capacitance. With the hold held at 1.87 V, where a 1.0 V peak leaves it, out falls by 6.8 mV when 1 uA is drawn from it and by 53.5 mV for 10 uA (operating points at tt of the netlist extracted from the layout of commit b10c4c8), so a load of a few microamperes takes the held-error row's whole 20 mV.
 
 Bias resistor
 -------------

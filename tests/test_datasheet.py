@@ -172,6 +172,9 @@ def test_datasheet_names_the_inputs_of_its_rows(tmp_path):
                      f"- Acquisition to within 20 mV, 1 V step into the hold capacitor: {inputs['acquisition']}."]
     assert text.index(blocks.get("detector").INPUTS_LEAD) > text.index("Specification\n-------------")
     assert "2 pF and draws no DC current" in blocks.get("detector").INPUTS_LEAD
+    assert "hold for that load only" in blocks.get("detector").INPUTS_LEAD
+    ports = {name: words for name, _, words in blocks.get("detector").PORTS}
+    assert "2 pF and no DC current" in ports["out"] and "capacitive load" not in text
     assert "1 ns step" in inputs["held_error"] and "1.0, 1.3 and 1.6 V" in inputs["acquisition"]
 
 

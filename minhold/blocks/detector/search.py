@@ -51,11 +51,11 @@ SUMMARY = ("The detector holds the highest input voltage on a MIM capacitor and 
            "tied to its source.")
 PORTS = (("vdd", "supply", "3.0 V to 3.6 V"), ("vss", "ground", "substrate"),
          ("in", "input", "signal whose peak is held, peaks of 1.0 V to 1.6 V"),
-         ("out", "output", "held peak, for a capacitive load: 2 pF and no DC current in every figure below"))
+         ("out", "output", "held peak, measured with 2 pF and no DC current in every figure below"))
 # the inputs that each row's bench applies, as benches/detector/*.sp apply them, after a sentence on the load
-INPUTS_LEAD = ("Every bench loads out with 2 pF and draws no DC current from it, so the figures hold for a capacitive "
-               "load on out; the follower's output falls with a DC current drawn from it (see the notes). The rows' "
-               "benches apply these inputs:")
+INPUTS_LEAD = ("Every bench loads out with 2 pF and draws no DC current from it, so the figures hold for that load "
+               "only. No bench reads a larger capacitance, and the follower's output falls with a DC current drawn "
+               "from it (see the notes). The rows' benches apply these inputs:")
 INPUTS = {
     "held_error": "out read 20 us after each pulse ends: pulses to 1.0, 1.3, 1.6 and 1.2 V, each ten times, and "
                   "pulses 10, 15 and 20 mV above a held peak, all rising and falling at 50 mV/us, and, on two more "
